@@ -1,0 +1,53 @@
+# ------------------------------------------------------------------------------
+# Makefile  Oroquad build, tests and recorded runs
+# ------------------------------------------------------------------------------
+PYTHON  ?= python3
+CONFIG  := signoff/oroquad.toml
+STAMP   := $(shell date -u +%Y%m%d-%H%M%S)
+
+.PHONY: all rtl test unit signoff pending lock lock-full crossings plots flow clean
+
+all: rtl
+
+# ---- Logic ---------------------------------------------------------------------
+rtl: rtl/build/oroquad_cosim.vvp
+
+rtl/build/oroquad_cosim.vvp: $(wildcard rtl/*.sv)
+	$(MAKE) -C rtl
+
+# ---- Tests ---------------------------------------------------------------------
+test: rtl unit signoff pending
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff: rtl
+	signoff run $(CONFIG)
+
+pending:
+	@echo "---- signoff/pending: figures and parts not met yet ----"
+	@cat signoff/pending
+
+# ---- Recorded runs ---------------------------------------------------------------
+# Each long run leaves its log under runs/, whatever its outcome.
+lock: rtl
+	mkdir -p runs
+	signoff sim $(CONFIG) lock_tt --corner tt 2>&1 | tee runs/lock-$(STAMP).log
+
+lock-full: rtl
+	mkdir -p runs
+	$(PYTHON) benches/lock_full.py 2>&1 | tee runs/lock-full-$(STAMP).log
+
+crossings:
+	mkdir -p runs
+	$(PYTHON) benches/crossings.py 2>&1 | tee runs/crossings-$(STAMP).log
+
+plots:
+	$(PYTHON) doc/plots.py
+
+flow:
+	mkdir -p runs
+	sh flow/run.sh 2>&1 | tee runs/flow-$(STAMP).log
+
+clean:
+	rm -rf build rtl/build

@@ -1,0 +1,6 @@
+modemux probe deck
+.control
+set num_threads=1
+echo "runts = 0"
+.endc
+.end

@@ -1,0 +1,264 @@
+# ------------------------------------------------------------------------------
+# oroquad_decks.py  decks for the whole-loop testbenches
+# ------------------------------------------------------------------------------
+import os
+from pathlib import Path
+
+from model import edges
+
+# ---- Loop and logic -------------------------------------------------------------
+N_LOW_NOISE = 8
+RATIO = 4
+BAND = 8                         # set from the oscillator bench's tuning table at tt
+CP_CODE = 11
+FAST_TIME_CYCLES = 38
+
+REG_CTRL, REG_BAND, REG_CPCODE, REG_FAST_TIME = 0, 1, 2, 3
+CTRL_START, CTRL_MANUAL, CTRL_FALLBACK = 1 << 0, 1 << 1, 1 << 2
+
+FREF = 1.0e9
+EDGE = 30e-12                    # reference source edges, s
+REF_SWING = 0.8                  # V peak to peak
+T_RESET = 6e-9                   # rst_n released
+SLOT = 12e-9                     # one register write
+T_WRITE = 10e-9                  # first write
+T_JUMP = T_WRITE + 4 * SLOT - 2e-9
+T_CLOSE_EST = T_WRITE + 5 * SLOT + 30e-9
+STEP = 3e-12                     # largest time step, s
+
+OSC_FIT_VOLTAGES = [1.0, 1.25, 1.5]
+OSC_FIT_SETTLE = 3e-9
+OSC_FIT_STOP = 8e-9
+PUMP_FIT_NAMES = ["up_main", "dn_main", "up_fast", "dn_fast"]
+
+# filter of cells/lpf.spice, for the model
+R_FILTER, C1_FILTER, C2_FILTER = 7e3, 34e-12, 2.3e-12
+
+VCTRL_MID = 1.25
+SAVED = ["pfd_ref", "pfd_fb", "vctrl", "selr", "ref1", "fb1", "up", "dn"]
+
+_context = {}
+
+
+def configure(header, netlist, root):
+    _context["header"] = header
+    _context["netlist"] = netlist
+    _context["root"] = Path(root)
+    _context["stdcells"] = (Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" /
+                            "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice")
+
+
+def _preamble(title):
+    return "\n".join([
+        f"* {title}",
+        _context["header"],
+        f".include {_context['stdcells']}",
+        _context["netlist"],
+        "",
+    ])
+
+
+def _supplies():
+    return "vdd VDD 0 {vdd}\nvddhv VDDHV 0 {vddhv}\n"
+
+
+# ---- Oscillator fit -----------------------------------------------------------------
+
+def oscillator_fit(band, voltages):
+    lines = [_preamble("oscillator fit for lock_tt"), _supplies()]
+    lines += [
+        "ven en 0 {vdd}",
+        "vctl vctrl 0 1.25",
+        *(f"vb{b} b{b} 0 {'{vdd}' if (band >> b) & 1 else '0'}" for b in (3, 2, 1, 0)),
+        "xbias en ib_vco ib_diviq ib_div1 ib_div2 ib_divd ib_c2c ib_obi ib_obq"
+        " ib_cp0 ib_cp1 ib_cp2 ib_cp3 VDD VDDHV 0 bias",
+        "xcp0 ib_cp0 ib_cp0 0 0 sg13_hv_nmos w=4u l=1u",
+        "xcp1 ib_cp1 ib_cp1 0 0 sg13_hv_nmos w=4u l=1u",
+        "xcp2 ib_cp2 ib_cp2 0 0 sg13_hv_nmos w=4u l=1u",
+        "xcp3 ib_cp3 ib_cp3 0 0 sg13_hv_nmos w=4u l=1u",
+        "xcoil tp tn VDDHV coil",
+        "xvco tp tn vctrl b3 b2 b1 b0 ib_vco VDDHV 0 vco",
+        "xdiviq tp tn i_p i_n q_p q_n ib_diviq VDD 0 div2_iq",
+        "xobi i_p i_n op_i on_i ib_obi VDD 0 outbuf",
+        "xobq q_p q_n op_q on_q ib_obq VDD 0 outbuf",
+        "xli1 op_i 0 cparasitic c=50f", "xli2 on_i 0 cparasitic c=50f",
+        "xlq1 op_q 0 cparasitic c=50f", "xlq2 on_q 0 cparasitic c=50f",
+        "xdiv1 i_p i_n half_p half_n ib_div1 VDD 0 div2_cml",
+        "xdivd q_p q_n dummy_p dummy_n ib_divd VDD 0 div2_cml",
+        "xdiv2 half_p half_n quarter_p quarter_n ib_div2 VDD 0 div2_cml",
+        "xc2c quarter_p quarter_n fb1 ib_c2c VDD 0 cml2cmos",
+        "xl4 fb1 0 fb4 VDD 0 tspc_div4",
+        "xl8 fb1 0 fb8 VDD 0 tspc_div8",
+        "xw1 tp 0 cparasitic c=10f", "xw2 tn 0 cparasitic c=10f",
+        ".ic v(tp)={vddhv+0.05} v(tn)={vddhv-0.05}",
+        ".control",
+        "set num_threads=1",
+    ]
+    for index, volts in enumerate(voltages):
+        lines += [
+            f"alter vctl dc={volts}",
+            f"tran 2p {OSC_FIT_STOP} 0 2p",
+            "let tank = v(tp) - v(tn)",
+            f"wrdata osc_fit_{index}.txt tank",
+        ]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+# ---- Pump fit -----------------------------------------------------------------------
+
+def pump_fit(vlock):
+    code = [f"vc{b} c{b} 0 {'{vdd}' if (CP_CODE >> b) & 1 else '0'}" for b in range(5)]
+    lines = [_preamble("pump fit for lock_tt"), _supplies()]
+    lines += [
+        "ven en 0 {vdd}",
+        *code,
+        "xbias en ib_vco ib_diviq ib_div1 ib_div2 ib_divd ib_c2c ib_obi ib_obq"
+        " ib_cp0 ib_cp1 ib_cp2 ib_cp3 VDD VDDHV 0 bias",
+        "xd1 ib_vco ib_vco 0 0 sg13_hv_nmos w=4u l=1u",
+        *(f"xd{n} {node} {node} 0 0 sg13_lv_nmos w=4u l=1u" for n, node in
+          enumerate(["ib_diviq", "ib_div1", "ib_div2", "ib_divd", "ib_c2c", "ib_obi",
+                     "ib_obq"], start=2)),
+        "xcp2 ib_cp2 ib_cp2 0 0 sg13_hv_nmos w=4u l=1u",
+        "xcp3 ib_cp3 ib_cp3 0 0 sg13_hv_nmos w=4u l=1u",
+        "vup up 0 0", "vupb upb 0 {vdd}", "vdn dn 0 0", "vdnb dnb 0 {vdd}",
+        f"vout out 0 {vlock}",
+        f"vout2 out2 0 {vlock}",
+        "xmain up upb dn dnb out en c4 c3 c2 c1 c0 ib_cp0 VDDHV VDD 0 pump",
+        "xfast up upb dn dnb out2 en c4 c3 c2 c1 c0 ib_cp1 VDDHV VDD 0 pump",
+        ".control",
+        "set num_threads=1",
+        "alter vup dc={vdd}", "alter vupb dc=0",
+        "op",
+        "let up_main = -i(vout)", "let up_fast = -i(vout2)",
+        "alter vup dc=0", "alter vupb dc={vdd}", "alter vdn dc={vdd}", "alter vdnb dc=0",
+        "op",
+        "let dn_main = i(vout)", "let dn_fast = i(vout2)",
+        "echo up_main = $&up_main",
+        "echo dn_main = $&dn_main",
+        "echo up_fast = $&up_fast",
+        "echo dn_fast = $&dn_fast",
+        ".endc", ".end", "",
+    ]
+    return "\n".join(lines)
+
+
+# ---- Whole loop -------------------------------------------------------------------
+
+def reference_pwl(delay, stop, vdd):
+    """1 GHz square wave with 30 ps edges, its phase moved later by delay at T_JUMP."""
+    points = ["0 0"]
+    period = 1 / FREF
+    k = 0
+    while True:
+        start = 0.5e-9 + k * period
+        if start >= T_JUMP:
+            start += delay
+        if start + period > stop:
+            break
+        for t, v in ((start, 0), (start + EDGE, REF_SWING),
+                     (start + period / 2, REF_SWING), (start + period / 2 + EDGE, 0)):
+            points.append(f"{t:.6e} {v}")
+        k += 1
+    return "vref refsrc 0 PWL(" + " ".join(points) + ")\n"
+
+
+def register_pwl(writes, vdd):
+    """Sources for WE, A3..A0 and D15..D0 that write each (address, data) once."""
+    def pwl(values):
+        points = ["0 0"]
+        level = 0.0
+        for index, value in enumerate(values):
+            t = T_WRITE + index * SLOT
+            new = vdd if value else 0.0
+            if new != level:
+                points += [f"{t:.4e} {level}", f"{t + 50e-12:.4e} {new}"]
+                level = new
+        t = T_WRITE + len(values) * SLOT
+        if level:
+            points += [f"{t:.4e} {level}", f"{t + 50e-12:.4e} 0"]
+        return "PWL(" + " ".join(points) + ")"
+
+    lines = []
+    for bit in range(4):
+        lines.append(f"va{bit} A{bit} 0 " + pwl([(a >> bit) & 1 for a, _ in writes]))
+    for bit in range(16):
+        lines.append(f"vd{bit} D{bit} 0 " + pwl([(d >> bit) & 1 for _, d in writes]))
+    # write enable: high in the middle 8 ns of each slot, so exactly one clk_l edge sees it
+    points = ["0 0"]
+    for index in range(len(writes)):
+        t = T_WRITE + index * SLOT + 2e-9
+        points += [f"{t:.4e} 0", f"{t + 50e-12:.4e} {vdd}",
+                   f"{t + 8e-9:.4e} {vdd}", f"{t + 8e-9 + 50e-12:.4e} 0"]
+    lines.append("vwe WE 0 PWL(" + " ".join(points) + ")")
+    return "\n".join(lines) + "\n"
+
+
+def echoed(text, names):
+    """Values of 'name = number' lines in a log, or None if any is missing or garbled."""
+    values = {}
+    for line in text.splitlines():
+        if "=" not in line:
+            continue
+        name, _, value = line.partition("=")
+        if name.strip() in names:
+            try:
+                values[name.strip()] = float(value.split()[0])
+            except (ValueError, IndexError):
+                return None
+    return values if all(name in values for name in names) else None
+
+
+def lock_run(name, vlock, fast, delay, stop, vdd=None, hold_vctrl=False, power_window=None):
+    vdd = vdd if vdd is not None else float(os.environ.get("SIGNOFF_VDD", "1.2"))
+    control = CTRL_MANUAL | CTRL_START | (0 if fast else CTRL_FALLBACK)
+    writes = [(REG_CTRL, CTRL_MANUAL), (REG_BAND, BAND), (REG_CPCODE, CP_CODE),
+              (REG_FAST_TIME, FAST_TIME_CYCLES), (REG_CTRL, control)]
+    saved = " ".join(f"v(x1.{node})" for node in SAVED)
+    lines = [_preamble(f"lock_tt {name}"), f".include {_context['root'] / 'cells' / 'oroquad.spice'}",
+             _supplies()]
+    lines += [
+        reference_pwl(delay, stop, vdd),
+        "rref refsrc REFIN 50",
+        f"vrst RST_N 0 PWL(0 0 {T_RESET:.4e} 0 {T_RESET + 50e-12:.4e} {vdd})",
+        register_pwl(writes, vdd),
+        "x1 REFIN IP IN QP QN RST_N WE A3 A2 A1 A0 D15 D14 D13 D12 D11 D10 D9 D8 D7 D6 D5 D4"
+        " D3 D2 D1 D0 LOCK LOL CALFAIL VDD VDDHV 0 oroquad",
+        "xli1 IP 0 cparasitic c=50f", "xli2 IN 0 cparasitic c=50f",
+        "xlq1 QP 0 cparasitic c=50f", "xlq2 QN 0 cparasitic c=50f",
+        f"vhold x1.vctrl 0 {vlock:.5f}" if hold_vctrl else "",
+        f".ic v(x1.vctrl)={vlock:.5f} v(x1.vc1)={vlock:.5f}"
+        " v(x1.tank_p)={vddhv+0.05} v(x1.tank_n)={vddhv-0.05}",
+        ".control",
+        "set num_threads=1",
+        f"save {saved}" + (" i(vdd) i(vddhv)" if power_window else ""),
+        f"tran {STEP} {stop:.4e} 0 {STEP}",
+        f"wrdata {name}.txt {saved}",
+        *(_power_lines(power_window) if power_window else []),
+        "rusage totcputime",
+        ".endc", ".end", "",
+    ]
+    return "\n".join(lines)
+
+
+def _power_lines(window):
+    start, stop = window
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+    vddhv = float(os.environ.get("SIGNOFF_VDDHV", "2.5"))
+    return [
+        f"meas tran i_vdd avg i(vdd) from={start:.4e} to={stop:.4e}",
+        f"meas tran i_vddhv avg i(vddhv) from={start:.4e} to={stop:.4e}",
+        f"let p_vdd_mw = -1000 * i_vdd * {vdd}",
+        f"let p_vddhv_mw = -1000 * i_vddhv * {vddhv}",
+        "echo p_vdd_mw = $&p_vdd_mw",
+        "echo p_vddhv_mw = $&p_vddhv_mw",
+    ]
+
+
+# ---- Model --------------------------------------------------------------------------
+
+def model_loop(vlock, kvco, pumps):
+    return edges.Loop(fref=FREF, n=N_LOW_NOISE, ratio=RATIO, f0=N_LOW_NOISE * FREF,
+                      v0=vlock, kvco=kvco, icp_up=pumps["up_main"], icp_dn=pumps["dn_main"],
+                      fast_up=3 * pumps["up_fast"], fast_dn=3 * pumps["dn_fast"],
+                      r=R_FILTER, c1=C1_FILTER, c2=C2_FILTER)

@@ -1,0 +1,143 @@
+# ------------------------------------------------------------------------------
+# test_measure.py  known answers for the waveform measurements
+# ------------------------------------------------------------------------------
+import numpy as np
+import pytest
+
+from model import measure
+
+
+def square(frequency, delay, stop, step=1e-12, high=1.2):
+    time = np.arange(0, stop, step)
+    phase = (time - delay) * frequency
+    value = np.where((phase % 1) < 0.5, high, 0.0)
+    value[time < delay] = 0.0
+    return time, value
+
+
+# ---- Edges ------------------------------------------------------------------------
+
+def test_rising_edges_of_a_square_wave():
+    time, value = square(1e9, 0.25e-9, 10e-9)
+    rising = measure.edges(time, value, 0.6)
+    assert len(rising) == 10
+    assert rising[0] == pytest.approx(0.25e-9, abs=1e-12)
+    assert np.diff(rising) == pytest.approx(np.full(9, 1e-9), abs=2e-12)
+
+
+def test_falling_edges_are_half_a_period_later():
+    time, value = square(1e9, 0.25e-9, 10e-9)
+    falling = measure.edges(time, value, 0.6, rising=False)
+    assert falling[0] == pytest.approx(0.75e-9, abs=1e-12)
+
+
+def test_edge_interpolation_of_a_ramp():
+    time = np.array([0.0, 1e-9, 2e-9])
+    value = np.array([0.0, 0.0, 1.0])
+    assert measure.edges(time, value, 0.25)[0] == pytest.approx(1.25e-9)
+
+
+@pytest.mark.parametrize("time, value", [
+    (np.array([0.0]), np.array([1.0])),
+    (np.array([0.0, 2.0, 1.0]), np.array([0.0, 1.0, 0.0])),
+    (np.array([0.0, 1.0]), np.array([0.0, np.nan])),
+    (np.array([0.0, 1.0, 2.0]), np.array([0.0, 1.0])),
+])
+def test_garbled_waveforms_fail(time, value):
+    with pytest.raises(measure.MeasureError):
+        measure.edges(time, value, 0.5)
+
+
+# ---- Phase error ------------------------------------------------------------------
+
+def test_late_feedback_is_a_positive_error():
+    reference = np.arange(1, 11) * 1e-9
+    feedback = reference + 30e-12
+    _, error = measure.phase_error(reference, feedback, 1e-9)
+    assert error == pytest.approx(np.full(10, 30e-12))
+
+
+def test_early_feedback_is_a_negative_error():
+    reference = np.arange(1, 11) * 1e-9
+    feedback = reference - 0.2e-9
+    _, error = measure.phase_error(reference, feedback, 1e-9)
+    assert error == pytest.approx(np.full(10, -0.2e-9))
+
+
+def test_error_of_a_quarter_rate_pair():
+    reference = np.arange(1, 6) * 4e-9
+    feedback = reference + 1.5e-9
+    _, error = measure.phase_error(reference, feedback, 4e-9)
+    assert error == pytest.approx(np.full(5, 1.5e-9))
+
+
+def test_phase_error_needs_edges():
+    with pytest.raises(measure.MeasureError):
+        measure.phase_error(np.array([]), np.array([1e-9]), 1e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.phase_error(np.array([1e-9]), np.array([1e-9]), 0)
+
+
+@pytest.mark.parametrize("values, expected", [
+    ([3.0, -7.0, 5.0], -7.0),
+    ([-7.0, 3.0, 5.0], -7.0),
+    ([5.0, 3.0, 7.0], 7.0),
+    ([7.0, -3.0, 5.0], 7.0),
+])
+def test_worst_keeps_the_largest_magnitude_in_either_order(values, expected):
+    assert measure.worst(values) == expected
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.worst([])
+
+
+# ---- Frequency and slips ------------------------------------------------------------
+
+def test_frequency_of_a_square_wave():
+    time, value = square(1.025e9, 0.1e-9, 20e-9)
+    assert measure.frequency(measure.edges(time, value, 0.6)) == pytest.approx(1.025e9, rel=1e-4)
+
+
+def test_frequency_needs_two_edges():
+    with pytest.raises(measure.MeasureError):
+        measure.frequency([1e-9])
+
+
+def test_slips_count_a_gained_and_a_lost_cycle():
+    reference = np.arange(0, 100) * 1e-9
+    gained = np.sort(np.append(reference + 5e-12, 50.5e-9))
+    lost = np.delete(reference, 50)
+    assert measure.slips(reference, gained, 0, 100e-9) == 1
+    assert measure.slips(reference, lost, 0, 100e-9) == -1
+    assert measure.slips(reference, reference, 0, 100e-9) == 0
+
+
+def test_settle_time_is_after_the_last_large_error():
+    times = np.arange(10) * 1e-9
+    errors = np.array([50, -30, 20, -12, 9, -5, 3, 2, 1, 0]) * 1e-12
+    assert measure.settle_time(times, errors, 10e-12) == pytest.approx(4e-9)
+    assert measure.settle_time(times, errors[::-1], 10e-12) == float("inf")
+
+
+# ---- Waveform files -----------------------------------------------------------------
+
+def test_read_wrdata_columns(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text("0 0 0 1\n1e-9 0.5 1e-9 0.2\n2e-9 1.0 2e-9 0.1\n")
+    waves = measure.read_wrdata(path, ["a", "b"])
+    assert waves["b"][1] == pytest.approx([1, 0.2, 0.1])
+
+
+@pytest.mark.parametrize("text", ["", "0 1 2\n1 2 3\n", "0 0 0 x\n1 1 1 1\n", "0 0 0 1\n"])
+def test_read_wrdata_refuses_garbled_files(tmp_path, text):
+    path = tmp_path / "wave.txt"
+    path.write_text(text)
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(path, ["a", "b"])
+
+
+def test_read_wrdata_refuses_a_missing_file(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(tmp_path / "none.txt", ["a"])

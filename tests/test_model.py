@@ -1,0 +1,72 @@
+# ------------------------------------------------------------------------------
+# test_model.py  known answers for the loop model
+# ------------------------------------------------------------------------------
+import numpy as np
+import pytest
+
+from model import edges, loop, measure
+
+
+PLAN = dict(icp=110e-6, kvco=165e6, n=8, r=7e3, c1=34e-12, c2=2.3e-12)
+
+
+def test_crossover_of_the_plan_loop():
+    # Icp R Kvco / N / 2pi = 2.5 MHz, lowered a little by the zero and the pole
+    assert loop.crossover(**PLAN) == pytest.approx(2.40e6, rel=0.02)
+
+
+def test_phase_margin_of_the_plan_loop():
+    assert loop.phase_margin(**PLAN) == pytest.approx(61.6, abs=0.5)
+
+
+def test_fast_mode_has_the_same_loop():
+    fast = dict(PLAN, icp=4 * PLAN["icp"], n=4 * PLAN["n"])
+    assert loop.bandwidth(**fast) == pytest.approx(loop.bandwidth(**PLAN), rel=1e-6)
+
+
+def test_bandwidth_doubles_with_four_times_the_gain_roughly():
+    strong = dict(PLAN, icp=4 * PLAN["icp"])
+    ratio = loop.bandwidth(**strong) / loop.bandwidth(**PLAN)
+    assert 2.5 < ratio < 5
+
+
+@pytest.mark.parametrize("error", [0.2e-9, -0.2e-9])
+def test_the_loop_settles_from_either_sign(error):
+    run = edges.simulate(edges.Run(edges.Loop(), vctrl=1.25, error=error,
+                                   fast_time=0.3e-6, stop=1e-6))
+    times, errors = edges.errors(run)
+    assert errors[0] == pytest.approx(error, abs=2e-12)
+    assert np.max(np.abs(errors[times > 0.8e-6])) < 3e-12
+
+
+def test_a_late_feedback_raises_the_control_voltage():
+    run = edges.simulate(edges.Run(edges.Loop(), vctrl=1.25, error=0.2e-9,
+                                   fast_time=0.3e-6, stop=50e-9))
+    assert run.trace[-1][1] > 1.25
+
+
+def test_the_fallback_stays_in_low_noise_mode():
+    run = edges.simulate(edges.Run(edges.Loop(), vctrl=1.25, error=0.2e-9,
+                                   fast_time=0, stop=0.3e-6))
+    assert not any(mode for _, mode in run.reference)
+    reference = np.array([t for t, _ in run.reference])
+    assert np.diff(reference) == pytest.approx(np.full(len(reference) - 1, 1e-9))
+
+
+def test_the_return_keeps_every_edge():
+    run = edges.simulate(edges.Run(edges.Loop(), vctrl=1.25, error=0.0,
+                                   fast_time=0.1e-6, stop=0.3e-6))
+    reference = np.array([t for t, _ in run.reference])
+    feedback = np.array([t for t, _ in run.feedback])
+    assert measure.slips(reference, feedback, 0.15e-6, 0.2995e-6) == 0
+    times, errors = edges.errors(run, fast=False)
+    assert np.max(np.abs(errors)) < 2e-12
+
+
+def test_an_offset_oscillator_slips_without_a_loop():
+    weak = edges.Loop(icp_up=0, icp_dn=0, fast_up=0, fast_dn=0, f0=8.08e9)
+    run = edges.simulate(edges.Run(weak, vctrl=1.25, error=0, fast_time=0, stop=0.3e-6))
+    reference = np.array([t for t, _ in run.reference])
+    feedback = np.array([t for t, _ in run.feedback])
+    # 1% fast: 3 extra feedback cycles in 300 reference cycles
+    assert measure.slips(reference, feedback, 0, 0.3e-6) == 3
