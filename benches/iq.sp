@@ -91,11 +91,11 @@ if vq_pp < vi_pp
   let swing = 1000 * vq_pp
 end
 
-meas tran supply avg v(vdd)   from=$&settle to=$&stop
+meas tran vdd_avg avg v(vdd)  from=$&settle to=$&stop
 meas tran idiv   avg i(vdiv)  from=$&settle to=$&stop
 meas tran ibuf   avg i(vbufi) from=$&settle to=$&stop
-let power_div = 1000 * idiv * supply
-let power_buf = 1000 * ibuf * supply
+let power_div = 1000 * idiv * vdd_avg
+let power_buf = 1000 * ibuf * vdd_avg
 
 echo "iq_err_deg = $&iq_err"
 echo "swing_mvpp = $&swing"
@@ -111,7 +111,7 @@ echo "outbuf_mw = $&power_buf"
 set fmax = 8.2
 set stepping = 1
 set div_low_ok = 0
-foreach fstep 2 10 11 12 13 14
+foreach fstep 2 10 12 14 16
   let fin = $fstep * 1e9
   let tcount = 1n + 16 / fin
   let tend = tcount + 1 / fin
@@ -137,7 +137,7 @@ foreach fstep 2 10 11 12 13 14
   let cq_count = mean(cq_rises) * (n - 1)
   meas tran ci_pp pp ci from=1n to=$tend
   meas tran cq_pp pp cq from=1n to=$tend
-  let ok = (ci_count eq 8) and (cq_count eq 8) and (ci_pp gt 0.1) and (cq_pp gt 0.1)
+  let ok = (abs(ci_count - 8) lt 0.5) and (abs(cq_count - 8) lt 0.5) and (ci_pp gt 0.1) and (cq_pp gt 0.1)
   if ok
     meas tran tc_i1 when ci=0 rise=1 from=1n
     meas tran tc_i2 when ci=0 rise=2 from=1n

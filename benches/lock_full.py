@@ -58,7 +58,7 @@ def main():
     jobs = {}
     for name, fast in (("full_switched", True), ("full_fallback", False)):
         (run_dir / f"{name}.sp").write_text(
-            decks.lock_run(name, decks.VCTRL_MID, fast=fast, delay=0.0, stop=STOP))
+            decks.lock_run(name, decks.VCTRL_MID, fast=fast, stop=STOP))
         jobs[name] = run_dir / f"{name}.sp"
 
     def run(path):
@@ -75,7 +75,7 @@ def main():
     for name, (code, seconds) in outcome.items():
         print(f"{name}: ngspice exit {code}, {seconds:.0f} s")
         try:
-            waves = measure.read_wrdata(run_dir / f"{name}.txt", decks.SAVED)
+            waves = measure.read_wrdata(run_dir / f"{name}.txt", decks.COLUMNS)
             reference = measure.edges(*waves["pfd_ref"], 0.6)
             feedback = measure.edges(*waves["pfd_fb"], 0.6)
             times, errors = measure.phase_error(reference, feedback, 4e-9)

@@ -10,10 +10,6 @@ lpf testbench
 .param tedge  = 50p
 .param iload  = 100u
 
-* Direct Newton needs more iterations at -40 C, where the idle nodes sit on fA leakage.
-* Without it the op falls back to a ramped transient that leaves the latches wrong.
-.options itl1=1000
-
 * ---- supplies ----
 * Every lpf instance has its own supplies, so each one's power can be read alone.
 Vdig      dig        0  {vdd}
@@ -28,7 +24,8 @@ Vlv_high  lv_high    0  {vdd}
 
 * ---- control stimuli ----
 * Codes in turn, one segment each: 01, 00, 10, 11. HEN rises just after the
-* operating point, because open-loop amplifiers there stop the op from converging.
+* operating point, so that the op sees every amplifier off. An amplifier left open
+* loop at the op (HEN high, PRE low) stopped it from converging.
 Vpre  pre_in  0 pwl(0 0 {tpre} 0 {tpre+tedge} {vdd})
 Vps0  ps0_in  0 pwl(0 {vdd} {tseg} {vdd} {tseg+tedge} 0 {3*tseg} 0 {3*tseg+tedge} {vdd})
 Vps1  ps1_in  0 pwl(0 0 {2*tseg} 0 {2*tseg+tedge} {vdd})
@@ -148,7 +145,7 @@ end
 
 * ---- taps, no load and with the pump on ----
 let segment = 0
-foreach code 1 0 10 11
+foreach code 01 00 10 11
   set node = err50
   if $code = 0
     set node = err36

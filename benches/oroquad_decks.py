@@ -9,9 +9,9 @@ from model import edges
 # ---- Loop and logic -------------------------------------------------------------
 N_LOW_NOISE = 8
 RATIO = 4
-BAND = 8                         # set from the oscillator bench's tuning table at tt
+BAND = 6                         # nearest 8 GHz at mid window in the oscillator bench at tt
 CP_CODE = 11
-FAST_TIME_CYCLES = 38
+FAST_TIME_CYCLES = 13
 
 REG_CTRL, REG_BAND, REG_CPCODE, REG_FAST_TIME = 0, 1, 2, 3
 CTRL_START, CTRL_MANUAL, CTRL_FALLBACK = 1 << 0, 1 << 1, 1 << 2
@@ -19,23 +19,26 @@ CTRL_START, CTRL_MANUAL, CTRL_FALLBACK = 1 << 0, 1 << 1, 1 << 2
 FREF = 1.0e9
 EDGE = 30e-12                    # reference source edges, s
 REF_SWING = 0.8                  # V peak to peak
-T_RESET = 6e-9                   # rst_n released
-SLOT = 12e-9                     # one register write
-T_WRITE = 10e-9                  # first write
-T_JUMP = T_WRITE + 4 * SLOT - 2e-9
-T_CLOSE_EST = T_WRITE + 5 * SLOT + 30e-9
-STEP = 3e-12                     # largest time step, s
+T_RESET = 4e-9                   # rst_n released
+SLOT = 8e-9                      # one register write, one clk_l period
+T_WRITE = 18e-9                  # first write, once the reset synchroniser has let go
+REF_DELAY = 0.5e-9               # first reference edge at the source
+T_ALIGN = REF_DELAY + 44e-9 - 10e-12   # just before a reference edge, ahead of the loop close
+T_CLOSE_EST = T_WRITE + 5 * SLOT + 25e-9
+STEP = 5e-12                     # largest time step, s
 
 OSC_FIT_VOLTAGES = [1.0, 1.25, 1.5]
-OSC_FIT_SETTLE = 3e-9
-OSC_FIT_STOP = 8e-9
+OSC_FIT_SETTLE = 5e-9
+OSC_FIT_STOP = 10e-9
 PUMP_FIT_NAMES = ["up_main", "dn_main", "up_fast", "dn_fast"]
 
 # filter of cells/lpf.spice, for the model
 R_FILTER, C1_FILTER, C2_FILTER = 7e3, 34e-12, 2.3e-12
 
 VCTRL_MID = 1.25
-SAVED = ["pfd_ref", "pfd_fb", "vctrl", "selr", "ref1", "fb1", "up", "dn"]
+VCTRL_LOW, VCTRL_HIGH = 0.6, 1.9        # control window at tt, V
+SAVED = ["pfd_ref", "pfd_fb", "selr", "ref1", "fb1", "up", "dn"]
+COLUMNS = SAVED + ["vctrl"]
 
 _context = {}
 
@@ -49,9 +52,12 @@ def configure(header, netlist, root):
 
 
 def _preamble(title):
+    # Under trap the quadrature divider's HBT latches stop the run with 'timestep too
+    # small' within the first nanoseconds; second-order gear integrates them cleanly.
     return "\n".join([
         f"* {title}",
         _context["header"],
+        ".options method=gear maxord=2",
         f".include {_context['stdcells']}",
         _context["netlist"],
         "",
@@ -97,7 +103,7 @@ def oscillator_fit(band, voltages):
     for index, volts in enumerate(voltages):
         lines += [
             f"alter vctl dc={volts}",
-            f"tran 2p {OSC_FIT_STOP} 0 2p",
+            f"tran {STEP} {OSC_FIT_STOP} 0 {STEP}",
             "let tank = v(tp) - v(tn)",
             f"wrdata osc_fit_{index}.txt tank",
         ]
@@ -145,22 +151,43 @@ def pump_fit(vlock):
 
 # ---- Whole loop -------------------------------------------------------------------
 
-def reference_pwl(delay, stop, vdd):
-    """1 GHz square wave with 30 ps edges, its phase moved later by delay at T_JUMP."""
-    points = ["0 0"]
-    period = 1 / FREF
-    k = 0
-    while True:
-        start = 0.5e-9 + k * period
-        if start >= T_JUMP:
-            start += delay
-        if start + period > stop:
-            break
-        for t, v in ((start, 0), (start + EDGE, REF_SWING),
-                     (start + period / 2, REF_SWING), (start + period / 2 + EDGE, 0)):
-            points.append(f"{t:.6e} {v}")
-        k += 1
-    return "vref refsrc 0 PWL(" + " ".join(points) + ")\n"
+def reference_source():
+    """1 GHz square wave with 30 ps edges; its delay is moved during the run."""
+    width = 0.5 / FREF - EDGE
+    return (f"vref refsrc 0 PULSE(0 {REF_SWING} {REF_DELAY:.4e} {EDGE:.1e} {EDGE:.1e} "
+            f"{width:.4e} {1 / FREF:.4e})\n")
+
+
+def _pulse(delay):
+    width = 0.5 / FREF - EDGE
+    return f"[ 0 {REF_SWING} {delay} {EDGE:.1e} {EDGE:.1e} {width:.4e} {1 / FREF:.4e} ]"
+
+
+def alignment(error):
+    """Control lines that set the reference phase before the loop closes.
+
+    The run stops just before a reference edge, measures the feedback edge against the
+    received reference, and delays the reference source so that the feedback will be
+    late by `error` at loop close. The delay is taken in two halves, each stretching
+    a low phase of the source, so the receiver never sees a runt pulse.
+    """
+    return [
+        f"stop when time = {T_ALIGN:.5e}",
+        "tran_placeholder",
+        "meas tran t_ref when v(x1.ref1)={0.5 * vdd} rise=last",
+        "meas tran t_fb when v(x1.fb1)={0.5 * vdd} rise=last",
+        f"let shift = t_fb - t_ref - {error:.4e}",
+        f"let shift = shift - floor(shift / {1 / FREF:.4e}) * {1 / FREF:.4e}",
+        "echo reference_shift_s = $&shift",
+        f"let half_delay = {REF_DELAY:.4e} + shift / 2",
+        "alter @vref[pulse] = " + _pulse("$&half_delay"),
+        f"let next_stop = {T_ALIGN + 1 / FREF:.5e} + shift / 2",
+        "stop when time = $&next_stop",
+        "resume",
+        f"let full_delay = {REF_DELAY:.4e} + shift",
+        "alter @vref[pulse] = " + _pulse("$&full_delay"),
+        "resume",
+    ]
 
 
 def register_pwl(writes, vdd):
@@ -184,12 +211,13 @@ def register_pwl(writes, vdd):
         lines.append(f"va{bit} A{bit} 0 " + pwl([(a >> bit) & 1 for a, _ in writes]))
     for bit in range(16):
         lines.append(f"vd{bit} D{bit} 0 " + pwl([(d >> bit) & 1 for _, d in writes]))
-    # write enable: high in the middle 8 ns of each slot, so exactly one clk_l edge sees it
+    # write enable: high for most of each slot, whose edges fall midway between clk_l
+    # edges, so exactly one clk_l edge sees each write
     points = ["0 0"]
     for index in range(len(writes)):
-        t = T_WRITE + index * SLOT + 2e-9
+        t = T_WRITE + index * SLOT + 0.5e-9
         points += [f"{t:.4e} 0", f"{t + 50e-12:.4e} {vdd}",
-                   f"{t + 8e-9:.4e} {vdd}", f"{t + 8e-9 + 50e-12:.4e} 0"]
+                   f"{t + SLOT - 1e-9:.4e} {vdd}", f"{t + SLOT - 1e-9 + 50e-12:.4e} 0"]
     lines.append("vwe WE 0 PWL(" + " ".join(points) + ")")
     return "\n".join(lines) + "\n"
 
@@ -209,36 +237,55 @@ def echoed(text, names):
     return values if all(name in values for name in names) else None
 
 
-def lock_run(name, vlock, fast, delay, stop, vdd=None, hold_vctrl=False, power_window=None):
+def lock_run(name, vlock, fast, stop, error=None, vdd=None, hold_vctrl=False,
+             power_window=None, cp_code=None, band=None):
     vdd = vdd if vdd is not None else float(os.environ.get("SIGNOFF_VDD", "1.2"))
     control = CTRL_MANUAL | CTRL_START | (0 if fast else CTRL_FALLBACK)
-    writes = [(REG_CTRL, CTRL_MANUAL), (REG_BAND, BAND), (REG_CPCODE, CP_CODE),
+    writes = [(REG_CTRL, CTRL_MANUAL), (REG_BAND, BAND if band is None else band),
+              (REG_CPCODE, CP_CODE if cp_code is None else cp_code),
               (REG_FAST_TIME, FAST_TIME_CYCLES), (REG_CTRL, control)]
-    saved = " ".join(f"v(x1.{node})" for node in SAVED)
+    saved = " ".join(f"v(x1.{node})" for node in SAVED) + " v(VCTRL)"
     lines = [_preamble(f"lock_tt {name}"), f".include {_context['root'] / 'cells' / 'oroquad.spice'}",
              _supplies()]
     lines += [
-        reference_pwl(delay, stop, vdd),
+        reference_source(),
         "rref refsrc REFIN 50",
         f"vrst RST_N 0 PWL(0 0 {T_RESET:.4e} 0 {T_RESET + 50e-12:.4e} {vdd})",
         register_pwl(writes, vdd),
         "x1 REFIN IP IN QP QN RST_N WE A3 A2 A1 A0 D15 D14 D13 D12 D11 D10 D9 D8 D7 D6 D5 D4"
-        " D3 D2 D1 D0 LOCK LOL CALFAIL VDD VDDHV 0 oroquad",
+        " D3 D2 D1 D0 LOCK LOL CALFAIL VCTRL VDD VDDHV 0 oroquad",
         "xli1 IP 0 cparasitic c=50f", "xli2 IN 0 cparasitic c=50f",
         "xlq1 QP 0 cparasitic c=50f", "xlq2 QN 0 cparasitic c=50f",
-        f"vhold x1.vctrl 0 {vlock:.5f}" if hold_vctrl else "",
-        f".ic v(x1.vctrl)={vlock:.5f} v(x1.vc1)={vlock:.5f}"
-        " v(x1.tank_p)={vddhv+0.05} v(x1.tank_n)={vddhv-0.05}",
+        f"vhold VCTRL 0 {vlock:.5f}" if hold_vctrl else "",
+        _initial(vlock),
         ".control",
         "set num_threads=1",
         f"save {saved}" + (" i(vdd) i(vddhv)" if power_window else ""),
-        f"tran {STEP} {stop:.4e} 0 {STEP}",
+        *(_control_run(stop, error, vdd)),
         f"wrdata {name}.txt {saved}",
         *(_power_lines(power_window) if power_window else []),
         "rusage totcputime",
         ".endc", ".end", "",
     ]
     return "\n".join(lines)
+
+
+def _initial(vlock):
+    """The filter starts at the lock voltage. Under uic the kit capacitors' inner nodes
+    need their own values, or they pull VCTRL and VC1 to ground at the first step."""
+    nodes = ["VCTRL", "x1.vc1", "x1.xlpf.xc2.1", "x1.xlpf.xc1a.1", "x1.xlpf.xc1b.1",
+             "x1.xlpf.xc1c.1", "x1.xlpf.xc1d.1"]
+    values = " ".join(f"v({node})={vlock:.5f}" for node in nodes)
+    return f".ic {values} v(x1.tank_p)={{vddhv+0.05}} v(x1.tank_n)={{vddhv-0.05}}"
+
+
+def _control_run(stop, error, vdd):
+    run = f"tran {STEP} {stop:.4e} 0 {STEP} uic"
+    if error is None:
+        return [run]
+    lines = alignment(error)
+    lines[lines.index("tran_placeholder")] = run
+    return [line.replace("{0.5 * vdd}", f"{0.5 * vdd:.4f}") for line in lines]
 
 
 def _power_lines(window):

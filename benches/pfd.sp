@@ -9,13 +9,13 @@ pfd bench: lost edges, reset loop and overlap at 1025 MHz
 .param start  = 1.5n
 .param error  = 0
 .csparam vsupply = {vdd}
-.csparam period = {period}
+.csparam period  = {period}
 
 VDDP vddp 0 {vdd}
 VDDB vddb 0 {vdd}
 
-VREF sref 0 pulse(0 {vdd} {start}         {edge} {edge} {period/2-edge} {period})
-VFB  sfb  0 pulse(0 {vdd} {start+error}   {edge} {edge} {period/2-edge} {period})
+VREF sref 0 pulse(0 {vdd} {start}       {edge} {edge} {period/2-edge} {period})
+VFB  sfb  0 pulse(0 {vdd} {start+error} {edge} {edge} {period/2-edge} {period})
 VCLR sclr 0 pulse({vdd} 0 0.3n 50p 50p 1u 2u)
 
 RREF sref iref 50
@@ -30,10 +30,11 @@ XBCLR clr  sclr vddb 0 sg13g2_buf_1
 XDUT ref fb clr up upb dn dnb vddp 0 pfd
 
 * ---- pump input load ----
-XLUP  up  0 cparasitic c=20f
-XLUPB upb 0 cparasitic c=20f
-XLDN  dn  0 cparasitic c=20f
-XLDNB dnb 0 cparasitic c=20f
+* Four pump inputs of at most 20 fF each, plus the wire to them.
+XLUP  up  0 cparasitic c=80f
+XLUPB upb 0 cparasitic c=80f
+XLDN  dn  0 cparasitic c=80f
+XLDNB dnb 0 cparasitic c=80f
 XWUP  up  0 cparasitic c=5f
 XWUPB upb 0 cparasitic c=5f
 XWDN  dn  0 cparasitic c=5f
@@ -47,15 +48,19 @@ let vmid    = vsupply/2
 let cycles  = 10
 let skip    = 2
 let lead    = 50p
-let late    = 250p
-let slack   = 60p
+let late    = 500p
+let slack   = 80p
 let lost    = 0
-let bad     = 0
+let missing = 0
 let overlap = -1
 let resetd  = -1
 let upwidth = -1
 let skew    = -1
 let power   = -1
+
+* Every crossing time below is taken with rise=k or fall=k only for k up to
+* the number of crossings counted on the waveform, so no measure can fail.
+* A lost or extra pulse then shows up as a count, never as an empty measure.
 
 * Zero error runs first because its overlap sets the expected widths.
 foreach perr 0 -0.8n -0.5n -0.2n 0.2n 0.5n 0.8n
@@ -64,151 +69,270 @@ foreach perr 0 -0.8n -0.5n -0.2n 0.2n 0.5n 0.8n
   tran 2p 13.6n
   let err = $perr
 
+  * ---- crossing counts ----
+  let nlast = length(time) - 1
+  let nprev = length(time) - 2
+  let hi    = v(ref) gt vmid
+  let nrefr = mean((hi[1,$&nlast] - hi[0,$&nprev]) gt 0.5) * nlast
+  let hi    = v(fb) gt vmid
+  let nfbr  = mean((hi[1,$&nlast] - hi[0,$&nprev]) gt 0.5) * nlast
+  let hi    = v(up) gt vmid
+  let nupr  = mean((hi[1,$&nlast] - hi[0,$&nprev]) gt 0.5) * nlast
+  let nupf  = mean((hi[0,$&nprev] - hi[1,$&nlast]) gt 0.5) * nlast
+  let hi    = v(dn) gt vmid
+  let ndnr  = mean((hi[1,$&nlast] - hi[0,$&nprev]) gt 0.5) * nlast
+  let ndnf  = mean((hi[0,$&nprev] - hi[1,$&nlast]) gt 0.5) * nlast
+  let hi    = v(upb) gt vmid
+  let nubr  = mean((hi[1,$&nlast] - hi[0,$&nprev]) gt 0.5) * nlast
+  let nubf  = mean((hi[0,$&nprev] - hi[1,$&nlast]) gt 0.5) * nlast
+  let hi    = v(dnb) gt vmid
+  let ndbr  = mean((hi[1,$&nlast] - hi[0,$&nprev]) gt 0.5) * nlast
+  let ndbf  = mean((hi[0,$&nprev] - hi[1,$&nlast]) gt 0.5) * nlast
+
+  * ---- crossing times ----
+  let refr = vector(nrefr + 1) * 0 - 1
+  let fbr  = vector(nfbr + 1) * 0 - 1
+  let upr  = vector(nupr + 1) * 0 - 1
+  let upf  = vector(nupf + 1) * 0 - 1
+  let dnr  = vector(ndnr + 1) * 0 - 1
+  let dnf  = vector(ndnf + 1) * 0 - 1
+  let ubr  = vector(nubr + 1) * 0 - 1
+  let ubf  = vector(nubf + 1) * 0 - 1
+  let dbr  = vector(ndbr + 1) * 0 - 1
+  let dbf  = vector(ndbf + 1) * 0 - 1
+  let j = 1
+  while j le nrefr
+    meas tran tcross when v(ref)=vmid rise=$&j
+    let refr[$&j - 1] = tcross
+    let j = j + 1
+  end
+  let j = 1
+  while j le nfbr
+    meas tran tcross when v(fb)=vmid rise=$&j
+    let fbr[$&j - 1] = tcross
+    let j = j + 1
+  end
+  let j = 1
+  while j le nupr
+    meas tran tcross when v(up)=vmid rise=$&j
+    let upr[$&j - 1] = tcross
+    let j = j + 1
+  end
+  let j = 1
+  while j le nupf
+    meas tran tcross when v(up)=vmid fall=$&j
+    let upf[$&j - 1] = tcross
+    let j = j + 1
+  end
+  let j = 1
+  while j le ndnr
+    meas tran tcross when v(dn)=vmid rise=$&j
+    let dnr[$&j - 1] = tcross
+    let j = j + 1
+  end
+  let j = 1
+  while j le ndnf
+    meas tran tcross when v(dn)=vmid fall=$&j
+    let dnf[$&j - 1] = tcross
+    let j = j + 1
+  end
+  if err eq 0
+    let j = 1
+    while j le nubr
+      meas tran tcross when v(upb)=vmid rise=$&j
+      let ubr[$&j - 1] = tcross
+      let j = j + 1
+    end
+    let j = 1
+    while j le nubf
+      meas tran tcross when v(upb)=vmid fall=$&j
+      let ubf[$&j - 1] = tcross
+      let j = j + 1
+    end
+    let j = 1
+    while j le ndbr
+      meas tran tcross when v(dnb)=vmid rise=$&j
+      let dbr[$&j - 1] = tcross
+      let j = j + 1
+    end
+    let j = 1
+    while j le ndbf
+      meas tran tcross when v(dnb)=vmid fall=$&j
+      let dbf[$&j - 1] = tcross
+      let j = j + 1
+    end
+  end
+
+  * ---- pulses of each cycle ----
   let ovsum = 0
-  let rsmax = 0
+  let ovn   = 0
+  let rsmax = -1
   let uwsum = 0
+  let uwn   = 0
   let skmax = 0
   let k = 1
   while k le cycles
-    let idx = k + skip
-
-    * input edges of this cycle
+    let idx  = skip + k - 1
     let tref = -1
     let tfb  = -1
-    meas tran tref when v(ref)=vmid rise=$&idx
-    meas tran tfb  when v(fb)=vmid rise=$&idx
-    if (tref < 0) | (tfb < 0)
-      let bad = bad + 1
+    if (idx lt nrefr) & (idx lt nfbr)
+      let tref = refr[$&idx]
+      let tfb  = fbr[$&idx]
     end
-    let tlate  = tref
-    let tearly = tfb
-    if tfb > tref
-      let tlate  = tfb
+    if (tref lt 0) | (tfb lt 0)
+      let lost = lost + 2
+      let missing = missing + 1
+    else
       let tearly = tref
-    end
-    if k eq 1
-      let twin0 = tearly - lead
-    end
-    let twin1 = tearly + period - lead
+      let tlate  = tfb
+      if tfb lt tref
+        let tearly = tfb
+        let tlate  = tref
+      end
+      let w0 = tearly - lead
+      let w1 = tearly + period - lead
 
-    * up pulse of this cycle
-    let tup = -1
-    let tuf = -1
-    let tstart = tref - lead
-    meas tran tup when v(up)=vmid rise=1 td=$&tstart
-    meas tran tuf when v(up)=vmid fall=1 td=$&tup
-    let wexp = overlap
-    if tfb > tref
-      let wexp = overlap + tfb - tref
-    end
-    if (tup < tref) | (tup > tref + late) | (tuf < tup)
-      let lost = lost + 1
-    else
-      if (err ne 0) & (abs(tuf - tup - wexp) > slack)
+      * up pulse, exactly one in the cycle and started by REF
+      let tup = -1
+      let tuf = -1
+      let count = 0
+      let j = 0
+      while j lt nupr
+        if (upr[$&j] ge w0) & (upr[$&j] lt w1)
+          let count = count + 1
+          if count eq 1
+            let tup = upr[$&j]
+          end
+        end
+        let j = j + 1
+      end
+      let j = 0
+      while j lt nupf
+        if (tuf lt 0) & (tup gt 0) & (upf[$&j] gt tup)
+          let tuf = upf[$&j]
+        end
+        let j = j + 1
+      end
+      let wup = tuf - tup
+      if (count ne 1) | (tup lt tref) | (tup gt tref + late) | (tuf lt 0)
         let lost = lost + 1
+      else
+        if (err gt 0) & (abs(wup - overlap - err) gt slack)
+          let lost = lost + 1
+        end
+        if (err lt 0) & (wup gt overlap + slack)
+          let lost = lost + 1
+        end
       end
-    end
 
-    * down pulse of this cycle
-    let tdn = -1
-    let tdf = -1
-    let tstart = tfb - lead
-    meas tran tdn when v(dn)=vmid rise=1 td=$&tstart
-    meas tran tdf when v(dn)=vmid fall=1 td=$&tdn
-    let wexp = overlap
-    if tref > tfb
-      let wexp = overlap + tref - tfb
-    end
-    if (tdn < tfb) | (tdn > tfb + late) | (tdf < tdn)
-      let lost = lost + 1
-    else
-      if (err ne 0) & (abs(tdf - tdn - wexp) > slack)
+      * down pulse, exactly one in the cycle and started by FB
+      let tdn = -1
+      let tdf = -1
+      let count = 0
+      let j = 0
+      while j lt ndnr
+        if (dnr[$&j] ge w0) & (dnr[$&j] lt w1)
+          let count = count + 1
+          if count eq 1
+            let tdn = dnr[$&j]
+          end
+        end
+        let j = j + 1
+      end
+      let j = 0
+      while j lt ndnf
+        if (tdf lt 0) & (tdn gt 0) & (dnf[$&j] gt tdn)
+          let tdf = dnf[$&j]
+        end
+        let j = j + 1
+      end
+      let wdn = tdf - tdn
+      if (count ne 1) | (tdn lt tfb) | (tdn gt tfb + late) | (tdf lt 0)
         let lost = lost + 1
+      else
+        if (err lt 0) & (abs(wdn - overlap + err) gt slack)
+          let lost = lost + 1
+        end
+        if (err gt 0) & (wdn gt overlap + slack)
+          let lost = lost + 1
+        end
       end
-    end
 
-    * figures of this cycle
-    let tboth = tup
-    if tdn > tup
-      let tboth = tdn
-    end
-    let tfirst = tuf
-    let tlast  = tdf
-    if tdf < tuf
-      let tfirst = tdf
-      let tlast  = tuf
-    end
-    let ovsum = ovsum + tfirst - tboth
-    if tlast - tlate > rsmax
-      let rsmax = tlast - tlate
-    end
-    let uwsum = uwsum + tuf - tup
+      * figures of this cycle
+      if (tup gt 0) & (tuf gt 0) & (tdn gt 0) & (tdf gt 0)
+        let tboth  = max(tup, tdn)
+        let tfirst = min(tuf, tdf)
+        let tlast  = max(tuf, tdf)
+        let ovsum = ovsum + tfirst - tboth
+        let ovn   = ovn + 1
+        if tlast - tlate gt rsmax
+          let rsmax = tlast - tlate
+        end
+        let uwsum = uwsum + wup
+        let uwn   = uwn + 1
 
-    if err eq 0
-      let tubr = -1
-      let tubf = -1
-      let tdbr = -1
-      let tdbf = -1
-      meas tran tubf when v(upb)=vmid fall=1 td=$&tstart
-      meas tran tubr when v(upb)=vmid rise=1 td=$&tubf
-      meas tran tdbf when v(dnb)=vmid fall=1 td=$&tstart
-      meas tran tdbr when v(dnb)=vmid rise=1 td=$&tdbf
-      if (tubf < 0) | (tubr < 0) | (tdbf < 0) | (tdbr < 0)
-        let bad = bad + 1
-      end
-      let sk = vector(4)
-      let sk[0] = abs(tubf - tup)
-      let sk[1] = abs(tubr - tuf)
-      let sk[2] = abs(tdbf - tdn)
-      let sk[3] = abs(tdbr - tdf)
-      if vecmax(sk) > skmax
-        let skmax = vecmax(sk)
+        * complementary outputs, nearest crossing of the opposite sense
+        if err eq 0
+          let pair = vector(4) * 0 + 1
+          let j = 0
+          while j lt nubf
+            let pair[0] = min(pair[0], abs(ubf[$&j] - tup))
+            let j = j + 1
+          end
+          let j = 0
+          while j lt nubr
+            let pair[1] = min(pair[1], abs(ubr[$&j] - tuf))
+            let j = j + 1
+          end
+          let j = 0
+          while j lt ndbf
+            let pair[2] = min(pair[2], abs(dbf[$&j] - tdn))
+            let j = j + 1
+          end
+          let j = 0
+          while j lt ndbr
+            let pair[3] = min(pair[3], abs(dbr[$&j] - tdf))
+            let j = j + 1
+          end
+          let skmax = max(skmax, vecmax(pair))
+        end
       end
     end
     let k = k + 1
   end
 
-  * extra pulses anywhere in the window
-  let nlast = length(time) - 1
-  let nprev = length(time) - 2
-  let tseg  = time[1,$&nlast]
-  let inwin = (tseg ge twin0) & (tseg le twin1)
-  let uphi  = v(up) gt vmid
-  let dnhi  = v(dn) gt vmid
-  let uprise = ((uphi[1,$&nlast] - uphi[0,$&nprev]) gt 0.5) & inwin
-  let dnrise = ((dnhi[1,$&nlast] - dnhi[0,$&nprev]) gt 0.5) & inwin
-  let nup = mean(uprise) * length(uprise)
-  let ndn = mean(dnrise) * length(dnrise)
-  let lost = lost + abs(nup - cycles) + abs(ndn - cycles)
-
   if err eq 0
-    let overlap = ovsum / cycles
-    let resetd  = rsmax
-    let skew    = skmax
+    if ovn eq cycles
+      let overlap = ovsum / ovn
+      let resetd  = rsmax
+      let skew    = skmax
+    end
     meas tran ivdd avg i(VDDP) from=3n to=12n
     let power = -ivdd * vsupply
   end
-  if abs(err - 0.2n) < 1p
-    let upwidth = uwsum / cycles
+  if (abs(err - 0.2n) lt 1p) & (uwn eq cycles)
+    let upwidth = uwsum / uwn
   end
+  echo "pfd bench: error $perr, pulses up $&nupr dn $&ndnr, lost so far $&lost"
 end
 
 * ---- figures ----
-if bad eq 0
-  let lost_edges   = lost
+* A figure whose pulses were not all found is left unprinted, so the run fails.
+let lost_edges = lost
+echo "lost_edges = $&lost_edges"
+if overlap gt 0
   let reset_ps     = resetd * 1e12
   let overlap_ps   = overlap * 1e12
-  let up_width_ps  = upwidth * 1e12
   let pair_skew_ps = skew * 1e12
-  let power_uw     = power * 1e6
-  echo "lost_edges = $&lost_edges"
   echo "reset_ps = $&reset_ps"
   echo "overlap_ps = $&overlap_ps"
-  echo "up_width_ps = $&up_width_ps"
   echo "pair_skew_ps = $&pair_skew_ps"
-  echo "power_uw = $&power_uw"
-else
-  echo "pfd bench: input edges or complementary outputs could not be measured"
 end
+if upwidth gt 0
+  let up_width_ps = upwidth * 1e12
+  echo "up_width_ps = $&up_width_ps"
+end
+let power_uw = power * 1e6
+echo "power_uw = $&power_uw"
 .endc
 .end

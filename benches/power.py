@@ -28,7 +28,7 @@ def main():
     # open loop: the fallback runs every block in low-noise mode while a source holds
     # VCTRL at mid window, so the pumps push into the source instead of moving the loop
     stop = decks.T_CLOSE_EST + 10e-9 + WINDOW
-    deck = decks.lock_run("power", decks.VCTRL_MID, fast=False, delay=0.0, stop=stop,
+    deck = decks.lock_run("power", decks.VCTRL_MID, fast=False, stop=stop,
                           hold_vctrl=True, power_window=(stop - WINDOW, stop))
     (run_dir / "power.sp").write_text(deck)
     with open(run_dir / "power.log", "w") as log:

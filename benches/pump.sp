@@ -78,13 +78,18 @@ Vref  RREF 0 1
 set num_threads=1
 
 * ---- reference spur ----
+* The net charge of the main pump over the last 20 cycles, divided by icp,
+* is printed later as the static phase offset.
 * Kvco = 165 MHz/V is the plan's oscillator gain. It must be replaced by the
 * gain that the oscillator bench measures.
 let kvco = 165e6
 let fref = 1e9
 tran 4p 60n 0 5p
+meas tran qnet integ i(vam) from=40n to=60n
+let inet = qnet/20e-9
+set inet = "$&inet"
 if length(v(out)) > 1000
-  linearize v(out)
+  linearize v(out) v(vdd) vam#branch vup#branch vdn#branch
   let inwin = time ge 40e-9
   let weight = mean(inwin)
   let tm = mean(inwin*time)/weight
@@ -99,6 +104,20 @@ if length(v(out)) > 1000
   if ripple > 0
     let spur = 20*log10(kvco*ripple/(2*fref))
     echo "spur_dbc = $&spur"
+  end
+
+* ---- net charge and input charge ----
+* Each input drives four pumps, so the charge of one rising edge is divided
+* by four.
+  let tstep = time[1] - time[0]
+  let edge = (time ge 40.19e-9)*(time le 40.27e-9)
+  let cin_up = -mean(edge*vup#branch)*length(time)*tstep/v(vdd)[0]/4*1e15
+  let cin_dn = -mean(edge*vdn#branch)*length(time)*tstep/v(vdd)[0]/4*1e15
+  if cin_up > 0
+    echo "cin_up_ff = $&cin_up"
+  end
+  if cin_dn > 0
+    echo "cin_dn_ff = $&cin_dn"
   end
 end
 
@@ -153,6 +172,10 @@ if length(iupm) = 11
         echo "mismatch_fast_pct = $&mismatch_fast_pct"
         echo "mismatch_diff_pct = $&mismatch_diff_pct"
         echo "icp_ua = $&icp_ua"
+        if $?inet
+          let offset_ps = $inet*1e-9/iupm[5]*1e12
+          echo "offset_ps = $&offset_ps"
+        end
       end
     end
   end

@@ -11,6 +11,7 @@ VHV   vhv   0 {vddhv}
 VBIAS vbias 0 {vddhv}
 IIB   vbias ib 50u
 
+* VCTRL is held as the filter holds it, through C2.
 VCS vcs   0 0.6
 RCS vcs   vctrl 1k
 CCS vctrl 0 2.3p
@@ -48,14 +49,11 @@ let fhigh   = vector(16)
 let ampmin  = 10
 let vcemax  = 0
 let power   = -1
-let fmid    = -1
-let fk1     = -1
-let fk2     = -1
-let runs    = 0
 compose vfit values 0.9 1.1 1.25 1.4 1.6
 
-* One point: code and control voltage in, f (GHz) out. Every point runs
-* the same lines, so they sit in one loop over a list of jobs.
+* ---- job list ----
+* Bands at both window ends, then code 8 at mid, 1.0 and 1.5 V, then the
+* mid-band points for the model fit.
 let jobcode = vector(16*2 + 3 + 15)
 let jobvc   = vector(16*2 + 3 + 15)
 let n = 0
@@ -68,6 +66,7 @@ while c lt 16
   let n = n + 2
   let c = c + 1
 end
+let jmid = n
 let jobcode[n]   = 8
 let jobvc[n]     = vhigh/2
 let jobcode[n+1] = 8
@@ -116,7 +115,7 @@ while j lt n
     echo "error: no oscillation at code $&code, vctrl $&vcv"
   end
 
-  * swing and collector-emitter peak over the counted cycles
+  * swing and collector-emitter peak
   let vtmax = -1
   let vtmin = -1
   let vce   = v(tp) - v(xdut.em)
@@ -136,7 +135,7 @@ while j lt n
     end
   end
 
-  if j eq 32
+  if j eq jmid
     let ihv = 1
     meas tran ihv avg i(vhv) from=$&ta to=$&tb
     if ihv < 0
@@ -159,10 +158,10 @@ while k lt 16
 end
 let fmin = fhigh[15]
 let fmax = flow[0]
-let fmid = fres[32]
-let kvco = (fres[34] - fres[33])/0.5*1e3
+let fmid = fres[jmid]
+let kvco = (fres[jmid+2] - fres[jmid+1])/0.5*1e3
 
-* Smallest overlap of adjacent bands, as a share of the step between their centres.
+* Overlap of adjacent bands as a share of the step between their centres
 let overlap = 1e9
 let k = 0
 while k lt 15

@@ -29,11 +29,16 @@ XLS6 ps0h VDD PS0 GND sg13_hv_nmos w=2u l=0.45u
 XLS7 ps0l ps0h VDDHV VDDHV sg13_hv_pmos w=0.5u l=1u
 XLS8 ps0h ps0l VDDHV VDDHV sg13_hv_pmos w=0.5u l=1u
 
+XLH1 henl HEN GND GND sg13_hv_nmos w=2u l=0.45u
+XLH2 henh VDD HEN GND sg13_hv_nmos w=2u l=0.45u
+XLH3 henl henh VDDHV VDDHV sg13_hv_pmos w=0.5u l=1u
+XLH4 henh henl VDDHV VDDHV sg13_hv_pmos w=0.5u l=1u
+
 * PRE or PVC, ratioed. The long pMOS draws about 1 uA only while PRE or PVC is high.
 XLO1 vc1l PRE GND GND sg13_hv_nmos w=1u l=0.45u
 XLO2 vc1l PVC GND GND sg13_hv_nmos w=1u l=0.45u
 XLO3 vc1l GND VDDHV VDDHV sg13_hv_pmos w=0.5u l=20u   ; about 1 uA pull-up
-XLO4 vc1h vc1l GND GND sg13_hv_nmos w=1u l=0.45u
+XLO4 vc1h vc1l GND GND sg13_hv_nmos w=1u l=0.45u     ; inverter for the pMOS gate
 XLO5 vc1h vc1l VDDHV VDDHV sg13_hv_pmos w=1u l=0.45u
 
 * ---- tap ladder ----
@@ -45,7 +50,7 @@ XML1 foot HEN GND GND sg13_hv_nmos w=40u l=0.45u ng=4   ; footer, 1.14 V gate
 
 * ---- tap select ----
 * PS0 high selects the mid tap. Otherwise PS1 picks the low or the high tap.
-XMT1 tapx ps1l tap36 GND sg13_hv_nmos w=1u l=0.45u
+XMT1 tapx ps1l tap36 GND sg13_hv_nmos w=1u l=0.45u          ; gate load only
 XMT2 tapx ps1l tap64 VDDHV sg13_hv_pmos w=1u l=0.45u
 XMT3 ref ps0l tap50 VDDHV sg13_hv_pmos w=1u l=0.45u
 XMT4 ref ps0l tapx GND sg13_hv_nmos w=1u l=0.45u
@@ -54,26 +59,33 @@ XMT5 ref ps0h tapx VDDHV sg13_hv_pmos w=1u l=0.45u
 * ---- follower bias ----
 XMB1 pb pb VDDHV VDDHV sg13_hv_pmos w=4u l=1u     ; 10 uA reference
 XRB1 pb bsw GND rppd w=0.5u l=292u                ; 150 kohm
-XMB2 bsw HEN GND GND sg13_hv_nmos w=2u l=0.45u    ; HEN low leaves pb at VDDHV and all off
+XMB2 bsw HEN GND GND sg13_hv_nmos w=2u l=0.45u    ; bias branch off with HEN
+
+* ---- idle clamps ----
+* With HEN low, pb and out1 are clamped so that the output stage is hard off. Left
+* floating, they let the output node drift to VDDHV (3 nA into the filter at ff and
+* 125 C) and stall the operating point at -40 C.
+XMO1 pb   henh VDDHV VDDHV sg13_hv_pmos w=1u l=0.45u        ; clamps, off while HEN is high
+XMO2 out1 henl GND GND sg13_hv_nmos w=1u l=0.45u
 
 * ---- follower amplifier ----
 XMA1 tail pb VDDHV VDDHV sg13_hv_pmos w=8u l=1u        ; 20 uA tail
 XMA2 d1 fb tail VDDHV sg13_hv_pmos w=20u l=1u ng=2     ; pMOS pair for taps up to 1.68 V
 XMA3 out1 ref tail VDDHV sg13_hv_pmos w=20u l=1u ng=2
-XMA4 d1 d1 GND GND sg13_hv_nmos w=4u l=1u
+XMA4 d1 d1 GND GND sg13_hv_nmos w=4u l=1u             ; mirror, 1/30 of the output sink
 XMA5 out1 d1 GND GND sg13_hv_nmos w=4u l=1u
-XMA6 out out1 GND GND sg13_hv_nmos w=120u l=1u ng=12   ; sinks the pump current
-XMA7 out pb VDDHV VDDHV sg13_hv_pmos w=120u l=1u ng=12 ; 300 uA source, 100 uA out at ss_hot with margin
+XMA6 out out1 GND GND sg13_hv_nmos w=120u l=1u ng=12   ; sinks the source plus 100 uA
+XMA7 out pb VDDHV VDDHV sg13_hv_pmos w=120u l=1u ng=12 ; 290 uA source, 240 uA at ss_hot for 100 uA out
 XCC  out1 out cap_cmim w=55u l=55u                     ; Miller capacitor
 
 * ---- output and sense switches ----
 * The amplifier senses VCTRL behind its own switch while PRE is high, and VC1 otherwise,
 * so the switch resistance stays inside the loop.
-XSP1 out preh VCTRL GND sg13_hv_nmos w=40u l=0.45u ng=4
+XSP1 out preh VCTRL GND sg13_hv_nmos w=40u l=0.45u ng=4     ; 0.6 kohm worst, limits the step at a load change
 XSP2 out prel VCTRL VDDHV sg13_hv_pmos w=40u l=0.45u ng=4
-XSP3 out vc1h VC1 GND sg13_hv_nmos w=40u l=0.45u ng=4
+XSP3 out vc1h VC1 GND sg13_hv_nmos w=40u l=0.45u ng=4       ; keeps the C1 pole above the loop's unity gain
 XSP4 out vc1l VC1 VDDHV sg13_hv_pmos w=40u l=0.45u ng=4
-XSS1 fb preh VCTRL GND sg13_hv_nmos w=1u l=0.45u
+XSS1 fb preh VCTRL GND sg13_hv_nmos w=1u l=0.45u            ; sense only, carries no current
 XSS2 fb prel VCTRL VDDHV sg13_hv_pmos w=1u l=0.45u
 XSS3 fb prel VC1 GND sg13_hv_nmos w=1u l=0.45u
 XSS4 fb preh VC1 VDDHV sg13_hv_pmos w=1u l=0.45u

@@ -6,7 +6,7 @@
 
 .subckt oroquad REFIN IP IN QP QN RST_N WE A3 A2 A1 A0
 + D15 D14 D13 D12 D11 D10 D9 D8 D7 D6 D5 D4 D3 D2 D1 D0
-+ LOCK LOL CALFAIL VDD VDDHV GND
++ LOCK LOL CALFAIL VCTRL VDD VDDHV GND
 
 * ---- Bias --------------------------------------------------------------------
 xbias bias_en ib_vco ib_diviq ib_div1 ib_div2 ib_divd ib_c2c ib_obi ib_obq
@@ -14,7 +14,7 @@ xbias bias_en ib_vco ib_diviq ib_div1 ib_div2 ib_divd ib_c2c ib_obi ib_obq
 
 * ---- Oscillator and quadrature outputs ---------------------------------------
 xcoil tank_p tank_n VDDHV coil
-xvco tank_p tank_n vctrl band3 band2 band1 band0 ib_vco VDDHV GND vco
+xvco tank_p tank_n VCTRL band3 band2 band1 band0 ib_vco VDDHV GND vco
 xdiviq tank_p tank_n i_p i_n q_p q_n ib_diviq VDD GND div2_iq
 xobi i_p i_n IP IN ib_obi VDD GND outbuf
 xobq q_p q_n QP QN ib_obq VDD GND outbuf
@@ -42,6 +42,7 @@ xref4n ref4b ref4 VDD GND sg13g2_inv_1
 xselr selr selr_n ref4b fast div4_rstb VDD GND sg13g2_dfrbp_1
 xenr enr enr_n ref4b mux_en_r div4_rstb VDD GND sg13g2_dfrbp_1
 xenf enf enf_n ref4b mux_en_f div4_rstb VDD GND sg13g2_dfrbp_1
+xselb selr_pump selr VDD GND sg13g2_buf_4
 
 * ---- Mode muxes and detector -------------------------------------------------
 xmuxr ref1 ref4 selr enr pfd_ref VDD GND modemux
@@ -50,11 +51,11 @@ xpfd pfd_ref pfd_fb pfd_clr up upb dn dnb VDD GND pfd
 
 * ---- Pumps and filter --------------------------------------------------------
 xtie pump_on VDD GND sg13g2_tiehi
-xcpm up upb dn dnb vctrl pump_on cp4 cp3 cp2 cp1 cp0 ib_cp0 VDDHV VDD GND pump
-xcpf1 up upb dn dnb vctrl selr cp4 cp3 cp2 cp1 cp0 ib_cp1 VDDHV VDD GND pump
-xcpf2 up upb dn dnb vctrl selr cp4 cp3 cp2 cp1 cp0 ib_cp2 VDDHV VDD GND pump
-xcpf3 up upb dn dnb vctrl selr cp4 cp3 cp2 cp1 cp0 ib_cp3 VDDHV VDD GND pump
-xlpf vctrl vc1 pre pvc hold_en psel1 psel0 VDDHV VDD GND lpf
+xcpm up upb dn dnb VCTRL pump_on cp4 cp3 cp2 cp1 cp0 ib_cp0 VDDHV VDD GND pump
+xcpf1 up upb dn dnb VCTRL selr_pump cp4 cp3 cp2 cp1 cp0 ib_cp1 VDDHV VDD GND pump
+xcpf2 up upb dn dnb VCTRL selr_pump cp4 cp3 cp2 cp1 cp0 ib_cp2 VDDHV VDD GND pump
+xcpf3 up upb dn dnb VCTRL selr_pump cp4 cp3 cp2 cp1 cp0 ib_cp3 VDDHV VDD GND pump
+xlpf VCTRL vc1 pre pvc hold_en psel1 psel0 VDDHV VDD GND lpf
 
 * ---- Wire loads --------------------------------------------------------------
 xw1 tank_p GND cparasitic c=10f
@@ -67,7 +68,7 @@ xw7 fb1 GND cparasitic c=10f
 xw8 ref1 GND cparasitic c=10f
 xw9 pfd_ref GND cparasitic c=5f
 xw10 pfd_fb GND cparasitic c=5f
-xw11 vctrl GND cparasitic c=20f
+xw11 VCTRL GND cparasitic c=20f
 xw12 half_p GND cparasitic c=5f
 xw13 half_n GND cparasitic c=5f
 xw14 quarter_p GND cparasitic c=5f

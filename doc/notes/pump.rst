@@ -56,3 +56,80 @@ In the first bench, vectors made by let after an op were not found once a dc swe
 made a new plot, so alter and dc received empty arguments and the mismatch printed as
 200%. Values that cross analyses are now passed as shell variables, and the sweep
 results are read by plot name.
+
+Level-shifter swing following the bias current (open)
+------------------------------------------------------
+
+The shifter tails are mirrored from IB, and the bias current moves from about 36 uA at
+ss_hot to 67 uA at ff_cold. The on levels move with it. At ss_hot the down on level is
+too low and the sink drain sits near 0.2 V, while at ff_cold it is high enough to push the
+down steering device into triode at OUT = 0.6 V. Widening the down pair to 40 um and
+trimming its load resistor balanced the two, but signoff sim of benches/pump.sp still
+gives 1.31% mismatch at ss_hot (0.25% at tt, 0.81% at ff_cold). The fix still to be made
+is to set the shifter currents from a process-independent reference, for example a
+resistor of the same type as the loads, so that the levels no longer follow IB.
+
+Second cut: level-shifter levels set by resistors
+-------------------------------------------------
+
+The down level shifter was removed and the down steering pair is driven straight
+from DN and DNB, so its on level is VDD. The up shifter now has resistor tails of the
+same rppd type as its loads, which removes the IB spread from the levels. The tail
+voltage is still VDD less one hv Vgs (0.23 V at ss_hot, 0.30 V at tt, 0.39 V at
+ff_cold in op runs), so the up on level moves by about 0.3 V over the corners. The
+replica's up cascode therefore takes its gate from a copy of the conducting half
+rather than from VDD. With VDD on that gate, the replica source's drain sat 0.15 to
+0.2 V away from SP, and the DC sweep gave 1.4% of mismatch at ff_cold.
+
+Replica without an amplifier
+----------------------------
+
+The replica sink is now a cascoded diode fed by the replica source, so KCL sets its
+current and no loop amplifier is needed. The DC sweep at tt then showed the down
+current rising by about 0.6% per volt of OUT, from the finite output resistance of
+the short down steering device. Making the steering devices 0.6 um long lowered SN
+and made it worse (1.07%). The replica sink was made 0.5% wider instead, which centres
+the slope in the window.
+
+Up source out of headroom at ss_hot
+-----------------------------------
+
+At ss_hot, SP sat within 0.1 V of VDDHV with the up on level at 1.3 V, and the up
+current fell by 1% towards the top of the window (DC sweep, 1.9% mismatch). The up
+source and its replica were widened to 640 um and 128 um, and the up loads lengthened
+by 10% to lower the on level. The sweep then gave 0.70% at ss_hot.
+
+Up pulses not delivered through the coupling capacitors
+-------------------------------------------------------
+
+A scratch transient with OUT forced to VDDHV/2 and only UP pulsing (90 ps at 1 GHz)
+delivered 1.6 fC a cycle against 8.1 fC for DN alone. With the DC swing at 1.0 V, a
+pulse moves each gate by the capacitive step only, while the opposite gate starts a
+full DC swing away, so the pair was left nearly balanced. The coupling capacitors
+cannot grow much because of the input capacitance. The DC swing was cut to 0.8 V,
+the up steering devices narrowed from 24 um to 20 um, and the capacitors set to
+6.8 um square. Up alone then gives 7.9 fC and the net charge with both pulsing is
+-0.08 fC a cycle (0.7 ps) at tt.
+
+Off up switch opened by the dump in the held down state
+-------------------------------------------------------
+
+The five-device dump follower was replaced by a complementary source-follower pair
+from OUT. With DN held, the up current steered to the dump drove it through the pMOS
+follower to VDDHV, SP followed, and the off up switch, whose gate was now only 0.6 V
+below the rail, carried part of the current into OUT. The DC sweep gave 2.3% at tt
+and 18.8% at ff_cold. The pMOS device now takes its gate from VDD, so it clamps the
+dump near VDD + |Vgs| and the off switch keeps its margin.
+
+Net charge differs between a forced and a free control voltage (open)
+---------------------------------------------------------------------
+
+The pump bench prints offset_ps, the main pump's net charge over the last 20 cycles of
+the spur transient divided by icp. With OUT free on the filter it gives -2.1 ps at
+tt, -34 ps at ss_hot and -59 ps at ff_cold (net up charge). The same deck at ff_cold
+with OUT held by the forcing source gives +0.78 fC a cycle, about +5 ps (net down
+charge), and the down input charge rises from 14.5 fF to 21.7 fF when OUT is free.
+The cause was not found. The coupling capacitors were sized from held-OUT runs at
+tt only, so the up and down pulse charges are not yet matched over corners. The
+level-shifter swing still follows VDD less one Vgs, which changes the up pulse
+charge from corner to corner, and that is the first thing to check.

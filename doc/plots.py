@@ -1,0 +1,99 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# plots.py  datasheet figures from recorded runs
+# ------------------------------------------------------------------------------
+# Generates doc/img/tuning_tt.png (fresh oscillator runs at tt, schematic) and
+# doc/img/lock_tt.png (from the newest lock_tt run's lock_tt.npz under build/).
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+import matplotlib                                      # noqa: E402
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt                        # noqa: E402
+
+from benches import oroquad_decks as decks             # noqa: E402
+from benches.lock_full import cells, header            # noqa: E402
+from model import measure                              # noqa: E402
+
+IMAGES = ROOT / "doc" / "img"
+VOLTAGES = [0.6, 0.95, 1.25, 1.55, 1.9]
+
+
+# ---- Tuning curves ----------------------------------------------------------------
+
+def tuning():
+    work = ROOT / "build" / "plots"
+    work.mkdir(parents=True, exist_ok=True)
+    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    (work / ".spiceinit").write_text("set ng_nomodcheck\n" + "".join(
+        f"osdi {pdk}/ihp-sg13g2/libs.tech/ngspice/osdi/{name}.osdi\n"
+        for name in ("mosvar", "psp103", "psp103_nqs", "r3_cmc")))
+    decks.configure(header(), cells(), ROOT)
+    curves = {}
+    for band in range(16):
+        deck = decks.oscillator_fit(band, VOLTAGES)
+        path = work / f"tune_{band}.sp"
+        path.write_text(deck)
+        subprocess.run(["ngspice", "-b", path.name], cwd=work, check=True,
+                       stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT,
+                       env=dict(os.environ, SPICE_USERINIT_DIR=str(work)))
+        frequencies = []
+        for index in range(len(VOLTAGES)):
+            t, v = measure.read_wrdata(work / f"osc_fit_{index}.txt", ["tank"])["tank"]
+            rising = measure.edges(t, v, 0.0)
+            frequencies.append(measure.frequency(rising[rising > decks.OSC_FIT_SETTLE]) / 1e9)
+        curves[band] = frequencies
+    figure, axis = plt.subplots(figsize=(5, 3.6), dpi=110)
+    for band, frequencies in curves.items():
+        axis.plot(VOLTAGES, frequencies, marker=".", linewidth=1, label=str(band))
+    axis.axhspan(7.8, 8.2, color="0.9")
+    axis.set_xlabel("VCTRL (V)")
+    axis.set_ylabel("frequency (GHz)")
+    axis.set_title("Oscillator bands at tt (schematic, doc/plots.py)", fontsize=9)
+    axis.legend(ncol=4, fontsize=5, title="band", title_fontsize=6)
+    figure.tight_layout()
+    figure.savefig(IMAGES / "tuning_tt.png")
+
+
+# ---- Lock transient ---------------------------------------------------------------
+
+def lock():
+    found = sorted((ROOT / "build").glob("signoff/**/lock_tt.npz"), key=os.path.getmtime)
+    if not found:
+        sys.exit("plots: no lock_tt.npz under build/; run make lock first")
+    data = np.load(found[-1])
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(5.5, 4.6), dpi=110, sharex=True)
+    for name, colour in (("switched", "tab:blue"), ("fallback", "tab:orange")):
+        times = data[f"{name}_times"]
+        start = times[0]
+        top.plot((times - start) * 1e6, data[f"{name}_errors"] * 1e12, color=colour,
+                 linewidth=1, label=f"{name}, transistors")
+        model_times = data[f"{name}_model_times"]
+        top.plot((model_times - model_times[0]) * 1e6, data[f"{name}_model_errors"] * 1e12,
+                 color=colour, linewidth=0.8, linestyle="--", label=f"{name}, model")
+        t = data[f"{name}_vctrl_t"]
+        bottom.plot((t - start) * 1e6, data[f"{name}_vctrl_v"], color=colour, linewidth=0.8)
+    top.axhspan(-10, 10, color="0.9")
+    top.set_ylabel("phase error (ps)")
+    top.legend(fontsize=6)
+    top.set_title(f"lock_tt at tt ({found[-1].parent.name} run)", fontsize=9)
+    bottom.set_ylabel("VCTRL (V)")
+    bottom.set_xlabel("time after loop close (us)")
+    figure.tight_layout()
+    figure.savefig(IMAGES / "lock_tt.png")
+
+
+if __name__ == "__main__":
+    IMAGES.mkdir(parents=True, exist_ok=True)
+    which = sys.argv[1:] or ["tuning", "lock"]
+    if "tuning" in which:
+        tuning()
+    if "lock" in which:
+        lock()
