@@ -5,9 +5,15 @@ PYTHON  ?= python3
 CONFIG  := signoff/oroquad.toml
 STAMP   := $(shell date -u +%Y%m%d-%H%M%S)
 
-.PHONY: all rtl test unit signoff pending lock lock-full crossings plots flow clean
+.PHONY: all setup rtl test unit signoff pending lock lock-full crossings plots flow clean
 
 all: rtl
+
+# ---- Set-up --------------------------------------------------------------------
+setup:
+	$(PYTHON) -m pip install -q -r requirements.txt
+	@for tool in ngspice iverilog vvp yosys signoff; do \
+	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 
 # ---- Logic ---------------------------------------------------------------------
 rtl: rtl/build/oroquad_cosim.vvp
@@ -16,7 +22,7 @@ rtl/build/oroquad_cosim.vvp: $(wildcard rtl/*.sv)
 	$(MAKE) -C rtl
 
 # ---- Tests ---------------------------------------------------------------------
-test: rtl unit signoff pending
+test: setup rtl unit signoff pending
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -30,11 +36,11 @@ pending:
 
 # ---- Recorded runs ---------------------------------------------------------------
 # Each long run leaves its log under runs/, whatever its outcome.
-lock: rtl
+lock: setup rtl
 	mkdir -p runs
 	signoff sim $(CONFIG) lock_tt --corner tt 2>&1 | tee runs/lock-$(STAMP).log
 
-lock-full: rtl
+lock-full: setup rtl
 	mkdir -p runs
 	$(PYTHON) benches/lock_full.py 2>&1 | tee runs/lock-full-$(STAMP).log
 

@@ -114,6 +114,7 @@ def oscillator_fit(band, voltages):
 # ---- Pump fit -----------------------------------------------------------------------
 
 def pump_fit(vlock):
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
     code = [f"vc{b} c{b} 0 {'{vdd}' if (CP_CODE >> b) & 1 else '0'}" for b in range(5)]
     lines = [_preamble("pump fit for lock_tt"), _supplies()]
     lines += [
@@ -134,15 +135,15 @@ def pump_fit(vlock):
         "xfast up upb dn dnb out2 en c4 c3 c2 c1 c0 ib_cp1 VDDHV VDD 0 pump",
         ".control",
         "set num_threads=1",
-        "alter vup dc={vdd}", "alter vupb dc=0",
+        f"alter vup dc={vdd}", "alter vupb dc=0",
         "op",
-        "let up_main = -i(vout)", "let up_fast = -i(vout2)",
-        "alter vup dc=0", "alter vupb dc={vdd}", "alter vdn dc={vdd}", "alter vdnb dc=0",
-        "op",
-        "let dn_main = i(vout)", "let dn_fast = i(vout2)",
+        "let up_main = i(vout)", "let up_fast = i(vout2)",
         "echo up_main = $&up_main",
-        "echo dn_main = $&dn_main",
         "echo up_fast = $&up_fast",
+        "alter vup dc=0", f"alter vupb dc={vdd}", f"alter vdn dc={vdd}", "alter vdnb dc=0",
+        "op",
+        "let dn_main = -i(vout)", "let dn_fast = -i(vout2)",
+        "echo dn_main = $&dn_main",
         "echo dn_fast = $&dn_fast",
         ".endc", ".end", "",
     ]
