@@ -135,15 +135,70 @@ foreach net ref1 fb1 ref4 fb4 selr enr pfd_ref pfd_fb
 end
 
 * ---- Windows -----------------------------------------------------------------
-let tol    = 150p
-let runt   = 300p
-let close1 = rsenr[0]
+let tol     = 50p
+let runt    = 300p
+let close1  = rsenr[0]
+let faststart = rsselr[0] + 2n
 let fastend = fsselr[0]
 let lnstart = fastend + 4n
-let tb0    = 36n
-let tb1    = 188.75n
-let close2 = 192.27n
-let bad    = 0
+let tb0     = 36n
+let tb1     = 188.75n
+let close2  = 192.27n
+let bad     = 0
+
+* ---- Mode changes in the sweep -----------------------------------------------
+* evt is the SEL edge, evd 1 for an entry, evq the reference D4 rising edge t0
+* before the REF4 falling edge that clocked it.
+let evt = vector(nselr + mselr + 1)*0
+let evd = vector(nselr + mselr + 1)*0
+let evq = vector(nselr + mselr + 1)*0
+let nev = 0
+if tend > close2
+  let jr = 0
+  let jf = 0
+  while jr < nselr or jf < mselr
+    let pick = 0
+    if jf ge mselr
+      let pick = 1
+    else
+      if jr < nselr
+        if rsselr[jr] < fsselr[jf]
+          let pick = 1
+        end
+      end
+    end
+    if pick > 0.5
+      let ts = rsselr[jr]
+      let jr = jr + 1
+    else
+      let ts = fsselr[jf]
+      let jf = jf + 1
+    end
+    if ts > tb0 and ts < tb1
+      let k = 0
+      while k < mref4 - 1
+        if fsref4[k+1] < ts
+          let k = k + 1
+        else
+          break
+        end
+      end
+      let tf = fsref4[k]
+      let k = 0
+      while k < nref4 - 1
+        if rsref4[k+1] < tf
+          let k = k + 1
+        else
+          break
+        end
+      end
+      let evt[nev] = ts
+      let evd[nev] = pick
+      let evq[nev] = rsref4[k]
+      let nev = nev + 1
+    end
+  end
+end
 
 * ---- Each copy ---------------------------------------------------------------
 let side = 0
@@ -168,13 +223,15 @@ while side < 2
     let nyf = mpfd_fb
   end
 
-* delay from the clock edge to Y, fast mode and then eight low-noise edges
+* delays to Y from the last clock edge and from the last D4 edge
   let sumfast = 0
+  let sumd4 = 0
   let nfast = 0
   let sumln = 0
   let nln = 0
   let iy = 0
   let ic = 0
+  let iq = 0
   while iy < ny
     let ty = y[iy]
     while ic < nc - 1
@@ -184,8 +241,16 @@ while side < 2
         break
       end
     end
-    if ty > close1 and ty < fastend
+    while iq < nq - 1
+      if q[iq+1] < ty
+        let iq = iq + 1
+      else
+        break
+      end
+    end
+    if ty > faststart and ty < fastend
       let sumfast = sumfast + ty - c[ic]
+      let sumd4 = sumd4 + ty - q[iq]
       let nfast = nfast + 1
     end
     if ty > lnstart and nln < 8
@@ -194,21 +259,84 @@ while side < 2
     end
     let iy = iy + 1
   end
+  let dfast = sumfast/max(nfast, 1)
+  let dq = sumd4/max(nfast, 1)
+  let dln = sumln/max(nln, 1)
   if side = 0
-    let dfastr = sumfast/max(nfast, 1)
-    let dlnr = sumln/max(nln, 1)
+    let dfastr = dfast
+    let dlnr = dln
     let okr = (nfast ge 2) and (nln eq 8)
   else
-    let dfastf = sumfast/max(nfast, 1)
-    let dlnf = sumln/max(nln, 1)
+    let dfastf = dfast
+    let dlnf = dln
     let okf = (nfast ge 2) and (nln eq 8)
   end
 
   if tend > close2
 
-* expected sequence: a clock edge passes in low-noise mode, and in fast mode only
-* when D4 rose on the edge before it. The mode is SEL as found at the copy's own
-* D4 rising edge. Each extra or missing edge counts one.
+* the copy's own t0 (D4 edge nearest the reference t0) and the clock edge under it
+    let kev = vector(nev + 1)*0
+    let jev = vector(nev + 1)*0
+    let ie = 0
+    while ie < nev
+      let j = 0
+      while j < nq - 1
+        if abs(q[j+1] - evq[ie]) < abs(q[j] - evq[ie])
+          let j = j + 1
+        else
+          break
+        end
+      end
+      let ik = 0
+      while ik < nc - 1
+        if c[ik+1] < q[j]
+          let ik = ik + 1
+        else
+          break
+        end
+      end
+      let jev[ie] = j
+      let kev[ie] = ik
+      let ie = ie + 1
+    end
+
+* expected sequence: a D1 edge passes in low-noise mode, which starts or ends at
+* t0+3T, and a D4 edge in fast mode, which starts or ends at t0+4T
+    let pc = vector(nc + 1)*0
+    let ie = 0
+    let mode = 1
+    let ik = 0
+    while ik < nc
+      while ie < nev
+        if kev[ie] + 3 le ik
+          let mode = 1 - evd[ie]
+          let ie = ie + 1
+        else
+          break
+        end
+      end
+      let pc[ik] = mode
+      let ik = ik + 1
+    end
+    let pq = vector(nq + 1)*0
+    let ie = 0
+    let mode = 0
+    let j = 0
+    while j < nq
+      while ie < nev
+        if jev[ie] + 1 le j
+          let mode = evd[ie]
+          let ie = ie + 1
+        else
+          break
+        end
+      end
+      let pq[j] = mode
+      let j = j + 1
+    end
+
+* Y edges are matched in time order to the passing D1 and D4 edges plus their own
+* delays; every unmatched edge on either side counts one
     let iy = 0
     while iy < ny - 1
       if y[iy] < tb0
@@ -217,88 +345,58 @@ while side < 2
         break
       end
     end
-    let ic = 0
-    while ic < nc - 1
-      if c[ic+1] < y[iy]
-        let ic = ic + 1
-      else
-        break
-      end
-    end
-    let delta = y[iy] - c[ic]
-    let kq = vector(nq + 1)*0
-    let sq = vector(nq + 1)*0
-    let ic = 0
+    let ik = 0
     let j = 0
-    while j < nq
-      while ic < nc - 1
-        if c[ic+1] < q[j]
-          let ic = ic + 1
-        else
-          break
-        end
+    while ik < nc or j < nq
+      let ect = 1
+      let eqt = 1
+      if ik < nc
+        let ect = c[ik] + dln
       end
-      let kq[j] = ic
-      let tq = q[j]
-      meas tran selq find v(selr) at=$&tq > /dev/null
-      let sq[j] = selq gt vth
-      let j = j + 1
-    end
-    let i = 0
-    while i < nc - 1
-      if c[i] < tb0
-        let i = i + 1
+      if j < nq
+        let eqt = q[j] + dq
+      end
+      if ect < eqt
+        let ex = ect
+        let pass = pc[ik]
+        let ik = ik + 1
       else
-        break
+        let ex = eqt
+        let pass = pq[j]
+        let j = j + 1
       end
-    end
-    let jq = -1
-    while i < nc
-      if c[i] > tb1
-        break
-      end
-      while jq < nq - 1
-        if kq[jq+1] < i
-          let jq = jq + 1
-        else
-          break
+      if ex > tb0 and ex < tb1 and pass > 0.5
+        while iy < ny
+          if y[iy] < ex - tol
+            let bad = bad + 1
+            let iy = iy + 1
+          else
+            break
+          end
         end
-      end
-      let pass = 1
-      if jq ge 0
-        if sq[jq] > 0.5 and kq[jq] < i - 1
-          let pass = 0
+        let hit = 0
+        if iy < ny
+          if y[iy] < ex + tol
+            let hit = 1
+          end
         end
-      end
-      let e = c[i] + delta
-      while iy < ny
-        if y[iy] < e - tol
-          let bad = bad + 1
+        if hit > 0.5
           let iy = iy + 1
         else
-          break
-        end
-      end
-      let hit = 0
-      if iy < ny
-        if y[iy] < e + tol
-          let hit = 1
-        end
-      end
-      if hit > 0.5
-        if pass < 0.5
           let bad = bad + 1
         end
+      end
+    end
+    while iy < ny
+      if y[iy] < tb1
+        let bad = bad + 1
         let iy = iy + 1
       else
-        if pass > 0.5
-          let bad = bad + 1
-        end
+        break
       end
-      let i = i + 1
     end
 
-* runt pulses
+* runt pulses and runt gaps
     let j = 0
     let jf = 0
     while j < ny
@@ -312,6 +410,11 @@ while side < 2
         end
         if yf[jf] - y[j] < runt
           let bad = bad + 1
+        end
+        if j > 0
+          if yf[jf-1] > y[j-1] and y[j] - yf[jf-1] < runt
+            let bad = bad + 1
+          end
         end
       end
       let j = j + 1
@@ -329,37 +432,55 @@ while side < 2
       let j = j + 1
     end
 
-* first edge of the new mode after each SEL change: a 4 ns gap after an entry,
-* a 1 ns gap after a return
-    let ev = vector(nselr + mselr + 1)*0 - 1
-    let n = 0
-    let j = 0
-    while j < nselr + mselr
-      if j < nselr
-        let ts = rsselr[j]
-      else
-        let ts = fsselr[j - nselr]
+* switching edge of each change, as a clock edge count from t0: the first D1 edge
+* after a return, and the last D1 and first D4 edges of an entry (100 k + m)
+    let ev = vector(nev + 1)*0 - 1
+    let ie = 0
+    while ie < nev
+      let j0 = jev[ie]
+      let j4 = j0 + 1
+      let t0 = q[j0]
+      let k = 0
+      while k < ny - 1
+        if y[k] < t0 + 0.5n
+          let k = k + 1
+        else
+          break
+        end
       end
-      if ts > tb0 and ts < tb1 - 6n
-        let k = 1
-        while k < ny
-          if y[k] > ts
-            let gap = y[k] - y[k-1]
-            if j < nselr and gap > 2.5n
-              break
-            end
-            if j ge nselr and gap < 1.5n
+      if evd[ie] > 0.5
+        while k < ny - 1
+          let gap = abs(y[k] - dq - q[j4])
+          if gap > tol and y[k] < q[j4]
+            let k = k + 1
+          else
+            break
+          end
+        end
+      end
+      if y[k] > t0 + 0.5n and k > 0
+        let ik = kev[ie]
+        while ik < nc - 1
+          if c[ik+1] < y[k]
+            let ik = ik + 1
+          else
+            break
+          end
+        end
+        let ev[ie] = ik - kev[ie]
+        if evd[ie] > 0.5
+          let ik = kev[ie]
+          while ik < nc - 1
+            if c[ik+1] < y[k-1]
+              let ik = ik + 1
+            else
               break
             end
           end
-          let k = k + 1
+          let ev[ie] = ev[ie] + 100*(ik - kev[ie] + 10)
         end
-        if k < ny
-          let ev[n] = y[k]
-        end
-        let n = n + 1
       end
-      let j = j + 1
+      let ie = ie + 1
     end
 
 * first edge after the last release
@@ -392,18 +513,17 @@ if okr and okf
   echo "skew_ps = $&skew"
 end
 if tend > close2
-* events are matched in order, and a copy that finds no edge counts as split
   let split = 0
-  let j = 0
-  while j < n
-    if evr[j] < 0 or evf[j] < 0 or abs(evr[j] - evf[j]) > 0.5n
+  let ie = 0
+  while ie < nev
+    if evr[ie] < 0 or evf[ie] < 0 or evr[ie] ne evf[ie]
       let split = split + 1
     end
-    let j = j + 1
+    let ie = ie + 1
   end
   echo "runts = $&bad"
   echo "split_edges = $&split"
-  echo "mode_changes = $&n"
+  echo "mode_changes = $&nev"
   if firstr > 0 and firstf > 0
     let start = abs(firstf - firstr)*1e12
     echo "div4_start_ps = $&start"

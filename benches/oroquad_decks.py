@@ -238,16 +238,39 @@ def echoed(text, names):
     return values if all(name in values for name in names) else None
 
 
+OSCILLATOR_CHAIN = ("xcoil", "xvco", "xdiviq", "xobi", "xobq", "xdiv1", "xdivd", "xdiv2",
+                    "xc2c", "xw1 ", "xw2 ", "xw3 ", "xw4 ", "xw5 ", "xw6 ", "xw12", "xw13",
+                    "xw14", "xw15")
+
+
+def behavioural_top(vlock, kvco):
+    """The top level with the oscillator and its divider chain replaced by the
+    behavioural model fitted at the corner, as subcircuit oroquad."""
+    lines = []
+    for line in (_context["root"] / "cells" / "oroquad.spice").read_text().splitlines():
+        if line.lower().startswith(OSCILLATOR_CHAIN):
+            continue
+        lines.append(line)
+        if line.startswith("* ---- Oscillator and quadrature outputs"):
+            lines.append(f"xosc VCTRL fb1 VDD GND osc_fb f0={N_LOW_NOISE * FREF:.6e} "
+                         f"v0={vlock:.5f} kvco={kvco:.5e}")
+    behavioural = (_context["root"] / "benches" / "behavioural" / "osc_fb.spice").read_text()
+    return behavioural + "\n" + "\n".join(lines) + "\n"
+
+
 def lock_run(name, vlock, fast, stop, error=None, vdd=None, hold_vctrl=False,
-             power_window=None, cp_code=None, band=None):
+             power_window=None, cp_code=None, band=None, behavioural_kvco=None):
     vdd = vdd if vdd is not None else float(os.environ.get("SIGNOFF_VDD", "1.2"))
     control = CTRL_MANUAL | CTRL_START | (0 if fast else CTRL_FALLBACK)
     writes = [(REG_CTRL, CTRL_MANUAL), (REG_BAND, BAND if band is None else band),
               (REG_CPCODE, CP_CODE if cp_code is None else cp_code),
               (REG_FAST_TIME, FAST_TIME_CYCLES), (REG_CTRL, control)]
     saved = " ".join(f"v(x1.{node})" for node in SAVED) + " v(VCTRL)"
-    lines = [_preamble(f"lock_tt {name}"), f".include {_context['root'] / 'cells' / 'oroquad.spice'}",
-             _supplies()]
+    if behavioural_kvco is None:
+        top = f".include {_context['root'] / 'cells' / 'oroquad.spice'}"
+    else:
+        top = behavioural_top(vlock, behavioural_kvco)
+    lines = [_preamble(f"lock_tt {name}"), top, _supplies()]
     lines += [
         reference_source(),
         "rref refsrc REFIN 50",
@@ -258,7 +281,7 @@ def lock_run(name, vlock, fast, stop, error=None, vdd=None, hold_vctrl=False,
         "xli1 IP 0 cparasitic c=50f", "xli2 IN 0 cparasitic c=50f",
         "xlq1 QP 0 cparasitic c=50f", "xlq2 QN 0 cparasitic c=50f",
         f"vhold VCTRL 0 {vlock:.5f}" if hold_vctrl else "",
-        _initial(vlock),
+        _initial(vlock, tank=behavioural_kvco is None),
         ".control",
         "set num_threads=1",
         f"save {saved}" + (" i(vdd) i(vddhv)" if power_window else ""),
@@ -271,13 +294,15 @@ def lock_run(name, vlock, fast, stop, error=None, vdd=None, hold_vctrl=False,
     return "\n".join(lines)
 
 
-def _initial(vlock):
+def _initial(vlock, tank=True):
     """The filter starts at the lock voltage. Under uic the kit capacitors' inner nodes
     need their own values, or they pull VCTRL and VC1 to ground at the first step."""
     nodes = ["VCTRL", "x1.vc1", "x1.xlpf.xc2.1", "x1.xlpf.xc1a.1", "x1.xlpf.xc1b.1",
              "x1.xlpf.xc1c.1", "x1.xlpf.xc1d.1"]
     values = " ".join(f"v({node})={vlock:.5f}" for node in nodes)
-    return f".ic {values} v(x1.tank_p)={{vddhv+0.05}} v(x1.tank_n)={{vddhv-0.05}}"
+    if tank:
+        values += " v(x1.tank_p)={vddhv+0.05} v(x1.tank_n)={vddhv-0.05}"
+    return f".ic {values}"
 
 
 def _control_run(stop, error, vdd):

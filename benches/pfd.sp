@@ -30,11 +30,12 @@ XBCLR clr  sclr vddb 0 sg13g2_buf_1
 XDUT ref fb clr up upb dn dnb vddp 0 pfd
 
 * ---- pump input load ----
-* Four pump inputs of at most 20 fF each, plus the wire to them.
-XLUP  up  0 cparasitic c=80f
-XLUPB upb 0 cparasitic c=80f
-XLDN  dn  0 cparasitic c=80f
-XLDNB dnb 0 cparasitic c=80f
+* Four pump inputs of about 5 fF each (the pump's input inverters, from the pump
+* bench's cin figures), plus the wire to them.
+XLUP  up  0 cparasitic c=20f
+XLUPB upb 0 cparasitic c=20f
+XLDN  dn  0 cparasitic c=20f
+XLDNB dnb 0 cparasitic c=20f
 XWUP  up  0 cparasitic c=5f
 XWUPB upb 0 cparasitic c=5f
 XWDN  dn  0 cparasitic c=5f

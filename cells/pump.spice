@@ -3,18 +3,27 @@
 * ------------------------------------------------------------------------------
 .subckt pump UP UPB DN DNB OUT EN C4 C3 C2 C1 C0 IB VDDHV VDD GND
 
-* ---- input inverters ----
-* Four pumps hang on each detector output, so each pump takes its inputs through one
-* small inverter. Each inverter drives the opposite phase, so the core sees the
-* detector's sense again, one matched stage later.
-XIU1  upi   UPB VDD VDD sg13_lv_pmos w=2u l=0.13u
-XIU2  upi   UPB GND GND sg13_lv_nmos w=1u l=0.13u
-XIU3  upbi  UP  VDD VDD sg13_lv_pmos w=2u l=0.13u
-XIU4  upbi  UP  GND GND sg13_lv_nmos w=1u l=0.13u
-XID1  dni   DNB VDD VDD sg13_lv_pmos w=2u l=0.13u
-XID2  dni   DNB GND GND sg13_lv_nmos w=1u l=0.13u
-XID3  dnbi  DN  VDD VDD sg13_lv_pmos w=2u l=0.13u
-XID4  dnbi  DN  GND GND sg13_lv_nmos w=1u l=0.13u
+* ---- input buffers ----
+* Four pumps hang on each detector output, so each pump takes its inputs through a
+* small buffer of two inverters. The second stage is strong because the up level
+* shifter's coupling capacitors need sharp edges: a weak single inverter left about
+* 10 ps of static phase offset.
+XIU1  upa   UP   VDD VDD sg13_lv_pmos w=1u l=0.13u     ; about 2.5 fF on the detector
+XIU2  upa   UP   GND GND sg13_lv_nmos w=0.5u l=0.13u
+XIU3  upi   upa  VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
+XIU4  upi   upa  GND GND sg13_lv_nmos w=2u l=0.13u
+XIU5  upba  UPB  VDD VDD sg13_lv_pmos w=1u l=0.13u
+XIU6  upba  UPB  GND GND sg13_lv_nmos w=0.5u l=0.13u
+XIU7  upbi  upba VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
+XIU8  upbi  upba GND GND sg13_lv_nmos w=2u l=0.13u
+XID1  dna   DN   VDD VDD sg13_lv_pmos w=1u l=0.13u
+XID2  dna   DN   GND GND sg13_lv_nmos w=0.5u l=0.13u
+XID3  dni   dna  VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
+XID4  dni   dna  GND GND sg13_lv_nmos w=2u l=0.13u
+XID5  dnba  DNB  VDD VDD sg13_lv_pmos w=1u l=0.13u
+XID6  dnba  DNB  GND GND sg13_lv_nmos w=0.5u l=0.13u
+XID7  dnbi  dnba VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
+XID8  dnbi  dnba GND GND sg13_lv_nmos w=2u l=0.13u
 
 * ---- bias input and code legs ----
 XMB0  IB  IB  GND GND sg13_hv_nmos w=25u l=2u ng=25    ; 50 uA in, 2 uA a finger
@@ -38,7 +47,7 @@ XMPR  SPR VBP VDDHV VDDHV sg13_hv_pmos w=128u l=1u ng=32   ; replica, 1x
 * ---- steering pairs ----
 XMUO  OUT  UPL  SP  VDDHV sg13_hv_pmos w=20u l=0.45u ng=5  ; balances headroom against gate load
 XMUD  DUMP UPLB SP  VDDHV sg13_hv_pmos w=20u l=0.45u ng=5
-XMDO  OUT  dni   SN  GND   sg13_hv_nmos w=15u l=0.45u ng=5  ; gate from the local inverter
+XMDO  OUT  dni   SN  GND   sg13_hv_nmos w=15u l=0.45u ng=5  ; gate from the local buffer
 XMDD  DUMP dnbi  SN  GND   sg13_hv_nmos w=15u l=0.45u ng=5
 
 * ---- sink and replica ----
@@ -64,8 +73,8 @@ XMLU2 UPLB  upbi  TU  GND sg13_hv_nmos w=2u l=0.45u
 XMLU3 UPON  VDD  TU3 GND sg13_hv_nmos w=2u l=0.45u     ; copy of the conducting half
 XRLUT TU    GND  GND rppd w=0.5u l=30u                 ; 20 uA tail
 XRLU3 TU3   GND  GND rppd w=0.5u l=30u
-XCLU1 upbi   UPL  cap_cmim w=6.8u l=6.8u                ; sized for zero net charge at tt
-XCLU2 upi    UPLB cap_cmim w=6.8u l=6.8u
+XCLU1 upbi   UPL  cap_cmim w=4.3u l=4.3u                ; sized for zero net charge at tt behind the input buffers
+XCLU2 upi    UPLB cap_cmim w=4.3u l=4.3u
 
 * ---- dump follower ----
 * An nMOS follower from OUT and a pMOS clamp from VDD, with no quiescent current.
