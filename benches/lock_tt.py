@@ -94,11 +94,16 @@ def judge(run_dir, name, vdd):
     times, errors = measure.phase_error(reference, feedback, decks.RATIO / decks.FREF)
     end = waves["pfd_ref"][0][-1]
     last = times >= end - HOLD
+
+    # slips are counted between points half a period from any reference edge, so an
+    # edge pair is never split by the window or by the end of the run
+    period = 1 / decks.FREF
+    held = reference[(reference >= end - HOLD) & (reference <= end - period)]
     return dict(
         waves=waves, times=times, errors=errors, close=reference[0],
         settled=measure.settle_time(times, errors, SETTLE_BOUND),
         hold=measure.worst(errors[last]),
-        slips=measure.slips(reference, feedback, end - HOLD, end),
+        slips=measure.slips(reference, feedback, held[0] - period / 2, held[-1] + period / 2),
     )
 
 

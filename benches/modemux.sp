@@ -58,6 +58,7 @@ xb4    div4_rstb l_rstb vdd 0 sg13g2_buf_1
 xdiv4r ref1 div4_rstb ref4 vdd 0 tspc_div4
 xdiv4f fb1  div4_rstb fb4  vdd 0 tspc_div4
 xref4n ref4b ref4 vdd 0 sg13g2_inv_1
+xfb4n  fb4b  fb4  vdd 0 sg13g2_inv_1
 xselr  selr selr_n ref4b fast     div4_rstb vdd 0 sg13g2_dfrbp_1
 xenr   enr  enr_n  ref4b mux_en_r div4_rstb vdd 0 sg13g2_dfrbp_1
 xenf   enf  enf_n  ref4b mux_en_f div4_rstb vdd 0 sg13g2_dfrbp_1
@@ -66,10 +67,11 @@ xmuxf  fb1  fb4  selr enf pfd_fb  vdd 0 modemux
 xpfd   pfd_ref pfd_fb 0 up upb dn dnb vdd 0 pfd
 
 * ---- Loads -------------------------------------------------------------------
-* selr also drives the EN switch of the three fast pump cells.
-xpen1  0 selr 0 0 sg13_lv_nmos w=40u l=0.13u ng=20
-xpen2  0 selr 0 0 sg13_lv_nmos w=40u l=0.13u ng=20
-xpen3  0 selr 0 0 sg13_lv_nmos w=40u l=0.13u ng=20
+* selr also drives the buffer to the three fast pumps' EN switches, as in the top level.
+xselb  selr_pump selr vdd 0 sg13g2_buf_4
+xpen1  0 selr_pump 0 0 sg13_lv_nmos w=40u l=0.13u ng=20
+xpen2  0 selr_pump 0 0 sg13_lv_nmos w=40u l=0.13u ng=20
+xpen3  0 selr_pump 0 0 sg13_lv_nmos w=40u l=0.13u ng=20
 * ref1 and fb1 carry 3 fF more than the top level's wire for the tspc_div8 clock pins.
 xw1    ref1    0 cparasitic c=13f
 xw2    fb1     0 cparasitic c=13f
@@ -135,21 +137,20 @@ foreach net ref1 fb1 ref4 fb4 selr enr pfd_ref pfd_fb
 end
 
 * ---- Windows -----------------------------------------------------------------
-let tol     = 50p
-let runt    = 300p
-let close1  = rsenr[0]
+let tol       = 50p
+let runt      = 300p
+let close1    = rsenr[0]
 let faststart = rsselr[0] + 2n
-let fastend = fsselr[0]
-let lnstart = fastend + 4n
-let tb0     = 36n
-let tb1     = 188.75n
-let close2  = 192.27n
-let bad     = 0
+let fastend   = fsselr[0]
+let lnstart   = fastend + 4n
+let tb0       = 36n
+let tb1       = 188.75n
+let close2    = 192.27n
+let bad       = 0
 
 * ---- Mode changes in the sweep -----------------------------------------------
-* evt is the SEL edge, evd 1 for an entry, evq the reference D4 rising edge t0
-* before the REF4 falling edge that clocked it.
-let evt = vector(nselr + mselr + 1)*0
+* evd is 1 for an entry and 0 for a return, evq the reference t0, the REF4 rising
+* edge before the falling edge that clocked SEL.
 let evd = vector(nselr + mselr + 1)*0
 let evq = vector(nselr + mselr + 1)*0
 let nev = 0
@@ -192,7 +193,6 @@ if tend > close2
           break
         end
       end
-      let evt[nev] = ts
       let evd[nev] = pick
       let evq[nev] = rsref4[k]
       let nev = nev + 1
@@ -223,7 +223,7 @@ while side < 2
     let nyf = mpfd_fb
   end
 
-* delays to Y from the last clock edge and from the last D4 edge
+* delays to Y
   let sumfast = 0
   let sumd4 = 0
   let nfast = 0
@@ -274,7 +274,7 @@ while side < 2
 
   if tend > close2
 
-* the copy's own t0 (D4 edge nearest the reference t0) and the clock edge under it
+* own t0 and its clock edge
     let kev = vector(nev + 1)*0
     let jev = vector(nev + 1)*0
     let ie = 0
@@ -300,8 +300,9 @@ while side < 2
       let ie = ie + 1
     end
 
-* expected sequence: a D1 edge passes in low-noise mode, which starts or ends at
-* t0+3T, and a D4 edge in fast mode, which starts or ends at t0+4T
+* expected sequence
+* A D1 edge passes in low-noise mode and a D4 edge in fast mode. The D1 gate
+* changes mode from the edge at t0+3T and the D4 gate from the edge at t0+4T.
     let pc = vector(nc + 1)*0
     let ie = 0
     let mode = 1
@@ -335,8 +336,10 @@ while side < 2
       let j = j + 1
     end
 
-* Y edges are matched in time order to the passing D1 and D4 edges plus their own
-* delays; every unmatched edge on either side counts one
+* edge matching
+* Fast-mode Y edges are matched to the copy's own D4 edges, so the 50 ps window
+* needs no room for the divider delay and still tells a D1 edge from a D4 edge.
+* Every unmatched edge on either side counts one.
     let iy = 0
     while iy < ny - 1
       if y[iy] < tb0
@@ -432,8 +435,9 @@ while side < 2
       let j = j + 1
     end
 
-* switching edge of each change, as a clock edge count from t0: the first D1 edge
-* after a return, and the last D1 and first D4 edges of an entry (100 k + m)
+* switching edge of each change
+* Counted in clock edges from t0. A return keeps the first D1 edge m, an entry
+* keeps 100 (k + 10) + m with k the last D1 edge and m the first D4 edge.
     let ev = vector(nev + 1)*0 - 1
     let ie = 0
     while ie < nev

@@ -258,8 +258,8 @@ def behavioural_top(vlock, kvco):
     return behavioural + "\n" + "\n".join(lines) + "\n"
 
 
-def lock_run(name, vlock, fast, stop, error=None, vdd=None, hold_vctrl=False,
-             power_window=None, cp_code=None, band=None, behavioural_kvco=None):
+def lock_run(name, vlock, fast, stop, error=None, vdd=None, power_window=None,
+             cp_code=None, band=None, behavioural_kvco=None):
     vdd = vdd if vdd is not None else float(os.environ.get("SIGNOFF_VDD", "1.2"))
     control = CTRL_MANUAL | CTRL_START | (0 if fast else CTRL_FALLBACK)
     writes = [(REG_CTRL, CTRL_MANUAL), (REG_BAND, BAND if band is None else band),
@@ -280,7 +280,6 @@ def lock_run(name, vlock, fast, stop, error=None, vdd=None, hold_vctrl=False,
         " D3 D2 D1 D0 LOCK LOL CALFAIL VCTRL VDD VDDHV 0 oroquad",
         "xli1 IP 0 cparasitic c=50f", "xli2 IN 0 cparasitic c=50f",
         "xlq1 QP 0 cparasitic c=50f", "xlq2 QN 0 cparasitic c=50f",
-        f"vhold VCTRL 0 {vlock:.5f}" if hold_vctrl else "",
         _initial(vlock, tank=behavioural_kvco is None),
         ".control",
         "set num_threads=1",

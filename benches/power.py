@@ -25,18 +25,20 @@ def main():
         sys.exit(f"power: {vvp} is missing; build the logic first (make rtl)")
     shutil.copy(vvp, run_dir / "oroquad_cosim.vvp")
 
-    # open loop: the fallback runs every block in low-noise mode while a source holds
-    # VCTRL at mid window, so the pumps push into the source instead of moving the loop
+    # The fallback runs every block in low-noise mode from mid control. Holding VCTRL with
+    # a source, as an open loop, stopped the cold start at its first step (the filter's
+    # sense node), so the loop is closed and the average is taken after the close.
     stop = decks.T_CLOSE_EST + 10e-9 + WINDOW
     deck = decks.lock_run("power", decks.VCTRL_MID, fast=False, stop=stop,
-                          hold_vctrl=True, power_window=(stop - WINDOW, stop))
+                          power_window=(stop - WINDOW, stop))
     (run_dir / "power.sp").write_text(deck)
     with open(run_dir / "power.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", "power.sp"], cwd=run_dir,
                                 stdout=log, stderr=subprocess.STDOUT)
     text = (run_dir / "power.log").read_text(errors="replace")
     values = decks.echoed(text, ["p_vdd_mw", "p_vddhv_mw"])
-    if result.returncode != 0 or values is None:
+    broken = any(marker in text for marker in ("Timestep too small", "aborted", "Error:"))
+    if result.returncode != 0 or values is None or broken:
         sys.exit("power: the simulation failed or printed no power, see power.log")
     print(f"vdd_mw = {values['p_vdd_mw']:.3f}")
     print(f"vddhv_mw = {values['p_vddhv_mw']:.3f}")

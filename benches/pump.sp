@@ -74,6 +74,9 @@ Vref  RREF 0 1
 
 .ic v(OUT)={vddhv/2} v(NC1)={vddhv/2}
 
+
+* The beta multiplier's operating point is not found at ff_cold without a hint.
+.nodeset v(xbias.vgn)=0.6
 .control
 set num_threads=1
 

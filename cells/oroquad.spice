@@ -37,8 +37,11 @@ xdiv8f fb1 div_rstb fb8 VDD GND tspc_div8
 
 * ---- Mode retiming -----------------------------------------------------------
 * One set of flip-flops on the reference divide-by-4's falling edge feeds both muxes
-* and the fast pumps, so the two paths always change mode on the same edge.
+* and the fast pumps, so the two paths always change mode on the same edge. The
+* feedback divider carries a dummy of the clock inverter, so both dividers see the same
+* load, and the pumps' enable goes through its own buffer to keep selr's edge sharp.
 xref4n ref4b ref4 VDD GND sg13g2_inv_1
+xfb4n fb4b fb4 VDD GND sg13g2_inv_1
 xselr selr selr_n ref4b fast div4_rstb VDD GND sg13g2_dfrbp_1
 xenr enr enr_n ref4b mux_en_r div4_rstb VDD GND sg13g2_dfrbp_1
 xenf enf enf_n ref4b mux_en_f div4_rstb VDD GND sg13g2_dfrbp_1

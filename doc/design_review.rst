@@ -126,8 +126,9 @@ checked against the design as built, with the result in the last column.
        one 1 GHz edge apart, a 1 ns error at the return.
      - return_excursion
      - fast and both mux enables are retimed once, by kit flip-flops on the reference
-       divide-by-4's falling edge, and the retimed bits go to both muxes and the fast pumps.
-       Every change then falls in the middle of both copies' low phase.
+       divide-by-4's falling edge, and the retimed bits go to both muxes and, through a
+       buffer, the fast pumps. Every change then falls in the middle of both copies' low
+       phase. The feedback divider carries a dummy of the retiming clock's inverter.
      - modemux bench split_edges, with the mode edge swept over 8 ns
    * - R2-2
      - A one-count difference from sampling across the two clock domains is taken as loss
@@ -140,14 +141,18 @@ checked against the design as built, with the result in the last column.
      - A beta-multiplier current rises 1.7 times from -40 to 125 C, so a trim at one end
        leaves the bandwidth outside 2.5 to 5 MHz at the other.
      - bw rows after a temperature change
-     - The pump bias adds a Vbe/R current to the PTAT current so that Icp R stays flat.
-     - pump bench icp_temp_pct; model bw rows trimmed at the other temperature (pending)
+     - The bias core's resistor is mostly rsil, whose rising resistance cancels the
+       falling mobility, so the pump current moves by 3 to 6% from -40 to 125 C (a Vbe/R
+       term was tried and dropped, see the pump notes).
+     - pump bench icp_temp_pct at every corner; model bw rows trimmed at the other
+       temperature (pending)
    * - R2-4
      - Two 8192-cycle gain counts after the band choice add 131 us to the lock time.
      - lock_time
-     - Both candidate bands are measured and trimmed first, the 2048-cycle choice is made
-       last, and the loop closes at once with the stored trim.
-     - sequencer and logic bench (pending)
+     - Both candidate bands must be measured and trimmed first, the 2048-cycle choice made
+       last, and the loop closed at once with the stored trim. Not built yet: the
+       sequencer still makes the choice before the gain counts.
+     - still open; sequencer row in the pending list
    * - R2-5
      - A corner bench without mismatch sees no delay difference between the two paths, while
        eight stages of 1 ps sigma a copy give 12 ps at three sigma at the return.

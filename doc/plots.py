@@ -28,6 +28,29 @@ VOLTAGES = [0.6, 0.95, 1.25, 1.55, 1.9]
 
 # ---- Tuning curves ----------------------------------------------------------------
 
+def tuning_deck(band):
+    """The oscillator alone, loaded as in its own testbench, at each control voltage."""
+    lines = ["* tuning curves for the datasheet", decks._context["header"],
+             decks._context["netlist"],
+             "vdd VDD 0 {vdd}", "vddhv VDDHV 0 {vddhv}", "ven en 0 {vdd}", "vctl vctrl 0 1.25",
+             *(f"vb{b} b{b} 0 {'{vdd}' if (band >> b) & 1 else '0'}" for b in (3, 2, 1, 0)),
+             "xbias en ib_vco ib_diviq ib_div1 ib_div2 ib_divd ib_c2c ib_obi ib_obq"
+             " ib_cp0 ib_cp1 ib_cp2 ib_cp3 VDD VDDHV 0 bias",
+             *(f"xd{n} {node} {node} 0 0 sg13_lv_nmos w=4u l=1u" for n, node in enumerate(
+                 ["ib_diviq", "ib_div1", "ib_div2", "ib_divd", "ib_c2c", "ib_obi", "ib_obq"])),
+             *(f"xh{n} {node} {node} 0 0 sg13_hv_nmos w=4u l=1u" for n, node in enumerate(
+                 ["ib_cp0", "ib_cp1", "ib_cp2", "ib_cp3"])),
+             "xcoil tp tn VDDHV coil",
+             "xvco tp tn vctrl b3 b2 b1 b0 ib_vco VDDHV 0 vco",
+             "xl1 tp 0 cparasitic c=35f", "xl2 tn 0 cparasitic c=35f",
+             ".ic v(tp)={vddhv+0.05} v(tn)={vddhv-0.05}",
+             ".control", "set num_threads=1"]
+    for index, volts in enumerate(VOLTAGES):
+        lines += [f"alter vctl dc={volts}", f"tran 2e-12 {decks.OSC_FIT_STOP} 0 2e-12",
+                  "let tank = v(tp) - v(tn)", f"wrdata osc_fit_{index}.txt tank"]
+    return "\n".join(lines + [".endc", ".end", ""])
+
+
 def tuning():
     work = ROOT / "build" / "plots"
     work.mkdir(parents=True, exist_ok=True)
@@ -38,15 +61,16 @@ def tuning():
     decks.configure(header(), cells(), ROOT)
     curves = {}
     for band in range(16):
-        deck = decks.oscillator_fit(band, VOLTAGES)
         path = work / f"tune_{band}.sp"
-        path.write_text(deck)
+        path.write_text(tuning_deck(band))
         subprocess.run(["ngspice", "-b", path.name], cwd=work, check=True,
                        stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT,
                        env=dict(os.environ, SPICE_USERINIT_DIR=str(work)))
         frequencies = []
         for index in range(len(VOLTAGES)):
             t, v = measure.read_wrdata(work / f"osc_fit_{index}.txt", ["tank"])["tank"]
+            if t[-1] < 0.99 * decks.OSC_FIT_STOP:
+                sys.exit(f"plots: band {band} at {VOLTAGES[index]} V stopped at {t[-1]:.3g} s")
             rising = measure.edges(t, v, 0.0)
             frequencies.append(measure.frequency(rising[rising > decks.OSC_FIT_SETTLE]) / 1e9)
         curves[band] = frequencies

@@ -31,7 +31,47 @@ Each figure below names the run that made it and whether it comes from transisto
 (schematic with estimated wire loads), the model, or an extracted layout. Nothing here is
 from an extracted layout yet. Figures still missing or not met stand in `signoff/pending`.
 
-RESULTS_TABLE
+The block figures come from the runs logged as runs/blocks-20261220-1753.log and
+runs/pump-ff_cold-20261220-1812.log (`signoff sim` on the schematics at each corner, with the
+rows' 30 mismatch samples). The lock figures come from the lock_tt run logged as
+LOCK_RUN. The figures in the table are given in the order tt / ss_hot / ff_cold.
+
+| figure | limit | result | met |
+|---|---|---|---|
+| oscillator, lowest band at top of window | at most 7.8 GHz | 7.32 / 6.98 / 7.71 GHz | yes |
+| oscillator, highest band at bottom of window | at least 8.2 GHz | 8.63 / 8.32 / 8.98 GHz | yes |
+| oscillator, band overlap | at least 20% of a step | 105 / 71 / 145% | yes |
+| oscillator gain, code 8 (no limit) | | 186 / 159 / 217 MHz/V | |
+| I/Q error, mean +- 3 sigma of 30 samples | within +-3 deg | -2.00..2.23 / -2.01..2.28 / -1.97..2.19 deg | yes |
+| output swing, each of I and Q into 50 fF | at least 600 mVpp | 850 / 843 / 824 mV | yes |
+| quadrature divider top input frequency | at least 10 GHz | 16 / 14 / 16 GHz (highest step tried: 16) | yes |
+| total power, low-noise mode, tt | at most 50 mW | POWER_MW | POWER_MET |
+| whole transistor loop, error over its last 100 ns, mode-switched | at most 10 ps | HOLD_SW | HOLD_SW_MET |
+| whole transistor loop, error over its last 100 ns, fallback | at most 10 ps | HOLD_FB | HOLD_FB_MET |
+| whole transistor loop, slips in the last 100 ns, both ways | 0 | SLIPS | SLIPS_MET |
+| model against the transistor loop, both ways | at most 20% of the step | AGREE | AGREE_MET |
+| pump UP/DN mismatch over the window | at most 1% | 0.61 / 0.70 / 0.65% | yes |
+| difference of the two pumps' mismatch (no mismatch sampling) | at most 0.3% | under 0.001% | yes |
+| pump current times filter R, -40 to 125 C | at most 15% | 4.1 / 3.3 / 5.5% | yes |
+| reference spur (stretch), with the plan's 165 MHz/V | at most -45 dBc | -88 / -107 / -73 dBc | yes |
+| filter preset tap error | at most 5 mV | 0.9 / 1.8 / 1.1 mV | yes |
+| filter preset hold resistance | at most 100 ohm | 4.8 / 7.1 / 3.7 ohm | yes |
+| filter leakage at the window ends | at most 10 nA | 0.0003 / 0.47 / 0.0013 nA | yes |
+| detector lost edges to +-0.8 ns at 1025 MHz | 0 | 40 / 40 / 20 | no |
+| detector reset loop | at most 350 ps | 313 / 434 / 229 ps | no |
+| detector UP and DN overlap | 40 to 120 ps | 99 / 127 / 77 ps | no |
+| mode mux runts and wrong edges | 0 | 0 / 9 / 0 | no |
+| mode mux changes on different edges | 0 | 0 / 7 / 0 | no |
+| mode mux skew change, 3 sigma at tt | within +-2 ps | -18..+18 ps (1.6 ps without mismatch) | no |
+| divide-by-4 start, copies 0.2 ns apart | at most 1000 ps | 799 / 798 / 801 ps | yes |
+| feedback clock duty after cml2cmos | 45 to 55% | 51.7 / 50.9 / 52.3% | yes |
+| halver top input frequency | at least 5 GHz | 8 / 7 / 8 GHz | yes |
+| reference receiver duty | 45 to 55% | 49.9 to 50.2% | yes |
+| TSPC divider count errors | 0 | 0 / 0 / 0 | yes |
+
+The loop bandwidth, phase margin, lock time, return excursion and jitter rows are the
+model's, and the model bench, the loop bench, the logic bench and the logic's flow are not
+built yet, so those rows stand in `signoff/pending` with the rest of what is not met.
 
 ## 3 Getting started
 
