@@ -21,7 +21,7 @@ from benches import oroquad_decks as decks             # noqa: E402
 PRESET_ERROR = 40e-12            # feedback late at loop close, s
 HOLD = 100e-9                    # judged window at the end of the run, s
 SETTLE_BOUND = 10e-12
-RUN_AFTER_CLOSE = 0.22e-6        # s
+RUN_AFTER_CLOSE = 0.18e-6        # s
 TRIM_TARGET = 121e6              # Icp R Kvco that the trim aims at, Hz
 FAILURES = ("Timestep too small", "simulation(s) aborted", "Unable to open", "Error:",
             "could not find", "singular matrix")

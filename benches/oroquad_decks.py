@@ -25,6 +25,7 @@ T_WRITE = 18e-9                  # first write, once the reset synchroniser has 
 REF_DELAY = 0.5e-9               # first reference edge at the source
 T_ALIGN = REF_DELAY + 44e-9 - 10e-12   # just before a reference edge, ahead of the loop close
 T_CLOSE_EST = T_WRITE + 5 * SLOT + 25e-9
+T_PRESET = 40e-9                 # VCTRL held at its preset until then
 STEP = 5e-12                     # largest time step, s
 
 OSC_FIT_VOLTAGES = [1.0, 1.25, 1.5]
@@ -274,6 +275,7 @@ def lock_run(name, vlock, fast, stop, error=None, vdd=None, power_window=None,
     lines += [
         reference_source(),
         "rref refsrc REFIN 50",
+        *_preset(vlock),
         f"vrst RST_N 0 PWL(0 0 {T_RESET:.4e} 0 {T_RESET + 50e-12:.4e} {vdd})",
         register_pwl(writes, vdd),
         "x1 REFIN IP IN QP QN RST_N WE A3 A2 A1 A0 D15 D14 D13 D12 D11 D10 D9 D8 D7 D6 D5 D4"
@@ -302,6 +304,17 @@ def _initial(vlock, tank=True):
     if tank:
         values += " v(x1.tank_p)={vddhv+0.05} v(x1.tank_n)={vddhv-0.05}"
     return f".ic {values}"
+
+
+def _preset(vlock):
+    """Holds VCTRL at the preset through the cold start, then lets go before the loop
+    closes. At the first step every pump's current source and up switch are fully on,
+    which threw VCTRL to 2.6 V within 10 ps and left it near 1.5 V at loop close."""
+    release = f"PWL(0 1 {T_PRESET:.4e} 1 {T_PRESET + 1e-9:.4e} 0)"
+    return [f"vpreset preset 0 {vlock:.5f}",
+            f"vpresetctl presetctl 0 {release}",
+            "spreset VCTRL preset presetctl 0 presetswitch",
+            ".model presetswitch sw vt=0.5 vh=0.1 ron=10 roff=1e12"]
 
 
 def _control_run(stop, error, vdd):

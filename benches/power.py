@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT))
 
 from benches import oroquad_decks as decks             # noqa: E402
 
-WINDOW = 20e-9                   # averaged after the loop closes, s
+WINDOW = (50e-9, 70e-9)          # averaged once every block runs, before the loop closes, s
 
 
 def main():
@@ -25,12 +25,10 @@ def main():
         sys.exit(f"power: {vvp} is missing; build the logic first (make rtl)")
     shutil.copy(vvp, run_dir / "oroquad_cosim.vvp")
 
-    # The fallback runs every block in low-noise mode from mid control. Holding VCTRL with
-    # a source, as an open loop, stopped the cold start at its first step (the filter's
-    # sense node), so the loop is closed and the average is taken after the close.
-    stop = decks.T_CLOSE_EST + 10e-9 + WINDOW
-    deck = decks.lock_run("power", decks.VCTRL_MID, fast=False, stop=stop,
-                          power_window=(stop - WINDOW, stop))
+    # Low-noise mode, open loop at mid control: the fallback is written, and the window
+    # ends before the loop closes, while the detector is still cleared.
+    deck = decks.lock_run("power", decks.VCTRL_MID, fast=False, stop=WINDOW[1],
+                          power_window=WINDOW)
     (run_dir / "power.sp").write_text(deck)
     with open(run_dir / "power.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", "power.sp"], cwd=run_dir,

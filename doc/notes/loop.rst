@@ -36,6 +36,13 @@ step, so the decks set the inner nodes of the filter capacitors as well. A suppl
 tried first and dropped, because the filter's hv switches conduct while their level
 shifters are unpowered.
 
+The cold start also threw VCTRL to 2.6 V within 10 ps, because every pump's current source
+and up switch start with their gates at 0 V. A behavioural-oscillator loop run (the logic
+and every other block as transistors) then closed with VCTRL at 1.48 V instead of the
+1.04 V preset, 86 MHz off, and was still 320 ps from lock 220 ns later. The decks now hold
+VCTRL at its preset through a bench switch until 40 ns, before the loop closes at about
+76 ns.
+
 3 Timestep too small in the quadrature divider
 ----------------------------------------------
 
