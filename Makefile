@@ -38,7 +38,7 @@ pending:
 # Each long run leaves its log under runs/, whatever its outcome.
 lock: setup rtl
 	mkdir -p runs
-	signoff sim $(CONFIG) lock_tt --corner tt 2>&1 | tee runs/lock-$(STAMP).log
+	$(PYTHON) benches/run_lock.py 2>&1 | tee runs/lock-$(STAMP).log
 
 lock-full: setup rtl
 	mkdir -p runs

@@ -43,14 +43,18 @@ def cells():
     return "\n".join((ROOT / "cells" / f"{name}.spice").read_text() for name in names)
 
 
+def spiceinit(folder):
+    """The kit's OSDI models, loaded from the folder's own .spiceinit."""
+    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n" + "".join(
+        f"osdi {pdk}/ihp-sg13g2/libs.tech/ngspice/osdi/{name}.osdi\n"
+        for name in ("mosvar", "psp103", "psp103_nqs", "r3_cmc")))
+
+
 def main():
     run_dir = ROOT / "build" / "lock_full"
     run_dir.mkdir(parents=True, exist_ok=True)
-    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
-    init = run_dir / ".spiceinit"
-    init.write_text("set ng_nomodcheck\n" + "".join(
-        f"osdi {pdk}/ihp-sg13g2/libs.tech/ngspice/osdi/{name}.osdi\n"
-        for name in ("mosvar", "psp103", "psp103_nqs", "r3_cmc")))
+    spiceinit(run_dir)
     shutil.copy(ROOT / "rtl" / "build" / "oroquad_cosim.vvp", run_dir)
     decks.configure(header(), cells(), ROOT)
     decks.FAST_TIME_CYCLES = FAST_TIME_CYCLES

@@ -52,8 +52,9 @@ and stands in signoff/pending.
    * - DR-5
      - The first lock_tt plan needs at least 1.7 us of simulated time, 19 to 42 minutes.
      - CI time
-     - lock_tt starts at the fitted lock voltage and codes with a 0.2 ns error and
-       fast_time of 0.3 us, and stops after its judged window.
+     - lock_tt starts at the fitted lock voltage and codes and stops after its judged
+       window. The measured speed was about ten times below the plan's, so the preset error
+       is 40 ps and fast_time 104 ns (doc/notes/loop.rst).
      - lock_tt cpu_s, recorded under runs/
    * - DR-6
      - Retiming SEL on D4's falling edge while D1 is high gives an extra edge or a 57 ps

@@ -19,7 +19,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt                        # noqa: E402
 
 from benches import oroquad_decks as decks             # noqa: E402
-from benches.lock_full import cells, header            # noqa: E402
+from benches.lock_full import cells, header, spiceinit  # noqa: E402
 from model import measure                              # noqa: E402
 
 IMAGES = ROOT / "doc" / "img"
@@ -54,10 +54,7 @@ def tuning_deck(band):
 def tuning():
     work = ROOT / "build" / "plots"
     work.mkdir(parents=True, exist_ok=True)
-    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
-    (work / ".spiceinit").write_text("set ng_nomodcheck\n" + "".join(
-        f"osdi {pdk}/ihp-sg13g2/libs.tech/ngspice/osdi/{name}.osdi\n"
-        for name in ("mosvar", "psp103", "psp103_nqs", "r3_cmc")))
+    spiceinit(work)
     decks.configure(header(), cells(), ROOT)
     curves = {}
     for band in range(16):
@@ -89,7 +86,7 @@ def tuning():
 # ---- Lock transient ---------------------------------------------------------------
 
 def lock():
-    found = sorted((ROOT / "build").glob("signoff/**/lock_tt.npz"), key=os.path.getmtime)
+    found = sorted((ROOT / "build").glob("**/lock_tt.npz"), key=os.path.getmtime)
     if not found:
         sys.exit("plots: no lock_tt.npz under build/; run make lock first")
     data = np.load(found[-1])
