@@ -5,7 +5,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/oroquad.toml
 STAMP   := $(shell date -u +%Y%m%d-%H%M%S)
 
-.PHONY: all setup rtl test unit signoff pending lock lock-full crossings plots flow clean
+.PHONY: all setup rtl test unit signoff pending lock lock-full plots clean
 
 all: rtl
 
@@ -44,16 +44,8 @@ lock-full: setup rtl
 	mkdir -p runs
 	$(PYTHON) benches/lock_full.py 2>&1 | tee runs/lock-full-$(STAMP).log
 
-crossings:
-	mkdir -p runs
-	$(PYTHON) benches/crossings.py 2>&1 | tee runs/crossings-$(STAMP).log
-
 plots:
 	$(PYTHON) doc/plots.py
-
-flow:
-	mkdir -p runs
-	sh flow/run.sh 2>&1 | tee runs/flow-$(STAMP).log
 
 clean:
 	rm -rf build rtl/build

@@ -23,8 +23,9 @@ T_RESET = 4e-9                   # rst_n released
 SLOT = 8e-9                      # one register write, one clk_l period
 T_WRITE = 18e-9                  # first write, once the reset synchroniser has let go
 REF_DELAY = 0.5e-9               # first reference edge at the source
-T_ALIGN = REF_DELAY + 44e-9 - 10e-12   # just before a reference edge, ahead of the loop close
-T_CLOSE_EST = T_WRITE + 5 * SLOT + 25e-9
+START_SLOT = 8                   # the oscillator chain gives its first feedback edges by 60 ns
+T_ALIGN = REF_DELAY + 70e-9 - 10e-12   # just before a reference edge, ahead of the loop close
+T_CLOSE_EST = T_WRITE + (START_SLOT + 1) * SLOT + 25e-9
 T_PRESET = 40e-9                 # VCTRL held at its preset until then
 STEP = 5e-12                     # largest time step, s
 
@@ -209,14 +210,19 @@ def register_pwl(writes, vdd):
         return "PWL(" + " ".join(points) + ")"
 
     lines = []
+    idle = (0, 0)
     for bit in range(4):
-        lines.append(f"va{bit} A{bit} 0 " + pwl([(a >> bit) & 1 for a, _ in writes]))
+        lines.append(f"va{bit} A{bit} 0 " + pwl([(a >> bit) & 1 for a, _ in
+                                                  (w or idle for w in writes)]))
     for bit in range(16):
-        lines.append(f"vd{bit} D{bit} 0 " + pwl([(d >> bit) & 1 for _, d in writes]))
+        lines.append(f"vd{bit} D{bit} 0 " + pwl([(d >> bit) & 1 for _, d in
+                                                  (w or idle for w in writes)]))
     # write enable: high for most of each slot, whose edges fall midway between clk_l
     # edges, so exactly one clk_l edge sees each write
     points = ["0 0"]
-    for index in range(len(writes)):
+    for index, write in enumerate(writes):
+        if write is None:
+            continue
         t = T_WRITE + index * SLOT + 0.5e-9
         points += [f"{t:.4e} 0", f"{t + 50e-12:.4e} {vdd}",
                    f"{t + SLOT - 1e-9:.4e} {vdd}", f"{t + SLOT - 1e-9 + 50e-12:.4e} 0"]
@@ -265,7 +271,8 @@ def lock_run(name, vlock, fast, stop, error=None, vdd=None, power_window=None,
     control = CTRL_MANUAL | CTRL_START | (0 if fast else CTRL_FALLBACK)
     writes = [(REG_CTRL, CTRL_MANUAL), (REG_BAND, BAND if band is None else band),
               (REG_CPCODE, CP_CODE if cp_code is None else cp_code),
-              (REG_FAST_TIME, FAST_TIME_CYCLES), (REG_CTRL, control)]
+              (REG_FAST_TIME, FAST_TIME_CYCLES)]
+    writes += [None] * (START_SLOT - len(writes)) + [(REG_CTRL, control)]
     saved = " ".join(f"v(x1.{node})" for node in SAVED) + " v(VCTRL)"
     if behavioural_kvco is None:
         top = f".include {_context['root'] / 'cells' / 'oroquad.spice'}"

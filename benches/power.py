@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT))
 
 from benches import oroquad_decks as decks             # noqa: E402
 
-WINDOW = (50e-9, 70e-9)          # averaged once every block runs, before the loop closes, s
+WINDOW = (85e-9, 105e-9)         # averaged once the oscillator and dividers run, s
 
 
 def main():
@@ -25,8 +25,9 @@ def main():
         sys.exit(f"power: {vvp} is missing; build the logic first (make rtl)")
     shutil.copy(vvp, run_dir / "oroquad_cosim.vvp")
 
-    # Low-noise mode, open loop at mid control: the fallback is written, and the window
-    # ends before the loop closes, while the detector is still cleared.
+    # Low-noise mode from mid control: the fallback is written. The oscillator's first
+    # feedback edges come about 35 ns after bias_en, so the window starts once the loop
+    # has closed and every block runs.
     deck = decks.lock_run("power", decks.VCTRL_MID, fast=False, stop=WINDOW[1],
                           power_window=WINDOW)
     (run_dir / "power.sp").write_text(deck)

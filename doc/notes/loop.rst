@@ -25,6 +25,11 @@ the undershoot is about 7 ps, so the run holds its 100 ns window about 0.22 us a
 loop closes. The limits are unchanged. The long run from 0.2 ns and from a band-search
 residual stays a recorded make target (lock-full).
 
+Even so, the two ways of lock_tt took over an hour each with the other benches running
+beside them, and none finished before a fault stopped it (runs/lock_tt-20261220.log). lock_tt
+was therefore taken out of the CI configuration. It runs through make lock, and its rows
+stand in the pending list until a run of the present design has finished.
+
 2 No operating point for the whole loop
 ---------------------------------------
 
@@ -71,3 +76,13 @@ Four pump cells put about 105 fF on UP and UPB and 64 fF on DN and DNB. The dete
 not drive that with 100 ps pulses (UP peaked at 0.11 V at tt). Each pump now takes its
 four inputs through one small inverter, which brings the load on each detector output to
 about 20 fF.
+
+6 Late start of the divider chain
+---------------------------------
+
+The closed-loop power run gave its first feedback edges about 60 ns into the run, some 35
+ns after bias_en, at 1.0035 GHz from VCTRL at 1.25 V. The CML dividers start from an exactly
+balanced state in simulation, which only numerical noise breaks (the block benches kick
+them). The lock decks aligned the reference at 44.5 ns, before the feedback ran, so the
+reference alignment now waits until 70 ns and the loop closes at about 110 ns. This change
+has not been run in a whole lock yet.

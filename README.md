@@ -33,8 +33,10 @@ from an extracted layout yet. Figures still missing or not met stand in `signoff
 
 The block figures come from the runs logged as runs/blocks-20261220-1753.log and
 runs/pump-ff_cold-20261220-1812.log (`signoff sim` on the schematics at each corner, with the
-rows' 30 mismatch samples). The lock figures come from the lock_tt run logged as
-LOCK_RUN. The figures in the table are given in the order tt / ss_hot / ff_cold.
+rows' 30 mismatch samples), and the power figure from POWER_RUN. No whole transistor lock
+run of the present design has finished yet (runs/lock_tt-20261220.log lists the attempts),
+so the lock rows have no figure. The figures in the table are given in the order
+tt / ss_hot / ff_cold.
 
 | figure | limit | result | met |
 |---|---|---|---|
@@ -46,10 +48,9 @@ LOCK_RUN. The figures in the table are given in the order tt / ss_hot / ff_cold.
 | output swing, each of I and Q into 50 fF | at least 600 mVpp | 850 / 843 / 824 mV | yes |
 | quadrature divider top input frequency | at least 10 GHz | 16 / 14 / 16 GHz (highest step tried: 16) | yes |
 | total power, low-noise mode, tt | at most 50 mW | POWER_MW | POWER_MET |
-| whole transistor loop, error over its last 100 ns, mode-switched | at most 10 ps | HOLD_SW | HOLD_SW_MET |
-| whole transistor loop, error over its last 100 ns, fallback | at most 10 ps | HOLD_FB | HOLD_FB_MET |
-| whole transistor loop, slips in the last 100 ns, both ways | 0 | SLIPS | SLIPS_MET |
-| model against the transistor loop, both ways | at most 20% of the step | AGREE | AGREE_MET |
+| whole transistor loop, error over its last 100 ns, both ways | at most 10 ps | no finished run | no |
+| whole transistor loop, slips in the last 100 ns, both ways | 0 | no finished run | no |
+| model against the transistor loop, both ways | at most 20% of the step | no finished run | no |
 | pump UP/DN mismatch over the window | at most 1% | 0.61 / 0.70 / 0.65% | yes |
 | difference of the two pumps' mismatch (no mismatch sampling) | at most 0.3% | under 0.001% | yes |
 | pump current times filter R, -40 to 125 C | at most 15% | 4.1 / 3.3 / 5.5% | yes |
@@ -82,8 +83,10 @@ that judges every figure against the locked limits. Only a run whose last line r
 pending list.
 
 Two commands do all the set-up on a fresh machine. The first runs the main job, the whole
-transistor loop locking at tt both ways; the second passes the tests (the measurement and
-model tests, then `signoff run` on the configuration, then the pending list):
+transistor loop locking at tt both ways (benches/lock_tt.py, over an hour of one core a way,
+so it runs outside the CI configuration and logs under runs/); the second passes the tests
+(the measurement and model tests, then `signoff run` on the configuration, then the pending
+list):
 
 ```
 make lock
