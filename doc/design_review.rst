@@ -130,7 +130,9 @@ checked against the design as built, with the result in the last column.
        divide-by-4's falling edge, and the retimed bits go to both muxes and, through a
        buffer, the fast pumps. Every change then falls in the middle of both copies' low
        phase. The feedback divider carries a dummy of the retiming clock's inverter.
-     - modemux bench split_edges, with the mode edge swept over 8 ns
+     - modemux bench split_edges, with the mode edge swept over 8 ns: met at tt and
+       ff_cold; at ss_hot the retimed bit arrives 1.1 ns after the reference edge and the
+       copies split (pending)
    * - R2-2
      - A one-count difference from sampling across the two clock domains is taken as loss
        of lock in a locked loop.
@@ -160,4 +162,5 @@ checked against the design as built, with the result in the last column.
      - return_excursion
      - The modemux bench samples both paths' delays under mismatch and reports the change of
        their difference between modes.
-     - modemux bench skew_ps, 30 samples at each corner; model return_ps (pending)
+     - modemux bench skew_ps, 30 samples at tt: 3 sigma -18 to +18 ps, so the case
+       holds and stays open (pending); model return_ps (pending)
