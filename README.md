@@ -48,7 +48,7 @@ tt / ss_hot / ff_cold.
 | I/Q error, mean +- 3 sigma of 30 samples | within +-3 deg | -2.00..2.23 / -2.01..2.28 / -1.97..2.19 deg | yes |
 | output swing, each of I and Q into 50 fF | at least 600 mVpp | 850 / 843 / 824 mV | yes |
 | quadrature divider top input frequency | at least 10 GHz | 16 / 14 / 16 GHz (highest step tried: 16) | yes |
-| total power, low-noise mode, tt | at most 50 mW | no finished run (block sums about 34 mW) | not yet |
+| total power, low-noise mode, tt | at most 50 mW | no finished run (the block benches' figures at tt add up to about 33 mW) | not yet |
 | whole transistor loop, error over its last 100 ns, both ways | at most 10 ps | no finished run | no |
 | whole transistor loop, slips in the last 100 ns, both ways | 0 | no finished run | no |
 | model against the transistor loop, both ways | at most 20% of the step | no finished run | no |
