@@ -23,8 +23,6 @@ HOLD = 100e-9                    # judged window at the end of the run, s
 SETTLE_BOUND = 10e-12
 RUN_AFTER_CLOSE = 0.18e-6        # s
 TRIM_TARGET = 121e6              # Icp R Kvco that the trim aims at, Hz
-FAILURES = ("Timestep too small", "simulation(s) aborted", "Unable to open", "Error:",
-            "could not find", "singular matrix")
 
 
 def fail(message):
@@ -41,7 +39,7 @@ def run_ngspice(deck_path):
         _, status, usage = os.wait4(process.pid, 0)
     process.returncode = os.waitstatus_to_exitcode(status)
     text = log_path.read_text(errors="replace")
-    for marker in FAILURES:
+    for marker in decks.FAILURES:
         if marker in text:
             fail(f"ngspice reported '{marker}' in {log_path}")
     if process.returncode != 0:

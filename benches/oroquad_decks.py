@@ -42,6 +42,10 @@ VCTRL_LOW, VCTRL_HIGH = 0.6, 1.9        # control window at tt, V
 SAVED = ["pfd_ref", "pfd_fb", "selr", "ref1", "fb1", "up", "dn"]
 COLUMNS = SAVED + ["vctrl"]
 
+# log lines that void an ngspice run, whatever its exit code
+FAILURES = ("Timestep too small", "simulation(s) aborted", "Unable to open", "Error:",
+            "could not find", "singular matrix")
+
 _context = {}
 
 

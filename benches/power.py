@@ -36,7 +36,7 @@ def main():
                                 stdout=log, stderr=subprocess.STDOUT)
     text = (run_dir / "power.log").read_text(errors="replace")
     values = decks.echoed(text, ["p_vdd_mw", "p_vddhv_mw"])
-    broken = any(marker in text for marker in ("Timestep too small", "aborted", "Error:"))
+    broken = any(marker in text for marker in decks.FAILURES)
     if result.returncode != 0 or values is None or broken:
         sys.exit("power: the simulation failed or printed no power, see power.log")
     print(f"vdd_mw = {values['p_vdd_mw']:.3f}")
