@@ -160,12 +160,17 @@ module oroquad_seq #(
       if (manual || start)
         bias_en <= 1'b1;
 
+      // In manual mode the registers drive the codes from the moment they are written,
+      // so the oscillator is already in its band when the loop closes.
       if (codes_from_cal) begin
         band    <= cal_band;
         cp_code <= cal_cp_code;
+      end else if (manual) begin
+        band    <= band_reg;
+        cp_code <= cp_code_reg;
       end else if (state_d == CLOSE) begin
-        band    <= manual ? band_reg : cal_band;
-        cp_code <= manual ? cp_code_reg : cal_cp_code;
+        band    <= cal_band;
+        cp_code <= cal_cp_code;
       end
 
       {div_rstb, div4_rstb, pfd_clr, mux_en_r, mux_en_f} <= decode[8:4];

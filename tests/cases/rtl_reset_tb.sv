@@ -190,6 +190,13 @@ module rtl_reset_tb;
     read_reg(4'd3, value); check("fast_time_write", value == 16'(FAST_TIME), $sformatf("%0d", value));
     check("idle_before_start", state == 4'd0 && !bias_en, $sformatf("state=%0d", state));
 
+    // ---- manual codes ahead of start ----
+    write_reg(4'd0, 16'h0002);
+    repeat (2) @(posedge clk_l);
+    #1;
+    check("manual_codes_idle", state == 4'd0 && band == 4'd5 && cp_code == 5'd13,
+          $sformatf("state=%0d band=%0d cp_code=%0d", state, band, cp_code));
+
     // ---- manual sequence ----
     write_reg(4'd0, 16'h0003);
     @(posedge clk_l);
