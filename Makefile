@@ -2,7 +2,7 @@
 # Makefile  Oroquad build, tests and recorded runs
 # ------------------------------------------------------------------------------
 PYTHON  ?= python3
-CONFIG  := signoff/oroquad.toml
+CONFIGS := signoff/oroquad.toml signoff/div2_iq.toml
 STAMP   := $(shell date -u +%Y%m%d-%H%M%S)
 
 .PHONY: all setup rtl test unit signoff pending lock lock-full plots clean
@@ -28,7 +28,7 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 signoff: rtl
-	signoff run $(CONFIG)
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 pending:
 	@echo "---- signoff/pending: figures and parts not met yet ----"

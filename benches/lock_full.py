@@ -59,12 +59,6 @@ def main():
     decks.configure(header(), cells(), ROOT)
     decks.FAST_TIME_CYCLES = FAST_TIME_CYCLES
 
-    jobs = {}
-    for name, fast in (("full_switched", True), ("full_fallback", False)):
-        (run_dir / f"{name}.sp").write_text(
-            decks.lock_run(name, decks.VCTRL_MID, fast=fast, stop=STOP))
-        jobs[name] = run_dir / f"{name}.sp"
-
     def run(path):
         started = time.time()
         with open(path.with_suffix(".log"), "w") as log:
@@ -72,6 +66,18 @@ def main():
                                   stderr=subprocess.STDOUT,
                                   env=dict(os.environ, SPICE_USERINIT_DIR=str(run_dir))).returncode
         return code, time.time() - started
+
+    clock = run_dir / "clock.sp"
+    clock.write_text(decks.clock_run(decks.VCTRL_MID))
+    code, _ = run(clock)
+    if code != 0:
+        sys.exit(f"the clock run failed with exit {code}, see {clock.with_suffix('.log')}")
+    clock_edge = decks.clock_edge(run_dir / "clock.txt", 1.2)
+    jobs = {}
+    for name, fast in (("full_switched", True), ("full_fallback", False)):
+        (run_dir / f"{name}.sp").write_text(
+            decks.lock_run(name, decks.VCTRL_MID, fast=fast, stop=STOP, clock_edge=clock_edge))
+        jobs[name] = run_dir / f"{name}.sp"
 
     with ThreadPoolExecutor(max_workers=2) as pool:
         outcome = dict(zip(jobs, pool.map(run, jobs.values())))

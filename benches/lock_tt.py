@@ -150,13 +150,17 @@ def main():
     print(f"kvco_mhz_v = {kvco / 1e6:.2f}")
     print(f"cp_code = {cp_code}")
 
-    # both ways at once, one core each
-    stop = decks.T_CLOSE_EST + RUN_AFTER_CLOSE
+    # clk_l's phase, then both ways at once, one core each
+    path = run_dir / "clock.sp"
+    path.write_text(decks.clock_run(vlock))
+    run_ngspice(path)
+    clock_edge = decks.clock_edge(run_dir / "clock.txt", vdd)
+    stop = decks.Timeline(clock_edge).close + RUN_AFTER_CLOSE
     decks_by_name = {}
     for name, fast in (("switched", True), ("fallback", False)):
         path = run_dir / f"{name}.sp"
-        path.write_text(decks.lock_run(name, vlock, fast=fast, stop=stop, error=PRESET_ERROR,
-                                       vdd=vdd, cp_code=cp_code))
+        path.write_text(decks.lock_run(name, vlock, fast=fast, stop=stop, clock_edge=clock_edge,
+                                       error=PRESET_ERROR, vdd=vdd, cp_code=cp_code))
         decks_by_name[name] = path
     started = time.time()
     with ThreadPoolExecutor(max_workers=2) as pool:
@@ -167,8 +171,21 @@ def main():
     scale = cp_code / decks.CP_CODE
     loop = decks.model_loop(vlock, kvco, {k: v * scale for k, v in pumps.items()})
     fast_time = decks.FAST_TIME_CYCLES * 8 / decks.FREF
+    # The preset check is reported after the figures, so a failed run still leaves them.
     results = {}
+    preset_faults = []
     for name, fast in (("switched", True), ("fallback", False)):
+        text = (run_dir / f"{name}.log").read_text()
+        close = decks.echoed(text, ["t_close_s", "vctrl_close_v", "vc1_close_v"])
+        if close is None:
+            fail(f"{name}: the run printed no filter voltages at loop close")
+        print(f"# {name}: VCTRL {close['vctrl_close_v']:.5f} V and VC1 "
+              f"{close['vc1_close_v']:.5f} V at loop close ({close['t_close_s'] * 1e9:.2f} ns), "
+              f"preset {vlock:.5f} V")
+        try:
+            decks.preset_check(text, vlock)
+        except ValueError as error:
+            preset_faults.append(f"{name}: {error}")
         result = judge(run_dir, name, vdd)
         result["agree"], result["model_times"], result["model_errors"] = \
             model_beside(result, loop, fast_time if fast else 0)
@@ -194,6 +211,8 @@ def main():
         print(f"cpu_s = {cpu[name]:.0f}")
     print(f"return_ps = {abs(excursion) * 1e12:.3f}")
     print(f"# wall time of the two runs {wall:.0f} s")
+    if preset_faults:
+        fail("; ".join(preset_faults))
 
 
 if __name__ == "__main__":

@@ -4,7 +4,7 @@
 import os
 from pathlib import Path
 
-from model import edges
+from model import edges, measure
 
 # ---- Loop and logic -------------------------------------------------------------
 N_LOW_NOISE = 8
@@ -21,13 +21,14 @@ EDGE = 30e-12                    # reference source edges, s
 REF_SWING = 0.8                  # V peak to peak
 T_RESET = 4e-9                   # rst_n released
 SLOT = 8e-9                      # one register write, one clk_l period
-T_WRITE = 18e-9                  # first write, once the reset synchroniser has let go
+FIRST_WRITE = 14e-9              # earliest clk_l edge for a write, once reset has let go
 REF_DELAY = 0.5e-9               # first reference edge at the source
-START_SLOT = 8                   # the oscillator chain gives its first feedback edges by 60 ns
-T_ALIGN = REF_DELAY + 70e-9 - 10e-12   # just before a reference edge, ahead of the loop close
-T_CLOSE_EST = T_WRITE + (START_SLOT + 1) * SLOT + 25e-9
-T_PRESET = 40e-9                 # VCTRL held at its preset until then
-STEP = 5e-12                     # largest time step, s
+CLOCK_RUN = 24e-9                # short run that finds clk_l's phase
+KICK_DELAY = 3e-9                # start-up kick after bias_en
+ALIGN_LEAD = 6e-9                # alignment starts this long before the muxes open
+PRESET_TOLERANCE = 5e-3          # VCTRL and VC1 against the preset at loop close, V
+STEP = 5e-12                     # largest time step with the 8 GHz oscillator, s
+STEP_BEHAVIOURAL = 20e-12        # largest time step without it: 50 points a 1 GHz cycle, s
 
 OSC_FIT_VOLTAGES = [1.0, 1.25, 1.5]
 OSC_FIT_SETTLE = 5e-9
@@ -39,7 +40,7 @@ R_FILTER, C1_FILTER, C2_FILTER = 7e3, 34e-12, 2.3e-12
 
 VCTRL_MID = 1.25
 VCTRL_LOW, VCTRL_HIGH = 0.6, 1.9        # control window at tt, V
-SAVED = ["pfd_ref", "pfd_fb", "selr", "ref1", "fb1", "up", "dn"]
+SAVED = ["pfd_ref", "pfd_fb", "selr", "ref1", "fb1", "up", "dn", "clk_l"]
 COLUMNS = SAVED + ["vctrl"]
 
 # log lines that void an ngspice run, whatever its exit code
@@ -170,7 +171,7 @@ def _pulse(delay):
     return f"[ 0 {REF_SWING} {delay} {EDGE:.1e} {EDGE:.1e} {width:.4e} {1 / FREF:.4e} ]"
 
 
-def alignment(error):
+def alignment(error, t_align):
     """Control lines that set the reference phase before the loop closes.
 
     The run stops just before a reference edge, measures the feedback edge against the
@@ -179,7 +180,7 @@ def alignment(error):
     a low phase of the source, so the receiver never sees a runt pulse.
     """
     return [
-        f"stop when time = {T_ALIGN:.5e}",
+        f"stop when time = {t_align:.5e}",
         "tran_placeholder",
         "meas tran t_ref when v(x1.ref1)={0.5 * vdd} rise=last",
         "meas tran t_fb when v(x1.fb1)={0.5 * vdd} rise=last",
@@ -188,7 +189,7 @@ def alignment(error):
         "echo reference_shift_s = $&shift",
         f"let half_delay = {REF_DELAY:.4e} + shift / 2",
         "alter @vref[pulse] = " + _pulse("$&half_delay"),
-        f"let next_stop = {T_ALIGN + 1 / FREF:.5e} + shift / 2",
+        f"let next_stop = {t_align + 1 / FREF:.5e} + shift / 2",
         "stop when time = $&next_stop",
         "resume",
         f"let full_delay = {REF_DELAY:.4e} + shift",
@@ -197,18 +198,41 @@ def alignment(error):
     ]
 
 
-def register_pwl(writes, vdd):
+class Timeline:
+    """Times of one run, set by a clk_l rising edge that a short run found.
+
+    The register port is synchronous to clk_l, so each write is held for one clk_l
+    period centred on a rising edge. Band, code and fast_time are written first, while
+    the oscillator is still off and the simulation is cheap; then manual mode raises
+    bias_en, and start follows one cycle later."""
+
+    def __init__(self, clock_edge):
+        cycles = max(0, -(-(FIRST_WRITE - clock_edge) // SLOT))
+        self.first_edge = clock_edge + cycles * SLOT
+        self.bias_en = self.first_edge + 4 * SLOT
+        self.kick = self.bias_en + KICK_DELAY
+        self.close = self.first_edge + 8 * SLOT
+        edge = (self.close - ALIGN_LEAD - REF_DELAY) // (1 / FREF)
+        self.align = REF_DELAY + edge / FREF - 10e-12
+
+    def writes(self, band, cp_code, fast, fallback):
+        control = CTRL_MANUAL | (CTRL_FALLBACK if fallback else 0)
+        return [(REG_BAND, band), (REG_CPCODE, cp_code), (REG_FAST_TIME, fast),
+                (REG_CTRL, control), (REG_CTRL, control | CTRL_START)]
+
+
+def register_pwl(writes, vdd, first_edge):
     """Sources for WE, A3..A0 and D15..D0 that write each (address, data) once."""
     def pwl(values):
         points = ["0 0"]
         level = 0.0
         for index, value in enumerate(values):
-            t = T_WRITE + index * SLOT
+            t = first_edge - SLOT / 2 + index * SLOT
             new = vdd if value else 0.0
             if new != level:
                 points += [f"{t:.4e} {level}", f"{t + 50e-12:.4e} {new}"]
                 level = new
-        t = T_WRITE + len(values) * SLOT
+        t = first_edge - SLOT / 2 + len(values) * SLOT
         if level:
             points += [f"{t:.4e} {level}", f"{t + 50e-12:.4e} 0"]
         return "PWL(" + " ".join(points) + ")"
@@ -221,15 +245,15 @@ def register_pwl(writes, vdd):
     for bit in range(16):
         lines.append(f"vd{bit} D{bit} 0 " + pwl([(d >> bit) & 1 for _, d in
                                                   (w or idle for w in writes)]))
-    # write enable: high for most of each slot, whose edges fall midway between clk_l
-    # edges, so exactly one clk_l edge sees each write
+    # write enable: high from 3 ns before to 3 ns after the slot's clk_l edge, so
+    # exactly one edge sees each write
     points = ["0 0"]
     for index, write in enumerate(writes):
         if write is None:
             continue
-        t = T_WRITE + index * SLOT + 0.5e-9
+        t = first_edge + index * SLOT - 3e-9
         points += [f"{t:.4e} 0", f"{t + 50e-12:.4e} {vdd}",
-                   f"{t + SLOT - 1e-9:.4e} {vdd}", f"{t + SLOT - 1e-9 + 50e-12:.4e} 0"]
+                   f"{t + 6e-9:.4e} {vdd}", f"{t + 6e-9 + 50e-12:.4e} 0"]
     lines.append("vwe WE 0 PWL(" + " ".join(points) + ")")
     return "\n".join(lines) + "\n"
 
@@ -269,72 +293,123 @@ def behavioural_top(vlock, kvco):
     return behavioural + "\n" + "\n".join(lines) + "\n"
 
 
-def lock_run(name, vlock, fast, stop, error=None, vdd=None, power_window=None,
-             cp_code=None, band=None, behavioural_kvco=None):
+def lock_run(name, vlock, fast, stop, clock_edge, error=None, vdd=None,
+             power_window=None, cp_code=None, band=None, behavioural_kvco=None):
     vdd = vdd if vdd is not None else float(os.environ.get("SIGNOFF_VDD", "1.2"))
-    control = CTRL_MANUAL | CTRL_START | (0 if fast else CTRL_FALLBACK)
-    writes = [(REG_CTRL, CTRL_MANUAL), (REG_BAND, BAND if band is None else band),
-              (REG_CPCODE, CP_CODE if cp_code is None else cp_code),
-              (REG_FAST_TIME, FAST_TIME_CYCLES)]
-    writes += [None] * (START_SLOT - len(writes)) + [(REG_CTRL, control)]
+    timeline = Timeline(clock_edge)
+    writes = timeline.writes(BAND if band is None else band,
+                             CP_CODE if cp_code is None else cp_code,
+                             FAST_TIME_CYCLES, fallback=not fast)
     saved = " ".join(f"v(x1.{node})" for node in SAVED) + " v(VCTRL)"
-    if behavioural_kvco is None:
+    transistor = behavioural_kvco is None
+    if transistor:
         top = f".include {_context['root'] / 'cells' / 'oroquad.spice'}"
     else:
         top = behavioural_top(vlock, behavioural_kvco)
     lines = [_preamble(f"lock_tt {name}"), top, _supplies()]
     lines += [
+        ".options klu rshunt=1e10",
         reference_source(),
         "rref refsrc REFIN 50",
-        *_preset(vlock),
         f"vrst RST_N 0 PWL(0 0 {T_RESET:.4e} 0 {T_RESET + 50e-12:.4e} {vdd})",
-        register_pwl(writes, vdd),
+        register_pwl(writes, vdd, timeline.first_edge),
         "x1 REFIN IP IN QP QN RST_N WE A3 A2 A1 A0 D15 D14 D13 D12 D11 D10 D9 D8 D7 D6 D5 D4"
         " D3 D2 D1 D0 LOCK LOL CALFAIL VCTRL VDD VDDHV 0 oroquad",
         "xli1 IP 0 cparasitic c=50f", "xli2 IN 0 cparasitic c=50f",
         "xlq1 QP 0 cparasitic c=50f", "xlq2 QN 0 cparasitic c=50f",
-        _initial(vlock, tank=behavioural_kvco is None),
+        *(_kicks(timeline.kick) if transistor else []),
+        _initial(vlock, vdd),
         ".control",
         "set num_threads=1",
-        f"save {saved}" + (" i(vdd) i(vddhv)" if power_window else ""),
-        *(_control_run(stop, error, vdd)),
+        f"save {saved} v(x1.vc1)" + (" i(vdd) i(vddhv)" if power_window else ""),
+        *(_control_run(stop, error, vdd, STEP if transistor else STEP_BEHAVIOURAL,
+                       timeline.align)),
+        *(_close_lines(vdd) if stop > timeline.close else []),
         f"wrdata {name}.txt {saved}",
         *(_power_lines(power_window) if power_window else []),
-        "rusage totcputime",
         ".endc", ".end", "",
     ]
     return "\n".join(lines)
 
 
-def _initial(vlock, tank=True):
-    """The filter starts at the lock voltage. Under uic the kit capacitors' inner nodes
-    need their own values, or they pull VCTRL and VC1 to ground at the first step."""
-    nodes = ["VCTRL", "x1.vc1", "x1.xlpf.xc2.1", "x1.xlpf.xc1a.1", "x1.xlpf.xc1b.1",
-             "x1.xlpf.xc1c.1", "x1.xlpf.xc1d.1"]
-    values = " ".join(f"v({node})={vlock:.5f}" for node in nodes)
-    if tank:
-        values += " v(x1.tank_p)={vddhv+0.05} v(x1.tank_n)={vddhv-0.05}"
-    return f".ic {values}"
+def clock_run(vlock, behavioural_kvco=None):
+    """The run's first nanoseconds, for clk_l's phase, which the divide-by-8's state at
+    the operating point sets."""
+    return lock_run("clock", vlock, fast=True, stop=CLOCK_RUN, clock_edge=0.0,
+                    behavioural_kvco=behavioural_kvco)
 
 
-def _preset(vlock):
-    """Holds VCTRL at the preset through the cold start, then lets go before the loop
-    closes. At the first step every pump's current source and up switch are fully on,
-    which threw VCTRL to 2.6 V within 10 ps and left it near 1.5 V at loop close."""
-    release = f"PWL(0 1 {T_PRESET:.4e} 1 {T_PRESET + 1e-9:.4e} 0)"
-    return [f"vpreset preset 0 {vlock:.5f}",
-            f"vpresetctl presetctl 0 {release}",
-            "spreset VCTRL preset presetctl 0 presetswitch",
-            ".model presetswitch sw vt=0.5 vh=0.1 ron=10 roff=1e12"]
+def clock_edge(waves_path, vdd):
+    """First clk_l rising edge of the short run."""
+    waves = measure.read_wrdata(waves_path, COLUMNS)
+    rising = measure.edges(*waves["clk_l"], vdd / 2)
+    if len(rising) < 2:
+        raise measure.MeasureError(f"{waves_path}: clk_l did not run")
+    return float(rising[0])
 
 
-def _control_run(stop, error, vdd):
-    run = f"tran {STEP} {stop:.4e} 0 {STEP} uic"
+def _initial(vlock, vdd):
+    """The operating point is that of the reset state: the filter at its preset, and the
+    detector cleared, which its dynamic flip-flops do not settle to by themselves."""
+    filter_nodes = f"v(VCTRL)={vlock:.5f} v(x1.vc1)={vlock:.5f}"
+    detector = (f"v(x1.xpfd.qr)=0 v(x1.xpfd.qf)=0 v(x1.xpfd.yr)={vdd} v(x1.xpfd.yf)={vdd} "
+                f"v(x1.up)=0 v(x1.dn)=0 v(x1.upb)={vdd} v(x1.dnb)={vdd}")
+    return f".ic {filter_nodes} {detector}"
+
+
+def _kicks(at):
+    """Start-up kicks. The run starts from the operating point of the reset state, with
+    the bias off and every CML stage balanced. In silicon noise starts the tank and the
+    latches once bias_en rises; in ngspice these short current pulses stand in for it."""
+    pulse = f"{at:.4e} 10p 10p 40p 1"
+    return [
+        f"ikick_tank x1.tank_n x1.tank_p PULSE(0 2m {pulse})",
+        f"ikick_iq 0 x1.i_p PULSE(0 200u {pulse})",
+        f"ikick_half 0 x1.half_p PULSE(0 100u {pulse})",
+        f"ikick_quarter 0 x1.quarter_p PULSE(0 100u {pulse})",
+        f"ikick_dummy 0 x1.dummy_p PULSE(0 100u {pulse})",
+    ]
+
+
+def _close_lines(vdd):
+    """Filter nodes just before the first detector edge, for the check against the
+    preset."""
+    level = f"{0.5 * vdd:.4f}"
+    return [
+        f"meas tran t_ref_first when v(x1.pfd_ref)={level} rise=1",
+        f"meas tran t_fb_first when v(x1.pfd_fb)={level} rise=1",
+        "let t_close = t_ref_first - 20e-12",
+        "if t_fb_first < t_ref_first",
+        "  let t_close = t_fb_first - 20e-12",
+        "end",
+        "meas tran vctrl_close find v(VCTRL) at=$&t_close",
+        "meas tran vc1_close find v(x1.vc1) at=$&t_close",
+        "echo t_close_s = $&t_close",
+        "echo vctrl_close_v = $&vctrl_close",
+        "echo vc1_close_v = $&vc1_close",
+    ]
+
+
+def _control_run(stop, error, vdd, step, t_align):
+    run = f"tran {step:.1e} {stop:.4e} 0 {step:.1e}"
     if error is None:
         return [run]
-    lines = alignment(error)
+    lines = alignment(error, t_align)
     lines[lines.index("tran_placeholder")] = run
     return [line.replace("{0.5 * vdd}", f"{0.5 * vdd:.4f}") for line in lines]
+
+
+def preset_check(text, vlock):
+    """Fails unless the log shows both filter nodes within tolerance of the preset at
+    loop close. Returns the three printed values."""
+    values = echoed(text, ["t_close_s", "vctrl_close_v", "vc1_close_v"])
+    if values is None:
+        raise ValueError("the run printed no filter voltages at loop close")
+    for node in ("vctrl_close_v", "vc1_close_v"):
+        if abs(values[node] - vlock) > PRESET_TOLERANCE:
+            raise ValueError(f"{node} = {values[node]:.5f} V at loop close, "
+                             f"preset {vlock:.5f} V")
+    return values
 
 
 def _power_lines(window):
