@@ -5,7 +5,7 @@ PYTHON  ?= python3
 CONFIGS := signoff/oroquad.toml signoff/div2_iq.toml
 STAMP   := $(shell date -u +%Y%m%d-%H%M%S)
 
-.PHONY: all setup rtl test unit signoff pending lock lock-full plots clean
+.PHONY: all setup rtl test unit signoff pending lock lock-full settle plots clean
 
 all: rtl
 
@@ -39,6 +39,10 @@ pending:
 lock: setup rtl
 	mkdir -p runs
 	$(PYTHON) benches/run_lock.py 2>&1 | tee runs/lock-$(STAMP).log
+
+settle: setup rtl
+	mkdir -p runs
+	$(PYTHON) benches/settle.py 2>&1 | tee runs/settle-$(STAMP).log
 
 lock-full: setup rtl
 	mkdir -p runs

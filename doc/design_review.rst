@@ -164,3 +164,130 @@ checked against the design as built, with the result in the last column.
        their difference between modes.
      - modemux bench skew_ps, 30 samples at tt: 3 sigma -18 to +18 ps, so the case
        holds and stays open (pending); model return_ps (pending)
+
+3 Review of the first landing
+-----------------------------
+
+The first landed design (every cell, the top level, the logic, the model and the block
+benches) was read as netlists and logs, and short benches were rerun at single corners. No
+whole transistor lock had finished, so none was judged. The findings and their state are
+listed below. A fix marked *open* is not in the design yet, and its rows stand in the
+pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L-1
+     - At ff_cold the up level shifter's DC swing follows VDD less one hv Vgs, so a 90 ps
+       UP pulse gives 0.81 fC against 8.38 fC for DN (about +39 ps of static offset). The
+       ff_cold pump figures came from a failed operating point, and the dump sits up to
+       0.8 V above OUT.
+     - settle, cycles_sign, model agreement and return excursion at ff_cold
+     - Open. An up drive that is right at DC within one pulse at every corner, levels that
+       do not follow VDD less Vgs, and a dump held at OUT.
+     - pump bench pulsed cases of 30 to 300 ps at three OUT levels, static offset row
+       (pending)
+   * - L-2
+     - With EN low nothing pulls VBP to VDDHV or X to ground, so the three fast pumps fade
+       over about 30 ns after the return, up to 1.45 fC a cycle.
+     - return excursion, model agreement
+     - Open. Active off while EN is low.
+     - pump bench case that drops FAST with pulses running (pending)
+   * - L-3
+     - The retimed mode bits change in ref1's high phase. At ss_hot selr arrives 1.09 ns
+       after the ref1 edge against a 0.976 ns period at 1025 MHz.
+     - modemux runts and split edges at ss_hot
+     - Open. Each copy takes its enable in its own D1 low phase, or the bits are retimed on
+       ref1's falling edge.
+     - modemux rows at every corner with the feedback swept +-0.5 ns (pending)
+   * - L-4
+     - The detector's reset loop is 434 ps at ss_hot, edges are lost past about 0.75 ns at
+       1025 MHz, and at ss_hot the zero-error pulses are triangles that peak at 0.97 V.
+       The bench loads the outputs with wire capacitance, not with the pumps.
+     - pfd rows; runt pulses into the pumps
+     - Open. A reset loop of three stages and full-swing pulses, with the four pumps'
+       input buffers as the bench load.
+     - pfd rows at every corner, pulse height as a row (pending)
+   * - L-5
+     - With the bias cell's own current at ff_cold the tank peaks at 3.89 V and the pair's
+       VCE at 2.74 V against vce_max of 1.6 V.
+     - device ratings
+     - Open. A regulated swing or a corner-stable tail and a lower centre tap.
+     - vco bench on the bias cell with the VCE peak as a row (pending)
+   * - L-6
+     - An off bank switch sees 1.85 V at ff_cold, and its nodes dip below ground, so the
+       off bias settles over 4 to 30 ns, longer than the bench's run.
+     - device ratings; band drift after a code change
+     - Open. Thick-oxide switches or a stack, with the swing limited.
+     - vco bench probes of every switch, run long enough (pending)
+   * - L-7
+     - At ff_cold div2_iq's lv clock switches see 1.42 V gate to source, while the iq
+       bench drives a fixed 0.6 V at every corner.
+     - device ratings in the drawn block
+     - Open. Lower coupling or vclk for the largest swing.
+     - iq bench at each corner's smallest and largest tank swing (pending)
+   * - L-8
+     - The benches feed an ideal 50 uA, while the bias cell gives 35.5 to 66.4 uA. At
+       ss_hot the real current drops the output swing to 631 mV.
+     - out_swing at ss_hot
+     - Open. CML tails that track their load resistors and benches built on the bias cell.
+     - vco, iq and cml benches on the bias cell (pending)
+   * - L-9
+     - At the return the model drops a pending feedback edge whenever the feedback lags,
+       so the return excursion depends on the sign of a sub-picosecond offset.
+     - return excursion, lock time (model)
+     - Open. Let a pending edge within half a divide-by-4 period through.
+     - model tests at +-1% and +-0.01% pump mismatch (pending)
+   * - L-10
+     - After a failed automatic calibration, a manual start on a locked plant shows
+       lock = 0 and cal_fail = 1 for good.
+     - lock flag in manual mode
+     - Open. Clear cal_fail on a manual close.
+     - logic bench case (pending)
+   * - L-11
+     - With auto_relock, a loop that closes 1% off stays in TRACK with lock and lol both
+       low for good.
+     - no recovery from a stuck loop
+     - Open. No lock within a set number of long windows is a loss of lock.
+     - logic bench case (pending)
+   * - L-12
+     - The measurement code returns numbers for NaN, unsorted or unequal-length input.
+     - a failed run can pass a lock row
+     - Open. Every function checks its input and raises.
+     - garbled-input tests for each function (pending)
+   * - L-13
+     - The power row was met in CI while the README gave no run for it, and several notes
+       and reasons were stale.
+     - honesty of the record
+     - Each README figure names its run, and the pending reasons were rewritten from the
+       recorded runs.
+     - review of the pending list against the last CI log
+   * - L-14
+     - A bench switch held VCTRL through the cold start, which hid L-2, and manual mode never
+       runs the design's own preset path.
+     - hides L-2
+     - Fixed. The decks start from the reset state's operating point with the filter at
+       its preset and the detector cleared, with no switch on any node of the IP. The preset
+       path is left to the automatic sequence and the lpf bench.
+     - settle and lock runs, which print VCTRL and VC1 at loop close
+   * - L-15
+     - The whole transistor loop costs 23 to 33 s of CPU per simulated ns, so a lock_tt way
+       takes 1.5 to 2.2 h.
+     - lock_tt cannot sit in CI
+     - The transient decks use KLU and start-up kicks, and the expensive oscillator starts
+       only just before the loop closes. The whole transistor lock stays a recorded make
+       target, and the loop bench's two runs serve in CI.
+     - make lock, recorded under runs/ with its CPU time; loop bench (pending)
+   * - L-16
+     - With VCTRL held by the switch, VC1 sat at 1.335 V, so the loop closed about 57 MHz
+       off.
+     - no lock run could settle
+     - Fixed. Both filter nodes start at the preset from the operating point, and each run
+       fails if either is more than 5 mV off at loop close.
+     - make settle and make lock, recorded under runs/

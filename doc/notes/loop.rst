@@ -30,25 +30,43 @@ beside them, and none finished before a fault stopped it (runs/lock_tt-20261220.
 was therefore taken out of the CI configuration. It runs through make lock, and its rows
 stand in the pending list until a run of the present design has finished.
 
-2 No operating point for the whole loop
----------------------------------------
+2 Start of the whole-loop runs
+------------------------------
 
-ngspice found no operating point for the whole top level (gmin and source stepping both
-failed after about two minutes). The loop runs are cold starts under uic with the supplies
-at their final values. Under uic the kit's cap_cmim has an inner node behind its series
-resistor, which starts at 0 V and pulled VCTRL from its preset to 0.23 V at the first
-step, so the decks set the inner nodes of the filter capacitors as well. A supply ramp was
-tried first and dropped, because the filter's hv switches conduct while their level
-shifters are unpowered.
+The first loop decks were cold starts under uic, with VCTRL held at its preset by a bench
+switch for the first 40 ns, because every pump starts fully on under uic. A rerun of that
+deck on the behavioural oscillator showed the fault in this start. The switch held VCTRL at
+the 1.043 V preset, but VC1 sat at 1.335 V, so once the switch opened VCTRL followed VC1
+through R and the loop closed about 57 MHz off.
 
-The cold start also threw VCTRL to 2.6 V within 10 ps, because every pump's current source
-and up switch start with their gates at 0 V. A behavioural-oscillator loop run (the logic
-and every other block as transistors) then closed with VCTRL at 1.48 V instead of the
-1.04 V preset, 86 MHz off, and was still 320 ps from lock 220 ns later. The decks now hold
-VCTRL at its preset through a bench switch until 40 ns, before the loop closes at about
-76 ns.
+The decks now start from the operating point of the reset state, with no switch on any
+node of the IP. The operating point converges with ``.options rshunt=1e10``, which adds
+0.1 nA per volt on every node, under a tenth of the filter's leakage budget. Initial
+conditions set VCTRL and VC1 to the preset and the detector to its cleared state. The
+detector needs them because its dynamic flip-flops settle at the operating point with UP
+high, which put about 135 fC into the filter in the first nanoseconds. Each run prints
+VCTRL and VC1 just before the first detector edge and fails if either is more than 5 mV
+from the preset. On the behavioural oscillator at tt both were within 0.5 mV.
 
-3 Timestep too small in the quadrature divider
+The CML stages start exactly balanced, so a short current pulse on the tank and on each
+divider, 3 ns after bias_en, stands in for the noise that starts them in silicon.
+
+3 Register writes against clk_l
+-------------------------------
+
+The register port is synchronous to clk_l, which is the reference divided by 8. The first
+decks wrote at fixed times that suited the divider's phase under uic. Started from an
+operating point, the divider's first edge came 1 ns into the run, every write window fell
+between two clk_l edges, and nothing was written, so the loop never closed. Each run now
+begins with a 24 ns run that finds clk_l's phase, and every write is held for one clk_l
+period centred on a rising edge. Band, code and fast_time are written while the oscillator
+is still off. Manual mode, which raises bias_en, follows, and start comes one cycle later.
+
+The band register also reached the oscillator only when the sequence closed the loop,
+after the reference had been aligned to the feedback in another band. In manual mode the
+logic now drives band and pump code from the registers as soon as they are written.
+
+4 Timestep too small in the quadrature divider
 ----------------------------------------------
 
 Under trapezoidal integration, the oscillator fit stopped with 'timestep too small' on the
@@ -56,7 +74,7 @@ HBT latches of div2_iq within the first 0.5 to 3 ns, with the bias cell or with 
 currents, from .ic or .nodeset. Second-order gear ran the same deck cleanly, so the
 whole-loop decks use it. The block benches keep trap.
 
-4 Mode mux
+5 Mode mux
 ----------
 
 The first mux took SEL and EN on each copy's own divide-by-4 edge and used kit flip-flops
@@ -69,20 +87,10 @@ edge, and go to both copies. A scratch run through entries and returns at 45 poi
 clean sequences: in fast mode the divide-by-4 edges, then the third 1 GHz edge after the
 last of them, with no pulse under 490 ps.
 
-5 Detector load
+6 Detector load
 ---------------
 
 Four pump cells put about 105 fF on UP and UPB and 64 fF on DN and DNB. The detector could
 not drive that with 100 ps pulses (UP peaked at 0.11 V at tt). Each pump now takes its
 four inputs through one small inverter, which brings the load on each detector output to
 about 20 fF.
-
-6 Late start of the divider chain
----------------------------------
-
-The closed-loop power run gave its first feedback edges about 60 ns into the run, some 35
-ns after bias_en, at 1.0035 GHz from VCTRL at 1.25 V. The CML dividers start from an exactly
-balanced state in simulation, which only numerical noise breaks (the block benches kick
-them). The lock decks aligned the reference at 44.5 ns, before the feedback ran, so the
-reference alignment now waits until 70 ns and the loop closes at about 110 ns. This change
-has not been run in a whole lock yet.
