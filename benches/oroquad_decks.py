@@ -24,7 +24,8 @@ SLOT = 8e-9                      # one register write, one clk_l period
 FIRST_WRITE = 14e-9              # earliest clk_l edge for a write, once reset has let go
 REF_DELAY = 0.5e-9               # first reference edge at the source
 CLOCK_RUN = 24e-9                # short run that finds clk_l's phase
-KICK_DELAY = 3e-9                # start-up kick after bias_en
+TANK_KICK = 34e-9                # after bias_en: the bias cell takes about 30 ns to come up
+DIVIDER_KICK = 3e-9              # after the tank's kick, once the dividers have a clock
 ALIGN_LEAD = 6e-9                # alignment starts this long before the muxes open
 PRESET_TOLERANCE = 5e-3          # VCTRL and VC1 against the preset at loop close, V
 STEP = 5e-12                     # largest time step with the 8 GHz oscillator, s
@@ -202,23 +203,24 @@ class Timeline:
     """Times of one run, set by a clk_l rising edge that a short run found.
 
     The register port is synchronous to clk_l, so each write is held for one clk_l
-    period centred on a rising edge. Band, code and fast_time are written first, while
-    the oscillator is still off and the simulation is cheap; then manual mode raises
-    bias_en, and start follows one cycle later."""
+    period centred on a rising edge. Manual mode is written first, because the bias cell
+    takes about 30 ns to come up, and the tank is kicked only then: until the kick every
+    CML stage sits balanced and the run is cheap. The logic takes a write on the edge
+    that captures it, and the muxes open three cycles after start."""
 
     def __init__(self, clock_edge):
         cycles = max(0, -(-(FIRST_WRITE - clock_edge) // SLOT))
         self.first_edge = clock_edge + cycles * SLOT
-        self.bias_en = self.first_edge + 4 * SLOT
-        self.kick = self.bias_en + KICK_DELAY
+        self.bias_en = self.first_edge
+        self.kick = self.bias_en + TANK_KICK
         self.close = self.first_edge + 8 * SLOT
         edge = (self.close - ALIGN_LEAD - REF_DELAY) // (1 / FREF)
         self.align = REF_DELAY + edge / FREF - 10e-12
 
     def writes(self, band, cp_code, fast, fallback):
         control = CTRL_MANUAL | (CTRL_FALLBACK if fallback else 0)
-        return [(REG_BAND, band), (REG_CPCODE, cp_code), (REG_FAST_TIME, fast),
-                (REG_CTRL, control), (REG_CTRL, control | CTRL_START)]
+        return [(REG_CTRL, control), (REG_BAND, band), (REG_CPCODE, cp_code),
+                (REG_FAST_TIME, fast), None, (REG_CTRL, control | CTRL_START)]
 
 
 def register_pwl(writes, vdd, first_edge):
@@ -340,12 +342,13 @@ def clock_run(vlock, behavioural_kvco=None):
 
 
 def clock_edge(waves_path, vdd):
-    """First clk_l rising edge of the short run."""
+    """Last clk_l rising edge of the short run. The first edge is left out, because the
+    divider leaves its operating point on the first reference edge, off its 8 ns grid."""
     waves = measure.read_wrdata(waves_path, COLUMNS)
     rising = measure.edges(*waves["clk_l"], vdd / 2)
-    if len(rising) < 2:
+    if len(rising) < 3:
         raise measure.MeasureError(f"{waves_path}: clk_l did not run")
-    return float(rising[0])
+    return float(rising[-1])
 
 
 def _initial(vlock, vdd):
@@ -360,14 +363,16 @@ def _initial(vlock, vdd):
 def _kicks(at):
     """Start-up kicks. The run starts from the operating point of the reset state, with
     the bias off and every CML stage balanced. In silicon noise starts the tank and the
-    latches once bias_en rises; in ngspice these short current pulses stand in for it."""
-    pulse = f"{at:.4e} 10p 10p 40p 1"
+    latches once bias_en rises; in ngspice these short current pulses stand in for it.
+    The dividers are kicked once the tank clocks them."""
+    tank = f"{at:.4e} 10p 10p 40p 1"
+    divider = f"{at + DIVIDER_KICK:.4e} 10p 10p 40p 1"
     return [
-        f"ikick_tank x1.tank_n x1.tank_p PULSE(0 2m {pulse})",
-        f"ikick_iq 0 x1.i_p PULSE(0 200u {pulse})",
-        f"ikick_half 0 x1.half_p PULSE(0 100u {pulse})",
-        f"ikick_quarter 0 x1.quarter_p PULSE(0 100u {pulse})",
-        f"ikick_dummy 0 x1.dummy_p PULSE(0 100u {pulse})",
+        f"ikick_tank x1.tank_n x1.tank_p PULSE(0 2m {tank})",
+        f"ikick_iq 0 x1.i_p PULSE(0 200u {divider})",
+        f"ikick_half 0 x1.half_p PULSE(0 100u {divider})",
+        f"ikick_quarter 0 x1.quarter_p PULSE(0 100u {divider})",
+        f"ikick_dummy 0 x1.dummy_p PULSE(0 100u {divider})",
     ]
 
 
