@@ -411,7 +411,7 @@ def preset_check(text, vlock):
     if values is None:
         raise ValueError("the run printed no filter voltages at loop close")
     for node in ("vctrl_close_v", "vc1_close_v"):
-        if abs(values[node] - vlock) > PRESET_TOLERANCE:
+        if not abs(values[node] - vlock) <= PRESET_TOLERANCE:
             raise ValueError(f"{node} = {values[node]:.5f} V at loop close, "
                              f"preset {vlock:.5f} V")
     return values
