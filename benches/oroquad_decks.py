@@ -24,7 +24,8 @@ SLOT = 8e-9                      # one register write, one clk_l period
 FIRST_WRITE = 14e-9              # earliest clk_l edge for a write, once reset has let go
 REF_DELAY = 0.5e-9               # first reference edge at the source
 CLOCK_RUN = 24e-9                # short run that finds clk_l's phase
-TANK_KICK = 34e-9                # after bias_en: the bias cell takes about 30 ns to come up
+TANK_KICK = 88e-9                # after bias_en: the oscillator's tail filter takes 90 ns
+IDLE_SLOTS = 8                   # between the last code write and start
 DIVIDER_KICK = 3e-9              # after the tank's kick, once the dividers have a clock
 ALIGN_LEAD = 6e-9                # alignment starts this long before the muxes open
 PRESET_TOLERANCE = 5e-3          # VCTRL and VC1 against the preset at loop close, V
@@ -204,23 +205,24 @@ class Timeline:
 
     The register port is synchronous to clk_l, so each write is held for one clk_l
     period centred on a rising edge. Manual mode is written first, because the bias cell
-    takes about 30 ns to come up, and the tank is kicked only then: until the kick every
-    CML stage sits balanced and the run is cheap. The logic takes a write on the edge
-    that captures it, and the muxes open three cycles after start."""
+    and the oscillator's tail filter take about 90 ns to come up from the off state, and
+    the tank is kicked only then: until the kick every CML stage sits balanced and the run
+    is cheaper. The logic takes a write on the edge that captures it, and the muxes open
+    three cycles after start."""
 
     def __init__(self, clock_edge):
         cycles = max(0, -(-(FIRST_WRITE - clock_edge) // SLOT))
         self.first_edge = clock_edge + cycles * SLOT
         self.bias_en = self.first_edge
         self.kick = self.bias_en + TANK_KICK
-        self.close = self.first_edge + 8 * SLOT
+        self.close = self.first_edge + (7 + IDLE_SLOTS) * SLOT
         edge = (self.close - ALIGN_LEAD - REF_DELAY) // (1 / FREF)
         self.align = REF_DELAY + edge / FREF - 10e-12
 
     def writes(self, band, cp_code, fast, fallback):
         control = CTRL_MANUAL | (CTRL_FALLBACK if fallback else 0)
         return [(REG_CTRL, control), (REG_BAND, band), (REG_CPCODE, cp_code),
-                (REG_FAST_TIME, fast), None, (REG_CTRL, control | CTRL_START)]
+                (REG_FAST_TIME, fast), *[None] * IDLE_SLOTS, (REG_CTRL, control | CTRL_START)]
 
 
 def register_pwl(writes, vdd, first_edge):

@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT))
 from benches import oroquad_decks as decks             # noqa: E402
 
 VLOCK = 1.0427                   # lock voltage of band 6 at tt, from the lock_tt fit
-WINDOW = (10e-9, 20e-9)          # after the start-up kick, s
+WINDOW = (10e-9, 20e-9)          # after the start-up kick, with the tail settled, s
 
 
 def run(run_dir, name):

@@ -15,7 +15,7 @@ from benches import oroquad_decks as decks
 def test_first_write_edge(edge, first):
     timeline = decks.Timeline(edge)
     assert timeline.first_edge == pytest.approx(first, abs=1e-15)
-    assert timeline.close == pytest.approx(first + 64e-9, abs=1e-15)
+    assert timeline.close == pytest.approx(first + 120e-9, abs=1e-15)
     assert timeline.kick == pytest.approx(first + decks.TANK_KICK, abs=1e-15)
 
 
@@ -36,10 +36,10 @@ def test_each_write_window_holds_one_clock_edge():
     levels = np.array(points[1::2], dtype=float)
     rises = times[1:][(levels[:-1] == 0) & (levels[1:] > 0)]
     falls = times[1:][(levels[:-1] > 0) & (levels[1:] == 0)]
-    edges = clock + decks.SLOT * np.arange(-2, 12)
+    edges = clock + decks.SLOT * np.arange(-2, 20)
     counts = [np.sum((edges > rise) & (edges < fall)) for rise, fall in zip(rises, falls)]
     assert counts == [1] * 5
-    assert len(writes) == 6 and writes[4] is None
+    assert len(writes) == 13 and writes[4] is None and writes[-1][0] == decks.REG_CTRL
 
 
 def test_start_comes_last_and_fallback_is_kept():
