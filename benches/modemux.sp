@@ -22,48 +22,57 @@ xfbb   fb1   fbb   vdd 0 sg13g2_inv_4
 
 * ---- Programs ----------------------------------------------------------------
 * 0 to 34 ns: FB in phase, release and enable in fast mode at 3.3 ns, return at
-*   20 ns (delays of both modes for skew_ps)
-* 34 to 189 ns: 32 mode changes 4.25 ns apart, so entries and returns each fall on
-*   16 instants 0.5 ns apart over 8 ns. Four groups of eight:
-*   REF 45 %, FB lags 0.3 ns | REF 55 %, FB leads 0.3 ns |
-*   FB 45 %, FB lags 10 ps   | FB 55 %, FB leads 10 ps
-* 189 to 202 ns: reset, FB lagging 0.2 ns, release between the REF1 and FB1 edges
+*   17 ns (delays of both modes for skew_ps)
+* 34 to 226 ns: eight groups of 24 ns, each with two entries and two returns 4.5 ns
+*   apart, so over two groups the changes fall every 0.5 ns of the 4 ns cycle.
+*   FB phase and duty (REF/FB) per group:
+*   +0.5 ns 45/55 | +0.5 ns 55/45 | +0.25 ns 45/55 | +10 ps 55/45 |
+*   -10 ps 45/55  | -0.25 ns 55/45 | -0.5 ns 45/55 | -0.5 ns 55/45
+* 226 to 266 ns: low-noise mode, FB enable dropped from 227 to 239 ns, then REF
+*   enable from 247 to 259 ns
+* 266 to 283 ns: reset, FB lagging 0.2 ns, release between the REF1 and FB1 edges
 *   (the later start of the two copies, div4_start_ps)
-vfast l_fast 0 pwl(0n 0 3.27n 0 3.32n {vdd} 20n {vdd} 20.05n 0 38n 0 38.05n {vdd}
-+ 42.25n {vdd} 42.3n 0 46.5n 0 46.55n {vdd} 50.75n {vdd} 50.8n 0 55n 0 55.05n {vdd}
-+ 59.25n {vdd} 59.3n 0 63.5n 0 63.55n {vdd} 67.75n {vdd} 67.8n 0 76n 0 76.05n {vdd}
-+ 80.25n {vdd} 80.3n 0 84.5n 0 84.55n {vdd} 88.75n {vdd} 88.8n 0 93n 0 93.05n {vdd}
-+ 97.25n {vdd} 97.3n 0 101.5n 0 101.55n {vdd} 105.75n {vdd} 105.8n 0 114n 0 114.05n {vdd}
-+ 118.25n {vdd} 118.3n 0 122.5n 0 122.55n {vdd} 126.75n {vdd} 126.8n 0 131n 0
-+ 131.05n {vdd} 135.25n {vdd} 135.3n 0 139.5n 0 139.55n {vdd} 143.75n {vdd} 143.8n 0
-+ 152n 0 152.05n {vdd} 156.25n {vdd} 156.3n 0 160.5n 0 160.55n {vdd} 164.75n {vdd}
-+ 164.8n 0 169n 0 169.05n {vdd} 173.25n {vdd} 173.3n 0 177.5n 0 177.55n {vdd}
-+ 181.75n {vdd} 181.8n 0 192.27n 0 192.32n {vdd})
-vrstb l_rstb 0 pwl(0n 0 3.27n 0 3.32n {vdd} 188.75n {vdd} 188.8n 0 192.27n 0 192.32n {vdd})
-vphase phase 0 pwl(0n 0 34n 0 37n 0.3 69.25n 0.3 72.25n -0.3 107.25n -0.3 110.25n 0.01
-+ 145.25n 0.01 148.25n -0.01 189.25n -0.01 191.75n 0.2)
-vdutyr dutyr 0 pwl(0n 0.5 34n 0.5 37n 0.45 69.25n 0.45 72.25n 0.55 107.25n 0.55
-+ 110.25n 0.5 145.25n 0.5 148.25n 0.5 189.25n 0.5 191.75n 0.5)
-vdutyf dutyf 0 pwl(0n 0.5 34n 0.5 37n 0.5 69.25n 0.5 72.25n 0.5 107.25n 0.5 110.25n 0.45
-+ 145.25n 0.45 148.25n 0.55 189.25n 0.55 191.75n 0.5)
+vfast l_fast 0 pwl(0n 0 3.27n 0 3.32n {vdd} 17n {vdd} 17.05n 0 38n 0 38.05n {vdd}
++ 42.5n {vdd} 42.55n 0 47n 0 47.05n {vdd} 51.5n {vdd} 51.55n 0 64n 0 64.05n {vdd}
++ 68.5n {vdd} 68.55n 0 73n 0 73.05n {vdd} 77.5n {vdd} 77.55n 0 86n 0 86.05n {vdd}
++ 90.5n {vdd} 90.55n 0 95n 0 95.05n {vdd} 99.5n {vdd} 99.55n 0 112n 0 112.05n {vdd}
++ 116.5n {vdd} 116.55n 0 121n 0 121.05n {vdd} 125.5n {vdd} 125.55n 0 134n 0
++ 134.05n {vdd} 138.5n {vdd} 138.55n 0 143n 0 143.05n {vdd} 147.5n {vdd} 147.55n 0
++ 160n 0 160.05n {vdd} 164.5n {vdd} 164.55n 0 169n 0 169.05n {vdd} 173.5n {vdd}
++ 173.55n 0 182n 0 182.05n {vdd} 186.5n {vdd} 186.55n 0 191n 0 191.05n {vdd}
++ 195.5n {vdd} 195.55n 0 208n 0 208.05n {vdd} 212.5n {vdd} 212.55n 0 217n 0
++ 217.05n {vdd} 221.5n {vdd} 221.55n 0 270n 0 270.05n {vdd})
+vrstb l_rstb 0 pwl(0n 0 3.27n 0 3.32n {vdd} 266n {vdd} 266.05n 0 272.27n 0
++ 272.32n {vdd})
+venr  l_enr  0 pwl(0n 0 3.27n 0 3.32n {vdd} 247n {vdd} 247.05n 0 259n 0 259.05n {vdd}
++ 266n {vdd} 266.05n 0 272.27n 0 272.32n {vdd})
+venf  l_enf  0 pwl(0n 0 3.27n 0 3.32n {vdd} 227n {vdd} 227.05n 0 239n 0 239.05n {vdd}
++ 266n {vdd} 266.05n 0 272.27n 0 272.32n {vdd})
+vphase phase 0 pwl(0n 0 34n 0 37n 0.5 58n 0.5 61n 0.5 82n 0.5 85n 0.25 106n 0.25
++ 109n 0.01 130n 0.01 133n -0.01 154n -0.01 157n -0.25 178n -0.25 181n -0.5 202n -0.5
++ 205n -0.5 266n -0.5 269n 0.2)
+vdutyr dutyr 0 pwl(0n 0.5 34n 0.5 37n 0.45 58n 0.45 61n 0.55 82n 0.55 85n 0.45
++ 106n 0.45 109n 0.55 130n 0.55 133n 0.45 154n 0.45 157n 0.55 178n 0.55 181n 0.45
++ 202n 0.45 205n 0.55 266n 0.55 269n 0.5)
+vdutyf dutyf 0 pwl(0n 0.5 34n 0.5 37n 0.55 58n 0.55 61n 0.45 82n 0.45 85n 0.55
++ 106n 0.55 109n 0.45 130n 0.45 133n 0.55 154n 0.55 157n 0.45 178n 0.45 181n 0.55
++ 202n 0.55 205n 0.45 266n 0.45 269n 0.5)
 
 * ---- Logic drivers -----------------------------------------------------------
-* The reset and both enables change together, as at loop close.
 xb1    fast      l_fast vdd 0 sg13g2_buf_1
-xb2    mux_en_r  l_rstb vdd 0 sg13g2_buf_1
-xb3    mux_en_f  l_rstb vdd 0 sg13g2_buf_1
+xb2    mux_en_r  l_enr  vdd 0 sg13g2_buf_1
+xb3    mux_en_f  l_enf  vdd 0 sg13g2_buf_1
 xb4    div4_rstb l_rstb vdd 0 sg13g2_buf_1
 
-* ---- Mode-switch path --------------------------------------------------------
-xdiv4r ref1 div4_rstb ref4 vdd 0 tspc_div4
-xdiv4f fb1  div4_rstb fb4  vdd 0 tspc_div4
-xref4n ref4b ref4 vdd 0 sg13g2_inv_1
-xfb4n  fb4b  fb4  vdd 0 sg13g2_inv_1
-xselr  selr selr_n ref4b fast     div4_rstb vdd 0 sg13g2_dfrbp_1
-xenr   enr  enr_n  ref4b mux_en_r div4_rstb vdd 0 sg13g2_dfrbp_1
-xenf   enf  enf_n  ref4b mux_en_f div4_rstb vdd 0 sg13g2_dfrbp_1
-xmuxr  ref1 ref4 selr enr pfd_ref vdd 0 modemux
-xmuxf  fb1  fb4  selr enf pfd_fb  vdd 0 modemux
+* ---- Mode-switch path, as in the top level -----------------------------------
+xdiv4r ref1 div4_rstb ref4 next_r vdd 0 tspc_div4
+xdiv4f fb1  div4_rstb fb4  next_f vdd 0 tspc_div4
+xnextn nextb_r next_r vdd 0 sg13g2_inv_1
+xselr  selr selr_n nextb_r fast     div4_rstb vdd 0 sg13g2_dfrbp_1
+xenr   enr  enr_n  nextb_r mux_en_r div4_rstb vdd 0 sg13g2_dfrbp_1
+xenf   enf  enf_n  nextb_r mux_en_f div4_rstb vdd 0 sg13g2_dfrbp_1
+xmuxr  ref1 ref4 next_r selr_n enr enr_n pfd_ref vdd 0 modemux
+xmuxf  fb1  fb4  next_f selr_n enf enf_n pfd_fb  vdd 0 modemux
 xpfd   pfd_ref pfd_fb 0 up upb dn dnb vdd 0 pfd
 
 * ---- Loads -------------------------------------------------------------------
@@ -77,11 +86,12 @@ xw1    ref1    0 cparasitic c=13f
 xw2    fb1     0 cparasitic c=13f
 xw3    pfd_ref 0 cparasitic c=5f
 xw4    pfd_fb  0 cparasitic c=5f
-xw5    ref4    0 cparasitic c=3f
-xw6    fb4     0 cparasitic c=3f
-xw7    selr    0 cparasitic c=10f
-xw8    up      0 cparasitic c=10f
-xw9    dn      0 cparasitic c=10f
+xw5    ref4    0 cparasitic c=2f
+xw6    fb4     0 cparasitic c=2f
+xw7    selr    0 cparasitic c=5f
+xw8    selr_n  0 cparasitic c=10f
+xw9    up      0 cparasitic c=10f
+xw10   dn      0 cparasitic c=10f
 
 * ---- Mismatch probe ----------------------------------------------------------
 * Two like transistors read the same only without mismatch. A mismatch sample stops
@@ -91,7 +101,8 @@ rp2    vdd probe2 20k
 xp1    probe1 probe1 0 0 sg13_lv_nmos w=0.15u l=0.13u
 xp2    probe2 probe2 0 0 sg13_lv_nmos w=0.15u l=0.13u
 
-.save v(probe1) v(probe2) v(vdd) v(ref1) v(fb1) v(ref4) v(fb4) v(selr) v(enr) v(enf) v(pfd_ref) v(pfd_fb)
+.save v(probe1) v(probe2) v(vdd) v(ref1) v(fb1) v(ref4) v(fb4) v(selr) v(enr) v(enf)
++ v(pfd_ref) v(pfd_fb)
 
 .control
 set num_threads=1
@@ -99,7 +110,7 @@ set num_threads=1
 * ---- Run ---------------------------------------------------------------------
 tran 1p 2p
 let mism = abs(v(probe1)[0] - v(probe2)[0])
-set tstop = 202.5n
+set tstop = 283n
 if mism > 1e-7
   set tstop = 34.5n
 end
@@ -110,7 +121,7 @@ let tend = time[length(time)-1]
 * ---- Edge lists --------------------------------------------------------------
 * rs<net> and fs<net> hold the rising and falling crossings of vdd/2, n<net> and
 * m<net> their counts. Each meas asks for a crossing that was counted, so none fails.
-foreach net ref1 fb1 ref4 fb4 selr enr pfd_ref pfd_fb
+foreach net ref1 fb1 ref4 fb4 selr enr enf pfd_ref pfd_fb
   let hi = v($net) ge vth
   let np = length(hi)
   let step = hi[1,np-1] - hi[0,np-2]
@@ -137,103 +148,45 @@ foreach net ref1 fb1 ref4 fb4 selr enr pfd_ref pfd_fb
 end
 
 * ---- Windows -----------------------------------------------------------------
-let tol       = 50p
-let runt      = 300p
-let close1    = rsenr[0]
-let faststart = rsselr[0] + 2n
+let tol    = 50p
+let runt   = 300p
+let tb0    = 2n
+let tb1    = 266n
+let close2 = 272.27n
+let bad    = 0
+
+* ---- Skew --------------------------------------------------------------------
+* Delays run from the source crossing (0.215 ns into each period, FB in phase here),
+* so a change of the clock nets' load with the mode is counted too. Fast-mode edges
+* lie between the second one after the enable and the retimed return, low-noise edges
+* from 5 ns after it.
+let faststart = rsenr[0] + 2n
 let fastend   = fsselr[0]
-let lnstart   = fastend + 4n
-let tb0       = 36n
-let tb1       = 188.75n
-let close2    = 192.27n
-let bad       = 0
-
-* ---- Mode changes in the sweep -----------------------------------------------
-* evd is 1 for an entry and 0 for a return, evq the reference t0, the REF4 rising
-* edge before the falling edge that clocked SEL.
-let evd = vector(nselr + mselr + 1)*0
-let evq = vector(nselr + mselr + 1)*0
-let nev = 0
-if tend > close2
-  let jr = 0
-  let jf = 0
-  while jr < nselr or jf < mselr
-    let pick = 0
-    if jf ge mselr
-      let pick = 1
-    else
-      if jr < nselr
-        if rsselr[jr] < fsselr[jf]
-          let pick = 1
-        end
-      end
-    end
-    if pick > 0.5
-      let ts = rsselr[jr]
-      let jr = jr + 1
-    else
-      let ts = fsselr[jf]
-      let jf = jf + 1
-    end
-    if ts > tb0 and ts < tb1
-      let k = 0
-      while k < mref4 - 1
-        if fsref4[k+1] < ts
-          let k = k + 1
-        else
-          break
-        end
-      end
-      let tf = fsref4[k]
-      let k = 0
-      while k < nref4 - 1
-        if rsref4[k+1] < tf
-          let k = k + 1
-        else
-          break
-        end
-      end
-      let evd[nev] = pick
-      let evq[nev] = rsref4[k]
-      let nev = nev + 1
-    end
-  end
-end
-
-* ---- Each copy ---------------------------------------------------------------
+let lnstart   = fastend + 5n
 let side = 0
 while side < 2
   if side = 0
-    let c   = rsref1
-    let q   = rsref4
-    let y   = rspfd_ref
-    let yf  = fspfd_ref
-    let nc  = nref1
-    let nq  = nref4
-    let ny  = npfd_ref
-    let nyf = mpfd_ref
+    let y  = rspfd_ref
+    let ny = npfd_ref
+    let c  = rsref1
+    let nc = nref1
   else
-    let c   = rsfb1
-    let q   = rsfb4
-    let y   = rspfd_fb
-    let yf  = fspfd_fb
-    let nc  = nfb1
-    let nq  = nfb4
-    let ny  = npfd_fb
-    let nyf = mpfd_fb
+    let y  = rspfd_fb
+    let ny = npfd_fb
+    let c  = rsfb1
+    let nc = nfb1
   end
-
-* delays to Y
   let sumfast = 0
-  let sumd4 = 0
   let nfast = 0
+  let firstfast = 1
   let sumln = 0
+  let sumc = 0
   let nln = 0
   let iy = 0
   let ic = 0
-  let iq = 0
   while iy < ny
     let ty = y[iy]
+    let ds = ty - 0.215n - floor((ty - 0.215n)/1n)*1n
     while ic < nc - 1
       if c[ic+1] < ty
         let ic = ic + 1
@@ -241,165 +194,295 @@ while side < 2
         break
       end
     end
-    while iq < nq - 1
-      if q[iq+1] < ty
-        let iq = iq + 1
+    if ty > faststart and ty < fastend
+      if ty > firstfast
+        let sumfast = sumfast + ds
+        let nfast = nfast + 1
       else
-        break
+        let firstfast = ty + 1n
       end
     end
-    if ty > faststart and ty < fastend
-      let sumfast = sumfast + ty - c[ic]
-      let sumd4 = sumd4 + ty - q[iq]
-      let nfast = nfast + 1
-    end
     if ty > lnstart and nln < 8
-      let sumln = sumln + ty - c[ic]
+      let sumln = sumln + ds
+      let sumc = sumc + ty - c[ic]
       let nln = nln + 1
     end
     let iy = iy + 1
   end
-  let dfast = sumfast/max(nfast, 1)
-  let dq = sumd4/max(nfast, 1)
-  let dln = sumln/max(nln, 1)
   if side = 0
-    let dfastr = dfast
-    let dlnr = dln
+    let dfastr = sumfast/max(nfast, 1)
+    let dlnr = sumln/max(nln, 1)
+    let dlyr = sumc/max(nln, 1)
     let okr = (nfast ge 2) and (nln eq 8)
   else
-    let dfastf = dfast
-    let dlnf = dln
+    let dfastf = sumfast/max(nfast, 1)
+    let dlnf = sumln/max(nln, 1)
+    let dlyf = sumc/max(nln, 1)
     let okf = (nfast ge 2) and (nln eq 8)
   end
+  let side = side + 1
+end
+if okr and okf
+  let skew = ((dfastf - dfastr) - (dlnf - dlnr))*1e12
+  echo "skew_ps = $&skew"
+end
 
-  if tend > close2
+if tend > close2
 
-* own t0 and its clock edge
-    let kev = vector(nev + 1)*0
-    let jev = vector(nev + 1)*0
-    let ie = 0
-    while ie < nev
-      let j = 0
-      while j < nq - 1
-        if abs(q[j+1] - evq[ie]) < abs(q[j] - evq[ie])
+* ---- D4 edges ----------------------------------------------------------------
+* A D1 edge is a D4 edge when D4 rises within 0.6 ns after it. It passes in both
+* modes, and its gate closing is where the copy takes SEL and EN.
+  let side = 0
+  while side < 2
+    if side = 0
+      let c  = rsref1
+      let nc = nref1
+      let q  = rsref4
+      let nq = nref4
+    else
+      let c  = rsfb1
+      let nc = nfb1
+      let q  = rsfb4
+      let nq = nfb4
+    end
+    let isd4 = vector(nc + 1)*0
+    let iq = 0
+    let ic = 0
+    while ic < nc
+      while iq < nq - 1
+        if q[iq] < c[ic]
+          let iq = iq + 1
+        else
+          break
+        end
+      end
+      if q[iq] > c[ic] and q[iq] < c[ic] + 0.6n
+        let isd4[ic] = 1
+      end
+      let ic = ic + 1
+    end
+    if side = 0
+      let d4r = isd4
+    else
+      let d4f = isd4
+    end
+    let side = side + 1
+  end
+
+* ---- Expected sequence ---------------------------------------------------------
+* Each retimed change of selr, enr or enf is due at the first REF D4 edge after it,
+* and in the feedback copy at its own D4 edge nearest to that one, so the two copies
+* change on the same whole reference edge. Edge k then passes when EN is high and
+* either SEL is low or k is a D4 edge. The bits all start low. EN_N also stops the
+* gate directly, so after EN falls the edges up to that D4 edge may pass or not.
+  let side = 0
+  while side < 2
+    if side = 0
+      let c   = rsref1
+      let nc  = nref1
+      let isd4 = d4r
+      let ren = rsenr
+      let fen = fsenr
+      let nen = nenr + menr
+    else
+      let c   = rsfb1
+      let nc  = nfb1
+      let isd4 = d4f
+      let ren = rsenf
+      let fen = fsenf
+      let nen = nenf + menf
+    end
+    let nsel = nselr + mselr
+    let nall = nsel + nen
+    let at = vector(nall + 1)*0
+    let ak = vector(nall + 1)*0
+    let av = vector(nall + 1)*0
+    let ana = vector(nall + 1)*0 + nc
+    let sa = vector(nsel + 1)*0 + nc
+    let js = 0
+    let je = 0
+    let ia = 0
+    let ir = 0
+    let jc = 0
+    while js < nsel or je < nen
+      let ts = 1
+      let te = 1
+      if js < nsel
+        if js - 2*floor(js/2) = 0
+          let ts = rsselr[floor(js/2)]
+        else
+          let ts = fsselr[floor(js/2)]
+        end
+      end
+      if je < nen
+        if je - 2*floor(je/2) = 0
+          let te = ren[floor(je/2)]
+        else
+          let te = fen[floor(je/2)]
+        end
+      end
+      let isel = -1
+      if ts < te
+        let isel = js
+        let at[ia] = ts
+        let ak[ia] = 0
+        let av[ia] = 1 - (js - 2*floor(js/2))
+        let js = js + 1
+      else
+        let at[ia] = te
+        let ak[ia] = 1
+        let av[ia] = 1 - (je - 2*floor(je/2))
+        let je = je + 1
+      end
+      let tev = at[ia]
+      while ir < nref1
+        if d4r[ir] > 0.5 and rsref1[ir] > tev
+          break
+        end
+        let ir = ir + 1
+      end
+      if ir < nref1
+        let ta = rsref1[ir]
+        let best = 1
+        let jbest = nc
+        let j = jc
+        while j < nc
+          if isd4[j] > 0.5
+            if abs(c[j] - ta) < best
+              let best = abs(c[j] - ta)
+              let jbest = j
+            end
+          end
+          if c[j] > ta + 2n
+            break
+          end
           let j = j + 1
-        else
-          break
+        end
+        let ana[ia] = jbest
+        if isel ge 0
+          let sa[isel] = jbest
+        end
+        if jbest > 2
+          let jc = jbest - 2
         end
       end
-      let ik = 0
-      while ik < nc - 1
-        if c[ik+1] < q[j]
-          let ik = ik + 1
-        else
-          break
-        end
-      end
-      let jev[ie] = j
-      let kev[ie] = ik
-      let ie = ie + 1
+      let ia = ia + 1
     end
-
-* expected sequence
-* A D1 edge passes in low-noise mode and a D4 edge in fast mode. The D1 gate
-* changes mode from the edge at t0+3T and the D4 gate from the edge at t0+4T.
-    let pc = vector(nc + 1)*0
+    let dc = vector(nc + 1)*0
+    let k = 0
     let ie = 0
-    let mode = 1
-    let ik = 0
-    while ik < nc
-      while ie < nev
-        if kev[ie] + 3 le ik
-          let mode = 1 - evd[ie]
-          let ie = ie + 1
-        else
-          break
-        end
-      end
-      let pc[ik] = mode
-      let ik = ik + 1
-    end
-    let pq = vector(nq + 1)*0
-    let ie = 0
-    let mode = 0
-    let j = 0
-    while j < nq
-      while ie < nev
-        if jev[ie] + 1 le j
-          let mode = evd[ie]
-          let ie = ie + 1
-        else
-          break
-        end
-      end
-      let pq[j] = mode
-      let j = j + 1
-    end
-
-* edge matching
-* Fast-mode Y edges are matched to the copy's own D4 edges, so the 50 ps window
-* needs no room for the divider delay and still tells a D1 edge from a D4 edge.
-* Every unmatched edge on either side counts one.
-    let iy = 0
-    while iy < ny - 1
-      if y[iy] < tb0
-        let iy = iy + 1
-      else
-        break
-      end
-    end
-    let ik = 0
-    let j = 0
-    while ik < nc or j < nq
-      let ect = 1
-      let eqt = 1
-      if ik < nc
-        let ect = c[ik] + dln
-      end
-      if j < nq
-        let eqt = q[j] + dq
-      end
-      if ect < eqt
-        let ex = ect
-        let pass = pc[ik]
-        let ik = ik + 1
-      else
-        let ex = eqt
-        let pass = pq[j]
-        let j = j + 1
-      end
-      if ex > tb0 and ex < tb1 and pass > 0.5
-        while iy < ny
-          if y[iy] < ex - tol
-            let bad = bad + 1
-            let iy = iy + 1
+    while ie < nall
+      if ak[ie] > 0.5 and av[ie] < 0.5
+        while k < nc - 1
+          if c[k] < at[ie] - 0.1n
+            let k = k + 1
           else
             break
           end
         end
-        let hit = 0
-        if iy < ny
-          if y[iy] < ex + tol
-            let hit = 1
-          end
+        let j = k
+        while j < ana[ie] and j < nc
+          let dc[j] = 1
+          let j = j + 1
         end
-        if hit > 0.5
+      end
+      let ie = ie + 1
+    end
+    let expp = vector(nc + 1)*0
+    let sel = 0
+    let en = 0
+    let ie = 0
+    let k = 0
+    while k < nc
+      while ie < nall
+        if ana[ie] le k
+          if ak[ie] < 0.5
+            let sel = av[ie]
+          else
+            let en = av[ie]
+          end
+          let ie = ie + 1
+        else
+          break
+        end
+      end
+      let expp[k] = en * ((1 - sel) + isd4[k] - (1 - sel)*isd4[k])
+      let k = k + 1
+    end
+    if side = 0
+      let expr = expp
+      let dcr = dc
+      let sar = sa
+    else
+      let expf = expp
+      let dcf = dc
+      let saf = sa
+    end
+    let side = side + 1
+  end
+
+* ---- Edge matching -----------------------------------------------------------
+* Y edges are matched to the copy's D1 edges plus its own low-noise delay within
+* 50 ps. An edge passed that should not, or missed that should pass, counts one, as
+* does a Y edge on no D1 edge, a high pulse or a low gap under 300 ps.
+  let side = 0
+  while side < 2
+    if side = 0
+      let c   = rsref1
+      let nc  = nref1
+      let y   = rspfd_ref
+      let yf  = fspfd_ref
+      let ny  = npfd_ref
+      let nyf = mpfd_ref
+      let dly = dlyr
+      let expp = expr
+      let dc = dcr
+    else
+      let c   = rsfb1
+      let nc  = nfb1
+      let y   = rspfd_fb
+      let yf  = fspfd_fb
+      let ny  = npfd_fb
+      let nyf = mpfd_fb
+      let dly = dlyf
+      let expp = expf
+      let dc = dcf
+    end
+    let act = vector(nc + 1)*0
+    let iy = 0
+    let k = 0
+    while k < nc
+      let ex = c[k] + dly
+      while iy < ny
+        if y[iy] < ex - tol
+          if y[iy] > tb0 and y[iy] < tb1
+            let bad = bad + 1
+          end
           let iy = iy + 1
         else
+          break
+        end
+      end
+      if iy < ny
+        if y[iy] < ex + tol
+          let act[k] = 1
+          let iy = iy + 1
+        end
+      end
+      if c[k] > tb0 and c[k] < tb1
+        if act[k] ne expp[k] and dc[k] < 0.5
           let bad = bad + 1
         end
       end
+      let k = k + 1
     end
     while iy < ny
-      if y[iy] < tb1
+      if y[iy] > tb0 and y[iy] < tb1
         let bad = bad + 1
-        let iy = iy + 1
-      else
-        break
       end
+      let iy = iy + 1
     end
 
-* runt pulses and runt gaps
     let j = 0
     let jf = 0
     while j < ny
@@ -420,115 +503,107 @@ while side < 2
           end
         end
       end
-      let j = j + 1
-    end
-
-* edges while disabled, before the first enable and after the reset
-    let j = 0
-    while j < ny
-      if y[j] > 2n and y[j] < close1
-        let bad = bad + 1
-      end
-      if y[j] > tb1 + 3n and y[j] < close2 + 4n
+      if y[j] > tb1 + 6n and y[j] < close2 + 5n
         let bad = bad + 1
       end
       let j = j + 1
     end
+    if side = 0
+      let actr = act
+    else
+      let actf = act
+    end
+    let side = side + 1
+  end
 
-* switching edge of each change
-* Counted in clock edges from t0. A return keeps the first D1 edge m, an entry
-* keeps 100 (k + 10) + m with k the last D1 edge and m the first D4 edge.
-    let ev = vector(nev + 1)*0 - 1
-    let ie = 0
-    while ie < nev
-      let j0 = jev[ie]
-      let j4 = j0 + 1
-      let t0 = q[j0]
-      let k = 0
-      while k < ny - 1
-        if y[k] < t0 + 0.5n
-          let k = k + 1
+* ---- Switching edge of each change ---------------------------------------------
+* Counted from the copy's own D4 edge a of the change: the first edge from a-3 on
+* that is not a D4 edge and passes after a return or is blocked after an entry.
+* Both copies should give +1.
+  let split = 0
+  let nchg = 0
+  let js = 0
+  while js < nselr + mselr
+    let newv = 1 - (js - 2*floor(js/2))
+    if newv > 0.5
+      let ts = rsselr[floor(js/2)]
+    else
+      let ts = fsselr[floor(js/2)]
+    end
+    if ts > tb0 and ts < tb1
+      let nchg = nchg + 1
+      let side = 0
+      while side < 2
+        if side = 0
+          let a = sar[js]
+          let isd4 = d4r
+          let act = actr
+          let nc = nref1
         else
-          break
+          let a = saf[js]
+          let isd4 = d4f
+          let act = actf
+          let nc = nfb1
         end
-      end
-      if evd[ie] > 0.5
-        while k < ny - 1
-          let gap = abs(y[k] - dq - q[j4])
-          if gap > tol and y[k] < q[j4]
-            let k = k + 1
-          else
-            break
-          end
-        end
-      end
-      if y[k] > t0 + 0.5n and k > 0
-        let ik = kev[ie]
-        while ik < nc - 1
-          if c[ik+1] < y[k]
-            let ik = ik + 1
-          else
-            break
-          end
-        end
-        let ev[ie] = ik - kev[ie]
-        if evd[ie] > 0.5
-          let ik = kev[ie]
-          while ik < nc - 1
-            if c[ik+1] < y[k-1]
-              let ik = ik + 1
-            else
+        let sw = 99
+        let k = max(a - 3, 0)
+        while k < a + 8 and k < nc
+          if isd4[k] < 0.5
+            if (newv < 0.5 and act[k] > 0.5) or (newv > 0.5 and act[k] < 0.5)
+              let sw = k - a
               break
             end
           end
-          let ev[ie] = ev[ie] + 100*(ik - kev[ie] + 10)
+          let k = k + 1
         end
+        if side = 0
+          let swr = sw
+        else
+          let swf = sw
+        end
+        let side = side + 1
       end
-      let ie = ie + 1
+      if swr ne swf or swr > 8
+        let split = split + 1
+      end
     end
+    let js = js + 1
+  end
 
-* first edge after the last release
-    let j = 0
-    while j < ny - 1
-      if y[j] < rsenr[1]
-        let j = j + 1
-      else
-        break
-      end
-    end
-    let first = -1
-    if y[j] > rsenr[1]
-      let first = y[j]
-    end
-    if side = 0
-      let evr = ev
-      let firstr = first
+* ---- First edges after the last release --------------------------------------
+  let trel = rsenr[nenr-1]
+  let j = 0
+  while j < npfd_ref - 1
+    if rspfd_ref[j] < trel
+      let j = j + 1
     else
-      let evf = ev
-      let firstf = first
+      break
     end
   end
-  let side = side + 1
-end
+  let firstr = -1
+  if rspfd_ref[j] > trel
+    let firstr = rspfd_ref[j]
+  end
+  let j = 0
+  while j < npfd_fb - 1
+    if rspfd_fb[j] < trel
+      let j = j + 1
+    else
+      break
+    end
+  end
+  let firstf = -1
+  if rspfd_fb[j] > trel
+    let firstf = rspfd_fb[j]
+  end
 
 * ---- Figures -----------------------------------------------------------------
-if okr and okf
-  let skew = ((dfastf - dfastr) - (dlnf - dlnr))*1e12
-  echo "skew_ps = $&skew"
-end
-if tend > close2
-  let split = 0
-  let ie = 0
-  while ie < nev
-    if evr[ie] < 0 or evf[ie] < 0 or evr[ie] ne evf[ie]
-      let split = split + 1
-    end
-    let ie = ie + 1
+  if nchg = 34
+    echo "runts = $&bad"
+    echo "split_edges = $&split"
   end
-  echo "runts = $&bad"
-  echo "split_edges = $&split"
-  echo "mode_changes = $&nev"
-  if firstr > 0 and firstf > 0
+  echo "mode_changes = $&nchg"
+  if firstr > close2 and firstf > close2
     let start = abs(firstf - firstr)*1e12
     echo "div4_start_ps = $&start"
   end

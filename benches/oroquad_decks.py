@@ -100,7 +100,7 @@ def oscillator_fit(band, voltages):
         "xdivd q_p q_n dummy_p dummy_n ib_divd VDD 0 div2_cml",
         "xdiv2 half_p half_n quarter_p quarter_n ib_div2 VDD 0 div2_cml",
         "xc2c quarter_p quarter_n fb1 ib_c2c VDD 0 cml2cmos",
-        "xl4 fb1 0 fb4 VDD 0 tspc_div4",
+        "xl4 fb1 0 fb4 fb4_next VDD 0 tspc_div4",
         "xl8 fb1 0 fb8 VDD 0 tspc_div8",
         "xw1 tp 0 cparasitic c=10f", "xw2 tn 0 cparasitic c=10f",
         ".ic v(tp)={vddhv+0.05} v(tn)={vddhv-0.05}",

@@ -1,51 +1,59 @@
 * ------------------------------------------------------------------------------
-* modemux.spice  glitch-free mode mux, clock-gated inputs
+* modemux.spice  mode mux, every detector edge through one D1 gate
 * ------------------------------------------------------------------------------
-* SEL and EN arrive retimed on the reference divide-by-4's falling edge, so they change in
-* the middle of both inputs' low phases. Each input's enable is caught by a clocked
-* inverter that is transparent only while that input is low, and the AOI then passes
-* the input only while its caught enable is high.
+* In fast mode the gate opens only for the D1 edge that raises D4, so both modes use the
+* same edges through the same devices. SEL_N and EN are taken once every D4 cycle, while
+* D4 is low and NEXT is high, so a copy can change mode or start only at that edge.
+* EN_N also closes the gate directly. The mode latches open only once the divider runs,
+* so without it their state from power-up or an operating point could pass an edge.
 
-.subckt modemux D1 D4 SEL EN Y VDD GND
+.subckt modemux D1 D4 NEXT SEL_N EN EN_N Y VDD GND
 
-* ---- enables ----
-XM1  selb SEL  VDD  VDD sg13_lv_pmos w=0.5u l=0.13u   ; minimum, static
-XM2  selb SEL  GND  GND sg13_lv_nmos w=0.3u l=0.13u
-XM3  e4b  SEL  VDD  VDD sg13_lv_pmos w=0.5u l=0.13u   ; NAND(SEL, EN)
-XM4  e4b  EN   VDD  VDD sg13_lv_pmos w=0.5u l=0.13u
-XM5  e4b  SEL  n4   GND sg13_lv_nmos w=0.6u l=0.13u
-XM6  n4   EN   GND  GND sg13_lv_nmos w=0.6u l=0.13u
-XM7  e1b  selb VDD  VDD sg13_lv_pmos w=0.5u l=0.13u   ; NAND(NOT SEL, EN)
-XM8  e1b  EN   VDD  VDD sg13_lv_pmos w=0.5u l=0.13u
-XM9  e1b  selb n1   GND sg13_lv_nmos w=0.6u l=0.13u
-XM10 n1   EN   GND  GND sg13_lv_nmos w=0.6u l=0.13u
+* ---- local inverses ----
+XM1  d1b   D1    VDD  VDD sg13_lv_pmos w=0.5u l=0.13u   ; one clock gate
+XM2  d1b   D1    GND  GND sg13_lv_nmos w=0.3u l=0.13u
+XM3  d4b   D4    VDD  VDD sg13_lv_pmos w=0.5u l=0.13u   ; minimum, D4 settles in D1's high phase
+XM4  d4b   D4    GND  GND sg13_lv_nmos w=0.3u l=0.13u
 
-* ---- D4 gate latch, open while D4 is low ----
-XM11 d4b  D4   VDD  VDD sg13_lv_pmos w=0.8u l=0.13u   ; local clock inverse
-XM12 d4b  D4   GND  GND sg13_lv_nmos w=0.4u l=0.13u
-XM13 p4   e4b  VDD  VDD sg13_lv_pmos w=0.8u l=0.13u   ; clocked inverter
-XM14 q4   D4   p4   VDD sg13_lv_pmos w=0.8u l=0.13u
-XM15 q4   d4b  m4   GND sg13_lv_nmos w=0.4u l=0.13u
-XM16 m4   e4b  GND  GND sg13_lv_nmos w=0.4u l=0.13u
+* ---- window before the D4 edge ----
+XM5  passb d4b   VDD  VDD sg13_lv_pmos w=0.5u l=0.13u   ; NAND(NOT D4, NEXT)
+XM6  passb NEXT  VDD  VDD sg13_lv_pmos w=0.5u l=0.13u
+XM7  passb d4b   w1   GND sg13_lv_nmos w=0.5u l=0.13u
+XM8  w1    NEXT  GND  GND sg13_lv_nmos w=0.5u l=0.13u
+XM9  pass  passb VDD  VDD sg13_lv_pmos w=0.5u l=0.13u
+XM10 pass  passb GND  GND sg13_lv_nmos w=0.3u l=0.13u
 
-* ---- D1 gate latch, open while D1 is low ----
-XM17 d1b  D1   VDD  VDD sg13_lv_pmos w=0.8u l=0.13u
-XM18 d1b  D1   GND  GND sg13_lv_nmos w=0.4u l=0.13u
-XM19 p1   e1b  VDD  VDD sg13_lv_pmos w=0.8u l=0.13u
-XM20 q1   D1   p1   VDD sg13_lv_pmos w=0.8u l=0.13u
-XM21 q1   d1b  m1   GND sg13_lv_nmos w=0.4u l=0.13u
-XM22 m1   e1b  GND  GND sg13_lv_nmos w=0.4u l=0.13u
+* ---- mode latches, open in that window ----
+XM11 pe    EN    VDD  VDD sg13_lv_pmos w=0.5u l=0.13u   ; holds up to 3 ns, minimum
+XM12 eb    passb pe   VDD sg13_lv_pmos w=0.5u l=0.13u
+XM13 eb    pass  ne   GND sg13_lv_nmos w=0.3u l=0.13u
+XM14 ne    EN    GND  GND sg13_lv_nmos w=0.3u l=0.13u
+XM15 ps    SEL_N VDD  VDD sg13_lv_pmos w=0.5u l=0.13u
+XM16 s     passb ps   VDD sg13_lv_pmos w=0.5u l=0.13u
+XM17 s     pass  ns   GND sg13_lv_nmos w=0.3u l=0.13u
+XM18 ns    SEL_N GND  GND sg13_lv_nmos w=0.3u l=0.13u
 
-* ---- (D4 and q4) or (D1 and q1) ----
-* Both clock inputs take the same position in the AOI, so the two paths match in delay.
-XM23 yb   D4   a4   GND sg13_lv_nmos w=1.2u l=0.13u   ; series pairs, clock on top
-XM24 a4   q4   GND  GND sg13_lv_nmos w=1.2u l=0.13u
-XM25 yb   D1   a1   GND sg13_lv_nmos w=1.2u l=0.13u
-XM26 a1   q1   GND  GND sg13_lv_nmos w=1.2u l=0.13u
-XM27 b4   D4   VDD  VDD sg13_lv_pmos w=1.6u l=0.13u   ; parallel pairs in series
-XM28 b4   q4   VDD  VDD sg13_lv_pmos w=1.6u l=0.13u
-XM29 yb   D1   b4   VDD sg13_lv_pmos w=1.6u l=0.13u
-XM30 yb   q1   b4   VDD sg13_lv_pmos w=1.6u l=0.13u
-XM31 Y    yb   VDD  VDD sg13_lv_pmos w=3u   l=0.13u   ; drives the detector input
-XM32 Y    yb   GND  GND sg13_lv_nmos w=1.5u l=0.13u
+* ---- gate latch, open while D1 is low ----
+* g = NOT(eb OR EN_N OR (s AND passb)). D1 itself cuts the pull-up, because NEXT rises
+* only about 50 ps after a D1 edge. The pull-down waits for d1b, since passb rises later.
+XM19 u0    EN_N  VDD  VDD sg13_lv_pmos w=1u   l=0.13u   ; four in series, half a period to settle
+XM20 u1    eb    u0   VDD sg13_lv_pmos w=1u   l=0.13u
+XM21 u2    s     u1   VDD sg13_lv_pmos w=1u   l=0.13u
+XM22 u2    passb u1   VDD sg13_lv_pmos w=1u   l=0.13u
+XM23 g     D1    u2   VDD sg13_lv_pmos w=1u   l=0.13u
+XM24 g     d1b   w2   GND sg13_lv_nmos w=0.5u l=0.13u
+XM25 w2    eb    GND  GND sg13_lv_nmos w=0.5u l=0.13u
+XM26 w2    EN_N  GND  GND sg13_lv_nmos w=0.5u l=0.13u
+XM27 w2    s     w3   GND sg13_lv_nmos w=0.5u l=0.13u
+XM28 w3    passb GND  GND sg13_lv_nmos w=0.5u l=0.13u
+
+* ---- D1 AND g ----
+* g sits at the foot of the stack, so the middle node is at ground whenever an edge can
+* pass and the delay does not depend on the mode.
+XM29 yb    D1    a    GND sg13_lv_nmos w=1.2u l=0.13u   ; sets the detector edge, wide
+XM30 a     g     GND  GND sg13_lv_nmos w=1.2u l=0.13u
+XM31 yb    D1    VDD  VDD sg13_lv_pmos w=1u   l=0.13u
+XM32 yb    g     VDD  VDD sg13_lv_pmos w=1u   l=0.13u
+XM33 Y     yb    VDD  VDD sg13_lv_pmos w=3u   l=0.13u   ; drives the detector input
+XM34 Y     yb    GND  GND sg13_lv_nmos w=1.5u l=0.13u
 .ends modemux

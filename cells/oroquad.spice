@@ -30,26 +30,25 @@ xc2c quarter_p quarter_n fb1 ib_c2c VDD GND cml2cmos
 xrefrx REFIN ref1 VDD GND refrx
 
 * ---- Dividers ----------------------------------------------------------------
-xdiv4r ref1 div4_rstb ref4 VDD GND tspc_div4
-xdiv4f fb1 div4_rstb fb4 VDD GND tspc_div4
+xdiv4r ref1 div4_rstb ref4 next_r VDD GND tspc_div4
+xdiv4f fb1 div4_rstb fb4 next_f VDD GND tspc_div4
 xdiv8r ref1 VDD clk_l VDD GND tspc_div8
 xdiv8f fb1 div_rstb fb8 VDD GND tspc_div8
 
 * ---- Mode retiming -----------------------------------------------------------
-* One set of flip-flops on the reference divide-by-4's falling edge feeds both muxes
-* and the fast pumps, so the two paths always change mode on the same edge. The
-* feedback divider carries a dummy of the clock inverter, so both dividers see the same
-* load, and the pumps' enable goes through its own buffer to keep selr's edge sharp.
-xref4n ref4b ref4 VDD GND sg13g2_inv_1
-xfb4n fb4b fb4 VDD GND sg13g2_inv_1
-xselr selr selr_n ref4b fast div4_rstb VDD GND sg13g2_dfrbp_1
-xenr enr enr_n ref4b mux_en_r div4_rstb VDD GND sg13g2_dfrbp_1
-xenf enf enf_n ref4b mux_en_f div4_rstb VDD GND sg13g2_dfrbp_1
+* The flip-flops launch on the reference divider's NEXT falling edge, one 1 GHz period
+* after its D4 edge, so the bits settle about two periods before either copy's next
+* D4 edge takes them, even with the feedback 0.5 ns early. Each mux takes them on its
+* own D4 edge.
+xnextn nextb_r next_r VDD GND sg13g2_inv_1
+xselr selr selr_n nextb_r fast div4_rstb VDD GND sg13g2_dfrbp_1
+xenr enr enr_n nextb_r mux_en_r div4_rstb VDD GND sg13g2_dfrbp_1
+xenf enf enf_n nextb_r mux_en_f div4_rstb VDD GND sg13g2_dfrbp_1
 xselb selr_pump selr VDD GND sg13g2_buf_4
 
 * ---- Mode muxes and detector -------------------------------------------------
-xmuxr ref1 ref4 selr enr pfd_ref VDD GND modemux
-xmuxf fb1 fb4 selr enf pfd_fb VDD GND modemux
+xmuxr ref1 ref4 next_r selr_n enr enr_n pfd_ref VDD GND modemux
+xmuxf fb1 fb4 next_f selr_n enf enf_n pfd_fb VDD GND modemux
 xpfd pfd_ref pfd_fb pfd_clr up upb dn dnb VDD GND pfd
 
 * ---- Pumps and filter --------------------------------------------------------

@@ -1,7 +1,7 @@
 * ------------------------------------------------------------------------------
 * tspc_div4.spice  TSPC divide-by-4 with retimed reset
 * ------------------------------------------------------------------------------
-.subckt tspc_div4 CK RSTB OUT VDD GND
+.subckt tspc_div4 CK RSTB OUT NEXT VDD GND
 
 * ---- reset retiming, first stage ----
 XM1  ra1  RSTB VDD  VDD sg13_lv_pmos w=0.5u l=0.13u   ; p-latch input
@@ -26,10 +26,10 @@ XM17 run  rby  rb3  GND sg13_lv_nmos w=0.3u l=0.13u
 XM18 rb3  CK   GND  GND sg13_lv_nmos w=0.3u l=0.13u
 
 * ---- counter, first bit with reset gate ----
-XM19 qx   q2b  VDD  VDD sg13_lv_pmos w=0.5u l=0.13u   ; NAND pull-up, one side
+XM19 qx   NEXT VDD  VDD sg13_lv_pmos w=0.5u l=0.13u   ; NAND pull-up, one side
 XM20 qx   run  VDD  VDD sg13_lv_pmos w=0.5u l=0.13u
 XM21 ax   CK   qx   VDD sg13_lv_pmos w=0.8u l=0.13u
-XM22 ax   q2b  an1  GND sg13_lv_nmos w=0.5u l=0.13u
+XM22 ax   NEXT an1  GND sg13_lv_nmos w=0.5u l=0.13u
 XM23 an1  run  GND  GND sg13_lv_nmos w=0.5u l=0.13u
 XM24 ay   CK   VDD  VDD sg13_lv_pmos w=0.6u l=0.13u
 XM25 ay   ax   an2  GND sg13_lv_nmos w=0.8u l=0.13u
@@ -43,13 +43,15 @@ XM30 OUT  q1b  VDD  VDD sg13_lv_pmos w=1.6u l=0.13u   ; about 15 fF of mux and w
 XM31 OUT  q1b  GND  GND sg13_lv_nmos w=0.8u l=0.13u
 
 * ---- counter, second bit ----
+* NEXT is the output one CK period early. It floats while CK is low, so it may drive
+* gates only.
 XM32 bx1  OUT  VDD  VDD sg13_lv_pmos w=0.5u l=0.13u
 XM33 bx   CK   bx1  VDD sg13_lv_pmos w=0.5u l=0.13u
 XM34 bx   OUT  GND  GND sg13_lv_nmos w=0.3u l=0.13u
 XM35 by   CK   VDD  VDD sg13_lv_pmos w=0.5u l=0.13u
 XM36 by   bx   bn2  GND sg13_lv_nmos w=0.6u l=0.13u
 XM37 bn2  CK   GND  GND sg13_lv_nmos w=0.6u l=0.13u
-XM38 q2b  by   VDD  VDD sg13_lv_pmos w=0.5u l=0.13u
-XM39 q2b  by   bn3  GND sg13_lv_nmos w=0.3u l=0.13u
+XM38 NEXT by   VDD  VDD sg13_lv_pmos w=0.5u l=0.13u
+XM39 NEXT by   bn3  GND sg13_lv_nmos w=0.3u l=0.13u
 XM40 bn3  CK   GND  GND sg13_lv_nmos w=0.3u l=0.13u
 .ends tspc_div4
