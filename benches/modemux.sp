@@ -6,7 +6,10 @@ modemux bench: both mode-switch paths, from the clocks to the detector
 * ---- Clock sources -----------------------------------------------------------
 * Duty and FB phase follow the program sources (phase in ns, duty as a fraction),
 * so one transient holds every duty and phase case. Kit inverters give the edges.
+* The programs bend 0.55 ns after whole nanoseconds, away from every source edge.
 .param per=1n edge=30p
+.csparam period={per}
+.csparam rise={edge}
 .func frac(x) {x - floor(x)}
 .func wave(x, d) {max(0, min(1, min(frac(x)*per/edge, 1 - (frac(x) - d)*per/edge)))}
 
@@ -19,6 +22,12 @@ xrefa  refb  refin vdd 0 sg13g2_inv_2
 xrefb  ref1  refb  vdd 0 sg13g2_inv_4
 xfba   fbb   fbin  vdd 0 sg13g2_inv_2
 xfbb   fb1   fbb   vdd 0 sg13g2_inv_4
+
+* ---- Solver ------------------------------------------------------------------
+* The latches' inner nodes float between edges, and under trap a run at tt stopped
+* with a time step too small at a program bend. 10 Gohm on every node keeps the matrix
+* sound and moves a held node by well under 1 mV in 3 ns.
+.options rshunt=1e10
 
 * ---- Programs ----------------------------------------------------------------
 * 0 to 34 ns: FB in phase, release and enable in fast mode at 3.3 ns, return at
@@ -48,15 +57,15 @@ venr  l_enr  0 pwl(0n 0 3.27n 0 3.32n {vdd} 247n {vdd} 247.05n 0 259n 0 259.05n 
 + 266n {vdd} 266.05n 0 272.27n 0 272.32n {vdd})
 venf  l_enf  0 pwl(0n 0 3.27n 0 3.32n {vdd} 227n {vdd} 227.05n 0 239n 0 239.05n {vdd}
 + 266n {vdd} 266.05n 0 272.27n 0 272.32n {vdd})
-vphase phase 0 pwl(0n 0 34n 0 37n 0.5 58n 0.5 61n 0.5 82n 0.5 85n 0.25 106n 0.25
-+ 109n 0.01 130n 0.01 133n -0.01 154n -0.01 157n -0.25 178n -0.25 181n -0.5 202n -0.5
-+ 205n -0.5 266n -0.5 269n 0.2)
-vdutyr dutyr 0 pwl(0n 0.5 34n 0.5 37n 0.45 58n 0.45 61n 0.55 82n 0.55 85n 0.45
-+ 106n 0.45 109n 0.55 130n 0.55 133n 0.45 154n 0.45 157n 0.55 178n 0.55 181n 0.45
-+ 202n 0.45 205n 0.55 266n 0.55 269n 0.5)
-vdutyf dutyf 0 pwl(0n 0.5 34n 0.5 37n 0.55 58n 0.55 61n 0.45 82n 0.45 85n 0.55
-+ 106n 0.55 109n 0.45 130n 0.45 133n 0.55 154n 0.55 157n 0.45 178n 0.45 181n 0.55
-+ 202n 0.55 205n 0.45 266n 0.45 269n 0.5)
+vphase phase 0 pwl(0n 0 34.55n 0 37.55n 0.5 58.55n 0.5 61.55n 0.5 82.55n 0.5 85.55n 0.25 106.55n 0.25
++ 109.55n 0.01 130.55n 0.01 133.55n -0.01 154.55n -0.01 157.55n -0.25 178.55n -0.25 181.55n -0.5 202.55n -0.5
++ 205.55n -0.5 266.55n -0.5 269.55n 0.2)
+vdutyr dutyr 0 pwl(0n 0.5 34.55n 0.5 37.55n 0.45 58.55n 0.45 61.55n 0.55 82.55n 0.55 85.55n 0.45
++ 106.55n 0.45 109.55n 0.55 130.55n 0.55 133.55n 0.45 154.55n 0.45 157.55n 0.55 178.55n 0.55 181.55n 0.45
++ 202.55n 0.45 205.55n 0.55 266.55n 0.55 269.55n 0.5)
+vdutyf dutyf 0 pwl(0n 0.5 34.55n 0.5 37.55n 0.55 58.55n 0.55 61.55n 0.45 82.55n 0.45 85.55n 0.55
++ 106.55n 0.55 109.55n 0.45 130.55n 0.45 133.55n 0.55 154.55n 0.55 157.55n 0.45 178.55n 0.45 181.55n 0.55
++ 202.55n 0.55 205.55n 0.45 266.55n 0.45 269.55n 0.5)
 
 * ---- Logic drivers -----------------------------------------------------------
 xb1    fast      l_fast vdd 0 sg13g2_buf_1
@@ -117,6 +126,8 @@ end
 tran 10p $tstop 0 20p
 let vth = mean(v(vdd))/2
 let tend = time[length(time)-1]
+let per = period
+let edge = rise
 
 * ---- Edge lists --------------------------------------------------------------
 * rs<net> and fs<net> hold the rising and falling crossings of vdd/2, n<net> and
@@ -156,7 +167,7 @@ let close2 = 272.27n
 let bad    = 0
 
 * ---- Skew --------------------------------------------------------------------
-* Delays run from the source crossing (0.215 ns into each period, FB in phase here),
+* Delays run from the source crossing (FB in phase here),
 * so a change of the clock nets' load with the mode is counted too. Fast-mode edges
 * lie between the second one after the enable and the retimed return, low-noise edges
 * from 5 ns after it.
@@ -170,11 +181,13 @@ while side < 2
     let ny = npfd_ref
     let c  = rsref1
     let nc = nref1
+    let t0src = 0.2*per + edge/2
   else
     let y  = rspfd_fb
     let ny = npfd_fb
     let c  = rsfb1
     let nc = nfb1
+    let t0src = 0.2n + edge/2
   end
   let sumfast = 0
   let nfast = 0
@@ -186,7 +199,7 @@ while side < 2
   let ic = 0
   while iy < ny
     let ty = y[iy]
-    let ds = ty - 0.215n - floor((ty - 0.215n)/1n)*1n
+    let ds = ty - t0src - floor((ty - t0src)/per)*per
     while ic < nc - 1
       if c[ic+1] < ty
         let ic = ic + 1
@@ -223,7 +236,8 @@ while side < 2
   let side = side + 1
 end
 if okr and okf
-  let skew = ((dfastf - dfastr) - (dlnf - dlnr))*1e12
+* Rounded to 1 fs, below which the figure is solver noise.
+  let skew = floor(((dfastf - dfastr) - (dlnf - dlnr))*1e15 + 0.5)/1000
   echo "skew_ps = $&skew"
 end
 
@@ -570,6 +584,35 @@ if tend > close2
     let js = js + 1
   end
 
+* ---- Retiming delay -----------------------------------------------------------
+* Largest delay from the launching REF1 edge, the one after a REF D4 edge, to selr.
+* It must stay under about three periods less 0.65 ns, since the feedback copy may
+* take the bit 0.5 ns early.
+  let retime = 0
+  let k = 0
+  let kl = 0
+  let js = 0
+  while js < nselr + mselr
+    if js - 2*floor(js/2) = 0
+      let ts = rsselr[floor(js/2)]
+    else
+      let ts = fsselr[floor(js/2)]
+    end
+    while k < nref1 - 2
+      if rsref1[k+1] < ts
+        if d4r[k] > 0.5
+          let kl = k + 1
+        end
+        let k = k + 1
+      else
+        break
+      end
+    end
+    let retime = max(retime, ts - rsref1[kl])
+    let js = js + 1
+  end
+  let retime = retime*1e12
+
 * ---- First edges after the last release --------------------------------------
   let trel = rsenr[nenr-1]
   let j = 0
@@ -603,6 +646,7 @@ if tend > close2
     echo "split_edges = $&split"
   end
   echo "mode_changes = $&nchg"
+  echo "retime_ps = $&retime"
   if firstr > close2 and firstf > close2
     let start = abs(firstf - firstr)*1e12
     echo "div4_start_ps = $&start"
