@@ -24,10 +24,9 @@ xfba   fbb   fbin  vdd 0 sg13g2_inv_2
 xfbb   fb1   fbb   vdd 0 sg13g2_inv_4
 
 * ---- Solver ------------------------------------------------------------------
-* The latches' inner nodes float between edges, and under trap a run at tt stopped
-* with a time step too small at a program bend. 10 Gohm on every node keeps the matrix
-* sound and moves a held node by well under 1 mV in 3 ns.
-.options rshunt=1e10
+* Under trap, runs at tt and ss_hot stopped with a time step too small at program
+* bends, where the latches' inner nodes float. Second-order gear runs through.
+.options method=gear maxord=2
 
 * ---- Programs ----------------------------------------------------------------
 * 0 to 34 ns: FB in phase, release and enable in fast mode at 3.3 ns, return at

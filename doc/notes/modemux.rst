@@ -1,111 +1,145 @@
+.. ------------------------------------------------------------------------------
+.. modemux.rst  mode mux pair and divide-by-4: design notes
+.. ------------------------------------------------------------------------------
+
 Mode mux and divide-by-4: design notes
 ======================================
 
-1 Two-gate mux with D4 on the detector path
--------------------------------------------
+1 Operation
+-----------
 
-The first plan gated D1 and D4 each through a kit clock gate and joined them in an OR.
-It was dropped on estimates, before any simulation of it, for two reasons. In fast mode
-the detector edge would come through the divider, its own clock gate and the other OR
-input, about nine random stage delays per copy that low-noise mode does not have. With
-the kit's mismatch figures (3.9 mV um for the lv nMOS threshold) and minimum kit cells,
-the estimate for the mode change of the delay difference is about 3 ps sigma, against
-the +-2 ps that the skew row holds at 3 sigma. Also, the common SEL reaches the D1 gate
-of the feedback copy at a time that depends on the phase error, so at 0.3 ns of error
-the D1 gate of one copy can open or close one edge before the other. The cell now passes
-every detector edge through one clock gate on D1, fast mode opens it for the D1 period
-after each D4 rising edge, and SEL is taken on the copy's own D4 rising edge.
+Each copy of the mode mux (cells/modemux.spice) passes its 1 GHz clock D1 to the
+detector through one clock gate, an AND of D1 and a gate enable g that a latch holds
+while D1 is high. In low-noise mode g stays high. In fast mode g is high only in the D1
+period before the edge that raises the copy's divide-by-4 output D4, so the detector
+sees every fourth D1 edge. The divide-by-4 only chooses the edge. Both modes' edges
+come through the same devices, and the delay difference between the reference and
+the feedback copy is the same in both modes, mismatch included.
 
-2 First edge after release one D4 period late
----------------------------------------------
+The tspc_div4 counter gives that period directly. Its NEXT node is the output one
+D1 period early, so the period before a D4 rising edge is the one with D4 low and
+NEXT high. Two latches in the mux are open only in that period and take the select
+(SEL_N) and the enable (EN) there, so a copy can change mode or start only at its own
+D4 edge. After a return the first new edge is the one after that D4 edge, and after an
+entry the next three are blocked. EN_N closes the gate at the next D1 low phase
+without waiting for the D4 edge, which also clears any state that the latches hold
+from power-up or from an operating point.
 
-The first D1-gated version opened its fast window with EN retimed over two D1 edges
-only. The modemux bench at tt, with FB1 lagging by 0.2 ns and the reset released between
-the REF1 and FB1 edges, gave no feedback edge near the reference copy's first edge. The
-feedback divider had started one edge early, as it should in that case, and its two-edge
-retiming finished just after that copy's first fast window had closed, so its first edge
-came one D4 period late, 3.2 ns after the reference copy's. The fast window is now opened
-by a flip-flop that takes EN on the copy's own D4 rising edge, as SEL is taken, and the
-bench reads 801 ps at tt. The D1 retiming still opens the low-noise path, which must work
-while both dividers are held in reset.
+The mux ports are listed in the table below.
 
-3 Skew read with the feedback clock lagging
--------------------------------------------
+======== ===== =======================================================
+Port     Dir   Function
+======== ===== =======================================================
+D1       in    1 GHz clock, reference or feedback
+D4       in    divide-by-4 output of the same copy
+NEXT     in    NEXT of the same tspc_div4, D4 one D1 period early
+SEL_N    in    retimed mode bit, low in fast mode
+EN       in    retimed enable, taken at the copy's D4 edge
+EN_N     in    inverse of EN, stops the gate at once
+Y        out   detector input
+======== ===== =======================================================
 
-skew_ps read 2.3 ps at tt without mismatch while the part of the bench that measures it
-ran with FB1 0.2 ns late. The two muxes are identical, so the difference comes from the
-parts around them. The likely cause is the detector, whose input load depends on which
-input arrives first, but it was not isolated further. In lock the inputs arrive
-together, so the skew part now runs with FB1 in phase and reads 0 ps at tt without
-mismatch.
-
-4 Bench rules for the compact mux
----------------------------------
-
-The modemux bench was written for the gated-D1 mux, so it expected fast-mode Y
-edges on D1 edges and read 136 runts, 8 split edges and -9.6 ps of skew at tt
-with the compact cell. The bench now builds the expected sequence of each copy
-from its own edges. The copy's t0 is its own D4 rising edge nearest to the
-reference t0 of the change, and k0 indexes the D1 edge that clocked it. A D1 edge
-is expected from k0+3 on after a return and up to k0+2 at an entry, and a D4 edge
-from t0+4T on at an entry only. Y edges are matched to these edges plus the copy's
-own mux delay (measured in the skew part) within 50 ps, so a D1 edge that passes
-in place of a D4 edge is counted. High pulses and low gaps under 300 ps also
-count. A split is a change where the two copies differ in the D1 edge index of
-the first new-mode edge, or at an entry of the last D1 edge. A scratch copy of
-the bench in which SEL reaches the muxes early (next note) reads 0 runts and 0
-split edges at tt, which checks the rules on a working pair.
-
-The bench results with the compact cell and --samples 0 are given below.
-
-======== ===== =========== ======= =============
-Corner   runts split_edges skew_ps div4_start_ps
-======== ===== =========== ======= =============
-tt       56    8           -12.8   366
-ss_hot   64    0           -17.1   197
-ff_cold  7     7           -9.3    813
-======== ===== =========== ======= =============
-
-5 SEL late for the D1 gates
+2 Retiming at the top level
 ---------------------------
 
-The failures in note 4 are real. selr is driven by one sg13g2_dfrbp_1 and also
-carries the EN gates of the three fast pumps (3 x 40 um), so its edge takes about
-0.9 ns from 10 to 90%. In the tt run, REF1 rose at 40.285 ns, REF4 fell at
-40.418 ns and selr crossed vdd/2 at 41.083 ns, only 0.20 ns before the next REF1
-edge at 41.285 ns. The reference copy's q1 had not fallen by then, so at this entry
-Y passed an extra D1 edge at 41.392 ns. The feedback copy, lagging by 0.3 ns, saw
-q1 fall at 41.403 ns ahead of its FB1 edge at 41.585 ns and blocked it. At the
-return at 45.113 ns the reference copy missed its REF1 edge at 45.278 ns, while
-the feedback copy's q1 rose at 45.367 ns before FB1 at 45.579 ns. Each copy is
-then one D1 edge late or on time depending on its phase, which splits the pair.
-No Y pulse or gap near a change was shorter than 0.43 ns at any corner, so every
-count is an extra or missing edge. From the REF1 edge before the REF4 falling
-edge, selr crossed vdd/2 after 0.58 ns at ff_cold, 0.80 ns at tt and 1.09 ns at
-ss_hot. At ss_hot both copies are one edge late at every change, so nothing
-splits. At ff_cold the reference copy is on time, but with FB1 leading by 0.3 ns
-the feedback copy's FB1 edge comes 0.12 ns after selr and it is late at 7 of the
-8 changes of that group.
+fast, mux_en_r and mux_en_f are retimed by three sg13g2_dfrbp_1 on the falling
+edge of the reference divider's NEXT, one D1 period after the reference D4 edge,
+and held in reset with the dividers. Both muxes take the same selr_n, and each takes
+it at its own D4 edge (Section 3 gives the budget). selr drives the fast pumps' EN
+through an sg13g2_buf_4 (net selr_pump), so the fast pumps switch about three and a
+half D1 periods before the first edge of the new mode, in the same D4 cycle. The fall
+of selr still marks the return in the whole-loop decks. The feedback divider no longer
+carries a dummy inverter, since its load does not reach the detector edge.
 
-Moving the pump EN gates to their own sg13g2_dfrbp_1 (D = fast, same clock and
-reset) leaves only the two muxes on selr. A scratch run of that at tt, together
-with the dummy inverter of note 6, read 0 runts, 0 split edges, 2.0 ps skew and
-799 ps div4_start_ps. The change belongs in cells/oroquad.spice and the bench.
-It was not run at ss_hot or ff_cold. Note that the common SEL must settle before
-the next D1 edge of both copies, FB1 phase included, and its delay already
-spreads by 0.5 ns over the corners. If the lighter selr still fails at ss_hot,
-each copy must take its D1 enable on its own clock.
+The retiming and mux nets of the top level are listed in the table below.
 
-6 Skew from the retiming inverter
----------------------------------
+=========== ===========================================================
+Net         Function
+=========== ===========================================================
+next_r      NEXT of the reference divider, clock of the retiming
+selr        retimed fast, to the pump buffer
+selr_n      retimed fast, inverted, to both muxes
+enr, enr_n  retimed mux_en_r and its inverse, reference mux
+enf, enf_n  retimed mux_en_f and its inverse, feedback mux
+selr_pump   fast pumps' EN
+=========== ===========================================================
 
-Without mismatch and with FB1 in phase, the fast-mode delay from the clock edge
-to Y at tt is 286 ps on the reference copy and 273 ps on the feedback copy. The
-low-noise delays agree within 0.1 ps. The reference divider alone is 6.8 ps slower
-(147.7 against 140.9 ps) because ref4 also drives the sg13g2_inv_1 that clocks the
-retiming flip-flops, and its slower edge adds about 6 ps in the mux. A matching
-sg13g2_inv_1 as a dummy load on fb4 gave 1.6 ps at tt in a scratch run of the
-skew part alone (2.0 ps together with the pump flip-flop of note 5). The
-remaining 1.6 ps was not isolated. The dummy belongs in cells/oroquad.spice and
-the bench. The 30-sample mismatch row was not run, because the skew without
-mismatch already fails it.
+3 Timing
+--------
+
+The retimed bits change a fixed delay after the launching reference edge, the one
+after the reference D4 edge. A copy's gate takes them at its next D4 edge, three
+periods later, and the feedback copy's may come 0.5 ns early. With the mode latch and
+the gate logic in the path, the delay from the launching edge to selr (retime_ps in
+the bench) must stay under about 2.3 ns at 1025 MHz. The latches that took the
+previous bits close about 0.2 ns after a D4 edge, and with the feedback 0.5 ns late
+that is 0.3 ns before the launching edge, so the bits can never change too early.
+
+4 Results
+---------
+
+The modemux bench sweeps the feedback phase over +-0.5 ns with 45 and 55% duty in
+both orders (REF 45 with FB 55, and REF 55 with FB 45), and places 32 mode changes
+over the whole divide-by-4 cycle. Every D1 edge of each copy from 2 ns to the reset
+at 266 ns is checked against the sequence expected from the retimed bits. A change is
+due at the first reference D4 edge after the retimed bit, and in the feedback copy at
+its own D4 edge nearest to that one. The skew part runs in phase at 50% duty and
+takes every delay from the clock source, so a change of the clock nets' load with the
+mode is counted too. The results of the final runs on the schematic are given below.
+
+RESULTS_TABLE
+
+5 Design failures
+-----------------
+
+5.1 Two-gate mux with D4 on the detector path
+.............................................
+
+The first plan gated D1 and D4 each through a kit clock gate and joined them in an OR.
+It was dropped on estimates, before any simulation, because in fast mode the detector
+edge would have come through the divider, its own clock gate and the other OR input,
+about nine random stage delays per copy that low-noise mode does not have.
+
+5.2 First edge after release one D4 period late
+...............................................
+
+An early D1-gated version opened its fast window with EN retimed over two D1 edges
+only. With FB1 lagging by 0.2 ns and the reset released between the REF1 and FB1
+edges, the feedback copy's first edge came one D4 period late, 3.2 ns after the
+reference copy's. EN was then taken on the copy's own D4 edge, as it is now.
+
+5.3 Compact mux, D4 through its own AOI input
+.............................................
+
+The compact cell passed D4 itself in fast mode, through an AOI input that low-noise
+mode did not use. The retimed mode bit from one flip-flop on the reference D4 falling
+edge changed in D1's high phase and had to settle within one period. From the REF1
+edge before that falling edge it arrived after 0.58 ns at ff_cold, 0.80 ns at tt and
+1.09 ns at ss_hot, against 0.976 ns at 1025 MHz. At ss_hot both copies switched one
+edge late, and with FB1 0.3 ns early or late the copies switched on different edges
+(7 of 32 changes). With mismatch, the change of the delay difference between modes was
+-18 to +18 ps at 3 sigma over 30 samples at tt, against +-2 ps, because the divider
+and the D4 input were in the fast path only. Both faults come from the structure, so the
+cell was replaced by the present one (Section 1), in which the divider only chooses
+the edge and the bits have about two periods to settle.
+
+5.4 Time step too small under trap
+..................................
+
+Once EN_N was added, the tt run of the bench stopped at 85 ns with a time step too
+small on pfd_ref. The duty and phase programs bent at 85 ns, exactly where FB's
+falling edge began, so the bends were moved 0.55 ns after whole nanoseconds. The next
+tt run stopped the same way at 73 ns, at a bend of the fast program with no clock edge
+near. A scratch copy reached 75 ns with 10 Gohm from every node to ground (rshunt),
+but the ss_hot run with rshunt stopped at 73 ns again. Scratch copies of that run with
+second-order gear, with and without rshunt, reached 80 ns. The latches' inner nodes
+float between edges, and trap fails to converge at some bends. The bench now uses
+gear with maxord=2, as the whole-loop decks do.
+
+5.5 Edge from the operating point
+.................................
+
+A short transient of the top level in reset, started from its operating point,
+passed one reference edge to the detector. The mode latches had settled at the
+operating point to an enabled state, and they open only once the divider runs. EN_N
+was added to the gate, so a disabled copy is closed from its first D1 low phase.
