@@ -33,7 +33,7 @@ xfbb   fb1   fbb   vdd 0 sg13g2_inv_4
 *   17 ns (delays of both modes for skew_ps)
 * 34 to 226 ns: eight groups of 24 ns, each with two entries and two returns 4.5 ns
 *   apart, so over two groups the changes fall every 0.5 ns of the 4 ns cycle.
-*   FB phase and duty (REF/FB) per group:
+*   FB phase (positive when FB lags) and duty (REF/FB) per group:
 *   +0.5 ns 45/55 | +0.5 ns 55/45 | +0.25 ns 45/55 | +10 ps 55/45 |
 *   -10 ps 45/55  | -0.25 ns 55/45 | -0.5 ns 45/55 | -0.5 ns 55/45
 * 226 to 266 ns: low-noise mode, FB enable dropped from 227 to 239 ns, then REF

@@ -85,9 +85,23 @@ at 266 ns is checked against the sequence expected from the retimed bits. A chan
 due at the first reference D4 edge after the retimed bit, and in the feedback copy at
 its own D4 edge nearest to that one. The skew part runs in phase at 50% duty and
 takes every delay from the clock source, so a change of the clock nets' load with the
-mode is counted too. The results of the final runs on the schematic are given below.
+mode is counted too. skew_ps is the change between the modes of the feedback delay
+less the reference delay, without mismatch at each corner and as 3 sigma about the
+mean over 30 mismatch samples at tt. The results of the final runs on the schematic,
+recorded in runs/modemux-20261221-0007.log, are given in the table below.
 
-RESULTS_TABLE
+========== ===== =========== ======== ============== ========= =============
+Corner     runts split_edges skew_ps  skew_ps 3sigma retime_ps div4_start_ps
+========== ===== =========== ======== ============== ========= =============
+tt         0     0           0.006    -0.44 to 0.44  435       798.5
+ss_hot     0     0           -0.007   not run        610       798.8
+ff_cold    0     0           -0.006   not run        316       798.9
+========== ===== =========== ======== ============== ========= =============
+
+A scratch copy of the final ss_hot run with the reference and feedback at 1025 MHz
+(schematic, recorded in the same log) read 0 runts, 0 split edges, 0.187 ps of skew
+and 610 ps of retiming delay. The bench was not run at the other corners at 1025 MHz,
+nor at the range crossings.
 
 5 Design failures
 -----------------
@@ -105,41 +119,43 @@ about nine random stage delays per copy that low-noise mode does not have.
 
 An early D1-gated version opened its fast window with EN retimed over two D1 edges
 only. With FB1 lagging by 0.2 ns and the reset released between the REF1 and FB1
-edges, the feedback copy's first edge came one D4 period late, 3.2 ns after the
-reference copy's. EN was then taken on the copy's own D4 edge, as it is now.
+edges, the feedback copy's first edge came one D4 period after the reference copy's.
+EN was then taken on the copy's own D4 edge, as it is now.
 
 5.3 Compact mux, D4 through its own AOI input
 .............................................
 
 The compact cell passed D4 itself in fast mode, through an AOI input that low-noise
 mode did not use. The retimed mode bit from one flip-flop on the reference D4 falling
-edge changed in D1's high phase and had to settle within one period. From the REF1
-edge before that falling edge it arrived after 0.58 ns at ff_cold, 0.80 ns at tt and
-1.09 ns at ss_hot, against 0.976 ns at 1025 MHz. At ss_hot both copies switched one
-edge late, and with FB1 0.3 ns early or late the copies switched on different edges
-(7 of 32 changes). With mismatch, the change of the delay difference between modes was
--18 to +18 ps at 3 sigma over 30 samples at tt, against +-2 ps, because the divider
-and the D4 input were in the fast path only. Both faults come from the structure, so the
-cell was replaced by the present one (Section 1), in which the divider only chooses
-the edge and the bits have about two periods to settle.
+edge changed in D1's high phase and had to reach both gates within one period. At
+ss_hot it arrived after the next REF1 edge, so both copies switched one edge late, and
+with FB1 0.3 ns early or late the copies switched on different edges (9 runts and 7
+split edges, schematic, runs/blocks-20261220-1753.log). Under mismatch the change of
+the delay difference between the modes was -18 to +18 ps at 3 sigma over 30 samples
+at tt (schematic, first entry of runs/modemux-20261221-0007.log), against +-2 ps,
+because the divider and the D4 input were in the fast path only. Both faults came from
+the structure, so the cell was replaced by the present one (Section 1), in which the
+divider only chooses the edge and the bits have about two periods to settle.
 
 5.4 Time step too small under trap
 ..................................
 
-Once EN_N was added, the tt run of the bench stopped at 85 ns with a time step too
-small on pfd_ref. The duty and phase programs bent at 85 ns, exactly where FB's
-falling edge began, so the bends were moved 0.55 ns after whole nanoseconds. The next
-tt run stopped the same way at 73 ns, at a bend of the fast program with no clock edge
-near. A scratch copy reached 75 ns with 10 Gohm from every node to ground (rshunt),
-but the ss_hot run with rshunt stopped at 73 ns again. Scratch copies of that run with
+Once EN_N was added, a design run at tt (schematic, not recorded) stopped at 85 ns
+with a time step too small on pfd_ref. The duty and phase programs bent at 85 ns,
+exactly where FB's falling edge began, so the bends were moved 0.55 ns after whole
+nanoseconds. The next tt run stopped the same way at 73 ns, at a bend of the fast
+program with no clock edge near. A scratch copy reached 75 ns with 10 Gohm from every
+node to ground (rshunt), but the first final run at ss_hot, with rshunt, stopped at 73
+ns again (recorded in runs/modemux-20261221-0007.log). Scratch copies of that run with
 second-order gear, with and without rshunt, reached 80 ns. The latches' inner nodes
-float between edges, and trap fails to converge at some bends. The bench now uses
-gear with maxord=2, as the whole-loop decks do.
+float between edges, and trap fails to converge at some bends. The bench now uses gear
+with maxord=2, as the whole-loop decks do.
 
 5.5 Edge from the operating point
 .................................
 
-A short transient of the top level in reset, started from its operating point,
-passed one reference edge to the detector. The mode latches had settled at the
-operating point to an enabled state, and they open only once the divider runs. EN_N
-was added to the gate, so a disabled copy is closed from its first D1 low phase.
+A 4 ns transient of the top level in reset at tt, started from its operating point
+(schematic, scratch deck in runs/modemux-20261221-0007.log), passed one reference edge
+to the detector and raised UP. The mode latches had settled at the operating point to
+an enabled state, and they open only once the divider runs. EN_N was added to the
+gate, so a disabled copy is closed from its first D1 low phase.
