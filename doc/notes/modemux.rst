@@ -42,8 +42,9 @@ Y        out   detector input
 2 Retiming at the top level
 ---------------------------
 
-fast, mux_en_r and mux_en_f are retimed by three sg13g2_dfrbp_1 on the falling
-edge of the reference divider's NEXT, one D1 period after the reference D4 edge,
+fast, mux_en_r and mux_en_f are retimed by three sg13g2_dfrbp_1 clocked through an
+sg13g2_inv_1 on the falling edge of the reference divider's NEXT, one D1 period after
+the reference D4 edge,
 and held in reset with the dividers. Both muxes take the same selr_n, and each takes
 it at its own D4 edge (Section 3 gives the budget). selr drives the fast pumps' EN
 through an sg13g2_buf_4 (net selr_pump), so the fast pumps switch about three and a
@@ -83,7 +84,10 @@ both orders (REF 45 with FB 55, and REF 55 with FB 45), and places 32 mode chang
 over the whole divide-by-4 cycle. Every D1 edge of each copy from 2 ns to the reset
 at 266 ns is checked against the sequence expected from the retimed bits. A change is
 due at the first reference D4 edge after the retimed bit, and in the feedback copy at
-its own D4 edge nearest to that one. The skew part runs in phase at 50% duty and
+its own D4 edge nearest to that one. A missed or extra edge, a Y edge on no D1 edge,
+and a high pulse or low gap under 300 ps each count one runt. The bench also drops
+each copy's enable alone in low-noise mode, and counts every Y edge from 6 ns after
+the reset until 5 ns after the release. The skew part runs in phase at 50% duty and
 takes every delay from the clock source, so a change of the clock nets' load with the
 mode is counted too. skew_ps is the change between the modes of the feedback delay
 less the reference delay, without mismatch at each corner and as 3 sigma about the
