@@ -40,11 +40,11 @@ xdiv8f fb1 div_rstb fb8 VDD GND tspc_div8
 * after its D4 edge, so the bits settle about two periods before either copy's next
 * D4 edge takes them, even with the feedback 0.5 ns early. Each mux takes them on its
 * own D4 edge.
-xnextn nextb_r next_r VDD GND sg13g2_inv_1
-xselr selr selr_n nextb_r fast div4_rstb VDD GND sg13g2_dfrbp_1
+xnextn nextb_r next_r VDD GND sg13g2_inv_1                     ; smallest, light load on NEXT
+xselr selr selr_n nextb_r fast div4_rstb VDD GND sg13g2_dfrbp_1  ; smallest, about two periods of slack
 xenr enr enr_n nextb_r mux_en_r div4_rstb VDD GND sg13g2_dfrbp_1
 xenf enf enf_n nextb_r mux_en_f div4_rstb VDD GND sg13g2_dfrbp_1
-xselb selr_pump selr VDD GND sg13g2_buf_4
+xselb selr_pump selr VDD GND sg13g2_buf_4                       ; 120 um of pump switch gates
 
 * ---- Mode muxes and detector -------------------------------------------------
 xmuxr ref1 ref4 next_r selr_n enr enr_n pfd_ref VDD GND modemux

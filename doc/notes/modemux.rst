@@ -73,8 +73,8 @@ after the reference D4 edge. A copy's gate takes them at its next D4 edge, three
 periods later, and the feedback copy's may come 0.5 ns early. With the mode latch and
 the gate logic in the path, the delay from the launching edge to selr (retime_ps in
 the bench) must stay under about 2.3 ns at 1025 MHz. The latches that took the
-previous bits close about 0.2 ns after a D4 edge, and with the feedback 0.5 ns late
-that is 0.3 ns before the launching edge, so the bits can never change too early.
+previous bits close just after a D4 edge, so even with the feedback 0.5 ns late they
+close before the launching edge, and the bits can never change too early.
 
 4 Results
 ---------
