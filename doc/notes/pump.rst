@@ -133,3 +133,82 @@ The cause was not found. The coupling capacitors were sized from held-OUT runs a
 tt only, so the up and down pulse charges are not yet matched over corners. The
 level-shifter swing still follows VDD less one Vgs, which changes the up pulse
 charge from corner to corner, and that is the first thing to check.
+
+Third cut: held-state dump, enable and input speed
+--------------------------------------------------
+
+The review of the first landing found three faults in this cell: the up drive
+delivered almost no charge for short pulses at ff_cold, the dump sat up to 0.8 V
+above OUT, and EN low left VBP and X floating, so the fast pumps faded over about
+30 ns. The sections below record what was tried against them. The figures come
+from the schematic, either from scratch decks at tt (not kept) or from the pump
+bench runs logged under runs/.
+
+Thick-oxide level shifter too slow for detector pulses
+------------------------------------------------------
+
+The resistive up level shifter was first replaced by a cross-coupled hv level
+shifter driving CMOS gate drivers between VDD (on) and VDDHV (off), so that both
+up gates would sit on supply rails. In a scratch transient at tt a 90 ps UP pulse
+moved the shifter node only from 2.5 V to 1.6 V, because an hv nMOS with 1.2 V on
+its gate cannot discharge a 2.5 V node against the cross-coupled pMOS in that
+time, and the up pair never switched (0 fC against 10 fC). The resistive shifter
+with coupling capacitors was kept.
+
+Input buffers too slow for 90 ps pulses
+---------------------------------------
+
+With the first-landing buffers (1 um and 0.5 um, then 4 um and 2 um) a 90 ps DN
+pulse reached only 0.95 V at the down switch gates and delivered 0.45 fC against
+10 fC (scratch run at tt, OUT held at mid). The buffers were doubled, the down
+buffers' second stage made 12 um and 6 um and the down switches narrowed from
+15 um to 10 um. The up buffers' second stage pulls down with 6 um against 4 um
+up, so that the falling gate leads each coupled step. The down charge for a
+90 ps pulse then rose to 7.2 fC. A pulse of 30 ps, a triangle at the pump input,
+still delivers no charge on either side.
+
+Coupled up gates remember the pulse pattern
+-------------------------------------------
+
+The up gate nodes are coupled through capacitors and held by 46 kohm loads, so
+they settle over several ns. Their level during a pulse depends on the pulses
+before it, and SP, which follows the on gate with about 0.35 pF on it, moves by
+the same amount. In a scratch run at tt, a 300 ps UP pulse after a run of other
+patterns started with the on gate 30 mV above its DC level and delivered 36.9 fC
+against 33.8 fC from the DC current. The bench therefore takes the static offset
+from the last 10 of 30 cycles of a steady both-pulsed pattern. The charges from
+the mixed sequence of widths are printed for the loop model but contain this
+history.
+
+Dump held at OUT by an amplifier
+--------------------------------
+
+The nMOS follower and pMOS clamp let the dump float between OUT less one Vgs and
+VDD plus one |Vgs|. Both steering pairs now share one dump node, and two
+five-transistor followers, one with an nMOS input pair and one with a pMOS input
+pair, hold it at OUT over the whole window. At lock the dump carries only the
+difference of the up and down currents. With 10 uA tails the amplifier could not
+follow the single-sided 300 ps patterns, the dump drifted and the transient
+stopped, so the tails were raised to 30 uA. The old follower and clamp are kept
+as limits for the held states, where the dump takes the whole current of one
+side. Inside the window both are off.
+
+Charge left in the fast pumps after EN falls
+--------------------------------------------
+
+EN low now pulls VBP to VDDHV and X to ground. With a 10 um pull-up on VBP, which
+carries about 4 pF of gate, and a 4 um pull-down on X, the three fast pumps still
+delivered 13 fC a cycle 2.5 ns after FAST fell (pump bench at tt). The pulls were
+widened to 40 um and 20 um and the enable shifter's pull-downs to 6 um. Tying SP
+and SN to the dump while EN was low was tried next. It left 1.8 fC a cycle,
+because the dump amplifier's offset then drove current through the pulsing
+switches, and it was removed.
+
+Bench: transient stopped at a pattern edge
+------------------------------------------
+
+The charge sequence stopped with "timestep too small" at 16.185 ns and then at
+17.18 ns, the start of the first 300 ps pulses after other patterns, with a
+maximum step of 2 ps. A maximum step of 5 ps runs through. The spur pattern's
+pulses were also moved 5 ps earlier so that no two sources break at nearly the
+same time.
