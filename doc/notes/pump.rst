@@ -121,8 +121,8 @@ below the rail, carried part of the current into OUT. The DC sweep gave 2.3% at 
 and 18.8% at ff_cold. The pMOS device now takes its gate from VDD, so it clamps the
 dump near VDD + |Vgs| and the off switch keeps its margin.
 
-Net charge differs between a forced and a free control voltage (open)
----------------------------------------------------------------------
+Net charge differs between a forced and a free control voltage
+--------------------------------------------------------------
 
 The pump bench prints offset_ps, the main pump's net charge over the last 20 cycles of
 the spur transient divided by icp. With OUT free on the filter it gives -2.1 ps at
@@ -133,6 +133,12 @@ The cause was not found. The coupling capacitors were sized from held-OUT runs a
 tt only, so the up and down pulse charges are not yet matched over corners. The
 level-shifter swing still follows VDD less one Vgs, which changes the up pulse
 charge from corner to corner, and that is the first thing to check.
+
+The review traced the -59 ps to a failed operating point that left OUT near
+0.15 V, outside the window. The bench now prints no figure when an operating
+point, a sweep or a transient fails, or when OUT leaves the window by more than
+50 mV, and it takes the static offset from steady both-pulsed runs at each
+window position.
 
 Third cut: held-state dump, enable and input speed
 --------------------------------------------------
@@ -160,12 +166,19 @@ Input buffers too slow for 90 ps pulses
 
 With the first-landing buffers (1 um and 0.5 um, then 4 um and 2 um) a 90 ps DN
 pulse reached only 0.95 V at the down switch gates and delivered 0.45 fC against
-10 fC (scratch run at tt, OUT held at mid). The buffers were doubled, the down
-buffers' second stage made 12 um and 6 um and the down switches narrowed from
-15 um to 10 um. The up buffers' second stage pulls down with 6 um against 4 um
-up, so that the falling gate leads each coupled step. The down charge for a
-90 ps pulse then rose to 7.2 fC. A pulse of 30 ps, a triangle at the pump input,
-still delivers no charge on either side.
+10 fC (scratch run at tt, OUT held at mid). The first stages were doubled and
+the down buffers' second stage made 12 um and 6 um. The up buffers' second stage
+pulls down with 6 um against 4 um up, so that the falling gate leads each coupled
+step. A 90 ps pulse then gives about 7 fC on either side at tt. A pulse of 30 ps,
+a triangle at the pump input, still delivers no charge on either side.
+
+Down switches narrowed, sink in triode at ss_hot
+------------------------------------------------
+
+The down switches were narrowed from 15 um to 10 um to lighten the buffers. SN
+then sat lower, the sink left saturation at the bottom of the window at ss_hot,
+and the pump bench gave 1.35% of UP and DN mismatch there. The switches are back
+at 15 um.
 
 Coupled up gates remember the pulse pattern
 -------------------------------------------
@@ -202,7 +215,11 @@ delivered 13 fC a cycle 2.5 ns after FAST fell (pump bench at tt). The pulls wer
 widened to 40 um and 20 um and the enable shifter's pull-downs to 6 um. Tying SP
 and SN to the dump while EN was low was tried next. It left 1.8 fC a cycle,
 because the dump amplifier's offset then drove current through the pulsing
-switches, and it was removed.
+switches, and it was removed. Without it, 5.5 fC a cycle remained, carried by
+the switches, which kept toggling with their sources off and their gates coupled
+to the detector. The first buffer stages are now NAND gates with EN, so with EN
+low the up shifter and both down gates are idle, and two pMOS pull the up gates
+to VDDHV at once instead of after the coupling time constant.
 
 Bench: transient stopped at a pattern edge
 ------------------------------------------
@@ -212,3 +229,36 @@ The charge sequence stopped with "timestep too small" at 16.185 ns and then at
 maximum step of 2 ps. A maximum step of 5 ps runs through. The spur pattern's
 pulses were also moved 5 ps earlier so that no two sources break at nearly the
 same time.
+
+Static offset over the corners (open)
+-------------------------------------
+
+In the final pump runs (runs/pump-20261221-0012.log, schematic) the static
+offset is -3.4 ps at tt, +8.2 ps at ss_hot and -39.4 ps at ff_cold, against
++-3 ps. The coupling capacitors were sized at tt, and the best figure at tt was
++1.5 ps in an earlier run with smaller capacitors and without the EN gating.
+The spread comes from the up shifter: its DC swing follows VDD less one hv Vgs
+(0.87 V at tt, about 1.07 V at ff_cold), while the coupled step follows VDD and
+the capacitor ratio. Each 10 mV between the two moved the offset by about 3 ps
+at tt, so the two cannot be matched over the corners by sizing. A 90 ps pulse
+also delivers well under its DC charge on both sides: 8.0 fC up and 7.6 fC down
+against 10.1 fC at tt, 2.3 fC and 1.5 fC against 6.9 fC at ss_hot, and 6.1 fC
+and 12.3 fC against 13.6 fC at ff_cold.
+
+Two changes are left to make. The shifter's tail current must be set by VDD
+over an rppd resistor, through a small amplifier, so that the DC swing and the
+coupled step scale together, and a cascode between the up source and SP must
+cut the 0.35 pF on SP, which turns every difference between the on levels into
+charge.
+
+Charge left in the fast pumps (open)
+------------------------------------
+
+The fast pumps still deliver 1.2 fC a cycle at tt, 3.9 fC at ss_hot and 2.2 fC
+at ff_cold from the third cycle after FAST falls, against 0.1 fC. A scratch
+transient of one pump at tt shows the cause. When EN falls the down gates are
+pulled low while SN is at 0.33 V, the coupling through the switches drives SN to
+-0.33 V, and the down switch, with its gate at ground and its source below it,
+conducts from OUT while SN recovers over several ns. SN (and SP, for symmetry)
+should be tied to its rail while EN is low. This was found after the last
+attempt at the final check and is not in the cell.
