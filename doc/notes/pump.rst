@@ -238,9 +238,11 @@ offset is -3.4 ps at tt, +8.2 ps at ss_hot and -39.4 ps at ff_cold, against
 +-3 ps. The coupling capacitors were sized at tt, and the best figure at tt was
 +1.5 ps in an earlier run with smaller capacitors and without the EN gating.
 The spread comes from the up shifter: its DC swing follows VDD less one hv Vgs
-(0.87 V at tt, about 1.07 V at ff_cold), while the coupled step follows VDD and
-the capacitor ratio. Each 10 mV between the two moved the offset by about 3 ps
-at tt, so the two cannot be matched over the corners by sizing. A 90 ps pulse
+(0.87 V at tt in an operating point, and 1.07 V at ff_cold by the review's
+figure), while the coupled step follows VDD and
+the capacitor ratio. Enlarging the coupling capacitors from 7 um to 7.33 um
+square, about 10 mV more step, moved the offset at tt by about 4 ps (pump bench
+runs at tt), so the two cannot be matched over the corners by sizing. A 90 ps pulse
 also delivers well under its DC charge on both sides: 8.0 fC up and 7.6 fC down
 against 10.1 fC at tt, 2.3 fC and 1.5 fC against 6.9 fC at ss_hot, and 6.1 fC
 and 12.3 fC against 13.6 fC at ff_cold.
