@@ -60,9 +60,11 @@ and stands in signoff/pending.
      - Retiming SEL on D4's falling edge while D1 is high gives an extra edge or a 57 ps
        runt at the return, a 1 ns phase step.
      - return_excursion, lock_time
-     - Each mux input passes a kit clock gate that changes state only in its own low
-       phase, and both copies take the same retimed mode bit.
-     - modemux bench runts and split_edges at every corner
+     - Every detector edge passes one D1 clock gate, which in fast mode opens only for the
+       D1 edge at which D4 rises. Each copy takes the common retimed mode bits in its own D1
+       low phase just before its own D4 edge.
+     - modemux bench runts and split_edges at every corner, feedback swept +-0.5 ns: met
+       (runs/modemux-20261221-0007.log)
    * - DR-7
      - A detector of kit flip-flops has a 0.84 to 1.3 ns reset loop, so edges are lost past
        0.16 ns at tt and every other edge at ss_hot.
@@ -127,12 +129,10 @@ checked against the design as built, with the result in the last column.
        one 1 GHz edge apart, a 1 ns error at the return.
      - return_excursion
      - fast and both mux enables are retimed once, by kit flip-flops on the reference
-       divide-by-4's falling edge, and the retimed bits go to both muxes and, through a
-       buffer, the fast pumps. Every change then falls in the middle of both copies' low
-       phase. The feedback divider carries a dummy of the retiming clock's inverter.
-     - modemux bench split_edges, with the mode edge swept over 8 ns: met at tt and
-       ff_cold; at ss_hot the retimed bit arrives 1.1 ns after the reference edge and the
-       copies split (pending)
+       divider's falling edge one period after its D4 edge, and every mux copy takes them
+       on its own D4 edge. The bits settle about two periods before either copy takes them.
+     - modemux bench split_edges, mode changes spread over the divide-by-4 cycle, feedback
+       swept +-0.5 ns: met at every corner (runs/modemux-20261221-0007.log)
    * - R2-2
      - A one-count difference from sampling across the two clock domains is taken as loss
        of lock in a locked loop.
@@ -160,10 +160,10 @@ checked against the design as built, with the result in the last column.
      - A corner bench without mismatch sees no delay difference between the two paths, while
        eight stages of 1 ps sigma a copy give 12 ps at three sigma at the return.
      - return_excursion
-     - The modemux bench samples both paths' delays under mismatch and reports the change of
-       their difference between modes.
-     - modemux bench skew_ps, 30 samples at tt: 3 sigma -18 to +18 ps, so the case
-       holds and stays open (pending); model return_ps (pending)
+     - Both modes' edges now pass the same D1 gate, and the divide-by-4 only picks which
+       edge passes, so the two copies' divider mismatch drops out of the return.
+     - modemux bench skew_ps, 30 samples at tt: -18 to +18 ps at 3 sigma for the first mux,
+       -0.44 to +0.44 ps now (runs/modemux-20261221-0007.log); model return_ps (pending)
 
 3 Review of the first landing
 -----------------------------
@@ -189,23 +189,28 @@ pending list.
        ff_cold pump figures came from a failed operating point, and the dump sits up to
        0.8 V above OUT.
      - settle, cycles_sign, model agreement and return excursion at ff_cold
-     - Open. An up drive that is right at DC within one pulse at every corner, levels that
-       do not follow VDD less Vgs, and a dump held at OUT.
+     - Open. The dump is now held at OUT by two followers, but the up shifter's swing
+       still follows VDD less one hv Vgs: static offset -3.4, +8.2 and -39.4 ps at tt,
+       ss_hot and ff_cold (runs/pump-20261221-0012.log).
      - pump bench pulsed cases of 30 to 300 ps at three OUT levels, static offset row
        (pending)
    * - L-2
      - With EN low nothing pulls VBP to VDDHV or X to ground, so the three fast pumps fade
        over about 30 ns after the return, up to 1.45 fC a cycle.
      - return excursion, model agreement
-     - Open. Active off while EN is low.
-     - pump bench case that drops FAST with pulses running (pending)
+     - Partly fixed. EN low now pulls VBP to VDDHV and X to ground within about 1 ns, but
+       the down switch's source node dips to -0.33 V when EN falls, so 1.2 to 3.9 fC a
+       cycle still flows (runs/pump-20261221-0012.log).
+     - pump bench case that drops FAST with pulses running, pump_fast_off row (pending)
    * - L-3
      - The retimed mode bits change in ref1's high phase. At ss_hot selr arrives 1.09 ns
        after the ref1 edge against a 0.976 ns period at 1025 MHz.
      - modemux runts and split edges at ss_hot
-     - Open. Each copy takes its enable in its own D1 low phase, or the bits are retimed on
-       ref1's falling edge.
-     - modemux rows at every corner with the feedback swept +-0.5 ns (pending)
+     - Fixed. The bits are launched one period after the D4 edge and each copy takes them in
+       its own D1 low phase before its own D4 edge (selr 610 ps after its launching edge at
+       ss_hot).
+     - modemux rows at every corner with the feedback swept +-0.5 ns: met
+       (runs/modemux-20261221-0007.log)
    * - L-4
      - The detector's reset loop is 434 ps at ss_hot, edges are lost past about 0.75 ns at
        1025 MHz, and at ss_hot the zero-error pulses are triangles that peak at 0.97 V.

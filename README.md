@@ -21,7 +21,7 @@ coil == vco -8G-> div2_iq -4G I,Q-> outbuf x2 -> IP IN QP QN        |        pum
                   div2_iq.I -> div2_cml -2G-> div2_cml -1G-> cml2cmos -> fb1   -> lpf -> VCTRL
 fb1 -> modemux_f (direct, or through its own tspc_div4) ------------+
 fb1 -> tspc_div8 -> fb8 (counted by the logic)
-fast, mux_en_r, mux_en_f -> retimed once on the reference divide-by-4's falling edge
+fast, mux_en_r, mux_en_f -> retimed once, then taken by each mux on its own D4 edge
 bias -> one mirrored current for each block
 ```
 
