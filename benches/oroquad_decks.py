@@ -312,7 +312,7 @@ def lock_run(name, vlock, fast, stop, clock_edge, error=None, vdd=None,
         top = behavioural_top(vlock, behavioural_kvco)
     lines = [_preamble(f"lock_tt {name}"), top, _supplies()]
     lines += [
-        ".options klu rshunt=1e10",
+        ".options klu rshunt=1e10 noopiter",
         reference_source(),
         "rref refsrc REFIN 50",
         f"vrst RST_N 0 PWL(0 0 {T_RESET:.4e} 0 {T_RESET + 50e-12:.4e} {vdd})",

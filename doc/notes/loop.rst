@@ -41,7 +41,11 @@ through R and the loop closed about 57 MHz off.
 
 The decks now start from the operating point of the reset state, with no switch on any
 node of the IP. The operating point converges with ``.options rshunt=1e10``, which adds
-0.1 nA per volt on every node, under a tenth of the filter's leakage budget. Initial
+0.1 nA per volt on every node, under a tenth of the filter's leakage budget, and with
+``noopiter``. Without it the first direct Newton attempt diverged on the merged top level
+(the HBT self-heating saw NaN and ngspice reported a singular matrix at the feedback
+divide-by-8) before gmin stepping found the point, and the decks treat that warning as
+a failed run. Initial
 conditions set VCTRL and VC1 to the preset and the detector to its cleared state. The
 detector needs them because its dynamic flip-flops settle at the operating point with UP
 high, which put about 135 fC into the filter in the first nanoseconds. Each run prints
