@@ -298,7 +298,7 @@ def behavioural_top(vlock, kvco):
 
 
 def lock_run(name, vlock, fast, stop, clock_edge, error=None, vdd=None,
-             power_window=None, cp_code=None, band=None, behavioural_kvco=None):
+             power_window=None, cp_code=None, band=None, behavioural_kvco=None, step=None):
     vdd = vdd if vdd is not None else float(os.environ.get("SIGNOFF_VDD", "1.2"))
     timeline = Timeline(clock_edge)
     writes = timeline.writes(BAND if band is None else band,
@@ -326,8 +326,8 @@ def lock_run(name, vlock, fast, stop, clock_edge, error=None, vdd=None,
         ".control",
         "set num_threads=1",
         f"save {saved} v(x1.vc1)" + (" i(vdd) i(vddhv)" if power_window else ""),
-        *(_control_run(stop, error, vdd, STEP if transistor else STEP_BEHAVIOURAL,
-                       timeline.align)),
+        *(_control_run(stop, error, vdd,
+                       step or (STEP if transistor else STEP_BEHAVIOURAL), timeline.align)),
         *(_close_lines(vdd) if stop > timeline.close else []),
         f"wrdata {name}.txt {saved}",
         *(_power_lines(power_window) if power_window else []),

@@ -14,7 +14,8 @@ sys.path.insert(0, str(ROOT))
 from benches import oroquad_decks as decks             # noqa: E402
 
 VLOCK = 1.0427                   # lock voltage of band 6 at tt, from the lock_tt fit
-WINDOW = (10e-9, 20e-9)          # after the start-up kick, with the tail settled, s
+WINDOW = (8e-9, 16e-9)           # after the start-up kick, with the tail settled, s
+STEP = 20e-12                    # largest time step; averages need no sub-ps edges, s
 
 
 def run(run_dir, name):
@@ -49,7 +50,7 @@ def main():
         sys.exit("power: the window runs past the loop close")
     (run_dir / "power.sp").write_text(
         decks.lock_run("power", VLOCK, fast=False, stop=window[1], clock_edge=clock_edge,
-                       vdd=vdd, power_window=window))
+                       vdd=vdd, power_window=window, step=STEP))
     values = decks.echoed(run(run_dir, "power"), ["p_vdd_mw", "p_vddhv_mw"])
     if values is None:
         sys.exit("power: the run printed no power, see power.log")
