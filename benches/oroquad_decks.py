@@ -336,11 +336,11 @@ def lock_run(name, vlock, fast, stop, clock_edge, error=None, vdd=None,
     return "\n".join(lines)
 
 
-def clock_run(vlock, behavioural_kvco=None):
+def clock_run(vlock, behavioural_kvco=None, step=None):
     """The run's first nanoseconds, for clk_l's phase, which the divide-by-8's state at
     the operating point sets."""
     return lock_run("clock", vlock, fast=True, stop=CLOCK_RUN, clock_edge=0.0,
-                    behavioural_kvco=behavioural_kvco)
+                    behavioural_kvco=behavioural_kvco, step=step)
 
 
 def clock_edge(waves_path, vdd):

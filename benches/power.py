@@ -41,7 +41,7 @@ def main():
     # Low-noise mode (the fallback is written) with the loop still open: the window
     # lies between the start-up kick and the muxes' enable, with VCTRL at the lock
     # voltage. The open muxes and the cleared detector do not switch in it.
-    (run_dir / "clock.sp").write_text(decks.clock_run(VLOCK))
+    (run_dir / "clock.sp").write_text(decks.clock_run(VLOCK, step=STEP))
     run(run_dir, "clock")
     clock_edge = decks.clock_edge(run_dir / "clock.txt", vdd)
     timeline = decks.Timeline(clock_edge)
