@@ -1,4 +1,4 @@
-pfd bench: lost edges, reset loop and overlap at 1025 MHz
+pfd bench: lost edges, reset loop, overlap and pulse height at 1025 MHz
 * ------------------------------------------------------------------------------
 * pfd.sp  phase-frequency detector, phase error sweep
 * ------------------------------------------------------------------------------
@@ -10,6 +10,7 @@ pfd bench: lost edges, reset loop and overlap at 1025 MHz
 .param error  = 0
 .csparam vsupply = {vdd}
 .csparam period  = {period}
+.csparam start   = {start}
 
 VDDP vddp 0 {vdd}
 VDDB vddb 0 {vdd}
@@ -29,17 +30,49 @@ XBCLR clr  sclr vddb 0 sg13g2_buf_1
 * ---- device under test ----
 XDUT ref fb clr up upb dn dnb vddp 0 pfd
 
-* ---- pump input load ----
-* Four pump inputs of about 5 fF each (the pump's input inverters, from the pump
-* bench's cin figures), plus the wire to them.
-XLUP  up  0 cparasitic c=20f
-XLUPB upb 0 cparasitic c=20f
-XLDN  dn  0 cparasitic c=20f
-XLDNB dnb 0 cparasitic c=20f
+* ---- pump load ----
+* The four pumps of the top level, biased from the bias cell, with OUT held at
+* mid-window by a supply on the filter node. Their input buffers take their own
+* supply, so the power figure stays the detector's. The fast pumps are enabled
+* because an idle pump's bias floats and the operating point is then not found
+* at ff_cold. Their input load is the same in either mode.
+VDDL vddl 0 {vdd}
+VHV  vhv  0 {vddhv}
+VOUT out  0 {vddhv/2}
+
+Xbias ben ibvco ibdiviq ibdiv1 ibdiv2 ibdivd ibc2c ibobi ibobq
++ ibcp0 ibcp1 ibcp2 ibcp3 vddl vhv 0 bias
+XLvco  ibvco   ibvco   0 0 sg13_hv_nmos w=4u l=1u
+XLdiv  ibdiviq ibdiviq 0 0 sg13_lv_nmos w=4u l=1u
+XLd1   ibdiv1  ibdiv1  0 0 sg13_lv_nmos w=4u l=1u
+XLd2   ibdiv2  ibdiv2  0 0 sg13_lv_nmos w=4u l=1u
+XLdd   ibdivd  ibdivd  0 0 sg13_lv_nmos w=4u l=1u
+XLc2c  ibc2c   ibc2c   0 0 sg13_lv_nmos w=4u l=1u
+XLobi  ibobi   ibobi   0 0 sg13_lv_nmos w=4u l=1u
+XLobq  ibobq   ibobq   0 0 sg13_lv_nmos w=4u l=1u
+
+* code 11, fast mode
+XTC4 c4 vddl 0 sg13g2_tielo
+XTC3 c3 vddl 0 sg13g2_tiehi
+XTC2 c2 vddl 0 sg13g2_tielo
+XTC1 c1 vddl 0 sg13g2_tiehi
+XTC0 c0 vddl 0 sg13g2_tiehi
+XTEN on   vddl 0 sg13g2_tiehi
+XTBE ben  vddl 0 sg13g2_tiehi
+XTFS fast vddl 0 sg13g2_tiehi
+
+Xmain  up upb dn dnb out on   c4 c3 c2 c1 c0 ibcp0 vhv vddl 0 pump
+Xfast1 up upb dn dnb out fast c4 c3 c2 c1 c0 ibcp1 vhv vddl 0 pump
+Xfast2 up upb dn dnb out fast c4 c3 c2 c1 c0 ibcp2 vhv vddl 0 pump
+Xfast3 up upb dn dnb out fast c4 c3 c2 c1 c0 ibcp3 vhv vddl 0 pump
+
 XWUP  up  0 cparasitic c=5f
 XWUPB upb 0 cparasitic c=5f
 XWDN  dn  0 cparasitic c=5f
 XWDNB dnb 0 cparasitic c=5f
+
+* The beta multiplier's operating point is not found at ff_cold without a hint.
+.nodeset v(xbias.vgn)=0.6
 
 .control
 set num_threads=1
@@ -58,6 +91,9 @@ let resetd  = -1
 let upwidth = -1
 let skew    = -1
 let power   = -1
+let peak    = 2
+let top     = -1
+let broken  = 0
 
 * Every crossing time below is taken with rise=k or fall=k only for k up to
 * the number of crossings counted on the waveform, so no measure can fail.
@@ -69,6 +105,13 @@ foreach perr 0 -0.8n -0.5n -0.2n 0.2n 0.5n 0.8n
   reset
   tran 2p 13.6n
   let err = $perr
+
+  * A run that stopped early leaves every figure unprinted.
+  let tend = time[length(time) - 1]
+  if tend lt 13.5n
+    let broken = 1
+    echo "pfd bench: error $perr, transient stopped at $&tend"
+  end
 
   * ---- crossing counts ----
   let nlast = length(time) - 1
@@ -259,6 +302,13 @@ foreach perr 0 -0.8n -0.5n -0.2n 0.2n 0.5n 0.8n
         end
       end
 
+      * lowest peak of UP and DN in the cycle
+      let pku = -1
+      let pkd = -1
+      meas tran pku max v(up) from=$&w0 to=$&w1
+      meas tran pkd max v(dn) from=$&w0 to=$&w1
+      let peak = min(peak, min(pku, pkd) / vsupply)
+
       * figures of this cycle
       if (tup gt 0) & (tuf gt 0) & (tdn gt 0) & (tdf gt 0)
         let tboth  = max(tup, tdn)
@@ -303,6 +353,16 @@ foreach perr 0 -0.8n -0.5n -0.2n 0.2n 0.5n 0.8n
   end
 
   if err eq 0
+    let tw0  = start + skip * period - lead
+    let tw1  = tw0 + cycles * period
+    let tv   = time
+    let vu   = v(up)
+    let vd   = v(dn)
+    let dt   = tv[1,$&nlast] - tv[0,$&nprev]
+    let win  = (tv[0,$&nprev] ge tw0) * (tv[0,$&nprev] lt tw1)
+    let topu = mean(dt * win * (vu[0,$&nprev] gt 0.9 * vsupply)) * nlast
+    let topd = mean(dt * win * (vd[0,$&nprev] gt 0.9 * vsupply)) * nlast
+    let top  = min(topu, topd) / cycles
     if ovn eq cycles
       let overlap = ovsum / ovn
       let resetd  = rsmax
@@ -319,8 +379,23 @@ end
 
 * ---- figures ----
 * A figure whose pulses were not all found is left unprinted, so the run fails.
-let lost_edges = lost
-echo "lost_edges = $&lost_edges"
+if broken gt 0
+  let overlap = -1
+  let upwidth = -1
+  let peak    = -1
+  let top     = -1
+else
+  let lost_edges = lost
+  echo "lost_edges = $&lost_edges"
+end
+if peak gt 0
+  let pulse_min_pct = peak * 100
+  echo "pulse_min_pct = $&pulse_min_pct"
+end
+if top gt 0
+  let top_ps = top * 1e12
+  echo "top_ps = $&top_ps"
+end
 if overlap gt 0
   let reset_ps     = resetd * 1e12
   let overlap_ps   = overlap * 1e12
@@ -333,7 +408,9 @@ if upwidth gt 0
   let up_width_ps = upwidth * 1e12
   echo "up_width_ps = $&up_width_ps"
 end
-let power_uw = power * 1e6
-echo "power_uw = $&power_uw"
+if (broken eq 0) & (power gt 0)
+  let power_uw = power * 1e6
+  echo "power_uw = $&power_uw"
+end
 .endc
 .end
