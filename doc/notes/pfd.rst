@@ -1,191 +1,209 @@
 Phase-frequency detector design notes
 =====================================
 
-The detector (cells/pfd.spice) is a tristate detector of two TSPC flip-flops with
-their data tied high. Each flip-flop has a precharged node X, an evaluated node Y
-and an inverter q that drives the reset stacks and the output buffers. The notes
-below record the failures met while sizing it and what was run each time. The
-scratch runs used plain ngspice with the signoff corner headers. The bench runs
-used ``signoff sim signoff/oroquad.toml pfd --corner CORNER``.
+1. Design
+---------
 
-1. Kit inverter speed
----------------------
+The detector (cells/pfd.spice) is a tristate detector of two TSPC flip-flops
+with their data tied high. Each flip-flop has an arm node X, precharged while
+its clock is low, and an evaluated node Y, which falls on the clock's rising
+edge while X is high. Y is active low. Two inverters hang on each Y: a fast q
+(qr, qf) and a slow q (qrs, qfs), whose pull-down is weak.
 
-A scratch deck measured the fan-out-of-4 delay of an lv inverter (0.5/1 um,
-L 0.13 um) as 42 ps at tt, 60 ps at ss_hot and 30 ps at ff_cold. Every later
-failure comes back to this figure. A reset loop needs at least three stages
-(Y, q, then X or a pull-up), so with realistic loads the Y pulse is 100 to
-150 ps at ss_hot. The 80 to 100 ps overlap at ss_hot and the 176 ps left before
-the next edge at +-0.8 ns and 1025 MHz both sit at the edge of what these
-devices can do.
+The reset loop has three stages. Once both flip-flops have fired, the fast q
+rises, X is discharged through a stack of the other side's slow q, the own
+fast q and the own clock, and the pMOS gated by X pulls Y up again. The UP,
+UPB, DN and DNB outputs are taken from Y through a splitter and a pass gate,
+each followed by one inverter, so the pulses leave the cell two stages after
+Y. Each pump buffers its own inputs, so the output inverters are 2.5/1.25 um.
 
-2. Slow first cut
------------------
+The node names qr, qf, yr, yf, xr and xf are those of the first cut, so the
+whole-loop decks can still start the detector cleared by initial conditions
+(qr and qf at 0, yr and yf at VDD). The slow q nodes qrs and qfs follow Y.
 
-The first cut reset both X nodes from a NOR of the two Y nodes, and the outputs
-were taken from Y through a pass gate and an inverter. At tt with 0.2 ns of error
-it gave an overlap of 190 ps and 125 ps from REF to UP. The NOR has two series
-pMOS driving four gates, and Y carried the reset gate and the whole output stage.
-The reset was moved onto the q nodes and the outputs were moved behind q.
+2. Ports
+--------
 
-3. Output pulse filtered by the buffer
---------------------------------------
+The cell keeps the ports of the first cut, listed in the table below.
 
-With a 0.5/1 um splitter driving the pass gate and a 6 um output inverter, DN
-peaked at 0.14 V for a 90 ps pulse on q at tt. The splitter was too weak for its
-load. The output inverters were reduced to 1.5/3 um, which still drives the
-25 fF load.
+====== ========= ==================================================
+port   direction function
+====== ========= ==================================================
+REF    in        reference, rising edge starts UP
+FB     in        feedback, rising edge starts DN
+CLR    in        high forces both flip-flops cleared and UP, DN low
+UP     out       pump up, active high
+UPB    out       complement of UP, same delay
+DN     out       pump down, active high
+DNB    out       complement of DN, same delay
+VDD    supply    1.2 V core supply
+GND    supply    ground
+====== ========= ==================================================
 
-The splitter and pass gate width was then found to trade the zero-error overlap
-against the short lagging pulse at ss_hot. At 0.7 um the lagging pulse at 0.5 ns
-of error does not reach 50% at ss_hot. At 1 um the overlap at zero error grows
-to 140 ps at ss_hot. 0.8 um is used.
+3. Operation
+------------
 
-4. Edges lost near +-0.8 ns
----------------------------
+3.1 Small errors
+~~~~~~~~~~~~~~~~
 
-With a NAND reset (RSTB) pulling Y up in series with a pMOS on the own clock, the
-earlier flip-flop was restored four stages after the later edge (Y, q, RSTB, Y).
-At tt this took 160 to 190 ps, longer than the 176 ps left before the next edge,
-and the bench lost every cycle at +-0.8 ns. The detector then settles into the
-aliased state (a short pulse on the other output), so one lost edge is enough.
+When both edges arrive within about half a period, both clocks are still
+high at the reset. Both X nodes are discharged through their stacks, both Y
+nodes are restored by the pMOS on X, and X stays low until the own clock
+falls, so a flip-flop reset in its high phase does not fire again. The other
+side's q sits at the top of each stack, so the flip-flop that fires first
+shares no charge from the stack onto its own X.
 
-The present cell restores the earlier flip-flop, when its clock is already low,
-through a pMOS pair gated by its own clock and by the other Y node. This is one
-stage after the later edge. The later flip-flop still needs the earlier q high
-while its own X discharges, and that window closes when the earlier q falls. The
-cross pull-up width (3 um) sets this race. At 4 um the window closes too early
-and the reset of the later flip-flop is missed.
+3.2 Large errors
+~~~~~~~~~~~~~~~~
 
-Scratch sweeps of the error with this cell gave the largest error without a lost
-edge as 0.75 ns at tt, 0.65 ns at ss_hot and at least 0.8 ns at ff_cold, in both
-directions. The bench rows at tt and ss_hot are therefore not met (section 5).
+When the earlier clock is already low at the later edge, the earlier X cannot
+be discharged (the stack's foot is off) and does not need to be, because
+nothing evaluates Y in the low phase. The earlier Y is pulled up instead by a
+pMOS on its own clock in series with either of two pMOS: one on the other Y,
+which acts one stage after the later edge, and one on the other X, which acts
+once the later flip-flop is disarmed and holds until that side's clock falls.
+A weak keeper on the splitter output finishes a restore that has started. The
+restore stops by itself when the own clock rises, so it never blocks an edge.
 
-5. Bench results
-----------------
+The later flip-flop needs to know that the earlier one had fired until its
+own X is down, although the earlier one may already have been restored. This
+is why the other side's slow q is used in the stack. The own q in the stack is
+the fast one, because it must be low before the own next edge, or that edge
+disarms its own flip-flop.
 
-The table lists the figures printed by benches/pfd.sp for the present cell. The
-tt and ss_hot runs are void for signoff, because a lost pulse leaves a measure
-empty. The figures are those echoed in run.log.
+3.3 Clear
+~~~~~~~~~
 
-=========== ========== ======== ========== =========== ============ ==========
-corner      lost_edges reset_ps overlap_ps up_width_ps pair_skew_ps power_uw
-=========== ========== ======== ========== =========== ============ ==========
-tt          40         313      99         339         28           356
-ss_hot      40         434      127        362         44           316
-ff_cold     0          229      77         303         16           402
-=========== ========== ======== ========== =========== ============ ==========
+CLR discharges each X through the stack's foot and pulls each Y up through a
+0.3 um pMOS. Both are static and minimum size.
 
-Open items are the lost edges at 0.8 ns (tt and ss_hot), the reset loop and the
-overlap at ss_hot, and the UP/UPB crossing, which is 16 to 44 ps apart instead of
-about 10 ps. Most of reset_ps is the clock-to-output delay of the buffer (about
-200 ps at tt). A faster buffer taken from Y loaded the loop node and made every
-case worse in scratch runs.
+4. Testbench
+------------
 
-6. Load of four pump cells
---------------------------
+benches/pfd.sp drives REF and FB at 1025 MHz through 50 ohm and a kit buffer
+(sg13g2_buf_2) each, with 30 ps source edges, and sweeps the error over 0,
++-0.2, +-0.5 and +-0.8 ns. The outputs are loaded by four instances of the
+pump cell, biased from the bias cell at code 11 with OUT held at VDDHV/2 by a
+supply on the filter node, plus 5 fF of cparasitic each for the wire. The
+pumps' own supply is separate, so the power figure is the detector's.
 
-Once cells/pump.spice was in place, a scratch deck stepped UP and DN of one pump
-instance from 0 to VDD at tt (code 11, OUT at 1.25 V) and integrated the input
-current. One instance takes the charge of about 24 fF on UP (level shifter and
-coupling capacitor) and 15 fF on DN (hv switch gate). Four instances are about
-100 fF on UP and UPB and 60 fF on DN and DNB, four times the interim 25 fF.
+A transient that stops early leaves every figure unprinted, so the run fails.
+In each of the ten measured cycles, an UP or DN pulse that is missing, extra,
+started by the wrong input or of the wrong width (80 ps slack) counts as a
+lost edge. The figures printed are listed in the table below.
 
-With the present cell driving four pump instances at tt and zero error, UP did
-not reach 50% and DN gave 32 ps pulses. Output inverters of 4/8 um with a 1.5/3 um
-splitter gave 20 ps on UP and 63 ps on DN, and the lagging pulse at 0.5 ns of
-error was lost. A three-stage taper ending in 7/14 um inverters moved UP only to
-0.11 V for a 127 ps pulse on q. The static step above holds UPB still, but in use
-UP and UPB switch in opposite directions across the pump's coupling capacitors
-(cap_cmim 6 x 6 um between UP and UPLB and between UPB and UPL). The load in use
-is then well above 100 fF. The detector cannot drive narrow pulses into four pump
-inputs as they are drawn now. Either the pump input load must come down, or each
-pump must get its own local buffer. benches/pfd.sp still uses the 25 fF load.
+=============== =====================================================================
+figure          meaning
+=============== =====================================================================
+lost_edges      UP and DN pulses lost over all errors, as defined above
+reset_ps        latest time from the later input edge to both outputs low, zero error
+overlap_ps      mean time UP and DN are both high, zero error
+pulse_min_pct   lowest UP or DN peak in any cycle at any error, share of VDD
+top_ps          mean time a cycle above 90% of VDD, zero error, printed when above 0
+pair_skew_ps    largest distance of a UPB or DNB crossing from its UP or DN crossing
+up_width_ps     UP width at +0.2 ns
+power_uw        detector supply power at zero error
+=============== =====================================================================
 
-7. Bench counting
------------------
+5. Results
+----------
 
-benches/pfd.sp was rewritten so that a lost edge gives a count and never an
-empty measure. For each run the bench first counts the 50% crossings of REF,
-FB, UP, DN, UPB and DNB on the waveform, then takes every crossing time with
-``meas ... rise=k`` (or ``fall=k``) only for k up to that count. The pulses of
-each cycle are then matched in the control section. A cycle fails when its
-window (from 50 ps before the earlier input edge, one period long) does not
-hold exactly one UP pulse started by REF and one DN pulse started by FB, or
-when the pulse widths do not follow the error within 80 ps. reset_ps,
-overlap_ps and pair_skew_ps are printed only when all ten zero-error cycles
-gave both pulses, and up_width_ps only when all ten cycles at 0.2 ns did.
-The only measure that could still fail is ``tcross``, and only if a crossing
-counted on the waveform is not found by ngspice.
+The table lists the figures printed by the final bench runs of the present
+cell (runs/pfd-20261221-0053.log), on the schematic. The limits are a lost
+edge count of 0, a reset loop of at most 350 ps, an overlap of 40 to 120 ps
+and a pulse height of at least 90%.
 
-The load is now 80 fF of cparasitic plus 5 fF of wire on each output, which
-stands for four pump inputs of at most 20 fF. With the 25 fF load of the first
-cut, the new bench gives the same figures as the old one at tt (40 lost
-edges, reset 313 ps, overlap 99 ps, up width 339 ps, pair skew 28 ps), which
-was used to check the counting.
+=========== ========== ======== ========== ============= ============ =========== ========
+corner      lost_edges reset_ps overlap_ps pulse_min_pct pair_skew_ps up_width_ps power_uw
+=========== ========== ======== ========== ============= ============ =========== ========
+tt          40         241      96         81.1          38.5         324         319
+ss_hot      40         334      126        71.0          53.6         368         278
+ff_cold     0          178      71         82.9          26.8         289         366
+=========== ========== ======== ========== ============= ============ =========== ========
 
-8. Second-cut attempts
-----------------------
+The lost edges at tt and ss_hot are the 20 cycles at each of +0.8 and -0.8 ns
+(section 6.5). The lowest peaks at zero error are 81% of VDD at tt, 77% at
+ss_hot and 83% at ff_cold. The lowest peak at ss_hot is the short lagging
+pulse at +-0.2 and +-0.8 ns (72% and 71%). top_ps was not printed at any
+corner, because no zero-error pulse reaches 90% of VDD. The reset loop is met
+at every corner, and the overlap at tt and ff_cold.
 
-All runs in this section were scratch decks at tt and ss_hot with 85 fF on
-each output, phase errors of 0 and +-0.8 ns at 1025 MHz.
+6. Design failures
+------------------
 
-A 32-transistor cell reset the precharged nodes from a NOR of the two
-evaluated nodes (Y) and pulled Y up through a second NOR of the reset and
-CLR. The reset NOR has two series pMOS and gave 107 ps from Y falling to RST
-rising at tt. The loop from REF to the reset release took about 270 ps at tt,
-and UP reached 0.84 V.
+6.1 Slow Y node
+~~~~~~~~~~~~~~~
 
-A 38-transistor cell disarmed the precharged node X through the flip-flop's
-own Q, so the reset only has to pull Y up. The reset is a NAND of the two Q
-nodes with CLR folded into it. An edge is lost only when the leading input
-rises while its Q is still high, which is five stages after the lagging edge
-(Y, Q, NAND, Y, Q). This took 177 ps at tt and 245 ps at ss_hot, against the
-176 ps left at +-0.8 ns. At tt the edge survived by about 15 ps, but the
-75 ps gap between two UP pulses did not pass the output buffer. Gating the
-disarm with the reset as well (40 transistors) removes the blind zone in
-principle, but the lagging X is then only discharged in the one stage before
-the reset asserts, and the cell locked up at ss_hot.
+The first three-stage cut took the outputs from Y through a 0.75 um pass gate
+and 4/2 um inverters, and Y also drove its q inverter and the other side's
+low-phase restore. At ss_hot Y fell 85 ps after REF and the Y-level loop took
+170 ps, so the overlap was 138 ps (bench run at ss_hot). A lighter Y was then
+tried with a 1/0.5 um tap inverter and a three-stage output path. The loop
+stayed near 150 ps, and the output path took 180 ps from Y, so a 160 ps pulse
+on Y left UP at 0.22 V (scratch run at ss_hot). The outputs are again two
+stages from Y, with 2.5/1.25 um inverters.
 
-The outputs were the larger problem. Tapered chains of three stages (UP) and
-four stages (UPB) were hung on a 1.6/0.8 um tap on Y (46 transistors). UP
-peaked at 0.27 V at tt. With the wide devices split into 1 um fingers (ng),
-a 112 ps pulse on Y arrived as 84 ps at the tap and UP peaked at 0.47 V.
-Every stage of these chains is close to a fan-out-of-4 delay (40 to 60 ps),
-and a pulse of about 100 ps is lost after two or three of them. The same
-fingering on the first cut changed nothing at 85 fF.
+6.2 Restore cut short at +-0.5 ns
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-No variant met the rows at 85 fF, so cells/pfd.spice is still the first cut.
+At +-0.5 ns the earlier clock falls just before the later edge. The earlier Y
+was restored only while the later Y was low, and the later flip-flop reset
+itself within about 150 ps. At tt the earlier Y reached 0.55 V in that time and
+was left floating, so DN stayed high for the rest of the run (scratch run at
+tt). A second restore pMOS gated by the other side's X was added, which holds
+until the later clock falls, and the keeper was moved to the splitter output.
+The +-0.5 ns cases then passed at tt and ss_hot (bench runs).
 
-9. Results with the 85 fF load
-------------------------------
+6.3 Race between the two sides at large errors
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The table lists the figures printed by ``signoff sim`` for the first cut with
-the new bench. reset_ps and overlap_ps are not printed at any corner because
-no UP or DN pulse reaches 50% at zero error.
+With one q per side, the earlier q fell soon after its low-phase restore, and
+the later X lost its discharge path before it was down. A slower q would keep
+the later stack on but leave the earlier q high at its next edge, which then
+disarms the earlier flip-flop. The q was split in two, a fast one in the own
+stack and a slow one in the other side's stack.
 
-=========== ========== ======== ========== ========
-corner      lost_edges reset_ps overlap_ps power_uw
-=========== ========== ======== ========== ========
-tt          140        --       --         395
-ss_hot      140        --       --         345
-ff_cold     140        --       --         455
-=========== ========== ======== ========== ========
+6.4 Operating point with idle pumps
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-A scratch deck stepped the inputs of one present cells/pump.spice instance
-at tt (code 11, OUT at 1.25 V) and integrated the source current. One
-instance takes the charge of 25 to 27 fF on UP and on UPB (with the other
-input held or switched the other way) and 16 fF on DN and on DNB. Four
-instances are therefore about 105 fF on UP and UPB and 64 fF on DN and DNB,
-still above the 80 fF used in the bench.
+With the fast pumps disabled, their bias nodes float and the operating point
+of the bench was not found at ff_cold (gmin and source stepping failed). The
+bench enables all four pumps. The detector sees the same input buffers in
+either mode.
 
-The inputs of the first cut take 13 to 16 fF each (charge of one 30 ps edge
-at tt, divided by VDD).
+6.5 Edges lost at +-0.8 ns (open)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-None of the variants tried met the rows after tuning. At +-0.8 ns and
-1025 MHz the reset must release within 176 ps, which is about three loaded
-stages at ss_hot, and every reset loop tried needs five. A pulse of about
-100 ps into 85 fF needs a three- or four-stage taper, and the tapers tried
-lost such pulses.
-Either the range must shrink, or each pump must take its UP, UPB, DN and DNB
-from a small local buffer so that the detector sees a few femtofarads.
+At +-0.8 ns the earlier edge returns 176 ps after the later one. In that time
+the later Y must fall, the earlier Y must be restored through two series pMOS
+and the earlier fast q must fall. At tt the later Y fell 69 ps after its input
+and the restore took another 100 to 200 ps, so the earlier flip-flop was
+disarmed by its own next edge and the detector settled into the aliased state
+with a short pulse on the other output (scratch runs at tt and ss_hot). A
+stronger restore loads Y, which slows the reset loop and the outputs. The
++-0.8 ns cases are not met at tt or ss_hot.
+
+6.6 Pulse height at the pump load
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With 2.5/1.25 um output inverters into four pump input buffers, the zero-error
+pulses peak at 81% of VDD at tt and 77% at ss_hot (bench runs), so they have
+no flat top. Output inverters of 4/2 um raised the tt peak to 90% but loaded Y,
+so the overlap at ss_hot grew from 126 to 138 ps, the reset loop to 349 ps and
+the +-0.5 ns cases failed again at ss_hot (bench runs). The smaller stage is
+kept. A full-swing pulse needs either a faster Y or one more stage of gain
+that fits the 350 ps reset loop.
+
+7. Earlier cuts
+---------------
+
+The first cut discharged X through the same stack but took the outputs from q
+through a splitter, a pass gate and inverters sized for 25 to 85 fF of
+cparasitic, so its reset loop was five stages plus the output stage. Its bench
+figures with the 25 fF load were a reset loop of 313, 434 and 229 ps and an
+overlap of 99, 127 and 77 ps at tt, ss_hot and ff_cold, with edges lost past
+about 0.75 ns. NOR resets of the two Y nodes (107 ps from Y to the reset at
+tt), a NAND reset of the two q nodes (five stages, 245 ps at ss_hot) and
+tapered output chains on Y were tried in scratch decks and did not meet the
+rows. The scratch runs of that work measured a fan-out-of-4 delay of 42 ps at
+tt, 60 ps at ss_hot and 30 ps at ff_cold for a 0.5/1 um lv inverter.
