@@ -5,34 +5,25 @@
 
 * ---- input buffers ----
 * Four pumps hang on each detector output, so each pump takes its inputs through a
-* small buffer, a NAND with EN and then an inverter. With EN low every buffer
-* output is low, so the up shifter carries no current and gets no steps, and
-* neither down switch is driven. The up buffers pull down harder than they pull
-* up, so the falling side of each coupled step leads.
-XIU1  upa   UP   VDD VDD sg13_lv_pmos w=2u l=0.13u     ; about 5 fF on the detector
-XIU1E upa   EN   VDD VDD sg13_lv_pmos w=1u l=0.13u
-XIU2  upa   UP   NU1 GND sg13_lv_nmos w=2u l=0.13u
-XIU2E NU1   EN   GND GND sg13_lv_nmos w=2u l=0.13u
+* small buffer of two inverters. The second stage is strong because the up level
+* shifter's coupling capacitors need sharp edges: a weak single inverter left about
+* 10 ps of static phase offset.
+XIU1  upa   UP   VDD VDD sg13_lv_pmos w=1u l=0.13u     ; about 2.5 fF on the detector
+XIU2  upa   UP   GND GND sg13_lv_nmos w=0.5u l=0.13u
 XIU3  upi   upa  VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
-XIU4  upi   upa  GND GND sg13_lv_nmos w=6u l=0.13u ng=3
-XIU5  upba  UPB  VDD VDD sg13_lv_pmos w=2u l=0.13u
-XIU5E upba  EN   VDD VDD sg13_lv_pmos w=1u l=0.13u
-XIU6  upba  UPB  NU2 GND sg13_lv_nmos w=2u l=0.13u
-XIU6E NU2   EN   GND GND sg13_lv_nmos w=2u l=0.13u
+XIU4  upi   upa  GND GND sg13_lv_nmos w=2u l=0.13u
+XIU5  upba  UPB  VDD VDD sg13_lv_pmos w=1u l=0.13u
+XIU6  upba  UPB  GND GND sg13_lv_nmos w=0.5u l=0.13u
 XIU7  upbi  upba VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
-XIU8  upbi  upba GND GND sg13_lv_nmos w=6u l=0.13u ng=3
-XID1  dna   DN   VDD VDD sg13_lv_pmos w=3u l=0.13u
-XID1E dna   EN   VDD VDD sg13_lv_pmos w=1u l=0.13u
-XID2  dna   DN   ND1 GND sg13_lv_nmos w=3u l=0.13u
-XID2E ND1   EN   GND GND sg13_lv_nmos w=3u l=0.13u
-XID3  dni   dna  VDD VDD sg13_lv_pmos w=12u l=0.13u ng=6
-XID4  dni   dna  GND GND sg13_lv_nmos w=6u l=0.13u ng=3
-XID5  dnba  DNB  VDD VDD sg13_lv_pmos w=3u l=0.13u
-XID5E dnba  EN   VDD VDD sg13_lv_pmos w=1u l=0.13u
-XID6  dnba  DNB  ND2 GND sg13_lv_nmos w=3u l=0.13u
-XID6E ND2   EN   GND GND sg13_lv_nmos w=3u l=0.13u
-XID7  dnbi  dnba VDD VDD sg13_lv_pmos w=12u l=0.13u ng=6
-XID8  dnbi  dnba GND GND sg13_lv_nmos w=6u l=0.13u ng=3
+XIU8  upbi  upba GND GND sg13_lv_nmos w=2u l=0.13u
+XID1  dna   DN   VDD VDD sg13_lv_pmos w=1u l=0.13u
+XID2  dna   DN   GND GND sg13_lv_nmos w=0.5u l=0.13u
+XID3  dni   dna  VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
+XID4  dni   dna  GND GND sg13_lv_nmos w=2u l=0.13u
+XID5  dnba  DNB  VDD VDD sg13_lv_pmos w=1u l=0.13u
+XID6  dnba  DNB  GND GND sg13_lv_nmos w=0.5u l=0.13u
+XID7  dnbi  dnba VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
+XID8  dnbi  dnba GND GND sg13_lv_nmos w=2u l=0.13u
 
 * ---- bias input and code legs ----
 XMB0  IB  IB  GND GND sg13_hv_nmos w=25u l=2u ng=25    ; 50 uA in, 2 uA a finger
@@ -54,11 +45,10 @@ XMPO  SP  VBP VDDHV VDDHV sg13_hv_pmos w=640u l=1u ng=160  ; 5x, wide for 0.1 V 
 XMPR  SPR VBP VDDHV VDDHV sg13_hv_pmos w=128u l=1u ng=32   ; replica, 1x
 
 * ---- steering pairs ----
-* Both pairs share one dump node, which the dump amplifier holds at OUT.
 XMUO  OUT  UPL  SP  VDDHV sg13_hv_pmos w=20u l=0.45u ng=5  ; balances headroom against gate load
 XMUD  DUMP UPLB SP  VDDHV sg13_hv_pmos w=20u l=0.45u ng=5
-XMDO  OUT  dni  SN  GND   sg13_hv_nmos w=15u l=0.45u ng=5  ; keeps the sink out of triode at ss_hot
-XMDD  DUMP dnbi SN  GND   sg13_hv_nmos w=15u l=0.45u ng=5
+XMDO  OUT  dni   SN  GND   sg13_hv_nmos w=15u l=0.45u ng=5  ; gate from the local buffer
+XMDD  DUMP dnbi  SN  GND   sg13_hv_nmos w=15u l=0.45u ng=5
 
 * ---- sink and replica ----
 * The replica sink is a cascoded diode fed by the replica source, so KCL sets
@@ -72,8 +62,8 @@ XMPRS X   UPON SPR VDDHV sg13_hv_pmos w=4u     l=0.45u     ; one fifth of MUO
 * ---- up level shifter ----
 * Resistor loads and resistor tails, so the levels do not follow IB. The
 * coupling capacitors carry the edges of short pulses and the resistors hold
-* the DC levels for held states. The coupled nodes settle over several ns, so
-* their level during a pulse depends on the pulses before it.
+* the DC levels for held states. The DC swing is kept to 0.8 V because a pulse
+* only gets the capacitive step less the DC swing of the opposite side.
 XRLUC VDDHV CP   GND rppd w=0.5u l=30u                 ; off level, two tails
 XRLU1 CP    UPL  GND rppd w=0.5u l=88u                 ; 0.8 V swing
 XRLU2 CP    UPLB GND rppd w=0.5u l=88u
@@ -83,44 +73,15 @@ XMLU2 UPLB  upbi  TU  GND sg13_hv_nmos w=2u l=0.45u
 XMLU3 UPON  VDD  TU3 GND sg13_hv_nmos w=2u l=0.45u     ; copy of the conducting half
 XRLUT TU    GND  GND rppd w=0.5u l=30u                 ; 20 uA tail
 XRLU3 TU3   GND  GND rppd w=0.5u l=30u
-XCLU1 upbi   UPL  cap_cmim w=8.2u l=8.2u  ; equal 90 ps up and down charge at tt
-XCLU2 upi    UPLB cap_cmim w=8.2u l=8.2u
+XCLU1 upbi   UPL  cap_cmim w=4.3u l=4.3u                ; sized for zero net charge at tt behind the input buffers
+XCLU2 upi    UPLB cap_cmim w=4.3u l=4.3u
 
-* ---- dump amplifier ----
-* Two five-transistor followers, nMOS and pMOS input, hold the dump at OUT over
-* the whole window. At lock the dump carries only the up and down mismatch.
-XMAT  TN    IB    GND   GND   sg13_hv_nmos w=15u l=2u ng=15   ; 30 uA
-XMA1  NA    OUT   TN    GND   sg13_hv_nmos w=8u l=0.45u
-XMA2  DUMP  DUMP  TN    GND   sg13_hv_nmos w=8u l=0.45u
-XMA3  NA    NA    VDDHV VDDHV sg13_hv_pmos w=6u l=1u
-XMA4  DUMP  NA    VDDHV VDDHV sg13_hv_pmos w=6u l=1u
-XMBB  VBA   IB    GND   GND   sg13_hv_nmos w=5u l=2u ng=5     ; 10 uA into the pMOS bias
-XMBP  VBA   VBA   VDDHV VDDHV sg13_hv_pmos w=4u l=1u
-XMBT  TP    VBA   VDDHV VDDHV sg13_hv_pmos w=12u l=1u ng=3    ; 30 uA
-XMB1  NB    OUT   TP    VDDHV sg13_hv_pmos w=16u l=0.45u ng=2
-XMB2  DUMP  DUMP  TP    VDDHV sg13_hv_pmos w=16u l=0.45u ng=2
-XMB3  NB    NB    GND   GND   sg13_hv_nmos w=6u l=1u
-XMB4  DUMP  NB    GND   GND   sg13_hv_nmos w=6u l=1u
-XCDU  DUMP  GND   cap_cmim w=14u l=14u                        ; 0.3 pF
-
-* ---- dump clamps ----
-* The amplifier can carry only its tails, so in the held states the dump runs
-* to a rail. The clamps stop it at OUT less one Vgs and at VDD plus one |Vgs|,
-* which keeps the off switches off. Inside the window both are off.
+* ---- dump follower ----
+* An nMOS follower from OUT and a pMOS clamp from VDD, with no quiescent current.
+* The dump sits between them. The clamp stops the dump at about VDD + |Vgs| when
+* DN is held, so the off up switch stays off.
 XMF1  VDDHV OUT DUMP GND   sg13_hv_nmos w=10u l=0.45u
 XMF2  GND   VDD DUMP VDDHV sg13_hv_pmos w=20u l=0.45u
-
-* ---- enable ----
-* EN low pulls VBP to VDDHV and X to ground, so every source and sink is off.
-XIE1  ENB   EN    VDD   VDD   sg13_lv_pmos w=1u l=0.13u
-XIE2  ENB   EN    GND   GND   sg13_lv_nmos w=0.5u l=0.13u
-XMEL1 ENL   ENB   GND   GND   sg13_hv_nmos w=6u l=0.45u ng=2
-XMEL2 ENLB  EN    GND   GND   sg13_hv_nmos w=6u l=0.45u ng=2
-XMEL3 ENL   ENLB  VDDHV VDDHV sg13_hv_pmos w=1u l=0.45u
-XMEL4 ENLB  ENL   VDDHV VDDHV sg13_hv_pmos w=1u l=0.45u
-XMOP  VBP   ENL   VDDHV VDDHV sg13_hv_pmos w=40u l=0.45u ng=8  ; lifts the 4 pF of VBP within 1 ns
-XMON  X     ENB   GND   GND   sg13_hv_nmos w=20u l=0.45u ng=4  ; empties the 2 pF of X within 1 ns
-XMOU1 UPL   ENL   VDDHV VDDHV sg13_hv_pmos w=2u l=0.45u       ; up gates off at once, not after the coupling time
-XMOU2 UPLB  ENL   VDDHV VDDHV sg13_hv_pmos w=2u l=0.45u
+XCDU  DUMP  GND cap_cmim w=14u l=14u                       ; 0.3 pF
 
 .ends pump
