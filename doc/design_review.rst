@@ -189,19 +189,19 @@ pending list.
        ff_cold pump figures came from a failed operating point, and the dump sits up to
        0.8 V above OUT.
      - settle, cycles_sign, model agreement and return excursion at ff_cold
-     - Open. The dump is now held at OUT by two followers, but the up shifter's swing
-       still follows VDD less one hv Vgs: static offset -3.4, +8.2 and -39.4 ps at tt,
-       ss_hot and ff_cold (runs/pump-20261221-0012.log).
+     - Open. A redesign with the dump held at OUT by followers still gave -3.4, +8.2 and
+       -39.4 ps of static offset at tt, ss_hot and ff_cold (runs/pump-20261221-0012.log)
+       and overloaded the detector, so it was not kept.
      - pump bench pulsed cases of 30 to 300 ps at three OUT levels, static offset row
        (pending)
    * - L-2
      - With EN low nothing pulls VBP to VDDHV or X to ground, so the three fast pumps fade
        over about 30 ns after the return, up to 1.45 fC a cycle.
      - return excursion, model agreement
-     - Partly fixed. EN low now pulls VBP to VDDHV and X to ground within about 1 ns, but
-       the down switch's source node dips to -0.33 V when EN falls, so 1.2 to 3.9 fC a
-       cycle still flows (runs/pump-20261221-0012.log).
-     - pump bench case that drops FAST with pulses running, pump_fast_off row (pending)
+     - Open. In the redesign that was not kept, EN low pulled VBP to VDDHV and X to ground
+       within about 1 ns, but the down switch's source dipped to -0.33 V when EN fell, so
+       1.2 to 3.9 fC a cycle still flowed (runs/pump-20261221-0012.log).
+     - pump bench case that drops FAST with pulses running (pending)
    * - L-3
      - The retimed mode bits change in ref1's high phase. At ss_hot selr arrives 1.09 ns
        after the ref1 edge against a 0.976 ns period at 1025 MHz.
@@ -216,9 +216,11 @@ pending list.
        1025 MHz, and at ss_hot the zero-error pulses are triangles that peak at 0.97 V.
        The bench loads the outputs with wire capacitance, not with the pumps.
      - pfd rows; runt pulses into the pumps
-     - Open. A reset loop of three stages and full-swing pulses, with the four pumps'
-       input buffers as the bench load.
-     - pfd rows at every corner, pulse height as a row (pending)
+     - Partly fixed. The reset loop has three stages and the bench is loaded by the four
+       pumps: reset loop 241, 334 and 178 ps at tt, ss_hot and ff_cold. Edges at +-0.8 ns
+       are still lost at tt and ss_hot, the overlap is 126 ps at ss_hot, and the pulses
+       peak at 71 to 83% of VDD (runs/pfd-20261221-0053.log).
+     - pfd rows at every corner, pulse height as a row (pending except the reset loop)
    * - L-5
      - With the bias cell's own current at ff_cold the tank peaks at 3.89 V and the pair's
        VCE at 2.74 V against vce_max of 1.6 V.

@@ -133,3 +133,22 @@ The cause was not found. The coupling capacitors were sized from held-OUT runs a
 tt only, so the up and down pulse charges are not yet matched over corners. The
 level-shifter swing still follows VDD less one Vgs, which changes the up pulse
 charge from corner to corner, and that is the first thing to check.
+
+Redesign for pulsed charge and active off, not kept
+---------------------------------------------------
+
+A redesign aimed at the first landing's review findings on the pump (up drive wrong by a
+pulse at ff_cold, no active off). It held the dump at OUT with two followers, pulled VBP to
+VDDHV and X to ground while EN was low, gated the input buffers with EN, and grew the input
+buffers. Its bench added UP-only, DN-only and both-pulsed cases at 30, 90 and 300 ps at
+three OUT levels, a static offset row and a fast-off row. The final runs
+(runs/pump-20261221-0012.log, schematic) gave a static offset of -3.4, +8.2 and -39.4 ps
+at tt, ss_hot and ff_cold against +-3 ps, and 1.2 to 3.9 fC a cycle from the fast pumps
+after FAST fell, against 0.1 fC. The up shifter's swing still followed VDD less one hv Vgs,
+and the down switch's source dipped to -0.33 V when EN fell. Its input buffers loaded each
+detector output with 5.4 and 8.0 fF a pump instead of 2.5 fF, and with four such pumps the
+detector bench lost 130 edges and its pulses peaked at 36 to 42% of VDD (a scratch run of
+the detector bench at tt and ss_hot; at ff_cold the operating point failed). The redesign
+was therefore backed out. The next attempt needs a shifter tail referenced to VDD, a
+cascode on the up source, the switch sources tied to their rails while EN is low, and
+input buffers no larger than the detector can drive.
