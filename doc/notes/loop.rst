@@ -98,3 +98,26 @@ Four pump cells put about 105 fF on UP and UPB and 64 fF on DN and DNB. The dete
 not drive that with 100 ps pulses (UP peaked at 0.11 V at tt). Each pump now takes its
 four inputs through one small inverter, which brings the load on each detector output to
 about 20 fF.
+
+7 First settling runs on the behavioural oscillator
+---------------------------------------------------
+
+Two settling runs at tt (runs/settle-20261220-231821.log and
+runs/settle-20261221-000139.log) closed the loop on the behavioural oscillator with every
+other block as transistors. Both filter nodes were within 0.06 mV of the preset at loop
+close in the second, and the fallback gained or lost no cycle, but neither way settled
+within 10 ps. Two causes were found.
+
+The behavioural oscillator runs about 0.15% slow under the simulator's integration at its
+20 ps step cap, so VCTRL had to move 62 mV from the fitted lock voltage, which acts as a
+12 MHz frequency step at loop close. The behavioural model must be fitted to its own
+simulated frequency, at the step it runs with, before its settling runs can be held to
+10 ps.
+
+In the switched way the feedback divide-by-4 started one 1 GHz period ahead of the
+reference copy, so fast mode began 931 to 943 ps off. This is the start that the
+divide-by-4 release allows (the tspc_start row holds the copies' first edges within one
+period), but 104 ns of fast mode cannot settle it, and the return to 1 GHz comparisons then
+counted one cycle. A settling run that is to be judged in its window needs either a
+reference aligned to the divide-by-4 copies once they run, or a fast_time long enough for
+a start error of one period.
