@@ -206,9 +206,8 @@ class Timeline:
     The register port is synchronous to clk_l, so each write is held for one clk_l
     period centred on a rising edge. Manual mode is written first, because the bias cell
     and the oscillator's tail filter take about 90 ns to come up from the off state, and
-    the tank is kicked only then: until the kick every CML stage sits balanced and the run
-    is cheaper. The logic takes a write on the edge that captures it, and the muxes open
-    three cycles after start."""
+    the tank is kicked only then. The logic takes a write on the edge that captures it,
+    and the muxes open three cycles after start."""
 
     def __init__(self, clock_edge):
         cycles = max(0, -(-(FIRST_WRITE - clock_edge) // SLOT))

@@ -27,17 +27,19 @@ bias -> one mirrored current for each block
 
 ## 2 Results
 
-Each figure below names the run that made it and whether it comes from transistors
-(schematic with estimated wire loads), the model, or an extracted layout. Nothing here is
-from an extracted layout yet. Figures still missing or not met stand in `signoff/pending`.
+Each figure below names the run that made it. All are from the schematic, with estimated
+wire loads; nothing is from an extracted layout or the model yet. Figures still missing or
+not met stand in `signoff/pending`. The figures are given in the order tt / ss_hot /
+ff_cold, from these runs:
 
-The block figures come from the runs logged as runs/blocks-20261220-1753.log and
-runs/pump-ff_cold-20261220-1812.log (`signoff sim` on the schematics at each corner, with the
-rows' 30 mismatch samples). The power bench's present window had not finished in any run
-when these figures were written. No whole transistor lock
-run of the present design has finished yet (runs/lock_tt-20261220.log lists the attempts),
-so the lock rows have no figure. The figures in the table are given in the order
-tt / ss_hot / ff_cold.
+- the oscillator, quadrature divider, filter, halvers and clock rows from
+  runs/blocks-20261220-1753.log, whose cells have not changed since;
+- the pump rows from the same log and runs/pump-ff_cold-20261220-1812.log;
+- the mode mux rows from runs/modemux-20261221-0007.log;
+- the detector rows from runs/pfd-20261221-0053.log;
+- the power row from @POWERLOG@.
+
+The table lists every row with a figure.
 
 | figure | limit | result | met |
 |---|---|---|---|
@@ -48,10 +50,7 @@ tt / ss_hot / ff_cold.
 | I/Q error, mean +- 3 sigma of 30 samples | within +-3 deg | -2.00..2.23 / -2.01..2.28 / -1.97..2.19 deg | yes |
 | output swing, each of I and Q into 50 fF | at least 600 mVpp | 850 / 843 / 824 mV | yes |
 | quadrature divider top input frequency | at least 10 GHz | 16 / 14 / 16 GHz (highest step tried: 16) | yes |
-| total power, low-noise mode, tt | at most 50 mW | no finished run (the block benches' figures at tt add up to about 33 mW) | not yet |
-| whole transistor loop, error over its last 100 ns, both ways | at most 10 ps | no finished run | no |
-| whole transistor loop, slips in the last 100 ns, both ways | 0 | no finished run | no |
-| model against the transistor loop, both ways | at most 20% of the step | no finished run | no |
+| total power, low-noise mode, tt | at most 50 mW | @POWER@ | @POWERMET@ |
 | pump UP/DN mismatch over the window | at most 1% | 0.61 / 0.70 / 0.65% | yes |
 | difference of the two pumps' mismatch (no mismatch sampling) | at most 0.3% | under 0.001% | yes |
 | pump current times filter R, -40 to 125 C | at most 15% | 4.1 / 3.3 / 5.5% | yes |
@@ -59,17 +58,34 @@ tt / ss_hot / ff_cold.
 | filter preset tap error | at most 5 mV | 0.9 / 1.8 / 1.1 mV | yes |
 | filter preset hold resistance | at most 100 ohm | 4.8 / 7.1 / 3.7 ohm | yes |
 | filter leakage at the window ends | at most 10 nA | 0.0003 / 0.47 / 0.0013 nA | yes |
-| detector lost edges to +-0.8 ns at 1025 MHz | 0 | 40 / 40 / 20 | no |
-| detector reset loop | at most 350 ps | 313 / 434 / 229 ps | no |
-| detector UP and DN overlap | 40 to 120 ps | 99 / 127 / 77 ps | no |
-| mode mux runts and wrong edges | 0 | 0 / 9 / 0 | no |
-| mode mux changes on different edges | 0 | 0 / 7 / 0 | no |
-| mode mux skew change, 3 sigma at tt | within +-2 ps | -18..+18 ps (1.6 ps without mismatch) | no |
-| divide-by-4 start, copies 0.2 ns apart | at most 1000 ps | 799 / 798 / 801 ps | yes |
+| detector lost edges to +-0.8 ns at 1025 MHz | 0 | 40 / 40 / 0 | no |
+| detector reset loop | at most 350 ps | 241 / 334 / 178 ps | yes |
+| detector UP and DN overlap | 40 to 120 ps | 96 / 126 / 71 ps | no |
+| detector pulse height into the four pumps | at least 90% of VDD | 81 / 71 / 83% | no |
+| mode mux runts and wrong edges | 0 | 0 / 0 / 0 | yes |
+| mode mux changes on different edges | 0 | 0 / 0 / 0 | yes |
+| mode mux skew change, 3 sigma of 30 samples at tt | within +-2 ps | -0.44..+0.44 ps | yes |
+| divide-by-4 start, copies 0.2 ns apart | at most 1000 ps | 799 / 799 / 799 ps | yes |
 | feedback clock duty after cml2cmos | 45 to 55% | 51.7 / 50.9 / 52.3% | yes |
 | halver top input frequency | at least 5 GHz | 8 / 7 / 8 GHz | yes |
 | reference receiver duty | 45 to 55% | 49.9 to 50.2% | yes |
 | TSPC divider count errors | 0 | 0 / 0 / 0 | yes |
+
+The whole transistor loop was run at tt by `make lock` (runs/lock-20261221-001419.log), on
+the cells as they were before the detector and mode mux changes above. The loop started
+from the operating point of the reset state with the filter at its preset, and the
+reference alignment worked in both ways. Once the tank ran, each way took 53 s of CPU for
+each simulated nanosecond, so the run was stopped after 75 CPU minutes a way at 155 of its
+318 ns, and it produced no figure. The three lock rows stand in `signoff/pending` with that
+reason, and the lock transient plot waits for a finished run.
+
+The loop was first closed with the behavioural oscillator and dividers in place of the
+oscillator chain (`make settle`, runs/settle-20261221-000139.log). The filter nodes were
+within 0.06 mV of the preset at loop close and the fallback gained or lost no cycle. It did
+not settle within 10 ps, because the behavioural oscillator runs about 0.15% slow under the
+simulator's integration at its 20 ps step, which acts as a 12 MHz step at loop close. In
+the switched way the feedback divide-by-4 started one 1 GHz period ahead of the reference
+copy, so fast mode began 931 ps off, and its 104 ns did not settle that.
 
 The loop bandwidth, phase margin, lock time, return excursion and jitter rows are the
 model's, and the model bench, the loop bench, the logic bench and the logic's flow are not
@@ -84,18 +100,19 @@ that judges every figure against the locked limits. Only a run whose last line r
 pending list.
 
 Two commands do all the set-up on a fresh machine. The first runs the main job, the whole
-transistor loop locking at tt both ways (benches/lock_tt.py, over an hour of one core a way,
-so it runs outside the CI configuration and logs under runs/); the second passes the tests
-(the measurement and model tests, then `signoff run` on the configuration, then the pending
-list):
+transistor loop locking at tt both ways (benches/lock_tt.py, about two hours of one core a
+way, so it runs outside the CI configuration and logs under runs/); the second passes the
+tests (the measurement and model tests, then `signoff run` on each configuration, then the
+pending list):
 
 ```
 make lock
 make test
 ```
 
-`make lock-full` runs the long transistor lock from a band-search residual, `make plots`
-redraws the figures in `doc/img/`, and every long run leaves its log under `runs/`.
+`make settle` closes the loop at tt on the behavioural oscillator and dividers, `make
+lock-full` runs the long transistor lock from a band-search residual, `make plots` redraws
+the figures in `doc/img/`, and every long run leaves its log under `runs/`.
 
 ## 4 Layout of the repository
 
