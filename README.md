@@ -37,7 +37,8 @@ ff_cold, from these runs:
 - the pump rows from the same log and runs/pump-ff_cold-20261220-1812.log;
 - the mode mux rows from runs/modemux-20261221-0007.log;
 - the detector rows from runs/pfd-20261221-0053.log;
-- the power row from @POWERLOG@.
+- the power row from runs/ci-20261221-0141.log, the clean-clone CI run, which lists the
+  worst figure of every row that it ran.
 
 The table lists every row with a figure.
 
@@ -50,7 +51,7 @@ The table lists every row with a figure.
 | I/Q error, mean +- 3 sigma of 30 samples | within +-3 deg | -2.00..2.23 / -2.01..2.28 / -1.97..2.19 deg | yes |
 | output swing, each of I and Q into 50 fF | at least 600 mVpp | 850 / 843 / 824 mV | yes |
 | quadrature divider top input frequency | at least 10 GHz | 16 / 14 / 16 GHz (highest step tried: 16) | yes |
-| total power, low-noise mode, tt | at most 50 mW | @POWER@ | @POWERMET@ |
+| total power, low-noise mode, tt | at most 50 mW | 26.2 mW (12.6 from VDD, 13.6 from VDDHV), loop open before the muxes open | yes |
 | pump UP/DN mismatch over the window | at most 1% | 0.61 / 0.70 / 0.65% | yes |
 | difference of the two pumps' mismatch (no mismatch sampling) | at most 0.3% | under 0.001% | yes |
 | pump current times filter R, -40 to 125 C | at most 15% | 4.1 / 3.3 / 5.5% | yes |
