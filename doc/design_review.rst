@@ -287,9 +287,10 @@ pending list.
      - The whole transistor loop costs 23 to 33 s of CPU per simulated ns, so a lock_tt way
        takes 1.5 to 2.2 h.
      - lock_tt cannot sit in CI
-     - The transient decks use KLU and start-up kicks, and the expensive oscillator starts
-       only just before the loop closes. The whole transistor lock stays a recorded make
-       target, and the loop bench's two runs serve in CI.
+     - The transient decks use KLU and start-up kicks. The stretch before the kick still
+       cost about 17 s of CPU a simulated ns in make lock, and 53 s once the tank ran
+       (runs/lock-20261221-001419.log). The whole transistor lock stays a recorded make
+       target, and the loop bench's two runs serve in CI (pending).
      - make lock, recorded under runs/ with its CPU time; loop bench (pending)
    * - L-16
      - With VCTRL held by the switch, VC1 sat at 1.335 V, so the loop closed about 57 MHz
