@@ -25,9 +25,12 @@ FIRST_WRITE = 14e-9              # earliest clk_l edge for a write, once reset h
 REF_DELAY = 0.5e-9               # first reference edge at the source
 CLOCK_RUN = 24e-9                # short run that finds clk_l's phase
 TANK_KICK = 88e-9                # after bias_en: the oscillator's tail filter takes 90 ns
-IDLE_SLOTS = 8                   # between the last code write and start
+IDLE_SLOTS = 10                  # between the last code write and start: the tank runs
+                                 # about 30 ns before the reference is aligned
 DIVIDER_KICK = 3e-9              # after the tank's kick, once the dividers have a clock
-ALIGN_LEAD = 6e-9                # alignment starts this long before the muxes open
+ALIGN_LEAD = 19e-9               # alignment starts this long before the muxes open, so it
+                                 # ends before the divide-by-4 copies are released
+RELEASE_LEAD = 16e-9             # div4_rstb rises two clk_l cycles before the muxes open
 PRESET_TOLERANCE = 5e-3          # VCTRL and VC1 against the preset at loop close, V
 STEP = 5e-12                     # largest time step with the 8 GHz oscillator, s
 STEP_BEHAVIOURAL = 20e-12        # largest time step without it: 50 points a 1 GHz cycle, s
@@ -217,6 +220,7 @@ class Timeline:
         self.close = self.first_edge + (7 + IDLE_SLOTS) * SLOT
         edge = (self.close - ALIGN_LEAD - REF_DELAY) // (1 / FREF)
         self.align = REF_DELAY + edge / FREF - 10e-12
+        self.release = self.close - RELEASE_LEAD
 
     def writes(self, band, cp_code, fast, fallback):
         control = CTRL_MANUAL | (CTRL_FALLBACK if fallback else 0)

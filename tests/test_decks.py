@@ -15,15 +15,26 @@ from benches import oroquad_decks as decks
 def test_first_write_edge(edge, first):
     timeline = decks.Timeline(edge)
     assert timeline.first_edge == pytest.approx(first, abs=1e-15)
-    assert timeline.close == pytest.approx(first + 120e-9, abs=1e-15)
+    assert timeline.close == pytest.approx(first + 136e-9, abs=1e-15)
     assert timeline.kick == pytest.approx(first + decks.TANK_KICK, abs=1e-15)
 
 
 def test_alignment_just_before_a_reference_edge():
     timeline = decks.Timeline(18.01e-9)
-    assert timeline.close - 7e-9 < timeline.align < timeline.close - decks.ALIGN_LEAD
+    assert timeline.close - decks.ALIGN_LEAD - 1e-9 < timeline.align < \
+        timeline.close - decks.ALIGN_LEAD
     phase = (timeline.align - decks.REF_DELAY) % (1 / decks.FREF)
     assert phase == pytest.approx(1 / decks.FREF - 10e-12, abs=1e-15)
+
+
+def test_alignment_ends_before_the_divide_by_4_release():
+    # The shift is taken in two halves over one reference period. Both divide-by-4
+    # copies must be released after it, or they may start one 1 GHz period apart.
+    for clock in (2.01e-9, 6.5e-9, 14.0e-9, 18.01e-9):
+        timeline = decks.Timeline(clock)
+        assert timeline.align + 2 / decks.FREF < timeline.release
+        assert timeline.release == pytest.approx(timeline.close - 2 * decks.SLOT, abs=1e-15)
+        assert timeline.align > timeline.kick + 25e-9
 
 
 def test_each_write_window_holds_one_clock_edge():
@@ -39,7 +50,7 @@ def test_each_write_window_holds_one_clock_edge():
     edges = clock + decks.SLOT * np.arange(-2, 20)
     counts = [np.sum((edges > rise) & (edges < fall)) for rise, fall in zip(rises, falls)]
     assert counts == [1] * 5
-    assert len(writes) == 13 and writes[4] is None and writes[-1][0] == decks.REG_CTRL
+    assert len(writes) == 5 + decks.IDLE_SLOTS and writes[4] is None and writes[-1][0] == decks.REG_CTRL
 
 
 def test_start_comes_last_and_fallback_is_kept():
