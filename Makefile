@@ -42,7 +42,7 @@ lock: setup rtl
 
 settle: setup rtl
 	mkdir -p runs
-	$(PYTHON) benches/settle.py 2>&1 | tee runs/settle-$(STAMP).log
+	$(PYTHON) benches/run_bench.py loop 2>&1 | tee runs/settle-$(STAMP).log
 
 lock-full: setup rtl
 	mkdir -p runs

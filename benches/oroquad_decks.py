@@ -38,6 +38,7 @@ STEP_BEHAVIOURAL = 20e-12        # largest time step without it: 50 points a 1 G
 OSC_FIT_VOLTAGES = [1.0, 1.25, 1.5]
 OSC_FIT_SETTLE = 5e-9
 OSC_FIT_STOP = 10e-9
+BEHAVIOURAL_FIT_STOP = 60e-9
 PUMP_FIT_NAMES = ["up_main", "dn_main", "up_fast", "dn_fast"]
 
 # filter of cells/lpf.spice, for the model
@@ -63,13 +64,14 @@ def configure(header, netlist, root):
                             "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice")
 
 
-def _preamble(title):
+def _preamble(title, method="gear maxord=2"):
     # Under trap the quadrature divider's HBT latches stop the run with 'timestep too
     # small' within the first nanoseconds; second-order gear integrates them cleanly.
+    # Runs without them use trap, which costs a fifth less.
     return "\n".join([
         f"* {title}",
         _context["header"],
-        ".options method=gear maxord=2",
+        f".options method={method}",
         f".include {_context['stdcells']}",
         _context["netlist"],
         "",
@@ -82,8 +84,8 @@ def _supplies():
 
 # ---- Oscillator fit -----------------------------------------------------------------
 
-def oscillator_fit(band, voltages):
-    lines = [_preamble("oscillator fit for lock_tt"), _supplies()]
+def oscillator_fit(band, voltages, name="osc_fit"):
+    lines = [_preamble("oscillator fit"), _supplies()]
     lines += [
         "ven en 0 {vdd}",
         "vctl vctrl 0 1.25",
@@ -117,7 +119,7 @@ def oscillator_fit(band, voltages):
             f"alter vctl dc={volts}",
             f"tran {STEP} {OSC_FIT_STOP} 0 {STEP}",
             "let tank = v(tp) - v(tn)",
-            f"wrdata osc_fit_{index}.txt tank",
+            f"wrdata {name}_{index}.txt tank",
         ]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
@@ -159,6 +161,110 @@ def pump_fit(vlock):
         "echo dn_fast = $&dn_fast",
         ".endc", ".end", "",
     ]
+    return "\n".join(lines)
+
+
+def pump_pulsed(vlock, code, direction, width, cycles=6):
+    """Main pump and one fast pump, OUT held at vlock, pulsed UP or DN at the reference
+    rate. The charge a cycle over the pulse width is the current the loop sees, which
+    differs from the held current by the switches' charge sharing and the drive's edges."""
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+    period = 1 / FREF
+    pulse = f"PULSE(0 {vdd} {2 * period:.4e} {EDGE:.1e} {EDGE:.1e} {width - EDGE:.4e} {period:.4e})"
+    inverse = (f"PULSE({vdd} 0 {2 * period:.4e} {EDGE:.1e} {EDGE:.1e} {width - EDGE:.4e} "
+               f"{period:.4e})")
+    up, dn = (pulse, inverse) if direction == "up" else ("0", "0")
+    if direction == "dn":
+        dn = pulse
+    upb = inverse if direction == "up" else f"{vdd}"
+    dnb = inverse if direction == "dn" else f"{vdd}"
+    code_lines = [f"vc{b} c{b} 0 {'{vdd}' if (code >> b) & 1 else '0'}" for b in range(5)]
+    stop = (2 + cycles) * period
+    lines = [_preamble(f"pulsed pump fit, {direction}"), _supplies()]
+    lines += [
+        "ven en 0 {vdd}",
+        *code_lines,
+        "xbias en ib_vco ib_diviq ib_div1 ib_div2 ib_divd ib_c2c ib_obi ib_obq"
+        " ib_cp0 ib_cp1 ib_cp2 ib_cp3 VDD VDDHV 0 bias",
+        "xd1 ib_vco ib_vco 0 0 sg13_hv_nmos w=4u l=1u",
+        *(f"xd{n} {node} {node} 0 0 sg13_lv_nmos w=4u l=1u" for n, node in
+          enumerate(["ib_diviq", "ib_div1", "ib_div2", "ib_divd", "ib_c2c", "ib_obi",
+                     "ib_obq"], start=2)),
+        "xcp2 ib_cp2 ib_cp2 0 0 sg13_hv_nmos w=4u l=1u",
+        "xcp3 ib_cp3 ib_cp3 0 0 sg13_hv_nmos w=4u l=1u",
+        f"vup up 0 {up}", f"vupb upb 0 {upb}", f"vdn dn 0 {dn}", f"vdnb dnb 0 {dnb}",
+        f"vout out 0 {vlock}",
+        f"vout2 out2 0 {vlock}",
+        "xmain up upb dn dnb out en c4 c3 c2 c1 c0 ib_cp0 VDDHV VDD 0 pump",
+        "xfast up upb dn dnb out2 en c4 c3 c2 c1 c0 ib_cp1 VDDHV VDD 0 pump",
+        ".control",
+        "set num_threads=1",
+        f"tran 2e-12 {stop:.4e} 0 5e-12",
+        f"meas tran q_main integ i(vout) from={period:.4e} to={2 * period:.4e}",
+        f"meas tran q_fast integ i(vout2) from={period:.4e} to={2 * period:.4e}",
+        f"meas tran p_main integ i(vout) from={4 * period:.4e} to={stop:.4e}",
+        f"meas tran p_fast integ i(vout2) from={4 * period:.4e} to={stop:.4e}",
+        f"let charge_main = (p_main - {cycles - 2} * q_main) / {cycles - 2}",
+        f"let charge_fast = (p_fast - {cycles - 2} * q_fast) / {cycles - 2}",
+        "echo charge_main = $&charge_main",
+        "echo charge_fast = $&charge_fast",
+        ".endc", ".end", "",
+    ]
+    return "\n".join(lines)
+
+
+def detector_overlap(vlock):
+    """The detector at zero error, loaded by the four pumps as in the top level. Both
+    outputs then pulse for the reset loop's time, which the model takes as its overlap."""
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+    period = 1 / FREF
+    clock = f"PULSE(0 {vdd} 0.5n {EDGE:.1e} {EDGE:.1e} {period / 2 - EDGE:.4e} {period:.4e})"
+    code_lines = [f"vc{b} c{b} 0 {'{vdd}' if (CP_CODE >> b) & 1 else '0'}" for b in range(5)]
+    lines = [_preamble("detector overlap"), _supplies()]
+    lines += [
+        "ven en 0 {vdd}",
+        *code_lines,
+        "xbias en ib_vco ib_diviq ib_div1 ib_div2 ib_divd ib_c2c ib_obi ib_obq"
+        " ib_cp0 ib_cp1 ib_cp2 ib_cp3 VDD VDDHV 0 bias",
+        "xd1 ib_vco ib_vco 0 0 sg13_hv_nmos w=4u l=1u",
+        *(f"xd{n} {node} {node} 0 0 sg13_lv_nmos w=4u l=1u" for n, node in
+          enumerate(["ib_diviq", "ib_div1", "ib_div2", "ib_divd", "ib_c2c", "ib_obi",
+                     "ib_obq"], start=2)),
+        f"vref ref 0 {clock}", f"vfb fb 0 {clock}", "vclr clr 0 0",
+        "xpfd ref fb clr up upb dn dnb VDD 0 pfd",
+        f"vout out 0 {vlock}",
+        "xcpm up upb dn dnb out VDD c4 c3 c2 c1 c0 ib_cp0 VDDHV VDD 0 pump",
+        "xcpf1 up upb dn dnb out 0 c4 c3 c2 c1 c0 ib_cp1 VDDHV VDD 0 pump",
+        "xcpf2 up upb dn dnb out 0 c4 c3 c2 c1 c0 ib_cp2 VDDHV VDD 0 pump",
+        "xcpf3 up upb dn dnb out 0 c4 c3 c2 c1 c0 ib_cp3 VDDHV VDD 0 pump",
+        ".ic v(xpfd.qr)=0 v(xpfd.qf)=0 v(xpfd.yr)={vdd} v(xpfd.yf)={vdd} v(up)=0 v(dn)=0"
+        " v(upb)={vdd} v(dnb)={vdd}",
+        ".control",
+        "set num_threads=1",
+        "tran 2e-12 4.5e-9 0 2e-12",
+        f"meas tran up_width trig v(up) val={vdd / 2:.4f} rise=3 targ v(up) val={vdd / 2:.4f} fall=3",
+        f"meas tran dn_width trig v(dn) val={vdd / 2:.4f} rise=3 targ v(dn) val={vdd / 2:.4f} fall=3",
+        "echo up_width = $&up_width",
+        "echo dn_width = $&dn_width",
+        ".endc", ".end", "",
+    ]
+    return "\n".join(lines)
+
+
+def behavioural_fit(vlock, kvco, f0, voltages, step=STEP_BEHAVIOURAL, name="beh_fit"):
+    """The behavioural oscillator alone at the whole-loop runs' step and method, so it
+    can be fitted to its own simulated frequency."""
+    lines = [_preamble("behavioural oscillator fit", "trap"),
+             (_context["root"] / "benches" / "behavioural" / "osc_fb.spice").read_text(),
+             _supplies(), f"vctl vctl 0 {vlock}",
+             f"xosc vctl fb1 VDD 0 osc_fb f0={f0:.8e} v0={vlock:.5f} kvco={kvco:.5e}",
+             "xw fb1 0 cparasitic c=10f",
+             ".control", "set num_threads=1"]
+    for index, volts in enumerate(voltages):
+        lines += [f"alter vctl dc={volts}",
+                  f"tran {step:.1e} {BEHAVIOURAL_FIT_STOP:.4e} 0 {step:.1e}",
+                  f"wrdata {name}_{index}.txt v(fb1)"]
+    lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -212,12 +318,13 @@ class Timeline:
     the tank is kicked only then. The logic takes a write on the edge that captures it,
     and the muxes open three cycles after start."""
 
-    def __init__(self, clock_edge):
+    def __init__(self, clock_edge, idle_slots=IDLE_SLOTS):
         cycles = max(0, -(-(FIRST_WRITE - clock_edge) // SLOT))
+        self.idle_slots = idle_slots
         self.first_edge = clock_edge + cycles * SLOT
         self.bias_en = self.first_edge
         self.kick = self.bias_en + TANK_KICK
-        self.close = self.first_edge + (7 + IDLE_SLOTS) * SLOT
+        self.close = self.first_edge + (7 + idle_slots) * SLOT
         edge = (self.close - ALIGN_LEAD - REF_DELAY) // (1 / FREF)
         self.align = REF_DELAY + edge / FREF - 10e-12
         self.release = self.close - RELEASE_LEAD
@@ -225,7 +332,8 @@ class Timeline:
     def writes(self, band, cp_code, fast, fallback):
         control = CTRL_MANUAL | (CTRL_FALLBACK if fallback else 0)
         return [(REG_CTRL, control), (REG_BAND, band), (REG_CPCODE, cp_code),
-                (REG_FAST_TIME, fast), *[None] * IDLE_SLOTS, (REG_CTRL, control | CTRL_START)]
+                (REG_FAST_TIME, fast), *[None] * self.idle_slots,
+                (REG_CTRL, control | CTRL_START)]
 
 
 def register_pwl(writes, vdd, first_edge):
@@ -285,25 +393,29 @@ OSCILLATOR_CHAIN = ("xcoil", "xvco", "xdiviq", "xobi", "xobq", "xdiv1", "xdivd",
                     "xw14", "xw15")
 
 
-def behavioural_top(vlock, kvco):
+def behavioural_top(vlock, kvco, f0=N_LOW_NOISE * FREF, curve=0.0):
     """The top level with the oscillator and its divider chain replaced by the
-    behavioural model fitted at the corner, as subcircuit oroquad."""
+    behavioural model fitted at the corner, as subcircuit oroquad. f0 is the model's
+    frequency parameter at vlock, which may differ from 8 GHz by the model's own
+    numerical error at the run's step."""
     lines = []
     for line in (_context["root"] / "cells" / "oroquad.spice").read_text().splitlines():
         if line.lower().startswith(OSCILLATOR_CHAIN):
             continue
         lines.append(line)
         if line.startswith("* ---- Oscillator and quadrature outputs"):
-            lines.append(f"xosc VCTRL fb1 VDD GND osc_fb f0={N_LOW_NOISE * FREF:.6e} "
-                         f"v0={vlock:.5f} kvco={kvco:.5e}")
+            lines.append(f"xosc VCTRL fb1 VDD GND osc_fb f0={f0:.8e} "
+                         f"v0={vlock:.5f} kvco={kvco:.5e} curve={curve:.5e}")
     behavioural = (_context["root"] / "benches" / "behavioural" / "osc_fb.spice").read_text()
     return behavioural + "\n" + "\n".join(lines) + "\n"
 
 
 def lock_run(name, vlock, fast, stop, clock_edge, error=None, vdd=None,
-             power_window=None, cp_code=None, band=None, behavioural_kvco=None, step=None):
+             power_window=None, cp_code=None, band=None, behavioural_kvco=None, step=None,
+             behavioural_f0=N_LOW_NOISE * FREF, behavioural_curve=0.0,
+             idle_slots=IDLE_SLOTS):
     vdd = vdd if vdd is not None else float(os.environ.get("SIGNOFF_VDD", "1.2"))
-    timeline = Timeline(clock_edge)
+    timeline = Timeline(clock_edge, idle_slots)
     writes = timeline.writes(BAND if band is None else band,
                              CP_CODE if cp_code is None else cp_code,
                              FAST_TIME_CYCLES, fallback=not fast)
@@ -312,8 +424,9 @@ def lock_run(name, vlock, fast, stop, clock_edge, error=None, vdd=None,
     if transistor:
         top = f".include {_context['root'] / 'cells' / 'oroquad.spice'}"
     else:
-        top = behavioural_top(vlock, behavioural_kvco)
-    lines = [_preamble(f"lock_tt {name}"), top, _supplies()]
+        top = behavioural_top(vlock, behavioural_kvco, behavioural_f0, behavioural_curve)
+    lines = [_preamble(f"whole loop, {name}", "gear maxord=2" if transistor else "trap"),
+             top, _supplies()]
     lines += [
         ".options klu rshunt=1e10 noopiter",
         reference_source(),
@@ -339,10 +452,10 @@ def lock_run(name, vlock, fast, stop, clock_edge, error=None, vdd=None,
     return "\n".join(lines)
 
 
-def clock_run(vlock, behavioural_kvco=None, step=None):
+def clock_run(vlock, behavioural_kvco=None, step=None, name="clock"):
     """The run's first nanoseconds, for clk_l's phase, which the divide-by-8's state at
     the operating point sets."""
-    return lock_run("clock", vlock, fast=True, stop=CLOCK_RUN, clock_edge=0.0,
+    return lock_run(name, vlock, fast=True, stop=CLOCK_RUN, clock_edge=0.0,
                     behavioural_kvco=behavioural_kvco, step=step)
 
 

@@ -1,0 +1,255 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# loop.py  loop bench: block fits, settling runs, ten cycles
+# ------------------------------------------------------------------------------
+# Every figure is printed with a comment that names the run which made it and that
+# run's CPU seconds.
+import os
+import shutil
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path.cwd()
+sys.path.insert(0, str(ROOT))
+
+from model import measure                             # noqa: E402
+from benches import oroquad_decks as decks             # noqa: E402
+from benches import lock_tt                            # noqa: E402
+
+PRESET_ERROR = 40e-12            # feedback late at loop close, s
+CYCLES_ERROR = 0.2e-9            # preset of the ten-cycle run, s
+RUN_AFTER_CLOSE = 0.2e-6         # s
+IDLE_SLOTS = decks.IDLE_SLOTS    # the pump bias needs over 100 ns from bias_en
+PULSE_WIDTH = 300e-12            # pulsed pump fit, s
+BANDS = (6, 5, 7)                # tried in this order for the band nearest mid window
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def run(path):
+    """Runs one deck and returns its log text and CPU seconds; any failure raises."""
+    try:
+        cpu = lock_tt.run_ngspice(path)
+    except SystemExit as exit_:
+        raise BenchError(f"{path.name}: ngspice failed") from exit_
+    return path.with_suffix(".log").read_text(errors="replace"), cpu
+
+
+def values(text, names, where):
+    found = decks.echoed(text, names)
+    if found is None:
+        raise BenchError(f"{where}: missing or garbled {', '.join(names)}")
+    return found
+
+
+# ---- Oscillator ----------------------------------------------------------------------
+
+def oscillator(run_dir, pool):
+    """Frequency against VCTRL in the band nearest the middle of the window, each
+    voltage a run of its own."""
+    for band in BANDS:
+        paths = []
+        for index, volts in enumerate(decks.OSC_FIT_VOLTAGES):
+            path = run_dir / f"osc_b{band}_{index}.sp"
+            path.write_text(decks.oscillator_fit(band, [volts], name=f"osc_b{band}_v{index}"))
+            paths.append(path)
+        cpu = sum(c for _, c in pool.map(run, paths))
+        frequencies = []
+        for index in range(len(paths)):
+            waves = measure.read_wrdata(run_dir / f"osc_b{band}_v{index}_0.txt", ["tank"])
+            rising = measure.edges(*waves["tank"], 0.0)
+            frequencies.append(measure.frequency(rising[rising > decks.OSC_FIT_SETTLE]))
+        coefficients = np.polyfit(decks.OSC_FIT_VOLTAGES, frequencies, 2)
+        target = decks.N_LOW_NOISE * decks.FREF
+        roots = [r.real for r in np.roots(coefficients - np.array([0, 0, target]))
+                 if abs(r.imag) < 1e-9 and decks.VCTRL_LOW <= r.real <= decks.VCTRL_HIGH]
+        print(f"# band {band}: {', '.join(f'{f / 1e9:.4f}' for f in frequencies)} GHz at "
+              f"{', '.join(str(v) for v in decks.OSC_FIT_VOLTAGES)} V ({cpu:.0f} s of CPU)")
+        if roots:
+            vlock = min(roots, key=lambda r: abs(r - decks.VCTRL_MID))
+            kvco = float(np.polyval(np.polyder(coefficients), vlock))
+            return band, float(vlock), kvco, float(coefficients[0]), cpu
+    raise BenchError(f"no band of {BANDS} reaches 8 GHz inside the control window")
+
+
+def behavioural(run_dir, vlock, kvco):
+    """The behavioural oscillator alone at the settling runs' step and method, held to the
+    fitted frequency and gain."""
+    offsets = (-0.05, 0.0, 0.05)
+    nominal = decks.N_LOW_NOISE * decks.FREF
+    path = run_dir / "beh_fit.sp"
+    path.write_text(decks.behavioural_fit(vlock, kvco, nominal,
+                                          [vlock + o for o in offsets]))
+    _, cpu = run(path)
+    frequencies = []
+    for index in range(len(offsets)):
+        waves = measure.read_wrdata(run_dir / f"beh_fit_{index}.txt", ["fb1"])
+        rising = measure.edges(*waves["fb1"], 0.5 * float(os.environ["SIGNOFF_VDD"]))
+        frequencies.append(measure.frequency(rising[rising > 10e-9]) * decks.N_LOW_NOISE)
+    check_behavioural(nominal, kvco, frequencies, offsets)
+    return frequencies, cpu
+
+
+def check_behavioural(nominal, kvco, frequencies, offsets):
+    """Fails unless the simulated model runs within 10 ppm of nominal at the middle
+    offset and within 2% of kvco across the three."""
+    if len(frequencies) != 3 or len(offsets) != 3 or not offsets[0] < 0 < offsets[2]:
+        raise BenchError("behavioural oscillator check: three runs about vlock are needed")
+    if not np.isfinite(frequencies).all():
+        raise BenchError(f"behavioural oscillator check: {frequencies} Hz")
+    gain = (frequencies[2] - frequencies[0]) / (offsets[2] - offsets[0])
+    if not abs(frequencies[1] / nominal - 1) <= 1e-5:
+        raise BenchError(f"behavioural oscillator runs at {frequencies[1] / 1e9:.7f} GHz "
+                         f"against {nominal / 1e9:.7f} GHz")
+    if not abs(gain / kvco - 1) <= 0.02:
+        raise BenchError(f"behavioural oscillator gain {gain / 1e6:.2f} MHz/V against "
+                         f"{kvco / 1e6:.2f} MHz/V")
+
+
+# ---- Pumps and detector -----------------------------------------------------------------
+
+def pumps(run_dir, vlock, code, pool):
+    paths = []
+    for direction in ("up", "dn"):
+        path = run_dir / f"pump_{direction}.sp"
+        path.write_text(decks.pump_pulsed(vlock, code, direction, PULSE_WIDTH))
+        paths.append(path)
+    results = list(pool.map(run, paths))
+    currents = {}
+    for direction, (text, _) in zip(("up", "dn"), results):
+        charge = values(text, ["charge_main", "charge_fast"], f"pulsed {direction} fit")
+        sign = 1 if direction == "up" else -1
+        currents[f"{direction}_main"] = sign * charge["charge_main"] / PULSE_WIDTH
+        currents[f"{direction}_fast"] = sign * charge["charge_fast"] / PULSE_WIDTH
+    for name, value in currents.items():
+        if not value > 0:
+            raise BenchError(f"pulsed pump fit: {name} = {value:.3e} A, wrong sign or none")
+    return currents, sum(c for _, c in results)
+
+
+def overlap(run_dir, vlock):
+    path = run_dir / "overlap.sp"
+    path.write_text(decks.detector_overlap(vlock))
+    text, cpu = run(path)
+    widths = values(text, ["up_width", "dn_width"], "detector overlap")
+    return 0.5 * (widths["up_width"] + widths["dn_width"]), cpu
+
+
+# ---- Settling runs ----------------------------------------------------------------------
+
+def settling(run_dir, fits, pool):
+    path = run_dir / "beh_clock.sp"
+    path.write_text(decks.clock_run(fits["vlock"], behavioural_kvco=fits["kvco"],
+                                    name="beh_clock"))
+    run(path)
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    clock_edge = decks.clock_edge(run_dir / "beh_clock.txt", vdd)
+    timeline = decks.Timeline(clock_edge, IDLE_SLOTS)
+    stop = timeline.close + RUN_AFTER_CLOSE
+    paths = {}
+    for name, fast in (("switched", True), ("fallback", False)):
+        paths[name] = run_dir / f"{name}.sp"
+        paths[name].write_text(decks.lock_run(
+            name, fits["vlock"], fast=fast, stop=stop, clock_edge=clock_edge,
+            error=PRESET_ERROR, vdd=vdd, cp_code=fits["cp_code"], band=fits["band"],
+            behavioural_kvco=fits["kvco"], behavioural_curve=fits["curve"],
+            idle_slots=IDLE_SLOTS))
+    return {name: pool.submit(run, path) for name, path in paths.items()}
+
+
+def judge(run_dir, name, vdd, vlock):
+    text = (run_dir / f"{name}.log").read_text(errors="replace")
+    try:
+        close = decks.preset_check(text, vlock)
+    except ValueError as error:
+        raise BenchError(f"{name}: {error}") from error
+    return lock_tt.judge(run_dir, name, vdd), close
+
+
+# ---- Main -------------------------------------------------------------------------------
+
+def main():
+    run_dir = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    corner = os.environ.get("SIGNOFF_CORNER", "?")
+    decks.configure(Path(os.environ["SIGNOFF_HEADER"]).read_text(),
+                    Path(os.environ["SIGNOFF_NETLIST"]).read_text(), ROOT)
+    vvp = ROOT / "rtl" / "build" / "oroquad_cosim.vvp"
+    if not vvp.exists():
+        raise BenchError(f"{vvp} is missing; build the logic first (make rtl)")
+    shutil.copy(vvp, run_dir / "oroquad_cosim.vvp")
+
+    from benches import cycles                         # noqa: E402
+
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        # block fits at the corner
+        band, vlock, kvco, curve, osc_cpu = oscillator(run_dir, pool)
+        beh_freqs, beh_cpu = behavioural(run_dir, vlock, kvco)
+        held = lock_tt.fit_pumps(run_dir, vlock)
+        unit = held["up_main"] / decks.CP_CODE
+        cp_code = int(np.clip(round(lock_tt.TRIM_TARGET / (unit * decks.R_FILTER * kvco)),
+                              4, 31))
+        pulsed, pump_cpu = pumps(run_dir, vlock, cp_code, pool)
+        reset, overlap_cpu = overlap(run_dir, vlock)
+        fits = dict(band=band, vlock=vlock, kvco=kvco, curve=curve, cp_code=cp_code)
+        print(f"# fits at {corner}: band {band}, lock at {vlock:.4f} V, "
+              f"{kvco / 1e6:.1f} MHz/V, pump code {cp_code}")
+        print(f"# behavioural oscillator alone: {', '.join(f'{f / 1e9:.6f}' for f in beh_freqs)}"
+              f" GHz at vlock and 50 mV either side ({beh_cpu:.0f} s of CPU)")
+        print("# pulsed pumps at the code, 300 ps pulses: " + ", ".join(
+            f"{k} {v * 1e6:.1f} uA" for k, v in pulsed.items()) +
+            "; held: " + ", ".join(f"{k} {v * cp_code / decks.CP_CODE * 1e6:.1f} uA"
+                                   for k, v in held.items()) + f" ({pump_cpu:.0f} s of CPU)")
+        print(f"# detector overlap {reset * 1e12:.1f} ps ({overlap_cpu:.0f} s of CPU)")
+        print(f"vlock_v = {vlock:.4f}")
+        print(f"kvco_mhz_v = {kvco / 1e6:.2f}")
+        print(f"cp_code = {cp_code}", flush=True)
+
+        # both settling runs and the ten cycles at once
+        settle_jobs = settling(run_dir, fits, pool)
+        cycles_dir = run_dir / "cycles"
+        cycles_dir.mkdir(exist_ok=True)
+        cycles_job = pool.submit(cycles.run, cycles_dir, vlock, band, cp_code, CYCLES_ERROR,
+                                 vdd)
+        cpu = {name: job.result()[1] for name, job in settle_jobs.items()}
+        counted = cycles_job.result()
+
+    # settling runs, with the model beside each
+    loop = decks.model_loop(vlock, kvco, pulsed)
+    loop.reset = reset
+    fast_time = decks.FAST_TIME_CYCLES * 8 / decks.FREF
+    figures = {}
+    for name, fast in (("switched", True), ("fallback", False)):
+        result, close = judge(run_dir, name, vdd, vlock)
+        agree, _, _ = lock_tt.model_beside(result, loop, fast_time if fast else 0)
+        figures[name] = dict(hold=abs(result["hold"]) * 1e12, agree=agree,
+                             slips=result["slips"], error=result["errors"][0] * 1e12,
+                             settled=(result["settled"] - result["close"]) * 1e6)
+        print(f"# {name} settling run: VCTRL {close['vctrl_close_v']:.5f} V and VC1 "
+              f"{close['vc1_close_v']:.5f} V at loop close, preset {vlock:.5f} V; error "
+              f"{figures[name]['error']:.1f} ps at close; settled within 10 ps "
+              f"{figures[name]['settled']:.3f} us after close; {figures[name]['slips']} "
+              f"slips; model agrees within {agree:.1f}% ({cpu[name]:.0f} s of CPU)")
+    print("# settling runs from a 40 ps preset error, not the plan's 0.2 ns, which needs "
+          "about 0.5 us to settle and would pass the bench's 30 minutes")
+    print(f"settle_err_ps = {figures['switched']['hold']:.3f}")
+    print(f"settle_fb_err_ps = {figures['fallback']['hold']:.3f}")
+    print(f"agree_pct = {max(f['agree'] for f in figures.values()):.2f}")
+
+    print(f"# ten cycles on transistors alone from a {CYCLES_ERROR * 1e9:.1f} ns preset "
+          f"({counted['cpu_s']:.0f} s of CPU)")
+    print(f"count_err = {int(counted['count_err'])}")
+    print(f"sign_ok = {int(counted['sign_ok'])}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, measure.MeasureError, ValueError) as error:
+        print(f"loop: {error}", file=sys.stderr)
+        sys.exit(1)

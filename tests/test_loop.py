@@ -1,0 +1,37 @@
+# ------------------------------------------------------------------------------
+# test_loop.py  loop bench's check of the behavioural oscillator
+# ------------------------------------------------------------------------------
+import math
+
+import pytest
+
+from benches import loop
+
+OFFSETS = (-0.05, 0.0, 0.05)
+
+
+# ---- accepted ----
+@pytest.mark.parametrize("ratio, slope", [(1.0, 1.0), (1 + 9e-6, 1.019), (1 - 9e-6, 0.981)])
+def test_model_within_bounds_passes(ratio, slope):
+    simulated = [ratio * 8e9 + slope * 196e6 * o for o in OFFSETS]
+    loop.check_behavioural(8e9, 196e6, simulated, OFFSETS)
+
+
+# ---- refused ----
+@pytest.mark.parametrize("frequencies", [
+    [7.98e9, 7.99e9, 8.0e9],                       # 0.13% slow, a quadrature pair at 20 ps
+    [8.0e9 - 9.8e6, 8.0e9 + 1.1e-4 * 8e9, 8.0e9 + 9.8e6],
+    [8.0e9 - 9.8e6 * 2, 8.0e9, 8.0e9 + 9.8e6 * 2],  # twice the gain
+    [8.0e9 + 9.8e6, 8.0e9, 8.0e9 - 9.8e6],          # gain of the wrong sign
+    [math.nan, 8.0e9, 8.0e9 + 9.8e6],
+    [8.0e9, 8.0e9],
+])
+def test_model_out_of_bounds_fails(frequencies):
+    with pytest.raises(loop.BenchError):
+        loop.check_behavioural(8e9, 196e6, frequencies, OFFSETS[:len(frequencies)])
+
+
+def test_offsets_in_the_wrong_order_fail():
+    with pytest.raises(loop.BenchError):
+        loop.check_behavioural(8e9, 196e6, [8.0e9 + 9.8e6, 8.0e9, 8.0e9 - 9.8e6],
+                               (0.05, 0.0, -0.05))
