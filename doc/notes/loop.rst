@@ -121,3 +121,36 @@ period), but 104 ns of fast mode cannot settle it, and the return to 1 GHz compa
 counted one cycle. A settling run that is to be judged in its window needs either a
 reference aligned to the divide-by-4 copies once they run, or a fast_time long enough for
 a start error of one period.
+
+8 Loop bench: oscillator model and divider start
+------------------------------------------------
+
+Fitting the quadrature-pair oscillator to its own simulated frequency did not work. Alone
+at a 20 ps step it ran 0.13% slow, but in the loop, where the other blocks' edges set the
+step, the corrected model ran 0.16% fast, and the phase moved 30 ps between the
+reference's alignment and loop close (runs/loop-20261221-0345.log, settle1). The model
+now integrates its phase in divided cycles on a capacitor. Trap and gear integrate a
+current that is linear in time exactly, so the frequency no longer depends on the step.
+Alone it runs at 8.000000000 GHz at the lock voltage, and the loop bench fails a run
+whose model is more than 10 ppm or 2% of gain off.
+
+The reference was aligned 6 ns before the muxes opened, after div4_rstb had released both
+divide-by-4 copies, so the copies counted from edges up to one period apart. The
+alignment now starts 19 ns before the muxes open and ends before the release. In the next
+switched run fast mode began at +31 ps instead of -931 ps, and no cycle was gained or lost
+at the return (settle2).
+
+9 Dead zone of the detector and pumps
+-------------------------------------
+
+In settle2 both ways fell from 31 ps to about 3 ps over 190 ns with no undershoot, while
+the model with the pumps' held currents settles within 10 ps in 69 ns and undershoots by
+5 ps. A sweep of the detector driving the four pumps, with OUT held at the lock voltage,
+shows why. The main pump's net charge is -0.036 and +0.003 fC a cycle at -10 and +10 ps
+of error, +0.91 fC at +20 ps and +4.07 fC at +40 ps. The pair has a dead zone of about
++-10 ps, although both outputs pulse for 105 ps at zero error. An isolated pump driven by
+ideal pulses delivers 1.4 fC for a 60 ps UP pulse and nothing for a 60 ps DN pulse, so the
+pumps need about 60 ps of pulse before they conduct, and the detector's pulses, which do
+not reach the rail, widen that. Both the detector's pulse height (first landing's review,
+L-4) and the pump's drive (L-1) are being reworked. The loop bench fits the model's pump
+currents to this detector-driven charge, not to the held current.
