@@ -19,11 +19,12 @@ from model import measure                             # noqa: E402
 from benches import oroquad_decks as decks             # noqa: E402
 from benches import lock_tt                            # noqa: E402
 
-PRESET_ERROR = 40e-12            # feedback late at loop close, s
+PRESET_ERROR = 50e-12            # feedback late at the reference's alignment, s; about
+                                 # 40 ps at the detector, the mux paths taking 10 ps of it
 CYCLES_ERROR = 0.2e-9            # preset of the ten-cycle run, s
 RUN_AFTER_CLOSE = 0.2e-6         # s
 IDLE_SLOTS = decks.IDLE_SLOTS    # the pump bias needs over 100 ns from bias_en
-PULSE_WIDTH = 300e-12            # pulsed pump fit, s
+PUMP_STEP = 100e-12              # phase error of the pump fit either side of zero, s
 BANDS = (6, 5, 7)                # tried in this order for the band nearest mid window
 
 
@@ -114,30 +115,33 @@ def check_behavioural(nominal, kvco, frequencies, offsets):
 # ---- Pumps and detector -----------------------------------------------------------------
 
 def pumps(run_dir, vlock, code, pool):
+    """Charge a cycle of the main and one fast pump, driven by the detector, at zero
+    error and with the feedback a step late or early. The slopes are the up and down
+    currents that the loop sees, and the detector's overlap is the model's reset."""
+    errors = (-PUMP_STEP, 0.0, PUMP_STEP)
     paths = []
-    for direction in ("up", "dn"):
-        path = run_dir / f"pump_{direction}.sp"
-        path.write_text(decks.pump_pulsed(vlock, code, direction, PULSE_WIDTH))
+    for index, error in enumerate(errors):
+        path = run_dir / f"pumps_{index}.sp"
+        path.write_text(decks.detector_pumps(vlock, code, error))
         paths.append(path)
     results = list(pool.map(run, paths))
-    currents = {}
-    for direction, (text, _) in zip(("up", "dn"), results):
-        charge = values(text, ["charge_main", "charge_fast"], f"pulsed {direction} fit")
-        sign = 1 if direction == "up" else -1
-        currents[f"{direction}_main"] = sign * charge["charge_main"] / PULSE_WIDTH
-        currents[f"{direction}_fast"] = sign * charge["charge_fast"] / PULSE_WIDTH
-    for name, value in currents.items():
-        if not value > 0:
-            raise BenchError(f"pulsed pump fit: {name} = {value:.3e} A, wrong sign or none")
-    return currents, sum(c for _, c in results)
-
-
-def overlap(run_dir, vlock):
-    path = run_dir / "overlap.sp"
-    path.write_text(decks.detector_overlap(vlock))
-    text, cpu = run(path)
-    widths = values(text, ["up_width", "dn_width"], "detector overlap")
-    return 0.5 * (widths["up_width"] + widths["dn_width"]), cpu
+    charge = [values(text, ["charge_main", "charge_fast"], f"pumps at {e * 1e12:.0f} ps")
+              for e, (text, _) in zip(errors, results)]
+    widths = values(results[1][0], ["up_width", "dn_width"], "detector overlap")
+    fit = dict(reset=0.5 * (widths["up_width"] + widths["dn_width"]),
+               q0_main=charge[1]["charge_main"])
+    # The model's pumps differ only by the net charge at zero error, which it puts out
+    # over the overlap; the down slope is printed beside it.
+    for pump in ("main", "fast"):
+        late, zero, early = (charge[k][f"charge_{pump}"] for k in (2, 1, 0))
+        up, down = (late - zero) / PUMP_STEP, (zero - early) / PUMP_STEP
+        if not (up > 0 and down > 0 and fit["reset"] > 0):
+            raise BenchError(f"pumps, {pump}: {early:.3e}, {zero:.3e} and {late:.3e} C a "
+                             "cycle for the feedback early, on time and late")
+        fit[f"up_{pump}"] = up
+        fit[f"dn_{pump}"] = up - zero / fit["reset"]
+        fit[f"slope_dn_{pump}"] = down
+    return fit, sum(c for _, c in results)
 
 
 # ---- Settling runs ----------------------------------------------------------------------
@@ -195,17 +199,18 @@ def main():
         cp_code = int(np.clip(round(lock_tt.TRIM_TARGET / (unit * decks.R_FILTER * kvco)),
                               4, 31))
         pulsed, pump_cpu = pumps(run_dir, vlock, cp_code, pool)
-        reset, overlap_cpu = overlap(run_dir, vlock)
         fits = dict(band=band, vlock=vlock, kvco=kvco, curve=curve, cp_code=cp_code)
         print(f"# fits at {corner}: band {band}, lock at {vlock:.4f} V, "
               f"{kvco / 1e6:.1f} MHz/V, pump code {cp_code}")
         print(f"# behavioural oscillator alone: {', '.join(f'{f / 1e9:.6f}' for f in beh_freqs)}"
               f" GHz at vlock and 50 mV either side ({beh_cpu:.0f} s of CPU)")
-        print("# pulsed pumps at the code, 300 ps pulses: " + ", ".join(
-            f"{k} {v * 1e6:.1f} uA" for k, v in pulsed.items()) +
-            "; held: " + ", ".join(f"{k} {v * cp_code / decks.CP_CODE * 1e6:.1f} uA"
-                                   for k, v in held.items()) + f" ({pump_cpu:.0f} s of CPU)")
-        print(f"# detector overlap {reset * 1e12:.1f} ps ({overlap_cpu:.0f} s of CPU)")
+        print(f"# main pump driven by the detector at code {cp_code}: up "
+              f"{pulsed['up_main'] * 1e6:.1f} uA and down {pulsed['slope_dn_main'] * 1e6:.1f} "
+              f"uA over 100 ps of error, {pulsed['q0_main'] * 1e15:+.3f} fC a cycle at zero "
+              f"error, overlap {pulsed['reset'] * 1e12:.1f} ps; held "
+              f"{held['up_main'] * cp_code / decks.CP_CODE * 1e6:.1f} and "
+              f"{held['dn_main'] * cp_code / decks.CP_CODE * 1e6:.1f} uA "
+              f"({pump_cpu:.0f} s of CPU)")
         print(f"vlock_v = {vlock:.4f}")
         print(f"kvco_mhz_v = {kvco / 1e6:.2f}")
         print(f"cp_code = {cp_code}", flush=True)
@@ -221,7 +226,7 @@ def main():
 
     # settling runs, with the model beside each
     loop = decks.model_loop(vlock, kvco, pulsed)
-    loop.reset = reset
+    loop.reset = pulsed["reset"]
     fast_time = decks.FAST_TIME_CYCLES * 8 / decks.FREF
     figures = {}
     for name, fast in (("switched", True), ("fallback", False)):
@@ -235,8 +240,8 @@ def main():
               f"{figures[name]['error']:.1f} ps at close; settled within 10 ps "
               f"{figures[name]['settled']:.3f} us after close; {figures[name]['slips']} "
               f"slips; model agrees within {agree:.1f}% ({cpu[name]:.0f} s of CPU)")
-    print("# settling runs from a 40 ps preset error, not the plan's 0.2 ns, which needs "
-          "about 0.5 us to settle and would pass the bench's 30 minutes")
+    print("# settling runs from a preset error of about 40 ps, not the plan's 0.2 ns, which "
+          "needs about 0.5 us to settle and would pass the bench's 30 minutes")
     print(f"settle_err_ps = {figures['switched']['hold']:.3f}")
     print(f"settle_fb_err_ps = {figures['fallback']['hold']:.3f}")
     print(f"agree_pct = {max(f['agree'] for f in figures.values()):.2f}")

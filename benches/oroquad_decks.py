@@ -164,23 +164,21 @@ def pump_fit(vlock):
     return "\n".join(lines)
 
 
-def pump_pulsed(vlock, code, direction, width, cycles=6):
-    """Main pump and one fast pump, OUT held at vlock, pulsed UP or DN at the reference
-    rate. The charge a cycle over the pulse width is the current the loop sees, which
-    differs from the held current by the switches' charge sharing and the drive's edges."""
+def detector_pumps(vlock, code, error, cycles=6):
+    """The detector driven at a fixed phase error, with the feedback late by `error`,
+    loaded by the four pumps of the top level, each with OUT held at vlock. The charge a
+    cycle is what the loop's pumps deliver for the detector's own pulses, and at zero
+    error both outputs pulse for the reset loop's time."""
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
     period = 1 / FREF
-    pulse = f"PULSE(0 {vdd} {2 * period:.4e} {EDGE:.1e} {EDGE:.1e} {width - EDGE:.4e} {period:.4e})"
-    inverse = (f"PULSE({vdd} 0 {2 * period:.4e} {EDGE:.1e} {EDGE:.1e} {width - EDGE:.4e} "
-               f"{period:.4e})")
-    up, dn = (pulse, inverse) if direction == "up" else ("0", "0")
-    if direction == "dn":
-        dn = pulse
-    upb = inverse if direction == "up" else f"{vdd}"
-    dnb = inverse if direction == "dn" else f"{vdd}"
+    width = period / 2 - EDGE
+
+    def clock(delay):
+        return f"PULSE(0 {vdd} {delay:.4e} {EDGE:.1e} {EDGE:.1e} {width:.4e} {period:.4e})"
+
     code_lines = [f"vc{b} c{b} 0 {'{vdd}' if (code >> b) & 1 else '0'}" for b in range(5)]
-    stop = (2 + cycles) * period
-    lines = [_preamble(f"pulsed pump fit, {direction}"), _supplies()]
+    start, stop = 2 * period, (2 + cycles) * period
+    lines = [_preamble(f"detector and pumps at {error * 1e12:.0f} ps"), _supplies()]
     lines += [
         "ven en 0 {vdd}",
         *code_lines,
@@ -190,58 +188,24 @@ def pump_pulsed(vlock, code, direction, width, cycles=6):
         *(f"xd{n} {node} {node} 0 0 sg13_lv_nmos w=4u l=1u" for n, node in
           enumerate(["ib_diviq", "ib_div1", "ib_div2", "ib_divd", "ib_c2c", "ib_obi",
                      "ib_obq"], start=2)),
-        "xcp2 ib_cp2 ib_cp2 0 0 sg13_hv_nmos w=4u l=1u",
-        "xcp3 ib_cp3 ib_cp3 0 0 sg13_hv_nmos w=4u l=1u",
-        f"vup up 0 {up}", f"vupb upb 0 {upb}", f"vdn dn 0 {dn}", f"vdnb dnb 0 {dnb}",
-        f"vout out 0 {vlock}",
-        f"vout2 out2 0 {vlock}",
-        "xmain up upb dn dnb out en c4 c3 c2 c1 c0 ib_cp0 VDDHV VDD 0 pump",
-        "xfast up upb dn dnb out2 en c4 c3 c2 c1 c0 ib_cp1 VDDHV VDD 0 pump",
-        ".control",
-        "set num_threads=1",
-        f"tran 2e-12 {stop:.4e} 0 5e-12",
-        f"meas tran q_main integ i(vout) from={period:.4e} to={2 * period:.4e}",
-        f"meas tran q_fast integ i(vout2) from={period:.4e} to={2 * period:.4e}",
-        f"meas tran p_main integ i(vout) from={4 * period:.4e} to={stop:.4e}",
-        f"meas tran p_fast integ i(vout2) from={4 * period:.4e} to={stop:.4e}",
-        f"let charge_main = (p_main - {cycles - 2} * q_main) / {cycles - 2}",
-        f"let charge_fast = (p_fast - {cycles - 2} * q_fast) / {cycles - 2}",
-        "echo charge_main = $&charge_main",
-        "echo charge_fast = $&charge_fast",
-        ".endc", ".end", "",
-    ]
-    return "\n".join(lines)
-
-
-def detector_overlap(vlock):
-    """The detector at zero error, loaded by the four pumps as in the top level. Both
-    outputs then pulse for the reset loop's time, which the model takes as its overlap."""
-    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
-    period = 1 / FREF
-    clock = f"PULSE(0 {vdd} 0.5n {EDGE:.1e} {EDGE:.1e} {period / 2 - EDGE:.4e} {period:.4e})"
-    code_lines = [f"vc{b} c{b} 0 {'{vdd}' if (CP_CODE >> b) & 1 else '0'}" for b in range(5)]
-    lines = [_preamble("detector overlap"), _supplies()]
-    lines += [
-        "ven en 0 {vdd}",
-        *code_lines,
-        "xbias en ib_vco ib_diviq ib_div1 ib_div2 ib_divd ib_c2c ib_obi ib_obq"
-        " ib_cp0 ib_cp1 ib_cp2 ib_cp3 VDD VDDHV 0 bias",
-        "xd1 ib_vco ib_vco 0 0 sg13_hv_nmos w=4u l=1u",
-        *(f"xd{n} {node} {node} 0 0 sg13_lv_nmos w=4u l=1u" for n, node in
-          enumerate(["ib_diviq", "ib_div1", "ib_div2", "ib_divd", "ib_c2c", "ib_obi",
-                     "ib_obq"], start=2)),
-        f"vref ref 0 {clock}", f"vfb fb 0 {clock}", "vclr clr 0 0",
+        f"vref ref 0 {clock(0.5 * period)}", f"vfb fb 0 {clock(0.5 * period + error)}",
+        "vclr clr 0 0",
         "xpfd ref fb clr up upb dn dnb VDD 0 pfd",
-        f"vout out 0 {vlock}",
-        "xcpm up upb dn dnb out VDD c4 c3 c2 c1 c0 ib_cp0 VDDHV VDD 0 pump",
-        "xcpf1 up upb dn dnb out 0 c4 c3 c2 c1 c0 ib_cp1 VDDHV VDD 0 pump",
-        "xcpf2 up upb dn dnb out 0 c4 c3 c2 c1 c0 ib_cp2 VDDHV VDD 0 pump",
-        "xcpf3 up upb dn dnb out 0 c4 c3 c2 c1 c0 ib_cp3 VDDHV VDD 0 pump",
+        *(f"vout{k} out{k} 0 {vlock}" for k in range(4)),
+        "xcpm up upb dn dnb out0 VDD c4 c3 c2 c1 c0 ib_cp0 VDDHV VDD 0 pump",
+        *(f"xcpf{k} up upb dn dnb out{k} VDD c4 c3 c2 c1 c0 ib_cp{k} VDDHV VDD 0 pump"
+          for k in (1, 2, 3)),
         ".ic v(xpfd.qr)=0 v(xpfd.qf)=0 v(xpfd.yr)={vdd} v(xpfd.yf)={vdd} v(up)=0 v(dn)=0"
         " v(upb)={vdd} v(dnb)={vdd}",
         ".control",
         "set num_threads=1",
-        "tran 2e-12 4.5e-9 0 2e-12",
+        f"tran 2e-12 {stop:.4e} 0 5e-12",
+        f"meas tran q_main integ i(vout0) from={start:.4e} to={stop:.4e}",
+        f"meas tran q_fast integ i(vout1) from={start:.4e} to={stop:.4e}",
+        f"let charge_main = q_main / {cycles}",
+        f"let charge_fast = q_fast / {cycles}",
+        "echo charge_main = $&charge_main",
+        "echo charge_fast = $&charge_fast",
         f"meas tran up_width trig v(up) val={vdd / 2:.4f} rise=3 targ v(up) val={vdd / 2:.4f} fall=3",
         f"meas tran dn_width trig v(dn) val={vdd / 2:.4f} rise=3 targ v(dn) val={vdd / 2:.4f} fall=3",
         "echo up_width = $&up_width",
