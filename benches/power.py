@@ -3,29 +3,87 @@
 # power.py  whole transistor PLL power in low-noise mode
 # ------------------------------------------------------------------------------
 import os
-import shutil
-import subprocess
 import sys
 from pathlib import Path
+
+import numpy as np
 
 ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT))
 
+from benches import core                               # noqa: E402
 from benches import oroquad_decks as decks             # noqa: E402
+from model import measure                              # noqa: E402
 
 VLOCK = 1.0427                   # lock voltage of band 6 at tt, from the lock_tt fit
-WINDOW = (8e-9, 16e-9)           # after the start-up kick, with the tail settled, s
+CP_CODE = 9                      # pump code that the lock_tt fit trimmed for band 6 at tt
+KICK = 0.2e-9                    # s
+# The tank's start lifts VCTRL by about 15 mV within 2 ns, and VCTRL then falls back
+# through the lock voltage at about 2 mV/ns. The window is placed around that crossing,
+# where VCTRL is within the 5 mV that the bench allows, three 1 GHz cycles long.
+WINDOW = (9.5e-9, 12.5e-9)       # averaged, once the chain runs, s
 STEP = 20e-12                    # largest time step; averages need no sub-ps edges, s
 
+FEEDBACK_RANGE = (975e6, 1025e6)  # fb1 in the window, Hz
+SWING_MIN = 0.5                  # tank amplitude, each side, V
+SWING_DRIFT = 0.05               # tank amplitude, last ns against first ns of the window
+SAVED = ["fb1", "tank_p", "tank_n", "vctrl"]
 
-def run(run_dir, name):
-    with open(run_dir / f"{name}.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=run_dir,
-                                stdout=log, stderr=subprocess.STDOUT)
-    text = (run_dir / f"{name}.log").read_text(errors="replace")
-    if result.returncode != 0 or any(marker in text for marker in decks.FAILURES):
-        sys.exit(f"power: the simulation failed, see {name}.log")
-    return text
+
+def fail(message):
+    sys.exit(f"power: {message}")
+
+
+def deck(vdd):
+    # Low-noise mode with the loop open: the logic's ALIGN levels with the fallback set,
+    # so the muxes are off and the detector is held cleared.
+    levels = core.logic_levels("align", decks.BAND, CP_CODE)
+    lines = core.core_deck("power: low-noise mode, loop open at the lock voltage", VLOCK,
+                           vdd, core.level_sources(levels, vdd))
+    stop = WINDOW[1] + 0.1e-9
+    lines += [
+        *decks._kicks(KICK),
+        ".control",
+        "set num_threads=1",
+        "save v(x1.fb1) v(x1.tank_p) v(x1.tank_n) v(VCTRL) i(vdd) i(vddhv)",
+        f"tran {STEP:.1e} {stop:.4e} 0 {STEP:.1e}",
+        "wrdata power.txt v(x1.fb1) v(x1.tank_p) v(x1.tank_n) v(VCTRL)",
+        *decks._power_lines(WINDOW),
+        ".endc", ".end", "",
+    ]
+    return "\n".join(lines)
+
+
+def chain_check(waves, vdd):
+    """Fails unless fb1 runs near 1 GHz and the tank swings, steadily, through the
+    window, with VCTRL held at the lock voltage. Returns what it measured."""
+    start, stop = WINDOW
+    rising = measure.window(measure.edges(*waves["fb1"], vdd / 2), start, stop)
+    if len(rising) < 3:
+        raise measure.MeasureError(f"fb1 made {len(rising)} rising edges in the window")
+    frequency = measure.frequency(rising)
+    if not FEEDBACK_RANGE[0] <= frequency <= FEEDBACK_RANGE[1]:
+        raise measure.MeasureError(f"fb1 runs at {frequency / 1e6:.1f} MHz in the window")
+
+    swings = []
+    for begin in (start, stop - 1e-9):
+        time, value = waves["tank_p"]
+        inside = (time >= begin) & (time <= begin + 1e-9)
+        if np.count_nonzero(inside) < 10:
+            raise measure.MeasureError("too few tank points in the window")
+        swings.append((value[inside].max() - value[inside].min()) / 2)
+    if min(swings) < SWING_MIN:
+        raise measure.MeasureError(f"tank amplitude {min(swings):.3f} V in the window")
+    if abs(swings[1] / swings[0] - 1) > SWING_DRIFT:
+        raise measure.MeasureError(f"tank amplitude moved from {swings[0]:.3f} to "
+                                   f"{swings[1]:.3f} V in the window")
+
+    time, value = waves["vctrl"]
+    inside = (time >= start) & (time <= stop)
+    offset = measure.worst(value[inside] - VLOCK)
+    if abs(offset) > decks.PRESET_TOLERANCE:
+        raise measure.MeasureError(f"VCTRL is {offset * 1e3:.2f} mV off the lock voltage")
+    return dict(frequency=frequency, swing=min(swings), vctrl_offset=offset)
 
 
 def main():
@@ -33,27 +91,21 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     decks.configure(Path(os.environ["SIGNOFF_HEADER"]).read_text(),
                     Path(os.environ["SIGNOFF_NETLIST"]).read_text(), ROOT)
-    vvp = ROOT / "rtl" / "build" / "oroquad_cosim.vvp"
-    if not vvp.exists():
-        sys.exit(f"power: {vvp} is missing; build the logic first (make rtl)")
-    shutil.copy(vvp, run_dir / "oroquad_cosim.vvp")
-
-    # Low-noise mode (the fallback is written) with the loop still open: the window
-    # lies between the start-up kick and the muxes' enable, with VCTRL at the lock
-    # voltage. The open muxes and the cleared detector do not switch in it.
-    (run_dir / "clock.sp").write_text(decks.clock_run(VLOCK, step=STEP))
-    run(run_dir, "clock")
-    clock_edge = decks.clock_edge(run_dir / "clock.txt", vdd)
-    timeline = decks.Timeline(clock_edge)
-    window = (timeline.kick + WINDOW[0], timeline.kick + WINDOW[1])
-    if window[1] > timeline.close:
-        sys.exit("power: the window runs past the loop close")
-    (run_dir / "power.sp").write_text(
-        decks.lock_run("power", VLOCK, fast=False, stop=window[1], clock_edge=clock_edge,
-                       vdd=vdd, power_window=window, step=STEP))
-    values = decks.echoed(run(run_dir, "power"), ["p_vdd_mw", "p_vddhv_mw"])
+    path = run_dir / "power.sp"
+    path.write_text(deck(vdd))
+    try:
+        text, cpu = core.run_ngspice(path)
+        waves = measure.read_wrdata(run_dir / "power.txt", SAVED)
+        check = chain_check(waves, vdd)
+    except (core.SimulationError, measure.MeasureError) as error:
+        fail(error)
+    values = decks.echoed(text, ["p_vdd_mw", "p_vddhv_mw"])
     if values is None:
-        sys.exit("power: the run printed no power, see power.log")
+        fail("the run printed no power, see power.log")
+
+    print(f"# fb1 {check['frequency'] / 1e6:.2f} MHz, tank {check['swing']:.3f} V a side, "
+          f"VCTRL {check['vctrl_offset'] * 1e3:+.2f} mV off {VLOCK} V in the window; "
+          f"{cpu:.0f} s of CPU")
     print(f"vdd_mw = {values['p_vdd_mw']:.3f}")
     print(f"vddhv_mw = {values['p_vddhv_mw']:.3f}")
     print(f"total_mw = {values['p_vdd_mw'] + values['p_vddhv_mw']:.3f}")
