@@ -14,7 +14,7 @@ CORE_PORTS = ("REFIN", "IP", "IN", "QP", "QN", "VCTRL", "VDD", "VDDHV", "GND",
               *LOGIC_INPUTS, *LEVELS)
 
 LOGIC_EDGE = 40e-12              # the logic's output bridges, s
-RELEASE = 1e-9                   # divide-by-4 copies and retiming flip-flops leave reset, s
+RESET_END = 1e-9                 # divide-by-4 copies and retiming flip-flops leave reset, s
 
 
 class SimulationError(RuntimeError):
@@ -101,12 +101,12 @@ def level_sources(levels, vdd, sources=None):
 
     The retiming flip-flops of fast and the mux enables settle at the operating point in
     any state, and one with selr high turns the fast pumps on. div4_rstb is therefore
-    held low at the operating point, as the logic holds it before RELEASE, and rises at
-    RELEASE."""
+    held low at the operating point, as the logic holds it before RELEASE, and rises
+    1 ns into the run unless `sources` gives it."""
     sources = dict(sources or {})
     if levels["l_div4_rstb"]:
-        sources.setdefault("l_div4_rstb", f"PWL(0 0 {RELEASE:.4e} 0 "
-                                          f"{RELEASE + LOGIC_EDGE:.4e} {vdd})")
+        sources.setdefault("l_div4_rstb", f"PWL(0 0 {RESET_END:.4e} 0 "
+                                          f"{RESET_END + LOGIC_EDGE:.4e} {vdd})")
     lines = []
     for name in LEVELS:
         element = sources.get(name, f"{vdd if levels[name] else 0}")

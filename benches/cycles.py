@@ -22,7 +22,9 @@ PRESET_ERROR = 0.2e-9            # feedback late at the detector, s
 KICK = 0.2e-9                    # tank kick; the halvers follow 3 ns later, s
 ALIGN_EDGE = 8                   # reference edge before which the phase is set
 CLOCK_PERIOD = 8 / decks.FREF    # clk_l, s
-SWITCH_MARGIN = 1e-9             # shifted reference settled before the loop closes, s
+# The enables are taken at the next divide-by-4 edge, which the shifted reference clocks,
+# so the clk_l edge need only follow the second shift.
+SWITCH_MARGIN = 0.4e-9           # after the second shift, s
 OPEN_WAIT = 9.5e-9               # the muxes pass their first edges within this, s
 CLOCK_MATCH = 0.1e-9             # loop close against the clk_l edge, s
 SAMPLE_LEAD = 20e-12             # filter sampled this long before the first detector edge, s
@@ -31,7 +33,16 @@ IDLE_SPAN = 3e-9                 # filter drift measured over this, before the f
 SAVED = ["pfd_ref", "pfd_fb", "ref1", "fb1", "clk_l", "vctrl", "vc1", "up", "dn"]
 VECTORS = ("v(x1.pfd_ref) v(x1.pfd_fb) v(x1.ref1) v(x1.fb1) v(clk_l) v(VCTRL) v(x1.vc1) "
            "v(x1.up) v(x1.dn)")
+RELEASED = {"l_div4_rstb": False}
 SWITCHED = {"l_pfd_clr": True, "l_mux_en_r": False, "l_mux_en_f": False}
+
+
+class PresetError(ValueError):
+    """Filter nodes off their preset at loop close; the run's figures are kept."""
+
+    def __init__(self, message, result):
+        super().__init__(message)
+        self.result = result
 
 
 # ---- Deck -----------------------------------------------------------------------
@@ -42,24 +53,28 @@ def _held_until(falls, vdd):
     return f"PULSE({first} {second} 1 {core.LOGIC_EDGE:.0e} {core.LOGIC_EDGE:.0e} 1 2)"
 
 
-def _switch_lines(vdd):
+def _switch_lines(levels, at, vdd):
     lines = []
-    for name, falls in SWITCHED.items():
+    for name, falls in levels.items():
         first, second = (vdd, 0) if falls else (0, vdd)
-        lines.append(f"alter @v{name}[pulse] = [ {first} {second} $&t_switch "
+        lines.append(f"alter @v{name}[pulse] = [ {first} {second} $&{at} "
                      f"{core.LOGIC_EDGE:.0e} {core.LOGIC_EDGE:.0e} 1 2 ]")
     return lines
 
 
 def deck(vlock, band, cp_code, error, vdd):
-    """The core in low-noise mode, held as the logic holds it in ALIGN while the chain
-    starts, then closed as in TRACK on the first clk_l edge after the reference shift.
+    """The core in low-noise mode, held as the logic holds it while the chain starts,
+    with the divide-by-4 copies in reset. They are released on the first clk_l edge after
+    the reference shift, as in RELEASE, and the loop is closed as in TRACK one clk_l
+    cycle later.
 
-    clk_l's grid is read at the alignment stop. Its first transition after the operating
-    point is off the grid, so the later of its last rise and last fall is taken, with
-    the fall half a period before a rise."""
+    The copies are released only once both clocks run, because each mux takes its enable
+    at its own copy's D4 edge. Released before fb1 ran, the feedback copy opened its mux
+    one 1 GHz period before the reference copy. clk_l's grid is read at the alignment
+    stop. Its first transition after the operating point is off the grid, so the later of
+    its last rise and last fall is taken, with the fall half a period before a rise."""
     levels = core.logic_levels("align", band, cp_code)
-    held = {name: _held_until(falls, vdd) for name, falls in SWITCHED.items()}
+    held = {name: _held_until(falls, vdd) for name, falls in {**RELEASED, **SWITCHED}.items()}
     lines = core.core_deck("cycles: ten reference cycles on transistors, started in lock",
                            vlock, vdd, core.level_sources(levels, vdd, held))
     t_align = decks.REF_DELAY + ALIGN_EDGE / decks.FREF - 10e-12
@@ -68,7 +83,7 @@ def deck(vlock, band, cp_code, error, vdd):
     # reference alignment, with clk_l's grid read at its first stop
     control = [line.replace("{0.5 * vdd}", level) for line in decks.alignment(error, t_align)]
     # the stops end the run; tstop only bounds it
-    longest = (t_align + 2 / decks.FREF + SWITCH_MARGIN + CLOCK_PERIOD + OPEN_WAIT +
+    longest = (t_align + 2 / decks.FREF + SWITCH_MARGIN + 2 * CLOCK_PERIOD + OPEN_WAIT +
                (CYCLES + 1) / decks.FREF)
     run = f"tran {decks.STEP:.1e} {longest:.4e} 0 {decks.STEP:.1e}"
     control[control.index("tran_placeholder")] = run
@@ -86,13 +101,16 @@ def deck(vlock, band, cp_code, error, vdd):
         raise ValueError("the alignment lines no longer end with a resume")
     control.pop()
 
-    # loop close on a clk_l edge, then ten cycles from the first detector edge
+    # release and loop close on clk_l edges, then ten cycles from the first detector edge
     control += [
         f"let clock_cycles = ceil((next_stop + {SWITCH_MARGIN:.4e} - shift - t_clock) / "
         f"{CLOCK_PERIOD:.4e})",
-        f"let t_switch = t_clock + shift + clock_cycles * {CLOCK_PERIOD:.4e}",
+        f"let t_release = t_clock + shift + clock_cycles * {CLOCK_PERIOD:.4e}",
+        f"let t_switch = t_release + {CLOCK_PERIOD:.4e}",
+        "echo t_release_s = $&t_release",
         "echo t_switch_s = $&t_switch",
-        *_switch_lines(vdd),
+        *_switch_lines(RELEASED, "t_release", vdd),
+        *_switch_lines(SWITCHED, "t_switch", vdd),
         f"let open_stop = t_switch + {OPEN_WAIT:.4e}",
         "stop when time = $&open_stop",
         "resume",
@@ -107,11 +125,32 @@ def deck(vlock, band, cp_code, error, vdd):
         "set num_threads=1",
         f"save {VECTORS}",
         *control,
-        *decks._close_lines(vdd),
+        *_close_lines(vdd),
         f"wrdata cycles.txt {VECTORS}",
         ".endc", ".end", "",
     ]
     return "\n".join(lines)
+
+
+def _close_lines(vdd):
+    """VCTRL and VC1 before the first detector edge after loop close, as the lock decks
+    print them, but each a mean over one tank cycle, because VCTRL carries about 20 mV
+    of tank ripple through the varactors."""
+    level = f"{0.5 * vdd:.4f}"
+    return [
+        f"meas tran t_ref_first when v(x1.pfd_ref)={level} rise=1 td=$&t_switch",
+        f"meas tran t_fb_first when v(x1.pfd_fb)={level} rise=1 td=$&t_switch",
+        f"let t_close = t_ref_first - {SAMPLE_LEAD:.0e}",
+        "if t_fb_first < t_ref_first",
+        f"  let t_close = t_fb_first - {SAMPLE_LEAD:.0e}",
+        "end",
+        f"let t_cycle = t_close - {SAMPLE_SPAN:.4e}",
+        "meas tran vctrl_close avg v(VCTRL) from=$&t_cycle to=$&t_close",
+        "meas tran vc1_close avg v(x1.vc1) from=$&t_cycle to=$&t_close",
+        "echo t_close_s = $&t_close",
+        "echo vctrl_close_v = $&vctrl_close",
+        "echo vc1_close_v = $&vc1_close",
+    ]
 
 
 # ---- Measuring ----------------------------------------------------------------------
@@ -206,8 +245,8 @@ def clock_match(waves, t_switch, vdd):
 
 def run(run_dir, vlock, band, cp_code, error, vdd):
     """Writes and runs the deck in run_dir, after decks.configure(). Raises on any
-    failure of the simulation or of its output, and after the figures are printed, on
-    filter nodes off their preset at loop close."""
+    failure of the simulation or of its output. Filter nodes off their preset at loop
+    close raise PresetError after the figures are printed, with the figures in it."""
     run_dir = Path(run_dir)
     path = run_dir / "cycles.sp"
     path.write_text(deck(vlock, band, cp_code, error, vdd))
@@ -235,7 +274,10 @@ def run(run_dir, vlock, band, cp_code, error, vdd):
           f"net charge {result['charge_fc']:.1f} fC (idle drift {result['idle_fc_ns']:.1f} fC/ns "
           f"before), UP {result['up_ps']:.0f} ps and DN {result['dn_ps']:.0f} ps above VDD/2, "
           f"{cpu:.0f} s of CPU")
-    decks.preset_check(text, vlock)
+    try:
+        decks.preset_check(text, vlock)
+    except ValueError as error:
+        raise PresetError(str(error), result) from error
     return result
 
 
@@ -255,10 +297,15 @@ def main():
 
     vlock, cp_code = 1.0427, 9   # lock voltage and trimmed code of band 6, lock_tt fit at tt
     print(f"# cycles at tt in {run_dir.relative_to(ROOT)}", flush=True)
-    result = run(run_dir, vlock, decks.BAND, cp_code, PRESET_ERROR, 1.2)
+    try:
+        result, fault = run(run_dir, vlock, decks.BAND, cp_code, PRESET_ERROR, 1.2), None
+    except PresetError as error:
+        result, fault = error.result, error
     print(f"count_err = {result['count_err']}")
     print(f"sign_ok = {result['sign_ok']}")
     print(f"cpu_s = {result['cpu_s']:.0f}")
+    if fault:
+        sys.exit(f"cycles: {fault}")
 
 
 if __name__ == "__main__":

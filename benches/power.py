@@ -18,15 +18,16 @@ from model import measure                              # noqa: E402
 VLOCK = 1.0427                   # lock voltage of band 6 at tt, from the lock_tt fit
 CP_CODE = 9                      # pump code that the lock_tt fit trimmed for band 6 at tt
 KICK = 0.2e-9                    # s
-# The tank's start lifts VCTRL by about 15 mV within 2 ns, and VCTRL then falls back
-# through the lock voltage at about 2 mV/ns. The window is placed around that crossing,
-# where VCTRL is within the 5 mV that the bench allows, three 1 GHz cycles long.
-WINDOW = (9.5e-9, 12.5e-9)       # averaged, once the chain runs, s
+# Once the tank runs, the varactors lift the mean of VCTRL over a tank cycle by about
+# 5.6 mV at tt, and it relaxes towards VC1 at about 0.25 mV/ns. The window starts where
+# that mean is under 4 mV from the lock voltage.
+WINDOW = (9.5e-9, 12.5e-9)       # averaged, three 1 GHz cycles, s
 STEP = 20e-12                    # largest time step; averages need no sub-ps edges, s
 
 FEEDBACK_RANGE = (975e6, 1025e6)  # fb1 in the window, Hz
 SWING_MIN = 0.5                  # tank amplitude, each side, V
 SWING_DRIFT = 0.05               # tank amplitude, last ns against first ns of the window
+TANK_PERIOD = 125e-12            # s
 SAVED = ["fb1", "tank_p", "tank_n", "vctrl"]
 
 
@@ -54,9 +55,21 @@ def deck(vdd):
     return "\n".join(lines)
 
 
+def cycle_means(wave, start, stop, span=TANK_PERIOD):
+    """Means of a waveform over consecutive spans from start to stop."""
+    time, value = wave
+    if start < time[0] or stop > time[-1]:
+        raise measure.MeasureError("the window runs past the waveform")
+    count = int(round((stop - start) / span))
+    grid = np.linspace(start, start + count * span, 64 * count, endpoint=False)
+    return np.interp(grid, time, value).reshape(count, 64).mean(axis=1)
+
+
 def chain_check(waves, vdd):
     """Fails unless fb1 runs near 1 GHz and the tank swings, steadily, through the
-    window, with VCTRL held at the lock voltage. Returns what it measured."""
+    window, with VCTRL at the lock voltage. VCTRL carries about 20 mV of tank ripple
+    through the varactors, so it is judged by its mean over each tank cycle. Returns
+    what it measured."""
     start, stop = WINDOW
     rising = measure.window(measure.edges(*waves["fb1"], vdd / 2), start, stop)
     if len(rising) < 3:
@@ -78,9 +91,7 @@ def chain_check(waves, vdd):
         raise measure.MeasureError(f"tank amplitude moved from {swings[0]:.3f} to "
                                    f"{swings[1]:.3f} V in the window")
 
-    time, value = waves["vctrl"]
-    inside = (time >= start) & (time <= stop)
-    offset = measure.worst(value[inside] - VLOCK)
+    offset = measure.worst(cycle_means(waves["vctrl"], start, stop) - VLOCK)
     if abs(offset) > decks.PRESET_TOLERANCE:
         raise measure.MeasureError(f"VCTRL is {offset * 1e3:.2f} mV off the lock voltage")
     return dict(frequency=frequency, swing=min(swings), vctrl_offset=offset)

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from benches import core, cycles
+from benches import core, cycles, power
 from benches import oroquad_decks as decks
 from model import measure
 
@@ -264,8 +264,46 @@ def test_deck_closes_on_a_clock_edge_after_the_shift(configured):
     text = cycles.deck(1.0427, 6, 9, 0.2e-9, VDD)
     control = text[text.index(".control"):].splitlines()
     order = [next(i for i, line in enumerate(control) if line.startswith(key)) for key in
-             ("meas tran t_clock_rise", "let full_delay", "let t_switch",
-              "alter @vl_pfd_clr[pulse]", "meas tran t_first")]
+             ("meas tran t_clock_rise", "let full_delay", "let t_release", "let t_switch",
+              "alter @vl_div4_rstb[pulse] = [ 0 1.2 $&t_release",
+              "alter @vl_pfd_clr[pulse] = [ 1.2 0 $&t_switch", "meas tran t_first")]
     assert order == sorted(order)
+    assert "let t_switch = t_release + 8.0000e-09" in control
     assert "vl_pfd_clr l_pfd_clr 0 PULSE(1.2 0 1 " in text
+    assert "vl_div4_rstb l_div4_rstb 0 PULSE(0 1.2 1 " in text
     assert "oroquad_core" in text and "d_cosim" not in text
+
+
+# ---- Power bench's chain check ------------------------------------------------------
+
+def chain(frequency=1e9, swing=0.88, fade=0.0, vctrl_offset=0.0, ripple=10e-3):
+    time = np.arange(0, 13e-9, 1e-12)
+    amplitude = swing * (1 - fade * time / 13e-9)
+    tank = 2.5 + amplitude * np.sin(2 * np.pi * 8e9 * time)
+    feedback = np.where((time * frequency) % 1 < 0.5, VDD, 0.0)
+    vctrl = power.VLOCK + vctrl_offset + ripple * np.sin(2 * np.pi * 16e9 * time)
+    return {"fb1": (time, feedback), "tank_p": (time, tank), "tank_n": (time, 5 - tank),
+            "vctrl": (time, vctrl)}
+
+
+def test_chain_that_runs():
+    check = power.chain_check(chain(), VDD)
+    assert check["frequency"] == pytest.approx(1e9, rel=1e-3)
+    assert check["swing"] == pytest.approx(0.88, rel=0.01)
+    assert abs(check["vctrl_offset"]) < 0.2e-3
+
+
+@pytest.mark.parametrize("signals", [
+    dict(frequency=0.5e9), dict(frequency=1.04e9), dict(swing=0.3), dict(fade=0.8),
+    dict(vctrl_offset=6e-3), dict(vctrl_offset=-6e-3)])
+def test_chain_that_fails(signals):
+    with pytest.raises(measure.MeasureError):
+        power.chain_check(chain(**signals), VDD)
+
+
+def test_cycle_means_remove_the_ripple():
+    time = np.arange(0, 2e-9, 1e-12)
+    value = 1.0 + 0.01 * np.sin(2 * np.pi * 8e9 * time)
+    means = power.cycle_means((time, value), 0.5e-9, 1.5e-9)
+    assert len(means) == 8
+    assert means == pytest.approx(np.ones(8), abs=1e-5)

@@ -121,3 +121,150 @@ period), but 104 ns of fast mode cannot settle it, and the return to 1 GHz compa
 counted one cycle. A settling run that is to be judged in its window needs either a
 reference aligned to the divide-by-4 copies once they run, or a fast_time long enough for
 a start error of one period.
+
+8 Core top level for held-logic runs
+------------------------------------
+
+A deck through the logic cannot start the tank sooner than about 100 ns into the run,
+because bias_en rises only with the first register write and the bias cell and the
+oscillator's tail filter then take about 90 ns. Where the logic holds still during a run,
+the benches use the core instead. This is a subcircuit oroquad_core that benches/core.py
+generates from cells/oroquad.spice at run time. It holds the same blocks, wire loads and
+kit buffers, without the d_cosim lines and their models. The nets that the logic drives
+(l_*) and reads (clk_l, fb8) become ports, and every other node keeps its name. The bench
+holds each l_* net at the level that the logic gives it in the state being run, so the
+run starts from an operating point with the bias on, and fb1 runs 2 ns after the tank's
+kick.
+
+The fast and enable flip-flops of the mode retiming settle at the operating point in any
+state. In the first power run selr came out high, so the three fast pumps were on until
+the first divide-by-4 edge at 5.5 ns. The core decks now hold div4_rstb low at the
+operating point, as the logic does before RELEASE. The power deck raises it at 1 ns, and
+the ten-cycle deck raises it only once both clocks run (Section 11).
+
+The held levels are given in the following table (band 6 and pump code 9 of the lock at
+tt are held on band[3:0] and cp[4:0]).
+
+=============================  =======  ========  ============  ====  ===================
+run                            bias_en  div_rstb  div4_rstb     fast  pfd_clr, enables
+=============================  =======  ========  ============  ====  ===================
+power (ALIGN, fallback)        1        1         1 from 1 ns   0     1, 0 and 0
+ten cycles, chain starting     1        1         0             0     1, 0 and 0
+ten cycles, from the release   1        1         1             0     1, 0 and 0
+ten cycles, from loop close    1        1         1             0     0, 1 and 1
+=============================  =======  ========  ============  ====  ===================
+
+pre, pvc and hold_en are low and psel selects the middle tap in every run.
+
+9 VCTRL once the tank runs
+--------------------------
+
+With the tank running, VCTRL carries about 20 mV peak to peak of ripple from the
+varactors, and its mean over a tank cycle rises by 5.6 mV within 2 ns of the kick. The
+mean then relaxes towards VC1 at about 0.25 mV/ns, and VC1 stays within 0.5 mV of its
+preset. Scratch runs at tt with the four pumps removed, with an ideal filter, and of the
+oscillator and dividers alone at 5 and 20 ps steps gave the same means within 0.3 mV
+(runs/power-20261221-0405.log), so the rise is the varactors' charge moving onto VCTRL as
+the swing builds. Every check on VCTRL in the core decks therefore uses its mean over one
+tank cycle. The first runs judged single points and failed on the ripple (13.7 mV in the
+power window, 8.4 mV at loop close in the ten-cycle run). The lock decks' preset check in
+oroquad_decks.py still reads single points.
+
+The oscillator runs slow in the core at the fitted lock voltage. fb1 ran at 998.4 MHz in
+the power run (20 ps step) and lagged the reference by 1.3 ps more on each cycle in the
+ten-cycle run (5 ps step), that is 0.13 to 0.16% below 8 GHz, although VCTRL sat 2 to 4 mV
+above the fitted voltage. The cause was not found.
+
+10 Power in low-noise mode
+--------------------------
+
+The power bench runs the core with the logic's levels of ALIGN with the fallback set: the
+muxes are off and the detector is held cleared, with VCTRL and VC1 at the 1.0427 V lock
+voltage by initial conditions. It averages both supply currents from 9.5 to 12.5 ns at a
+20 ps step cap. It fails unless fb1 runs at 975 to 1025 MHz, the tank swings at least
+0.5 V a side and by less than 5% more or less at the end of the window than at its start,
+and the cycle mean of VCTRL stays within 5 mV of the lock voltage. The run at tt is given
+in the following table (runs/power-20261221-0405.log).
+
+===========================  ==========  ===========================================
+figure                       value       earlier CI run through the logic
+===========================  ==========  ===========================================
+from VDD                     12.55 mW    12.6 mW
+from VDDHV                   18.88 mW    13.6 mW
+total (power.total_mw)       31.43 mW    26.2 mW
+fb1                          998.4 MHz
+tank amplitude, each side    0.876 V
+VCTRL cycle mean             +3.7 mV     not checked
+CPU                          401 s       37 minutes in CI
+===========================  ==========  ===========================================
+
+The VDD share is unchanged. The VDDHV share is 5.3 mW higher. The oscillator alone draws
+17.4 mW from VDDHV in its bench at tt (runs/blocks-20261220-1753.log), more than the whole
+VDDHV share of the earlier figure. This points to the earlier window, about 100 ns after
+bias_en, lying before the oscillator's tail current had settled, which the core run avoids
+by starting with the bias on. The earlier deck also held div_rstb and div4_rstb low, so the
+feedback divide-by-8 and both divide-by-4 copies were idle. The row's limit is 50 mW.
+
+11 Ten reference cycles on transistors
+--------------------------------------
+
+benches/cycles.py runs the core from lock for ten reference cycles and gives the loop
+bench its count_err and sign_ok. It can also be run alone at tt (``python3
+benches/cycles.py``, run folder under build/cycles). VCTRL and VC1 start at the lock
+voltage by initial conditions, the detector starts cleared, and the tank is kicked at
+0.2 ns. While the chain starts, pfd_clr is held high, both enables low and the
+divide-by-4 copies in reset. At 8.49 ns the reference source is shifted so that the
+feedback will be 0.2 ns late at the detector. The copies are released on the next clk_l
+edge, as in RELEASE, and one clk_l cycle later pfd_clr falls and both enables rise, as on
+entry to TRACK. The ten cycles start half a period before the first detector edge after
+loop close.
+
+The figures are defined in the following table.
+
+===============  ==============================================================
+figure           definition
+===============  ==============================================================
+count_err        feedback edges less reference edges at the detector in the
+                 ten periods
+sign_ok          1 when the first error has the sign of the preset and both the
+                 change of the error from the first to the tenth reference edge
+                 and the net charge into the filter oppose it
+charge_fc        C1 times the change of VC1 plus C2 times the change of VCTRL,
+                 each a mean over one tank cycle, at the same phase before the
+                 first and the eleventh reference edge
+===============  ==============================================================
+
+The runs at tt are listed in the following table (lock voltage 1.0427 V from the lock_tt
+fit unless stated, band 6, pump code 9, preset 0.2 ns with the feedback late).
+
+==================================  =========  =======  =========  ===============  =======
+run                                 count_err  sign_ok  charge     error, 1st-10th  CPU
+==================================  =========  =======  =========  ===============  =======
+copies released at 1 ns             1          0        -750 fC    223 to 259 ps    1111 s
+the same, earlier loop close        1          0        -750 fC    209 to 244 ps    815 s
+as built                            0          0        +191 fC    225 to 238 ps    1075 s
+muxes open from the start           0          0        +147 fC    204 to 213 ps    653 s
+the same at 1.094 V                 0          1        +158 fC    200 to 193 ps    688 s
+as built at 1.094 V                 BENCH1094
+==================================  =========  =======  =========  ===============  =======
+
+The first three runs are runs/cycles-20261221-0355.log, runs/cycles-20261221-0416.log and
+runs/cycles-20261221-0433.log, and the scratch runs are in runs/cycles-20261221-0417.log.
+In the scratch runs with the muxes open from the start, only pfd_clr was released on the
+clk_l edge.
+
+In the first two runs the copies were released before fb1 ran. Each mux takes its enable
+at its own copy's D4 edge, so the feedback mux opened one reference period before the
+reference mux. The detector then saw the feedback 0.78 ns early and pumped down on every
+cycle. The logic releases the copies in RELEASE with both clocks running, and the deck now
+does the same.
+
+At the fitted lock voltage the oscillator in the core runs 0.13% slow, and the feedback
+drifts 1.3 ps a cycle later against the reference. The pumps correct less than that in ten
+cycles, because C2 takes each UP pulse (about 16 fC, 7 mV) and passes it to C1 through R
+over about 15 ns. From a 0.2 ns preset the error falls by only about 7 ps in the ten
+cycles, so the run as built counts right and pumps up, yet its error grows. At 1.094 V, the voltage at
+which the drift cancels (10.4 MHz at 196 MHz/V above the fitted voltage, less the 2 mV of
+Section 9), the error falls. The sign judgement therefore holds only when the run starts
+within about 0.05% of 8 GHz, and the loop bench must give the run a lock voltage found on
+the core, not on the oscillator fit deck.
