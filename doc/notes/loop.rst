@@ -137,8 +137,8 @@ run starts from an operating point with the bias on, and fb1 runs 2 ns after the
 kick.
 
 The fast and enable flip-flops of the mode retiming settle at the operating point in any
-state. In the first power run selr came out high, so the three fast pumps were on until
-the first divide-by-4 edge at 5.5 ns. The core decks now hold div4_rstb low at the
+state. At the operating point of the first power deck selr came out high, so the three
+fast pumps were on until the first divide-by-4 edge at 5.5 ns. The core decks now hold div4_rstb low at the
 operating point, as the logic does before RELEASE. The power deck raises it at 1 ns, and
 the ten-cycle deck raises it only once both clocks run (Section 11).
 
@@ -163,7 +163,7 @@ With the tank running, VCTRL carries about 20 mV peak to peak of ripple from the
 varactors, and its mean over a tank cycle rises by 5.6 mV within 2 ns of the kick. The
 mean then relaxes towards VC1 at about 0.25 mV/ns, and VC1 stays within 0.5 mV of its
 preset. Scratch runs at tt with the four pumps removed, with an ideal filter, and of the
-oscillator and dividers alone at 5 and 20 ps steps gave the same means within 0.3 mV
+oscillator and dividers alone at 5 and 20 ps steps gave the same means within 0.4 mV
 (runs/power-20261221-0405.log), so the rise is the varactors' charge moving onto VCTRL as
 the swing builds. Every check on VCTRL in the core decks therefore uses its mean over one
 tank cycle. The first runs judged single points and failed on the ripple (13.7 mV in the
@@ -245,7 +245,7 @@ the same, earlier loop close        1          0        -750 fC    209 to 244 ps
 as built                            0          0        +191 fC    225 to 238 ps    1075 s
 muxes open from the start           0          0        +147 fC    204 to 213 ps    653 s
 the same at 1.094 V                 0          1        +158 fC    200 to 193 ps    688 s
-as built at 1.094 V                 BENCH1094
+as built at 1.094 V                 0          1        +166 fC    204 to 202 ps    1194 s
 ==================================  =========  =======  =========  ===============  =======
 
 The first three runs are runs/cycles-20261221-0355.log, runs/cycles-20261221-0416.log and
