@@ -22,9 +22,9 @@ PRESET_ERROR = 0.2e-9            # feedback late at the detector, s
 KICK = 0.2e-9                    # tank kick; the halvers follow 3 ns later, s
 ALIGN_EDGE = 8                   # reference edge before which the phase is set
 CLOCK_PERIOD = 8 / decks.FREF    # clk_l, s
-# The enables are taken at the next divide-by-4 edge, which the shifted reference clocks,
-# so the clk_l edge need only follow the second shift.
-SWITCH_MARGIN = 0.4e-9           # after the second shift, s
+# clk_l follows its reference edge by about 0.45 ns, so a clk_l edge this long after the
+# second shift comes from a shifted edge, and the copies count only shifted edges.
+SWITCH_MARGIN = 0.4e-9           # release after the second shift, s
 OPEN_WAIT = 9.5e-9               # the muxes pass their first edges within this, s
 CLOCK_MATCH = 0.1e-9             # loop close against the clk_l edge, s
 SAMPLE_LEAD = 20e-12             # filter sampled this long before the first detector edge, s
@@ -276,8 +276,8 @@ def run(run_dir, vlock, band, cp_code, error, vdd):
           f"{cpu:.0f} s of CPU")
     try:
         decks.preset_check(text, vlock)
-    except ValueError as error:
-        raise PresetError(str(error), result) from error
+    except ValueError as fault:
+        raise PresetError(str(fault), result) from fault
     return result
 
 
