@@ -26,6 +26,7 @@ RUN_AFTER_CLOSE = 0.2e-6         # s
 IDLE_SLOTS = decks.IDLE_SLOTS    # the pump bias needs over 100 ns from bias_en
 PUMP_STEP = 100e-12              # phase error of the pump fit either side of zero, s
 BANDS = (6, 5, 7)                # tried in this order for the band nearest mid window
+NOMINAL_KVCO = 196e6             # Hz/V, for the clock run only
 
 
 class BenchError(RuntimeError):
@@ -146,13 +147,18 @@ def pumps(run_dir, vlock, code, pool):
 
 # ---- Settling runs ----------------------------------------------------------------------
 
-def settling(run_dir, fits, pool):
+def clock(run_dir):
+    """clk_l's phase in the settling runs, which the reference divider's operating point
+    sets whatever the oscillator does, so it runs beside the oscillator fit."""
     path = run_dir / "beh_clock.sp"
-    path.write_text(decks.clock_run(fits["vlock"], behavioural_kvco=fits["kvco"],
+    path.write_text(decks.clock_run(decks.VCTRL_MID, behavioural_kvco=NOMINAL_KVCO,
                                     name="beh_clock"))
     run(path)
+    return decks.clock_edge(run_dir / "beh_clock.txt", float(os.environ["SIGNOFF_VDD"]))
+
+
+def settling(run_dir, fits, clock_edge, pool):
     vdd = float(os.environ["SIGNOFF_VDD"])
-    clock_edge = decks.clock_edge(run_dir / "beh_clock.txt", vdd)
     timeline = decks.Timeline(clock_edge, IDLE_SLOTS)
     stop = timeline.close + RUN_AFTER_CLOSE
     paths = {}
@@ -190,8 +196,9 @@ def main():
 
     from benches import cycles                         # noqa: E402
 
-    with ThreadPoolExecutor(max_workers=3) as pool:
+    with ThreadPoolExecutor(max_workers=3) as pool, ThreadPoolExecutor(max_workers=1) as side:
         # block fits at the corner
+        clock_job = side.submit(clock, run_dir)
         band, vlock, kvco, curve, osc_cpu = oscillator(run_dir, pool)
         beh_freqs, beh_cpu = behavioural(run_dir, vlock, kvco)
         held = lock_tt.fit_pumps(run_dir, vlock)
@@ -216,13 +223,16 @@ def main():
         print(f"cp_code = {cp_code}", flush=True)
 
         # both settling runs and the ten cycles at once
-        settle_jobs = settling(run_dir, fits, pool)
+        settle_jobs = settling(run_dir, fits, clock_job.result(), pool)
         cycles_dir = run_dir / "cycles"
         cycles_dir.mkdir(exist_ok=True)
         cycles_job = pool.submit(cycles.run, cycles_dir, vlock, band, cp_code, CYCLES_ERROR,
                                  vdd)
         cpu = {name: job.result()[1] for name, job in settle_jobs.items()}
-        counted = cycles_job.result()
+        try:
+            counted, cycles_fault = cycles_job.result(), None
+        except (measure.MeasureError, ValueError) as fault:
+            counted, cycles_fault = None, fault
 
     # settling runs, with the model beside each
     loop = decks.model_loop(vlock, kvco, pulsed)
@@ -246,6 +256,8 @@ def main():
     print(f"settle_fb_err_ps = {figures['fallback']['hold']:.3f}")
     print(f"agree_pct = {max(f['agree'] for f in figures.values()):.2f}")
 
+    if cycles_fault is not None:
+        raise BenchError(f"ten-cycle run: {cycles_fault}")
     print(f"# ten cycles on transistors alone from a {CYCLES_ERROR * 1e9:.1f} ns preset "
           f"({counted['cpu_s']:.0f} s of CPU)")
     print(f"count_err = {int(counted['count_err'])}")

@@ -17,7 +17,7 @@ npn, 1.4 us for an rppd resistor). The 8 GHz divider chain alone needs about 370
 points and 1500 iterations for each nanosecond, so the whole circuit pays that rate.
 
 The top level was cut to 787 transistors. The mode mux went from 117 to 32 transistors a
-copy (section 4), and the pump to 36. The lock_tt run was also shortened. The
+copy (section 5), and the pump to 36. The lock_tt run was also shortened. The
 preset phase error is 40 ps instead of the plan's 0.2 ns, and fast mode lasts 13 logic
 cycles (104 ns) instead of 0.3 us. From 0.2 ns the loop needs about 0.52 us to stay within
 10 ps, because the undershoot of a 61 degree loop decays with the filter zero. From 40 ps
