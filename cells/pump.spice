@@ -4,26 +4,33 @@
 .subckt pump UP UPB DN DNB OUT EN C4 C3 C2 C1 C0 IB VDDHV VDD GND
 
 * ---- input buffers ----
-* Four pumps hang on each detector output, so each pump takes its inputs through a
-* small buffer of two inverters. The second stage is strong because the up level
-* shifter's coupling capacitors need sharp edges: a weak single inverter left about
-* 10 ps of static phase offset.
-XIU1  upa   UP   VDD VDD sg13_lv_pmos w=1u l=0.13u     ; about 2.5 fF on the detector
-XIU2  upa   UP   GND GND sg13_lv_nmos w=0.5u l=0.13u
-XIU3  upi   upa  VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
-XIU4  upi   upa  GND GND sg13_lv_nmos w=2u l=0.13u
-XIU5  upba  UPB  VDD VDD sg13_lv_pmos w=1u l=0.13u
-XIU6  upba  UPB  GND GND sg13_lv_nmos w=0.5u l=0.13u
-XIU7  upbi  upba VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
-XIU8  upbi  upba GND GND sg13_lv_nmos w=2u l=0.13u
-XID1  dna   DN   VDD VDD sg13_lv_pmos w=1u l=0.13u
-XID2  dna   DN   GND GND sg13_lv_nmos w=0.5u l=0.13u
-XID3  dni   dna  VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
-XID4  dni   dna  GND GND sg13_lv_nmos w=2u l=0.13u
-XID5  dnba  DNB  VDD VDD sg13_lv_pmos w=1u l=0.13u
-XID6  dnba  DNB  GND GND sg13_lv_nmos w=0.5u l=0.13u
-XID7  dnbi  dnba VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
-XID8  dnbi  dnba GND GND sg13_lv_nmos w=2u l=0.13u
+* Three inverters from the complementary input. The first stage keeps the
+* detector load of one inverter; the others step up about 2.5x a stage, because
+* the lv stages at ss_hot lose a 90 ps pulse at a fan-out of four.
+XBU1  upi1  UPB   VDD VDD sg13_lv_pmos w=1u   l=0.13u       ; 2.5 fF on the detector
+XBU2  upi1  UPB   GND GND sg13_lv_nmos w=0.5u l=0.13u
+XBU3  upi2  upi1  VDD VDD sg13_lv_pmos w=2.4u l=0.13u       ; fan-out 2.4
+XBU4  upi2  upi1  GND GND sg13_lv_nmos w=1.2u l=0.13u
+XBU5  upi   upi2  VDD VDD sg13_lv_pmos w=7u   l=0.13u ng=2  ; drives the coupling capacitor
+XBU6  upi   upi2  NFU GND sg13_lv_nmos w=5u   l=0.13u ng=2  ; strong fall, so the up pair makes before it breaks
+XBV1  upbi1 UP    VDD VDD sg13_lv_pmos w=1u   l=0.13u       ; 2.5 fF on the detector
+XBV2  upbi1 UP    GND GND sg13_lv_nmos w=0.5u l=0.13u
+XBV3  upbi2 upbi1 VDD VDD sg13_lv_pmos w=2.4u l=0.13u
+XBV4  upbi2 upbi1 GND GND sg13_lv_nmos w=1.2u l=0.13u
+XBV5  upbi  upbi2 VDD VDD sg13_lv_pmos w=7u   l=0.13u ng=2
+XBV6  upbi  upbi2 NFU GND sg13_lv_nmos w=5u   l=0.13u ng=2
+XBD1  dni1  DNB   VDD VDD sg13_lv_pmos w=1u   l=0.13u       ; 2.5 fF on the detector
+XBD2  dni1  DNB   GND GND sg13_lv_nmos w=0.5u l=0.13u
+XBD3  dni2  dni1  VDD VDD sg13_lv_pmos w=2.4u l=0.13u
+XBD4  dni2  dni1  GND GND sg13_lv_nmos w=1.2u l=0.13u
+XBD5  dni   dni2  VDG VDD sg13_lv_pmos w=6u   l=0.13u ng=2  ; drives the 8 um down switch
+XBD6  dni   dni2  GND GND sg13_lv_nmos w=3u   l=0.13u
+XBE1  dnbi1 DN    VDD VDD sg13_lv_pmos w=1u   l=0.13u       ; 2.5 fF on the detector
+XBE2  dnbi1 DN    GND GND sg13_lv_nmos w=0.5u l=0.13u
+XBE3  dnbi2 dnbi1 VDD VDD sg13_lv_pmos w=2.4u l=0.13u
+XBE4  dnbi2 dnbi1 GND GND sg13_lv_nmos w=1.2u l=0.13u
+XBE5  dnbi  dnbi2 VDG VDD sg13_lv_pmos w=6u   l=0.13u ng=2
+XBE6  dnbi  dnbi2 GND GND sg13_lv_nmos w=3u   l=0.13u
 
 * ---- bias input and code legs ----
 XMB0  IB  IB  GND GND sg13_hv_nmos w=25u l=2u ng=25    ; 50 uA in, 2 uA a finger
@@ -39,49 +46,85 @@ XMS3  NS3 C3  NCS GND sg13_lv_nmos w=8u  l=0.13u ng=8
 XMS4  NS4 C4  NCS GND sg13_lv_nmos w=16u l=0.13u ng=16
 XMEN  NCS EN  GND GND sg13_lv_nmos w=40u l=0.13u ng=20 ; shared, 2 mV at code 31
 
-* ---- up source and replica source ----
-XMPD  VBP VBP VDDHV VDDHV sg13_hv_pmos w=128u l=1u ng=32   ; code reference, 2 uA a step
-XMPO  SP  VBP VDDHV VDDHV sg13_hv_pmos w=640u l=1u ng=160  ; 5x, wide for 0.1 V of headroom at ss_hot
-XMPR  SPR VBP VDDHV VDDHV sg13_hv_pmos w=128u l=1u ng=32   ; replica, 1x
+* ---- up source, cascode and replica ----
+* The cascode keeps the large drain of the source off SP, so only the small
+* SP node moves when the up pair switches.
+XMPD  VBP  VBP  VDDHV VDDHV sg13_hv_pmos w=128u l=1u ng=32   ; code reference, 2 uA a step
+XMPO  SPM  VBP  VDDHV VDDHV sg13_hv_pmos w=640u l=1u ng=160  ; 5x, 0.3 V of headroom at ss_hot
+XMPC  SP   VBC  SPM   VDDHV sg13_hv_pmos w=20u  l=0.45u ng=5 ; 4 um fingers as in MPRC
+XMPR  SPR  VBP  VDDHV VDDHV sg13_hv_pmos w=128u l=1u ng=32   ; replica, 1x
+XMPRC SPRC VBC  SPR   VDDHV sg13_hv_pmos w=4u   l=0.45u      ; one fifth of MPC
+XMPRS X    UPON SPRC  VDDHV sg13_hv_pmos w=3.2u l=0.45u      ; one fifth of MUO, at its on level
+XMCB  VBC  IB   GND   GND   sg13_hv_nmos w=2u   l=2u ng=2    ; 4 uA
+XMPB  VBC  VBC  VDDHV VDDHV sg13_hv_pmos w=1u   l=3u         ; puts SPM 0.15 V above SP at tt
 
 * ---- steering pairs ----
-XMUO  OUT  UPL  SP  VDDHV sg13_hv_pmos w=20u l=0.45u ng=5  ; balances headroom against gate load
-XMUD  DUMP UPLB SP  VDDHV sg13_hv_pmos w=20u l=0.45u ng=5
-XMDO  OUT  dni   SN  GND   sg13_hv_nmos w=15u l=0.45u ng=5  ; gate from the local buffer
-XMDD  DUMP dnbi  SN  GND   sg13_hv_nmos w=15u l=0.45u ng=5
+XMUO  OUT  UPL  SP  VDDHV sg13_hv_pmos w=16u l=0.45u ng=5  ; off margin of the swing less its overdrive
+XMUD  DUMP UPLB SP  VDDHV sg13_hv_pmos w=16u l=0.45u ng=5
+XMDO  OUT  dni  SN  GND   sg13_hv_nmos w=8u  l=0.45u ng=5  ; gate load the buffer can swing in 90 ps
+XMDD  DUMP dnbi SN  GND   sg13_hv_nmos w=8u  l=0.45u ng=5
 
 * ---- sink and replica ----
 * The replica sink is a cascoded diode fed by the replica source, so KCL sets
-* its current to the up current. The cascode gates sit at the on levels of the
-* real switches (VDD and UPON), so the replica drains match SP and SN.
-XMNO  SN  X    GND GND   sg13_hv_nmos w=160u   l=2u ng=40  ; 5x, 0.1 V overdrive at code 11
-XMNR  SNR X    GND GND   sg13_hv_nmos w=32.16u l=2u ng=8   ; 1x plus 0.5%, centres the down slope over OUT
-XMNRS X   VDD  SNR GND   sg13_hv_nmos w=3u     l=0.45u     ; one fifth of MDO
-XMPRS X   UPON SPR VDDHV sg13_hv_pmos w=4u     l=0.45u     ; one fifth of MUO
+* its current to the up current.
+XMNO  SN  X    GND GND   sg13_hv_nmos w=160u   l=1u ng=40  ; 5x, short for 0.1 V of Vdsat at ss_hot
+XMNR  SNR X    GND GND   sg13_hv_nmos w=32.26u l=1u ng=8   ; 1x plus 0.8%, centres the down slope over OUT
+XMNRS X   VDD  SNR GND   sg13_hv_nmos w=1.6u   l=0.45u     ; one fifth of MDO
 
 * ---- up level shifter ----
-* Resistor loads and resistor tails, so the levels do not follow IB. The
-* coupling capacitors carry the edges of short pulses and the resistors hold
-* the DC levels for held states. The DC swing is kept to 0.8 V because a pulse
-* only gets the capacitive step less the DC swing of the opposite side.
-XRLUC VDDHV CP   GND rppd w=0.5u l=30u                 ; off level, two tails
-XRLU1 CP    UPL  GND rppd w=0.5u l=88u                 ; 0.8 V swing
-XRLU2 CP    UPLB GND rppd w=0.5u l=88u
-XRLUR CP    UPON GND rppd w=0.5u l=88u                 ; static on level for MPRS
-XMLU1 UPL   upi   TU  GND sg13_hv_nmos w=2u l=0.45u
-XMLU2 UPLB  upbi  TU  GND sg13_hv_nmos w=2u l=0.45u
-XMLU3 UPON  VDD  TU3 GND sg13_hv_nmos w=2u l=0.45u     ; copy of the conducting half
-XRLUT TU    GND  GND rppd w=0.5u l=30u                 ; 20 uA tail
-XRLU3 TU3   GND  GND rppd w=0.5u l=30u
-XCLU1 upbi   UPL  cap_cmim w=4.3u l=4.3u                ; sized for zero net charge at tt behind the input buffers
-XCLU2 upi    UPLB cap_cmim w=4.3u l=4.3u
+* Each up gate sits on a divider from VDDHV, its buffer and ground, with a
+* coupling capacitor from the same buffer. The capacitor ratio equals the
+* resistor ratio (0.65), so a step lands on the DC level at once and the levels
+* follow the rails, not a threshold. On level 0.24 VDDHV, off level 0.65 VDD higher.
+XRUA1 VDDHV UPL  GND rhigh w=0.5u l=59.8u              ; 163 kohm
+XRUB1 upbi  UPL  GND rhigh w=0.5u l=22u                ; 60 kohm, swing 0.65 VDD
+XRUC1 UPL   GND  GND rhigh w=0.5u l=131u               ; 357 kohm, sets the on level
+XRUA2 VDDHV UPLB GND rhigh w=0.5u l=59.8u
+XRUB2 upi   UPLB GND rhigh w=0.5u l=22u
+XRUC2 UPLB  GND  GND rhigh w=0.5u l=131u
+XRUAR VDDHV UPON GND rhigh w=0.5u l=59.8u              ; static on level for MPRS
+XRUBR UPON  GND  GND rhigh w=0.5u l=18.9u              ; the two lower legs in parallel
+XCLU1 upbi  UPL  cap_cmim w=6.1u l=6.1u                ; ratio 0.65 with the switch gate at tt
+XCLU2 upi   UPLB cap_cmim w=6.1u l=6.1u
 
-* ---- dump follower ----
-* An nMOS follower from OUT and a pMOS clamp from VDD, with no quiescent current.
-* The dump sits between them. The clamp stops the dump at about VDD + |Vgs| when
-* DN is held, so the off up switch stays off.
-XMF1  VDDHV OUT DUMP GND   sg13_hv_nmos w=10u l=0.45u
-XMF2  GND   VDD DUMP VDDHV sg13_hv_pmos w=20u l=0.45u
-XCDU  DUMP  GND cap_cmim w=14u l=14u                       ; 0.3 pF
+* ---- dump amplifier ----
+* Two five-transistor followers, nMOS and pMOS input, hold the dump at OUT over
+* the window. With DN held the whole up current enters the dump, so the nMOS
+* side has 200 uA of tail to sink it at the top of the window.
+XMAT  TN    IB    GND   GND   sg13_hv_nmos w=100u l=2u ng=50   ; 200 uA, above icp at ff_cold
+XMA1  NA    OUT   TN    GND   sg13_hv_nmos w=16u  l=0.45u ng=4 ; small, its gate charge reaches OUT
+XMA2  DUMP  DUMP  TN    GND   sg13_hv_nmos w=16u  l=0.45u ng=4
+XMA3  NA    NA    VDDHV VDDHV sg13_hv_pmos w=60u  l=1u ng=12   ; 100 uA at 0.3 V overdrive
+XMA4  DUMP  NA    VDDHV VDDHV sg13_hv_pmos w=60u  l=1u ng=12
+XMBT  TP    VBC   VDDHV VDDHV sg13_hv_pmos w=10u  l=3u ng=2    ; 40 uA from the cascode bias
+XMB1  NB    OUT   TP    VDDHV sg13_hv_pmos w=16u  l=0.45u ng=4
+XMB2  DUMP  DUMP  TP    VDDHV sg13_hv_pmos w=16u  l=0.45u ng=4
+XMB3  NB    NB    GND   GND   sg13_hv_nmos w=4u   l=1u
+XMB4  DUMP  NB    GND   GND   sg13_hv_nmos w=4u   l=1u
+XMF1  VDDHV OUT   DUMP  GND   sg13_hv_nmos w=10u  l=0.45u ng=2 ; clamp, dump above OUT less one Vgs
+XMF2  GND   VDD   DUMP  VDDHV sg13_hv_pmos w=20u  l=0.45u ng=4 ; clamp, dump below VDD plus one |Vgs|
+XCDU  DUMP  GND   cap_cmim w=14u l=14u                         ; 0.3 pF for the pulse currents
+
+* ---- enable ----
+* EN low pulls VBP to VDDHV and X to ground, turns all four switches off and
+* ties SP to VDDHV and SN to ground. Without the ties, SP was lifted above
+* VDDHV and SN pulled below ground by the edges of VBP and X, and the off
+* switches leaked into OUT for several cycles.
+XIE1  ENB   EN    VDD   VDD   sg13_lv_pmos w=1u   l=0.13u
+XIE2  ENB   EN    GND   GND   sg13_lv_nmos w=0.5u l=0.13u
+XMEL  ENL   ENB   GND   GND   sg13_hv_nmos w=8u   l=0.45u ng=2 ; pulls ENL down within 0.3 ns
+XMEP  ENL   ENB   VDDHV VDDHV sg13_hv_pmos w=0.5u l=4u         ; weak, about 10 uA while EN is low
+XMOP  VBP   ENL   VDDHV VDDHV sg13_hv_pmos w=40u  l=0.45u ng=8 ; lifts the 4 pF of VBP within 1 ns
+XMON  X     ENB   GND   GND   sg13_hv_nmos w=20u  l=0.45u ng=4 ; empties the 2 pF of X within 1 ns
+XMOU1 UPL   ENL   VDDHV VDDHV sg13_hv_pmos w=4u   l=0.45u      ; up gates to the rail
+XMOU2 UPLB  ENL   VDDHV VDDHV sg13_hv_pmos w=4u   l=0.45u
+XMFU  NFU   EN    GND   GND   sg13_lv_nmos w=12u  l=0.13u ng=4 ; footer of the up buffers, 2x their pull-down
+XMOU3 upi   EN    VDD   VDD   sg13_lv_pmos w=1u   l=0.13u      ; holds the up buffers high
+XMOU4 upbi  EN    VDD   VDD   sg13_lv_pmos w=1u   l=0.13u
+XMHD  VDG   ENB   VDD   VDD   sg13_lv_pmos w=16u  l=0.13u ng=4 ; header of the down buffers, 2x their pull-up
+XMOD1 dni   ENB   GND   GND   sg13_lv_nmos w=1u   l=0.13u      ; holds the down gates low
+XMOD2 dnbi  ENB   GND   GND   sg13_lv_nmos w=1u   l=0.13u
+XMSN  SN    ENB   GND   GND   sg13_lv_nmos w=4u   l=0.13u      ; ties SN, X's edge dipped it to -0.4 V
+XMSP  SP    ENL   VDDHV VDDHV sg13_hv_pmos w=4u   l=0.45u      ; ties SP, VBP's edge lifted it to 2.7 V
 
 .ends pump

@@ -152,3 +152,102 @@ the detector bench at tt and ss_hot; at ff_cold the operating point failed). The
 was therefore backed out. The next attempt needs a shifter tail referenced to VDD, a
 cascode on the up source, the switch sources tied to their rails while EN is low, and
 input buffers no larger than the detector can drive.
+
+Third cut: divider level shifter, cascoded source, active off
+--------------------------------------------------------------
+
+Each up gate now sits on a divider of rhigh resistors from VDDHV, its own
+input buffer and ground, with a MIM capacitor from the same buffer. The
+capacitor ratio is set to the resistor ratio (0.65), so a step lands on the DC
+level and the levels are fractions of the rails (on 0.24 VDDHV, off 0.65 VDD
+above it) with no threshold in them. A cascode (MPC) keeps the 640 um source's
+drain off SP. The dump is held at OUT by two five-transistor followers, and EN
+low turns all four switches off, pulls VBP to VDDHV and X to ground, and ties
+SP to VDDHV and SN to ground. The figures below come from scratch runs of one
+pump with OUT on an ideal source, unless a run log is named.
+
+A cross-coupled (DCVS) shifter with lv pull-downs behind hv cascodes was tried
+first. It swings the up gates from rail to rail, and the rising side only
+follows the weak cross-coupled pMOS, so the up pair crossed about 300 ps late:
+a 300 ps UP pulse gave 18.7 fC against 33.8 fC at tt and a 90 ps one gave
+nothing. It was replaced by the divider.
+
+Input buffers too slow for 90 ps (open)
+---------------------------------------
+
+With the first inverter held at 1 um and 0.5 um for the detector, a 90 ps
+pulse with 30 ps edges does not survive the buffer into the down switch. The
+old two-stage buffer into a 15 um switch gave 0.5 fC of 10.2 fC at tt, and a
+four-stage chain no better. The buffers are now three stages at a fan-out of
+about 2.4 and the down switches 8 um. At ss_hot no chain tried passes a 90 ps
+pulse (0.05 fC), and at tt the pump delivers under half of it. 30 ps pulses
+deliver nothing at any corner. Only a larger first stage or a longer minimum
+pulse from the detector removes this.
+
+Cascode in triode
+-----------------
+
+With the on level at 0.34 VDDHV and the switches' n-wells at VDDHV, SP sat at
+1.86 V against 1.92 V on the cascode's source at tt, so the cascode did not
+isolate the source, and 300 ps UP pulses gave 44 ps too much charge. The on
+level was lowered to 0.24 VDDHV and VBC set by a 1/3 um diode, which leaves
+0.15 V or more across the cascode.
+
+Off up switch leaking at ss_hot
+-------------------------------
+
+With a swing of 0.55 VDD the off margin is the swing less the on switch's
+overdrive, and at ss_hot the off switch carried about 0.5 uA into OUT in idle
+(0.46 fC a cycle). The swing was raised to 0.65 VDD and the switches widened
+from 10 um to 16 um. At ff_cold with the 10 um switches the off dump switch
+still leaked 2% of the current during UP pulses, which read as 8 ps lost on a
+300 ps pulse.
+
+Coupling ratio against resistor ratio over corners (open)
+----------------------------------------------------------
+
+An up gate that steps past its DC level moves SP by about half the excess, and
+the SP charge (about 27 fF, from 1.24 fC for a 46 mV step at tt) goes into OUT at the start of the pulse and into
+the dump after it. The step and the DC level match only as well as the MIM
+against the gate capacitance, which differ by about 6% between ss_hot and
+ff_cold. At mid-window the 300 ps both-pulsed net charge was +11, +21.5 and
++2.4 ps (tt, ss_hot, ff_cold) with 6.9 um capacitors and -3.3, +4.9 and -8.8 ps
+with 6.0 um ones. A capacitor ratio that does not depend on the gate (the gate
+a small part of the node) or a faster DC path would remove it.
+
+Dump not held with DN held
+--------------------------
+
+With 80 uA tails in the dump followers, DN held at OUT above 1.6 V put the
+whole up current into the dump, which rose to 2.0 V. SP followed through the
+dump switch and the off up switch carried 15 uA into OUT, so the DC sweep read
+6.2% of mismatch at tt (runs/pump-20261221-0351.log). The nMOS follower's tail
+is now 200 uA, above the code-11 current at every corner. At code 31 it is not,
+and a held DN then still lifts the dump.
+
+SP and SN driven past the rails when EN falls
+---------------------------------------------
+
+When EN fell, the edge of X pulled SN to -0.42 V through the sink's overlap,
+and the edge of VBP lifted SPM and SP to 2.71 V. With the switches gated off,
+the off down switch still conducted from OUT into SN and the off up switches
+from SP into OUT, for 0.1 to 0.3 fC a cycle decaying over 5 ns. SN and SP are
+now tied to their rails while EN is low, as the redesign before this one
+advised.
+
+Residual charge after FAST falls (open)
+---------------------------------------
+
+After the ties, each off pump still passes 0.07 to 0.1 fC a cycle into OUT in
+the third cycle after EN falls, from the dump followers' input gates as their
+tail nodes settle after the disturbance. Cutting the input pair from 40 um to
+16 um cut it by 40%. Three pumps give about 0.2 fC against 0.1 fC.
+
+Down current slope at ss_hot
+----------------------------
+
+With 8 um down switches SN sits at 0.16 to 0.19 V at ss_hot, the 2 um sink was
+in triode, and the down current rose 2.4% over the window (1.53% of mismatch,
+runs/pump-20261221-0351.log). The sink and its replica were shortened to 1 um,
+which halves the sink's Vdsat, and the replica widened to 0.8% above a fifth to
+centre the remaining slope.
