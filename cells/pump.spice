@@ -67,8 +67,8 @@ XMDD  DUMP dnbi SN  GND   sg13_hv_nmos w=8u  l=0.45u ng=5
 * ---- sink and replica ----
 * The replica sink is a cascoded diode fed by the replica source, so KCL sets
 * its current to the up current.
-XMNO  SN  X    GND GND   sg13_hv_nmos w=160u   l=1u ng=40  ; 5x, short for 0.1 V of Vdsat at ss_hot
-XMNR  SNR X    GND GND   sg13_hv_nmos w=32.26u l=1u ng=8   ; 1x plus 0.8%, centres the down slope over OUT
+XMNO  SN  X    GND GND   sg13_hv_nmos w=320u   l=1u ng=80  ; 5x, saturated at SN = 0.16 V at ss_hot
+XMNR  SNR X    GND GND   sg13_hv_nmos w=64.42u l=1u ng=16  ; 1x plus 0.66%, centres the down slope over OUT
 XMNRS X   VDD  SNR GND   sg13_hv_nmos w=1.6u   l=0.45u     ; one fifth of MDO
 
 * ---- up level shifter ----
@@ -102,7 +102,7 @@ XMB2  DUMP  DUMP  TP    VDDHV sg13_hv_pmos w=16u  l=0.45u ng=4
 XMB3  NB    NB    GND   GND   sg13_hv_nmos w=4u   l=1u
 XMB4  DUMP  NB    GND   GND   sg13_hv_nmos w=4u   l=1u
 XMF1  VDDHV OUT   DUMP  GND   sg13_hv_nmos w=10u  l=0.45u ng=2 ; clamp, dump above OUT less one Vgs
-XMF2  GND   VDD   DUMP  VDDHV sg13_hv_pmos w=20u  l=0.45u ng=4 ; clamp, dump below VDD plus one |Vgs|
+XMF2  GND   VDD   DUMP  VDDHV sg13_hv_pmos w=60u  l=0.45u ng=12 ; clamp, dump below VDD plus one |Vth| with DN held
 XCDU  DUMP  GND   cap_cmim w=14u l=14u                         ; 0.3 pF for the pulse currents
 
 * ---- enable ----

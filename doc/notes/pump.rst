@@ -246,8 +246,13 @@ tail nodes settle after the disturbance. Cutting the input pair from 40 um to
 Down current slope at ss_hot
 ----------------------------
 
-With 8 um down switches SN sits at 0.16 to 0.19 V at ss_hot, the 2 um sink was
-in triode, and the down current rose 2.4% over the window (1.53% of mismatch,
-runs/pump-20261221-0351.log). The sink and its replica were shortened to 1 um,
-which halves the sink's Vdsat, and the replica widened to 0.8% above a fifth to
-centre the remaining slope.
+With 8 um down switches SN sits at 0.16 to 0.19 V at ss_hot, the 160/2 um sink
+was in triode, and the down current rose 2.4% over the window (1.53% of
+mismatch, runs/pump-20261221-0351.log). Shortening the sink to 1 um still left
+1.0% at ss_hot, and then ff_cold read 1.17%, because with DN held at the top of
+the window the dump rose 0.1 V above OUT and the off up switch leaked. A
+longer down switch (0.6 um) lowered SN to 0.12 V and made the slope worse. The
+sink is now 320/1 um, the gate area of the first one, with the replica 0.66%
+above a fifth, and the pMOS dump clamp is three times wider. A DC sweep of one
+pump then gives 0.59 to -0.79% at ss_hot, 0.68 to -0.29% at tt and 0.71 to
+-0.34% at ff_cold over each window.
