@@ -166,6 +166,31 @@ low turns all four switches off, pulls VBP to VDDHV and X to ground, and ties
 SP to VDDHV and SN to ground. The figures below come from scratch runs of one
 pump with OUT on an ideal source, unless a run log is named.
 
+The pump bench on this cell gave the figures below (runs/pump-20261221-0351.log,
+04:37 and 04:44 runs, schematic). Offsets are net charge over the pump current
+in ps at 1 GHz, positive into the filter. The pulse errors are the worst over
+the three window positions against the held DC currents.
+
+=========================================  =======  =========  =======
+Figure                                     tt       ss_hot     ff_cold
+=========================================  =======  =========  =======
+Mismatch, main pump (pct)                  0.68     0.88       0.71
+Static offset, worst (ps)                  -9.7     +15.0      -17.4
+Both at 300 ps, low end (ps)               +2.6     +15.0      -3.5
+Both at 300 ps, mid-window (ps)            -0.5     +7.8       -7.2
+Both at 300 ps, top end (ps)               -9.7     -2.8       -17.3
+Both at 90 ps steady, low end (ps)         -6.1     no charge  -1.8
+Both at 90 ps steady, mid-window (ps)      -6.5     no charge  -3.2
+Both at 90 ps steady, top end (ps)         -1.2     no charge  -3.7
+UP alone at 90 ps, error (ps)              -63      -90        -23
+UP alone at 300 ps, error (ps)             -37      -32        -40
+DN alone at 90 ps, error (ps)              -57      -91        -20
+DN alone at 300 ps, error (ps)             -21      -31        -15
+Fast pumps, third cycle after FAST (fC)    0.198    0.393      0.280
+Input charge per pump input (fF)           2.71     2.41       2.95
+Bench CPU (s)                              439      325        422
+=========================================  =======  =========  =======
+
 A cross-coupled (DCVS) shifter with lv pull-downs behind hv cascodes was tried
 first. It swings the up gates from rail to rail, and the rising side only
 follows the weak cross-coupled pMOS, so the up pair crossed about 300 ps late:
