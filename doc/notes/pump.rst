@@ -266,7 +266,11 @@ Residual charge after FAST falls (open)
 After the ties, each off pump still passes 0.07 to 0.1 fC a cycle into OUT in
 the third cycle after EN falls, from the dump followers' input gates as their
 tail nodes settle after the disturbance. Cutting the input pair from 40 um to
-16 um cut it by 40%. Three pumps give about 0.2 fC against 0.1 fC.
+16 um cut it by 40%. The three fast pumps give 0.198, 0.393 and 0.280 fC at
+tt, ss_hot and ff_cold against 0.1 fC (runs/pump-20261221-0351.log, 04:37 and
+04:44 runs). Switching the followers' tails off with EN was tried in a scratch
+run and made it worse (-1.1 fC in the third cycle at tt), because their nodes
+then collapse through the same gates.
 
 Down current slope at ss_hot
 ----------------------------
