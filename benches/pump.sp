@@ -367,7 +367,7 @@ foreach pos 0 5 10
 end
 
 * ---- static offset at the window ends ----
-* Both pulsed at 90 ps as at lock for ten cycles; the last four are measured,
+* Both pulsed at 90 ps as at lock for ten cycles. The last four are measured,
 * because the up shifter's coupled levels settle over several ns. Mid-window
 * comes from the spur run.
 foreach pos 0 10
@@ -414,7 +414,7 @@ end
 
 * ---- fast pumps dropped with pulses running ----
 * Both pulsed at 90 ps for three cycles, then UP 190 ps against DN 90 ps. FAST
-* falls at 7.5 ns; the fast pumps' charge from the third cycle after it is
+* falls at 7.5 ns, and the fast pumps' charge from the third cycle after it is
 * judged.
 if $bad = 0
   alterparam outic = $vmid
@@ -450,10 +450,10 @@ if $bad = 0
 end
 
 * ---- reference spur ----
-* Main pump alone, both pulsed at 90 ps as at lock, mid-window; the last 13 of
-* 25 cycles are measured. Benches share no
-* results, so the spur takes a fixed 165 MHz/V. The oscillator bench measures 159
-* to 217 MHz/V over the corners, which moves the spur by under 3 dB.
+* Main pump alone, both pulsed at 90 ps as at lock, mid-window, and the last 13
+* of 25 cycles are measured. Benches share no results, so the spur takes a fixed
+* 165 MHz/V. The oscillator bench measures 159 to 217 MHz/V over the corners,
+* which moves the spur by under 3 dB.
 if $bad = 0
   alterparam outic = $vmid
   reset
