@@ -163,8 +163,11 @@ level and the levels are fractions of the rails (on 0.24 VDDHV, off 0.65 VDD
 above it) with no threshold in them. A cascode (MPC) keeps the 640 um source's
 drain off SP. The dump is held at OUT by two five-transistor followers, and EN
 low turns all four switches off, pulls VBP to VDDHV and X to ground, and ties
-SP to VDDHV and SN to ground. The figures below come from scratch runs of one
-pump with OUT on an ideal source, unless a run log is named.
+SP to VDDHV and SN to ground. The pump bench no longer holds OUT through a
+switch. Its DC rows set OUT through a 1 ohm source that carries no current in
+any transient, and each transient starts from an operating point with OUT and
+NC1 at their initial conditions. The figures in the notes below come from
+scratch runs of one pump with OUT on an ideal source, unless a run log is named.
 
 The pump bench on this cell gave the figures below (runs/pump-20261221-0351.log,
 04:37 and 04:44 runs, schematic). Offsets are net charge over the pump current
