@@ -17,7 +17,7 @@ sys.path.insert(0, str(ROOT))
 
 from model import measure                             # noqa: E402
 from benches import oroquad_decks as decks             # noqa: E402
-from benches import lock_tt                            # noqa: E402
+from benches import core, cycles, lock_tt              # noqa: E402
 
 PRESET_ERROR = 50e-12            # feedback late at the reference's alignment, s; about
                                  # 40 ps at the detector, the mux paths taking 10 ps of it
@@ -27,6 +27,9 @@ IDLE_SLOTS = decks.IDLE_SLOTS    # the pump bias needs over 100 ns from bias_en
 PUMP_STEP = 100e-12              # phase error of the pump fit either side of zero, s
 BANDS = (6, 5, 7)                # tried in this order for the band nearest mid window
 NOMINAL_KVCO = 196e6             # Hz/V, for the clock run only
+CORE_KICK = 0.2e-9               # tank kick in the core's open-loop run, s
+CORE_SETTLE = 5e-9               # fb1 counted from here, s
+CORE_STOP = 11e-9                # s
 
 
 class BenchError(RuntimeError):
@@ -145,6 +148,38 @@ def pumps(run_dir, vlock, code, pool):
     return fit, sum(c for _, c in results)
 
 
+def core_lock_voltage(run_dir, vlock, kvco, band, code, vdd):
+    """The lock voltage in the whole transistor core, from a short run with the loop
+    open. The oscillator runs about 0.16% slower there than in its own fit at tt, with
+    about 12% more swing, so the ten cycles start from this voltage."""
+    levels = core.logic_levels("align", band, code)
+    lines = core.core_deck("core lock voltage", vlock, vdd, core.level_sources(levels, vdd))
+    lines += [*decks._kicks(CORE_KICK), ".control", "set num_threads=1",
+              "save v(x1.fb1)", f"tran {decks.STEP:.1e} {CORE_STOP:.4e} 0 {decks.STEP:.1e}",
+              "wrdata core_lock.txt v(x1.fb1)", ".endc", ".end", ""]
+    path = run_dir / "core_lock.sp"
+    path.write_text("\n".join(lines))
+    _, cpu = run(path)
+    waves = measure.read_wrdata(run_dir / "core_lock.txt", ["fb1"])
+    rising = measure.window(measure.edges(*waves["fb1"], vdd / 2), CORE_SETTLE, CORE_STOP)
+    if len(rising) < 4:
+        raise BenchError(f"core lock voltage: fb1 made {len(rising)} edges")
+    frequency = measure.frequency(rising) * decks.N_LOW_NOISE
+    shift = (decks.N_LOW_NOISE * decks.FREF - frequency) / kvco
+    if not abs(shift) < 0.2:
+        raise BenchError(f"core lock voltage: the core runs at {frequency / 1e9:.4f} GHz")
+    return vlock + shift, frequency, cpu
+
+
+def ten_cycles(run_dir, vlock, kvco, band, code, vdd):
+    core_vlock, frequency, cpu = core_lock_voltage(run_dir, vlock, kvco, band, code, vdd)
+    print(f"# core with the loop open at {vlock:.4f} V: {frequency / 1e9:.5f} GHz, so the "
+          f"ten cycles start at {core_vlock:.4f} V ({cpu:.0f} s of CPU)", flush=True)
+    cycles_dir = run_dir / "cycles"
+    cycles_dir.mkdir(exist_ok=True)
+    return cycles.run(cycles_dir, core_vlock, band, code, CYCLES_ERROR, vdd)
+
+
 # ---- Settling runs ----------------------------------------------------------------------
 
 def clock(run_dir):
@@ -194,8 +229,6 @@ def main():
         raise BenchError(f"{vvp} is missing; build the logic first (make rtl)")
     shutil.copy(vvp, run_dir / "oroquad_cosim.vvp")
 
-    from benches import cycles                         # noqa: E402
-
     with ThreadPoolExecutor(max_workers=3) as pool, ThreadPoolExecutor(max_workers=1) as side:
         # block fits at the corner
         clock_job = side.submit(clock, run_dir)
@@ -224,14 +257,11 @@ def main():
 
         # both settling runs and the ten cycles at once
         settle_jobs = settling(run_dir, fits, clock_job.result(), pool)
-        cycles_dir = run_dir / "cycles"
-        cycles_dir.mkdir(exist_ok=True)
-        cycles_job = pool.submit(cycles.run, cycles_dir, vlock, band, cp_code, CYCLES_ERROR,
-                                 vdd)
+        cycles_job = pool.submit(ten_cycles, run_dir, vlock, kvco, band, cp_code, vdd)
         cpu = {name: job.result()[1] for name, job in settle_jobs.items()}
         try:
             counted, cycles_fault = cycles_job.result(), None
-        except (measure.MeasureError, ValueError) as fault:
+        except (BenchError, core.SimulationError, measure.MeasureError, ValueError) as fault:
             counted, cycles_fault = None, fault
 
     # settling runs, with the model beside each
@@ -267,6 +297,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, measure.MeasureError, ValueError) as error:
+    except (BenchError, core.SimulationError, measure.MeasureError, ValueError) as error:
         print(f"loop: {error}", file=sys.stderr)
         sys.exit(1)

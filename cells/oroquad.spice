@@ -44,7 +44,7 @@ xnextn nextb_r next_r VDD GND sg13g2_inv_1                     ; smallest, light
 xselr selr selr_n nextb_r fast div4_rstb VDD GND sg13g2_dfrbp_1  ; smallest, about two periods of slack
 xenr enr enr_n nextb_r mux_en_r div4_rstb VDD GND sg13g2_dfrbp_1
 xenf enf enf_n nextb_r mux_en_f div4_rstb VDD GND sg13g2_dfrbp_1
-xselb selr_pump selr VDD GND sg13g2_buf_4                       ; 120 um of pump switch gates
+xselb selr_pump selr VDD GND sg13g2_buf_4                       ; 167 um of pump enable gates
 
 * ---- Mode muxes and detector -------------------------------------------------
 xmuxr ref1 ref4 next_r selr_n enr enr_n pfd_ref VDD GND modemux
