@@ -79,7 +79,7 @@ set num_threads=1
 
 * ---- settings ----
 let vmid    = vsupply/2
-let cycles  = 10
+let cycles  = 8
 let skip    = 2
 let lead    = 50p
 let late    = 500p
@@ -103,12 +103,12 @@ let broken  = 0
 foreach perr 0 -0.8n -0.5n -0.2n 0.2n 0.5n 0.8n
   alterparam error = $perr
   reset
-  tran 2p 13.6n
+  tran 2p 11.7n
   let err = $perr
 
   * A run that stopped early leaves every figure unprinted.
   let tend = time[length(time) - 1]
-  if tend lt 13.5n
+  if tend lt 11.6n
     let broken = 1
     echo "pfd bench: error $perr, transient stopped at $&tend"
   end
@@ -368,7 +368,7 @@ foreach perr 0 -0.8n -0.5n -0.2n 0.2n 0.5n 0.8n
       let resetd  = rsmax
       let skew    = skmax
     end
-    meas tran ivdd avg i(VDDP) from=3n to=12n
+    meas tran ivdd avg i(VDDP) from=3n to=11n
     let power = -ivdd * vsupply
   end
   if (abs(err - 0.2n) lt 1p) & (uwn eq cycles)

@@ -4,38 +4,44 @@ Phase-frequency detector design notes
 1. Design
 ---------
 
-The detector (cells/pfd.spice) is a tristate detector of two TSPC flip-flops
-with their data tied high. Each flip-flop has an arm node X, precharged while
-its clock is low, and an evaluated node Y, which falls on the clock's rising
-edge while X is high. Y is active low. Two inverters hang on each Y: a fast q
-(qr, qf) and a slow q (qrs, qfs), whose pull-down is weak.
+The detector (cells/pfd.spice) is a tristate detector of two pulse-set
+latches with a shared reset. Each side has an arm node X, a state node Y
+(active low) and a q inverter on Y. X is precharged while the own clock is
+low. On the rising edge a two-high set stack (clock and X) pulls Y low, q
+rises and discharges X, so the stack is open for one edge only. A minimum
+keeper on q holds Y until the reset.
 
-The reset loop has three stages. Once both flip-flops have fired, the fast q
-rises, X is discharged through a stack of the other side's slow q, the own
-fast q and the own clock, and the pMOS gated by X pulls Y up again. The UP,
-UPB, DN and DNB outputs are taken from Y through a splitter and a pass gate,
-each followed by one inverter, so the pulses leave the cell two stages after
-Y. Each pump buffers its own inputs, so the output inverters are 2.5/1.25 um.
+The reset node RSTB is a NAND of the two q nodes. Once both sides are set,
+RSTB pulls both Y nodes up through a 4 um pMOS, the q nodes fall and RSTB
+returns high. The reset loop is three stages (q, RSTB, Y). The NAND pull-down
+is built of two series pairs in opposite order, so UP and DN see the same
+stack and get equal overlaps.
 
-The node names qr, qf, yr, yf, xr and xf are those of the first cut, so the
-whole-loop decks can still start the detector cleared by initial conditions
-(qr and qf at 0, yr and yf at VDD). The slow q nodes qrs and qfs follow Y.
+The reset pMOS is stronger than the set stack on purpose. An edge that arrives
+while RSTB is still low holds Y high, its q stays low and its X stays armed, so
+the edge sets Y as soon as the reset ends. The X discharge is weak (0.5 um) so
+that a q which is still falling at the next edge does not disarm X first.
+
+UP is taken three stages from Y (0.8/0.4, 2/1 and 5/2.5 um) and UPB two
+(1/0.5 and 3/1.5 um), so UPB leads UP by about one stage. The first stages are
+small because every femtofarad on Y adds to the overlap. The cell has 54
+devices.
 
 2. Ports
 --------
 
-The cell keeps the ports of the first cut, listed in the table below.
+The cell keeps the ports of the earlier cuts, listed in the table below.
 
 ====== ========= ==================================================
 port   direction function
 ====== ========= ==================================================
 REF    in        reference, rising edge starts UP
 FB     in        feedback, rising edge starts DN
-CLR    in        high forces both flip-flops cleared and UP, DN low
+CLR    in        high forces both latches cleared and UP, DN low
 UP     out       pump up, active high
-UPB    out       complement of UP, same delay
+UPB    out       complement of UP
 DN     out       pump down, active high
-DNB    out       complement of DN, same delay
+DNB    out       complement of DN
 VDD    supply    1.2 V core supply
 GND    supply    ground
 ====== ========= ==================================================
@@ -43,39 +49,45 @@ GND    supply    ground
 3. Operation
 ------------
 
-3.1 Small errors
-~~~~~~~~~~~~~~~~
+3.1 Normal operation
+~~~~~~~~~~~~~~~~~~~~
 
-When both edges arrive within about half a period, both clocks are still
-high at the reset. Both X nodes are discharged through their stacks, both Y
-nodes are restored by the pMOS on X, and X stays low until the own clock
-falls, so a flip-flop reset in its high phase does not fire again. The other
-side's q sits at the top of each stack, so the flip-flop that fires first
-shares no charge from the stack onto its own X.
+The earlier edge sets its Y and raises its output. The later edge sets the
+other Y, and three stages later both Y nodes are high again, so both outputs
+overlap for the reset loop and then fall together. X stays discharged until
+its clock falls, so a side reset in its high phase does not set again.
 
-3.2 Large errors
-~~~~~~~~~~~~~~~~
+3.2 Errors near a whole period
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-When the earlier clock is already low at the later edge, the earlier X cannot
-be discharged (the stack's foot is off) and does not need to be, because
-nothing evaluates Y in the low phase. The earlier Y is pulled up instead by a
-pMOS on its own clock in series with either of two pMOS: one on the other Y,
-which acts one stage after the later edge, and one on the other X, which acts
-once the later flip-flop is disarmed and holds until that side's clock falls.
-A weak keeper on the splitter output finishes a restore that has started. The
-restore stops by itself when the own clock rises, so it never blocks an edge.
-
-The later flip-flop needs to know that the earlier one had fired until its
-own X is down, although the earlier one may already have been restored. This
-is why the other side's slow q is used in the stack. The own q in the stack is
-the fast one, because it must be low before the own next edge, or that edge
-disarms its own flip-flop.
+At 0.8 ns and 1025 MHz the earlier clock rises again 176 ps after the later
+one. If RSTB has not yet returned high, the set of that edge waits as in
+section 1, which shortens that output pulse by the wait.
 
 3.3 Clear
 ~~~~~~~~~
 
-CLR discharges each X through the stack's foot and pulls each Y up through a
-0.3 um pMOS. Both are static and minimum size.
+CLR discharges both X nodes, blocks their precharge and pulls both Y nodes up
+through 0.3 um pMOS gated by its complement. All of it is static, and the set
+stacks stay open while CLR is high. The bench releases CLR before the first
+clock edge, so clearing with the clocks running is not simulated.
+
+3.4 Cleared state
+~~~~~~~~~~~~~~~~~
+
+The whole-loop decks start the detector cleared by initial conditions. The
+node names and values of the cleared state are those of the earlier cuts, as
+listed in the table below. The latches are static, so the operating point
+keeps them.
+
+======== ===== ===================================
+node     value meaning
+======== ===== ===================================
+qr, qf   0     q of each latch, high when set
+yr, yf   VDD   state of each latch, low when set
+up, dn   0     outputs off
+upb, dnb VDD   complements
+======== ===== ===================================
 
 4. Testbench
 ------------
@@ -85,12 +97,18 @@ benches/pfd.sp drives REF and FB at 1025 MHz through 50 ohm and a kit buffer
 +-0.2, +-0.5 and +-0.8 ns. The outputs are loaded by four instances of the
 pump cell, biased from the bias cell at code 11 with OUT held at VDDHV/2 by a
 supply on the filter node, plus 5 fF of cparasitic each for the wire. The
-pumps' own supply is separate, so the power figure is the detector's.
+pumps' own supply is separate, so the power figure is the detector's. Each
+error runs 8 measured cycles after 2 skipped ones with a 2 ps step cap. A
+4 ps cap stopped both the tt and ss_hot runs at +-0.8 ns with a time step too
+small on the pump's supplies (runs/pfd-20261221-0435.log), so it was not kept.
 
 A transient that stops early leaves every figure unprinted, so the run fails.
-In each of the ten measured cycles, an UP or DN pulse that is missing, extra,
-started by the wrong input or of the wrong width (80 ps slack) counts as a
-lost edge. The figures printed are listed in the table below.
+In each measured cycle, an UP or DN pulse that is missing, extra, started by
+the wrong input or of the wrong width (80 ps slack) counts as a lost edge.
+Each pulse is looked for in a window of one period that starts 50 ps before
+the earlier input edge. At +-0.8 ns the later input's pulse must therefore
+rise within 126 ps of that input. The figures printed are listed in the table
+below.
 
 =============== =====================================================================
 figure          meaning
@@ -108,102 +126,105 @@ power_uw        detector supply power at zero error
 5. Results
 ----------
 
-The table lists the figures printed by the final bench runs of the present
-cell (runs/pfd-20261221-0053.log), on the schematic. The limits are a lost
+The table lists the figures of the final bench runs of the present cell
+(runs/pfd-20261221-0435.log, run 3), on the schematic. The limits are a lost
 edge count of 0, a reset loop of at most 350 ps, an overlap of 40 to 120 ps
 and a pulse height of at least 90%.
 
-=========== ========== ======== ========== ============= ============ =========== ========
-corner      lost_edges reset_ps overlap_ps pulse_min_pct pair_skew_ps up_width_ps power_uw
-=========== ========== ======== ========== ============= ============ =========== ========
-tt          40         241      96         81.1          38.5         324         319
-ss_hot      40         334      126        71.0          53.6         368         278
-ff_cold     0          178      71         82.9          26.8         289         366
-=========== ========== ======== ========== ============= ============ =========== ========
+=========== ========== ======== ========== ============= ====== ============ =========== ========
+corner      lost_edges reset_ps overlap_ps pulse_min_pct top_ps pair_skew_ps up_width_ps power_uw
+=========== ========== ======== ========== ============= ====== ============ =========== ========
+tt          16         241      81         95.1          32     34.0         300         356
+ss_hot      32         339      115        95.0          46     48.3         341         315
+ff_cold     0          178      60         96.3          26     24.4         273         407
+=========== ========== ======== ========== ============= ====== ============ =========== ========
 
-The lost edges at tt and ss_hot are the 20 cycles at each of +0.8 and -0.8 ns
-(section 6.5). The lowest peaks at zero error are 81% of VDD at tt, 77% at
-ss_hot and 83% at ff_cold. The lowest peak at ss_hot is the short lagging
-pulse at +-0.2 and +-0.8 ns (72% and 71%). top_ps was not printed at any
-corner, because no zero-error pulse reaches 90% of VDD. The reset loop is met
-at every corner, and the overlap at tt and ff_cold.
+The lost edges are the cycles at -0.8 and +0.8 ns (section 6.2). The reset
+loop, overlap and pulse height rows are met at every corner, with margins of
+only 11 ps (reset loop) and 5 ps (overlap) at ss_hot. The bench took 8.8, 8.8
+and 8.3 minutes of CPU at tt, ss_hot and ff_cold, against about 11 minutes of
+wall time a corner with 10 cycles an error (runs/pfd-20261221-0053.log).
 
 6. Design failures
 ------------------
 
-6.1 Slow Y node
-~~~~~~~~~~~~~~~
+6.1 Stage delay of the kit's lv inverter
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The first three-stage cut took the outputs from Y through a 0.75 um pass gate
-and 4/2 um inverters, and Y also drove its q inverter and the other side's
-low-phase restore. At ss_hot Y fell 85 ps after REF and the Y-level loop took
-170 ps, so the overlap was 138 ps (bench run at ss_hot). A lighter Y was then
-tried with a 1/0.5 um tap inverter and a three-stage output path. The loop
-stayed near 150 ps, and the output path took 180 ps from Y, so a 160 ps pulse
-on Y left UP at 0.22 V (scratch run at ss_hot). The outputs are again two
-stages from Y, with 2.5/1.25 um inverters.
+A 1/0.5 um inverter chain in a scratch deck gave 26 to 29 ps at a fan-out of
+1 and 41 to 45 ps at a fan-out of 4 at tt, 37 to 41 and 58 to 63 ps at ss_hot,
+and 19 to 21 and 29 to 32 ps at ff_cold. Self-loading dominates, so sizing
+buys little. Every reset loop tried here has three stages from the later Y
+falling to both Y nodes rising, which is about 120 ps at ss_hot before any
+load. The overlap limit of 120 ps at ss_hot is therefore met only with light
+Y nodes and an output path whose slower rising edge trims the pulse by about
+20 ps.
 
-6.2 Restore cut short at +-0.5 ns
+6.2 Edges lost at +-0.8 ns (open)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-At +-0.5 ns the earlier clock falls just before the later edge. The earlier Y
-was restored only while the later Y was low, and the later flip-flop reset
-itself within about 150 ps. At tt the earlier Y reached 0.55 V in that time and
-was left floating, so DN stayed high for the rest of the run (scratch run at
-tt). A second restore pMOS gated by the other side's X was added, which holds
-until the later clock falls, and the keeper was moved to the splitter output.
-The +-0.5 ns cases then passed at tt and ss_hot (bench runs).
+At -0.8 and +0.8 ns the present cell loses 8 edges each at tt and 16 each at
+ss_hot, and none at ff_cold (run 3). In scratch runs the lagging output rose
+about 150 ps (tt) and 220 ps (ss_hot) after its input, against the 126 ps the
+bench's window allows (section 4), so that pulse falls into the next cycle's
+window. At ff_cold the delay was about 115 ps. At ss_hot the leading side's
+set also waits for the reset to end (section 3.2). In a scratch run its UP
+was then 671 ps wide at +0.8 ns against about 915 ps, outside the 80 ps slack,
+which accounts for the second lost edge a cycle. With a 0.8 um nMOS in the q
+inverters the wait was shorter (853 ps in a scratch run, 16 edges lost at
+ss_hot in run 2), but the larger UPB stages of section 6.3 needed that load
+taken off Y.
 
-6.3 Race between the two sides at large errors
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Meeting the window needs at most two stages from Y to UP, and the flat top
+needs a fast Y. The two-stage output paths of the earlier cuts (section 7)
+left the pulses at 71 to 83% of VDD. A third stage was kept here because it
+meets the overlap, reset loop and pulse height rows at every corner.
 
-With one q per side, the earlier q fell soon after its low-phase restore, and
-the later X lost its discharge path before it was down. A slower q would keep
-the later stack on but leave the earlier q high at its next edge, which then
-disarms the earlier flip-flop. The q was split in two, a fast one in the own
-stack and a slow one in the other side's stack.
+6.3 UPB runt with a small first stage
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-6.4 Operating point with idle pumps
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With a 0.8/0.4 um first stage into a 5/2.5 um last stage, UPB dipped only to
+0.82 V at tt under the pumps (run 2, a rerun of its -0.8 ns case), and
+pair_skew_ps printed 1e12 because no UPB crossing was found. The stages were changed to 1/0.5 and 3/1.5 um, and the
+q inverter's nMOS was cut from 0.8 to 0.6 um to win back the load on Y.
 
-With the fast pumps disabled, their bias nodes float and the operating point
-of the bench was not found at ff_cold (gmin and source stepping failed). The
-bench enables all four pumps. The detector sees the same input buffers in
-either mode.
+6.4 Other cells tried in scratch decks
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-6.5 Edges lost at +-0.8 ns (open)
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Each was run at tt and ss_hot with the pump inputs modelled as inverters, and
+the results are listed in the table below. The low-phase clear pulled Y up
+through the other Y and the own clock, with one reset per side.
 
-At +-0.8 ns the earlier edge returns 176 ps after the later one. In that time
-the later Y must fall, the earlier Y must be restored through two series pMOS
-and the earlier fast q must fall. At tt the later Y fell 69 ps after its input
-and the restore took another 100 to 200 ps, so the earlier flip-flop was
-disarmed by its own next edge and the detector settled into the aliased state
-with a short pulse on the other output (scratch runs at tt and ss_hot). A
-stronger restore loads Y, which slows the reset loop and the outputs. The
-+-0.8 ns cases are not met at tt or ss_hot.
-
-6.6 Pulse height at the pump load
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-With 2.5/1.25 um output inverters into four pump input buffers, the zero-error
-pulses peak at 81% of VDD at tt and 77% at ss_hot (bench runs), so they have
-no flat top. Output inverters of 4/2 um raised the tt peak to 90% but loaded Y,
-so the overlap at ss_hot grew from 126 to 138 ps, the reset loop to 349 ps and
-the +-0.5 ns cases failed again at ss_hot (bench runs). The smaller stage is
-kept. A full-swing pulse needs either a faster Y or one more stage of gain
-that fits the 350 ps reset loop.
+====================== ==========================================================================================
+cell                   result
+====================== ==========================================================================================
+delay-line set pulse   pulse of 158 ps at ss_hot, overlap 167 to 206 ps once the set outweighed the reset, edges lost at +-0.8 ns
+RSTB in the set stack  RSTB drove four more gates, overlap 145 to 223 ps at ss_hot
+gated reset path       reset through two series pMOS (RSTB, then X or the clock), overlap 150 to 296 ps at tt and ss_hot
+nMOS on RSTB from Y    overlap 111 to 127 ps at ss_hot, edges lost at +-0.8 ns
+low-phase clear        Y restored 100 ps after the other Y fell, edges lost at tt, overlap 119 to 138 ps at ss_hot
+two-finger outputs     faster rising edges, overlap 130 ps at ss_hot
+====================== ==========================================================================================
 
 7. Earlier cuts
 ---------------
 
-The first cut discharged X through the same stack but took the outputs from q
-through a splitter, a pass gate and inverters sized for 25 to 85 fF of
-cparasitic, so its reset loop was five stages plus the output stage. Its bench
-figures with the 25 fF load were a reset loop of 313, 434 and 229 ps and an
-overlap of 99, 127 and 77 ps at tt, ss_hot and ff_cold, with edges lost past
-about 0.75 ns. NOR resets of the two Y nodes (107 ps from Y to the reset at
-tt), a NAND reset of the two q nodes (five stages, 245 ps at ss_hot) and
+The previous cut was a pair of TSPC flip-flops whose X was discharged through
+a stack of the other side's slow q, the own fast q and the own clock, with a
+low-phase restore of Y through two series pMOS and outputs two stages from Y
+(splitter or pass gate, then a 2.5/1.25 um inverter). Its bench figures were a
+reset loop of 241, 334 and 178 ps, an overlap of 96, 126 and 71 ps, peaks of
+81, 71 and 83% of VDD and 40, 40 and 0 lost edges at tt, ss_hot and ff_cold
+(runs/pfd-20261221-0053.log). Its Y carried about 20 um of gate and drain, so
+Y fell 69 ps after the clock at tt and the low-phase restore took 100 to 200 ps.
+Output inverters of 4/2 um raised the tt peak to 90% but the overlap at ss_hot
+to 138 ps. With the operating point of idle fast pumps not found at ff_cold,
+the bench enables all four pumps.
+
+The first cut took the outputs from q through a splitter, a pass gate and
+inverters sized for 25 to 85 fF, a reset loop of five stages plus the output
+stage. With a 25 fF load its reset loop was 313, 434 and 229 ps and its overlap
+99, 127 and 77 ps at tt, ss_hot and ff_cold, with edges lost past about
+0.75 ns. NOR resets of the two Y nodes, a NAND reset of the two q nodes and
 tapered output chains on Y were tried in scratch decks and did not meet the
-rows. The scratch runs of that work measured a fan-out-of-4 delay of 42 ps at
-tt, 60 ps at ss_hot and 30 ps at ff_cold for a 0.5/1 um lv inverter.
+rows.
