@@ -189,19 +189,23 @@ pending list.
        ff_cold pump figures came from a failed operating point, and the dump sits up to
        0.8 V above OUT.
      - settle, cycles_sign, model agreement and return excursion at ff_cold
-     - Open. A redesign with the dump held at OUT by followers still gave -3.4, +8.2 and
-       -39.4 ps of static offset at tt, ss_hot and ff_cold (runs/pump-20261221-0012.log)
-       and overloaded the detector, so it was not kept.
-     - pump bench pulsed cases of 30 to 300 ps at three OUT levels, static offset row
-       (pending)
+     - Partly fixed. The up gates now sit on resistor dividers from the rails, with coupling
+       capacitors at the same ratio, the up source is cascoded and the dump is held at OUT
+       by two followers. The static offset is -9.7, +15.0 and -17.4 ps at tt, ss_hot and
+       ff_cold, and 90 ps pulses still lose about 60 ps of their charge at tt
+       (runs/pump-20261221-0351.log). An earlier redesign that overloaded the detector was
+       not kept (runs/pump-20261221-0012.log).
+     - pump bench pulsed cases of 30 to 300 ps at three OUT levels and the static offset
+       row (pending); loop bench pump fit driven by the detector
    * - L-2
      - With EN low nothing pulls VBP to VDDHV or X to ground, so the three fast pumps fade
        over about 30 ns after the return, up to 1.45 fC a cycle.
      - return excursion, model agreement
-     - Open. In the redesign that was not kept, EN low pulled VBP to VDDHV and X to ground
-       within about 1 ns, but the down switch's source dipped to -0.33 V when EN fell, so
-       1.2 to 3.9 fC a cycle still flowed (runs/pump-20261221-0012.log).
-     - pump bench case that drops FAST with pulses running (pending)
+     - Partly fixed. EN low pulls VBP to VDDHV and X to ground, turns the switches off and
+       ties their sources to the rails. The fast pumps still pass 0.20, 0.39 and 0.28 fC a
+       cycle in the third cycle after FAST falls, while their dump followers settle
+       (runs/pump-20261221-0351.log).
+     - pump bench case that drops FAST with pulses running, fast-off row (pending)
    * - L-3
      - The retimed mode bits change in ref1's high phase. At ss_hot selr arrives 1.09 ns
        after the ref1 edge against a 0.976 ns period at 1025 MHz.
@@ -216,11 +220,11 @@ pending list.
        1025 MHz, and at ss_hot the zero-error pulses are triangles that peak at 0.97 V.
        The bench loads the outputs with wire capacitance, not with the pumps.
      - pfd rows; runt pulses into the pumps
-     - Partly fixed. The reset loop has three stages and the bench is loaded by the four
-       pumps: reset loop 241, 334 and 178 ps at tt, ss_hot and ff_cold. Edges at +-0.8 ns
-       are still lost at tt and ss_hot, the overlap is 126 ps at ss_hot, and the pulses
-       peak at 71 to 83% of VDD (runs/pfd-20261221-0053.log).
-     - pfd rows at every corner, pulse height as a row (pending except the reset loop)
+     - Partly fixed. Pulse-set latches share a NAND reset, a loop of three stages, and the
+       bench is loaded by the four pumps. Reset loop 241, 339 and 178 ps, overlap 81, 115
+       and 60 ps, pulse height 95, 95 and 96% of VDD at tt, ss_hot and ff_cold. Edges at
+       +-0.8 ns are still lost at tt and ss_hot (16 and 32; runs/pfd-20261221-0435.log).
+     - pfd rows at every corner, pulse height as a row (lost edges pending)
    * - L-5
      - With the bias cell's own current at ff_cold the tank peaks at 3.89 V and the pair's
        VCE at 2.74 V against vce_max of 1.6 V.
@@ -290,8 +294,8 @@ pending list.
      - The transient decks use KLU and start-up kicks. The stretch before the kick still
        cost about 17 s of CPU a simulated ns in make lock, and 53 s once the tank ran
        (runs/lock-20261221-001419.log). The whole transistor lock stays a recorded make
-       target, and the loop bench's two runs serve in CI (pending).
-     - make lock, recorded under runs/ with its CPU time; loop bench (pending)
+       target, and the loop bench's two runs serve in CI at every corner.
+     - make lock, recorded under runs/ with its CPU time; loop bench
    * - L-16
      - With VCTRL held by the switch, VC1 sat at 1.335 V, so the loop closed about 57 MHz
        off.
