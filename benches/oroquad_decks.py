@@ -32,6 +32,7 @@ ALIGN_LEAD = 19e-9               # alignment starts this long before the muxes o
                                  # ends before the divide-by-4 copies are released
 RELEASE_LEAD = 16e-9             # div4_rstb rises two clk_l cycles before the muxes open
 PRESET_TOLERANCE = 5e-3          # VCTRL and VC1 against the preset at loop close, V
+TANK_PERIOD = 125e-12            # s
 STEP = 5e-12                     # largest time step with the 8 GHz oscillator, s
 STEP_BEHAVIOURAL = 20e-12        # largest time step without it: 50 points a 1 GHz cycle, s
 
@@ -469,8 +470,11 @@ def _close_lines(vdd):
         "if t_fb_first < t_ref_first",
         "  let t_close = t_fb_first - 20e-12",
         "end",
-        "meas tran vctrl_close find v(VCTRL) at=$&t_close",
-        "meas tran vc1_close find v(x1.vc1) at=$&t_close",
+        # VCTRL carries about 20 mV of tank ripple, so both nodes are averaged over the
+        # tank cycle before the first edge
+        f"let t_from = t_close - {TANK_PERIOD:.3e}",
+        "meas tran vctrl_close avg v(VCTRL) from=$&t_from to=$&t_close",
+        "meas tran vc1_close avg v(x1.vc1) from=$&t_from to=$&t_close",
         "echo t_close_s = $&t_close",
         "echo vctrl_close_v = $&vctrl_close",
         "echo vc1_close_v = $&vc1_close",
