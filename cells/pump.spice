@@ -39,12 +39,11 @@ XMC1  VBP IB  NS1 GND sg13_hv_nmos w=2u  l=2u ng=2     ; 4 uA
 XMC2  VBP IB  NS2 GND sg13_hv_nmos w=4u  l=2u ng=4     ; 8 uA
 XMC3  VBP IB  NS3 GND sg13_hv_nmos w=8u  l=2u ng=8     ; 16 uA
 XMC4  VBP IB  NS4 GND sg13_hv_nmos w=16u l=2u ng=16    ; 32 uA
-XMS0  NS0 C0  NCS GND sg13_lv_nmos w=1u  l=0.13u ng=1  ; width follows the leg, same drop
-XMS1  NS1 C1  NCS GND sg13_lv_nmos w=2u  l=0.13u ng=2          ; as XMS0
-XMS2  NS2 C2  NCS GND sg13_lv_nmos w=4u  l=0.13u ng=4          ; as XMS0
-XMS3  NS3 C3  NCS GND sg13_lv_nmos w=8u  l=0.13u ng=8          ; as XMS0
-XMS4  NS4 C4  NCS GND sg13_lv_nmos w=16u l=0.13u ng=16         ; as XMS0
-XMEN  NCS EN  GND GND sg13_lv_nmos w=40u l=0.13u ng=20 ; shared, 2 mV at code 31
+XMS0  NS0 C0  GND GND sg13_lv_nmos w=1u  l=0.13u ng=1  ; width follows the leg, same drop
+XMS1  NS1 C1  GND GND sg13_lv_nmos w=2u  l=0.13u ng=2          ; as XMS0
+XMS2  NS2 C2  GND GND sg13_lv_nmos w=4u  l=0.13u ng=4          ; as XMS0
+XMS3  NS3 C3  GND GND sg13_lv_nmos w=8u  l=0.13u ng=8          ; as XMS0
+XMS4  NS4 C4  GND GND sg13_lv_nmos w=16u l=0.13u ng=16         ; as XMS0
 
 * ---- up source, cascode and replica ----
 * The cascode keeps the large drain of the source off SP, so only the small
@@ -106,15 +105,15 @@ XMF2  GND   VDD   DUMP  VDDHV sg13_hv_pmos w=60u  l=0.45u ng=12 ; clamp, dump be
 XCDU  DUMP  GND   cap_cmim w=14u l=14u                         ; 0.3 pF for the pulse currents
 
 * ---- enable ----
-* EN low pulls VBP to VDDHV and X to ground, turns all four switches off and
-* ties SP to VDDHV and SN to ground. Without the ties, SP was lifted above
-* VDDHV and SN pulled below ground by the edges of VBP and X, and the off
-* switches leaked into OUT for several cycles.
-XIE1  ENB   EN    VDD   VDD   sg13_lv_pmos w=1u   l=0.13u      ; local inverse of EN
-XIE2  ENB   EN    GND   GND   sg13_lv_nmos w=0.5u l=0.13u      ; half the pMOS
-XMEL  ENL   ENB   GND   GND   sg13_hv_nmos w=8u   l=0.45u ng=2 ; pulls ENL down within 0.3 ns
+* EN low turns all four switches off and ties SP to VDDHV and SN to ground, so
+* the source and sink carry nothing while VBP, X's replica and the code legs
+* stay biased. Cutting the code legs or lifting VBP instead moved IB and VBC,
+* and the dump followers fed from them settled into OUT for several ns. ENL
+* must fall before SP is tied, or the up switch opens as SP rises past UPL.
+XIE1  ENB   EN    VDD   VDD   sg13_lv_pmos w=4u   l=0.13u ng=2 ; local inverse of EN
+XIE2  ENB   EN    GND   GND   sg13_lv_nmos w=2u   l=0.13u      ; half the pMOS
+XMEL  ENL   ENB   GND   GND   sg13_hv_nmos w=32u  l=0.45u ng=8 ; ENL down before SP is tied, see below
 XMEP  ENL   ENB   VDDHV VDDHV sg13_hv_pmos w=0.5u l=4u         ; weak, about 10 uA while EN is low
-XMOP  VBP   ENL   VDDHV VDDHV sg13_hv_pmos w=40u  l=0.45u ng=8 ; lifts the 4 pF of VBP within 1 ns
 XMON  X     ENB   GND   GND   sg13_hv_nmos w=20u  l=0.45u ng=4 ; empties the 2 pF of X within 1 ns
 XMOU1 UPL   ENL   VDDHV VDDHV sg13_hv_pmos w=4u   l=0.45u      ; up gates to the rail
 XMOU2 UPLB  ENL   VDDHV VDDHV sg13_hv_pmos w=4u   l=0.45u      ; as MOU1
