@@ -112,7 +112,7 @@ XCDU  DUMP  GND   cap_cmim w=14u l=14u                         ; 0.3 pF for the 
 * must fall before SP is tied, or the up switch opens as SP rises past UPL.
 XIE1  ENB   EN    VDD   VDD   sg13_lv_pmos w=4u   l=0.13u ng=2 ; local inverse of EN
 XIE2  ENB   EN    GND   GND   sg13_lv_nmos w=2u   l=0.13u      ; half the pMOS
-XMEL  ENL   ENB   GND   GND   sg13_hv_nmos w=32u  l=0.45u ng=8 ; ENL down before SP is tied, see below
+XMEL  ENL   ENB   GND   GND   sg13_hv_nmos w=32u  l=0.45u ng=8 ; ENL low before SP is tied
 XMEP  ENL   ENB   VDDHV VDDHV sg13_hv_pmos w=0.5u l=4u         ; weak, about 10 uA while EN is low
 XMON  X     ENB   GND   GND   sg13_hv_nmos w=20u  l=0.45u ng=4 ; empties the 2 pF of X within 1 ns
 XMOU1 UPL   ENL   VDDHV VDDHV sg13_hv_pmos w=4u   l=0.45u      ; up gates to the rail
@@ -124,6 +124,6 @@ XMHD  VDG   ENB   VDD   VDD   sg13_lv_pmos w=16u  l=0.13u ng=4 ; header of the d
 XMOD1 dni   ENB   GND   GND   sg13_lv_nmos w=1u   l=0.13u      ; holds the down gates low
 XMOD2 dnbi  ENB   GND   GND   sg13_lv_nmos w=1u   l=0.13u      ; as MOD1
 XMSN  SN    ENB   GND   GND   sg13_lv_nmos w=4u   l=0.13u      ; ties SN, X's edge dipped it to -0.4 V
-XMSP  SP    ENL   VDDHV VDDHV sg13_hv_pmos w=4u   l=0.45u      ; ties SP, VBP's edge lifted it to 2.7 V
+XMSP  SP    ENL   VDDHV VDDHV sg13_hv_pmos w=4u   l=0.45u      ; ties SP, the up source then carries nothing
 
 .ends pump
