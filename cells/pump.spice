@@ -105,11 +105,11 @@ XMF2  GND   VDD   DUMP  VDDHV sg13_hv_pmos w=60u  l=0.45u ng=12 ; clamp, dump be
 XCDU  DUMP  GND   cap_cmim w=14u l=14u                         ; 0.3 pF for the pulse currents
 
 * ---- enable ----
-* EN low turns all four switches off and ties SP to VDDHV and SN to ground, so
-* the source and sink carry nothing while VBP, X's replica and the code legs
-* stay biased. Cutting the code legs or lifting VBP instead moved IB and VBC,
-* and the dump followers fed from them settled into OUT for several ns. ENL
-* must fall before SP is tied, or the up switch opens as SP rises past UPL.
+* EN low turns all four switches off, pulls X to ground and ties SP to VDDHV
+* and SN to ground, so the source and sink carry nothing while VBP and the code
+* legs stay biased. Cutting the legs or lifting VBP instead moved IB, and the
+* dump followers fed from it settled into OUT for several ns. ENL must fall
+* before SP is tied, or the up switch opens as SP rises past UPL.
 XIE1  ENB   EN    VDD   VDD   sg13_lv_pmos w=4u   l=0.13u ng=2 ; local inverse of EN
 XIE2  ENB   EN    GND   GND   sg13_lv_nmos w=2u   l=0.13u      ; half the pMOS
 XMEL  ENL   ENB   GND   GND   sg13_hv_nmos w=32u  l=0.45u ng=8 ; ENL low before SP is tied

@@ -288,3 +288,74 @@ sink is now 320/1 um, the gate area of the first one, with the replica 0.66%
 above a fifth, and the pMOS dump clamp is three times wider. A DC sweep of one
 pump then gives 0.59 to -0.79% at ss_hot, 0.68 to -0.29% at tt and 0.71 to
 -0.34% at ff_cold over each window.
+
+Enable by the switch ties alone
+-------------------------------
+
+EN low now only turns the four switches off and ties SP to VDDHV and SN to
+ground. With SP at the rail the up source has no drain voltage and carries
+nothing, so VBP is no longer lifted and the code legs stay on. The shared
+code-leg switch and the VBP pull-up were removed, which leaves 88 devices and
+takes about 35 um of gate off EN. In scratch runs of one pump with OUT on a source,
+cutting the legs moved IB by 10 mV, and IB then settled over about 5 ns,
+which moved the dump followers' tails. The ENL pull-down was
+widened from 8 um to 32 um and its inverter fourfold, because ENL fell 0.8 ns
+after EN and SP was tied before the up gates reached the rail. The open up
+switch then passed 15 fC into OUT at tt, and at ss_hot the tail of it reached
+the third cycle.
+
+The pump bench gave the figures below for the fast pumps (runs/pump-20261221-0542.log,
+schematic), against the cell before this change (runs/pump-20261221-0351.log). Every row that was met is
+still met, and the static offset did not move (-9.75, +14.99 and -17.42 ps).
+
+=========================================  =======  =========  =======
+Worst cycle, third to seventh (fC)         tt       ss_hot     ff_cold
+=========================================  =======  =========  =======
+Legs cut and VBP lifted on EN              0.198    0.393      0.280
+Switch ties alone                          0.235    0.229      0.017
+=========================================  =======  =========  =======
+
+Two other changes were tried in the same scratch runs and dropped. A VBC diode
+four times wider with four times the current raised the third-cycle charge
+(0.120 against 0.108 fC a pump at tt with the legs cut). Keeping the legs on
+with the old ENL pull-down left 6.7 fC (tt) and 7.3 fC (ss_hot) in the cycle
+after EN fell.
+
+Residual charge after FAST falls, third attempt (open)
+------------------------------------------------------
+
+With OUT on an ideal source the new cell leaves about 0.01 fC a pump in the
+third cycle at tt, but a copy of the bench's turn-off case, with the filter and
+the main pump running, reproduces the bench's 0.235 fC. In that copy VBP moves
+by 28 mV and VBC by 0.1 V when SP is tied, because the source and the cascode
+drop into triode, and both recover over more than 10 ns through their diodes.
+The dump goes from 16 mV below OUT to 7 mV above it, and the pMOS follower's
+tail drifts with VBC. A 0.6 pF MIM from VBC to VDDHV in the same copy raised
+the figure at tt to 0.269 fC, so decoupling VBC does not help. The path into
+OUT in the third cycle at tt and ss_hot was not found. From the fourth cycle
+on, the three pumps take a steady 0.07 fC a cycle at tt while OUT rises by
+0.9 mV a ns. This is consistent with about 25 fF a pump on OUT, which would set
+a floor close to the 0.1 fC bar, but it was not separated in a run.
+
+Static offset, third attempt (open)
+-----------------------------------
+
+In a scratch run of one pump with OUT on a source at tt, a 300 ps UP pulse
+alone delivers 31.0 fC at 1.88 V and 32.9 fC at 0.62 V against 33.9 fC from
+the DC current, while DN alone delivers 33.0 and 32.4 fC. The spread over the
+window therefore comes from the up side, which loses charge where OUT nears
+SP (about 1.9 V at tt) and the up switch leaves saturation. Moving VBC trades
+one window end against the other and does not close the spread. The net
+charge with both pulsed at 300 ps in those runs is given below.
+
+=====================================  ==============  ==============
+VBC diode                              1.88 V (ps)     0.62 V (ps)
+=====================================  ==============  ==============
+1 um / 3 um (cell)                     -10.4           +4.2
+2 um / 3 um (VBC higher)               -4.1            +7.5
+1 um / 6 um (VBC lower)                -16.0           -1.7
+=====================================  ==============  ==============
+
+The corner shift (+15.0 ps at the low end at ss_hot, -17.3 ps at the top end at
+ff_cold) also remains. The up side's loss at the top of the window must be
+removed before the coupling ratio is trimmed over corners.
