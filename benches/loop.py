@@ -25,7 +25,7 @@ CYCLES_ERROR = 0.2e-9            # preset of the ten-cycle run, s
 RUN_AFTER_CLOSE = 0.2e-6         # s
 IDLE_SLOTS = decks.IDLE_SLOTS    # the pump bias needs over 100 ns from bias_en
 PUMP_STEP = 100e-12              # phase error of the pump fit either side of zero, s
-BANDS = (6, 5, 7)                # tried in this order for the band nearest mid window
+PROBE_BANDS = (2, 6, 10)         # probed at mid window to pick the band
 NOMINAL_KVCO = 196e6             # Hz/V, for the clock run only
 CORE_KICK = 0.2e-9               # tank kick in the core's open-loop run, s
 CORE_SETTLE = 5e-9               # fb1 counted from here, s
@@ -54,32 +54,51 @@ def values(text, names, where):
 
 # ---- Oscillator ----------------------------------------------------------------------
 
+def tank_frequency(run_dir, band, volts):
+    waves = measure.read_wrdata(run_dir / f"osc_b{band}_{volts:.3f}_0.txt", ["tank"])
+    rising = measure.edges(*waves["tank"], 0.0)
+    return measure.frequency(rising[rising > decks.OSC_FIT_SETTLE])
+
+
+def tank_runs(run_dir, points, pool):
+    """One run a (band, voltage) point, all at once. Returns the CPU seconds."""
+    paths = []
+    for band, volts in points:
+        path = run_dir / f"osc_b{band}_{volts:.3f}.sp"
+        path.write_text(decks.oscillator_fit(band, [volts], name=f"osc_b{band}_{volts:.3f}"))
+        paths.append(path)
+    return sum(cpu for _, cpu in pool.map(run, paths))
+
+
 def oscillator(run_dir, pool):
-    """Frequency against VCTRL in the band nearest the middle of the window, each
-    voltage a run of its own."""
-    for band in BANDS:
-        paths = []
-        for index, volts in enumerate(decks.OSC_FIT_VOLTAGES):
-            path = run_dir / f"osc_b{band}_{index}.sp"
-            path.write_text(decks.oscillator_fit(band, [volts], name=f"osc_b{band}_v{index}"))
-            paths.append(path)
-        cpu = sum(c for _, c in pool.map(run, paths))
-        frequencies = []
-        for index in range(len(paths)):
-            waves = measure.read_wrdata(run_dir / f"osc_b{band}_v{index}_0.txt", ["tank"])
-            rising = measure.edges(*waves["tank"], 0.0)
-            frequencies.append(measure.frequency(rising[rising > decks.OSC_FIT_SETTLE]))
+    """Frequency against VCTRL in the band nearest 8 GHz at the middle of the window.
+    Three bands are probed at mid window first, and the band is picked from them."""
+    target = decks.N_LOW_NOISE * decks.FREF
+    cpu = tank_runs(run_dir, [(band, decks.VCTRL_MID) for band in PROBE_BANDS], pool)
+    probes = [tank_frequency(run_dir, band, decks.VCTRL_MID) for band in PROBE_BANDS]
+    print("# bands " + ", ".join(f"{b}: {f / 1e9:.4f}" for b, f in zip(PROBE_BANDS, probes))
+          + f" GHz at {decks.VCTRL_MID} V", flush=True)
+    slope, offset = np.polyfit(PROBE_BANDS, probes, 1)
+    if not slope < 0:
+        raise BenchError("the probed bands do not fall in frequency with the band code")
+    nearest = int(np.clip(round((target - offset) / slope), 0, 15))
+    for band in (nearest, nearest - 1, nearest + 1):
+        if not 0 <= band <= 15:
+            continue
+        cpu += tank_runs(run_dir, [(band, v) for v in decks.OSC_FIT_VOLTAGES
+                                   if not (band in PROBE_BANDS and v == decks.VCTRL_MID)],
+                         pool)
+        frequencies = [tank_frequency(run_dir, band, v) for v in decks.OSC_FIT_VOLTAGES]
         coefficients = np.polyfit(decks.OSC_FIT_VOLTAGES, frequencies, 2)
-        target = decks.N_LOW_NOISE * decks.FREF
         roots = [r.real for r in np.roots(coefficients - np.array([0, 0, target]))
                  if abs(r.imag) < 1e-9 and decks.VCTRL_LOW <= r.real <= decks.VCTRL_HIGH]
         print(f"# band {band}: {', '.join(f'{f / 1e9:.4f}' for f in frequencies)} GHz at "
-              f"{', '.join(str(v) for v in decks.OSC_FIT_VOLTAGES)} V ({cpu:.0f} s of CPU)")
+              f"{', '.join(str(v) for v in decks.OSC_FIT_VOLTAGES)} V", flush=True)
         if roots:
             vlock = min(roots, key=lambda r: abs(r - decks.VCTRL_MID))
             kvco = float(np.polyval(np.polyder(coefficients), vlock))
             return band, float(vlock), kvco, float(coefficients[0]), cpu
-    raise BenchError(f"no band of {BANDS} reaches 8 GHz inside the control window")
+    raise BenchError(f"no band near {nearest} reaches 8 GHz inside the control window")
 
 
 def behavioural(run_dir, vlock, kvco):
@@ -233,6 +252,7 @@ def main():
         # block fits at the corner
         clock_job = side.submit(clock, run_dir)
         band, vlock, kvco, curve, osc_cpu = oscillator(run_dir, pool)
+        print(f"# oscillator fits: {osc_cpu:.0f} s of CPU")
         beh_freqs, beh_cpu = behavioural(run_dir, vlock, kvco)
         held = lock_tt.fit_pumps(run_dir, vlock)
         unit = held["up_main"] / decks.CP_CODE
