@@ -301,3 +301,24 @@ which the drift cancels (10.4 MHz at 196 MHz/V above the fitted voltage, less th
 Section 9), the error falls. The sign judgement therefore holds only when the run starts
 within about 0.05% of 8 GHz, and the loop bench must give the run a lock voltage found on
 the core, not on the oscillator fit deck.
+
+14 Loop bench at the three corners
+----------------------------------
+
+The loop bench fits the blocks at its corner and then runs both settling runs and the ten
+transistor cycles at once, on three cores. It first probes bands 2, 6 and 10 at mid
+window and picks the band nearest 8 GHz from them, because band 6, which suits tt, stays
+between 7.64 and 7.73 GHz at ss_hot, and bands 5 and 7 also miss 8 GHz there
+(runs/precheck-20261221-0611.log).
+
+At ff_cold the oscillator fit stops with 'timestep too small' in an HBT of the quadrature
+divider 0.58 to 0.9 ns after the tank starts, under gear and under trap, with the tank
+started by initial conditions or by a current kick. The iq bench, which drives the divider
+from a fixed 0.6 V source, runs at ff_cold. The tank's swing at ff_cold is the one that the
+first landing's review found past the devices' ratings (L-5, L-7), so the divider sees a
+drive that no block bench applies. The loop rows therefore fail at ff_cold, and stay on the
+pending list with this reason.
+
+The ten cycles start from the lock voltage found in the core itself. With the loop open
+at the oscillator fit's lock voltage, the oscillator ran at 7.98959 GHz (eight times fb1),
+0.13% slow, so the ten cycles start about 53 mV higher.

@@ -34,11 +34,12 @@ ff_cold, from these runs:
 
 - the oscillator, quadrature divider, filter, halvers and clock rows from
   runs/blocks-20261220-1753.log, whose cells have not changed since;
-- the pump rows from the same log and runs/pump-ff_cold-20261220-1812.log;
+- the pump rows from runs/pump-20261221-0542.log (the pump's third design, on the bench
+  with pulsed cases);
 - the mode mux rows from runs/modemux-20261221-0007.log;
-- the detector rows from runs/pfd-20261221-0053.log;
-- the power row from runs/ci-20261221-0141.log, the clean-clone CI run, which lists the
-  worst figure of every row that it ran.
+- the detector rows from runs/pfd-20261221-0435.log (the detector with pulse-set latches);
+- the power row from runs/power-20261221-0405.log (the top level without its logic, in
+  low-noise mode with the loop open).
 
 The table lists every row with a figure.
 
@@ -51,18 +52,20 @@ The table lists every row with a figure.
 | I/Q error, mean +- 3 sigma of 30 samples | within +-3 deg | -2.00..2.23 / -2.01..2.28 / -1.97..2.19 deg | yes |
 | output swing, each of I and Q into 50 fF | at least 600 mVpp | 850 / 843 / 824 mV | yes |
 | quadrature divider top input frequency | at least 10 GHz | 16 / 14 / 16 GHz (highest step tried: 16) | yes |
-| total power, low-noise mode, tt | at most 50 mW | 26.2 mW (12.6 from VDD, 13.6 from VDDHV), loop open before the muxes open | yes |
-| pump UP/DN mismatch over the window | at most 1% | 0.61 / 0.70 / 0.65% | yes |
+| total power, low-noise mode, tt | at most 50 mW | 31.4 mW (12.5 from VDD, 18.9 from VDDHV), loop open | yes |
+| pump UP/DN mismatch over the window | at most 1% | 0.68 / 0.89 / 0.71% | yes |
 | difference of the two pumps' mismatch (no mismatch sampling) | at most 0.3% | under 0.001% | yes |
-| pump current times filter R, -40 to 125 C | at most 15% | 4.1 / 3.3 / 5.5% | yes |
-| reference spur (stretch), with the plan's 165 MHz/V | at most -45 dBc | -88 / -107 / -73 dBc | yes |
+| pump current times filter R, -40 to 125 C | at most 15% | 4.1 / 1.8 / 5.2% | yes |
+| reference spur (stretch), with the plan's 165 MHz/V | at most -45 dBc | -102 / -118 / -99 dBc | yes |
+| pump static offset, both pulsed, three OUT levels | within +-3 ps | -9.8 / +15.0 / -17.4 ps | no |
+| fast pumps' charge from the third cycle after FAST falls | at most 0.1 fC | 0.235 / 0.229 / 0.017 fC | no |
 | filter preset tap error | at most 5 mV | 0.9 / 1.8 / 1.1 mV | yes |
 | filter preset hold resistance | at most 100 ohm | 4.8 / 7.1 / 3.7 ohm | yes |
 | filter leakage at the window ends | at most 10 nA | 0.0003 / 0.47 / 0.0013 nA | yes |
-| detector lost edges to +-0.8 ns at 1025 MHz | 0 | 40 / 40 / 0 | no |
-| detector reset loop | at most 350 ps | 241 / 334 / 178 ps | yes |
-| detector UP and DN overlap | 40 to 120 ps | 96 / 126 / 71 ps | no |
-| detector pulse height into the four pumps | at least 90% of VDD | 81 / 71 / 83% | no |
+| detector lost edges to +-0.8 ns at 1025 MHz | 0 | 16 / 32 / 0 | no |
+| detector reset loop | at most 350 ps | 241 / 339 / 178 ps | yes |
+| detector UP and DN overlap | 40 to 120 ps | 81 / 115 / 60 ps | yes |
+| detector pulse height into the four pumps | at least 90% of VDD | 95 / 95 / 96% | yes |
 | mode mux runts and wrong edges | 0 | 0 / 0 / 0 | yes |
 | mode mux changes on different edges | 0 | 0 / 0 / 0 | yes |
 | mode mux skew change, 3 sigma of 30 samples at tt | within +-2 ps | -0.44..+0.44 ps | yes |
@@ -72,25 +75,20 @@ The table lists every row with a figure.
 | reference receiver duty | 45 to 55% | 49.9 to 50.2% | yes |
 | TSPC divider count errors | 0 | 0 / 0 / 0 | yes |
 
-The whole transistor loop was run at tt by `make lock` (runs/lock-20261221-001419.log), on
-the cells as they were before the detector and mode mux changes above. The loop started
-from the operating point of the reset state with the filter at its preset, and the
-reference alignment worked in both ways. Once the tank ran, each way took 53 s of CPU for
-each simulated nanosecond, so the run was stopped after 75 CPU minutes a way at 155 of its
-318 ns, and it produced no figure. The three lock rows stand in `signoff/pending` with that
-reason, and the lock transient plot waits for a finished run.
+The loop bench runs in CI at every corner: block fits at the corner, both settling runs on
+the behavioural oscillator and dividers with every other block as transistors and the
+logic, and ten reference cycles on the transistor core started in lock. Its rows are on the
+pending list. At ff_cold its oscillator fit stops on the quadrature divider, and at tt the
+last settling runs held 11.7 and 11.4 ps against 10 ps (runs/loop-20261221-0345.log, on
+the earlier pump and detector).
 
-The loop was first closed with the behavioural oscillator and dividers in place of the
-oscillator chain (`make settle`, runs/settle-20261221-000139.log). The filter nodes were
-within 0.06 mV of the preset at loop close and the fallback gained or lost no cycle. It did
-not settle within 10 ps, because the behavioural oscillator runs about 0.15% slow under the
-simulator's integration at its 20 ps step, which acts as a 12 MHz step at loop close. In
-the switched way the feedback divide-by-4 started one 1 GHz period ahead of the reference
-copy, so fast mode began 931 ps off, and its 104 ns did not settle that.
+The whole transistor loop at tt (`make lock`) was started on the decks that align the
+reference before the divide-by-4 copies are released, on the cells before this landing's
+pump and detector; its record is runs/lock-20261221-032511.log.
 
 The loop bandwidth, phase margin, lock time, return excursion and jitter rows are the
-model's, and the model bench, the loop bench, the logic bench and the logic's flow are not
-built yet, so those rows stand in `signoff/pending` with the rest of what is not met.
+model's, and the model bench, the logic bench and the logic's flow are not built yet, so
+those rows stand in `signoff/pending` with the rest of what is not met.
 
 ## 3 Getting started
 
@@ -111,8 +109,9 @@ make lock
 make test
 ```
 
-`make settle` closes the loop at tt on the behavioural oscillator and dividers, `make
-lock-full` runs the long transistor lock from a band-search residual, `make plots` redraws
+`make settle` runs the loop bench at tt (block fits, both settling runs on the behavioural
+oscillator and dividers, and the ten transistor cycles), `make lock-full` runs the long
+transistor lock from a band-search residual, `make plots` redraws
 the figures in `doc/img/`, and every long run leaves its log under `runs/`.
 
 ## 4 Layout of the repository
