@@ -38,7 +38,7 @@ pending:
 # Each long run leaves its log under runs/, whatever its outcome.
 lock: setup rtl
 	mkdir -p runs
-	$(PYTHON) benches/run_lock.py 2>&1 | tee runs/lock-$(STAMP).log
+	$(PYTHON) benches/run_bench.py lock_tt 2>&1 | tee runs/lock-$(STAMP).log
 
 settle: setup rtl
 	mkdir -p runs

@@ -4,7 +4,6 @@
 # ------------------------------------------------------------------------------
 import os
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
@@ -282,23 +281,17 @@ def run(run_dir, vlock, band, cp_code, error, vdd):
 
 
 # ---- Alone at tt --------------------------------------------------------------------
+# benches/run_bench.py cycles sets up the run folder as signoff would.
 
 def main():
-    from benches.lock_full import cells, header, spiceinit
-
-    run_dir = ROOT / "build" / "cycles" / time.strftime("%Y%m%d-%H%M%S", time.gmtime())
-    run_dir.mkdir(parents=True)
-    (run_dir / "header.spice").write_text(header() + "\n")
-    (run_dir / "cells.spice").write_text(cells() + "\n")
-    spiceinit(run_dir)
-    os.environ["SPICE_USERINIT_DIR"] = str(run_dir)
-    os.environ.setdefault("SIGNOFF_VDD", "1.2")
-    decks.configure(header(), cells(), ROOT)
+    run_dir = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    decks.configure(Path(os.environ["SIGNOFF_HEADER"]).read_text(),
+                    Path(os.environ["SIGNOFF_NETLIST"]).read_text(), ROOT)
 
     vlock, cp_code = 1.0427, 9   # lock voltage and trimmed code of band 6, lock_tt fit at tt
-    print(f"# cycles at tt in {run_dir.relative_to(ROOT)}", flush=True)
     try:
-        result, fault = run(run_dir, vlock, decks.BAND, cp_code, PRESET_ERROR, 1.2), None
+        result, fault = run(run_dir, vlock, decks.BAND, cp_code, PRESET_ERROR, vdd), None
     except PresetError as error:
         result, fault = error.result, error
     print(f"count_err = {result['count_err']}")

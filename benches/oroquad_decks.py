@@ -128,6 +128,18 @@ def oscillator_fit(band, voltages, name="osc_fit"):
 
 # ---- Pump fit -----------------------------------------------------------------------
 
+def _bias_with_loads():
+    """The bias cell on, with a diode in place of each block that the deck leaves out."""
+    return [
+        "xbias en ib_vco ib_diviq ib_div1 ib_div2 ib_divd ib_c2c ib_obi ib_obq"
+        " ib_cp0 ib_cp1 ib_cp2 ib_cp3 VDD VDDHV 0 bias",
+        "xd1 ib_vco ib_vco 0 0 sg13_hv_nmos w=4u l=1u",
+        *(f"xd{n} {node} {node} 0 0 sg13_lv_nmos w=4u l=1u" for n, node in
+          enumerate(["ib_diviq", "ib_div1", "ib_div2", "ib_divd", "ib_c2c", "ib_obi",
+                     "ib_obq"], start=2)),
+    ]
+
+
 def pump_fit(vlock):
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
     code = [f"vc{b} c{b} 0 {'{vdd}' if (CP_CODE >> b) & 1 else '0'}" for b in range(5)]
@@ -135,12 +147,7 @@ def pump_fit(vlock):
     lines += [
         "ven en 0 {vdd}",
         *code,
-        "xbias en ib_vco ib_diviq ib_div1 ib_div2 ib_divd ib_c2c ib_obi ib_obq"
-        " ib_cp0 ib_cp1 ib_cp2 ib_cp3 VDD VDDHV 0 bias",
-        "xd1 ib_vco ib_vco 0 0 sg13_hv_nmos w=4u l=1u",
-        *(f"xd{n} {node} {node} 0 0 sg13_lv_nmos w=4u l=1u" for n, node in
-          enumerate(["ib_diviq", "ib_div1", "ib_div2", "ib_divd", "ib_c2c", "ib_obi",
-                     "ib_obq"], start=2)),
+        *_bias_with_loads(),
         "xcp2 ib_cp2 ib_cp2 0 0 sg13_hv_nmos w=4u l=1u",
         "xcp3 ib_cp3 ib_cp3 0 0 sg13_hv_nmos w=4u l=1u",
         "vup up 0 0", "vupb upb 0 {vdd}", "vdn dn 0 0", "vdnb dnb 0 {vdd}",
@@ -183,12 +190,7 @@ def detector_pumps(vlock, code, error, cycles=6):
     lines += [
         "ven en 0 {vdd}",
         *code_lines,
-        "xbias en ib_vco ib_diviq ib_div1 ib_div2 ib_divd ib_c2c ib_obi ib_obq"
-        " ib_cp0 ib_cp1 ib_cp2 ib_cp3 VDD VDDHV 0 bias",
-        "xd1 ib_vco ib_vco 0 0 sg13_hv_nmos w=4u l=1u",
-        *(f"xd{n} {node} {node} 0 0 sg13_lv_nmos w=4u l=1u" for n, node in
-          enumerate(["ib_diviq", "ib_div1", "ib_div2", "ib_divd", "ib_c2c", "ib_obi",
-                     "ib_obq"], start=2)),
+        *_bias_with_loads(),
         f"vref ref 0 {clock(0.5 * period)}", f"vfb fb 0 {clock(0.5 * period + error)}",
         "vclr clr 0 0",
         "xpfd ref fb clr up upb dn dnb VDD 0 pfd",

@@ -243,7 +243,7 @@ feedback divide-by-8 and both divide-by-4 copies were idle. The row's limit is 5
 
 benches/cycles.py runs the core from lock for ten reference cycles and gives the loop
 bench its count_err and sign_ok. It can also be run alone at tt (``python3
-benches/cycles.py``, run folder under build/cycles). VCTRL and VC1 start at the lock
+benches/run_bench.py cycles``, run folder under build/cycles). VCTRL and VC1 start at the lock
 voltage by initial conditions, the detector starts cleared, and the tank is kicked at
 0.2 ns. While the chain starts, pfd_clr is held high, both enables low and the
 divide-by-4 copies in reset. At 8.49 ns the reference source is shifted so that the
