@@ -322,3 +322,13 @@ pending list with this reason.
 The ten cycles start from the lock voltage found in the core itself. With the loop open
 at the oscillator fit's lock voltage, the oscillator ran at 7.98959 GHz (eight times fb1),
 0.13% slow, so the ten cycles start about 53 mV higher.
+
+15 Dead zone after the detector's redesign
+------------------------------------------
+
+With the detector's full-swing pulses and the pump's second design, the same sweep at tt
+gives -3.21, 0.00 and +1.94 fC a cycle at -10, 0 and +10 ps, and at ss_hot -3.30, -0.35
+and +1.27 fC, so the dead zone of section 9 is gone (runs/loop-20261221-0345.log). For
+small errors the main pump now delivers two to three times the charge of its 92 uA held
+current, from a switching transient, so the loop's gain near lock is higher than the
+trim assumes. The loop bench fits the model to this driven charge.
