@@ -61,33 +61,49 @@ def tank_frequency(run_dir, band, volts):
 
 
 def tank_runs(run_dir, points, pool):
-    """One run a (band, voltage) point, all at once. Returns the CPU seconds."""
+    """One run a (band, voltage) point, all at once. Returns the points whose run
+    failed and the CPU seconds of those that ran."""
     paths = []
     for band, volts in points:
         path = run_dir / f"osc_b{band}_{volts:.3f}.sp"
         path.write_text(decks.oscillator_fit(band, [volts], name=f"osc_b{band}_{volts:.3f}"))
         paths.append(path)
-    return sum(cpu for _, cpu in pool.map(run, paths))
+    jobs = [pool.submit(run, path) for path in paths]
+    failed, cpu = [], 0.0
+    for point, job in zip(points, jobs):
+        try:
+            cpu += job.result()[1]
+        except BenchError:
+            failed.append(point)
+    return failed, cpu
 
 
 def oscillator(run_dir, pool):
     """Frequency against VCTRL in the band nearest 8 GHz at the middle of the window.
     Three bands are probed at mid window first, and the band is picked from them."""
     target = decks.N_LOW_NOISE * decks.FREF
-    cpu = tank_runs(run_dir, [(band, decks.VCTRL_MID) for band in PROBE_BANDS], pool)
-    probes = [tank_frequency(run_dir, band, decks.VCTRL_MID) for band in PROBE_BANDS]
-    print("# bands " + ", ".join(f"{b}: {f / 1e9:.4f}" for b, f in zip(PROBE_BANDS, probes))
-          + f" GHz at {decks.VCTRL_MID} V", flush=True)
-    slope, offset = np.polyfit(PROBE_BANDS, probes, 1)
+    failed, cpu = tank_runs(run_dir, [(band, decks.VCTRL_MID) for band in PROBE_BANDS], pool)
+    bands = [band for band in PROBE_BANDS if (band, decks.VCTRL_MID) not in failed]
+    if len(bands) < 2:
+        raise BenchError(f"the oscillator fit failed in bands {[b for b, _ in failed]}")
+    probes = [tank_frequency(run_dir, band, decks.VCTRL_MID) for band in bands]
+    print("# bands " + ", ".join(f"{b}: {f / 1e9:.4f}" for b, f in zip(bands, probes))
+          + f" GHz at {decks.VCTRL_MID} V" + "".join(
+              f"; band {b} stopped with a simulator failure" for b, _ in failed), flush=True)
+    slope, offset = np.polyfit(bands, probes, 1)
     if not slope < 0:
         raise BenchError("the probed bands do not fall in frequency with the band code")
     nearest = int(np.clip(round((target - offset) / slope), 0, 15))
     for band in (nearest, nearest - 1, nearest + 1):
-        if not 0 <= band <= 15:
+        if not 0 <= band <= 15 or band in PROBE_BANDS and band not in bands:
             continue
-        cpu += tank_runs(run_dir, [(band, v) for v in decks.OSC_FIT_VOLTAGES
-                                   if not (band in PROBE_BANDS and v == decks.VCTRL_MID)],
-                         pool)
+        failed, more = tank_runs(run_dir, [(band, v) for v in decks.OSC_FIT_VOLTAGES
+                                           if not (band in bands and v == decks.VCTRL_MID)],
+                                 pool)
+        cpu += more
+        if failed:
+            print(f"# band {band}: the oscillator fit stopped with a simulator failure")
+            continue
         frequencies = [tank_frequency(run_dir, band, v) for v in decks.OSC_FIT_VOLTAGES]
         coefficients = np.polyfit(decks.OSC_FIT_VOLTAGES, frequencies, 2)
         roots = [r.real for r in np.roots(coefficients - np.array([0, 0, target]))
