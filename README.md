@@ -36,10 +36,11 @@ ff_cold, from these runs:
   runs/blocks-20261220-1753.log, whose cells have not changed since;
 - the pump rows from runs/pump-20261221-0542.log (the pump's third design, on the bench
   with pulsed cases);
-- the mode mux rows from runs/modemux-20261221-0007.log;
-- the detector rows from runs/pfd-20261221-0435.log (the detector with pulse-set latches);
-- the power row from runs/power-20261221-0405.log (the top level without its logic, in
-  low-noise mode with the loop open).
+- the mode mux rows and the detector rows from runs/ci-20261221-0626.log, the clean-clone
+  CI run, which gives the best and worst corner of each (the detector with pulse-set
+  latches, loaded by the pump's third design);
+- the power row from runs/ci-20261221-0626.log, the clean-clone CI run (the top level
+  without its logic, in low-noise mode with the loop open).
 
 The table lists every row with a figure.
 
@@ -52,7 +53,7 @@ The table lists every row with a figure.
 | I/Q error, mean +- 3 sigma of 30 samples | within +-3 deg | -2.00..2.23 / -2.01..2.28 / -1.97..2.19 deg | yes |
 | output swing, each of I and Q into 50 fF | at least 600 mVpp | 850 / 843 / 824 mV | yes |
 | quadrature divider top input frequency | at least 10 GHz | 16 / 14 / 16 GHz (highest step tried: 16) | yes |
-| total power, low-noise mode, tt | at most 50 mW | 31.4 mW (12.5 from VDD, 18.9 from VDDHV), loop open | yes |
+| total power, low-noise mode, tt | at most 50 mW | 33.8 mW (12.4 from VDD, 21.4 from VDDHV), loop open | yes |
 | pump UP/DN mismatch over the window | at most 1% | 0.68 / 0.89 / 0.71% | yes |
 | difference of the two pumps' mismatch (no mismatch sampling) | at most 0.3% | under 0.001% | yes |
 | pump current times filter R, -40 to 125 C | at most 15% | 4.1 / 1.8 / 5.2% | yes |
@@ -62,14 +63,14 @@ The table lists every row with a figure.
 | filter preset tap error | at most 5 mV | 0.9 / 1.8 / 1.1 mV | yes |
 | filter preset hold resistance | at most 100 ohm | 4.8 / 7.1 / 3.7 ohm | yes |
 | filter leakage at the window ends | at most 10 nA | 0.0003 / 0.47 / 0.0013 nA | yes |
-| detector lost edges to +-0.8 ns at 1025 MHz | 0 | 16 / 32 / 0 | no |
-| detector reset loop | at most 350 ps | 241 / 339 / 178 ps | yes |
-| detector UP and DN overlap | 40 to 120 ps | 81 / 115 / 60 ps | yes |
-| detector pulse height into the four pumps | at least 90% of VDD | 95 / 95 / 96% | yes |
+| detector lost edges to +-0.8 ns at 1025 MHz | 0 | 0 to 32 (32 at ss_hot) | no |
+| detector reset loop | at most 350 ps | 177 to 338 ps (338 at ss_hot) | yes |
+| detector UP and DN overlap | 40 to 120 ps | 60 to 114 ps (114 at ss_hot) | yes |
+| detector pulse height into the four pumps | at least 90% of VDD | 93.8 to 95.2% (93.8 at ss_hot) | yes |
 | mode mux runts and wrong edges | 0 | 0 / 0 / 0 | yes |
 | mode mux changes on different edges | 0 | 0 / 0 / 0 | yes |
-| mode mux skew change, 3 sigma of 30 samples at tt | within +-2 ps | -0.44..+0.44 ps | yes |
-| divide-by-4 start, copies 0.2 ns apart | at most 1000 ps | 799 / 799 / 799 ps | yes |
+| mode mux skew change, 3 sigma of 30 samples at tt | within +-2 ps | -0.28..+0.28 ps | yes |
+| divide-by-4 start, copies 0.2 ns apart | at most 1000 ps | 799 ps at worst | yes |
 | feedback clock duty after cml2cmos | 45 to 55% | 51.7 / 50.9 / 52.3% | yes |
 | halver top input frequency | at least 5 GHz | 8 / 7 / 8 GHz | yes |
 | reference receiver duty | 45 to 55% | 49.9 to 50.2% | yes |
@@ -78,9 +79,12 @@ The table lists every row with a figure.
 The loop bench runs in CI at every corner: block fits at the corner, both settling runs on
 the behavioural oscillator and dividers with every other block as transistors and the
 logic, and ten reference cycles on the transistor core started in lock. Its rows are on the
-pending list. At ff_cold its oscillator fit stops on the quadrature divider, and at tt the
-last settling runs held 11.7 and 11.4 ps against 10 ps (runs/loop-20261221-0345.log, on
-the earlier pump and detector).
+pending list, because in the clean-clone CI run (runs/ci-20261221-0626.log) it stopped at
+every corner and signoff took none of its figures. At ff_cold its oscillator fit stops on
+the quadrature divider's HBTs. At ss_hot it printed settling runs of 4.5 ps (switched) and
+5.3 ps (fallback) over their last 100 ns against 10 ps, no slip, and a model agreement of
+41% against 20%, before its ten-cycle run was voided by a warning at the core's operating
+point. At tt a band probe stopped it, which the bench now tolerates.
 
 The whole transistor loop at tt (`make lock`) was started on the decks that align the
 reference before the divide-by-4 copies are released, on the cells before this landing's
