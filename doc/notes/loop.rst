@@ -333,11 +333,11 @@ small errors the main pump now delivers two to three times the charge of its 92 
 current, from a switching transient, so the loop's gain near lock is higher than the
 trim assumes. The loop bench fits the model to this driven charge.
 
-In the clean-clone CI run (runs/ci-20261221-0626.log) the bench stopped at every corner.
+In the clean-clone CI run (runs/ci-20261221-0626.log) the bench failed at every corner.
 At tt the probe of band 2 stopped with 'timestep too small' in the quadrature divider, as
 at ff_cold, so a probe that stops is now left out of the band choice, and the band is
 picked from the others. At ss_hot both settling runs settled within 10 ps 24 and 30 ns
 after loop close and held 4.5 and 5.3 ps over their last 100 ns, but the core run before
 the ten cycles printed 'singular matrix' for node x1.xdiviq.ckn_g during gmin stepping at
 its operating point. The decks void every run that prints that warning (section 2), so the
-bench stopped and signoff took none of its figures.
+bench exited with an error and signoff took none of its figures.
