@@ -86,9 +86,11 @@ the quadrature divider's HBTs. At ss_hot it printed settling runs of 4.5 ps (swi
 41% against 20%, before its ten-cycle run was voided by a warning at the core's operating
 point. At tt a band probe stopped it, which the bench now tolerates.
 
-The whole transistor loop at tt (`make lock`) was started on the decks that align the
-reference before the divide-by-4 copies are released, on the cells before this landing's
-pump and detector; its record is runs/lock-20261221-032511.log.
+The whole transistor loop at tt (`make lock`) ran on the decks that align the reference
+before the divide-by-4 copies are released, on the cells before this landing's pump and
+detector (runs/lock-20261221-032511.log). Both ways passed the alignment, but they were
+stopped after 3 h 45 min of CPU a way with no figure, so the three lock rows and the lock
+transient plot stay on the pending list.
 
 The loop bandwidth, phase margin, lock time, return excursion and jitter rows are the
 model's, and the model bench, the logic bench and the logic's flow are not built yet, so
