@@ -105,7 +105,7 @@ that judges every figure against the locked limits. Only a run whose last line r
 pending list.
 
 Two commands do all the set-up on a fresh machine. The first runs the main job, the whole
-transistor loop locking at tt both ways (benches/lock_tt.py, over four hours of one core a
+transistor loop locking at tt both ways (benches/lock_tt.py, more than 3 h 45 min of one core a
 way, so it runs outside the CI configuration and logs under runs/); the second passes the
 tests (the measurement and model tests, then `signoff run` on each configuration, then the
 pending list):
