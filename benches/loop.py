@@ -39,10 +39,9 @@ class BenchError(RuntimeError):
 def run(path):
     """Runs one deck and returns its log text and CPU seconds; any failure raises."""
     try:
-        cpu = lock_tt.run_ngspice(path)
-    except SystemExit as exit_:
-        raise BenchError(f"{path.name}: ngspice failed") from exit_
-    return path.with_suffix(".log").read_text(errors="replace"), cpu
+        return core.run_ngspice(path)
+    except core.SimulationError as error:
+        raise BenchError(str(error)) from error
 
 
 def values(text, names, where):
