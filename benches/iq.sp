@@ -59,6 +59,14 @@ XHQON  hq_n 0 cparasitic c=15f
 * there would also unbalance the HBT self-heating and skew I/Q for many ns.
 IKICK  0 i_p pulse(0 200u 20p 10p 10p 50p)
 
+* ---- mismatch probe ----
+* Two like transistors read the same only without mismatch. A mismatch sample
+* skips the division check, which no sampled row takes.
+RP1    vdd probe1 20k
+RP2    vdd probe2 20k
+XP1    probe1 probe1 0 0 sg13_lv_nmos w=0.15u l=0.13u
+XP2    probe2 probe2 0 0 sg13_lv_nmos w=0.15u l=0.13u
+
 .control
 set num_threads=1
 
@@ -66,6 +74,7 @@ set num_threads=1
 let settle = 1n
 let stop = 3.9n
 tran 0.5p $&stop
+let mism = abs(v(probe1)[0] - v(probe2)[0])
 let vi = v(oi_p) - v(oi_n)
 let vq = v(oq_p) - v(oq_n)
 meas tran ti_first when vi=0 rise=1  from=$&settle
@@ -108,6 +117,9 @@ echo "outbuf_mw = $&power_buf"
 * degrees. The phase is measured only after the counts pass, so no measure
 * can fail on a divider that has stopped. Scalars are kept in shell variables
 * because every tran and linearize opens a new plot.
+if mism > 1e-7
+  quit
+end
 set fmax = 8.2
 set stepping = 1
 set div_low_ok = 0
