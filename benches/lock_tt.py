@@ -105,16 +105,35 @@ def judge(run_dir, name, vdd):
     )
 
 
-def model_beside(result, loop, fast_time):
-    """The model from the same start, on the transistor run's reference edges."""
-    run = edges.simulate(edges.Run(loop, vctrl=loop.v0, error=result["errors"][0],
-                                   fast_time=fast_time,
-                                   stop=result["times"][-1] - result["close"] + 2e-9))
+def model_beside(result, loop, fast, close=None, vdd=None):
+    """The model from the run's filter voltages at loop close, on the run's own reference
+    edges. In the switched way, edges after selr falls are low-noise ones. Returns the
+    largest difference as a share of the first error, the model's reference times on the
+    run's time axis, and its errors."""
+    times, measured = result["times"], result["errors"]
+    period = 1 / loop.fref
+    spacing = np.diff(times) / period
+    if not np.all(np.isclose(spacing, np.round(spacing), atol=0.1)) or len(times) < 2:
+        raise measure.MeasureError("the run's reference edges are off the 1 GHz grid")
+    if fast:
+        falls = measure.edges(*result["waves"]["selr"], vdd / 2, rising=False)
+        if len(falls) == 0:
+            raise measure.MeasureError("the switched run never returned to low-noise mode")
+        modes = times < falls[0]
+    else:
+        modes = np.zeros(len(times), dtype=bool)
+    shift = period - times[0]
+    schedule = [(t + shift, bool(mode)) for t, mode in zip(times, modes)]
+    vctrl = loop.v0 if close is None else close["vctrl_close_v"]
+    vc1 = loop.v0 if close is None else close["vc1_close_v"]
+    run = edges.simulate(edges.Run(loop, vctrl=vctrl, vc1=vc1, error=measured[0],
+                                   schedule=schedule, stop=schedule[-1][0] + period / 2))
     model_times, model_errors = edges.errors(run)
-    since_close = result["times"] - result["close"] + model_times[0]
-    on_grid = np.interp(since_close, model_times, model_errors)
-    difference = np.max(np.abs(on_grid - result["errors"]))
-    return 100 * difference / abs(result["errors"][0]), model_times, model_errors
+    if len(model_times) != len(times):
+        raise measure.MeasureError(f"the model paired {len(model_times)} of the run's "
+                                   f"{len(times)} reference edges")
+    difference = np.max(np.abs(model_errors - measured))
+    return 100 * difference / abs(measured[0]), model_times - shift, model_errors
 
 
 def return_excursion(result, vdd):
@@ -170,7 +189,6 @@ def main():
     # judge, with the model beside each run
     scale = cp_code / decks.CP_CODE
     loop = decks.model_loop(vlock, kvco, {k: v * scale for k, v in pumps.items()})
-    fast_time = decks.FAST_TIME_CYCLES * 8 / decks.FREF
     # The preset check is reported after the figures, so a failed run still leaves them.
     results = {}
     preset_faults = []
@@ -188,7 +206,7 @@ def main():
             preset_faults.append(f"{name}: {error}")
         result = judge(run_dir, name, vdd)
         result["agree"], result["model_times"], result["model_errors"] = \
-            model_beside(result, loop, fast_time if fast else 0)
+            model_beside(result, loop, fast, close, vdd)
         results[name] = result
     excursion = return_excursion(results["switched"], vdd)
 

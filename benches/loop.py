@@ -25,6 +25,9 @@ CYCLES_ERROR = 0.2e-9            # preset of the ten-cycle run, s
 RUN_AFTER_CLOSE = 0.2e-6         # s
 IDLE_SLOTS = decks.IDLE_SLOTS    # the pump bias needs over 100 ns from bias_en
 PUMP_STEP = 100e-12              # phase error of the pump fit either side of zero, s
+PUMP_ERRORS = (-100e-12, -50e-12, -30e-12, -20e-12, -10e-12, 0.0, 10e-12, 20e-12, 30e-12,
+               50e-12, 100e-12)  # the charge rises steeply within 20 ps of zero
+FILTER_FREQUENCIES = (1e5, 1e8)  # span of the filter fit, Hz
 PROBE_BANDS = (2, 6, 10)         # probed at mid window to pick the band
 NOMINAL_KVCO = 196e6             # Hz/V, for the clock run only
 CORE_KICK = 0.2e-9               # tank kick in the core's open-loop run, s
@@ -153,33 +156,75 @@ def check_behavioural(nominal, kvco, frequencies, offsets):
 # ---- Pumps and detector -----------------------------------------------------------------
 
 def pumps(run_dir, vlock, code, pool):
-    """Charge a cycle of the main and one fast pump, driven by the detector, at zero
-    error and with the feedback a step late or early. The slopes are the up and down
-    currents that the loop sees, and the detector's overlap is the model's reset."""
-    errors = (-PUMP_STEP, 0.0, PUMP_STEP)
+    """Charge a cycle of the main and one fast pump, driven by the detector, at each
+    error of PUMP_ERRORS. The slopes over 100 ps either side of zero and the detector's
+    overlap are printed; the model takes the whole curve."""
     paths = []
-    for index, error in enumerate(errors):
+    for index, error in enumerate(PUMP_ERRORS):
         path = run_dir / f"pumps_{index}.sp"
         path.write_text(decks.detector_pumps(vlock, code, error))
         paths.append(path)
     results = list(pool.map(run, paths))
     charge = [values(text, ["charge_main", "charge_fast"], f"pumps at {e * 1e12:.0f} ps")
-              for e, (text, _) in zip(errors, results)]
-    widths = values(results[1][0], ["up_width", "dn_width"], "detector overlap")
+              for e, (text, _) in zip(PUMP_ERRORS, results)]
+    zero_index = PUMP_ERRORS.index(0.0)
+    widths = values(results[zero_index][0], ["up_width", "dn_width"], "detector overlap")
     fit = dict(reset=0.5 * (widths["up_width"] + widths["dn_width"]),
-               q0_main=charge[1]["charge_main"])
-    # The model's pumps differ only by the net charge at zero error, which it puts out
-    # over the overlap; the down slope is printed beside it.
+               q0_main=charge[zero_index]["charge_main"], errors=np.array(PUMP_ERRORS))
     for pump in ("main", "fast"):
-        late, zero, early = (charge[k][f"charge_{pump}"] for k in (2, 1, 0))
-        up, down = (late - zero) / PUMP_STEP, (zero - early) / PUMP_STEP
-        if not (up > 0 and down > 0 and fit["reset"] > 0):
-            raise BenchError(f"pumps, {pump}: {early:.3e}, {zero:.3e} and {late:.3e} C a "
-                             "cycle for the feedback early, on time and late")
-        fit[f"up_{pump}"] = up
-        fit[f"dn_{pump}"] = up - zero / fit["reset"]
-        fit[f"slope_dn_{pump}"] = down
+        curve = np.array([c[f"charge_{pump}"] for c in charge])
+        if not np.all(np.diff(curve) > 0):
+            raise BenchError(f"pumps, {pump}: the charge a cycle does not rise with the "
+                             f"error: {', '.join(f'{q * 1e15:.2f}' for q in curve)} fC")
+        early, zero, late = (np.interp(e, PUMP_ERRORS, curve)
+                             for e in (-PUMP_STEP, 0.0, PUMP_STEP))
+        fit[f"charge_{pump}"] = curve
+        fit[f"up_{pump}"] = (late - zero) / PUMP_STEP
+        fit[f"slope_dn_{pump}"] = (zero - early) / PUMP_STEP
     return fit, sum(c for _, c in results)
+
+
+def filter_fit(run_dir, vlock, code):
+    """R, C1 and C2 of the filter at the corner, with the four pumps idle on VCTRL, from
+    an AC run: VC1/VCTRL gives R C1, and the current into VCTRL splits between the two
+    capacitors."""
+    lines = [decks._preamble("filter at the corner"), decks._supplies(),
+             "ven en 0 {vdd}",
+             *(f"vc{b} c{b} 0 {'{vdd}' if (code >> b) & 1 else '0'}" for b in range(5)),
+             *decks._bias_with_loads(),
+             "vup up 0 0", "vupb upb 0 {vdd}", "vdn dn 0 0", "vdnb dnb 0 {vdd}",
+             *(f"xcp{k} up upb dn dnb VCTRL {'en' if k == 0 else '0'} c4 c3 c2 c1 c0 "
+               f"ib_cp{k} VDDHV VDD 0 pump" for k in range(4)),
+             "vpre pre 0 0", "vpvc pvc 0 0", "vhen hen 0 0", "vps1 ps1 0 0",
+             "vps0 ps0 0 {vdd}",
+             "xlpf VCTRL vc1 pre pvc hen ps1 ps0 VDDHV VDD 0 lpf",
+             "xw11 VCTRL 0 cparasitic c=20f",
+             # the idle pumps leak a few nA, so VCTRL is held at vlock through an inductor
+             f"vhold hold 0 {vlock:.5f}", "lhold hold VCTRL 1e6",
+             "iin 0 VCTRL dc 0 ac 1",
+             ".control", "set num_threads=1",
+             f"ac dec 10 {FILTER_FREQUENCIES[0]:.1e} {FILTER_FREQUENCIES[1]:.1e}",
+             "wrdata filter_fit.txt v(VCTRL) v(vc1)",
+             ".endc", ".end", ""]
+    path = run_dir / "filter_fit.sp"
+    path.write_text("\n".join(lines))
+    _, cpu = run(path)
+    try:
+        table = np.loadtxt(run_dir / "filter_fit.txt", ndmin=2)
+    except (OSError, ValueError) as error:
+        raise BenchError(f"filter fit: {error}") from error
+    if table.shape[0] < 10 or table.shape[1] != 6 or not np.all(np.isfinite(table)):
+        raise BenchError(f"filter fit: a garbled table of shape {table.shape}")
+    s = 2j * np.pi * table[:, 0]
+    vctrl = table[:, 1] + 1j * table[:, 2]
+    vc1 = table[:, 4] + 1j * table[:, 5]
+    (c2, c1), *_ = np.linalg.lstsq(np.column_stack([s * vctrl, s * vc1]),
+                                   np.ones(len(s), dtype=complex), rcond=None)
+    c1, c2 = c1.real, c2.real
+    r = float(np.median(((vctrl / vc1 - 1) / s).real)) / c1
+    if not (r > 0 and c1 > 0 and c2 > 0):
+        raise BenchError(f"filter fit: R {r:.3g} ohm, C1 {c1:.3g} F, C2 {c2:.3g} F")
+    return dict(r=r, c1=float(c1), c2=float(c2)), cpu
 
 
 def core_lock_voltage(run_dir, vlock, kvco, band, code, vdd):
@@ -274,6 +319,7 @@ def main():
         cp_code = int(np.clip(round(lock_tt.TRIM_TARGET / (unit * decks.R_FILTER * kvco)),
                               4, 31))
         pulsed, pump_cpu = pumps(run_dir, vlock, cp_code, pool)
+        corner_filter, filter_cpu = filter_fit(run_dir, vlock, cp_code)
         fits = dict(band=band, vlock=vlock, kvco=kvco, curve=curve, cp_code=cp_code)
         print(f"# fits at {corner}: band {band}, lock at {vlock:.4f} V, "
               f"{kvco / 1e6:.1f} MHz/V, pump code {cp_code}")
@@ -286,6 +332,12 @@ def main():
               f"{held['up_main'] * cp_code / decks.CP_CODE * 1e6:.1f} and "
               f"{held['dn_main'] * cp_code / decks.CP_CODE * 1e6:.1f} uA "
               f"({pump_cpu:.0f} s of CPU)")
+        print(f"# charge a cycle of the main pump: " + ", ".join(
+            f"{q * 1e15:.2f}" for q in pulsed["charge_main"]) + " fC at " + ", ".join(
+            f"{e * 1e12:.0f}" for e in pulsed["errors"]) + " ps")
+        print(f"# filter with the pumps on VCTRL: R {corner_filter['r'] / 1e3:.3f} kohm, C1 "
+              f"{corner_filter['c1'] * 1e12:.2f} pF, C2 {corner_filter['c2'] * 1e12:.3f} pF "
+              f"({filter_cpu:.0f} s of CPU)")
         print(f"vlock_v = {vlock:.4f}")
         print(f"kvco_mhz_v = {kvco / 1e6:.2f}")
         print(f"cp_code = {cp_code}", flush=True)
@@ -300,13 +352,13 @@ def main():
             counted, cycles_fault = None, fault
 
     # settling runs, with the model beside each
-    loop = decks.model_loop(vlock, kvco, pulsed)
-    loop.reset = pulsed["reset"]
-    fast_time = decks.FAST_TIME_CYCLES * 8 / decks.FREF
+    scale = cp_code / decks.CP_CODE
+    loop = decks.model_loop(vlock, kvco, {k: v * scale for k, v in held.items()}, pulsed,
+                            corner_filter)
     figures = {}
     for name, fast in (("switched", True), ("fallback", False)):
         result, close = judge(run_dir, name, vdd, vlock)
-        agree, _, _ = lock_tt.model_beside(result, loop, fast_time if fast else 0)
+        agree, _, _ = lock_tt.model_beside(result, loop, fast, close, vdd)
         figures[name] = dict(hold=abs(result["hold"]) * 1e12, agree=agree,
                              slips=result["slips"], error=result["errors"][0] * 1e12,
                              settled=(result["settled"] - result["close"]) * 1e6)

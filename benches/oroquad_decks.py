@@ -521,8 +521,18 @@ def _power_lines(window):
 
 # ---- Model --------------------------------------------------------------------------
 
-def model_loop(vlock, kvco, pumps):
-    return edges.Loop(fref=FREF, n=N_LOW_NOISE, ratio=RATIO, f0=N_LOW_NOISE * FREF,
-                      v0=vlock, kvco=kvco, icp_up=pumps["up_main"], icp_dn=pumps["dn_main"],
-                      fast_up=3 * pumps["up_fast"], fast_dn=3 * pumps["dn_fast"],
-                      r=R_FILTER, c1=C1_FILTER, c2=C2_FILTER)
+def model_loop(vlock, kvco, held, pulsed=None, corner_filter=None):
+    """The edge model with the held pump currents at the code. With the detector and
+    pump fits it takes their charge a comparison, four pumps alike in fast mode, and with
+    the filter fit the corner's R, C1 and C2 (the pumps' own load in C2)."""
+    values = corner_filter or dict(r=R_FILTER, c1=C1_FILTER, c2=C2_FILTER)
+    loop = edges.Loop(fref=FREF, n=N_LOW_NOISE, ratio=RATIO, f0=N_LOW_NOISE * FREF,
+                      v0=vlock, kvco=kvco, icp_up=held["up_main"], icp_dn=held["dn_main"],
+                      fast_up=3 * held["up_fast"], fast_dn=3 * held["dn_fast"],
+                      r=values["r"], c1=values["c1"], c2=values["c2"])
+    if pulsed is not None:
+        loop.reset = pulsed["reset"]
+        loop.charge = edges.Charge(pulsed["errors"], pulsed["charge_main"])
+        loop.fast_charge = edges.Charge(pulsed["errors"],
+                                        pulsed["charge_main"] + 3 * pulsed["charge_fast"])
+    return loop

@@ -32,23 +32,50 @@ def read_wrdata(path, names):
 
 
 def check_time(time):
+    time = series(time, "time", order="rising")
     if len(time) < 2:
         raise MeasureError("fewer than two time points")
-    if np.any(np.diff(time) < 0):
-        raise MeasureError("time runs backwards")
+    return time
+
+
+def series(values, name, order=None):
+    """A one-dimensional array of finite values. order "rising" refuses a value below
+    the one before it, and "strict" one that is not above it."""
+    try:
+        values = np.asarray(values, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise MeasureError(f"{name}: {error}") from error
+    if values.ndim != 1:
+        raise MeasureError(f"{name}: not a single series")
+    if not np.all(np.isfinite(values)):
+        raise MeasureError(f"{name}: a value is not a number")
+    steps = np.diff(values)
+    if order == "rising" and np.any(steps < 0):
+        raise MeasureError(f"{name}: runs backwards")
+    if order == "strict" and np.any(steps <= 0):
+        raise MeasureError(f"{name}: not in strictly rising order")
+    return values
+
+
+def number(value, name):
+    try:
+        value = float(value)
+    except (TypeError, ValueError) as error:
+        raise MeasureError(f"{name}: {error}") from error
+    if not np.isfinite(value):
+        raise MeasureError(f"{name}: not a number")
+    return value
 
 
 # ---- Edges ------------------------------------------------------------------------
 
 def edges(time, value, level, rising=True):
     """Interpolated times where value crosses level in one direction."""
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
+    time = check_time(time)
+    value = series(value, "value")
+    level = number(level, "level")
     if time.shape != value.shape:
         raise MeasureError("time and value differ in length")
-    check_time(time)
-    if not np.all(np.isfinite(value)):
-        raise MeasureError("a value is not a number")
     above = value > level
     if rising:
         index = np.nonzero(~above[:-1] & above[1:])[0]
@@ -60,7 +87,11 @@ def edges(time, value, level, rising=True):
 
 
 def window(times, start, stop):
-    times = np.asarray(times)
+    """Edges from start up to, not including, stop."""
+    times = series(times, "edge times", order="strict")
+    start, stop = number(start, "window start"), number(stop, "window stop")
+    if stop < start:
+        raise MeasureError("the window ends before it starts")
     return times[(times >= start) & (times < stop)]
 
 
@@ -72,9 +103,9 @@ def phase_error(reference, feedback, period):
     A positive error is a late feedback edge (the pump pushes up). A reference edge
     with no feedback edge within half a period gets no value.
     """
-    reference = np.asarray(reference, dtype=float)
-    feedback = np.asarray(feedback, dtype=float)
-    if period <= 0:
+    reference = series(reference, "reference edges", order="strict")
+    feedback = series(feedback, "feedback edges", order="strict")
+    if not number(period, "period") > 0:
         raise MeasureError("period must be positive")
     if len(reference) == 0 or len(feedback) == 0:
         raise MeasureError("no edges")
@@ -89,7 +120,7 @@ def phase_error(reference, feedback, period):
 
 def worst(values):
     """The value of largest magnitude, with its sign."""
-    values = np.asarray(values, dtype=float)
+    values = series(values, "values")
     if len(values) == 0:
         raise MeasureError("nothing to pick a worst from")
     return float(values[np.argmax(np.abs(values))])
@@ -99,7 +130,7 @@ def worst(values):
 
 def frequency(times):
     """Mean frequency of a run of edges."""
-    times = np.asarray(times, dtype=float)
+    times = series(times, "edge times", order="strict")
     if len(times) < 2:
         raise MeasureError("fewer than two edges")
     return (len(times) - 1) / (times[-1] - times[0])
@@ -112,10 +143,15 @@ def slips(reference, feedback, start, stop):
 
 def settle_time(times, errors, bound):
     """Time of the last error outside the bound, or the first time when none is."""
-    times = np.asarray(times, dtype=float)
-    errors = np.asarray(errors, dtype=float)
+    times = series(times, "times", order="strict")
+    errors = series(errors, "errors")
+    bound = number(bound, "bound")
+    if len(times) != len(errors):
+        raise MeasureError("times and errors differ in length")
     if len(times) == 0:
         raise MeasureError("no errors to judge")
+    if not bound > 0:
+        raise MeasureError("the bound must be positive")
     outside = np.nonzero(np.abs(errors) >= bound)[0]
     if len(outside) == 0:
         return float(times[0])

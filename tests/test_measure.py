@@ -141,3 +141,129 @@ def test_read_wrdata_refuses_garbled_files(tmp_path, text):
 def test_read_wrdata_refuses_a_missing_file(tmp_path):
     with pytest.raises(measure.MeasureError):
         measure.read_wrdata(tmp_path / "none.txt", ["a"])
+
+
+# ---- Garbled input --------------------------------------------------------------------
+
+EDGES = np.arange(1, 6) * 1e-9
+GARBLED_EDGES = [
+    np.array([1e-9, np.nan, 3e-9]),
+    np.array([1e-9, np.inf, 3e-9]),
+    np.array([3e-9, 2e-9, 1e-9]),
+    np.array([1e-9, 2e-9, 2e-9]),
+    np.array([[1e-9, 2e-9], [3e-9, 4e-9]]),
+    ["1 ns", "2 ns"],
+]
+
+
+@pytest.mark.parametrize("garbled", GARBLED_EDGES)
+def test_window_refuses_garbled_edges(garbled):
+    with pytest.raises(measure.MeasureError):
+        measure.window(garbled, 0, 10e-9)
+
+
+@pytest.mark.parametrize("start, stop", [(np.nan, 1e-9), (0, np.inf), (5e-9, 1e-9)])
+def test_window_refuses_a_garbled_window(start, stop):
+    with pytest.raises(measure.MeasureError):
+        measure.window(EDGES, start, stop)
+
+
+@pytest.mark.parametrize("garbled", GARBLED_EDGES)
+def test_phase_error_refuses_garbled_edges(garbled):
+    with pytest.raises(measure.MeasureError):
+        measure.phase_error(garbled, EDGES, 1e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.phase_error(EDGES, garbled, 1e-9)
+
+
+@pytest.mark.parametrize("period", [np.nan, -1e-9, np.inf])
+def test_phase_error_refuses_a_garbled_period(period):
+    with pytest.raises(measure.MeasureError):
+        measure.phase_error(EDGES, EDGES, period)
+
+
+@pytest.mark.parametrize("values", [[1.0, np.nan], [np.inf, 2.0], [[1.0], [2.0]]])
+def test_worst_refuses_garbled_values(values):
+    with pytest.raises(measure.MeasureError):
+        measure.worst(values)
+
+
+@pytest.mark.parametrize("garbled", GARBLED_EDGES)
+def test_frequency_refuses_garbled_edges(garbled):
+    with pytest.raises(measure.MeasureError):
+        measure.frequency(garbled)
+
+
+@pytest.mark.parametrize("garbled", GARBLED_EDGES)
+def test_slips_refuse_garbled_edges(garbled):
+    with pytest.raises(measure.MeasureError):
+        measure.slips(garbled, EDGES, 0, 10e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.slips(EDGES, garbled, 0, 10e-9)
+
+
+@pytest.mark.parametrize("times, errors, bound", [
+    (EDGES, np.array([1, 2, np.nan, 4, 5]) * 1e-12, 10e-12),
+    (EDGES, np.ones(4) * 1e-12, 10e-12),
+    (EDGES[::-1], np.ones(5) * 1e-12, 10e-12),
+    (np.array([1e-9, np.nan, 3e-9, 4e-9, 5e-9]), np.ones(5) * 1e-12, 10e-12),
+    (EDGES, np.ones(5) * 1e-12, np.nan),
+    (EDGES, np.ones(5) * 1e-12, 0.0),
+])
+def test_settle_time_refuses_garbled_input(times, errors, bound):
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(times, errors, bound)
+
+
+@pytest.mark.parametrize("level", [np.nan, np.inf])
+def test_edges_refuse_a_garbled_level(level):
+    time, value = square(1e9, 0.25e-9, 4e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.edges(time, value, level)
+
+
+def test_read_wrdata_refuses_time_running_backwards(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text("0 0\n2e-9 1\n1e-9 0\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(path, ["a"])
+
+
+# ---- Known answers at a bound and at a window's end -------------------------------
+
+def test_an_error_exactly_at_the_bound_is_outside():
+    times = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    errors = np.array([20.0, -10.0, 5.0, 2.0, 1.0])
+    assert measure.settle_time(times, errors, 10.0) == 2.0
+    assert measure.settle_time(times, errors, 10.0625) == 1.0
+    assert measure.settle_time(times, errors, 20.0625) == 0.0
+
+
+# Binary fractions of a second, so every comparison below is exact.
+
+def test_an_error_exactly_at_half_a_period_is_kept():
+    times, error = measure.phase_error([2.0], [2.5], 1.0)
+    assert list(times) == [2.0] and list(error) == [0.5]
+    times, error = measure.phase_error([2.0], [1.5], 1.0)
+    assert list(times) == [2.0] and list(error) == [-0.5]
+    times, error = measure.phase_error([2.0], [2.5], 0.9375)
+    assert len(times) == 0
+
+
+def test_a_window_holds_its_start_and_not_its_end():
+    edges = np.array([1.0, 2.0, 3.0, 4.0, 5.0])
+    assert list(measure.window(edges, 2.0, 4.0)) == [2.0, 3.0]
+    assert list(measure.window(edges, 5.0, 5.0)) == []
+    assert measure.slips(edges, edges[:-1], 0.0, 5.0) == 0
+    assert measure.slips(edges, edges[:-1], 0.0, 5.0625) == -1
+
+
+def test_a_sample_exactly_at_the_level_is_the_edge():
+    time = np.array([0.0, 1e-9, 2e-9])
+    value = np.array([0.0, 0.5, 1.0])
+    assert list(measure.edges(time, value, 0.5)) == [1e-9]
+    assert list(measure.edges(time, value[::-1], 0.5, rising=False)) == [1e-9]
+
+
+def test_frequency_of_exactly_spaced_edges():
+    assert measure.frequency([0.0, 0.25, 0.5, 0.75, 1.0]) == 4.0

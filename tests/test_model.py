@@ -70,3 +70,34 @@ def test_an_offset_oscillator_slips_without_a_loop():
     feedback = np.array([t for t, _ in run.feedback])
     # 1% fast: 3 extra feedback cycles in 300 reference cycles
     assert measure.slips(reference, feedback, 0, 0.3e-6) == 3
+
+
+@pytest.mark.parametrize("mismatch", [0.01, -0.01, 1e-4, -1e-4])
+def test_the_return_keeps_every_edge_whatever_the_pump_mismatch(mismatch):
+    # The mismatch leaves a static error of either sign at the return, so the pending
+    # divide-by-4 edge is on one side or the other of the last reference edge.
+    plan = edges.Loop()
+    plan.icp_dn *= 1 + mismatch
+    plan.fast_dn *= 1 + mismatch
+    run = edges.simulate(edges.Run(plan, vctrl=1.25, error=0.0, fast_time=0.1e-6,
+                                   stop=0.3e-6))
+    reference = np.array([t for t, _ in run.reference])
+    feedback = np.array([t for t, _ in run.feedback])
+    assert measure.slips(reference, feedback, 0, reference[-1] - 0.5e-9) == 0
+
+    returned = min(t for t, fast in run.reference if not fast)
+    _, fast_errors = edges.errors(run, fast=True)
+    times, errors = edges.errors(run, fast=False)
+    after = errors[times < returned + 19.5e-9]
+    assert len(after) == 20
+    assert np.max(np.abs(after - fast_errors[-1])) < 2e-12
+
+
+def test_the_return_lets_a_lagging_edge_through():
+    plan = edges.Loop()
+    plan.icp_dn *= 1.01
+    run = edges.simulate(edges.Run(plan, vctrl=1.25, error=0.0, fast_time=0.1e-6,
+                                   stop=0.2e-6))
+    last_reference = max(t for t, fast in run.reference if fast)
+    last_feedback = max(t for t, fast in run.feedback if fast)
+    assert 0 < last_feedback - last_reference < 2e-12

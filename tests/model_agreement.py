@@ -1,0 +1,82 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# model_agreement.py  model beside a recorded loop bench run
+# ------------------------------------------------------------------------------
+# Usage: python3 tests/model_agreement.py RUN_DIR WORK_DIR
+# RUN_DIR holds a loop bench run (header.spice, cells.spice, pump_fit.log, the settling
+# decks, their logs and waveforms) and is only read. The pump sweep and the filter fit
+# are run again in WORK_DIR with that run's header and netlist, one deck at a time.
+import os
+import re
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from benches import lock_full, lock_tt, loop                 # noqa: E402
+from benches import oroquad_decks as decks                    # noqa: E402
+
+
+def recorded(run_dir):
+    """Supply, oscillator fit, pump code and held currents of the recorded run."""
+    header = (run_dir / "header.spice").read_text()
+    vdd = re.search(r"^\.param vdd=([0-9.]+)", header, re.M)
+    deck = (run_dir / "switched.sp").read_text()
+    oscillator = re.search(r"osc_fb f0=\S+ v0=([0-9.]+) kvco=([0-9.e+-]+)", deck)
+    code = re.search(r"^cp_code = (\d+)$", (run_dir / "command.log").read_text(), re.M)
+    held = decks.echoed((run_dir / "pump_fit.log").read_text(), decks.PUMP_FIT_NAMES)
+    if not (vdd and oscillator and code and held):
+        raise loop.BenchError(f"{run_dir}: the run's supply, oscillator, code or pump fit "
+                              "is missing")
+    return dict(vdd=float(vdd.group(1)), vlock=float(oscillator.group(1)),
+                kvco=float(oscillator.group(2)), code=int(code.group(1)), held=held)
+
+
+def main():
+    if len(sys.argv) != 3:
+        raise SystemExit("usage: model_agreement.py RUN_DIR WORK_DIR")
+    run_dir, work = Path(sys.argv[1]), Path(sys.argv[2])
+    work.mkdir(parents=True, exist_ok=True)
+    lock_full.spiceinit(work)
+    fits = recorded(run_dir)
+    os.environ["SIGNOFF_VDD"] = str(fits["vdd"])
+    decks.configure((run_dir / "header.spice").read_text(),
+                    (run_dir / "cells.spice").read_text(), ROOT)
+
+    # fits at the run's corner
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        pulsed, pump_cpu = loop.pumps(work, fits["vlock"], fits["code"], pool)
+    corner_filter, filter_cpu = loop.filter_fit(work, fits["vlock"], fits["code"])
+    print("# charge a cycle of the main pump: " + ", ".join(
+        f"{q * 1e15:.2f}" for q in pulsed["charge_main"]) + " fC at " + ", ".join(
+        f"{e * 1e12:.0f}" for e in pulsed["errors"]) + f" ps ({pump_cpu:.0f} s of CPU)")
+    print(f"# overlap {pulsed['reset'] * 1e12:.1f} ps; filter R {corner_filter['r'] / 1e3:.3f} "
+          f"kohm, C1 {corner_filter['c1'] * 1e12:.2f} pF, C2 {corner_filter['c2'] * 1e12:.3f} pF "
+          f"({filter_cpu:.0f} s of CPU)")
+
+    # model beside each way
+    scale = fits["code"] / decks.CP_CODE
+    model = decks.model_loop(fits["vlock"], fits["kvco"],
+                             {k: v * scale for k, v in fits["held"].items()}, pulsed,
+                             corner_filter)
+    worst = 0.0
+    for name, fast in (("switched", True), ("fallback", False)):
+        close = decks.preset_check((run_dir / f"{name}.log").read_text(errors="replace"),
+                                   fits["vlock"])
+        result = lock_tt.judge(run_dir, name, fits["vdd"])
+        agree, times, errors = lock_tt.model_beside(result, model, fast, close, fits["vdd"])
+        index = int(np.argmax(np.abs(errors - result["errors"])))
+        print(f"# {name}: first error {result['errors'][0] * 1e12:.2f} ps, largest "
+              f"difference {(errors[index] - result['errors'][index]) * 1e12:+.2f} ps at "
+              f"{(times[index] - result['close']) * 1e9:.1f} ns after close")
+        print(f"{name}_agree_pct = {agree:.2f}")
+        worst = max(worst, agree)
+    print(f"agree_pct = {worst:.2f}")
+
+
+if __name__ == "__main__":
+    main()
