@@ -332,7 +332,7 @@ def main():
               f"{held['up_main'] * cp_code / decks.CP_CODE * 1e6:.1f} and "
               f"{held['dn_main'] * cp_code / decks.CP_CODE * 1e6:.1f} uA "
               f"({pump_cpu:.0f} s of CPU)")
-        print(f"# charge a cycle of the main pump: " + ", ".join(
+        print("# charge a cycle of the main pump: " + ", ".join(
             f"{q * 1e15:.2f}" for q in pulsed["charge_main"]) + " fC at " + ", ".join(
             f"{e * 1e12:.0f}" for e in pulsed["errors"]) + " ps")
         print(f"# filter with the pumps on VCTRL: R {corner_filter['r'] / 1e3:.3f} kohm, C1 "

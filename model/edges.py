@@ -224,7 +224,7 @@ def simulate(run):
         if t >= next_reference:
             run.reference.append((t, fast))
             detector("reference", t, fast)
-            if fast and not upcoming[1]:
+            if fast and not upcoming[1] and np.isfinite(upcoming[0]):
                 # the return: the pending edge is let through if it is within half a
                 # divide-by-4 period, so no edge is lost whichever way the loop leans
                 gap = int(round((upcoming[0] - t) / period))

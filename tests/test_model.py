@@ -101,3 +101,34 @@ def test_the_return_lets_a_lagging_edge_through():
     last_reference = max(t for t, fast in run.reference if fast)
     last_feedback = max(t for t, fast in run.feedback if fast)
     assert 0 < last_feedback - last_reference < 2e-12
+
+
+def test_a_schedule_that_ends_in_fast_mode():
+    schedule = [(1e-9 + 4e-9 * k, True) for k in range(10)]
+    run = edges.simulate(edges.Run(edges.Loop(), vctrl=1.25, error=10e-12,
+                                   schedule=schedule, stop=40e-9))
+    times, errors = edges.errors(run, fast=True)
+    assert len(times) == 10
+    assert errors[0] == pytest.approx(10e-12, abs=0.1e-12)
+
+
+def test_the_fitted_charge_table_is_used():
+    table = edges.Charge([-100e-12, 0.0, 100e-12], [-10e-15, 1e-15, 20e-15])
+    plan = edges.Loop(charge=table)
+    assert edges.comparison_charge(plan, 50e-12, False, 0) == pytest.approx(10.5e-15)
+    assert edges.comparison_charge(plan, 200e-12, False, 0) == \
+        pytest.approx(20e-15 + plan.icp_up * 100e-12)
+    assert edges.comparison_charge(plan, -200e-12, False, 0) == \
+        pytest.approx(-10e-15 - plan.icp_dn * 100e-12)
+    # without a fast table the ideal pumps of fast mode stand
+    assert edges.comparison_charge(plan, 0.0, True, 0) == pytest.approx(0.0, abs=1e-30)
+
+
+@pytest.mark.parametrize("errors, charges", [
+    ([0.0, -1e-12], [0.0, 1e-15]),
+    ([0.0, 1e-12], [0.0, np.nan]),
+    ([0.0, 1e-12], [0.0]),
+])
+def test_a_garbled_charge_table_fails(errors, charges):
+    with pytest.raises(ValueError):
+        edges.Charge(errors, charges)

@@ -1,0 +1,166 @@
+.. ------------------------------------------------------------------------------
+.. model.rst  loop model design notes
+.. ------------------------------------------------------------------------------
+
+Loop model: design notes
+========================
+
+The edge model runs the tristate detector, the pumps, the filter and the oscillator
+event by event. Each detector comparison puts out the charge that the detector and
+pump fit gives at its phase error: the held current flows while one output is on
+alone, and the rest of the comparison's charge flows over the detector overlap once the
+later edge has arrived. Between events the filter and the oscillator phase are
+integrated exactly for a constant current. Beside a settling run, the model starts from
+the run's VCTRL and VC1 at loop close and from its first phase error, and it runs on the
+run's own reference edges, those after selr falls being low-noise ones.
+
+The loop bench takes every model parameter from fits at the corner, as listed below.
+The values are those of the ss_hot run in the clean-clone CI run of 21 December
+(runs/ci-20261221-0626.log), with the pump sweep and the filter fit run again on that
+run's header and netlist (runs/model-20261221-0919.log).
+
+=======================  ===================================================  ==================
+Parameter                Fit                                                  ss_hot
+=======================  ===================================================  ==================
+f0, v0, Kvco             oscillator fit, behavioural oscillator checked       8 GHz, 1.00446 V,
+                                                                              206.25 MHz/V
+Held pump currents       pump fit with UP or DN held, scaled to the code      86.9, 87.1 uA
+Charge a comparison      detector and pumps at 11 errors, -100 to +100 ps     section 1
+Overlap                  detector and pumps at zero error                     118.0 ps
+R, C1, C2                AC run of the filter with the four pumps on VCTRL    7.884 kohm,
+                                                                              37.33 pF, 2.754 pF
+=======================  ===================================================  ==================
+
+1 Pump charge against phase error
+---------------------------------
+
+The model took the pumps as linear, with the up and down slopes of the charge between
+-100, 0 and +100 ps (203.7 and 177.6 uA at ss_hot). The charge is far from linear. Within
+30 ps of zero the detector's pulse difference grows by about 1.7 ps a picosecond of error
+(1.27 at 100 ps), and the pump's output in a pulse of 110 to 160 ps is mostly its
+switching transient, so the slope there is three to five times the held current of
+87 uA. The detector and pump decks at ss_hot gave the charges below (the points at 5 ps
+come from scratch runs of the same deck).
+
+==========  ==========  ==========  ==========  ==========  ==========  ==========
+Error, ps   -100        -50         -30         -20         -10         -5
+Charge, fC  -18.31      -12.84      -9.90       -7.74       -4.56       -2.42
+Error, ps   0           5           10          20          30          50
+Charge, fC  -0.55       0.56        1.94        6.41        9.86        13.63
+Error, ps   100
+Charge, fC  19.82
+==========  ==========  ==========  ==========  ==========  ==========  ==========
+
+At +30 ps the linear pump gave 5.6 fC against 9.86 fC, so the model's loop gain was
+about 1.8 times too low over the whole step. The settling runs crossed zero 34 ns
+(switched) and 39 ns (fallback) after close, and the model 65 and 67 ns after close. The
+charge a cycle that the fallback run put into the filter, found from VCTRL with the
+filter of section 2, agreed with the table within 6% over its first 20 comparisons
+(10.15 fC at 31.4 ps against 10.12 fC).
+
+The loop bench now runs the detector and pump deck at the 11 errors of the parameter
+table, 268 s of CPU at ss_hot, and the model interpolates the table. Beyond its ends the
+charge grows at the held currents.
+
+2 Filter at the corner
+----------------------
+
+The model used the filter's drawn values (7 kohm, 34 pF, 2.3 pF). At ss_hot the rppd
+resistor is 13% and the MIM capacitors are about 10% higher, and the four pumps and the
+wiring add about 0.23 pF to C2. An AC run of the filter with the pumps idle on VCTRL gave
+7.884 kohm, 37.33 pF and 2.754 pF, so the time constant of R and C2 is 21.7 ns against
+16.1 ns. Between detector pulses VCTRL in the fallback run fell toward VC1 with 23 to
+28 ns from 8 to 30 ns after close, which the drawn values cannot give. The pumps' tail
+current of a few tenths of a microampere after each pulse adds to the fitted 21.7 ns.
+
+The loop bench now runs this AC deck at each corner (3 s of CPU), and the model takes
+its values.
+
+3 Time axis and start
+---------------------
+
+The model made its own reference edges, 4 ns apart for the 13 logic cycles of fast mode
+(104 ns) and then 3 ns to the first low-noise edge. In the ss_hot run selr fell at
+233.5 ns, 61.4 ns after the first detector edge at 172.1 ns, and the first low-noise
+reference edge followed the last divide-by-4 edge by 4 ns. The short fast mode was not
+traced; it is reported to the logic block. The model also started at the preset rather
+than at the run's VCTRL and VC1 at close (1.00396 and 1.00416 V in the switched run
+against a 1.00446 V preset).
+
+The model now runs on the run's reference edges and starts from the run's filter
+voltages. Each path passes its first 1 GHz edge as many periods after its own last
+divide-by-4 edge as the reference did. Every fourth reference edge of the low-noise mode
+comes about 3 ps early, and the model now follows that part of the run's error.
+
+4 Fast pumps after their enable (open)
+--------------------------------------
+
+The three fast pumps are enabled with selr, which rose 18.5 ns before the first
+comparison of the switched run, and they have not settled when the loop closes. The
+detector and pump deck run at the fast mode's 4 ns comparisons, with the fast pumps
+enabled 18.5 ns before the first edge, gave these charges a fast pump for the first eight
+comparisons. The main pump, enabled throughout, settles within one comparison.
+
+=================  =====  =====  =====  =====  =====  =====  =====  =====  =========
+Error, ps          1      2      3      4      5      6      7      8      settled
+=================  =====  =====  =====  =====  =====  =====  =====  =====  =========
++30, fC            7.62   17.91  14.06  12.03  11.23  10.79  10.50  10.30  9.94
+-5, fC             0.61   1.76   -2.78  -3.53  -3.66  -3.61  -3.50  -3.40  -3.02
+=================  =====  =====  =====  =====  =====  =====  =====  =====  =========
+
+In the switched run the charge found from VCTRL exceeded four times the table of
+section 1 by -6.1, +20.2, +10.7 and +5.3 fC in its first four comparisons, which
+is close to three times the excess above. Settled 4 ns comparisons also differ from the
+1 ns table by up to -0.6 fC near zero error. The model leaves both out, because a table
+of comparisons against error would take several 130 to 250 s decks at each corner. They
+give the largest remaining difference, +3.0 ps at 36 ns in the switched run, where the
+run's error had fallen 3.0 ps further than the model's.
+
+5 Pending edge at the return
+----------------------------
+
+At the return the model rounded the feedback's phase to the nearest divide-by-4 edge.
+When the feedback lagged the last fast reference edge by any amount, its pending
+divide-by-4 edge was taken as passed and dropped, and UP stayed on until the next
+low-noise edge (first landing's review, L-9). The model now lets a pending feedback edge
+within half a divide-by-4 period through, and the low-noise edges follow it.
+
+The model tests set the down currents 1% and 0.01% high and low, which leaves a static
+error of either sign at the return. In all four cases the reference and feedback edge
+counts are equal, and the 20 errors after the return stay within 2 ps of the last fast
+one. The model as landed failed both cases with the down currents high.
+
+6 Measurement input
+-------------------
+
+The measurement functions returned numbers for garbled input: a NaN or unequal lengths
+in settle_time, a NaN edge in phase_error, reversed edges in frequency and a NaN in
+worst (first landing's review, L-12). Every function now raises MeasureError for a value
+that is not finite, for edge times that do not rise strictly, for waveform time that runs
+backwards, for series of unequal length, and for a window, bound or period that is not a
+finite number of the right sign. Tests give each function garbled input, and known
+answers exactly at the settling bound, at half a period and at a window's end. The unit
+tests pass, with the bench callers unchanged.
+
+7 Agreement at ss_hot
+---------------------
+
+tests/model_agreement.py reruns the pump sweep and the filter fit on a recorded loop
+bench run and sets the model beside both settling runs. The recorded ss_hot run gave the
+figures below, as largest difference in percent of the first error (31.82 ps switched,
+31.39 ps fallback). The other rows leave out one repair at a time, with the same fits.
+
+====================================================  ========  ========
+Model                                                 Switched  Fallback
+====================================================  ========  ========
+As in the CI run                                      40.8      36.1
+Repaired                                              9.46      5.31
+Repaired, linear pump from the 100 ps slopes          40.4      33.1
+Repaired, drawn filter values                         11.0      9.5
+Repaired, own edges and 104 ns of fast mode           11.0      9.9
+Repaired, started at the preset                       8.8       5.5
+====================================================  ========  ========
+
+The row allows 20%. The fallback's largest difference, -1.67 ps, falls 99 ns after close.
+It is a pattern of about 1 ps every fourth cycle from the feedback path, which the model
+does not carry, on an offset of about 0.5 ps.
