@@ -108,6 +108,11 @@ Error, ps          1      2      3      4      5      6      7      8      settl
 -5, fC             0.61   1.76   -2.78  -3.53  -3.66  -3.61  -3.50  -3.40  -3.02
 =================  =====  =====  =====  =====  =====  =====  =====  =====  =========
 
+With the fast pumps enabled 100 ns before the first edge, the same deck gave 10.58 fC and
+then 9.90 to 9.92 fC a fast pump at +30 ps, as the main pump does, so the excess is the
+fast pumps still settling from their enable. Enabling them earlier or making them settle
+faster is a matter for the pump and the logic.
+
 In the switched run the charge found from VCTRL exceeded four times the table of
 section 1 by -6.1, +20.2, +10.7 and +5.3 fC in its first four comparisons, which
 is close to three times the excess above. Settled 4 ns comparisons also differ from the
