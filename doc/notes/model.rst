@@ -7,12 +7,12 @@ Loop model: design notes
 
 The edge model runs the tristate detector, the pumps, the filter and the oscillator
 event by event. Each detector comparison puts out the charge that the detector and
-pump fit gives at its phase error: the held current flows while one output is on
-alone, and the rest of the comparison's charge flows over the detector overlap once the
-later edge has arrived. Between events the filter and the oscillator phase are
+pump fit gives at its phase error. The held current flows while one output is on alone,
+and the rest of the comparison's charge flows over the detector overlap once the later
+edge has arrived. Between events the filter and the oscillator phase are
 integrated exactly for a constant current. Beside a settling run, the model starts from
 the run's VCTRL and VC1 at loop close and from its first phase error, and it runs on the
-run's own reference edges, those after selr falls being low-noise ones.
+run's own reference edges. Reference edges after selr falls are taken as low-noise ones.
 
 The loop bench takes every model parameter from fits at the corner, as listed below.
 The values are those of the ss_hot run in the clean-clone CI run of 21 December
@@ -71,7 +71,8 @@ wiring add about 0.23 pF to C2. An AC run of the filter with the pumps idle on V
 7.884 kohm, 37.33 pF and 2.754 pF, so the time constant of R and C2 is 21.7 ns against
 16.1 ns. Between detector pulses VCTRL in the fallback run fell toward VC1 with 23 to
 28 ns from 8 to 30 ns after close, which the drawn values cannot give. The pumps' tail
-current of a few tenths of a microampere after each pulse adds to the fitted 21.7 ns.
+current, about 0.3 uA half a nanosecond after each pulse in the pump deck, is the likely
+cause of the rest.
 
 The loop bench now runs this AC deck at each corner (3 s of CPU), and the model takes
 its values.
@@ -153,7 +154,7 @@ tests pass, with the bench callers unchanged.
 tests/model_agreement.py reruns the pump sweep and the filter fit on a recorded loop
 bench run and sets the model beside both settling runs. The recorded ss_hot run gave the
 figures below, as largest difference in percent of the first error (31.82 ps switched,
-31.39 ps fallback). The other rows leave out one repair at a time, with the same fits.
+31.39 ps fallback). The last four rows each leave out one repair, with the same fits.
 
 ====================================================  ========  ========
 Model                                                 Switched  Fallback
@@ -166,6 +167,7 @@ Repaired, own edges and 104 ns of fast mode           11.0      9.9
 Repaired, started at the preset                       8.8       5.5
 ====================================================  ========  ========
 
-The row allows 20%. The fallback's largest difference, -1.67 ps, falls 99 ns after close.
+Both ways are inside the limit of the model_agreement row. The fallback's largest
+difference, -1.67 ps, falls 99 ns after close.
 It is a pattern of about 1 ps every fourth cycle from the feedback path, which the model
 does not carry, on an offset of about 0.5 ps.
