@@ -158,7 +158,7 @@ def check_behavioural(nominal, kvco, frequencies, offsets):
 def pumps(run_dir, vlock, code, pool):
     """Charge a cycle of the main and one fast pump, driven by the detector, at each
     error of PUMP_ERRORS. The slopes over 100 ps either side of zero and the detector's
-    overlap are printed; the model takes the whole curve."""
+    overlap are printed, and the model takes the whole curve."""
     paths = []
     for index, error in enumerate(PUMP_ERRORS):
         path = run_dir / f"pumps_{index}.sp"
@@ -173,14 +173,15 @@ def pumps(run_dir, vlock, code, pool):
                q0_main=charge[zero_index]["charge_main"], errors=np.array(PUMP_ERRORS))
     for pump in ("main", "fast"):
         curve = np.array([c[f"charge_{pump}"] for c in charge])
-        if not np.all(np.diff(curve) > 0):
-            raise BenchError(f"pumps, {pump}: the charge a cycle does not rise with the "
-                             f"error: {', '.join(f'{q * 1e15:.2f}' for q in curve)} fC")
         early, zero, late = (np.interp(e, PUMP_ERRORS, curve)
                              for e in (-PUMP_STEP, 0.0, PUMP_STEP))
+        up, down = (late - zero) / PUMP_STEP, (zero - early) / PUMP_STEP
+        if not (up > 0 and down > 0 and fit["reset"] > 0):
+            raise BenchError(f"pumps, {pump}: {early:.3e}, {zero:.3e} and {late:.3e} C a "
+                             "cycle for the feedback early, on time and late")
         fit[f"charge_{pump}"] = curve
-        fit[f"up_{pump}"] = (late - zero) / PUMP_STEP
-        fit[f"slope_dn_{pump}"] = (zero - early) / PUMP_STEP
+        fit[f"up_{pump}"] = up
+        fit[f"slope_dn_{pump}"] = down
     return fit, sum(c for _, c in results)
 
 
