@@ -117,18 +117,21 @@ def level_sources(levels, vdd, sources=None):
 def core_deck(title, vlock, vdd, sources):
     """Deck lines up to .control: the core, its supplies, the reference through 50 ohm,
     the output loads and the reset state's initial conditions."""
+    top = core_top()
+    instance = "x1 REFIN IP IN QP QN VCTRL VDD VDDHV 0 " + " ".join(CORE_PORTS[9:]) + " oroquad_core"
     return [
         decks._preamble(title),
-        core_top(),
+        top,
         decks._supplies(),
         ".options klu rshunt=1e10 noopiter",
         decks.reference_source(),
         "rref refsrc REFIN 50",
         sources,
-        "x1 REFIN IP IN QP QN VCTRL VDD VDDHV 0 " + " ".join(CORE_PORTS[9:]) + " oroquad_core",
+        instance,
         "xli1 IP 0 cparasitic c=50f", "xli2 IN 0 cparasitic c=50f",
         "xlq1 QP 0 cparasitic c=50f", "xlq2 QN 0 cparasitic c=50f",
         decks._initial(vlock, vdd),
+        decks.thermal_nodeset(decks._context["netlist"], top, instance),
     ]
 
 

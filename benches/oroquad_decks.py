@@ -36,6 +36,11 @@ TANK_PERIOD = 125e-12            # s
 STEP = 5e-12                     # largest time step with the 8 GHz oscillator, s
 STEP_BEHAVIOURAL = 20e-12        # largest time step without it: 50 points a 1 GHz cycle, s
 
+# The varactors' kit model carries non-quasi-static charge nodes. Under the default reltol
+# of 1e-3 their error grew into a runaway of the tank at ff_cold within the first
+# nanosecond, so every deck with the transistor tank solves to 1e-4.
+TANK_OPTIONS = ".options reltol=1e-4"
+
 OSC_FIT_VOLTAGES = [1.0, 1.25, 1.5]
 OSC_FIT_SETTLE = 5e-9
 OSC_FIT_STOP = 10e-9
@@ -86,7 +91,7 @@ def _supplies():
 # ---- Oscillator fit -----------------------------------------------------------------
 
 def oscillator_fit(band, voltages, name="osc_fit"):
-    lines = [_preamble("oscillator fit"), _supplies()]
+    lines = [_preamble("oscillator fit"), TANK_OPTIONS, _supplies()]
     lines += [
         "ven en 0 {vdd}",
         "vctl vctrl 0 1.25",
@@ -112,6 +117,9 @@ def oscillator_fit(band, voltages, name="osc_fit"):
         "xl8 fb1 0 fb8 VDD 0 tspc_div8",
         "xw1 tp 0 cparasitic c=10f", "xw2 tn 0 cparasitic c=10f",
         ".ic v(tp)={vddhv+0.05} v(tn)={vddhv-0.05}",
+    ]
+    lines += [
+        thermal_nodeset(_context["netlist"], "\n".join(lines[2:])),
         ".control",
         "set num_threads=1",
     ]
@@ -443,6 +451,42 @@ def _initial(vlock, vdd):
     detector = (f"v(x1.xpfd.qr)=0 v(x1.xpfd.qf)=0 v(x1.xpfd.yr)={vdd} v(x1.xpfd.yf)={vdd} "
                 f"v(x1.up)=0 v(x1.dn)=0 v(x1.upb)={vdd} v(x1.dnb)={vdd}")
     return f".ic {filter_nodes} {detector}"
+
+
+def thermal_nodeset(*texts):
+    """A nodeset that holds the self-heating node of every npn at ambient while ngspice
+    initialises the junctions, found through the subcircuits of the given netlist texts.
+
+    Left free, the thermal node of even one kit npn at 125 C goes to NaN in the first
+    Newton iterations, and KLU then reports a singular matrix at whatever node the NaN
+    reaches. The nodeset is released after the first iterations, so the operating point
+    keeps its self-heating."""
+    bodies, top, current = {}, [], None
+    for text in texts:
+        for line in text.splitlines():
+            words = line.split(";")[0].split()
+            if not words or words[0].startswith(("*", "+")):
+                continue
+            if words[0].lower() == ".subckt":
+                current = words[1].lower()
+                bodies[current] = []
+            elif words[0].lower() == ".ends":
+                current = None
+            elif words[0][0] in "xX":
+                cell = [w for w in words[1:] if "=" not in w][-1].lower()
+                (bodies[current] if current else top).append((words[0].lower(), cell))
+
+    def walk(path, cell):
+        if cell == "npn13g2":
+            return [f"{path}.t"]
+        return [node for name, inner in bodies.get(cell, [])
+                for node in walk(f"{path}.{name}", inner)]
+
+    nodes = [node for name, cell in top for node in walk(name, cell)]
+    if not nodes:
+        return ""
+    rows = [" ".join(f"v({node})=0" for node in nodes[i:i + 6]) for i in range(0, len(nodes), 6)]
+    return ".nodeset " + "\n+ ".join(rows)
 
 
 def _kicks(at):
