@@ -121,6 +121,7 @@ def core_deck(title, vlock, vdd, sources):
     instance = "x1 REFIN IP IN QP QN VCTRL VDD VDDHV 0 " + " ".join(CORE_PORTS[9:]) + " oroquad_core"
     return [
         decks._preamble(title),
+        decks.TANK_OPTIONS,
         top,
         decks._supplies(),
         ".options klu rshunt=1e10 noopiter",

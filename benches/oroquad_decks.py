@@ -36,9 +36,9 @@ TANK_PERIOD = 125e-12            # s
 STEP = 5e-12                     # largest time step with the 8 GHz oscillator, s
 STEP_BEHAVIOURAL = 20e-12        # largest time step without it: 50 points a 1 GHz cycle, s
 
-# The varactors' kit model carries non-quasi-static charge nodes. Under the default reltol
-# of 1e-3 their error grew into a runaway of the tank at ff_cold within the first
-# nanosecond, so every deck with the transistor tank solves to 1e-4.
+# The varactors' RF model carries non-quasi-static charge nodes. Under the default reltol
+# of 1e-3 the tank ran away at ff_cold within 2 ns, so the oscillator fit and the core
+# decks solve to 1e-4. It doubles their CPU time.
 TANK_OPTIONS = ".options reltol=1e-4"
 
 OSC_FIT_VOLTAGES = [1.0, 1.25, 1.5]
@@ -117,9 +117,6 @@ def oscillator_fit(band, voltages, name="osc_fit"):
         "xl8 fb1 0 fb8 VDD 0 tspc_div8",
         "xw1 tp 0 cparasitic c=10f", "xw2 tn 0 cparasitic c=10f",
         ".ic v(tp)={vddhv+0.05} v(tn)={vddhv-0.05}",
-    ]
-    lines += [
-        thermal_nodeset(_context["netlist"], "\n".join(lines[2:])),
         ".control",
         "set num_threads=1",
     ]
@@ -454,27 +451,32 @@ def _initial(vlock, vdd):
 
 
 def thermal_nodeset(*texts):
-    """A nodeset that holds the self-heating node of every npn at ambient while ngspice
+    """A nodeset that holds the thermal node of every npn at ambient while ngspice
     initialises the junctions, found through the subcircuits of the given netlist texts.
 
-    Left free, the thermal node of even one kit npn at 125 C goes to NaN in the first
-    Newton iterations, and KLU then reports a singular matrix at whatever node the NaN
-    reaches. The nodeset is released after the first iterations, so the operating point
-    keeps its self-heating."""
-    bodies, top, current = {}, [], None
-    for text in texts:
-        for line in text.splitlines():
-            words = line.split(";")[0].split()
-            if not words or words[0].startswith(("*", "+")):
-                continue
-            if words[0].lower() == ".subckt":
-                current = words[1].lower()
-                bodies[current] = []
-            elif words[0].lower() == ".ends":
-                current = None
-            elif words[0][0] in "xX":
-                cell = [w for w in words[1:] if "=" not in w][-1].lower()
-                (bodies[current] if current else top).append((words[0].lower(), cell))
+    Left free, the thermal node of even one kit npn at 125 C goes to NaN on the first gmin
+    step, and KLU then reports a singular matrix at whatever node the NaN reaches. ngspice
+    releases a nodeset after its first iterations, so the operating point keeps its
+    self-heating."""
+    statements, bodies, top, current = [], {}, [], None
+    for line in "\n".join(texts).splitlines():
+        line = line.split(";")[0]
+        if line.startswith("+") and statements:
+            statements[-1] += " " + line[1:]
+        else:
+            statements.append(line)
+    for statement in statements:
+        words = statement.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            current = words[1].lower()
+            bodies[current] = []
+        elif words[0].lower() == ".ends":
+            current = None
+        elif words[0][0] in "xX":
+            cell = [w for w in words[1:] if "=" not in w][-1].lower()
+            (bodies[current] if current else top).append((words[0].lower(), cell))
 
     def walk(path, cell):
         if cell == "npn13g2":

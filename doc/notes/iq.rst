@@ -74,3 +74,16 @@ ff_cold    12     0.14        0.78         -2.21 to 2.48
 
 The signoff row itself (30 samples at each corner) was not run on the final
 cell. It takes about 20 minutes a corner on one core.
+
+5. Loop failures that named the divider
+=======================================
+
+In the loop bench at ff_cold, the oscillator fit stopped with 'timestep too
+small' at an npn of div2_iq, and at ss_hot the core's operating point printed
+'singular matrix' at ckn_g. Neither came from the divider. The first is a
+runaway of the tank through its varactors, which stops the same way with the
+divider replaced by a 25 fF load. The second comes from the self-heating node
+of any kit npn at 125 C, and it was still printed with the clock gates driven
+from an ideal source. Both are described, with their fixes in the decks, in
+the whole-loop notes (section 16). The cell was left as drawn, so its bench
+was not rerun.
