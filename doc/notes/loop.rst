@@ -341,3 +341,113 @@ after loop close and held 4.5 and 5.3 ps over their last 100 ns, but the core ru
 the ten cycles printed 'singular matrix' for node x1.xdiviq.ckn_g during gmin stepping at
 its operating point. The decks void every run that prints that warning (section 2), so the
 bench exited with an error and signoff took none of its figures.
+
+16 Convergence at the corners
+-----------------------------
+
+Two faults stopped the loop bench in the clean-clone CI run (runs/ci-20261221-0626.log).
+Both named the quadrature divider, and neither came from it.
+
+At ff_cold every probe of the oscillator fit stopped with 'timestep too small' at an npn of
+div2_iq, 0.10 to 0.40 ns into the run. The waveforms show the tank's two sides rising
+together by about 5 V within 0.3 ps, so the divider's npn is only where Newton gave up. With
+the divider chain replaced by 25 fF a side, the deck stopped in the same way (the tank at
+464 V at 0.28 ns). A zero-volt source at every tank-side terminal of the oscillator put the
+current in the varactors. The current through XV1N rose to 73 mA at a gate voltage of
+0.3 to 0.8 V over VCTRL, and 6 ps later 4.7 A left through XV2N. The varactors use the kit's
+RF model (rfmode=1), which adds non-quasi-static charge nodes to PSP. The same deck ran its
+10 ns with rfmode=0 on all six at the default reltol of 1e-3, and with rfmode=1 at a reltol
+of 1e-4. The core failed in the same way at ff_cold, 2.0 ns after the tank's kick. The
+oscillator fit and the core decks now solve to a reltol of 1e-4, and the oscillator is left
+as drawn. The transistor lock decks were not changed.
+
+The tolerance also moves the frequency. The fit deck of band 6 at 1.25 V and tt gave the
+figures in the following table (one run each, 10 ns, 5 ps step cap, second-order gear).
+
+=======  ==============  ========  ==============
+reltol   tank frequency  CPU       against 1e-5
+=======  ==============  ========  ==============
+1e-3     8.0399 GHz      68 s      -0.35%
+1e-4     8.0637 GHz      153 s     -0.05%
+1e-5     8.0677 GHz      319 s
+=======  ==============  ========  ==============
+
+At tt the core at 1e-4 ran within 0.01% of its fit (below), where sections 11 and 13 found
+it 0.13 to 0.16% slow at the default. Those runs were in band 6 at 1.043 V and this one is
+in band 7 at 1.474 V, so the comparison is not like for like, but it points to the same
+numerical error. At ff_cold the core still ran 0.30% slow. With the divider replaced, a
+vntol of 1e-8 alone only delayed the runaway to 2.3 ns. The core decks cost about twice as
+much CPU at 1e-4, which the ten-cycle run's share of the bench's time-out must now carry.
+
+At ss_hot the core's operating point printed 'singular matrix' during gmin stepping. The
+node named moves with every small change to the deck (ckn_g, the varactor's internal gate,
+s_track, i_n, ib_divd), and the warning stayed with the divider's clock gates driven from an
+ideal source and with the divider removed. Under the sparse solver the deck printed no
+warning but the same NaN, so the solver only changes how the failed step is reported. The
+fault comes from the self-heating of the kit's npn. One npn13G2 at 125 C (hbt_wcs) with a
+550 ohm load and a 0.4 mA emitter current, under the core decks' options, prints 'singular
+matrix' at its own base on the first gmin step, and the same circuit at 27 C and -40 C does
+not. In the core, any one npn left with self-heating brought the warning back, and none gave
+a clean operating point. The thermal node starts free while ngspice initialises the
+junctions, and goes to NaN. KLU then finds no pivot in whichever column the NaN reaches.
+
+The core decks now hold every npn's thermal node at ambient with a .nodeset. ngspice holds a
+nodeset only for the first iterations, so the operating point keeps its self-heating. It
+came out the same with and without the nodeset, thermal nodes included, within 0.1 uV. The
+checks of the operating point are listed in the following table (the core's deck up to its
+first time point, band, code and preset as in the CI run at ss_hot, or band 6 and 1.0427 V
+at tt, band 9 and 1.2 V at ff_cold). The six other presets at ss_hot are ALIGN at 0.9, 1.1
+and 1.3 V in bands 3 and 9.
+
+==============================  ==========================  ==========================
+deck                            without the nodeset         with the nodeset
+==============================  ==========================  ==========================
+ss_hot, ALIGN and TRACK         2 warnings each             none
+ss_hot, six other presets       2 warnings each             none
+tt, ALIGN and TRACK             none                        none
+ff_cold, ALIGN and TRACK        none                        none
+==============================  ==========================  ==========================
+
+Every one of these decks still prints the limiter's notice ('The temperature limiting
+function received NaN') once, from a later gmin step, as the decks at tt and ff_cold did
+before. The notice is not on the decks' failure list. The oscillator fit keeps no nodeset.
+It starts with a direct Newton attempt under the sparse solver, and with the nodeset its
+dynamic gmin stepping failed at tt with 'singular matrix' at a bias resistor, which it did
+not do without.
+
+The loop bench's own fit steps (oscillator() and core_lock_voltage() of benches/loop.py)
+were run at each corner from a scratch driver, with the corner's header and the bench's
+cells (runs/conv-20261221-0905.log). Every probed band and every fit voltage ran, and the
+figures are given in the following table (probes at 1.25 V, core at pump code 11).
+
+=======  ========================  ====  ========================  =======  ========  =======
+corner   bands 2, 6 and 10         band  1.0, 1.25 and 1.5 V       lock     kvco      fit CPU
+=======  ========================  ====  ========================  =======  ========  =======
+tt       8.5360, 8.0637, 7.6690    7     7.9086, 7.9598, 8.0043    1.4740   167.7     1122 s
+ss_hot   8.2189, 7.7422, 7.3500    4     7.9178, 7.9684, 8.0141    1.4199   179.0     656 s
+ff_cold  8.7458, 8.3341, 7.9800    10    7.9392, 7.9800, 8.0256    1.3627   181.4     1300 s
+=======  ========================  ====  ========================  =======  ========  =======
+
+Frequencies are in GHz, lock voltages in V and kvco in MHz/V. The core runs at the fitted
+lock voltage are given in the following table.
+
+=======  ========================  =========  ============  ===============
+corner   core at the lock voltage  core lock  CPU           operating point
+=======  ========================  =========  ============  ===============
+tt       7.99922 GHz               1.4786 V   878 s         no warning
+ss_hot   fb1 never ran                        590 s (wall)  no warning
+ff_cold  7.97606 GHz               1.4947 V   1349 s        no warning
+=======  ========================  =========  ============  ===============
+
+At ss_hot the core now runs its 11 ns without a warning, but fb1 stays low, so the bench
+stops with 'fb1 made 0 edges'. The voided CI run had the same flat fb1. A run with the
+chain's nodes saved shows the tank at 0.63 V a side, the quadrature divider and the first
+halver dividing, and the first halver's output at only 0.23 V a side (0.83 to 1.06 V). The
+second halver does not divide it, and the imbalance left by its kick at 3.2 ns is gone
+within a nanosecond. The fit deck at ss_hot shows the same halver outputs. This is the
+weakness of the feedback and reference clock path notes, section 7 (0.24 V from the first
+halver at the ff crossing), now met at ss_hot. It is a fault of the halver chain, not of
+convergence, and it was not worked on here.
+
+With the tolerance at 1e-4 the fit at tt now picks band 7 at 1.474 V, where the earlier
+bench at the default picked band 6 at 1.043 V.
