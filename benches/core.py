@@ -118,7 +118,7 @@ def core_deck(title, vlock, vdd, sources):
     """Deck lines up to .control: the core, its supplies, the reference through 50 ohm,
     the output loads and the reset state's initial conditions."""
     top = core_top()
-    instance = "x1 REFIN IP IN QP QN VCTRL VDD VDDHV 0 " + " ".join(CORE_PORTS[9:]) + " oroquad_core"
+    instance = " ".join(["x1 REFIN IP IN QP QN VCTRL VDD VDDHV 0", *CORE_PORTS[9:], "oroquad_core"])
     return [
         decks._preamble(title),
         decks.TANK_OPTIONS,

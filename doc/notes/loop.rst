@@ -364,13 +364,19 @@ as drawn. The transistor lock decks were not changed.
 The tolerance also moves the frequency. The fit deck of band 6 at 1.25 V and tt gave the
 figures in the following table (one run each, 10 ns, 5 ps step cap, second-order gear).
 
-=======  ==============  ========  ==============
-reltol   tank frequency  CPU       against 1e-5
-=======  ==============  ========  ==============
-1e-3     8.0399 GHz      68 s      -0.35%
-1e-4     8.0637 GHz      153 s     -0.05%
-1e-5     8.0677 GHz      319 s
-=======  ==============  ========  ==============
+=========  =======  ==============  ========
+varactors  reltol   tank frequency  CPU
+=========  =======  ==============  ========
+rfmode=1   1e-3     8.0399 GHz      68 s
+rfmode=1   1e-4     8.0637 GHz      153 s
+rfmode=1   1e-5     8.0677 GHz      319 s
+rfmode=0   1e-3     7.9401 GHz      24 s
+rfmode=0   1e-4     8.0453 GHz      71 s
+=========  =======  ==============  ========
+
+At the default tolerance the fit reads 0.35% low with the RF model and 1.3% low with the
+quasi-static one, so 1e-4 is needed for the frequency whichever model is used. The RF model
+doubles the CPU time and raises the frequency by 0.23% at 1e-4.
 
 At tt the core at 1e-4 ran within 0.01% of its fit (below), where sections 11 and 13 found
 it 0.13 to 0.16% slow at the default. Those runs were in band 6 at 1.043 V and this one is
@@ -425,7 +431,7 @@ corner   bands 2, 6 and 10         band  1.0, 1.25 and 1.5 V       lock     kvco
 =======  ========================  ====  ========================  =======  ========  =======
 tt       8.5360, 8.0637, 7.6690    7     7.9086, 7.9598, 8.0043    1.4740   167.7     1122 s
 ss_hot   8.2189, 7.7422, 7.3500    4     7.9178, 7.9684, 8.0141    1.4199   179.0     656 s
-ff_cold  8.7458, 8.3341, 7.9800    10    7.9392, 7.9800, 8.0256    1.3627   181.4     1300 s
+ff_cold  8.7458, 8.3341, 7.9800    10    7.9392, 7.9800, 8.0257    1.3626   181.5     1625 s
 =======  ========================  ====  ========================  =======  ========  =======
 
 Frequencies are in GHz, lock voltages in V and kvco in MHz/V. The core runs at the fitted
