@@ -37,8 +37,8 @@ STEP = 5e-12                     # largest time step with the 8 GHz oscillator, 
 STEP_BEHAVIOURAL = 20e-12        # largest time step without it: 50 points a 1 GHz cycle, s
 
 # The varactors' RF model carries non-quasi-static charge nodes. Under the default reltol
-# of 1e-3 the tank ran away at ff_cold within 2 ns, so the oscillator fit and the core
-# decks solve to 1e-4. It doubles their CPU time.
+# of 1e-3 the tank ran away at ff_cold within 2 ns, so the oscillator fit and the cold
+# corner's core decks solve to 1e-4. It doubles their CPU time.
 TANK_OPTIONS = ".options reltol=1e-4"
 
 OSC_FIT_VOLTAGES = [1.0, 1.25, 1.5]

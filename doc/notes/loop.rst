@@ -346,7 +346,8 @@ bench exited with an error and signoff took none of its figures.
 -----------------------------
 
 Two faults stopped the loop bench in the clean-clone CI run (runs/ci-20261221-0626.log).
-Both named the quadrature divider, and neither came from it.
+Both named the quadrature divider, and neither came from it. This section replaces the
+account of the ff_cold failure in section 14.
 
 At ff_cold every probe of the oscillator fit stopped with 'timestep too small' at an npn of
 div2_iq, 0.10 to 0.40 ns into the run. The waveforms show the tank's two sides rising
@@ -358,8 +359,9 @@ current in the varactors. The current through XV1N rose to 73 mA at a gate volta
 RF model (rfmode=1), which adds non-quasi-static charge nodes to PSP. The same deck ran its
 10 ns with rfmode=0 on all six at the default reltol of 1e-3, and with rfmode=1 at a reltol
 of 1e-4. The core failed in the same way at ff_cold, 2.0 ns after the tank's kick. The
-oscillator fit and the core decks now solve to a reltol of 1e-4, and the oscillator is left
-as drawn. The transistor lock decks were not changed.
+oscillator fit now solves to a reltol of 1e-4 at every corner, and the core decks do so at
+corners below 0 C. The oscillator is left as drawn, and the transistor lock decks were not
+changed.
 
 The tolerance also moves the frequency. The fit deck of band 6 at 1.25 V and tt gave the
 figures in the following table (one run each, 10 ns, 5 ps step cap, second-order gear).
@@ -378,12 +380,17 @@ At the default tolerance the fit reads 0.35% low with the RF model and 1.3% low 
 quasi-static one, so 1e-4 is needed for the frequency whichever model is used. The RF model
 doubles the CPU time and raises the frequency by 0.23% at 1e-4.
 
-At tt the core at 1e-4 ran within 0.01% of its fit (below), where sections 11 and 13 found
-it 0.13 to 0.16% slow at the default. Those runs were in band 6 at 1.043 V and this one is
+A scratch run of the core at tt at 1e-4 ran at 7.99922 GHz, within 0.01% of its fit, where
+sections 11 and 13 found it 0.13 to 0.16% slow at the default. Those runs were in band 6 at 1.043 V and this one is
 in band 7 at 1.474 V, so the comparison is not like for like, but it points to the same
 numerical error. At ff_cold the core still ran 0.30% slow. With the divider replaced, a
-vntol of 1e-8 alone only delayed the runaway to 2.3 ns. The core decks cost about twice as
-much CPU at 1e-4, which the ten-cycle run's share of the bench's time-out must now carry.
+vntol of 1e-8 alone only delayed the runaway to 2.3 ns.
+
+The core decks keep the default at tt and ss_hot, where no core run has run away, because
+1e-4 doubles their CPU time. With it the power bench at tt (452 s of CPU in the CI run) did
+not finish within its 15 minutes. At ff_cold the core lock run took 1349 s, and the ten
+cycles, which share the core lock run's tolerance so that they start from a voltage found
+at their own numerics, should take about twice their 1075 s at tt. They were not run.
 
 At ss_hot the core's operating point printed 'singular matrix' during gmin stepping. The
 node named moves with every small change to the deck (ckn_g, the varactor's internal gate,
@@ -435,17 +442,20 @@ ff_cold  8.7458, 8.3341, 7.9800    10    7.9392, 7.9800, 8.0257    1.3626   181.
 =======  ========================  ====  ========================  =======  ========  =======
 
 Frequencies are in GHz, lock voltages in V and kvco in MHz/V. The core runs at the fitted
-lock voltage are given in the following table.
+lock voltage are given in the following table (reltol 1e-3 at tt and ss_hot, 1e-4 at
+ff_cold).
 
 =======  ========================  =========  ============  ===============
 corner   core at the lock voltage  core lock  CPU           operating point
 =======  ========================  =========  ============  ===============
-tt       7.99922 GHz               1.4786 V   878 s         no warning
-ss_hot   fb1 never ran                        590 s (wall)  no warning
+tt       7.98461 GHz               1.5658 V   446 s         no warning
+ss_hot   fb1 never ran                        280 s (wall)  no warning
 ff_cold  7.97606 GHz               1.4947 V   1349 s        no warning
 =======  ========================  =========  ============  ===============
 
-At ss_hot the core now runs its 11 ns without a warning, but fb1 stays low, so the bench
+At tt the core runs 0.19% below the fit, which now solves tighter than the core, and the
+ten cycles start 92 mV above the fitted voltage. At ss_hot the core now runs its 11 ns
+without a warning (at either tolerance), but fb1 stays low, so the bench
 stops with 'fb1 made 0 edges'. The voided CI run had the same flat fb1. A run with the
 chain's nodes saved shows the tank at 0.63 V a side, the quadrature divider and the first
 halver dividing, and the first halver's output at only 0.23 V a side (0.83 to 1.06 V). The
