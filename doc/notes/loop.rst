@@ -381,9 +381,9 @@ quasi-static one, so 1e-4 is needed for the frequency whichever model is used. T
 doubles the CPU time and raises the frequency by 0.23% at 1e-4.
 
 A scratch run of the core at tt at 1e-4 ran at 7.99922 GHz, within 0.01% of its fit, where
-sections 11 and 13 found it 0.13 to 0.16% slow at the default. Those runs were in band 6 at 1.043 V and this one is
-in band 7 at 1.474 V, so the comparison is not like for like, but it points to the same
-numerical error. At ff_cold the core still ran 0.30% slow. With the divider replaced, a
+sections 11 and 13 found it 0.13 to 0.16% slow at the default. Those runs were in band 6 at
+1.043 V and this one is in band 7 at 1.474 V, so the comparison is not like for like, but it
+points to the same numerical error. At ff_cold the core still ran 0.30% slow. With the divider replaced, a
 vntol of 1e-8 alone only delayed the runaway to 2.3 ns.
 
 The core decks keep the default at tt and ss_hot, where no core run has run away, because
@@ -400,8 +400,8 @@ warning but the same NaN, so the solver only changes how the failed step is repo
 fault comes from the self-heating of the kit's npn. One npn13G2 at 125 C (hbt_wcs) with a
 550 ohm load and a 0.4 mA emitter current, under the core decks' options, prints 'singular
 matrix' at its own base on the first gmin step, and the same circuit at 27 C and -40 C does
-not. In the core, any one npn left with self-heating brought the warning back, and none gave
-a clean operating point. The thermal node starts free while ngspice initialises the
+not. In the core, any one npn left with self-heating brought the warning back, and with
+self-heating off in every npn the operating point was clean. The thermal node starts free while ngspice initialises the
 junctions, and goes to NaN. KLU then finds no pivot in whichever column the NaN reaches.
 
 The core decks now hold every npn's thermal node at ambient with a .nodeset. ngspice holds a
