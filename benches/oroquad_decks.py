@@ -36,6 +36,11 @@ TANK_PERIOD = 125e-12            # s
 STEP = 5e-12                     # largest time step with the 8 GHz oscillator, s
 STEP_BEHAVIOURAL = 20e-12        # largest time step without it: 50 points a 1 GHz cycle, s
 
+# The varactors' RF model carries non-quasi-static charge nodes. Under the default reltol
+# of 1e-3 the tank ran away at ff_cold within 2 ns, so the oscillator fit and the cold
+# corner's core decks solve to 1e-4. It doubles their CPU time.
+TANK_OPTIONS = ".options reltol=1e-4"
+
 OSC_FIT_VOLTAGES = [1.0, 1.25, 1.5]
 OSC_FIT_SETTLE = 5e-9
 OSC_FIT_STOP = 10e-9
@@ -86,7 +91,7 @@ def _supplies():
 # ---- Oscillator fit -----------------------------------------------------------------
 
 def oscillator_fit(band, voltages, name="osc_fit"):
-    lines = [_preamble("oscillator fit"), _supplies()]
+    lines = [_preamble("oscillator fit"), TANK_OPTIONS, _supplies()]
     lines += [
         "ven en 0 {vdd}",
         "vctl vctrl 0 1.25",
@@ -443,6 +448,47 @@ def _initial(vlock, vdd):
     detector = (f"v(x1.xpfd.qr)=0 v(x1.xpfd.qf)=0 v(x1.xpfd.yr)={vdd} v(x1.xpfd.yf)={vdd} "
                 f"v(x1.up)=0 v(x1.dn)=0 v(x1.upb)={vdd} v(x1.dnb)={vdd}")
     return f".ic {filter_nodes} {detector}"
+
+
+def thermal_nodeset(*texts):
+    """A nodeset that holds the thermal node of every npn at ambient while ngspice
+    initialises the junctions, found through the subcircuits of the given netlist texts.
+
+    Left free, the thermal node of even one kit npn at 125 C goes to NaN on the first gmin
+    step, and KLU then reports a singular matrix at whatever node the NaN reaches. ngspice
+    releases a nodeset after its first iterations, so the operating point keeps its
+    self-heating."""
+    statements, bodies, top, current = [], {}, [], None
+    for line in "\n".join(texts).splitlines():
+        line = line.split(";")[0]
+        if line.startswith("+") and statements:
+            statements[-1] += " " + line[1:]
+        else:
+            statements.append(line)
+    for statement in statements:
+        words = statement.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            current = words[1].lower()
+            bodies[current] = []
+        elif words[0].lower() == ".ends":
+            current = None
+        elif words[0][0] in "xX":
+            cell = [w for w in words[1:] if "=" not in w][-1].lower()
+            (bodies[current] if current else top).append((words[0].lower(), cell))
+
+    def walk(path, cell):
+        if cell == "npn13g2":
+            return [f"{path}.t"]
+        return [node for name, inner in bodies.get(cell, [])
+                for node in walk(f"{path}.{name}", inner)]
+
+    nodes = [node for name, cell in top for node in walk(name, cell)]
+    if not nodes:
+        return ""
+    rows = [" ".join(f"v({node})=0" for node in nodes[i:i + 6]) for i in range(0, len(nodes), 6)]
+    return ".nodeset " + "\n+ ".join(rows)
 
 
 def _kicks(at):
