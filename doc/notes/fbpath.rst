@@ -84,3 +84,24 @@ with the cml2cmos duty at 51.5%. At the ss crossing the chain divides at 6 GHz,
 cml2cmos gives 49.7%, refrx gives 48.5 to 49.4% at 1025 MHz and tspc_div8
 counts correctly at 1025 MHz and 1.5 GHz. The refrx and tspc_div8 results at
 the ff crossing are 49.3 to 49.5% and a correct count.
+
+8. Halver chain in the core at ss_hot
+-------------------------------------
+
+In the whole transistor core at ss_hot, fed from the bias cell, the feedback
+chain did not run. With the loop open at 1.42 V in band 4, the quadrature
+divider's I output swung 0.83 to 1.10 V and the first halver's output only
+0.82 to 1.06 V. The second halver's tail gates then moved 0.1 V either way
+around 0.59 V, it did not divide, and fb1 stayed low. The cml bench had not
+shown this, because its source gives the first halver a larger drive than the
+quadrature divider does at ss_hot. The tails ran at four times the density of
+the IB diode, about 200 uA each, so the swing at the 1 kohm loads was near
+0.2 V whatever the clock.
+
+The diode is now half as wide, so the tails run at eight times its density.
+The same core deck then gave 0.59 to 1.02 V at the first halver, 0.43 to
+1.11 V at the second, and fb1 ran at 995 MHz. On the cml bench the duty and top
+input frequency moved from 51.7, 50.9 and 52.3% and 8, 7 and 8 GHz to 51.2,
+50.7 and 52.0% and 8, 7 and 9 GHz at tt, ss_hot and ff_cold. From the mirror ratio the three halvers
+should draw about 2.4 mA more from VDD, which the power bench measures. The
+runs are recorded in runs/fbpath-20261221-1120.log.
