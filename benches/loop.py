@@ -33,6 +33,7 @@ NOMINAL_KVCO = 196e6             # Hz/V, for the clock run only
 CORE_KICK = 0.2e-9               # tank kick in the core's open-loop run, s
 CORE_SETTLE = 5e-9               # fb1 counted from here, s
 CORE_STOP = 11e-9                # s
+CORE_SPREAD = 0.01               # core against its fit, a share of the frequency
 
 
 class BenchError(RuntimeError):
@@ -230,8 +231,8 @@ def filter_fit(run_dir, vlock, code):
 
 def core_lock_voltage(run_dir, vlock, kvco, band, code, vdd):
     """The lock voltage in the whole transistor core, from a short run with the loop
-    open. The oscillator runs about 0.16% slower there than in its own fit at tt, with
-    about 12% more swing, so the ten cycles start from this voltage."""
+    open. The core ran 0.19% slower than its fit at tt and 0.52% slower at ss_hot, so the
+    ten cycles start from this voltage."""
     levels = core.logic_levels("align", band, code)
     lines = core.core_deck("core lock voltage", vlock, vdd, core.level_sources(levels, vdd))
     lines += [*decks._kicks(CORE_KICK), ".control", "set num_threads=1",
@@ -246,8 +247,12 @@ def core_lock_voltage(run_dir, vlock, kvco, band, code, vdd):
         raise BenchError(f"core lock voltage: fb1 made {len(rising)} edges")
     frequency = measure.frequency(rising) * decks.N_LOW_NOISE
     shift = (decks.N_LOW_NOISE * decks.FREF - frequency) / kvco
-    if not abs(shift) < 0.2:
-        raise BenchError(f"core lock voltage: the core runs at {frequency / 1e9:.4f} GHz")
+    # The fit solves to a tighter tolerance than the core above 0 C, which alone reads the
+    # core 0.3 to 0.5% slow, so the core is held to 1% and to the control window.
+    if not (abs(frequency / (decks.N_LOW_NOISE * decks.FREF) - 1) < CORE_SPREAD
+            and decks.VCTRL_LOW < vlock + shift < decks.VCTRL_HIGH):
+        raise BenchError(f"core lock voltage: the core runs at {frequency / 1e9:.4f} GHz "
+                         f"at {vlock:.4f} V, so it would lock at {vlock + shift:.4f} V")
     return vlock + shift, frequency, cpu
 
 
