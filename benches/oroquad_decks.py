@@ -21,7 +21,9 @@ EDGE = 30e-12                    # reference source edges, s
 REF_SWING = 0.8                  # V peak to peak
 T_RESET = 4e-9                   # rst_n released
 SLOT = 8e-9                      # one register write, one clk_l period
-FIRST_WRITE = 14e-9              # earliest clk_l edge for a write, once reset has let go
+FIRST_WRITE = 30e-9              # earliest clk_l edge for a write: the reset synchroniser
+                                 # lets go on the second clk_l edge after RST_N, and at
+                                 # ss_hot a write 16 ns after it was lost, s
 REF_DELAY = 0.5e-9               # first reference edge at the source
 CLOCK_RUN = 24e-9                # short run that finds clk_l's phase
 TANK_KICK = 88e-9                # after bias_en: the oscillator's tail filter takes 90 ns

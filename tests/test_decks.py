@@ -10,13 +10,21 @@ from benches import oroquad_decks as decks
 
 
 # ---- timeline ----
-@pytest.mark.parametrize("edge, first", [(2.01e-9, 18.01e-9), (18.01e-9, 18.01e-9),
-                                         (14.0e-9, 14.0e-9), (6.5e-9, 14.5e-9)])
+@pytest.mark.parametrize("edge, first", [(2.01e-9, 34.01e-9), (18.01e-9, 34.01e-9),
+                                         (30.0e-9, 30.0e-9), (6.5e-9, 30.5e-9),
+                                         (4.2e-9, 36.2e-9)])
 def test_first_write_edge(edge, first):
     timeline = decks.Timeline(edge)
     assert timeline.first_edge == pytest.approx(first, abs=1e-15)
     assert timeline.close == pytest.approx(first + 136e-9, abs=1e-15)
     assert timeline.kick == pytest.approx(first + decks.TANK_KICK, abs=1e-15)
+
+
+@pytest.mark.parametrize("edge", np.linspace(0.05e-9, 7.95e-9, 17))
+def test_first_write_after_reset_synchroniser(edge):
+    # two clk_l edges release the synchroniser, and the write needs the one after
+    first_after_reset = edge + decks.SLOT * np.ceil((decks.T_RESET - edge) / decks.SLOT + 1e-9)
+    assert decks.Timeline(edge).first_edge >= first_after_reset + 2 * decks.SLOT
 
 
 def test_alignment_just_before_a_reference_edge():

@@ -467,3 +467,36 @@ convergence, and it was not worked on here.
 
 With the tolerance at 1e-4 the fit at tt now picks band 7 at 1.474 V, where the earlier
 bench at the default picked band 6 at 1.043 V.
+
+17 Lost manual write at ss_hot
+------------------------------
+
+With the fits of section 16 the loop bench at ss_hot picked band 4 at 1.420 V, and both
+settling runs stalled at about 32 ps for 70 ns after loop close, although UP was about
+47 ps wider than DN in every cycle. They then settled 106 ns after close, and held 22.4 and
+29.2 ps over their last 100 ns, with the model 129% away (runs/loop-20261221-1134.log).
+A rerun of the fallback deck with the main pump's nodes saved showed the pump's bias
+current off until the loop closed. ib_cp0 sat at 0.196 V up to 172 ns and reached 0.83 V at
+210 ns, and VBP was still falling, from 2.29 V to 1.75 V, at 270 ns. The bias cell is
+enabled by manual mode, so the write that sets manual mode had been lost. The bias came up
+only with the start write, which also sets manual.
+
+The first write was placed on the first clk_l edge after 14 ns. RST_N rises at 4 ns and the
+reset synchroniser lets go on the second clk_l edge after it. At ss_hot that edge was the
+write's own edge (20.2 ns), so the register file was still in reset when the write came.
+Writes now start on the first clk_l edge after 30 ns, which is at least the third edge after
+RST_N for any clk_l phase, and a unit test checks this over the whole period. The runs
+before this change that settled (tt in runs/loop-20261221-0941.log, ss_hot in the
+clean-clone CI run) had their first write on a later edge.
+
+The same ss_hot run stopped before its ten cycles because the core ran 0.52% slower than
+its fit (7.9589 GHz), which needed a 0.232 V shift against the bench's 0.2 V bound. The fit
+solves to 1e-4 and the core to the default above 0 C (section 16), which alone reads the
+core 0.3 to 0.5% slow, so the core is now held to 1% of the fit's frequency and to the
+control window. With the halver fix of the feedback and reference clock path notes,
+section 8, fb1 ran in that core run.
+
+At ff_cold the core ran 0.36% slow (7.97119 GHz), and its ten cycles start at 1.522 V. The
+core run took 1260 s of CPU at 1e-4, and the ten cycles were still running when the bench
+reached its 50-minute time-out, so the ff_cold bench gave no figure. The settling runs had
+finished by then.
