@@ -86,11 +86,11 @@ the quadrature divider's HBTs. At ss_hot it printed settling runs of 4.5 ps (swi
 41% against 20%, before its ten-cycle run was voided by a warning at the core's operating
 point. At tt a band probe stopped it, which the bench now tolerates.
 
-The whole transistor loop at tt (`make lock`) ran on the decks that align the reference
-before the divide-by-4 copies are released, on the cells before this landing's pump and
-detector (runs/lock-20261221-032511.log). Both ways passed the alignment, but they were
-stopped after 3 h 45 min of CPU a way with no figure, so the three lock rows and the lock
-transient plot stay on the pending list.
+The whole transistor loop at tt (`make lock`) ran on the repaired pump, detector and
+decks (runs/lock-20261221-085454.log, schematic). Both ways were stopped at about 292 of
+their 334 ns, some 135 ns after loop close, after 3 h 43 min of CPU a way, so that the
+clean-clone CI run had the cores. A run writes its waveforms only at its end, so it left no
+figure, and the three lock rows and the lock transient plot stay on the pending list.
 
 The loop bandwidth, phase margin, lock time, return excursion and jitter rows are the
 model's, and the model bench, the logic bench and the logic's flow are not built yet, so
@@ -105,7 +105,7 @@ that judges every figure against the locked limits. Only a run whose last line r
 pending list.
 
 Two commands do all the set-up on a fresh machine. The first runs the main job, the whole
-transistor loop locking at tt both ways (benches/lock_tt.py, more than 3 h 45 min of one core a
+transistor loop locking at tt both ways (benches/lock_tt.py, over 4 h of one core a
 way, so it runs outside the CI configuration and logs under runs/); the second passes the
 tests (the measurement and model tests, then `signoff run` on each configuration, then the
 pending list):
