@@ -22,7 +22,8 @@ KICK = 0.2e-9                    # s
 # 5.6 mV at tt, and it relaxes towards VC1 at about 0.25 mV/ns. The window starts where
 # that mean is under 4 mV from the lock voltage.
 WINDOW = (9.5e-9, 12.5e-9)       # averaged, three 1 GHz cycles, s
-STEP = 20e-12                    # largest time step; averages need no sub-ps edges, s
+STEP = 5e-12                     # largest time step, s; at 20 ps the tank ran away at
+                                 # tt (timestep too small at 6.37 ns, in CI)
 
 FEEDBACK_RANGE = (975e6, 1025e6)  # fb1 in the window, Hz
 SWING_MIN = 0.5                  # tank amplitude, each side, V
