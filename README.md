@@ -32,15 +32,17 @@ wire loads; nothing is from an extracted layout or the model yet. Figures still 
 not met stand in `signoff/pending`. The figures are given in the order tt / ss_hot /
 ff_cold, from these runs:
 
-- the oscillator, quadrature divider, filter, halvers and clock rows from
-  runs/blocks-20261220-1753.log, whose cells have not changed since;
+- the oscillator, quadrature divider, filter and clock rows from
+  runs/blocks-20261220-1753.log, before the halver's tail change of this landing;
+- the halver and cml2cmos rows from runs/fbpath-20261221-1120.log, on the changed halver;
 - the pump rows from runs/pump-20261221-0542.log (the pump's third design, on the bench
   with pulsed cases);
 - the mode mux rows and the detector rows from runs/ci-20261221-0626.log, the clean-clone
   CI run, which gives the best and worst corner of each (the detector with pulse-set
   latches, loaded by the pump's third design);
-- the power row from runs/ci-20261221-0626.log, the clean-clone CI run (the top level
-  without its logic, in low-noise mode with the loop open).
+- the power row from a rerun of the power deck of runs/ci-20261221-1235.log at a 5 ps
+  step, on the changed halver (the top level without its logic, in low-noise mode with
+  the loop open).
 
 The table lists every row with a figure.
 
@@ -53,7 +55,7 @@ The table lists every row with a figure.
 | I/Q error, mean +- 3 sigma of 30 samples | within +-3 deg | -2.00..2.23 / -2.01..2.28 / -1.97..2.19 deg | yes |
 | output swing, each of I and Q into 50 fF | at least 600 mVpp | 850 / 843 / 824 mV | yes |
 | quadrature divider top input frequency | at least 10 GHz | 16 / 14 / 16 GHz (highest step tried: 16) | yes |
-| total power, low-noise mode, tt | at most 50 mW | 33.8 mW (12.4 from VDD, 21.4 from VDDHV), loop open | yes |
+| total power, low-noise mode, tt | at most 50 mW | 36.2 mW (14.8 from VDD, 21.4 from VDDHV), loop open | yes |
 | pump UP/DN mismatch over the window | at most 1% | 0.68 / 0.89 / 0.71% | yes |
 | difference of the two pumps' mismatch (no mismatch sampling) | at most 0.3% | under 0.001% | yes |
 | pump current times filter R, -40 to 125 C | at most 15% | 4.1 / 1.8 / 5.2% | yes |
@@ -71,20 +73,22 @@ The table lists every row with a figure.
 | mode mux changes on different edges | 0 | 0 / 0 / 0 | yes |
 | mode mux skew change, 3 sigma of 30 samples at tt | within +-2 ps | -0.28..+0.28 ps | yes |
 | divide-by-4 start, copies 0.2 ns apart | at most 1000 ps | 799 ps at worst | yes |
-| feedback clock duty after cml2cmos | 45 to 55% | 51.7 / 50.9 / 52.3% | yes |
-| halver top input frequency | at least 5 GHz | 8 / 7 / 8 GHz | yes |
+| feedback clock duty after cml2cmos | 45 to 55% | 51.2 / 50.7 / 52.0% | yes |
+| halver top input frequency | at least 5 GHz | 8 / 7 / 9 GHz | yes |
 | reference receiver duty | 45 to 55% | 49.9 to 50.2% | yes |
 | TSPC divider count errors | 0 | 0 / 0 / 0 | yes |
 
-The loop bench runs in CI at every corner: block fits at the corner, both settling runs on
-the behavioural oscillator and dividers with every other block as transistors and the
-logic, and ten reference cycles on the transistor core started in lock. Its rows are on the
-pending list, because in the clean-clone CI run (runs/ci-20261221-0626.log) it stopped at
-every corner and signoff took none of its figures. At ff_cold its oscillator fit stops on
-the quadrature divider's HBTs. At ss_hot it printed settling runs of 4.5 ps (switched) and
-5.3 ps (fallback) over their last 100 ns against 10 ps, no slip, and a model agreement of
-41% against 20%, before its ten-cycle run was voided by a warning at the core's operating
-point. At tt a band probe stopped it, which the bench now tolerates.
+The loop bench runs in CI at every corner: block fits at the corner (the oscillator in the
+band nearest mid window, the pumps' charge as the detector drives them at eleven errors, the
+filter with the pumps attached), both settling runs on the behavioural oscillator and
+dividers with every other block as transistors and the logic, ten reference cycles on the
+transistor core started in lock, and the model beside the settling runs. Alone at tt, before
+the last fixes of the whole-loop design notes, section 17, every loop row was met: 6.54 ps
+(switched) and 7.22 ps (fallback) over the last 100 ns against 10 ps, no slip, the model
+within 9.56% of the step against 20%, and ten cycles with the right count and a correction of
+the right sign (runs/loop-20261221-0941.log, schematic). In the clean-clone CI run
+(runs/ci-20261221-1235.log) the bench had not finished at any corner after its then
+50 minutes, so its rows stay on the pending list.
 
 The whole transistor loop at tt (`make lock`) ran on the repaired pump, detector and
 decks (runs/lock-20261221-085454.log, schematic). Both ways were stopped at about 292 of
