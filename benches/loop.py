@@ -33,7 +33,6 @@ NOMINAL_KVCO = 196e6             # Hz/V, for the clock run only
 CORE_KICK = 0.2e-9               # tank kick in the core's open-loop run, s
 CORE_SETTLE = 5e-9               # fb1 counted from here, s
 CORE_STOP = 11e-9                # s
-CORE_SPREAD = 0.01               # core against its fit, a share of the frequency
 
 
 class BenchError(RuntimeError):
@@ -247,10 +246,7 @@ def core_lock_voltage(run_dir, vlock, kvco, band, code, vdd):
         raise BenchError(f"core lock voltage: fb1 made {len(rising)} edges")
     frequency = measure.frequency(rising) * decks.N_LOW_NOISE
     shift = (decks.N_LOW_NOISE * decks.FREF - frequency) / kvco
-    # The fit solves to a tighter tolerance than the core above 0 C, which alone reads the
-    # core 0.3 to 0.5% slow, so the core is held to 1% and to the control window.
-    if not (abs(frequency / (decks.N_LOW_NOISE * decks.FREF) - 1) < CORE_SPREAD
-            and decks.VCTRL_LOW < vlock + shift < decks.VCTRL_HIGH):
+    if not abs(shift) < 0.2:
         raise BenchError(f"core lock voltage: the core runs at {frequency / 1e9:.4f} GHz "
                          f"at {vlock:.4f} V, so it would lock at {vlock + shift:.4f} V")
     return vlock + shift, frequency, cpu

@@ -492,8 +492,8 @@ clean-clone CI run) had their first write on a later edge.
 The same ss_hot run stopped before its ten cycles because the core ran 0.52% slower than
 its fit (7.9589 GHz), which needed a 0.232 V shift against the bench's 0.2 V bound. The fit
 solves to 1e-4 and the core to the default above 0 C (section 16), which alone reads the
-core 0.3 to 0.5% slow, so the core is now held to 1% of the fit's frequency and to the
-control window. With the halver fix of the feedback and reference clock path notes,
+core 0.3 to 0.5% slow. The bound stays, so at ss_hot the ten cycles do not run until the
+fit and the core solve to the same tolerance. With the halver fix of the feedback and reference clock path notes,
 section 8, fb1 ran in that core run.
 
 At ff_cold the core ran 0.36% slow (7.97119 GHz), and its ten cycles start at 1.522 V. The

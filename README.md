@@ -87,7 +87,7 @@ the last fixes of the whole-loop design notes, section 17, every loop row was me
 (switched) and 7.22 ps (fallback) over the last 100 ns against 10 ps, no slip, the model
 within 9.56% of the step against 20%, and ten cycles with the right count and a correction of
 the right sign (runs/loop-20261221-0941.log, schematic). In the clean-clone CI run
-(runs/ci-20261221-1235.log) the bench had not finished at any corner after its then
+(runs/ci-20261221-1235.log) the bench had not finished at any corner after its
 50 minutes, so its rows stay on the pending list.
 
 The whole transistor loop at tt (`make lock`) ran on the repaired pump, detector and
