@@ -54,7 +54,7 @@ and stands in signoff/pending.
      - CI time
      - lock_tt starts at the fitted lock voltage and codes and stops after its judged
        window. The measured speed was about ten times below the plan's, so the preset error
-       is 40 ps and fast_time 104 ns (doc/notes/loop.rst).
+       is 40 ps and fast_time 104 ns (whole-loop design notes, section 8).
      - lock_tt cpu_s, recorded under runs/
    * - DR-6
      - Retiming SEL on D4's falling edge while D1 is high gives an extra edge or a 57 ps
@@ -146,7 +146,7 @@ checked against the design as built, with the result in the last column.
      - bw rows after a temperature change
      - The bias core's resistor is mostly rsil, whose rising resistance cancels the
        falling mobility, so the pump current moves by 3 to 6% from -40 to 125 C (a Vbe/R
-       term was tried and dropped, see the pump notes).
+       term was tried and dropped, see the pump and bias design notes, section 5).
      - pump bench icp_temp_pct at every corner; model bw rows trimmed at the other
        temperature (pending)
    * - R2-4
@@ -201,10 +201,10 @@ pending list.
      - With EN low nothing pulls VBP to VDDHV or X to ground, so the three fast pumps fade
        over about 30 ns after the return, up to 1.45 fC a cycle.
      - return excursion, model agreement
-     - Partly fixed. EN low pulls VBP to VDDHV and X to ground, turns the switches off and
-       ties their sources to the rails. The fast pumps still pass 0.20, 0.39 and 0.28 fC a
-       cycle in the third cycle after FAST falls, while their dump followers settle
-       (runs/pump-20261221-0351.log).
+     - Partly fixed. EN low turns the switches off, pulls X to ground and ties SP and SN to
+       their rails, while VBP and the code legs stay biased. The fast pumps still pass
+       0.235, 0.229 and 0.017 fC a cycle from the third cycle after FAST falls at tt,
+       ss_hot and ff_cold (runs/pump-20261221-0542.log).
      - pump bench case that drops FAST with pulses running, fast-off row (pending)
    * - L-3
      - The retimed mode bits change in ref1's high phase. At ss_hot selr arrives 1.09 ns
@@ -253,8 +253,10 @@ pending list.
      - At the return the model drops a pending feedback edge whenever the feedback lags,
        so the return excursion depends on the sign of a sub-picosecond offset.
      - return excursion, lock time (model)
-     - Open. Let a pending edge within half a divide-by-4 period through.
-     - model tests at +-1% and +-0.01% pump mismatch (pending)
+     - Fixed. A pending feedback edge within half a divide-by-4 period passes, and the
+       low-noise edges follow it.
+     - model tests at +-1% and +-0.01% pump mismatch: equal edge counts and under 2 ps
+       after the return
    * - L-10
      - After a failed automatic calibration, a manual start on a locked plant shows
        lock = 0 and cal_fail = 1 for good.
@@ -270,8 +272,10 @@ pending list.
    * - L-12
      - The measurement code returns numbers for NaN, unsorted or unequal-length input.
      - a failed run can pass a lock row
-     - Open. Every function checks its input and raises.
-     - garbled-input tests for each function (pending)
+     - Fixed. Every function raises for a value that is not finite, edges that do not rise
+       strictly, series of unequal length, and a garbled window, bound or period.
+     - garbled-input tests for each function, and known answers at a bound, at half a
+       period and at a window's end
    * - L-13
      - The power row was met in CI while the README gave no run for it, and several notes
        and reasons were stale.
@@ -303,3 +307,191 @@ pending list.
      - Fixed. Both filter nodes start at the preset from the operating point, and each run
        fails if either is more than 5 mV off at loop close.
      - make settle and make lock, recorded under runs/
+
+4 Review after the fourth landing
+---------------------------------
+
+The design after its fourth landing (the pump's third cut, the detector with pulse-set
+latches, the single-gate mode mux, the loop bench at every corner and the core top level)
+was read as netlists, code and logs. Short benches were rerun at single corners, a
+clean-clone CI run and make lock were started, and a settling run was made from a start
+that no bench uses. The findings and their state are listed below. A fix marked *open* is
+not in the design yet, and the item that will cover it is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M-1
+     - Driven by the detector near lock, the pump's gates do not reach their on levels
+       within the overlap pulse, so the charge a cycle is 2.2 to 4.7 times the held
+       current's within 30 ps of zero at tt, and at ss_hot a 113 ps pulse passes nothing.
+       The trim works on held currents.
+     - bandwidth 2 to 4 times the target; bw and pm rows
+     - Open. Switches fully on within the overlap at every corner, so that the driven
+       charge equals the held current times the width difference.
+     - pump slope row driven by the detector, within +-8% from 10 to 100 ps, both signs
+       (not built)
+   * - M-2
+     - The detector's NAND reset stack has floating middle nodes that the falling q edges
+       pull to -0.30 V, so off devices see up to 1.56 V, above the 1.2 V devices' rating.
+     - device ratings, every cycle
+     - Open. Discharge the middle nodes and check every node.
+     - pfd row on the peak terminal voltage of every device (not built)
+   * - M-3
+     - When EN falls, the up buffers' footer opens while the up gates are pulled to
+       VDDHV, so upbi rises to 1.49 to 1.56 V and ENL to 2.91 V at ff_cold on an hv
+       device.
+     - device ratings at each return
+     - Open. Keep the footer on until the gates settle, and clamp ENL.
+     - pump FAST-drop case with peak terminal voltages as a row (not built)
+   * - M-4
+     - The pfd bench counts an edge as lost when the lagging output rises more than
+       126 ps after its input. At ss_hot every edge gives one pulse of the right sign,
+       and the real effect is gain compression (net width 519 and 562 ps at 0.5 and
+       0.8 ns).
+     - a row that counts the wrong thing; a detector gain the model does not see
+     - Open. Count only missing or wrong-sign pulses, and measure the gain curve with a
+       row on its compression.
+     - pfd rows lost_edges and gain compression (not built)
+   * - M-5
+     - The oscillator fit solves at a reltol of 1e-4 with VCTRL from a source, while the
+       core solves at 1e-3 at tt and ss_hot and runs 0.27% and 0.52% slow there. The ten
+       cycles start at another voltage than the settling runs, and at ss_hot the shift
+       passes the 0.2 V bound. A probe band whose run fails is dropped from the choice.
+     - settle and agreement describe another operating point than the ten cycles;
+       ss_hot fails
+     - Open. Fit the oscillator on the circuit that the core runs, at the core's
+       tolerance, and treat a failed probe as a failed run.
+     - loop bench print of the core's frequency against the fit at the lock voltage,
+       within 0.05% (not built)
+   * - M-6
+     - signoff starts benches in the order of the rows, and the loop bench started 8 to
+       17 minutes into CI, holding one core while running up to four ngspice processes.
+     - loop bench time-out; CI time
+     - Partly fixed. The locked limits list the lock rows first, and the loop bench is
+       the first bench of the configuration. The bench still runs up to four
+       simulations at once (three in its pool and its clock run).
+     - CI record with each bench's CPU and start time (no CI run since)
+   * - M-7
+     - The pending row on faults blamed the tool, because the fault check had been run
+       alone with no baseline. A test stood in for the fault check.
+     - a false pending reason; a fault that CI never plants
+     - Fixed. The planted pump fault is a [[fault]] entry in the configuration aimed at
+       the main pump's mismatch row, and the stand-in test is gone. No CI run with it is
+       recorded yet.
+     - the faults check in CI
+   * - M-8
+     - A complete CI run needs about 26,000 to 29,000 s of CPU, about 60 minutes on 8
+       cores and about 4 hours on 2, past CI's 120-minute limit.
+     - CI time
+     - Open. The plan's CPU budget is 20,000 s with each bench's share (case P-1). The
+       clean-clone CI run took 59 minutes and 16,822 s of CPU without the loop bench
+       finishing (runs/ci-20261221-1235.log).
+     - CI record with total and per-bench CPU; ci_time pending
+   * - M-9
+     - No make lock run has finished. Each way costs 4 h or more of CPU, and about
+       100 ns pass before the tank runs, because the bias comes up only after the
+       register writes.
+     - the lock rows and the lock plot
+     - Open. Preset codes at reset, bias and tank running within about 10 ns, VCTRL and
+       VC1 at the core's own lock voltage (case P-4), on two cores of their own.
+     - make lock recorded, finished, both ways
+   * - M-10
+     - The whole-loop and pump notes read as diaries, the README rows did not each name
+       their run, and the power bench holds band 6, 1.0427 V and code 9 from an old fit.
+     - records that a maintainer cannot follow; a power row that cannot be reproduced
+     - Partly fixed. The notes describe the present design with a short list of design
+       failures, and every README figure names its run, source and corner. The power
+       bench's operating point is still the old fit's.
+     - review of the notes and README at the next landing
+   * - M-11
+     - Each settling run ends a fixed 0.2 us after loop close. From a larger preset error
+       both ways end inside the overshoot at about 50 ps, and the return-excursion
+       measure reads that overshoot as a step at the return.
+     - settle rows show less than they claim
+     - Open. End each run 100 ns after the error has stayed within 10 ps, with a stated
+       bound, judge the return against the fallback or the model, and record a sweep
+       outside CI.
+     - make settle-sweep recorded under runs/ and the run length printed (not built)
+   * - M-12
+     - At tt the lock point in band 7 sits about 71 MHz of range below the window's top.
+       A 1% reference step up took VCTRL to 2.15 V without settling in 0.6 us, and the
+       up charge fell to 0.54 of its fit there. No row checks the margin against the
+       tank's drift over temperature.
+     - loss of lock after a temperature change
+     - Open. Measure the margin both ways at the chosen band against the drift, and
+       widen the reach or re-run band search near a window end.
+     - vco rows on margin against drift, or a logic case for the re-calibration (not
+       built)
+   * - M-13
+     - The model has one oscillator gain and a hard clamp at 1.9 V, so it misses a 1%
+       step by 21% (down) and 143% (up). The phase error pairs each feedback edge with
+       the nearest reference edge and wraps at half a period. A noiseless run shows about
+       1.3 ps rms of numerical timing noise on the reference edges.
+     - agreement on anything but a small phase step; slips misread
+     - Open. The model takes the fitted tuning curve and the pump's charge against VCTRL,
+       with no hard clamp, and phase error and slips are taken edge by edge in the
+       detector's order.
+     - loop bench agreement on a phase and a frequency step; measurement tests past half
+       a period (not built)
+
+5 Review of the changed plan
+----------------------------
+
+The plan's new budgets and rows after the review above were given with the requirements
+to a reviewer who had no part in them. The findings and their state are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P-1
+     - A CI budget of 14,000 s of CPU does not close. The recorded runs put the content
+       at about 20,000 s at least, about 45 minutes on 8 cores and 170 on 2.
+     - CI time
+     - The plan's budget is 20,000 s with measured shares. The 30 minutes stay the aim,
+       and a 2-core machine cannot run the content in 120 minutes. The shares are not
+       yet measured.
+     - CI record with per-bench CPU; ci_time pending
+   * - P-2
+     - A slope row inside the pump bench's deck adds 440 to 820 s a corner and passes the
+       deck's 20-minute time-out under load, and the pump fault reruns it at three
+       corners.
+     - pump rows and the fault fail by time-out
+     - The slope is to be measured where the detector-driven sweep already runs, and
+       faults are aimed at the shortest bench that catches them. Open for the slope row.
+     - loop bench's detector-driven sweep (printed, no row yet)
+   * - P-3
+     - The model bench cannot make its own fits in 800 s a corner, and benches share no
+       results.
+     - model rows time out
+     - The model bench gets 1,000 s a corner, with short probes and one tolerance. Open,
+       the model bench is not built.
+     - model bench CPU in the CI record
+   * - P-4
+     - make lock from 40 ps at the oscillator fit's lock voltage, where the core runs
+       0.13 to 0.27% slow, stays above 10 ps until about 460 ns after close, and a 240 ns
+       way cannot settle.
+     - the lock rows
+     - Open. VCTRL and VC1 preset within 2 mV of the core's own lock voltage, the run
+       ending 100 ns after the error has stayed within 10 ps, at most 3 h of CPU a way.
+     - make lock recorded, finished, both ways
+   * - P-5
+     - A slope row at +-15% leaves the bandwidth rows no room, because the budget already
+       spends 19.5% and 34.5% from 3.5 MHz gives 2.3 MHz.
+     - bw rows
+     - The slope row holds +-8% from 10 to 100 ps, both signs, which leaves trim targets
+       of 3.45 to 3.92 MHz, and the static offset is judged from the detector-driven
+       sweep at zero error. Open, neither row is built.
+     - pump slope row and static offset from the driven sweep (not built)

@@ -85,5 +85,5 @@ runaway of the tank through its varactors, which stops the same way with the
 divider replaced by a 25 fF load. The second comes from the self-heating node
 of any kit npn at 125 C, and it was still printed with the clock gates driven
 from an ideal source. Both are described, with their fixes in the decks, in
-the whole-loop notes (section 16). The cell was left as drawn, so its bench
+the whole-loop notes (sections 1 and 8). The cell was left as drawn, so its bench
 was not rerun.

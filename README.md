@@ -27,78 +27,79 @@ bias -> one mirrored current for each block
 
 ## 2 Results
 
-Each figure below names the run that made it. All are from the schematic, with estimated
-wire loads; nothing is from an extracted layout or the model yet. Figures still missing or
-not met stand in `signoff/pending`. The figures are given in the order tt / ss_hot /
-ff_cold, from these runs:
+The results below are taken from the run logs under `runs/` named in each row. None is
+from an extracted layout, because the quadrature divider is not drawn yet. A schematic
+figure is simulated with junction areas and estimated wire loads, and a model figure
+comes from the edge model. The block figures come from the block runs
+(runs/blocks-20261220-1753.log and the later runs of single blocks), because the CI logs
+keep only the worst corner of each row, and the clean-clone CI run of
+runs/ci-20261221-1235.log recorded no block figure. Where a log gives one corner alone,
+the other corners are marked with a dash. Every row that is not met, or that has no
+figure, stands in `signoff/pending`. The figures are given in the following table.
 
-- the oscillator, quadrature divider, filter and clock rows from
-  runs/blocks-20261220-1753.log, before the halver's tail change of this landing;
-- the halver and cml2cmos rows from runs/fbpath-20261221-1120.log, on the changed halver;
-- the pump rows from runs/pump-20261221-0542.log (the pump's third design, on the bench
-  with pulsed cases);
-- the mode mux rows and the detector rows from runs/ci-20261221-0626.log, the clean-clone
-  CI run, which gives the best and worst corner of each (the detector with pulse-set
-  latches, loaded by the pump's third design);
-- the power row from a rerun of the power deck of runs/ci-20261221-1235.log at a 5 ps
-  step, on the changed halver (the top level without its logic, in low-noise mode with
-  the loop open).
+| figure | tt | ss_hot | ff_cold | limit | source | run | met |
+|---|---|---|---|---|---|---|---|
+| oscillator, lowest band at top of window (GHz) | 7.317 | 6.982 | 7.706 | at most 7.8 | schematic | runs/blocks-20261220-1753.log | yes |
+| oscillator, highest band at bottom of window (GHz) | 8.632 | 8.315 | 8.982 | at least 8.2 | schematic | runs/blocks-20261220-1753.log | yes |
+| oscillator, band overlap (% of a step) | 104.8 | 70.5 | 145.0 | at least 20 | schematic | runs/blocks-20261220-1753.log | yes |
+| oscillator gain, code 8 (MHz/V) | 186.3 | 159.3 | 216.5 | no row | schematic | runs/blocks-20261220-1753.log | |
+| oscillator npn peak VCE (mV) | 2153 | 2094 | 2241 | no row (model's vce_max 1600) | schematic | runs/blocks-20261220-1753.log | over rating |
+| I/Q error, mean +- 3 sigma of 30 samples (deg) | - | +2.28 | - | within +-3 | schematic | runs/blocks-20261220-1753.log | yes |
+| output swing, each of I and Q into 50 fF (mVpp) | 850 | 843 | 824 | at least 600 | schematic | runs/blocks-20261220-1753.log | yes |
+| quadrature divider top input frequency (GHz) | 16 | 14 | 16 | at least 10 | schematic | runs/blocks-20261220-1753.log | yes |
+| total power, low-noise mode, loop open (mW) | 36.19 | - | - | at most 50 | schematic | runs/ci-20261221-1235.log, note of a scratch rerun | outside CI only |
+| pump UP and DN mismatch, main (%) | 0.68 | 0.88 | 0.71 | at most 1 | schematic | runs/pump-20261221-0542.log | yes |
+| pump UP and DN mismatch, fast (%) | 0.68 | 0.88 | 0.71 | at most 1 | schematic | runs/pump-20261221-0542.log | yes |
+| difference of the two pumps' mismatch (%) | <0.001 | <0.001 | <0.001 | at most 0.3 | schematic | runs/pump-20261221-0542.log | yes |
+| pump current times filter R, -40 to 125 C (%) | 4.13 | 1.75 | 5.24 | at most 15 | schematic | runs/pump-20261221-0542.log | yes |
+| reference spur, stretch (dBc) | -102.5 | -118.4 | -99.0 | at most -45 | schematic | runs/pump-20261221-0542.log | yes |
+| pump static offset (ps) | -9.75 | +14.99 | -17.42 | within +-3 | schematic | runs/pump-20261221-0542.log | no |
+| fast pumps' charge after FAST falls (fC) | 0.235 | 0.229 | 0.017 | at most 0.1 | schematic | runs/pump-20261221-0542.log | no |
+| filter preset tap error (mV) | 0.94 | 1.84 | 1.09 | at most 5 | schematic | runs/blocks-20261220-1753.log | yes |
+| filter preset hold resistance (ohm) | 4.8 | 7.1 | 3.7 | at most 100 | schematic | runs/blocks-20261220-1753.log | yes |
+| filter leakage at the window ends (nA) | 0.0003 | 0.47 | 0.0013 | at most 10 | schematic | runs/blocks-20261220-1753.log | yes |
+| detector lost edges, +-0.8 ns at 1025 MHz | 16 | 32 | 0 | 0 | schematic | runs/pfd-20261221-0435.log, run 3 | no |
+| detector reset loop (ps) | 240.7 | 338.5 | 177.7 | at most 350 | schematic | runs/pfd-20261221-0435.log, run 3 | yes |
+| detector UP and DN overlap (ps) | 80.6 | 114.5 | 60.3 | 40 to 120 | schematic | runs/pfd-20261221-0435.log, run 3 | yes |
+| detector pulse height into four pumps (% of VDD) | 95.1 | 95.0 | 96.3 | at least 90 | schematic | runs/pfd-20261221-0435.log, run 3 | yes |
+| mode mux runts and wrong edges | 0 | 0 | 0 | 0 | schematic | runs/modemux-20261221-0007.log | yes |
+| mode mux changes on different edges | 0 | 0 | 0 | 0 | schematic | runs/modemux-20261221-0007.log | yes |
+| mode mux skew change, 3 sigma of 30 samples (ps) | 0.28 | - | - | within +-2 | schematic | runs/ci-20261221-0626.log | yes |
+| divide-by-4 start, copies 0.2 ns apart (ps) | 798.5 | 798.8 | 798.9 | at most 1000 | schematic | runs/modemux-20261221-0007.log | yes |
+| feedback clock duty after cml2cmos (%) | 51.2 | 50.7 | 52.0 | 45 to 55 | schematic | runs/fbpath-20261221-1120.log | yes |
+| halver top input frequency (GHz) | 8 | 7 | 9 | at least 5 | schematic | runs/fbpath-20261221-1120.log | yes |
+| reference receiver duty (%) | 50.09 to 50.25 | 50.05 to 50.20 | 49.91 to 50.11 | 45 to 55 | schematic | runs/blocks-20261220-1753.log | yes |
+| TSPC divider count errors | 0 | 0 | 0 | 0 | schematic | runs/blocks-20261220-1753.log | yes |
+| settling run, switched, last 100 ns (ps) | 6.54 | 22.45 | - | at most 10 | schematic, behavioural oscillator and dividers | runs/loop-20261221-0941.log (tt), runs/loop-20261221-1134.log (ss_hot) | not judged in CI |
+| settling run, fallback, last 100 ns (ps) | 7.22 | 29.20 | - | at most 10 | schematic, behavioural oscillator and dividers | as above | not judged in CI |
+| ten cycles on transistors, count error | 0 | - | - | 0 | schematic | runs/loop-20261221-0941.log | not judged in CI |
+| ten cycles on transistors, sign of correction | right | - | - | right | schematic | runs/loop-20261221-0941.log | not judged in CI |
+| model against the settling runs (% of the step) | 9.56 | 129.34 | - | at most 20 | model against schematic | runs/loop-20261221-0941.log (tt), runs/loop-20261221-1134.log (ss_hot) | not judged in CI |
+| model against the CI run's ss_hot settling runs (% of the step) | - | 9.46 | - | at most 20 | model against schematic | runs/model-20261221-0919.log | outside CI only |
+| whole transistor lock at tt, last 100 ns (ps) | none | - | - | at most 10 | schematic | runs/lock-20261221-085454.log | no figure |
 
-The table lists every row with a figure.
+The ss_hot loop run had lost the register write that sets manual mode, so the pump bias
+came up only at loop close, and its ten cycles stopped at the bench's 0.2 V bound on the
+core's lock voltage. Both faults are described in the whole-loop design notes, sections 5
+and 8. In the clean-clone CI run (runs/ci-20261221-1235.log) the loop bench had not
+finished at any corner after its 50 minutes, so signoff judged none of the loop rows, and
+the power bench stopped with 'timestep too small' at a 20 ps step cap. The power deck now
+runs at 5 ps, and the 36.19 mW above (14.78 mW from VDD, 21.41 mW from VDDHV) comes from a
+rerun at 5 ps that only a note in that log records. The latest CI run with a power figure,
+runs/ci-20261221-0626.log, gave 33.83 mW on the earlier halver.
 
-| figure | limit | result | met |
-|---|---|---|---|
-| oscillator, lowest band at top of window | at most 7.8 GHz | 7.32 / 6.98 / 7.71 GHz | yes |
-| oscillator, highest band at bottom of window | at least 8.2 GHz | 8.63 / 8.32 / 8.98 GHz | yes |
-| oscillator, band overlap | at least 20% of a step | 105 / 71 / 145% | yes |
-| oscillator gain, code 8 (no limit) | | 186 / 159 / 217 MHz/V | |
-| I/Q error, mean +- 3 sigma of 30 samples | within +-3 deg | -2.00..2.23 / -2.01..2.28 / -1.97..2.19 deg | yes |
-| output swing, each of I and Q into 50 fF | at least 600 mVpp | 850 / 843 / 824 mV | yes |
-| quadrature divider top input frequency | at least 10 GHz | 16 / 14 / 16 GHz (highest step tried: 16) | yes |
-| total power, low-noise mode, tt | at most 50 mW | 36.2 mW (14.8 from VDD, 21.4 from VDDHV), loop open | yes |
-| pump UP/DN mismatch over the window | at most 1% | 0.68 / 0.89 / 0.71% | yes |
-| difference of the two pumps' mismatch (no mismatch sampling) | at most 0.3% | under 0.001% | yes |
-| pump current times filter R, -40 to 125 C | at most 15% | 4.1 / 1.8 / 5.2% | yes |
-| reference spur (stretch), with the plan's 165 MHz/V | at most -45 dBc | -102 / -118 / -99 dBc | yes |
-| pump static offset, both pulsed, three OUT levels | within +-3 ps | -9.8 / +15.0 / -17.4 ps | no |
-| fast pumps' charge from the third cycle after FAST falls | at most 0.1 fC | 0.235 / 0.229 / 0.017 fC | no |
-| filter preset tap error | at most 5 mV | 0.9 / 1.8 / 1.1 mV | yes |
-| filter preset hold resistance | at most 100 ohm | 4.8 / 7.1 / 3.7 ohm | yes |
-| filter leakage at the window ends | at most 10 nA | 0.0003 / 0.47 / 0.0013 nA | yes |
-| detector lost edges to +-0.8 ns at 1025 MHz | 0 | 0 to 32 (32 at ss_hot) | no |
-| detector reset loop | at most 350 ps | 177 to 338 ps (338 at ss_hot) | yes |
-| detector UP and DN overlap | 40 to 120 ps | 60 to 114 ps (114 at ss_hot) | yes |
-| detector pulse height into the four pumps | at least 90% of VDD | 93.8 to 95.2% (93.8 at ss_hot) | yes |
-| mode mux runts and wrong edges | 0 | 0 / 0 / 0 | yes |
-| mode mux changes on different edges | 0 | 0 / 0 / 0 | yes |
-| mode mux skew change, 3 sigma of 30 samples at tt | within +-2 ps | -0.28..+0.28 ps | yes |
-| divide-by-4 start, copies 0.2 ns apart | at most 1000 ps | 799 ps at worst | yes |
-| feedback clock duty after cml2cmos | 45 to 55% | 51.2 / 50.7 / 52.0% | yes |
-| halver top input frequency | at least 5 GHz | 8 / 7 / 9 GHz | yes |
-| reference receiver duty | 45 to 55% | 49.9 to 50.2% | yes |
-| TSPC divider count errors | 0 | 0 / 0 / 0 | yes |
+The whole transistor loop at tt (`make lock`) was stopped at about 292 of its 334 ns a
+way after 3 h 43 min of CPU, some 135 ns after loop close, and a run writes its waveforms
+only at its end, so it left no figure.
 
-The loop bench runs in CI at every corner: block fits at the corner (the oscillator in the
-band nearest mid window, the pumps' charge as the detector drives them at eleven errors, the
-filter with the pumps attached), both settling runs on the behavioural oscillator and
-dividers with every other block as transistors and the logic, ten reference cycles on the
-transistor core started in lock, and the model beside the settling runs. Alone at tt, before
-the last fixes of the whole-loop design notes, section 17, every loop row was met: 6.54 ps
-(switched) and 7.22 ps (fallback) over the last 100 ns against 10 ps, no slip, the model
-within 9.56% of the step against 20%, and ten cycles with the right count and a correction of
-the right sign (runs/loop-20261221-0941.log, schematic). In the clean-clone CI run
-(runs/ci-20261221-1235.log) the bench had not finished at any corner after its
-50 minutes, so its rows stay on the pending list.
+The detector figures come from the block run on the present cell. The clean-clone CI run
+of runs/ci-20261221-0626.log gave the same worst corner for lost edges (32), reset loop
+(337.9 ps) and overlap (114.0 ps), and a lowest pulse height of 93.8%.
 
-The whole transistor loop at tt (`make lock`) ran on the repaired pump, detector and
-decks (runs/lock-20261221-085454.log, schematic). Both ways were stopped at about 292 of
-their 334 ns, some 135 ns after loop close, after 3 h 43 min of CPU a way, so that the
-clean-clone CI run had the cores. A run writes its waveforms only at its end, so it left no
-figure, and the three lock rows and the lock transient plot stay on the pending list.
-
-The loop bandwidth, phase margin, lock time, return excursion and jitter rows are the
-model's, and the model bench, the logic bench and the logic's flow are not built yet, so
-those rows stand in `signoff/pending` with the rest of what is not met.
+The bandwidth, phase margin, lock time, return excursion and jitter rows are the model
+bench's, and the logic bench, the reset test in signoff and the logic's flow are not built
+yet, so those rows have no figure. The quadrature divider's drawn row waits for its
+layout.
 
 ## 3 Getting started
 
