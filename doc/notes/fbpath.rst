@@ -1,3 +1,7 @@
+.. ------------------------------------------------------------------------------
+.. fbpath.rst  feedback and reference clock path design notes
+.. ------------------------------------------------------------------------------
+
 Feedback and reference clock path: design notes
 ===============================================
 

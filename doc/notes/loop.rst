@@ -313,7 +313,7 @@ table with their cause and fix. The runs named hold the details.
    * - A transistor lock way needed about 3 h of CPU for 0.8 us.
      - About 9 us of CPU a PSP device and Newton iteration, with the 8 GHz chain setting
        the step for the whole circuit.
-     - The mode mux went from 117 to 32 devices a copy, the preset error to 40 ps, fast
+     - The mode mux went from 117 to 34 transistors a copy, the preset error to 40 ps, fast
        mode to 13 logic cycles, and lock_tt out of CI into make lock
        (runs/lock_tt-20261220.log).
    * - The loop closed about 57 MHz off.

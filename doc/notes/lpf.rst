@@ -1,3 +1,7 @@
+.. ------------------------------------------------------------------------------
+.. lpf.rst  loop filter with preset design notes
+.. ------------------------------------------------------------------------------
+
 Loop filter with preset: design notes
 =====================================
 

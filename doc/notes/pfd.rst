@@ -1,3 +1,7 @@
+.. ------------------------------------------------------------------------------
+.. pfd.rst  phase-frequency detector design notes
+.. ------------------------------------------------------------------------------
+
 Phase-frequency detector design notes
 =====================================
 

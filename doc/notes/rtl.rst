@@ -1,3 +1,7 @@
+.. ------------------------------------------------------------------------------
+.. rtl.rst  control logic design notes
+.. ------------------------------------------------------------------------------
+
 =========================
 Oroquad control logic
 =========================
@@ -89,7 +93,8 @@ Edge  State    Outputs
 FAST_TIME = 0 the sequencer goes from ALIGN to TRACK and ``fast`` falls with the
 mux enable. With CTRL.fallback set, ``fast`` stays 0 through the whole sequence.
 In the analog top level ``fast``, ``mux_en_r`` and ``mux_en_f`` are retimed on
-the reference divide-by-4's falling edge with flip-flops reset by ``div4_rstb``.
+the falling edge of the reference divide-by-4's NEXT node, one reference period after
+its output edge, with flip-flops reset by ``div4_rstb``.
 
 4 Lock detector
 ===============
@@ -183,8 +188,9 @@ Code  State    div_rstb  div4_rstb  pfd_clr  mux_en_r  mux_en_f  fast  pre  pvc 
 12    TRACK    1         1          0        1         1         0     0    0    0
 ====  =======  ========  =========  =======  ========  ========  ====  ===  ===  =======
 
-F is NOT fallback. After reset ``band`` is 8 and ``cp_code`` is 0 until a loop
-close or the calibration loads them. The gain states release ``div4_rstb``
+F is NOT fallback. After reset ``band`` is 8 and ``cp_code`` is 0. With ``manual``
+set they follow BAND and CPCODE from the next cycle, and otherwise a loop close or
+the calibration loads them. The gain states release ``div4_rstb``
 because the mux enables in the top level are retimed by flip-flops that
 ``div4_rstb`` holds in reset. The psel code 00 selects the 0.36 tap, 01 the 0.5
 tap and 10 the 0.64 tap, and the lpf cell must decode it the same way.

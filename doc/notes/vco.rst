@@ -1,3 +1,7 @@
+.. ------------------------------------------------------------------------------
+.. vco.rst  oscillator design notes
+.. ------------------------------------------------------------------------------
+
 Oscillator design notes
 =======================
 
