@@ -44,7 +44,8 @@ kicked at 0.2 ns and fb1 runs about 2 ns later. Every npn's thermal node is held
 by a .nodeset in the core decks, because at 125 C the kit npn's self-heating node goes to
 NaN during gmin stepping and KLU then reports a singular matrix. ngspice releases a nodeset
 after its first iterations, and the operating point with and without it agreed within
-0.1 uV. A run that prints 'singular matrix' or 'timestep too small' is void.
+0.1 uV. A run whose log holds 'singular matrix', 'Timestep too small', an aborted
+simulation, an error or a file that could not be opened is void, whatever its exit code.
 
 With the tank running, VCTRL carries about 20 mV peak to peak of varactor ripple, and its
 mean rises by about 5.6 mV within 2 ns of the kick as the varactors' charge moves onto it.
@@ -117,7 +118,8 @@ folder build/cycles). ``make settle`` runs the whole bench at tt and logs under 
 3 Start of the loop decks
 -------------------------
 
-This section describes the start as built at the commit of the results in section 5.
+This section describes the start as the decks now build it. The runs of section 5 were
+made before the first write was moved to 30 ns.
 
 A settling run is written through the register port, which is synchronous to clk_l. A
 short run first finds clk_l's phase, which the reference divider's operating point sets.
@@ -125,7 +127,7 @@ Each write is held for one clk_l period centred on a rising edge. The first writ
 manual mode, which raises bias_en, and comes on the first clk_l edge after 30 ns, at least
 the third edge after RST_N for any clk_l phase, so that the reset synchroniser has let go.
 Band, pump code and fast_time follow, ten idle slots let the bias and the tank come up,
-and the start write closes the loop 17 slots after the first write. In manual mode the
+and the start write follows, so the muxes open 17 slots after the first write. In manual mode the
 logic drives band and pump code from the registers as soon as they are written. The
 reference source is shifted 19 ns before the muxes open, before both divide-by-4 copies
 are released, so that the feedback arrives about 40 ps late at the detector (50 ps at the
@@ -141,7 +143,7 @@ from the lock voltage that the core itself runs at (section 4).
 4 Fits
 ------
 
-This section describes the fits as built at the commit of the results in section 5.
+This section describes the fits as the loop bench now makes them.
 
 The oscillator fit probes bands 2, 6 and 10 at 1.25 V and then fits the band nearest 8 GHz
 at 1.0, 1.25 and 1.5 V, on the transistor oscillator and divider chain at a reltol of
@@ -155,17 +157,19 @@ AC run of the filter with the four pumps idle on VCTRL gives R, C1 and C2 at the
 Finally the core runs open at the fitted lock voltage in ALIGN, and the ten cycles start at
 the voltage at which the core would run at 8 GHz. A shift of more than 0.2 V fails the
 bench. Core decks solve at the default reltol of 1e-3 at tt and ss_hot and at 1e-4 below
-0 C.
+0 C, because 1e-4 doubles their CPU time. The tolerance moves the tank's frequency. The
+fit deck of band 6 at 1.25 V and tt gave 8.0399, 8.0637 and 8.0677 GHz at 1e-3, 1e-4 and
+1e-5 (runs/conv-20261221-0905.log, schematic).
 
 5 Results
 ---------
 
 The loop bench results from its recorded runs are given in the following table. All are
 from the schematic with estimated wire loads, except agree_pct, which sets the edge model
-against the schematic run. The
-tt run is runs/loop-20261221-0941.log (before the halver and first-write changes), and the
-ss_hot run is runs/loop-20261221-1134.log (before the first-write change, so the manual
-write was lost). No run at ff_cold has finished, and in the clean-clone CI run of
+against the schematic run. The tt run is runs/loop-20261221-0941.log, made with the fits
+at the default tolerance and before the halver and first-write changes. The ss_hot run is
+runs/loop-20261221-1134.log, made before the first-write change, so the manual write was
+lost. No run at ff_cold has finished, and in the clean-clone CI run of
 runs/ci-20261221-1235.log the bench had not finished at any corner after its 50 minutes.
 
 ===============================  ==============  ==============  ====================
@@ -264,23 +268,26 @@ ten cycles                            1273 s                           runs/loop
 whole transistor lock, each way       over 3 h 43 min for 292 ns       runs/lock-20261221-085454.log
 ====================================  ===============================  =============================
 
-The whole transistor loop takes 23 to 33 s of CPU a simulated ns once the tank runs, and a
-behavioural settling run about 3.5 to 4.4 s a ns. The oscillator's RF varactor model
-doubles the fit's CPU at a reltol of 1e-4 against 1e-3.
+A behavioural settling run of about 370 ns costs about 4.4 s of CPU a simulated ns, and
+the whole transistor loop 30 to 120 s a ns once the tank runs, as the load on the machine
+changed (runs/lock-20261221-085454.log). In the fit deck at tt a reltol of 1e-4 took 153 s
+against 68 s at 1e-3, and the varactors' RF model 153 s against 71 s for the quasi-static
+one at 1e-4 (runs/conv-20261221-0905.log).
 
 7 Known limits
 --------------
 
 The following limits of the loop bench and its decks are known and not yet removed.
 
-- The core runs slower than the oscillator fit at the fit's lock voltage, by 0.13 to 0.27%
-  at tt and 0.52% at ss_hot with the core at the default reltol and the fit at 1e-4. A
-  scratch core run at tt at 1e-4 came within 0.01% of its fit. At ff_cold, both at 1e-4,
-  the core ran 0.30 to 0.36% slow for a reason not found. The ten cycles therefore start
-  from another lock voltage than the settling runs, and at ss_hot the shift passes the
-  0.2 V bound.
-- At ff_cold the ten cycles at a reltol of 1e-4 did not finish within the bench's
-  50 minutes.
+- The core runs slower than the oscillator fit at the fit's lock voltage, by 0.27% at tt
+  (runs/ci-20261221-1235.log) and 0.51% at ss_hot (runs/loop-20261221-1134.log) with the
+  core at the default reltol and the fit at 1e-4. A core run at tt at 1e-4 came within
+  0.01% of its fit, while at ff_cold, both at 1e-4, the core ran 0.30% slow for a reason
+  not found (runs/conv-20261221-0905.log). The ten cycles therefore start from another
+  lock voltage than the settling runs, and at ss_hot the shift passes the 0.2 V bound.
+- At ff_cold no ten-cycle run has finished. The core lock run alone took 1349 s of CPU at
+  a reltol of 1e-4 (runs/conv-20261221-0905.log), and a ten-cycle run at 1e-4 should take
+  about twice the 1273 s of tt.
 - The settling runs end a fixed 0.2 us after loop close, sized for the 40 ps start, not
   100 ns after the error has settled.
 - The phase error pairs each feedback edge with the nearest reference edge, so it wraps at
