@@ -80,7 +80,7 @@ figure, stands in `signoff/pending`. The figures are given in the following tabl
 
 The ss_hot loop run had lost the register write that sets manual mode, so the pump bias
 came up only at loop close, and its ten cycles stopped at the bench's 0.2 V bound on the
-core's lock voltage. Both faults are described in the whole-loop design notes, sections 5
+core's lock voltage. Both are described in the whole-loop design notes, sections 5, 7
 and 8. In the clean-clone CI run (runs/ci-20261221-1235.log) the loop bench had not
 finished at any corner after its 50 minutes, so signoff judged none of the loop rows, and
 the power bench stopped with 'timestep too small' at a 20 ps step cap. The power deck now
@@ -106,14 +106,14 @@ layout.
 The project needs the tools of this machine kind: ngspice 45 with the OSDI models, Icarus
 Verilog 13, Yosys, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command
 that judges every figure against the locked limits. Only a run whose last line reads
-`SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the
+`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the
 pending list.
 
 Two commands do all the set-up on a fresh machine. The first runs the main job, the whole
 transistor loop locking at tt both ways (benches/lock_tt.py, over 4 h of one core a
-way, so it runs outside the CI configuration and logs under runs/); the second passes the
+way, so it runs outside the CI configuration and logs under runs/). The second runs the
 tests (the measurement and model tests, then `signoff run` on each configuration, then the
-pending list):
+pending list).
 
 ```
 make lock
