@@ -3,6 +3,9 @@ Oroquad clocks bench: reference receiver and TSPC divide-by-8
 * clocks.sp  refrx duty and tspc_div8 edge count
 * ------------------------------------------------------------------------------
 
+* ---- solver ----
+.options klu
+
 * ---- one reference condition ----
 * The square wave starts at its mean, so the coupling cap of refrx needs no
 * settling time. RSTB of the counted divider is released at trel through a kit

@@ -3,6 +3,9 @@ Oroquad cml bench: halver chain, CML-to-CMOS duty and halver speed
 * cml.sp  div2_cml speed and cml2cmos duty cycle
 * ------------------------------------------------------------------------------
 
+* ---- solver ----
+.options klu
+
 * ---- 50 uA bias, pMOS mirror as in the bias block ----
 .subckt ibias OUT VDD GND
 Iref  REF GND 50u

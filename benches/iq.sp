@@ -2,7 +2,11 @@
 * iq.sp  quadrature divider and output buffers, tank-driven
 * ------------------------------------------------------------------------------
 
+* ---- solver ----
+.options klu
+
 .param fclk=8.2g ampl=0.6 rsrc=50
+.csparam fout = {fclk/2}
 
 * ---- supplies and bias ----
 VDD    vdd    0 {vdd}
@@ -71,19 +75,23 @@ XP2    probe2 probe2 0 0 sg13_lv_nmos w=0.15u l=0.13u
 set num_threads=1
 
 * ---- quadrature and swing at 8.2 GHz ----
-let settle = 1n
-let stop = 3.9n
-tran 0.5p $&stop
+* The I-to-Q delay holds within 0.05 ps from the first period after 1 ns, so
+* four periods give the error, and the averages span whole periods.
+let settle  = 1n
+let periods = 4
+let last    = periods + 1
+let stop    = settle + (periods + 1.5) / fout
+tran 1p $&stop
 let mism = abs(v(probe1)[0] - v(probe2)[0])
 let vi = v(oi_p) - v(oi_n)
 let vq = v(oq_p) - v(oq_n)
-meas tran ti_first when vi=0 rise=1  from=$&settle
-meas tran ti_last  when vi=0 rise=11 from=$&settle
-let period = (ti_last - ti_first) / 10
+meas tran ti_first when vi=0 rise=1       from=$&settle
+meas tran ti_last  when vi=0 rise=$&last from=$&settle
+let period = (ti_last - ti_first) / periods
 
 let delay_sum = 0
 let k = 1
-while k <= 10
+while k <= periods
   meas tran ti_rise when vi=0 rise=$&k from=$&settle
   meas tran tq_rise when vq=0 rise=1   from=$&ti_rise
   meas tran ti_fall when vi=0 fall=$&k from=$&settle
@@ -91,18 +99,18 @@ while k <= 10
   let delay_sum = delay_sum + (tq_rise - ti_rise) + (tq_fall - ti_fall)
   let k = k + 1
 end
-let iq_err = delay_sum / 20 / period * 360 - 90
+let iq_err = delay_sum / (2 * periods) / period * 360 - 90
 
-meas tran vi_pp pp vi from=$&settle to=$&stop
-meas tran vq_pp pp vq from=$&settle to=$&stop
+meas tran vi_pp pp vi from=$&ti_first to=$&ti_last
+meas tran vq_pp pp vq from=$&ti_first to=$&ti_last
 let swing = 1000 * vi_pp
 if vq_pp < vi_pp
   let swing = 1000 * vq_pp
 end
 
-meas tran vdd_avg avg v(vdd)  from=$&settle to=$&stop
-meas tran idiv   avg i(vdiv)  from=$&settle to=$&stop
-meas tran ibuf   avg i(vbufi) from=$&settle to=$&stop
+meas tran vdd_avg avg v(vdd)  from=$&ti_first to=$&ti_last
+meas tran idiv   avg i(vdiv)  from=$&ti_first to=$&ti_last
+meas tran ibuf   avg i(vbufi) from=$&ti_first to=$&ti_last
 let power_div = 1000 * idiv * vdd_avg
 let power_buf = 1000 * ibuf * vdd_avg
 

@@ -3,6 +3,9 @@ lpf testbench
 * lpf.sp  loop filter preset and leakage testbench
 * ------------------------------------------------------------------------------
 
+* ---- solver ----
+.options klu
+
 .param then   = 20n
 .param tfree  = 0.1u
 .param tpre   = 0.2u

@@ -26,7 +26,7 @@ xfbb   fb1   fbb   vdd 0 sg13g2_inv_4
 * ---- Solver ------------------------------------------------------------------
 * Under trap, runs at tt and ss_hot stopped with a time step too small at program
 * bends, where the latches' inner nodes float. Second-order gear runs through.
-.options method=gear maxord=2
+.options method=gear maxord=2 klu
 
 * ---- Programs ----------------------------------------------------------------
 * 0 to 34 ns: FB in phase, release and enable in fast mode at 3.3 ns, return at

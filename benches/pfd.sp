@@ -3,6 +3,9 @@ pfd bench: lost edges, reset loop, overlap and pulse height at 1025 MHz
 * pfd.sp  phase-frequency detector, phase error sweep
 * ------------------------------------------------------------------------------
 
+* ---- solver ----
+.options klu
+
 * ---- supplies and stimulus ----
 .param period = 975.6p
 .param edge   = 30p
@@ -100,10 +103,12 @@ let broken  = 0
 * A lost or extra pulse then shows up as a count, never as an empty measure.
 
 * Zero error runs first because its overlap sets the expected widths.
-foreach perr 0 -0.8n -0.5n -0.2n 0.2n 0.5n 0.8n
+* Edges are lost near zero error and at the ends of the range, so the sweep
+* holds zero, +-0.2 ns and the +-0.8 ns ends.
+foreach perr 0 -0.8n -0.2n 0.2n 0.8n
   alterparam error = $perr
   reset
-  tran 2p 11.7n
+  tran 2p 11.7n 0 10p
   let err = $perr
 
   * A run that stopped early leaves every figure unprinted.

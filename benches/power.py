@@ -15,12 +15,17 @@ from benches import core                               # noqa: E402
 from benches import oroquad_decks as decks             # noqa: E402
 from model import measure                              # noqa: E402
 
-VLOCK = 1.0427                   # lock voltage of band 6 at tt, from the lock_tt fit
-CP_CODE = 9                      # pump code that the lock_tt fit trimmed for band 6 at tt
+# Power is taken in the band nearest 8 GHz at mid-window, with VCTRL held at mid-window
+# and the nominal pump code, rather than at one corner's lock point. VCTRL drives only
+# varactors and the code sets only the main pump's current, so neither moves the total
+# much, and the feedback check keeps the chain near 8 GHz.
+BAND = decks.BAND
+VCTRL = decks.VCTRL_MID          # V
+CP_CODE = decks.CP_CODE
 KICK = 0.2e-9                    # s
-# Once the tank runs, the varactors lift the mean of VCTRL over a tank cycle by about
-# 5.6 mV at tt, and it relaxes towards VC1 at about 0.25 mV/ns. The window starts where
-# that mean is under 4 mV from the lock voltage.
+# Once the tank runs, the varactors lift the mean of VCTRL over a tank cycle by a few mV,
+# and it relaxes towards VC1 at about 0.25 mV/ns. The window starts where that mean is
+# within the preset tolerance.
 WINDOW = (9.5e-9, 12.5e-9)       # averaged, three 1 GHz cycles, s
 STEP = 5e-12                     # largest time step, s; at 20 ps the tank ran away at
                                  # tt (timestep too small at 6.37 ns, in CI)
@@ -39,8 +44,8 @@ def fail(message):
 def deck(vdd):
     # Low-noise mode with the loop open: the logic's ALIGN levels with the fallback set,
     # so the muxes are off and the detector is held cleared.
-    levels = core.logic_levels("align", decks.BAND, CP_CODE)
-    lines = core.core_deck("power: low-noise mode, loop open at the lock voltage", VLOCK,
+    levels = core.logic_levels("align", BAND, CP_CODE)
+    lines = core.core_deck("power: low-noise mode, loop open at mid-window", VCTRL,
                            vdd, core.level_sources(levels, vdd))
     stop = WINDOW[1] + 0.1e-9
     lines += [
@@ -68,7 +73,7 @@ def cycle_means(wave, start, stop, span=TANK_PERIOD):
 
 def chain_check(waves, vdd):
     """Fails unless fb1 runs near 1 GHz and the tank swings, steadily, through the
-    window, with VCTRL at the lock voltage. VCTRL carries about 20 mV of tank ripple
+    window, with VCTRL at its preset. VCTRL carries about 20 mV of tank ripple
     through the varactors, so it is judged by its mean over each tank cycle. Returns
     what it measured."""
     start, stop = WINDOW
@@ -92,9 +97,9 @@ def chain_check(waves, vdd):
         raise measure.MeasureError(f"tank amplitude moved from {swings[0]:.3f} to "
                                    f"{swings[1]:.3f} V in the window")
 
-    offset = measure.worst(cycle_means(waves["vctrl"], start, stop) - VLOCK)
+    offset = measure.worst(cycle_means(waves["vctrl"], start, stop) - VCTRL)
     if abs(offset) > decks.PRESET_TOLERANCE:
-        raise measure.MeasureError(f"VCTRL is {offset * 1e3:.2f} mV off the lock voltage")
+        raise measure.MeasureError(f"VCTRL is {offset * 1e3:.2f} mV off its preset")
     return dict(frequency=frequency, swing=min(swings), vctrl_offset=offset)
 
 
@@ -107,7 +112,11 @@ def main():
     path.write_text(deck(vdd))
     try:
         text, cpu = core.run_ngspice(path)
-        waves = measure.read_wrdata(run_dir / "power.txt", SAVED)
+        try:
+            waves = measure.read_wrdata(run_dir / "power.txt", SAVED)
+        finally:
+            # Several MB of waveforms, not kept once read
+            (run_dir / "power.txt").unlink(missing_ok=True)
         check = chain_check(waves, vdd)
     except (core.SimulationError, measure.MeasureError) as error:
         fail(error)
@@ -116,7 +125,8 @@ def main():
         fail("the run printed no power, see power.log")
 
     print(f"# fb1 {check['frequency'] / 1e6:.2f} MHz, tank {check['swing']:.3f} V a side, "
-          f"VCTRL {check['vctrl_offset'] * 1e3:+.2f} mV off {VLOCK} V in the window; "
+          f"VCTRL {check['vctrl_offset'] * 1e3:+.2f} mV off {VCTRL} V in the window, band {BAND}, "
+          f"pump code {CP_CODE}; "
           f"{cpu:.0f} s of CPU")
     print(f"vdd_mw = {values['p_vdd_mw']:.3f}")
     print(f"vddhv_mw = {values['p_vddhv_mw']:.3f}")

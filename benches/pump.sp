@@ -3,6 +3,9 @@ pump bench
 * pump.sp  main and fast pumps on the bias cell
 * ------------------------------------------------------------------------------
 
+* ---- solver ----
+.options klu
+
 * ---- supplies ----
 Vhv  VHV 0 {vddhv}
 Vdd  VDD 0 {vdd}
@@ -450,17 +453,17 @@ if $bad = 0
 end
 
 * ---- reference spur ----
-* Main pump alone, both pulsed at 90 ps as at lock, mid-window, and the last 13
-* of 25 cycles are measured. Benches share no results, so the spur takes a fixed
-* 165 MHz/V. The oscillator bench measures 159 to 217 MHz/V over the corners,
-* which moves the spur by under 3 dB.
+* Main pump alone, both pulsed at 90 ps as at lock, mid-window, and the last four
+* of ten cycles are measured, as at the window ends. Benches share no results, so
+* the spur takes a fixed 165 MHz/V. The oscillator bench measures 159 to 217 MHz/V
+* over the corners, which moves the spur by under 3 dB.
 if $bad = 0
   alterparam outic = $vmid
   reset
   alter vgon dc = 0
   alter vsels dc = 1
-  tran 4p 25n 0 5p
-  if time[length(time)-1] < 24.9e-9
+  tran 4p 10n 0 5p
+  if time[length(time)-1] < 9.9e-9
     set winbad = 1
     echo "pump bench: spur run stopped early"
   end
@@ -470,8 +473,8 @@ if $bad = 0
   if vecmax(v(out)) > $vhigh
     set winbad = 1
   end
-  meas tran qmid integ i(vam) from=12n to=25n
-  let offss = -qmid/13/(($iu5 + $id5)/2)*1e12
+  meas tran qmid integ i(vam) from=6n to=10n
+  let offss = -qmid/4/(($iu5 + $id5)/2)*1e12
   if offss > $offmax
     set offmax = "$&offss"
   end
@@ -481,7 +484,7 @@ if $bad = 0
   linearize v(out) v(vdd) v(ups) v(up) v(dns) v(dn)
   let kvco = 165e6
   let fref = 1e9
-  let inwin = time ge 12e-9
+  let inwin = time ge 6e-9
   let weight = mean(inwin)
   let tm = mean(inwin*time)/weight
   let vm = mean(inwin*v(out))/weight
@@ -501,7 +504,7 @@ if $bad = 0
 * Each input drives four pumps, so the charge of one rising edge is divided
 * by four.
   let tstep = time[1] - time[0]
-  let edge = (time ge 20.17e-9)*(time le 20.25e-9)
+  let edge = (time ge 9.17e-9)*(time le 9.25e-9)
   let cin_up = mean(edge*(v(ups) - v(up))/50)*length(time)*tstep/v(vdd)[0]/4*1e15
   let cin_dn = mean(edge*(v(dns) - v(dn))/50)*length(time)*tstep/v(vdd)[0]/4*1e15
   set cin_up = "$&cin_up"

@@ -3,6 +3,9 @@ vco bench: band edges, overlap and gain over the control window
 * vco.sp  oscillator bands at both ends of the control window
 * ------------------------------------------------------------------------------
 
+* ---- solver ----
+.options klu
+
 * ---- supplies and controls ----
 .csparam vsupply = {vdd}
 .csparam vhigh   = {vddhv}
