@@ -75,8 +75,8 @@ XP2    probe2 probe2 0 0 sg13_lv_nmos w=0.15u l=0.13u
 set num_threads=1
 
 * ---- quadrature and swing at 8.2 GHz ----
-* The I-to-Q delay holds within 0.05 ps from the first period after 1 ns, so
-* four periods give the error, and the averages span whole periods.
+* After 1 ns the I-to-Q delay moves by under 0.1 ps from one period to the
+* next, so four periods give the error. Averages span whole periods.
 let settle  = 1n
 let periods = 4
 let last    = periods + 1
