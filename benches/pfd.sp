@@ -361,12 +361,21 @@ foreach perr 0 -0.8n -0.2n 0.2n 0.8n
     let tw0  = start + skip * period - lead
     let tw1  = tw0 + cycles * period
     let tv   = time
-    let vu   = v(up)
-    let vd   = v(dn)
+    let vu   = v(up) - 0.9 * vsupply
+    let vd   = v(dn) - 0.9 * vsupply
     let dt   = tv[1,$&nlast] - tv[0,$&nprev]
     let win  = (tv[0,$&nprev] ge tw0) * (tv[0,$&nprev] lt tw1)
-    let topu = mean(dt * win * (vu[0,$&nprev] gt 0.9 * vsupply)) * nlast
-    let topd = mean(dt * win * (vd[0,$&nprev] gt 0.9 * vsupply)) * nlast
+
+    * Each step counts the part of it above 90% on a straight line between its
+    * end points, so the figure does not move with the step size.
+    let u0   = vu[0,$&nprev]
+    let u1   = vu[1,$&nlast]
+    let d0   = vd[0,$&nprev]
+    let d1   = vd[1,$&nlast]
+    let fu   = (u0 + abs(u0) + u1 + abs(u1)) / (2 * abs(u0) + 2 * abs(u1) + 1e-12)
+    let fd   = (d0 + abs(d0) + d1 + abs(d1)) / (2 * abs(d0) + 2 * abs(d1) + 1e-12)
+    let topu = mean(dt * win * fu) * nlast
+    let topd = mean(dt * win * fd) * nlast
     let top  = min(topu, topd) / cycles
     if ovn eq cycles
       let overlap = ovsum / ovn
