@@ -103,8 +103,9 @@ let broken  = 0
 * A lost or extra pulse then shows up as a count, never as an empty measure.
 
 * Zero error runs first because its overlap sets the expected widths.
-* Edges are lost near zero error and at the ends of the range, so the sweep
-* holds zero, +-0.2 ns and the +-0.8 ns ends.
+* Edges are lost at the ends of the range, where the next edge meets the reset,
+* and the pulses are lowest near zero error, so the sweep holds zero, +-0.2 ns
+* and the +-0.8 ns ends.
 foreach perr 0 -0.8n -0.2n 0.2n 0.8n
   alterparam error = $perr
   reset
