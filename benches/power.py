@@ -115,7 +115,7 @@ def main():
         try:
             waves = measure.read_wrdata(run_dir / "power.txt", SAVED)
         finally:
-            # Several MB of waveforms, not kept once read
+            # waveforms not kept once read
             (run_dir / "power.txt").unlink(missing_ok=True)
         check = chain_check(waves, vdd)
     except (core.SimulationError, measure.MeasureError) as error:
