@@ -281,7 +281,7 @@ def chain(frequency=1e9, swing=0.88, fade=0.0, vctrl_offset=0.0, ripple=10e-3):
     amplitude = swing * (1 - fade * time / 13e-9)
     tank = 2.5 + amplitude * np.sin(2 * np.pi * 8e9 * time)
     feedback = np.where((time * frequency) % 1 < 0.5, VDD, 0.0)
-    vctrl = power.VLOCK + vctrl_offset + ripple * np.sin(2 * np.pi * 16e9 * time)
+    vctrl = power.VCTRL + vctrl_offset + ripple * np.sin(2 * np.pi * 16e9 * time)
     return {"fb1": (time, feedback), "tank_p": (time, tank), "tank_n": (time, 5 - tank),
             "vctrl": (time, vctrl)}
 
