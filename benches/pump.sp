@@ -169,8 +169,9 @@ else
     set bad = 1
     echo "pump bench: OUT is not at the source in the operating point"
   end
+  * A dump off OUT voids the pulsed rows only; the held currents are still measured.
   if abs(v(xmain.dump) - v(out)) > 0.02
-    set bad = 1
+    set winbad = 1
     echo "pump bench: the dump is not held at OUT in the operating point"
   end
 end
