@@ -18,8 +18,12 @@ from model import measure                              # noqa: E402
 
 CYCLES = 10
 PRESET_ERROR = 0.2e-9            # feedback late at the detector, s
-KICK = 0.2e-9                    # tank kick; the halvers follow 3 ns later, s
-ALIGN_EDGE = 8                   # reference edge before which the phase is set
+KICK = decks.OSC_KICK            # tank kick; the halvers follow 3 ns later, s
+ALIGN_EDGE = 6                   # reference edge before which the phase is set; fb1 runs
+                                 # from about 1 ns at ff_cold and 5 ns at ss_hot
+OPEN_SPAN = (KICK + decks.OSC_FIT_SETTLE, KICK + decks.OSC_FIT_STOP)
+                                 # the core's own frequency, loop open, as in the fit, s
+CORE_FIT_BOUND = 500             # core against the fit at the lock voltage, ppm
 CLOCK_PERIOD = 8 / decks.FREF    # clk_l, s
 # clk_l follows its reference edge by about 0.45 ns, so a clk_l edge this long after the
 # second shift comes from a shifted edge, and the copies count only shifted edges.
@@ -29,9 +33,10 @@ CLOCK_MATCH = 0.1e-9             # loop close against the clk_l edge, s
 SAMPLE_LEAD = 20e-12             # filter sampled this long before the first detector edge, s
 SAMPLE_SPAN = 125e-12            # and averaged over one tank cycle, s
 IDLE_SPAN = 3e-9                 # filter drift measured over this, before the first edge, s
-SAVED = ["pfd_ref", "pfd_fb", "ref1", "fb1", "clk_l", "vctrl", "vc1", "up", "dn"]
+SAVED = ["pfd_ref", "pfd_fb", "ref1", "fb1", "clk_l", "vctrl", "vc1", "up", "dn", "tank"]
 VECTORS = ("v(x1.pfd_ref) v(x1.pfd_fb) v(x1.ref1) v(x1.fb1) v(clk_l) v(VCTRL) v(x1.vc1) "
            "v(x1.up) v(x1.dn)")
+TANK = "v(x1.tank_p) v(x1.tank_n)"
 RELEASED = {"l_div4_rstb": False}
 SWITCHED = {"l_pfd_clr": True, "l_mux_en_r": False, "l_mux_en_f": False}
 
@@ -122,10 +127,11 @@ def deck(vlock, band, cp_code, error, vdd):
         *decks._kicks(KICK),
         ".control",
         "set num_threads=1",
-        f"save {VECTORS}",
+        f"save {VECTORS} {TANK}",
         *control,
         *_close_lines(vdd),
-        f"wrdata cycles.txt {VECTORS}",
+        "let tank = v(x1.tank_p) - v(x1.tank_n)",
+        f"wrdata cycles.txt {VECTORS} tank",
         ".endc", ".end", "",
     ]
     return "\n".join(lines)
@@ -227,6 +233,7 @@ def judge(waves, t_switch, error, vdd):
     return dict(count_err=int(count_err), sign_ok=sign_ok, charge_fc=charge * 1e15,
                 idle_fc_ns=idle * 1e6, up_ps=up * 1e12, dn_ps=down * 1e12,
                 close_error_ps=close_error * 1e12, change_ps=change * 1e12,
+                slipped=measure.slipped(errors, period),
                 errors_ps=[float(e) * 1e12 for e in errors], first_edge_s=float(first),
                 early_edges=int(len(reference_all) - len(reference) +
                                 len(feedback_all) - len(feedback)))
@@ -255,6 +262,11 @@ def run(run_dir, vlock, band, cp_code, error, vdd):
     if printed is None:
         raise measure.MeasureError(f"{path.with_suffix('.log')}: no loop close time")
     waves = measure.read_wrdata(run_dir / "cycles.txt", SAVED)
+    decks.compress(run_dir / "cycles.txt")
+    if not OPEN_SPAN[1] <= printed["t_switch_s"]:
+        raise measure.MeasureError(f"the loop closed at {printed['t_switch_s'] * 1e9:.2f} ns, "
+                                   f"inside the open-loop span")
+    open_frequency = decks.tank_frequency(waves["tank"], *OPEN_SPAN)
     result = judge(waves, printed["t_switch_s"], error, vdd)
     offset = clock_match(waves, printed["t_switch_s"], vdd)
     if offset > CLOCK_MATCH:
@@ -262,10 +274,12 @@ def run(run_dir, vlock, band, cp_code, error, vdd):
     close = decks.echoed(text, ["t_close_s", "vctrl_close_v", "vc1_close_v"])
     if close is None:
         raise measure.MeasureError("the run printed no filter voltages at loop close")
-    result.update(cpu_s=cpu, t_switch_s=printed["t_switch_s"],
+    result.update(cpu_s=cpu, open_frequency=open_frequency, t_switch_s=printed["t_switch_s"],
                   reference_shift_s=printed["reference_shift_s"], clock_offset_s=offset,
                   vctrl_close_v=close["vctrl_close_v"], vc1_close_v=close["vc1_close_v"])
 
+    print(f"# cycles: the core at {open_frequency / 1e9:.6f} GHz with the loop open over "
+          f"{OPEN_SPAN[0] * 1e9:.1f} to {OPEN_SPAN[1] * 1e9:.1f} ns, from {vlock:.5f} V")
     print(f"# cycles: VCTRL {close['vctrl_close_v']:.5f} V and VC1 {close['vc1_close_v']:.5f} V "
           f"at loop close ({close['t_close_s'] * 1e9:.2f} ns), preset {vlock:.5f} V")
     print(f"# cycles: errors at the detector "

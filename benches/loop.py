@@ -27,12 +27,13 @@ IDLE_SLOTS = decks.IDLE_SLOTS    # the pump bias needs over 100 ns from bias_en
 PUMP_STEP = 100e-12              # phase error of the pump fit either side of zero, s
 PUMP_ERRORS = (-100e-12, -50e-12, -30e-12, -20e-12, -10e-12, 0.0, 10e-12, 20e-12, 30e-12,
                50e-12, 100e-12)  # the charge rises steeply within 20 ps of zero
+PUMP_VOLTAGES = (0.1, 0.3, 0.5, 0.7, 0.9, 1.1, 1.3, 1.5, 1.7, 1.9, 2.1, 2.3)
+                                 # held currents across the window and into compliance, V
+CODE_RANGE = (4, 31)             # pump codes that the trim may pick
 FILTER_FREQUENCIES = (1e5, 1e8)  # span of the filter fit, Hz
 PROBE_BANDS = (2, 6, 10)         # probed at mid window to pick the band
 NOMINAL_KVCO = 196e6             # Hz/V, for the clock run only
-CORE_KICK = 0.2e-9               # tank kick in the core's open-loop run, s
-CORE_SETTLE = 5e-9               # fb1 counted from here, s
-CORE_STOP = 11e-9                # s
+SIMULATIONS = 2                  # ngspice runs at once in the whole bench
 
 
 class BenchError(RuntimeError):
@@ -56,67 +57,61 @@ def values(text, names, where):
 
 # ---- Oscillator ----------------------------------------------------------------------
 
-def tank_frequency(run_dir, band, volts):
-    waves = measure.read_wrdata(run_dir / f"osc_b{band}_{volts:.3f}_0.txt", ["tank"])
-    rising = measure.edges(*waves["tank"], 0.0)
-    return measure.frequency(rising[rising > decks.OSC_FIT_SETTLE])
-
-
-def tank_runs(run_dir, points, pool):
-    """One run a (band, voltage) point, all at once. Returns the points whose run
-    failed and the CPU seconds of those that ran."""
-    paths = []
+def tank_runs(run_dir, points, pool, probe=False):
+    """One core run a (band, voltage) point, all submitted at once. Returns the
+    frequency at each point and the CPU seconds. A failed run fails the bench."""
+    stop, settle = ((decks.OSC_PROBE_STOP, decks.OSC_PROBE_SETTLE) if probe else
+                    (decks.OSC_FIT_STOP, decks.OSC_FIT_SETTLE))
+    jobs = []
     for band, volts in points:
-        path = run_dir / f"osc_b{band}_{volts:.3f}.sp"
-        path.write_text(decks.oscillator_fit(band, [volts], name=f"osc_b{band}_{volts:.3f}"))
-        paths.append(path)
-    jobs = [pool.submit(run, path) for path in paths]
-    failed, cpu = [], 0.0
-    for point, job in zip(points, jobs):
+        name = f"{'probe' if probe else 'osc'}_b{band}_{volts:.3f}"
+        path = run_dir / f"{name}.sp"
+        path.write_text(decks.oscillator_fit(band, [volts], name=name, stop=stop))
+        jobs.append((name, pool.submit(run, path)))
+    frequencies, cpu = [], 0.0
+    for (band, volts), (name, job) in zip(points, jobs):
         try:
             cpu += job.result()[1]
-        except BenchError:
-            failed.append(point)
-    return failed, cpu
+        except BenchError as error:
+            raise BenchError(f"oscillator in band {band} at {volts} V: {error}") from error
+        path = run_dir / f"{name}_0.txt"
+        waves = measure.read_wrdata(path, ["tank"])
+        decks.compress(path)
+        frequencies.append(decks.tank_frequency(waves["tank"], settle, stop))
+    return frequencies, cpu
 
 
 def oscillator(run_dir, pool):
     """Frequency against VCTRL in the band nearest 8 GHz at the middle of the window.
-    Three bands are probed at mid window first, and the band is picked from them."""
+    Three bands are probed at mid window in short runs, and the band is picked from
+    them."""
     target = decks.N_LOW_NOISE * decks.FREF
-    failed, cpu = tank_runs(run_dir, [(band, decks.VCTRL_MID) for band in PROBE_BANDS], pool)
-    bands = [band for band in PROBE_BANDS if (band, decks.VCTRL_MID) not in failed]
-    if len(bands) < 2:
-        raise BenchError(f"the oscillator fit failed in bands {[b for b, _ in failed]}")
-    probes = [tank_frequency(run_dir, band, decks.VCTRL_MID) for band in bands]
-    print("# bands " + ", ".join(f"{b}: {f / 1e9:.4f}" for b, f in zip(bands, probes))
-          + f" GHz at {decks.VCTRL_MID} V" + "".join(
-              f"; band {b} stopped with a simulator failure" for b, _ in failed), flush=True)
-    slope, offset = np.polyfit(bands, probes, 1)
+    probes, cpu = tank_runs(run_dir, [(band, decks.VCTRL_MID) for band in PROBE_BANDS],
+                            pool, probe=True)
+    print("# bands " + ", ".join(f"{b}: {f / 1e9:.4f}" for b, f in zip(PROBE_BANDS, probes))
+          + f" GHz at {decks.VCTRL_MID} V in {decks.OSC_PROBE_STOP * 1e9:.1f} ns probes",
+          flush=True)
+    slope, offset = np.polyfit(PROBE_BANDS, probes, 1)
     if not slope < 0:
         raise BenchError("the probed bands do not fall in frequency with the band code")
     nearest = int(np.clip(round((target - offset) / slope), 0, 15))
     for band in (nearest, nearest - 1, nearest + 1):
-        if not 0 <= band <= 15 or band in PROBE_BANDS and band not in bands:
+        if not 0 <= band <= 15:
             continue
-        failed, more = tank_runs(run_dir, [(band, v) for v in decks.OSC_FIT_VOLTAGES
-                                           if not (band in bands and v == decks.VCTRL_MID)],
-                                 pool)
+        frequencies, more = tank_runs(run_dir, [(band, v) for v in decks.OSC_FIT_VOLTAGES],
+                                      pool)
         cpu += more
-        if failed:
-            print(f"# band {band}: the oscillator fit stopped with a simulator failure")
-            continue
-        frequencies = [tank_frequency(run_dir, band, v) for v in decks.OSC_FIT_VOLTAGES]
         coefficients = np.polyfit(decks.OSC_FIT_VOLTAGES, frequencies, 2)
+        span = (min(decks.OSC_FIT_VOLTAGES), max(decks.OSC_FIT_VOLTAGES))
         roots = [r.real for r in np.roots(coefficients - np.array([0, 0, target]))
-                 if abs(r.imag) < 1e-9 and decks.VCTRL_LOW <= r.real <= decks.VCTRL_HIGH]
-        print(f"# band {band}: {', '.join(f'{f / 1e9:.4f}' for f in frequencies)} GHz at "
+                 if abs(r.imag) < 1e-9 and span[0] <= r.real <= span[1]]
+        print(f"# band {band}: {', '.join(f'{f / 1e9:.5f}' for f in frequencies)} GHz at "
               f"{', '.join(str(v) for v in decks.OSC_FIT_VOLTAGES)} V", flush=True)
         if roots:
             vlock = min(roots, key=lambda r: abs(r - decks.VCTRL_MID))
             kvco = float(np.polyval(np.polyder(coefficients), vlock))
             return band, float(vlock), kvco, float(coefficients[0]), cpu
-    raise BenchError(f"no band near {nearest} reaches 8 GHz inside the control window")
+    raise BenchError(f"no band near {nearest} reaches 8 GHz inside the fitted span")
 
 
 def behavioural(run_dir, vlock, kvco):
@@ -155,16 +150,42 @@ def check_behavioural(nominal, kvco, frequencies, offsets):
 
 # ---- Pumps and detector -----------------------------------------------------------------
 
-def pumps(run_dir, vlock, code, pool):
-    """Charge a cycle of the main and one fast pump, driven by the detector, at each
-    error of PUMP_ERRORS. The slopes over 100 ps either side of zero and the detector's
-    overlap are printed, and the model takes the whole curve."""
-    paths = []
+def held_currents(run_dir, vlock, code, name):
+    """Held up and down currents of the main and one fast pump at the code, at vlock and
+    at each of PUMP_VOLTAGES, from operating points."""
+    path = run_dir / f"{name}.sp"
+    path.write_text(decks.pump_fit(vlock, code, PUMP_VOLTAGES))
+    text, cpu = run(path)
+    return (*held_from_log(text, name), cpu)
+
+
+def held_from_log(text, name):
+    at_lock = values(text, decks.PUMP_FIT_NAMES, f"{name} at the lock voltage")
+    sweep = {key: [] for key in decks.PUMP_FIT_NAMES}
+    for index, volts in enumerate(PUMP_VOLTAGES, start=1):
+        found = values(text, [f"{key}_{index}" for key in decks.PUMP_FIT_NAMES],
+                       f"{name} at {volts} V")
+        for key in decks.PUMP_FIT_NAMES:
+            sweep[key].append(found[f"{key}_{index}"])
+    sweep = {key: np.array(column) for key, column in sweep.items()}
+    sweep["voltages"] = np.array(PUMP_VOLTAGES)
+    return at_lock, sweep
+
+
+def pump_jobs(run_dir, vlock, code, pool):
+    jobs = []
     for index, error in enumerate(PUMP_ERRORS):
         path = run_dir / f"pumps_{index}.sp"
         path.write_text(decks.detector_pumps(vlock, code, error))
-        paths.append(path)
-    results = list(pool.map(run, paths))
+        jobs.append(pool.submit(run, path))
+    return jobs
+
+
+def pumps(jobs):
+    """Charge a cycle of the main and one fast pump, driven by the detector, at each
+    error of PUMP_ERRORS. The slopes over 100 ps either side of zero and the detector's
+    overlap are printed, and the model takes the whole curve."""
+    results = [job.result() for job in jobs]
     charge = [values(text, ["charge_main", "charge_fast"], f"pumps at {e * 1e12:.0f} ps")
               for e, (text, _) in zip(PUMP_ERRORS, results)]
     zero_index = PUMP_ERRORS.index(0.0)
@@ -228,37 +249,20 @@ def filter_fit(run_dir, vlock, code):
     return dict(r=r, c1=float(c1), c2=float(c2)), cpu
 
 
-def core_lock_voltage(run_dir, vlock, kvco, band, code, vdd):
-    """The lock voltage in the whole transistor core, from a short run with the loop
-    open. The core ran 0.19% slower than its fit at tt and 0.52% slower at ss_hot, so the
-    ten cycles start from this voltage."""
-    levels = core.logic_levels("align", band, code)
-    lines = core.core_deck("core lock voltage", vlock, vdd, core.level_sources(levels, vdd))
-    lines += [*decks._kicks(CORE_KICK), ".control", "set num_threads=1",
-              "save v(x1.fb1)", f"tran {decks.STEP:.1e} {CORE_STOP:.4e} 0 {decks.STEP:.1e}",
-              "wrdata core_lock.txt v(x1.fb1)", ".endc", ".end", ""]
-    path = run_dir / "core_lock.sp"
-    path.write_text("\n".join(lines))
-    _, cpu = run(path)
-    waves = measure.read_wrdata(run_dir / "core_lock.txt", ["fb1"])
-    rising = measure.window(measure.edges(*waves["fb1"], vdd / 2), CORE_SETTLE, CORE_STOP)
-    if len(rising) < 4:
-        raise BenchError(f"core lock voltage: fb1 made {len(rising)} edges")
-    frequency = measure.frequency(rising) * decks.N_LOW_NOISE
-    shift = (decks.N_LOW_NOISE * decks.FREF - frequency) / kvco
-    if not abs(shift) < 0.2:
-        raise BenchError(f"core lock voltage: the core runs at {frequency / 1e9:.4f} GHz "
-                         f"at {vlock:.4f} V, so it would lock at {vlock + shift:.4f} V")
-    return vlock + shift, frequency, cpu
-
-
-def ten_cycles(run_dir, vlock, kvco, band, code, vdd):
-    core_vlock, frequency, cpu = core_lock_voltage(run_dir, vlock, kvco, band, code, vdd)
-    print(f"# core with the loop open at {vlock:.4f} V: {frequency / 1e9:.5f} GHz, so the "
-          f"ten cycles start at {core_vlock:.4f} V ({cpu:.0f} s of CPU)", flush=True)
+def ten_cycles(run_dir, vlock, band, code, vdd):
     cycles_dir = run_dir / "cycles"
     cycles_dir.mkdir(exist_ok=True)
-    return cycles.run(cycles_dir, core_vlock, band, code, CYCLES_ERROR, vdd)
+    return cycles.run(cycles_dir, vlock, band, code, CYCLES_ERROR, vdd)
+
+
+def core_against_fit(frequency):
+    """The core's own frequency with the loop open against the fit at the lock voltage,
+    in ppm. The fit puts 8 GHz there."""
+    target = decks.N_LOW_NOISE * decks.FREF
+    ppm = (frequency / target - 1) * 1e6
+    if not np.isfinite(ppm):
+        raise BenchError(f"core frequency {frequency} Hz")
+    return ppm
 
 
 # ---- Settling runs ----------------------------------------------------------------------
@@ -310,30 +314,49 @@ def main():
         raise BenchError(f"{vvp} is missing; build the logic first (make rtl)")
     shutil.copy(vvp, run_dir / "oroquad_cosim.vvp")
 
-    with ThreadPoolExecutor(max_workers=3) as pool, ThreadPoolExecutor(max_workers=1) as side:
-        # block fits at the corner
-        clock_job = side.submit(clock, run_dir)
+    with ThreadPoolExecutor(max_workers=SIMULATIONS) as pool:
+        # block fits at the corner, the short runs beside the probes
+        clock_job = pool.submit(clock, run_dir)
+        unit_job = pool.submit(held_currents, run_dir, decks.VCTRL_MID, decks.CP_CODE,
+                               "pump_unit")
         band, vlock, kvco, curve, osc_cpu = oscillator(run_dir, pool)
-        print(f"# oscillator fits: {osc_cpu:.0f} s of CPU")
-        beh_freqs, beh_cpu = behavioural(run_dir, vlock, kvco)
-        held = lock_tt.fit_pumps(run_dir, vlock)
-        unit = held["up_main"] / decks.CP_CODE
-        cp_code = int(np.clip(round(lock_tt.TRIM_TARGET / (unit * decks.R_FILTER * kvco)),
-                              4, 31))
-        pulsed, pump_cpu = pumps(run_dir, vlock, cp_code, pool)
-        corner_filter, filter_cpu = filter_fit(run_dir, vlock, cp_code)
+        print(f"# oscillator fits, core with the loop open: {osc_cpu:.0f} s of CPU")
+        _, unit_sweep, unit_cpu = unit_job.result()
+        unit = np.interp(vlock, unit_sweep["voltages"], unit_sweep["up_main"]) / decks.CP_CODE
+        trimmed = lock_tt.TRIM_TARGET / (unit * decks.R_FILTER * kvco)
+        cp_code = int(np.clip(round(trimmed), *CODE_RANGE))
+        print(f"# pump code {cp_code} from {trimmed:.2f}, unit "
+              f"{unit * 1e6:.2f} uA at {vlock:.4f} V held at code {decks.CP_CODE}"
+              + (f", clipped to {CODE_RANGE[0]} to {CODE_RANGE[1]}"
+                 if cp_code != round(trimmed) else "") + f" ({unit_cpu:.0f} s of CPU)")
         fits = dict(band=band, vlock=vlock, kvco=kvco, curve=curve, cp_code=cp_code)
+
+        # longest runs first: both settling runs, the ten cycles, then the short fits
+        settle_jobs = settling(run_dir, fits, clock_job.result(), pool)
+        cycles_job = pool.submit(ten_cycles, run_dir, vlock, band, cp_code, vdd)
+        pulse_jobs = pump_jobs(run_dir, vlock, cp_code, pool)
+        held_job = pool.submit(held_currents, run_dir, vlock, cp_code, "pump_held")
+        filter_job = pool.submit(filter_fit, run_dir, vlock, cp_code)
+        beh_job = pool.submit(behavioural, run_dir, vlock, kvco)
+
+        pulsed, pump_cpu = pumps(pulse_jobs)
+        beh_freqs, beh_cpu = beh_job.result()
+        held, held_sweep, held_cpu = held_job.result()
+        corner_filter, filter_cpu = filter_job.result()
         print(f"# fits at {corner}: band {band}, lock at {vlock:.4f} V, "
-              f"{kvco / 1e6:.1f} MHz/V, pump code {cp_code}")
+              f"{kvco / 1e6:.1f} MHz/V, curve {curve / 1e6:.1f} MHz/V2, pump code {cp_code}")
         print(f"# behavioural oscillator alone: {', '.join(f'{f / 1e9:.6f}' for f in beh_freqs)}"
               f" GHz at vlock and 50 mV either side ({beh_cpu:.0f} s of CPU)")
         print(f"# main pump driven by the detector at code {cp_code}: up "
               f"{pulsed['up_main'] * 1e6:.1f} uA and down {pulsed['slope_dn_main'] * 1e6:.1f} "
               f"uA over 100 ps of error, {pulsed['q0_main'] * 1e15:+.3f} fC a cycle at zero "
-              f"error, overlap {pulsed['reset'] * 1e12:.1f} ps; held "
-              f"{held['up_main'] * cp_code / decks.CP_CODE * 1e6:.1f} and "
-              f"{held['dn_main'] * cp_code / decks.CP_CODE * 1e6:.1f} uA "
-              f"({pump_cpu:.0f} s of CPU)")
+              f"error, overlap {pulsed['reset'] * 1e12:.1f} ps ({pump_cpu:.0f} s of CPU)")
+        print(f"# main pump held at code {cp_code} and {vlock:.4f} V: up "
+              f"{held['up_main'] * 1e6:.1f} uA, down {held['dn_main'] * 1e6:.1f} uA; across "
+              + ", ".join(f"{v}" for v in PUMP_VOLTAGES) + " V up "
+              + ", ".join(f"{i * 1e6:.0f}" for i in held_sweep["up_main"]) + " uA, down "
+              + ", ".join(f"{i * 1e6:.0f}" for i in held_sweep["dn_main"])
+              + f" uA ({held_cpu:.0f} s of CPU)")
         print("# charge a cycle of the main pump: " + ", ".join(
             f"{q * 1e15:.2f}" for q in pulsed["charge_main"]) + " fC at " + ", ".join(
             f"{e * 1e12:.0f}" for e in pulsed["errors"]) + " ps")
@@ -344,9 +367,6 @@ def main():
         print(f"kvco_mhz_v = {kvco / 1e6:.2f}")
         print(f"cp_code = {cp_code}", flush=True)
 
-        # both settling runs and the ten cycles at once
-        settle_jobs = settling(run_dir, fits, clock_job.result(), pool)
-        cycles_job = pool.submit(ten_cycles, run_dir, vlock, kvco, band, cp_code, vdd)
         cpu = {name: job.result()[1] for name, job in settle_jobs.items()}
         try:
             counted, cycles_fault = cycles_job.result(), None
@@ -354,9 +374,8 @@ def main():
             counted, cycles_fault = None, fault
 
     # settling runs, with the model beside each
-    scale = cp_code / decks.CP_CODE
-    loop = decks.model_loop(vlock, kvco, {k: v * scale for k, v in held.items()}, pulsed,
-                            corner_filter)
+    loop = decks.model_loop(vlock, kvco, held, pulsed, corner_filter, curve=curve,
+                            held_sweep=held_sweep)
     figures = {}
     for name, fast in (("switched", True), ("fallback", False)):
         result, close = judge(run_dir, name, vdd, vlock)
@@ -377,10 +396,17 @@ def main():
 
     if cycles_fault is not None:
         raise BenchError(f"ten-cycle run: {cycles_fault}")
-    print(f"# ten cycles on transistors alone from a {CYCLES_ERROR * 1e9:.1f} ns preset "
-          f"({counted['cpu_s']:.0f} s of CPU)")
+    ppm = core_against_fit(counted["open_frequency"])
+    print(f"# ten cycles on transistors alone from a {CYCLES_ERROR * 1e9:.1f} ns preset at "
+          f"{vlock:.4f} V, the core first run with the loop open "
+          f"({counted['cpu_s']:.0f} s of CPU); {counted['slipped']} cycles slipped by the "
+          f"in-order error")
+    print(f"# core_fit_ppm = {ppm:+.0f}, the core's own frequency against the fit at "
+          f"{vlock:.4f} V (bound {cycles.CORE_FIT_BOUND} ppm)")
     print(f"count_err = {int(counted['count_err'])}")
     print(f"sign_ok = {int(counted['sign_ok'])}")
+    if not abs(ppm) <= cycles.CORE_FIT_BOUND:
+        raise BenchError(f"the core runs {ppm:+.0f} ppm from the fit at {vlock:.4f} V")
 
 
 if __name__ == "__main__":

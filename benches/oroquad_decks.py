@@ -1,8 +1,13 @@
 # ------------------------------------------------------------------------------
 # oroquad_decks.py  decks for the whole-loop testbenches
 # ------------------------------------------------------------------------------
+import gzip
 import os
+import re
+import shutil
 from pathlib import Path
+
+import numpy as np
 
 from model import edges, measure
 
@@ -39,13 +44,19 @@ STEP = 5e-12                     # largest time step with the 8 GHz oscillator, 
 STEP_BEHAVIOURAL = 20e-12        # largest time step without it: 50 points a 1 GHz cycle, s
 
 # The varactors' RF model carries non-quasi-static charge nodes. Under the default reltol
-# of 1e-3 the tank ran away at ff_cold within 2 ns, so the oscillator fit and the cold
-# corner's core decks solve to 1e-4. It doubles their CPU time.
-TANK_OPTIONS = ".options reltol=1e-4"
+# of 1e-3 the tank ran away at ff_cold within 2 ns, so decks with the tank solve to 1e-4
+# below 0 C. It doubles their CPU time, and it took the power bench at tt past its 15
+# minutes, so the other corners keep the default.
+TANK_RELTOL = 1e-4
+TANK_COLD = 0.0                  # C
 
 OSC_FIT_VOLTAGES = [1.0, 1.25, 1.5]
-OSC_FIT_SETTLE = 5e-9
-OSC_FIT_STOP = 10e-9
+OSC_KICK = 0.2e-9                # tank kick in the fit and the ten-cycle deck, s
+OSC_FIT_SETTLE = OSC_KICK + 5e-9  # tank edges counted from here, s
+OSC_FIT_STOP = OSC_KICK + 10e-9
+OSC_PROBE_SETTLE = OSC_KICK + 2e-9  # a band probe needs 0.1%, s
+OSC_PROBE_STOP = OSC_KICK + 4e-9
+VCTRL_HOLD = 1e6                 # H; holds VCTRL's DC and leaves the filter's AC alone
 BEHAVIOURAL_FIT_STOP = 60e-9
 PUMP_FIT_NAMES = ["up_main", "dn_main", "up_fast", "dn_fast"]
 
@@ -92,45 +103,59 @@ def _supplies():
 
 # ---- Oscillator fit -----------------------------------------------------------------
 
-def oscillator_fit(band, voltages, name="osc_fit"):
-    lines = [_preamble("oscillator fit"), TANK_OPTIONS, _supplies()]
+def tank_options():
+    """Tolerance of every deck that runs the transistor oscillator, the fit included."""
+    temperatures = re.findall(r"(?im)^\.temp\s+(\S+)", _context["header"])
+    if temperatures and float(temperatures[-1]) < TANK_COLD:
+        return f".options reltol={TANK_RELTOL:g}"
+    return ""
+
+
+def oscillator_fit(band, voltages, name="osc_fit", stop=OSC_FIT_STOP, code=CP_CODE):
+    """The transistor core with the loop open, as the ten-cycle deck runs it before the
+    loop closes: the same top level, loads, filter, pumps, reference, kicks, step and
+    tolerance. VCTRL is held at each voltage in turn through a large inductor, so the
+    filter and the pumps keep their AC load on it."""
+    from benches import core
+
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+    levels = core.logic_levels("align", band, code)
+    lines = core.core_deck(f"oscillator fit, band {band}", voltages[0], vdd,
+                           core.level_sources(levels, vdd), preset=False)
     lines += [
-        "ven en 0 {vdd}",
-        "vctl vctrl 0 1.25",
-        *(f"vb{b} b{b} 0 {'{vdd}' if (band >> b) & 1 else '0'}" for b in (3, 2, 1, 0)),
-        "xbias en ib_vco ib_diviq ib_div1 ib_div2 ib_divd ib_c2c ib_obi ib_obq"
-        " ib_cp0 ib_cp1 ib_cp2 ib_cp3 VDD VDDHV 0 bias",
-        "xcp0 ib_cp0 ib_cp0 0 0 sg13_hv_nmos w=4u l=1u",
-        "xcp1 ib_cp1 ib_cp1 0 0 sg13_hv_nmos w=4u l=1u",
-        "xcp2 ib_cp2 ib_cp2 0 0 sg13_hv_nmos w=4u l=1u",
-        "xcp3 ib_cp3 ib_cp3 0 0 sg13_hv_nmos w=4u l=1u",
-        "xcoil tp tn VDDHV coil",
-        "xvco tp tn vctrl b3 b2 b1 b0 ib_vco VDDHV 0 vco",
-        "xdiviq tp tn i_p i_n q_p q_n ib_diviq VDD 0 div2_iq",
-        "xobi i_p i_n op_i on_i ib_obi VDD 0 outbuf",
-        "xobq q_p q_n op_q on_q ib_obq VDD 0 outbuf",
-        "xli1 op_i 0 cparasitic c=50f", "xli2 on_i 0 cparasitic c=50f",
-        "xlq1 op_q 0 cparasitic c=50f", "xlq2 on_q 0 cparasitic c=50f",
-        "xdiv1 i_p i_n half_p half_n ib_div1 VDD 0 div2_cml",
-        "xdivd q_p q_n dummy_p dummy_n ib_divd VDD 0 div2_cml",
-        "xdiv2 half_p half_n quarter_p quarter_n ib_div2 VDD 0 div2_cml",
-        "xc2c quarter_p quarter_n fb1 ib_c2c VDD 0 cml2cmos",
-        "xl4 fb1 0 fb4 fb4_next VDD 0 tspc_div4",
-        "xl8 fb1 0 fb8 VDD 0 tspc_div8",
-        "xw1 tp 0 cparasitic c=10f", "xw2 tn 0 cparasitic c=10f",
-        ".ic v(tp)={vddhv+0.05} v(tn)={vddhv-0.05}",
+        f"vhold hold 0 {voltages[0]:.5f}",
+        f"lhold hold VCTRL {VCTRL_HOLD:.0e}",
+        *_kicks(OSC_KICK),
         ".control",
         "set num_threads=1",
+        "save v(x1.tank_p) v(x1.tank_n)",
     ]
     for index, volts in enumerate(voltages):
         lines += [
-            f"alter vctl dc={volts}",
-            f"tran {STEP} {OSC_FIT_STOP} 0 {STEP}",
-            "let tank = v(tp) - v(tn)",
+            f"alter vhold dc={volts:.5f}",
+            f"tran {STEP:.1e} {stop:.4e} 0 {STEP:.1e}",
+            "let tank = v(x1.tank_p) - v(x1.tank_n)",
             f"wrdata {name}_{index}.txt tank",
         ]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def tank_frequency(wave, start, stop):
+    """Mean frequency of the tank's rising zero crossings between start and stop."""
+    rising = measure.window(measure.edges(*wave, 0.0), start, stop)
+    if len(rising) < 8:
+        raise measure.MeasureError(f"the tank made {len(rising)} cycles between "
+                                   f"{start * 1e9:.1f} and {stop * 1e9:.1f} ns")
+    return measure.frequency(rising)
+
+
+def compress(path, limit=1_000_000):
+    """Replaces a waveform file over the limit by its gzip copy once it has been read."""
+    if path.stat().st_size > limit:
+        with open(path, "rb") as source, gzip.open(f"{path}.gz", "wb") as target:
+            shutil.copyfileobj(source, target)
+        path.unlink()
 
 
 # ---- Pump fit -----------------------------------------------------------------------
@@ -147,13 +172,15 @@ def _bias_with_loads():
     ]
 
 
-def pump_fit(vlock):
+def pump_fit(vlock, code=CP_CODE, voltages=()):
+    """Held currents of a main and a fast pump at the code, with OUT at vlock and then at
+    each of voltages (printed with the suffix _1, _2 and so on)."""
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
-    code = [f"vc{b} c{b} 0 {'{vdd}' if (CP_CODE >> b) & 1 else '0'}" for b in range(5)]
-    lines = [_preamble("pump fit for lock_tt"), _supplies()]
+    code_lines = [f"vc{b} c{b} 0 {'{vdd}' if (code >> b) & 1 else '0'}" for b in range(5)]
+    lines = [_preamble("pump fit"), _supplies()]
     lines += [
         "ven en 0 {vdd}",
-        *code,
+        *code_lines,
         *_bias_with_loads(),
         "xcp2 ib_cp2 ib_cp2 0 0 sg13_hv_nmos w=4u l=1u",
         "xcp3 ib_cp3 ib_cp3 0 0 sg13_hv_nmos w=4u l=1u",
@@ -164,18 +191,23 @@ def pump_fit(vlock):
         "xfast up upb dn dnb out2 en c4 c3 c2 c1 c0 ib_cp1 VDDHV VDD 0 pump",
         ".control",
         "set num_threads=1",
-        f"alter vup dc={vdd}", "alter vupb dc=0",
-        "op",
-        "let up_main = i(vout)", "let up_fast = i(vout2)",
-        "echo up_main = $&up_main",
-        "echo up_fast = $&up_fast",
-        "alter vup dc=0", f"alter vupb dc={vdd}", f"alter vdn dc={vdd}", "alter vdnb dc=0",
-        "op",
-        "let dn_main = -i(vout)", "let dn_fast = -i(vout2)",
-        "echo dn_main = $&dn_main",
-        "echo dn_fast = $&dn_fast",
-        ".endc", ".end", "",
     ]
+    for index, volts in enumerate([vlock, *voltages]):
+        suffix = f"_{index}" if index else ""
+        lines += [
+            f"alter vout dc={volts}", f"alter vout2 dc={volts}",
+            f"alter vup dc={vdd}", "alter vupb dc=0", "alter vdn dc=0", f"alter vdnb dc={vdd}",
+            "op",
+            f"let up_main{suffix} = i(vout)", f"let up_fast{suffix} = i(vout2)",
+            f"echo up_main{suffix} = $&up_main{suffix}",
+            f"echo up_fast{suffix} = $&up_fast{suffix}",
+            "alter vup dc=0", f"alter vupb dc={vdd}", f"alter vdn dc={vdd}", "alter vdnb dc=0",
+            "op",
+            f"let dn_main{suffix} = -i(vout)", f"let dn_fast{suffix} = -i(vout2)",
+            f"echo dn_main{suffix} = $&dn_main{suffix}",
+            f"echo dn_fast{suffix} = $&dn_fast{suffix}",
+        ]
+    lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -443,13 +475,13 @@ def clock_edge(waves_path, vdd):
     return float(rising[-1])
 
 
-def _initial(vlock, vdd):
+def _initial(vlock, vdd, preset=True):
     """The operating point is that of the reset state: the filter at its preset, and the
     detector cleared, which its dynamic flip-flops do not settle to by themselves."""
-    filter_nodes = f"v(VCTRL)={vlock:.5f} v(x1.vc1)={vlock:.5f}"
+    filter_nodes = f"v(VCTRL)={vlock:.5f} v(x1.vc1)={vlock:.5f} " if preset else ""
     detector = (f"v(x1.xpfd.qr)=0 v(x1.xpfd.qf)=0 v(x1.xpfd.yr)={vdd} v(x1.xpfd.yf)={vdd} "
                 f"v(x1.up)=0 v(x1.dn)=0 v(x1.upb)={vdd} v(x1.dnb)={vdd}")
-    return f".ic {filter_nodes} {detector}"
+    return f".ic {filter_nodes}{detector}"
 
 
 def thermal_nodeset(*texts):
@@ -569,18 +601,26 @@ def _power_lines(window):
 
 # ---- Model --------------------------------------------------------------------------
 
-def model_loop(vlock, kvco, held, pulsed=None, corner_filter=None):
+def model_loop(vlock, kvco, held, pulsed=None, corner_filter=None, curve=0.0,
+               held_sweep=None):
     """The edge model with the held pump currents at the code. With the detector and
     pump fits it takes their charge a comparison, four pumps alike in fast mode, and with
-    the filter fit the corner's R, C1 and C2 (the pumps' own load in C2)."""
+    the filter fit the corner's R, C1 and C2 (the pumps' own load in C2). curve is the
+    tuning curve's second-order term, and held_sweep the held currents against OUT
+    (voltages and one array a name of PUMP_FIT_NAMES), which set the pumps' compliance."""
     values = corner_filter or dict(r=R_FILTER, c1=C1_FILTER, c2=C2_FILTER)
     loop = edges.Loop(fref=FREF, n=N_LOW_NOISE, ratio=RATIO, f0=N_LOW_NOISE * FREF,
-                      v0=vlock, kvco=kvco, icp_up=held["up_main"], icp_dn=held["dn_main"],
-                      fast_up=3 * held["up_fast"], fast_dn=3 * held["dn_fast"],
-                      r=values["r"], c1=values["c1"], c2=values["c2"])
+                      v0=vlock, kvco=kvco, curve=curve, icp_up=held["up_main"],
+                      icp_dn=held["dn_main"], fast_up=3 * held["up_fast"],
+                      fast_dn=3 * held["dn_fast"], r=values["r"], c1=values["c1"],
+                      c2=values["c2"])
     if pulsed is not None:
         loop.reset = pulsed["reset"]
         loop.charge = edges.Charge(pulsed["errors"], pulsed["charge_main"])
         loop.fast_charge = edges.Charge(pulsed["errors"],
                                         pulsed["charge_main"] + 3 * pulsed["charge_fast"])
+    if held_sweep is not None:
+        loop.compliance = edges.Compliance(
+            held_sweep["voltages"],
+            *(np.clip(held_sweep[name], 0, None) / held[name] for name in PUMP_FIT_NAMES))
     return loop

@@ -34,13 +34,42 @@ class Charge:
 
 
 @dataclass
+class Compliance:
+    """Held pump currents against the control voltage, as measured, each a ratio to its
+    value at the lock voltage. Beyond the measured voltages the end values hold."""
+    voltages: np.ndarray         # V, ascending
+    up: np.ndarray               # main pump
+    down: np.ndarray
+    fast_up: np.ndarray          # one fast pump
+    fast_down: np.ndarray
+
+    def __post_init__(self):
+        self.voltages = np.asarray(self.voltages, dtype=float)
+        names = ("up", "down", "fast_up", "fast_down")
+        for name in names:
+            setattr(self, name, np.asarray(getattr(self, name), dtype=float))
+        if (self.voltages.ndim != 1 or len(self.voltages) < 2
+                or np.any(np.diff(self.voltages) <= 0)
+                or any(getattr(self, n).shape != self.voltages.shape for n in names)
+                or not all(np.all(np.isfinite(getattr(self, n))) for n in names)
+                or any(np.any(getattr(self, n) < 0) for n in names)):
+            raise ValueError("a compliance table needs ascending voltages and one finite, "
+                             "non-negative ratio a voltage for each current")
+
+    def at(self, vctrl):
+        return tuple(float(np.interp(vctrl, self.voltages, getattr(self, name)))
+                     for name in ("up", "down", "fast_up", "fast_down"))
+
+
+@dataclass
 class Loop:
     fref: float = 1e9            # reference, Hz
     n: int = 8                   # oscillator cycles per low-noise comparison
     ratio: int = 4               # extra division and pump factor in fast mode
     f0: float = 8e9              # oscillator at v0, Hz
     v0: float = 1.25             # V
-    kvco: float = 165e6          # Hz/V
+    kvco: float = 165e6          # Hz/V at v0
+    curve: float = 0.0           # second-order term of the tuning curve about v0, Hz/V^2
     icp_up: float = 110e-6       # main pump held on, A
     icp_dn: float = 110e-6
     fast_up: float = 330e-6      # added in fast mode, A
@@ -49,12 +78,11 @@ class Loop:
     c1: float = 34e-12           # F
     c2: float = 2.3e-12          # F
     reset: float = 90e-12        # detector overlap, over which a comparison's charge flows, s
-    vmin: float = 0.6            # pump compliance and control window, V
-    vmax: float = 1.9
     return_gap: int = 3          # 1 GHz periods from the last divide-by-4 edge to the first
                                  # low-noise edge, on either path
     charge: Charge = None        # low-noise comparisons; None is the ideal tristate pump
     fast_charge: Charge = None   # fast comparisons, all four pumps
+    compliance: Compliance = None  # held currents against VCTRL; None holds them constant
 
 
 @dataclass
@@ -74,7 +102,10 @@ class Run:
 # ---- Filter and oscillator over a constant current ----------------------------------
 
 def advance(loop, v2, v1, phase, current, h):
-    """Filter voltages and oscillator phase (cycles) after h seconds of constant current."""
+    """Filter voltages and oscillator phase (cycles) after h seconds of constant current.
+
+    Over the step VCTRL is a + b t + c exp(-t / tau) about v0, so the phase takes the
+    tuning curve's first- and second-order terms in closed form."""
     total = loop.c1 + loop.c2
     tau = loop.r * loop.c1 * loop.c2 / total
     mean = (loop.c1 * v1 + loop.c2 * v2) / total
@@ -83,17 +114,24 @@ def advance(loop, v2, v1, phase, current, h):
     decay = np.exp(-h / tau)
     diff_h = final + (diff - final) * decay
     mean_h = mean + current * h / total
-    integral = (mean * h + current * h * h / (2 * total)
-                + loop.c1 / total * (final * h + (diff - final) * tau * (1 - decay)))
-    phase_h = phase + loop.f0 * h + loop.kvco * (integral - loop.v0 * h)
-    v2_h = mean_h + diff_h * loop.c1 / total
+    share = loop.c1 / total
+    a = mean + share * final - loop.v0
+    b = current / total
+    c = share * (diff - final)
+    linear = a * h + b * h * h / 2 + c * tau * (1 - decay)
+    square = (a * a * h + a * b * h * h + b * b * h ** 3 / 3
+              + 2 * a * c * tau * (1 - decay)
+              + 2 * b * c * tau * tau * (1 - decay * (1 + h / tau))
+              + c * c * tau / 2 * (1 - decay * decay))
+    phase_h = phase + loop.f0 * h + loop.kvco * linear + loop.curve * square
+    v2_h = mean_h + diff_h * share
     v1_h = mean_h - diff_h * loop.c2 / total
     return v2_h, v1_h, phase_h
 
 
-def clamp(loop, v2, v1):
-    """Pump compliance: the control node stops at the window's ends."""
-    return min(max(v2, loop.vmin), loop.vmax), v1
+def frequency(loop, vctrl):
+    offset = vctrl - loop.v0
+    return loop.f0 + loop.kvco * offset + loop.curve * offset * offset
 
 
 def time_to_phase(loop, v2, v1, phase, current, target, horizon):
@@ -112,21 +150,29 @@ def time_to_phase(loop, v2, v1, phase, current, target, horizon):
 
 # ---- Pumps -------------------------------------------------------------------------
 
-def held(loop, fast):
-    """Up and down currents while one detector output is on alone."""
+def held(loop, fast, vctrl=None):
+    """Up and down currents while one detector output is on alone, at VCTRL when the
+    loop has the pumps' compliance."""
+    up, down, fast_up, fast_down = (loop.compliance.at(vctrl)
+                                    if loop.compliance is not None and vctrl is not None
+                                    else (1.0, 1.0, 1.0, 1.0))
     if fast:
-        return loop.icp_up + loop.fast_up, loop.icp_dn + loop.fast_dn
-    return loop.icp_up, loop.icp_dn
+        return (loop.icp_up * up + loop.fast_up * fast_up,
+                loop.icp_dn * down + loop.fast_dn * fast_down)
+    return loop.icp_up * up, loop.icp_dn * down
 
 
-def comparison_charge(loop, error, fast, index):
+def comparison_charge(loop, error, fast, index, vctrl=None):
     """Net charge of one comparison. Without a fitted table both outputs are on for
-    the overlap, and the later one for the error as well."""
-    up, down = held(loop, fast)
+    the overlap, and the later one for the error as well. A fitted table, taken at the
+    lock voltage, is scaled by the held current's ratio at VCTRL on its own side."""
+    up, down = held(loop, fast, vctrl)
     table = loop.fast_charge if fast else loop.charge
     if table is None:
         return up * (loop.reset + max(error, 0.0)) - down * (loop.reset + max(-error, 0.0))
-    return table.at(error, index, up, down)
+    up_lock, down_lock = held(loop, fast, loop.v0)
+    charge = table.at(error, index, up_lock, down_lock)
+    return charge * (up / up_lock if charge > 0 else down / down_lock)
 
 
 # ---- Closed loop ---------------------------------------------------------------------
@@ -168,8 +214,7 @@ def simulate(run):
 
     v2 = run.vctrl
     v1 = run.vctrl if run.vc1 is None else run.vc1
-    frequency = loop.f0 + loop.kvco * (v2 - loop.v0)
-    phase = cycles - frequency * (next_reference + run.error)
+    phase = cycles - frequency(loop, v2) * (next_reference + run.error)
     targets = deque([(float(cycles), fast)])
     pending = None               # (input, time, fast) of an edge waiting for its pair
     burst, burst_end = 0.0, 0.0
@@ -185,9 +230,10 @@ def simulate(run):
             return
         reference_mode = mode if kind == "reference" else pending[2]
         error = when - pending[1] if kind == "feedback" else pending[1] - when
-        charge = comparison_charge(loop, error, reference_mode, comparisons[reference_mode])
+        charge = comparison_charge(loop, error, reference_mode, comparisons[reference_mode],
+                                   v2)
         comparisons[reference_mode] += 1
-        up, down = held(loop, pending[2])
+        up, down = held(loop, pending[2], v2)
         already = up * error if error > 0 else down * error
         left = burst * max(burst_end - when, 0.0)
         burst = (charge - already + left) / loop.reset
@@ -197,7 +243,7 @@ def simulate(run):
     while t < run.stop:
         current = burst if t < burst_end else 0.0
         if pending is not None:
-            up, down = held(loop, pending[2])
+            up, down = held(loop, pending[2], v2)
             current += up if pending[0] == "reference" else -down
         event = min(next_reference, run.stop, burst_end if t < burst_end else np.inf)
         horizon = max(event - t, 0.0)
@@ -206,7 +252,6 @@ def simulate(run):
         hit = time_to_phase(loop, v2, v1, phase, current, target, horizon)
         if hit is not None and hit < horizon:
             v2, v1, phase = advance(loop, v2, v1, phase, current, hit)
-            v2, v1 = clamp(loop, v2, v1)
             t += hit
             phase = target
             targets.popleft()
@@ -217,7 +262,6 @@ def simulate(run):
             continue
 
         v2, v1, phase = advance(loop, v2, v1, phase, current, horizon)
-        v2, v1 = clamp(loop, v2, v1)
         t += horizon
         run.trace.append((t, v2, v1))
 

@@ -98,24 +98,34 @@ def window(times, start, stop):
 # ---- Phase error ------------------------------------------------------------------
 
 def phase_error(reference, feedback, period):
-    """Feedback edge less the nearest reference edge, at each reference edge.
+    """Feedback less reference, edge by edge in the detector's order: the k-th reference
+    edge against the k-th feedback edge, both counted from loop close.
 
-    A positive error is a late feedback edge (the pump pushes up). A reference edge
-    with no feedback edge within half a period gets no value.
+    A positive error is a late feedback edge (the pump pushes up). An error past half a
+    period is kept as it is, because the detector does not wrap it. Edges beyond the
+    shorter list are left unpaired.
     """
     reference = series(reference, "reference edges", order="strict")
     feedback = series(feedback, "feedback edges", order="strict")
-    if not number(period, "period") > 0:
+    period = number(period, "period")
+    if not period > 0:
         raise MeasureError("period must be positive")
     if len(reference) == 0 or len(feedback) == 0:
         raise MeasureError("no edges")
-    position = np.searchsorted(feedback, reference)
-    before = feedback[np.clip(position - 1, 0, len(feedback) - 1)]
-    after = feedback[np.clip(position, 0, len(feedback) - 1)]
-    nearest = np.where(np.abs(after - reference) < np.abs(before - reference), after, before)
-    error = nearest - reference
-    keep = np.abs(error) <= period / 2
-    return reference[keep], error[keep]
+    count = min(len(reference), len(feedback))
+    return reference[:count], feedback[:count] - reference[:count]
+
+
+def slipped(errors, period):
+    """Cycles slipped over a run of in-order errors: the whole periods that the error
+    has passed since the first comparison, positive for a feedback that fell behind."""
+    errors = series(errors, "errors")
+    period = number(period, "period")
+    if not period > 0:
+        raise MeasureError("period must be positive")
+    if len(errors) == 0:
+        raise MeasureError("no errors to count slips from")
+    return int(np.fix(errors[-1] / period)) - int(np.fix(errors[0] / period))
 
 
 def worst(values):

@@ -26,14 +26,15 @@ def recorded(run_dir):
     header = (run_dir / "header.spice").read_text()
     vdd = re.search(r"^\.param vdd=([0-9.]+)", header, re.M)
     deck = (run_dir / "switched.sp").read_text()
-    oscillator = re.search(r"osc_fb f0=\S+ v0=([0-9.]+) kvco=([0-9.e+-]+)", deck)
+    oscillator = re.search(r"osc_fb f0=\S+ v0=([0-9.]+) kvco=([0-9.e+-]+) "
+                           r"curve=([0-9.e+-]+)", deck)
     code = re.search(r"^cp_code = (\d+)$", (run_dir / "command.log").read_text(), re.M)
-    held = decks.echoed((run_dir / "pump_fit.log").read_text(), decks.PUMP_FIT_NAMES)
-    if not (vdd and oscillator and code and held):
-        raise loop.BenchError(f"{run_dir}: the run's supply, oscillator, code or pump fit "
-                              "is missing")
+    if not (vdd and oscillator and code):
+        raise loop.BenchError(f"{run_dir}: the run's supply, oscillator or code is missing")
+    held, sweep = loop.held_from_log((run_dir / "pump_held.log").read_text(), "pump_held")
     return dict(vdd=float(vdd.group(1)), vlock=float(oscillator.group(1)),
-                kvco=float(oscillator.group(2)), code=int(code.group(1)), held=held)
+                kvco=float(oscillator.group(2)), curve=float(oscillator.group(3)),
+                code=int(code.group(1)), held=held, sweep=sweep)
 
 
 def main():
@@ -48,8 +49,8 @@ def main():
                     (run_dir / "cells.spice").read_text(), ROOT)
 
     # fits at the run's corner
-    with ThreadPoolExecutor(max_workers=1) as pool:
-        pulsed, pump_cpu = loop.pumps(work, fits["vlock"], fits["code"], pool)
+    with ThreadPoolExecutor(max_workers=loop.SIMULATIONS) as pool:
+        pulsed, pump_cpu = loop.pumps(loop.pump_jobs(work, fits["vlock"], fits["code"], pool))
     corner_filter, filter_cpu = loop.filter_fit(work, fits["vlock"], fits["code"])
     print("# charge a cycle of the main pump: " + ", ".join(
         f"{q * 1e15:.2f}" for q in pulsed["charge_main"]) + " fC at " + ", ".join(
@@ -59,10 +60,8 @@ def main():
           f"({filter_cpu:.0f} s of CPU)")
 
     # model beside each way
-    scale = fits["code"] / decks.CP_CODE
-    model = decks.model_loop(fits["vlock"], fits["kvco"],
-                             {k: v * scale for k, v in fits["held"].items()}, pulsed,
-                             corner_filter)
+    model = decks.model_loop(fits["vlock"], fits["kvco"], fits["held"], pulsed,
+                             corner_filter, curve=fits["curve"], held_sweep=fits["sweep"])
     worst = 0.0
     for name, fast in (("switched", True), ("fallback", False)):
         close = decks.preset_check((run_dir / f"{name}.log").read_text(errors="replace"),

@@ -35,3 +35,14 @@ def test_offsets_in_the_wrong_order_fail():
     with pytest.raises(loop.BenchError):
         loop.check_behavioural(8e9, 196e6, [8.0e9 + 9.8e6, 8.0e9, 8.0e9 - 9.8e6],
                                (0.05, 0.0, -0.05))
+
+
+# ---- core against the fit ----
+def test_core_against_the_fit_in_ppm():
+    assert loop.core_against_fit(8e9 * (1 - 3e-4)) == pytest.approx(-300)
+    assert loop.core_against_fit(8e9) == pytest.approx(0)
+
+
+def test_a_garbled_core_frequency_fails():
+    with pytest.raises(loop.BenchError):
+        loop.core_against_fit(math.nan)

@@ -71,6 +71,47 @@ def test_error_of_a_quarter_rate_pair():
     assert error == pytest.approx(np.full(5, 1.5e-9))
 
 
+def test_errors_are_paired_in_order_past_half_a_period():
+    # feedback 0.25 ns late, falling 0.125 ns further behind a cycle: the error grows
+    # through half a period and a whole one without wrapping
+    reference = np.arange(1, 11) * 1e-9
+    feedback = reference + 0.25e-9 + np.arange(10) * 0.125e-9
+    times, error = measure.phase_error(reference, feedback, 1e-9)
+    assert times == pytest.approx(reference)
+    assert error == pytest.approx(0.25e-9 + np.arange(10) * 0.125e-9)
+    assert error[-1] == pytest.approx(1.375e-9)
+    assert measure.slipped(error, 1e-9) == 1
+
+
+def test_a_detector_edge_ahead_pairs_with_the_next():
+    # the first feedback edge comes 0.75 ns before the first reference edge, so the
+    # nearest-edge rule would read +0.25 ns where the detector sees -0.75 ns
+    reference = np.arange(1, 6) * 1e-9
+    feedback = reference - 0.75e-9
+    _, error = measure.phase_error(reference, feedback, 1e-9)
+    assert error == pytest.approx(np.full(5, -0.75e-9))
+    assert measure.slipped(error, 1e-9) == 0
+
+
+def test_unpaired_edges_are_left_out():
+    times, error = measure.phase_error([1.0, 2.0, 3.0], [1.5, 2.5], 1.0)
+    assert list(times) == [1.0, 2.0] and list(error) == [0.5, 0.5]
+
+
+def test_slips_from_in_order_errors():
+    assert measure.slipped([0.25, 0.75, 1.25, 2.25], 1.0) == 2
+    assert measure.slipped([-0.25, -0.75, -1.25], 1.0) == -1
+    assert measure.slipped([0.5, -0.5, 0.5], 1.0) == 0
+
+
+@pytest.mark.parametrize("errors, period", [
+    ([], 1.0), ([0.5, np.nan], 1.0), ([[0.5], [0.5]], 1.0), ([0.5], 0.0), ([0.5], np.nan),
+])
+def test_slipped_refuses_garbled_input(errors, period):
+    with pytest.raises(measure.MeasureError):
+        measure.slipped(errors, period)
+
+
 def test_phase_error_needs_edges():
     with pytest.raises(measure.MeasureError):
         measure.phase_error(np.array([]), np.array([1e-9]), 1e-9)
@@ -241,13 +282,13 @@ def test_an_error_exactly_at_the_bound_is_outside():
 
 # Binary fractions of a second, so every comparison below is exact.
 
-def test_an_error_exactly_at_half_a_period_is_kept():
+def test_an_error_at_and_past_half_a_period_is_kept():
     times, error = measure.phase_error([2.0], [2.5], 1.0)
     assert list(times) == [2.0] and list(error) == [0.5]
     times, error = measure.phase_error([2.0], [1.5], 1.0)
     assert list(times) == [2.0] and list(error) == [-0.5]
     times, error = measure.phase_error([2.0], [2.5], 0.9375)
-    assert len(times) == 0
+    assert list(times) == [2.0] and list(error) == [0.5]
 
 
 def test_a_window_holds_its_start_and_not_its_end():

@@ -132,3 +132,45 @@ def test_the_fitted_charge_table_is_used():
 def test_a_garbled_charge_table_fails(errors, charges):
     with pytest.raises(ValueError):
         edges.Charge(errors, charges)
+
+
+# ---- Tuning curve and pump compliance -----------------------------------------------
+
+@pytest.mark.parametrize("current", [0.0, 100e-6, -300e-6])
+def test_the_phase_follows_the_tuning_curve(current):
+    bent = edges.Loop(curve=-150e6)
+    h = 3e-9
+    v2, v1, phase = edges.advance(bent, 1.30, 1.22, 0.0, current, h)
+    steps = np.linspace(0, h, 4001)
+    vctrl = np.array([edges.advance(bent, 1.30, 1.22, 0.0, current, t)[0] for t in steps])
+    cycles = np.trapezoid(edges.frequency(bent, vctrl), steps)
+    assert phase == pytest.approx(cycles, rel=1e-9)
+
+
+def test_a_straight_curve_keeps_the_linear_phase():
+    straight = edges.Loop()
+    phase = edges.advance(straight, 1.25, 1.25, 0.0, 0.0, 1e-9)[2]
+    assert phase == pytest.approx(straight.f0 * 1e-9)
+
+
+def test_compliance_stops_the_control_node_without_a_clamp():
+    # the up current falls to nothing at 1.9 V, as a pump's output device leaves
+    # saturation, so a feedback that lags for ever leaves VCTRL just short of it
+    voltages = [0.2, 0.6, 1.25, 1.7, 1.9, 2.3]
+    up = [1.0, 1.0, 1.0, 0.5, 0.0, 0.0]
+    down = [0.0, 0.5, 1.0, 1.0, 1.0, 1.0]
+    lagging = edges.Loop(f0=7.5e9, compliance=edges.Compliance(voltages, up, down, up, down))
+    run = edges.simulate(edges.Run(lagging, vctrl=1.25, error=0, fast_time=0, stop=2e-6))
+    highest = max(v for _, v, _ in run.trace)
+    assert 1.7 < highest <= 1.9
+
+
+@pytest.mark.parametrize("voltages, ratio", [
+    ([1.0, 0.5], [1.0, 1.0]),
+    ([0.5, 1.0], [1.0, np.nan]),
+    ([0.5, 1.0], [1.0, -0.1]),
+    ([0.5, 1.0], [1.0]),
+])
+def test_a_garbled_compliance_table_fails(voltages, ratio):
+    with pytest.raises(ValueError):
+        edges.Compliance(voltages, ratio, ratio, ratio, ratio)
