@@ -66,7 +66,8 @@ def tank_runs(run_dir, points, pool, probe=False):
     for band, volts in points:
         name = f"{'probe' if probe else 'osc'}_b{band}_{volts:.3f}"
         path = run_dir / f"{name}.sp"
-        path.write_text(decks.oscillator_fit(band, [volts], name=name, stop=stop))
+        path.write_text(decks.band_probe(band, volts, name) if probe else
+                        decks.oscillator_fit(band, [volts], name=name, stop=stop))
         jobs.append((name, pool.submit(run, path)))
     frequencies, cpu = [], 0.0
     for (band, volts), (name, job) in zip(points, jobs):

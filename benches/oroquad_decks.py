@@ -44,18 +44,16 @@ STEP = 5e-12                     # largest time step with the 8 GHz oscillator, 
 STEP_BEHAVIOURAL = 20e-12        # largest time step without it: 50 points a 1 GHz cycle, s
 
 # The varactors' RF model carries non-quasi-static charge nodes. Under the default reltol
-# of 1e-3 the tank ran away at ff_cold within 2 ns, so decks with the tank solve to 1e-4
-# below 0 C. It doubles their CPU time, and it took the power bench at tt past its 15
-# minutes, so the other corners keep the default.
+# of 1e-3 the tank ran away within 3 ns at ff_cold and in band 2 at tt, so every deck with
+# the tank solves to 1e-4. It doubles their CPU time.
 TANK_RELTOL = 1e-4
-TANK_COLD = 0.0                  # C
 
 OSC_FIT_VOLTAGES = [1.0, 1.25, 1.5]
 OSC_KICK = 0.2e-9                # tank kick in the fit and the ten-cycle deck, s
-OSC_FIT_SETTLE = OSC_KICK + 5e-9  # tank edges counted from here, s
-OSC_FIT_STOP = OSC_KICK + 10e-9
-OSC_PROBE_SETTLE = OSC_KICK + 2e-9  # a band probe needs 0.1%, s
-OSC_PROBE_STOP = OSC_KICK + 4e-9
+OSC_FIT_SETTLE = OSC_KICK + 3e-9  # tank edges counted from here, s
+OSC_FIT_STOP = OSC_KICK + 6e-9
+OSC_PROBE_SETTLE = 2e-9          # a band probe needs 0.5%, s
+OSC_PROBE_STOP = 4e-9
 VCTRL_HOLD = 1e6                 # H; holds VCTRL's DC and leaves the filter's AC alone
 BEHAVIOURAL_FIT_STOP = 60e-9
 PUMP_FIT_NAMES = ["up_main", "dn_main", "up_fast", "dn_fast"]
@@ -104,11 +102,9 @@ def _supplies():
 # ---- Oscillator fit -----------------------------------------------------------------
 
 def tank_options():
-    """Tolerance of every deck that runs the transistor oscillator, the fit included."""
-    temperatures = re.findall(r"(?im)^\.temp\s+(\S+)", _context["header"])
-    if temperatures and float(temperatures[-1]) < TANK_COLD:
-        return f".options reltol={TANK_RELTOL:g}"
-    return ""
+    """Tolerance of every deck that runs the transistor oscillator, fits and core runs
+    alike."""
+    return f".options reltol={TANK_RELTOL:g}"
 
 
 def oscillator_fit(band, voltages, name="osc_fit", stop=OSC_FIT_STOP, code=CP_CODE):
@@ -138,6 +134,41 @@ def oscillator_fit(band, voltages, name="osc_fit", stop=OSC_FIT_STOP, code=CP_CO
             f"wrdata {name}_{index}.txt tank",
         ]
     lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def band_probe(band, volts, name="probe"):
+    """The oscillator and its divider chain alone, VCTRL from a source, for the band
+    choice only: it runs about 0.3% fast of the core, whose band code drivers let the
+    tank pull the bank switches' gates."""
+    lines = [_preamble("band probe"), tank_options(), _supplies()]
+    lines += [
+        "ven en 0 {vdd}",
+        f"vctl vctrl 0 {volts}",
+        *(f"vb{b} b{b} 0 {'{vdd}' if (band >> b) & 1 else '0'}" for b in (3, 2, 1, 0)),
+        "xbias en ib_vco ib_diviq ib_div1 ib_div2 ib_divd ib_c2c ib_obi ib_obq"
+        " ib_cp0 ib_cp1 ib_cp2 ib_cp3 VDD VDDHV 0 bias",
+        *(f"xcp{k} ib_cp{k} ib_cp{k} 0 0 sg13_hv_nmos w=4u l=1u" for k in range(4)),
+        "xcoil tp tn VDDHV coil",
+        "xvco tp tn vctrl b3 b2 b1 b0 ib_vco VDDHV 0 vco",
+        "xdiviq tp tn i_p i_n q_p q_n ib_diviq VDD 0 div2_iq",
+        "xobi i_p i_n op_i on_i ib_obi VDD 0 outbuf",
+        "xobq q_p q_n op_q on_q ib_obq VDD 0 outbuf",
+        "xli1 op_i 0 cparasitic c=50f", "xli2 on_i 0 cparasitic c=50f",
+        "xlq1 op_q 0 cparasitic c=50f", "xlq2 on_q 0 cparasitic c=50f",
+        "xdiv1 i_p i_n half_p half_n ib_div1 VDD 0 div2_cml",
+        "xdivd q_p q_n dummy_p dummy_n ib_divd VDD 0 div2_cml",
+        "xdiv2 half_p half_n quarter_p quarter_n ib_div2 VDD 0 div2_cml",
+        "xc2c quarter_p quarter_n fb1 ib_c2c VDD 0 cml2cmos",
+        "xw1 tp 0 cparasitic c=10f", "xw2 tn 0 cparasitic c=10f",
+        ".ic v(tp)={vddhv+0.05} v(tn)={vddhv-0.05}",
+        ".control",
+        "set num_threads=1",
+        f"tran {STEP:.1e} {OSC_PROBE_STOP:.4e} 0 {STEP:.1e}",
+        "let tank = v(tp) - v(tn)",
+        f"wrdata {name}_0.txt tank",
+        ".endc", ".end", "",
+    ]
     return "\n".join(lines)
 
 
