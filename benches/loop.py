@@ -332,9 +332,10 @@ def main():
                  if cp_code != round(trimmed) else "") + f" ({unit_cpu:.0f} s of CPU)")
         fits = dict(band=band, vlock=vlock, kvco=kvco, curve=curve, cp_code=cp_code)
 
-        # longest runs first: both settling runs, the ten cycles, then the short fits
-        settle_jobs = settling(run_dir, fits, clock_job.result(), pool)
+        # longest runs first: the ten cycles on transistors, both settling runs, then
+        # the short fits
         cycles_job = pool.submit(ten_cycles, run_dir, vlock, band, cp_code, vdd)
+        settle_jobs = settling(run_dir, fits, clock_job.result(), pool)
         pulse_jobs = pump_jobs(run_dir, vlock, cp_code, pool)
         held_job = pool.submit(held_currents, run_dir, vlock, cp_code, "pump_held")
         filter_job = pool.submit(filter_fit, run_dir, vlock, cp_code)
@@ -410,9 +411,18 @@ def main():
         raise BenchError(f"the core runs {ppm:+.0f} ppm from the fit at {vlock:.4f} V")
 
 
+def tidy(run_dir):
+    """Compresses every waveform file over 1 MB, so the faults check's copies of the
+    tree stay small."""
+    for path in run_dir.rglob("*.txt"):
+        decks.compress(path)
+
+
 if __name__ == "__main__":
     try:
         main()
     except (BenchError, core.SimulationError, measure.MeasureError, ValueError) as error:
         print(f"loop: {error}", file=sys.stderr)
         sys.exit(1)
+    finally:
+        tidy(Path(os.environ["SIGNOFF_DIR"]))
