@@ -32,7 +32,8 @@ PUMP_VOLTAGES = (0.1, 0.3, 0.5, 0.7, 0.9, 1.1, 1.3, 1.5, 1.7, 1.9, 2.1, 2.3)
 CODE_RANGE = (4, 31)             # pump codes that the trim may pick
 FILTER_FREQUENCIES = (1e5, 1e8)  # span of the filter fit, Hz
 PROBE_BANDS = (2, 6, 10)         # probed at mid window to pick the band
-NOMINAL_KVCO = 196e6             # Hz/V, for the clock run only
+FIT_OFFSETS = (-0.25, 0.0, 0.25)  # fit voltages about the probes' lock estimate, V
+NOMINAL_KVCO = 196e6             # Hz/V, for the clock run and the fit's span
 SIMULATIONS = 2                  # ngspice runs at once in the whole bench
 
 
@@ -99,17 +100,21 @@ def oscillator(run_dir, pool):
     for band in (nearest, nearest - 1, nearest + 1):
         if not 0 <= band <= 15:
             continue
-        frequencies, more = tank_runs(run_dir, [(band, v) for v in decks.OSC_FIT_VOLTAGES],
-                                      pool)
+
+        # the fit's span is centred where the probes put 8 GHz in this band
+        estimate = decks.VCTRL_MID + (target - offset - slope * band) / NOMINAL_KVCO
+        middle = float(np.clip(estimate, decks.VCTRL_LOW - FIT_OFFSETS[0],
+                               decks.VCTRL_HIGH - FIT_OFFSETS[-1]))
+        voltages = [round(middle + o, 3) for o in FIT_OFFSETS]
+        frequencies, more = tank_runs(run_dir, [(band, v) for v in voltages], pool)
         cpu += more
-        coefficients = np.polyfit(decks.OSC_FIT_VOLTAGES, frequencies, 2)
-        span = (min(decks.OSC_FIT_VOLTAGES), max(decks.OSC_FIT_VOLTAGES))
+        coefficients = np.polyfit(voltages, frequencies, 2)
         roots = [r.real for r in np.roots(coefficients - np.array([0, 0, target]))
-                 if abs(r.imag) < 1e-9 and span[0] <= r.real <= span[1]]
+                 if abs(r.imag) < 1e-9 and voltages[0] <= r.real <= voltages[-1]]
         print(f"# band {band}: {', '.join(f'{f / 1e9:.5f}' for f in frequencies)} GHz at "
-              f"{', '.join(str(v) for v in decks.OSC_FIT_VOLTAGES)} V", flush=True)
+              f"{', '.join(f'{v:.3f}' for v in voltages)} V", flush=True)
         if roots:
-            vlock = min(roots, key=lambda r: abs(r - decks.VCTRL_MID))
+            vlock = min(roots, key=lambda r: abs(r - middle))
             kvco = float(np.polyval(np.polyder(coefficients), vlock))
             return band, float(vlock), kvco, float(coefficients[0]), cpu
     raise BenchError(f"no band near {nearest} reaches 8 GHz inside the fitted span")
