@@ -307,3 +307,28 @@ def test_cycle_means_remove_the_ripple():
     means = power.cycle_means((time, value), 0.5e-9, 1.5e-9)
     assert len(means) == 8
     assert means == pytest.approx(np.ones(8), abs=1e-5)
+
+
+# ---- Core frequency with the loop open ------------------------------------------------
+
+def test_tank_frequency_of_a_known_sine():
+    time = np.arange(0, 7e-9, 1e-12)
+    tank = (time, 2.0 * np.sin(2 * np.pi * 8.004e9 * time + 0.3))
+    frequency = decks.tank_frequency(tank, *cycles.OPEN_SPAN)
+    assert frequency == pytest.approx(8.004e9, rel=2e-6)
+
+
+def test_tank_frequency_needs_the_whole_span():
+    time = np.arange(0, 4e-9, 1e-12)
+    tank = (time, np.sin(2 * np.pi * 8e9 * time))
+    with pytest.raises(measure.MeasureError):
+        decks.tank_frequency(tank, *cycles.OPEN_SPAN)
+
+
+def test_a_large_waveform_file_is_compressed_once_read(tmp_path):
+    small, large = tmp_path / "small.txt", tmp_path / "large.txt"
+    small.write_text("0 0\n1 1\n")
+    large.write_text("0 0\n" * 300_000)
+    decks.compress(small)
+    decks.compress(large)
+    assert small.exists() and not large.exists() and (tmp_path / "large.txt.gz").exists()
