@@ -174,7 +174,8 @@ def band_probe(band, volts, name="probe"):
 
 def tank_frequency(wave, start, stop):
     """Mean frequency of the tank's rising zero crossings between start and stop."""
-    if not wave[0][0] <= start < stop <= wave[0][-1]:
+    # wrdata prints eight digits, so the run's last point may fall just short of stop
+    if not wave[0][0] <= start < stop <= wave[0][-1] * (1 + 1e-7):
         raise measure.MeasureError(f"the tank wave does not cover {start * 1e9:.1f} to "
                                    f"{stop * 1e9:.1f} ns")
     rising = measure.window(measure.edges(*wave, 0.0), start, stop)
