@@ -2,6 +2,7 @@
 # core.py  top level without its logic, for held-logic runs
 # ------------------------------------------------------------------------------
 import os
+import shutil
 import subprocess
 
 from benches import oroquad_decks as decks
@@ -142,8 +143,13 @@ def core_deck(title, vlock, vdd, sources, preset=True):
 def run_ngspice(deck_path):
     """Runs one deck in its folder. Returns the log's text and the CPU seconds."""
     log_path = deck_path.with_suffix(".log")
+    # ngspice's notes go to stderr unbuffered while its echo lines sit in a block buffer,
+    # so a note could land inside an echoed figure. Line buffering keeps each line whole.
+    command = ["ngspice", "-b", deck_path.name]
+    if shutil.which("stdbuf"):
+        command = ["stdbuf", "-oL", *command]
     with open(log_path, "w") as log:
-        process = subprocess.Popen(["ngspice", "-b", deck_path.name], cwd=deck_path.parent,
+        process = subprocess.Popen(command, cwd=deck_path.parent,
                                    stdout=log, stderr=subprocess.STDOUT)
         _, status, usage = os.wait4(process.pid, 0)
     code = os.waitstatus_to_exitcode(status)
