@@ -2,7 +2,7 @@
 # core.py  top level without its logic, for held-logic runs
 # ------------------------------------------------------------------------------
 import os
-import re
+import shutil
 import subprocess
 
 from benches import oroquad_decks as decks
@@ -115,22 +115,15 @@ def level_sources(levels, vdd, sources=None):
     return "\n".join(lines) + "\n"
 
 
-def _tank_options():
-    """The tank's tighter tolerance at a corner below 0 C, where the core ran away under
-    the default. Elsewhere the default stays, because 1e-4 doubles the CPU time and took
-    the power bench at tt past its 15 minutes."""
-    temperatures = re.findall(r"(?im)^\.temp\s+(\S+)", decks._context["header"])
-    return decks.TANK_OPTIONS if temperatures and float(temperatures[-1]) < 0 else ""
-
-
-def core_deck(title, vlock, vdd, sources):
+def core_deck(title, vlock, vdd, sources, preset=True):
     """Deck lines up to .control: the core, its supplies, the reference through 50 ohm,
-    the output loads and the reset state's initial conditions."""
+    the output loads and the reset state's initial conditions, with the filter at vlock
+    unless preset is False."""
     top = core_top()
     instance = " ".join(["x1 REFIN IP IN QP QN VCTRL VDD VDDHV 0", *CORE_PORTS[9:], "oroquad_core"])
     return [
         decks._preamble(title),
-        _tank_options(),
+        decks.tank_options(),
         top,
         decks._supplies(),
         ".options klu rshunt=1e10 noopiter",
@@ -140,7 +133,7 @@ def core_deck(title, vlock, vdd, sources):
         instance,
         "xli1 IP 0 cparasitic c=50f", "xli2 IN 0 cparasitic c=50f",
         "xlq1 QP 0 cparasitic c=50f", "xlq2 QN 0 cparasitic c=50f",
-        decks._initial(vlock, vdd),
+        decks._initial(vlock, vdd, preset),
         decks.thermal_nodeset(decks._context["netlist"], top, instance),
     ]
 
@@ -150,8 +143,13 @@ def core_deck(title, vlock, vdd, sources):
 def run_ngspice(deck_path):
     """Runs one deck in its folder. Returns the log's text and the CPU seconds."""
     log_path = deck_path.with_suffix(".log")
+    # ngspice's notes go to stderr unbuffered while its echo lines sit in a block buffer,
+    # so a note could land inside an echoed figure. Line buffering keeps each line whole.
+    command = ["ngspice", "-b", deck_path.name]
+    if shutil.which("stdbuf"):
+        command = ["stdbuf", "-oL", *command]
     with open(log_path, "w") as log:
-        process = subprocess.Popen(["ngspice", "-b", deck_path.name], cwd=deck_path.parent,
+        process = subprocess.Popen(command, cwd=deck_path.parent,
                                    stdout=log, stderr=subprocess.STDOUT)
         _, status, usage = os.wait4(process.pid, 0)
     code = os.waitstatus_to_exitcode(status)
