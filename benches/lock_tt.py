@@ -174,7 +174,7 @@ def main():
     path.write_text(decks.clock_run(vlock))
     run_ngspice(path)
     clock_edge = decks.clock_edge(run_dir / "clock.txt", vdd)
-    stop = decks.Timeline(clock_edge).close + RUN_AFTER_CLOSE
+    stop = decks.Timeline(clock_edge, decks.T_RESET_TRANSISTOR).close + RUN_AFTER_CLOSE
     decks_by_name = {}
     for name, fast in (("switched", True), ("fallback", False)):
         path = run_dir / f"{name}.sp"

@@ -23,7 +23,6 @@ PRESET_ERROR = 50e-12            # feedback late at the reference's alignment, s
                                  # 40 ps at the detector, the mux paths taking 10 ps of it
 CYCLES_ERROR = 0.2e-9            # preset of the ten-cycle run, s
 RUN_AFTER_CLOSE = 0.2e-6         # s
-IDLE_SLOTS = decks.IDLE_SLOTS    # the pump bias needs over 100 ns from bias_en
 PUMP_STEP = 100e-12              # phase error of the pump fit either side of zero, s
 PUMP_ERRORS = (-100e-12, -50e-12, -30e-12, -20e-12, -10e-12, 0.0, 10e-12, 20e-12, 30e-12,
                50e-12, 100e-12)  # the charge rises steeply within 20 ps of zero
@@ -275,7 +274,7 @@ def clock(run_dir):
 
 def settling(run_dir, fits, clock_edge, pool):
     vdd = float(os.environ["SIGNOFF_VDD"])
-    timeline = decks.Timeline(clock_edge, IDLE_SLOTS)
+    timeline = decks.Timeline(clock_edge)
     stop = timeline.close + RUN_AFTER_CLOSE
     paths = {}
     for name, fast in (("switched", True), ("fallback", False)):
@@ -283,8 +282,7 @@ def settling(run_dir, fits, clock_edge, pool):
         paths[name].write_text(decks.lock_run(
             name, fits["vlock"], fast=fast, stop=stop, clock_edge=clock_edge,
             error=PRESET_ERROR, vdd=vdd, cp_code=fits["cp_code"], band=fits["band"],
-            behavioural_kvco=fits["kvco"], behavioural_curve=fits["curve"],
-            idle_slots=IDLE_SLOTS))
+            behavioural_kvco=fits["kvco"], behavioural_curve=fits["curve"]))
     return {name: pool.submit(run, path) for name, path in paths.items()}
 
 

@@ -2,6 +2,7 @@
 # oroquad_decks.py  decks for the whole-loop testbenches
 # ------------------------------------------------------------------------------
 import os
+import re
 from pathlib import Path
 
 from model import edges, measure
@@ -19,20 +20,19 @@ CTRL_START, CTRL_MANUAL, CTRL_FALLBACK = 1 << 0, 1 << 1, 1 << 2
 FREF = 1.0e9
 EDGE = 30e-12                    # reference source edges, s
 REF_SWING = 0.8                  # V peak to peak
-T_RESET = 4e-9                   # rst_n released
-SLOT = 8e-9                      # one register write, one clk_l period
-FIRST_WRITE = 30e-9              # earliest clk_l edge for a write: the reset synchroniser
-                                 # lets go on the second clk_l edge after RST_N, and at
-                                 # ss_hot a write 16 ns after it was lost, s
+T_RESET = 9e-9                   # rst_n released: the reference divider leaves its
+                                 # operating point on an edge off its 8 ns grid within the
+                                 # first 8 ns, so the synchroniser only counts grid edges, s
+T_RESET_TRANSISTOR = 17e-9       # the tank runs 30 ns from its kick before the alignment, s
+RESET_MARGIN = 1e-9              # least time from RST_N to the first synchroniser edge, s
+SLOT = 8e-9                      # one clk_l period, s
+PRESET_PULSE = 2e-9              # holds the preset outputs past d_cosim's 1 ns first output, s
 REF_DELAY = 0.5e-9               # first reference edge at the source
 CLOCK_RUN = 24e-9                # short run that finds clk_l's phase
-TANK_KICK = 88e-9                # after bias_en: the oscillator's tail filter takes 90 ns
-IDLE_SLOTS = 10                  # between the last code write and start: the tank runs
-                                 # about 30 ns before the reference is aligned
+TANK_KICK = 2e-9                 # the bias is on at the operating point
 DIVIDER_KICK = 3e-9              # after the tank's kick, once the dividers have a clock
-ALIGN_LEAD = 19e-9               # alignment starts this long before the muxes open, so it
-                                 # ends before the divide-by-4 copies are released
-RELEASE_LEAD = 16e-9             # div4_rstb rises two clk_l cycles before the muxes open
+ALIGN_MARGIN = 3e-9              # the alignment's two halves end this long before the
+                                 # divide-by-4 copies can be released
 PRESET_TOLERANCE = 5e-3          # VCTRL and VC1 against the preset at loop close, V
 TANK_PERIOD = 125e-12            # s
 STEP = 5e-12                     # largest time step with the 8 GHz oscillator, s
@@ -286,28 +286,25 @@ def alignment(error, t_align):
 class Timeline:
     """Times of one run, set by a clk_l rising edge that a short run found.
 
-    The register port is synchronous to clk_l, so each write is held for one clk_l
-    period centred on a rising edge. Manual mode is written first, because the bias cell
-    and the oscillator's tail filter take about 90 ns to come up from the off state, and
-    the tank is kicked only then. The logic takes a write on the edge that captures it,
-    and the muxes open three cycles after start."""
+    The logic leaves reset in manual mode with start set and its codes loaded. The
+    synchroniser lets go on the second clk_l edge after RST_N, the sequencer enters CLOSE
+    on the next one, the divide-by-4 copies are released one cycle later, and the muxes
+    open two cycles after that."""
 
-    def __init__(self, clock_edge, idle_slots=IDLE_SLOTS):
-        cycles = max(0, -(-(FIRST_WRITE - clock_edge) // SLOT))
-        self.idle_slots = idle_slots
+    def __init__(self, clock_edge, reset=T_RESET):
+        cycles = -(-(reset + RESET_MARGIN - clock_edge) // SLOT)
         self.first_edge = clock_edge + cycles * SLOT
-        self.bias_en = self.first_edge
-        self.kick = self.bias_en + TANK_KICK
-        self.close = self.first_edge + (7 + idle_slots) * SLOT
-        edge = (self.close - ALIGN_LEAD - REF_DELAY) // (1 / FREF)
+        self.kick = TANK_KICK
+        self.release = self.first_edge + 3 * SLOT
+        self.close = self.first_edge + 5 * SLOT
+        edge = (self.release - ALIGN_MARGIN - REF_DELAY) // (1 / FREF)
         self.align = REF_DELAY + edge / FREF - 10e-12
-        self.release = self.close - RELEASE_LEAD
 
-    def writes(self, band, cp_code, fast, fallback):
-        control = CTRL_MANUAL | (CTRL_FALLBACK if fallback else 0)
-        return [(REG_CTRL, control), (REG_BAND, band), (REG_CPCODE, cp_code),
-                (REG_FAST_TIME, fast), *[None] * self.idle_slots,
-                (REG_CTRL, control | CTRL_START)]
+    @staticmethod
+    def preset(band, cp_code, fast, fallback):
+        """Register values that the logic holds as it leaves reset."""
+        control = CTRL_START | CTRL_MANUAL | (CTRL_FALLBACK if fallback else 0)
+        return dict(ctrl=control, band=band, cp_code=cp_code, fast_time=fast)
 
 
 def register_pwl(writes, vdd, first_edge):
@@ -367,46 +364,88 @@ OSCILLATOR_CHAIN = ("xcoil", "xvco", "xdiviq", "xobi", "xobq", "xdiv1", "xdivd",
                     "xw14", "xw15")
 
 
-def behavioural_top(vlock, kvco, f0=N_LOW_NOISE * FREF, curve=0.0):
-    """The top level with the oscillator and its divider chain replaced by the
-    behavioural model fitted at the corner, as subcircuit oroquad. f0 is the model's
-    frequency parameter at vlock, which may differ from 8 GHz by the model's own
-    numerical error at the run's step."""
-    lines = []
-    for line in (_context["root"] / "cells" / "oroquad.spice").read_text().splitlines():
+def _preset_logic(lines, preset, vdd):
+    """The top level's logic with its reset state preset.
+
+    The codes go to the Icarus wrapper as plusargs, with the clocks held through X so
+    that each edge clocks the logic once. d_cosim drives every output low at
+    the operating point and sends Icarus's first values only on the first time step,
+    after its 1 ns output delay, so bias_en and the preset's set code bits are ORed with
+    a pulse that outlasts that delay. The operating point is then that of the preset
+    reset state, with the bias cell and the tank's tail at their DC state."""
+    high = ["d_bias_en"]
+    high += [f"d_band{b}" for b in range(4) if (preset["band"] >> b) & 1]
+    high += [f"d_cp{b}" for b in range(5) if (preset["cp_code"] >> b) & 1]
+    pattern = re.compile(r"\b(" + "|".join(high) + r")\b")
+    args = " ".join(f'"+preset_{key}={value}"' for key, value in preset.items())
+    args += ' "+clean_clocks"'
+
+    result, in_logic = [], False
+    for line in lines:
+        if line.lower().startswith("actrl"):
+            in_logic = True
+        elif not line.startswith("+"):
+            in_logic = False
+        if in_logic:
+            line = pattern.sub(r"\1_logic", line)
+        if line.startswith(".model logic d_cosim"):
+            line = line.replace('sim_args=["oroquad_cosim.vvp"]',
+                                f'sim_args=["oroquad_cosim.vvp" {args}]')
+            if args not in line:
+                raise ValueError("the top level's d_cosim model has changed")
+            result += [line,
+                       f"vpreset preset GND PWL(0 {vdd} {PRESET_PULSE:.4e} {vdd} "
+                       f"{PRESET_PULSE + 50e-12:.4e} 0)",
+                       "apreset [preset] [d_preset] logic_in",
+                       *(f"apreset_{name} [{name}_logic d_preset] {name} preset_or"
+                         for name in high),
+                       ".model preset_or d_or rise_delay=1e-12 fall_delay=1e-12"]
+            continue
+        result.append(line)
+    return result
+
+
+def loop_top(preset, vdd, vlock=None, kvco=None, f0=N_LOW_NOISE * FREF, curve=0.0):
+    """The top level with its logic preset, as subcircuit oroquad. With kvco given, the
+    oscillator and its divider chain are replaced by the behavioural model fitted at the
+    corner. f0 is the model's frequency parameter at vlock, which may differ from 8 GHz
+    by the model's own numerical error at the run's step."""
+    lines = (_context["root"] / "cells" / "oroquad.spice").read_text().splitlines()
+    lines = _preset_logic(lines, preset, vdd)
+    if kvco is None:
+        return "\n".join(lines) + "\n"
+    behavioural = []
+    for line in lines:
         if line.lower().startswith(OSCILLATOR_CHAIN):
             continue
-        lines.append(line)
+        behavioural.append(line)
         if line.startswith("* ---- Oscillator and quadrature outputs"):
-            lines.append(f"xosc VCTRL fb1 VDD GND osc_fb f0={f0:.8e} "
-                         f"v0={vlock:.5f} kvco={kvco:.5e} curve={curve:.5e}")
-    behavioural = (_context["root"] / "benches" / "behavioural" / "osc_fb.spice").read_text()
-    return behavioural + "\n" + "\n".join(lines) + "\n"
+            behavioural.append(f"xosc VCTRL fb1 VDD GND osc_fb f0={f0:.8e} "
+                               f"v0={vlock:.5f} kvco={kvco:.5e} curve={curve:.5e}")
+    model = (_context["root"] / "benches" / "behavioural" / "osc_fb.spice").read_text()
+    return model + "\n" + "\n".join(behavioural) + "\n"
 
 
 def lock_run(name, vlock, fast, stop, clock_edge, error=None, vdd=None,
              power_window=None, cp_code=None, band=None, behavioural_kvco=None, step=None,
-             behavioural_f0=N_LOW_NOISE * FREF, behavioural_curve=0.0,
-             idle_slots=IDLE_SLOTS):
+             behavioural_f0=N_LOW_NOISE * FREF, behavioural_curve=0.0):
     vdd = vdd if vdd is not None else float(os.environ.get("SIGNOFF_VDD", "1.2"))
-    timeline = Timeline(clock_edge, idle_slots)
-    writes = timeline.writes(BAND if band is None else band,
+    transistor = behavioural_kvco is None
+    reset = T_RESET_TRANSISTOR if transistor else T_RESET
+    timeline = Timeline(clock_edge, reset)
+    preset = timeline.preset(BAND if band is None else band,
                              CP_CODE if cp_code is None else cp_code,
                              FAST_TIME_CYCLES, fallback=not fast)
     saved = " ".join(f"v(x1.{node})" for node in SAVED) + " v(VCTRL)"
-    transistor = behavioural_kvco is None
-    if transistor:
-        top = f".include {_context['root'] / 'cells' / 'oroquad.spice'}"
-    else:
-        top = behavioural_top(vlock, behavioural_kvco, behavioural_f0, behavioural_curve)
+    top = loop_top(preset, vdd, vlock, behavioural_kvco, behavioural_f0, behavioural_curve)
     lines = [_preamble(f"whole loop, {name}", "gear maxord=2" if transistor else "trap"),
              top, _supplies()]
     lines += [
         ".options klu rshunt=1e10 noopiter",
         reference_source(),
         "rref refsrc REFIN 50",
-        f"vrst RST_N 0 PWL(0 0 {T_RESET:.4e} 0 {T_RESET + 50e-12:.4e} {vdd})",
-        register_pwl(writes, vdd, timeline.first_edge),
+        f"vrst RST_N 0 PWL(0 0 {reset:.4e} 0 {reset + 50e-12:.4e} {vdd})",
+        register_pwl([], vdd, timeline.first_edge),
         "x1 REFIN IP IN QP QN RST_N WE A3 A2 A1 A0 D15 D14 D13 D12 D11 D10 D9 D8 D7 D6 D5 D4"
         " D3 D2 D1 D0 LOCK LOL CALFAIL VCTRL VDD VDDHV 0 oroquad",
         "xli1 IP 0 cparasitic c=50f", "xli2 IN 0 cparasitic c=50f",
@@ -494,10 +533,10 @@ def thermal_nodeset(*texts):
 
 
 def _kicks(at):
-    """Start-up kicks. The run starts from the operating point of the reset state, with
-    the bias off and every CML stage balanced. In silicon noise starts the tank and the
-    latches once bias_en rises; in ngspice these short current pulses stand in for it.
-    The dividers are kicked once the tank clocks them."""
+    """Start-up kicks. The run starts from the operating point of the preset reset
+    state, with the bias on and every CML stage balanced. In silicon noise starts the tank
+    and the latches; in ngspice these short current pulses stand in for it. The dividers
+    are kicked once the tank clocks them."""
     tank = f"{at:.4e} 10p 10p 40p 1"
     divider = f"{at + DIVIDER_KICK:.4e} 10p 10p 40p 1"
     return [

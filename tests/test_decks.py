@@ -10,27 +10,30 @@ from benches import oroquad_decks as decks
 
 
 # ---- timeline ----
-@pytest.mark.parametrize("edge, first", [(2.01e-9, 34.01e-9), (18.01e-9, 34.01e-9),
-                                         (30.0e-9, 30.0e-9), (6.5e-9, 30.5e-9),
-                                         (4.2e-9, 36.2e-9)])
-def test_first_write_edge(edge, first):
+@pytest.mark.parametrize("edge, first", [(2.01e-9, 10.01e-9), (18.01e-9, 10.01e-9),
+                                         (10.0e-9, 10.0e-9), (6.5e-9, 14.5e-9),
+                                         (4.2e-9, 12.2e-9)])
+def test_first_edge_after_reset(edge, first):
     timeline = decks.Timeline(edge)
     assert timeline.first_edge == pytest.approx(first, abs=1e-15)
-    assert timeline.close == pytest.approx(first + 136e-9, abs=1e-15)
-    assert timeline.kick == pytest.approx(first + decks.TANK_KICK, abs=1e-15)
+    assert timeline.release == pytest.approx(first + 24e-9, abs=1e-15)
+    assert timeline.close == pytest.approx(first + 40e-9, abs=1e-15)
+    assert timeline.kick == pytest.approx(decks.TANK_KICK, abs=1e-15)
 
 
 @pytest.mark.parametrize("edge", np.linspace(0.05e-9, 7.95e-9, 17))
-def test_first_write_after_reset_synchroniser(edge):
-    # two clk_l edges release the synchroniser, and the write needs the one after
-    first_after_reset = edge + decks.SLOT * np.ceil((decks.T_RESET - edge) / decks.SLOT + 1e-9)
-    assert decks.Timeline(edge).first_edge >= first_after_reset + 2 * decks.SLOT
+def test_synchroniser_counts_grid_edges_only(edge):
+    # the first clk_l edge may fall off the grid within the first 8 ns
+    for reset in (decks.T_RESET, decks.T_RESET_TRANSISTOR):
+        timeline = decks.Timeline(edge, reset)
+        assert timeline.first_edge >= max(reset + decks.RESET_MARGIN, 8e-9 + 1e-9)
+        assert timeline.first_edge - decks.SLOT < reset + decks.RESET_MARGIN
 
 
 def test_alignment_just_before_a_reference_edge():
     timeline = decks.Timeline(18.01e-9)
-    assert timeline.close - decks.ALIGN_LEAD - 1e-9 < timeline.align < \
-        timeline.close - decks.ALIGN_LEAD
+    assert timeline.release - decks.ALIGN_MARGIN - 1e-9 < timeline.align < \
+        timeline.release - decks.ALIGN_MARGIN
     phase = (timeline.align - decks.REF_DELAY) % (1 / decks.FREF)
     assert phase == pytest.approx(1 / decks.FREF - 10e-12, abs=1e-15)
 
@@ -39,34 +42,56 @@ def test_alignment_ends_before_the_divide_by_4_release():
     # The shift is taken in two halves over one reference period. Both divide-by-4
     # copies must be released after it, or they may start one 1 GHz period apart.
     for clock in (2.01e-9, 6.5e-9, 14.0e-9, 18.01e-9):
-        timeline = decks.Timeline(clock)
-        assert timeline.align + 2 / decks.FREF < timeline.release
-        assert timeline.release == pytest.approx(timeline.close - 2 * decks.SLOT, abs=1e-15)
-        assert timeline.align > timeline.kick + 25e-9
+        for reset in (decks.T_RESET, decks.T_RESET_TRANSISTOR):
+            timeline = decks.Timeline(clock, reset)
+            assert timeline.align + 2 / decks.FREF < timeline.release
+            assert timeline.release == pytest.approx(timeline.close - 2 * decks.SLOT,
+                                                     abs=1e-15)
+    assert decks.Timeline(2.01e-9, decks.T_RESET_TRANSISTOR).align > decks.TANK_KICK + 25e-9
 
 
-def test_each_write_window_holds_one_clock_edge():
-    clock = 18.01e-9
-    timeline = decks.Timeline(clock)
-    writes = timeline.writes(band=6, cp_code=9, fast=13, fallback=False)
-    text = decks.register_pwl(writes, 1.2, timeline.first_edge)
-    points = re.search(r"^vwe WE 0 PWL\((.*)\)$", text, re.M).group(1).split()
-    times = np.array(points[0::2], dtype=float)
-    levels = np.array(points[1::2], dtype=float)
-    rises = times[1:][(levels[:-1] == 0) & (levels[1:] > 0)]
-    falls = times[1:][(levels[:-1] > 0) & (levels[1:] == 0)]
-    edges = clock + decks.SLOT * np.arange(-2, 20)
-    counts = [np.sum((edges > rise) & (edges < fall)) for rise, fall in zip(rises, falls)]
-    assert counts == [1] * 5
-    assert len(writes) == 5 + decks.IDLE_SLOTS and writes[4] is None and writes[-1][0] == decks.REG_CTRL
+@pytest.mark.parametrize("fallback, control", [(False, 0b011), (True, 0b111)])
+def test_preset_starts_in_manual_mode(fallback, control):
+    preset = decks.Timeline.preset(band=7, cp_code=10, fast=13, fallback=fallback)
+    assert preset == dict(ctrl=control, band=7, cp_code=10, fast_time=13)
 
 
-def test_start_comes_last_and_fallback_is_kept():
-    writes = decks.Timeline(18e-9).writes(band=6, cp_code=9, fast=13, fallback=True)
-    control = [data for write in writes if write for address, data in [write]
-               if address == decks.REG_CTRL]
-    assert control[0] == decks.CTRL_MANUAL | decks.CTRL_FALLBACK
-    assert control[-1] == decks.CTRL_MANUAL | decks.CTRL_FALLBACK | decks.CTRL_START
+# ---- top level with the preset ----
+CELL = """* ---- Oscillator and quadrature outputs
+xvco tank_p tank_n VCTRL band3 band2 band1 band0 ib_vco VDDHV GND vco
+actrl [d_w0 d_rst d_clk]
++ [d_st0 d_div_rstb d_bias_en d_cp4 d_cp3 d_cp2 d_cp1 d_cp0
++ d_band3 d_band2 d_band1 d_band0] logic
+aout [d_band3 d_bias_en] [l_band3 l_bias_en] logic_out
+.model logic d_cosim simulation="ivlng" sim_args=["oroquad_cosim.vvp"]
+"""
+
+
+def test_preset_logic_passes_plusargs_and_ors_the_set_bits():
+    preset = decks.Timeline.preset(band=7, cp_code=10, fast=13, fallback=False)
+    text = "\n".join(decks._preset_logic(CELL.splitlines(), preset, 1.2))
+    assert ('sim_args=["oroquad_cosim.vvp" "+preset_ctrl=3" "+preset_band=7" '
+            '"+preset_cp_code=10" "+preset_fast_time=13" "+clean_clocks"]') in text
+    logic = text[text.index("actrl"):text.index("aout")]
+    for name in ("d_bias_en", "d_band2", "d_band1", "d_band0", "d_cp3", "d_cp1"):
+        assert f"{name}_logic" in logic
+        assert f"[{name}_logic d_preset] {name} preset_or" in text
+    for name in ("d_band3", "d_cp4", "d_cp2", "d_cp0", "d_div_rstb"):
+        assert f"{name}_logic" not in text
+    assert "aout [d_band3 d_bias_en]" in text
+
+
+def test_preset_logic_fails_on_a_changed_model_line():
+    preset = decks.Timeline.preset(band=7, cp_code=10, fast=13, fallback=False)
+    cell = CELL.replace('sim_args=["oroquad_cosim.vvp"]', 'sim_args=["other.vvp"]')
+    with pytest.raises(ValueError):
+        decks._preset_logic(cell.splitlines(), preset, 1.2)
+
+
+def test_register_port_idle_without_writes():
+    text = decks.register_pwl([], 1.2, 10.01e-9)
+    assert re.search(r"^vwe WE 0 PWL\(0 0\)$", text, re.M)
+    assert all(line.endswith("PWL(0 0)") for line in text.splitlines())
 
 
 # ---- preset check ----
