@@ -5,7 +5,7 @@ PYTHON  ?= python3
 CONFIGS := signoff/oroquad.toml signoff/div2_iq.toml
 STAMP   := $(shell date -u +%Y%m%d-%H%M%S)
 
-.PHONY: all setup rtl test unit signoff pending lock lock-full settle plots clean
+.PHONY: all setup rtl test unit signoff pending lock lock-full settle settle-sweep plots clean
 
 all: rtl
 
@@ -43,6 +43,11 @@ lock: setup rtl
 settle: setup rtl
 	mkdir -p runs
 	$(PYTHON) benches/run_bench.py loop 2>&1 | tee runs/settle-$(STAMP).log
+
+# Settling runs at tt beyond the loop bench's case, outside signoff.
+settle-sweep: setup rtl
+	mkdir -p runs
+	$(PYTHON) benches/run_bench.py settle_sweep 2>&1 | tee runs/settle-sweep-$(STAMP).log
 
 lock-full: setup rtl
 	mkdir -p runs

@@ -21,7 +21,10 @@ from benches import oroquad_decks as decks             # noqa: E402
 PRESET_ERROR = 40e-12            # feedback late at loop close, s
 HOLD = 100e-9                    # judged window at the end of the run, s
 SETTLE_BOUND = 10e-12
-RUN_AFTER_CLOSE = 0.18e-6        # s
+RUN_BOUND = 0.12e-6              # longest run after close, s: about 3 h of CPU a way at
+                                 # the transistor loop's 60 s a ns, from a preset at the
+                                 # core's own lock voltage
+WAVES_KEPT = 1 << 20             # larger waveform files are deleted once read, bytes
 TRIM_TARGET = 121e6              # Icp R Kvco that the trim aims at, Hz
 
 
@@ -83,19 +86,19 @@ def fit_pumps(run_dir, vlock):
 
 # ---- Judging a run ------------------------------------------------------------------
 
-def judge(run_dir, name, vdd):
+def judge(run_dir, name, vdd, fref=decks.FREF):
     waves = measure.read_wrdata(run_dir / f"{name}.txt", decks.COLUMNS)
     reference = measure.edges(*waves["pfd_ref"], vdd / 2)
     feedback = measure.edges(*waves["pfd_fb"], vdd / 2)
     if len(reference) < 20:
         fail(f"{name}: the detector saw {len(reference)} reference edges; the loop never closed")
-    times, errors = measure.phase_error(reference, feedback, decks.RATIO / decks.FREF)
+    times, errors = measure.phase_error(reference, feedback, decks.RATIO / fref)
     end = waves["pfd_ref"][0][-1]
     last = times >= end - HOLD
 
     # slips are counted between points half a period from any reference edge, so an
     # edge pair is never split by the window or by the end of the run
-    period = 1 / decks.FREF
+    period = 1 / fref
     held = reference[(reference >= end - HOLD) & (reference <= end - period)]
     return dict(
         waves=waves, times=times, errors=errors, close=reference[0],
@@ -136,15 +139,26 @@ def model_beside(result, loop, fast, close=None, vdd=None):
     return 100 * difference / abs(measured[0]), model_times - shift, model_errors
 
 
-def return_excursion(result, vdd):
-    """Largest move of the phase error over 20 cycles after the return, from its last
-    fast-mode value."""
-    falls = measure.edges(*result["waves"]["selr"], vdd / 2, rising=False)
+def return_excursion(switched, fallback, vdd):
+    """Largest step of the switched run's error across its return to low-noise mode,
+    over 20 cycles, taken against the fallback run on the same reference edges. The
+    loop's own overshoot, which the fallback run follows as well, is then not read as a
+    step at the return."""
+    falls = measure.edges(*switched["waves"]["selr"], vdd / 2, rising=False)
     if len(falls) == 0:
         fail("the switched run never returned to low-noise mode")
-    times, errors = result["times"], result["errors"]
-    before = errors[times < falls[0]]
-    after = errors[(times > falls[0]) & (times < falls[0] + 20 / decks.FREF)]
+    period = decks.DETECTOR_PERIOD
+    span = (switched["times"] > falls[0] - 2 * period) & \
+        (switched["times"] < falls[0] + 20 / decks.FREF)
+    times = switched["times"][span]
+    if not (fallback["times"][0] <= times[0] and times[-1] <= fallback["times"][-1]):
+        fail("the fallback run does not span the switched run's return")
+    difference = switched["errors"][span] - np.interp(times, fallback["times"],
+                                                      fallback["errors"])
+    before = difference[times < falls[0]]
+    after = difference[times > falls[0]]
+    if len(before) == 0 or len(after) == 0:
+        fail("the switched run has no comparisons on both sides of its return")
     return measure.worst(after - before[-1])
 
 
@@ -174,12 +188,13 @@ def main():
     path.write_text(decks.clock_run(vlock))
     run_ngspice(path)
     clock_edge = decks.clock_edge(run_dir / "clock.txt", vdd)
-    stop = decks.Timeline(clock_edge, decks.T_RESET_TRANSISTOR).close + RUN_AFTER_CLOSE
+    stop = decks.Timeline(clock_edge, decks.T_RESET_TRANSISTOR).close + RUN_BOUND
     decks_by_name = {}
     for name, fast in (("switched", True), ("fallback", False)):
         path = run_dir / f"{name}.sp"
         path.write_text(decks.lock_run(name, vlock, fast=fast, stop=stop, clock_edge=clock_edge,
-                                       error=PRESET_ERROR, vdd=vdd, cp_code=cp_code))
+                                       error=PRESET_ERROR, vdd=vdd, cp_code=cp_code,
+                                       until_settled=True))
         decks_by_name[name] = path
     started = time.time()
     with ThreadPoolExecutor(max_workers=2) as pool:
@@ -204,11 +219,18 @@ def main():
             decks.preset_check(text, vlock)
         except ValueError as error:
             preset_faults.append(f"{name}: {error}")
-        result = judge(run_dir, name, vdd)
+        try:
+            result = judge(run_dir, name, vdd)
+            result["length"] = decks.settle_figures(text)
+        except ValueError as error:
+            fail(f"{name}: {error}")
         result["agree"], result["model_times"], result["model_errors"] = \
             model_beside(result, loop, fast, close, vdd)
         results[name] = result
-    excursion = return_excursion(results["switched"], vdd)
+        waves = run_dir / f"{name}.txt"
+        if waves.stat().st_size > WAVES_KEPT:
+            waves.unlink()
+    excursion = return_excursion(results["switched"], results["fallback"], vdd)
 
     np.savez(run_dir / "lock_tt.npz", **{
         f"{name}_{key}": value for name, r in results.items() for key, value in (
@@ -226,6 +248,9 @@ def main():
         print(f"slips = {r['slips']}")
         print(f"agree_pct = {r['agree']:.2f}")
         print(f"settle_us = {(r['settled'] - r['close']) * 1e6:.4f}")
+        print(f"# {name}: {'settled' if r['length']['settled_in_run'] == 1 else 'reached its bound unsettled'}, "
+              f"{r['length']['run_after_close_ns']:.0f} ns after close")
+        print(f"run_after_close_ns = {r['length']['run_after_close_ns']:.0f}")
         print(f"cpu_s = {cpu[name]:.0f}")
     print(f"return_ps = {abs(excursion) * 1e12:.3f}")
     print(f"# wall time of the two runs {wall:.0f} s")

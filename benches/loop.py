@@ -22,7 +22,10 @@ from benches import core, cycles, lock_tt              # noqa: E402
 PRESET_ERROR = 50e-12            # feedback late at the reference's alignment, s; about
                                  # 40 ps at the detector, the mux paths taking 10 ps of it
 CYCLES_ERROR = 0.2e-9            # preset of the ten-cycle run, s
-RUN_AFTER_CLOSE = 0.2e-6         # s
+RUN_BOUND = 0.7e-6               # longest settling run after close, s: from the plan's
+                                 # 0.2 ns preset error the model holds 10 ps about 0.55 us
+                                 # after close, and the run then needs its 100 ns hold
+WAVES_KEPT = 1 << 20             # larger waveform files are deleted once read, bytes
 PUMP_STEP = 100e-12              # phase error of the pump fit either side of zero, s
 PUMP_ERRORS = (-100e-12, -50e-12, -30e-12, -20e-12, -10e-12, 0.0, 10e-12, 20e-12, 30e-12,
                50e-12, 100e-12)  # the charge rises steeply within 20 ps of zero
@@ -275,24 +278,34 @@ def clock(run_dir):
 def settling(run_dir, fits, clock_edge, pool):
     vdd = float(os.environ["SIGNOFF_VDD"])
     timeline = decks.Timeline(clock_edge)
-    stop = timeline.close + RUN_AFTER_CLOSE
+    stop = timeline.close + RUN_BOUND
     paths = {}
     for name, fast in (("switched", True), ("fallback", False)):
         paths[name] = run_dir / f"{name}.sp"
         paths[name].write_text(decks.lock_run(
             name, fits["vlock"], fast=fast, stop=stop, clock_edge=clock_edge,
             error=PRESET_ERROR, vdd=vdd, cp_code=fits["cp_code"], band=fits["band"],
-            behavioural_kvco=fits["kvco"], behavioural_curve=fits["curve"]))
+            behavioural_kvco=fits["kvco"], behavioural_curve=fits["curve"],
+            until_settled=True))
     return {name: pool.submit(run, path) for name, path in paths.items()}
 
 
 def judge(run_dir, name, vdd, vlock):
+    """The run's figures, its filter voltages at close and its settling figures. A run
+    that reached its bound unsettled is judged on its last 100 ns like any other."""
     text = (run_dir / f"{name}.log").read_text(errors="replace")
     try:
         close = decks.preset_check(text, vlock)
+        length = decks.settle_figures(text)
     except ValueError as error:
         raise BenchError(f"{name}: {error}") from error
-    return lock_tt.judge(run_dir, name, vdd), close
+    return lock_tt.judge(run_dir, name, vdd), close, length
+
+
+def drop_waves(run_dir, name):
+    waves = run_dir / f"{name}.txt"
+    if waves.exists() and waves.stat().st_size > WAVES_KEPT:
+        waves.unlink()
 
 
 # ---- Main -------------------------------------------------------------------------------
@@ -357,18 +370,22 @@ def main():
                             corner_filter)
     figures = {}
     for name, fast in (("switched", True), ("fallback", False)):
-        result, close = judge(run_dir, name, vdd, vlock)
+        result, close, length = judge(run_dir, name, vdd, vlock)
+        drop_waves(run_dir, name)
         agree, _, _ = lock_tt.model_beside(result, loop, fast, close, vdd)
         figures[name] = dict(hold=abs(result["hold"]) * 1e12, agree=agree,
                              slips=result["slips"], error=result["errors"][0] * 1e12,
                              settled=(result["settled"] - result["close"]) * 1e6)
+        state = "settled" if length["settled_in_run"] == 1 else "reached its bound unsettled"
         print(f"# {name} settling run: VCTRL {close['vctrl_close_v']:.5f} V and VC1 "
               f"{close['vc1_close_v']:.5f} V at loop close, preset {vlock:.5f} V; error "
               f"{figures[name]['error']:.1f} ps at close; settled within 10 ps "
               f"{figures[name]['settled']:.3f} us after close; {figures[name]['slips']} "
-              f"slips; model agrees within {agree:.1f}% ({cpu[name]:.0f} s of CPU)")
-    print("# settling runs from a preset error of about 40 ps, not the plan's 0.2 ns, which "
-          "needs about 0.5 us to settle and would pass the bench's 30 minutes")
+              f"slips; model agrees within {agree:.1f}%; {state}, "
+              f"{length['run_after_close_ns']:.0f} ns after close, worst "
+              f"{figures[name]['hold']:.2f} ps over the last 100 ns ({cpu[name]:.0f} s of CPU)")
+    print(f"# settling runs from a preset error of about 40 ps, each run until its error has "
+          f"held within 10 ps for 100 ns or to {RUN_BOUND * 1e6:.1f} us after close")
     print(f"settle_err_ps = {figures['switched']['hold']:.3f}")
     print(f"settle_fb_err_ps = {figures['fallback']['hold']:.3f}")
     print(f"agree_pct = {max(f['agree'] for f in figures.values()):.2f}")

@@ -25,7 +25,7 @@ T_RESET = 9e-9                   # rst_n released: the reference divider leaves 
                                  # first 8 ns, so the synchroniser only counts grid edges, s
 T_RESET_TRANSISTOR = 17e-9       # the tank runs 30 ns from its kick before the alignment, s
 RESET_MARGIN = 1e-9              # least time from RST_N to the first synchroniser edge, s
-SLOT = 8e-9                      # one clk_l period, s
+SLOT = 8e-9                      # one clk_l period at FREF, s
 PRESET_PULSE = 2e-9              # holds the preset outputs past d_cosim's 1 ns first output, s
 REF_DELAY = 0.5e-9               # first reference edge at the source
 CLOCK_RUN = 24e-9                # short run that finds clk_l's phase
@@ -33,6 +33,10 @@ TANK_KICK = 2e-9                 # the bias is on at the operating point
 DIVIDER_KICK = 3e-9              # after the tank's kick, once the dividers have a clock
 ALIGN_MARGIN = 3e-9              # the alignment's two halves end this long before the
                                  # divide-by-4 copies can be released
+SETTLE_BAND = 10e-12             # phase error that counts as settled, s
+SETTLE_HOLD = 100e-9             # a settling run ends once the error has held this long, s
+SETTLE_CHUNK = 25e-9             # simulated between checks of the error, s
+DETECTOR_PERIOD = RATIO / FREF   # s
 PRESET_TOLERANCE = 5e-3          # VCTRL and VC1 against the preset at loop close, V
 TANK_PERIOD = 125e-12            # s
 STEP = 5e-12                     # largest time step with the 8 GHz oscillator, s
@@ -244,19 +248,19 @@ def behavioural_fit(vlock, kvco, f0, voltages, step=STEP_BEHAVIOURAL, name="beh_
 
 # ---- Whole loop -------------------------------------------------------------------
 
-def reference_source():
-    """1 GHz square wave with 30 ps edges; its delay is moved during the run."""
-    width = 0.5 / FREF - EDGE
+def reference_source(fref=FREF):
+    """Square wave with 30 ps edges; its delay is moved during the run."""
+    width = 0.5 / fref - EDGE
     return (f"vref refsrc 0 PULSE(0 {REF_SWING} {REF_DELAY:.4e} {EDGE:.1e} {EDGE:.1e} "
-            f"{width:.4e} {1 / FREF:.4e})\n")
+            f"{width:.4e} {1 / fref:.4e})\n")
 
 
-def _pulse(delay):
-    width = 0.5 / FREF - EDGE
-    return f"[ 0 {REF_SWING} {delay} {EDGE:.1e} {EDGE:.1e} {width:.4e} {1 / FREF:.4e} ]"
+def _pulse(delay, fref):
+    width = 0.5 / fref - EDGE
+    return f"[ 0 {REF_SWING} {delay} {EDGE:.1e} {EDGE:.1e} {width:.4e} {1 / fref:.4e} ]"
 
 
-def alignment(error, t_align):
+def alignment(error, t_align, fref=FREF):
     """Control lines that set the reference phase before the loop closes.
 
     The run stops just before a reference edge, measures the feedback edge against the
@@ -270,15 +274,15 @@ def alignment(error, t_align):
         "meas tran t_ref when v(x1.ref1)={0.5 * vdd} rise=last",
         "meas tran t_fb when v(x1.fb1)={0.5 * vdd} rise=last",
         f"let shift = t_fb - t_ref - {error:.4e}",
-        f"let shift = shift - floor(shift / {1 / FREF:.4e}) * {1 / FREF:.4e}",
+        f"let shift = shift - floor(shift / {1 / fref:.4e}) * {1 / fref:.4e}",
         "echo reference_shift_s = $&shift",
         f"let half_delay = {REF_DELAY:.4e} + shift / 2",
-        "alter @vref[pulse] = " + _pulse("$&half_delay"),
-        f"let next_stop = {t_align + 1 / FREF:.5e} + shift / 2",
+        "alter @vref[pulse] = " + _pulse("$&half_delay", fref),
+        f"let next_stop = {t_align + 1 / fref:.5e} + shift / 2",
         "stop when time = $&next_stop",
         "resume",
         f"let full_delay = {REF_DELAY:.4e} + shift",
-        "alter @vref[pulse] = " + _pulse("$&full_delay"),
+        "alter @vref[pulse] = " + _pulse("$&full_delay", fref),
         "resume",
     ]
 
@@ -291,14 +295,15 @@ class Timeline:
     on the next one, the divide-by-4 copies are released one cycle later, and the muxes
     open two cycles after that."""
 
-    def __init__(self, clock_edge, reset=T_RESET):
-        cycles = -(-(reset + RESET_MARGIN - clock_edge) // SLOT)
-        self.first_edge = clock_edge + cycles * SLOT
+    def __init__(self, clock_edge, reset=T_RESET, fref=FREF):
+        slot = SLOT * FREF / fref
+        cycles = -(-(reset + RESET_MARGIN - clock_edge) // slot)
+        self.first_edge = clock_edge + cycles * slot
         self.kick = TANK_KICK
-        self.release = self.first_edge + 3 * SLOT
-        self.close = self.first_edge + 5 * SLOT
-        edge = (self.release - ALIGN_MARGIN - REF_DELAY) // (1 / FREF)
-        self.align = REF_DELAY + edge / FREF - 10e-12
+        self.release = self.first_edge + 3 * slot
+        self.close = self.first_edge + 5 * slot
+        edge = (self.release - ALIGN_MARGIN - REF_DELAY) // (1 / fref)
+        self.align = REF_DELAY + edge / fref - 10e-12
 
     @staticmethod
     def preset(band, cp_code, fast, fallback):
@@ -428,11 +433,16 @@ def loop_top(preset, vdd, vlock=None, kvco=None, f0=N_LOW_NOISE * FREF, curve=0.
 
 def lock_run(name, vlock, fast, stop, clock_edge, error=None, vdd=None,
              power_window=None, cp_code=None, band=None, behavioural_kvco=None, step=None,
-             behavioural_f0=N_LOW_NOISE * FREF, behavioural_curve=0.0):
+             behavioural_f0=None, behavioural_curve=0.0, until_settled=False, fref=FREF):
+    """One whole-loop run. With until_settled, stop is the bound on the run's length,
+    and the run ends earlier once its phase error has held within SETTLE_BAND for
+    SETTLE_HOLD."""
     vdd = vdd if vdd is not None else float(os.environ.get("SIGNOFF_VDD", "1.2"))
     transistor = behavioural_kvco is None
     reset = T_RESET_TRANSISTOR if transistor else T_RESET
-    timeline = Timeline(clock_edge, reset)
+    timeline = Timeline(clock_edge, reset, fref)
+    if behavioural_f0 is None:
+        behavioural_f0 = N_LOW_NOISE * fref
     preset = timeline.preset(BAND if band is None else band,
                              CP_CODE if cp_code is None else cp_code,
                              FAST_TIME_CYCLES, fallback=not fast)
@@ -442,7 +452,7 @@ def lock_run(name, vlock, fast, stop, clock_edge, error=None, vdd=None,
              top, _supplies()]
     lines += [
         ".options klu rshunt=1e10 noopiter",
-        reference_source(),
+        reference_source(fref),
         "rref refsrc REFIN 50",
         f"vrst RST_N 0 PWL(0 0 {reset:.4e} 0 {reset + 50e-12:.4e} {vdd})",
         register_pwl([], vdd, timeline.first_edge),
@@ -456,7 +466,8 @@ def lock_run(name, vlock, fast, stop, clock_edge, error=None, vdd=None,
         "set num_threads=1",
         f"save {saved} v(x1.vc1)" + (" i(vdd) i(vddhv)" if power_window else ""),
         *(_control_run(stop, error, vdd,
-                       step or (STEP if transistor else STEP_BEHAVIOURAL), timeline.align)),
+                       step or (STEP if transistor else STEP_BEHAVIOURAL), timeline.align,
+                       timeline.close if until_settled else None, fref)),
         *(_close_lines(vdd) if stop > timeline.close else []),
         f"wrdata {name}.txt {saved}",
         *(_power_lines(power_window) if power_window else []),
@@ -465,11 +476,11 @@ def lock_run(name, vlock, fast, stop, clock_edge, error=None, vdd=None,
     return "\n".join(lines)
 
 
-def clock_run(vlock, behavioural_kvco=None, step=None, name="clock"):
+def clock_run(vlock, behavioural_kvco=None, step=None, name="clock", fref=FREF):
     """The run's first nanoseconds, for clk_l's phase, which the divide-by-8's state at
     the operating point sets."""
     return lock_run(name, vlock, fast=True, stop=CLOCK_RUN, clock_edge=0.0,
-                    behavioural_kvco=behavioural_kvco, step=step)
+                    behavioural_kvco=behavioural_kvco, step=step, fref=fref)
 
 
 def clock_edge(waves_path, vdd):
@@ -570,13 +581,76 @@ def _close_lines(vdd):
     ]
 
 
-def _control_run(stop, error, vdd, step, t_align):
+def _control_run(stop, error, vdd, step, t_align, close=None, fref=FREF):
     run = f"tran {step:.1e} {stop:.4e} 0 {step:.1e}"
     if error is None:
         return [run]
-    lines = alignment(error, t_align)
+    lines = alignment(error, t_align, fref)
     lines[lines.index("tran_placeholder")] = run
+    if close is not None:
+        lines = lines[:-1] + _settle_lines(close, stop, RATIO / fref)
     return [line.replace("{0.5 * vdd}", f"{0.5 * vdd:.4f}") for line in lines]
+
+
+def _settle_lines(close, stop, detector_period=DETECTOR_PERIOD):
+    """Runs on in chunks until the error has held within SETTLE_BAND for SETTLE_HOLD, or
+    to stop. Each detector comparison pairs the k-th reference edge with the k-th
+    feedback edge, as the detector does. Only edges one detector period and a margin
+    before the chunk's end are taken, so every measure finds its edge."""
+    level = "{0.5 * vdd}"
+    margin = detector_period + 0.5e-9
+    return [
+        "let settle_k = 1",
+        "let settle_done = 0",
+        f"let settle_next = {close + SETTLE_CHUNK:.5e}",
+        "stop when time = $&settle_next",
+        "resume",
+        f"meas tran settle_first when v(x1.pfd_ref)={level} rise=1",
+        "let settle_bad = settle_first",
+        "let settle_last = settle_first",
+        "while settle_done = 0",
+        f"  let settle_limit = settle_next - {margin:.4e}",
+        f"  meas tran settle_ref when v(x1.pfd_ref)={level} rise=$&settle_k",
+        "  while settle_ref < settle_limit",
+        f"    meas tran settle_fb when v(x1.pfd_fb)={level} rise=$&settle_k",
+        f"    if abs(settle_fb - settle_ref) >= {SETTLE_BAND:.4e}",
+        "      let settle_bad = settle_ref",
+        "    end",
+        "    let settle_last = settle_ref",
+        "    let settle_k = settle_k + 1",
+        f"    meas tran settle_ref when v(x1.pfd_ref)={level} rise=$&settle_k",
+        "  end",
+        f"  if settle_last - settle_bad >= {SETTLE_HOLD:.4e}",
+        "    let settle_done = 1",
+        f"  else",
+        f"    if settle_next >= {stop - 1e-12:.5e}",
+        "      let settle_done = 2",
+        "    else",
+        f"      let settle_next = settle_next + {SETTLE_CHUNK:.4e}",
+        f"      if settle_next > {stop:.5e}",
+        f"        let settle_next = {stop:.5e}",
+        "      end",
+        "      stop when time = $&settle_next",
+        "      resume",
+        "    end",
+        "  end",
+        "end",
+        "let run_after_close_ns = (settle_next - settle_first) * 1e9",
+        "let settled_in_run = 2 - settle_done",
+        "let settle_comparisons = settle_k - 1",
+        "echo run_after_close_ns = $&run_after_close_ns",
+        "echo settled_in_run = $&settled_in_run",
+        "echo settle_comparisons = $&settle_comparisons",
+    ]
+
+
+def settle_figures(text):
+    """Length after close, whether the run settled inside its bound, and the count of
+    comparisons the control language took, from a run's log."""
+    values = echoed(text, ["run_after_close_ns", "settled_in_run", "settle_comparisons"])
+    if values is None:
+        raise ValueError("the run printed no settling figures")
+    return values
 
 
 def preset_check(text, vlock):
@@ -608,12 +682,12 @@ def _power_lines(window):
 
 # ---- Model --------------------------------------------------------------------------
 
-def model_loop(vlock, kvco, held, pulsed=None, corner_filter=None):
+def model_loop(vlock, kvco, held, pulsed=None, corner_filter=None, fref=FREF):
     """The edge model with the held pump currents at the code. With the detector and
     pump fits it takes their charge a comparison, four pumps alike in fast mode, and with
     the filter fit the corner's R, C1 and C2 (the pumps' own load in C2)."""
     values = corner_filter or dict(r=R_FILTER, c1=C1_FILTER, c2=C2_FILTER)
-    loop = edges.Loop(fref=FREF, n=N_LOW_NOISE, ratio=RATIO, f0=N_LOW_NOISE * FREF,
+    loop = edges.Loop(fref=fref, n=N_LOW_NOISE, ratio=RATIO, f0=N_LOW_NOISE * fref,
                       v0=vlock, kvco=kvco, icp_up=held["up_main"], icp_dn=held["dn_main"],
                       fast_up=3 * held["up_fast"], fast_dn=3 * held["dn_fast"],
                       r=values["r"], c1=values["c1"], c2=values["c2"])

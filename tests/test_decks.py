@@ -115,3 +115,64 @@ def test_preset_off_fails_on_either_node(vctrl, vc1):
 def test_preset_missing_or_garbled_fails(text):
     with pytest.raises(ValueError):
         decks.preset_check(text, 1.0427)
+
+
+# ---- reference frequency ----
+@pytest.mark.parametrize("fref, slots", [(975e6, 1), (1025e6, 2)])
+def test_timeline_follows_the_reference(fref, slots):
+    slot = 8 / fref
+    timeline = decks.Timeline(2.0e-9, decks.T_RESET, fref)
+    assert timeline.first_edge == pytest.approx(2.0e-9 + slots * slot, abs=1e-15)
+    assert timeline.close == pytest.approx(timeline.first_edge + 5 * slot, abs=1e-15)
+    phase = (timeline.align - decks.REF_DELAY) % (1 / fref)
+    assert phase == pytest.approx(1 / fref - 10e-12, abs=1e-15)
+    assert timeline.align + 2 / fref < timeline.release
+
+
+# ---- settling until settled ----
+def test_settle_lines_pair_edges_in_order_and_stop_at_the_bound():
+    lines = decks._control_run(0.75e-6, 50e-12, 1.2, 20e-12, 30.49e-9, 50.01e-9)
+    text = "\n".join(lines)
+    assert lines.count("resume") == 2 and lines.count("      resume") == 1
+    assert "let settle_next = 7.50100e-08" in text
+    assert "v(x1.pfd_ref)=0.6000 rise=$&settle_k" in text
+    assert "v(x1.pfd_fb)=0.6000 rise=$&settle_k" in text
+    assert "if settle_last - settle_bad >= 1.0000e-07" in text
+    assert "let settle_next = 7.50000e-07" in text
+    assert "{" not in text
+
+
+def test_fixed_run_has_no_settle_loop():
+    text = "\n".join(decks._control_run(0.25e-6, 50e-12, 1.2, 20e-12, 30.49e-9))
+    assert "settle_" not in text and text.endswith("resume")
+
+
+def test_settle_figures_known_and_missing():
+    text = "run_after_close_ns = 212.5\nsettled_in_run = 1\nsettle_comparisons = 52\n"
+    assert decks.settle_figures(text)["run_after_close_ns"] == pytest.approx(212.5)
+    with pytest.raises(ValueError):
+        decks.settle_figures(text.replace("settled_in_run = 1\n", ""))
+
+
+# ---- return excursion ----
+def test_return_step_is_taken_against_the_fallback_run():
+    from benches import lock_tt
+    times = np.arange(50e-9, 300e-9, 4e-9)
+    overshoot = 40e-12 * np.exp(-(times - 50e-9) / 60e-9) * np.cos((times - 50e-9) / 40e-9)
+    t = np.linspace(0, 300e-9, 30001)
+    selr = (t, np.where(t < 154e-9, 1.2, 0.0))
+    switched = dict(times=times, errors=overshoot + np.where(times > 154e-9, 3e-12, 0.0),
+                    waves=dict(selr=selr))
+    fallback = dict(times=times, errors=overshoot)
+    assert lock_tt.return_excursion(switched, fallback, 1.2) == pytest.approx(3e-12)
+
+
+def test_return_step_fails_when_the_fallback_ends_early():
+    from benches import lock_tt
+    times = np.arange(50e-9, 300e-9, 4e-9)
+    t = np.linspace(0, 300e-9, 30001)
+    switched = dict(times=times, errors=np.zeros(len(times)),
+                    waves=dict(selr=(t, np.where(t < 154e-9, 1.2, 0.0))))
+    fallback = dict(times=times[times < 120e-9], errors=np.zeros(np.sum(times < 120e-9)))
+    with pytest.raises(SystemExit):
+        lock_tt.return_excursion(switched, fallback, 1.2)
