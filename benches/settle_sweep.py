@@ -9,7 +9,7 @@
 import os
 import sys
 import threading
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
 import numpy as np
@@ -158,36 +158,43 @@ def sweep(run_dir, fref, pool, vdd):
     core.run_ngspice(clock)
     clock_edge = decks.clock_edge(run_dir / f"{clock.stem}.txt", vdd)
 
-    jobs = [(error, fast, pool.submit(settling, run_dir, fits, clock_edge, error, fast))
-            for error in ERRORS for fast in (True, False)]
-    model_job = pool.submit(model_fits, run_dir, fits, pool)
-    runs = {}
-    for error, fast, job in jobs:
-        try:
-            runs[(error, fast)] = job.result()
-        except (core.SimulationError, measure.MeasureError, ValueError, SystemExit) as fault:
-            say(f"{fref / 1e6:.0f} MHz, {'switched' if fast else 'fallback'}, "
-                f"{error * 1e12:+.0f} ps: failed, {fault}")
+    # model fits first, so that each row is printed with its model as its run ends
     try:
-        model, held, cpu = model_job.result()
+        model, held, cpu = model_fits(run_dir, fits, pool)
         say(f"# {fref / 1e6:.0f} MHz model fits: held up {held['up_main'] * 1e6:.1f} uA at "
             f"code {decks.CP_CODE} ({cpu:.0f} s of CPU)")
     except (core.SimulationError, measure.MeasureError, ValueError, SystemExit,
             loop.BenchError) as fault:
         model = None
         say(f"{fref / 1e6:.0f} MHz: model fits failed, {fault}")
-    for key, run in runs.items():
-        say(row(run, model))
-    for error in ERRORS:
-        if (error, True) in runs and (error, False) in runs:
-            switched, fallback = runs[(error, True)]["result"], runs[(error, False)]["result"]
+
+    # runs start in the order of ERRORS, two at a time
+    runs = {}
+    with ThreadPoolExecutor(max_workers=CORES) as ordered:
+        jobs = {ordered.submit(settling, run_dir, fits, clock_edge, error, fast): (error, fast)
+                for error in ERRORS for fast in (True, False)}
+        for job in as_completed(jobs):
+            error, fast = jobs[job]
             try:
-                step = lock_tt.return_excursion(switched, fallback, vdd)
-                say(f"{fref / 1e6:.0f} MHz, {error * 1e12:+.0f} ps: return step "
-                    f"{step * 1e12:+.2f} ps against the fallback run")
-            except SystemExit:
-                say(f"{fref / 1e6:.0f} MHz, {error * 1e12:+.0f} ps: return step not taken, "
-                    "the fallback run does not span the return")
+                runs[(error, fast)] = job.result()
+                say(row(runs[(error, fast)], model))
+            except (core.SimulationError, measure.MeasureError, ValueError, SystemExit) as fault:
+                say(f"{fref / 1e6:.0f} MHz, {'switched' if fast else 'fallback'}, "
+                    f"{error * 1e12:+.0f} ps: failed, {fault}")
+                continue
+            if (error, True) in runs and (error, False) in runs:
+                say(return_row(fref, error, runs, vdd))
+
+
+def return_row(fref, error, runs, vdd):
+    switched, fallback = runs[(error, True)]["result"], runs[(error, False)]["result"]
+    try:
+        step = lock_tt.return_excursion(switched, fallback, vdd)
+    except SystemExit:
+        return (f"{fref / 1e6:.0f} MHz, {error * 1e12:+.0f} ps: return step not taken, the "
+                "fallback run does not span the return")
+    return (f"{fref / 1e6:.0f} MHz, {error * 1e12:+.0f} ps: return step {step * 1e12:+.2f} ps "
+            "against the fallback run")
 
 
 def main():
