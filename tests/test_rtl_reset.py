@@ -77,6 +77,93 @@ def test_reset_and_manual_sequence():
     assert unknown == 0, f"unknown_outputs = {unknown}"
 
 
+# ---- preset at reset ----
+# clk_l rises every 8 ns from 2 ns, rst_n at 9.05 ns, values at reset shown at 3 ns. With +x_edges each rising edge
+# passes through X for 10 ps, as an adc_bridge time point inside its threshold band makes it.
+PRESET_BENCH = """`timescale 1ns/1ps
+module preset_tb;
+  reg [23:0] din = 0;
+  wire [43:32] dout_hi;
+  wire [31:0] dout_lo;
+  logic [3:0] last = 4'd15;
+  oroquad_cosim dut (.din(din), .dout_hi(dout_hi), .dout_lo(dout_lo));
+  initial begin
+    #9.05 din[1] = 1'b1;
+  end
+  initial begin
+    #1.99;
+    repeat (12) begin
+      if ($test$plusargs("x_edges")) begin din[0] = 1'bx; #0.01; end
+      else #0.01;
+      din[0] = 1'b1; #4; din[0] = 1'b0; #3.99;
+    end
+    $finish;
+  end
+  initial #3 $display("at_reset bias_en=%b band=%0d cp_code=%0d state=%0d",
+                        dout_lo[19], dout_lo[3:0], dout_lo[8:4], dout_lo[27:24]);
+  always @(dout_lo[27:24]) if (dout_lo[27:24] !== last) begin
+    last = dout_lo[27:24];
+    $display("state %0d at %0.2f bias_en=%b fast=%b band=%0d cp_code=%0d", last, $realtime,
+             dout_lo[19], dout_lo[9], dout_lo[3:0], dout_lo[8:4]);
+  end
+endmodule
+"""
+
+
+def preset_run(*plusargs):
+    BUILD.mkdir(parents=True, exist_ok=True)
+    bench = BUILD / "preset_tb.sv"
+    bench.write_text(PRESET_BENCH)
+    result = run(["iverilog", "-g2012", "-s", "preset_tb", "-o", str(BUILD / "preset_tb.vvp"),
+                  *map(str, SOURCES), str(bench)])
+    assert result.returncode == 0, result.stdout + result.stderr
+    result = run(["vvp", "-n", str(BUILD / "preset_tb.vvp"), *plusargs])
+    assert result.returncode == 0, result.stdout + result.stderr
+    return result.stdout
+
+
+PRESET = ["+preset_ctrl=3", "+preset_band=7", "+preset_cp_code=10", "+preset_fast_time=13"]
+
+
+def states(text):
+    return [(int(line.split()[1]), float(line.split()[3])) for line in text.splitlines()
+            if line.startswith("state ")]
+
+
+def test_preset_leaves_reset_loaded_and_closes():
+    text = preset_run(*PRESET, "+clean_clocks")
+    assert "at_reset bias_en=1 band=7 cp_code=10 state=0" in text
+    assert [s for s, _ in states(text)] == [0, 8, 9, 10, 11]
+    sequence = dict((s, t) for s, t in states(text))
+    assert [round(sequence[s]) for s in (8, 9, 10, 11)] == [26, 34, 42, 50]
+    assert "state 11 at 50.00 bias_en=1 fast=1 band=7 cp_code=10" in text
+
+
+def test_preset_fallback_never_goes_fast():
+    text = preset_run("+preset_ctrl=7", "+preset_band=7", "+preset_cp_code=10",
+                      "+preset_fast_time=13", "+clean_clocks")
+    assert "state 11 at 50.00 bias_en=1 fast=0 band=7 cp_code=10" in text
+
+
+def test_clean_clocks_take_one_edge_through_x():
+    text = preset_run(*PRESET, "+clean_clocks", "+x_edges")
+    sequence = dict((s, t) for s, t in states(text))
+    assert [round(sequence[s]) for s in (8, 9, 10, 11)] == [26, 34, 42, 50]
+
+
+def test_without_clean_clocks_x_edges_count_twice():
+    # the behaviour the decks avoid with +clean_clocks
+    text = preset_run(*PRESET, "+x_edges")
+    sequence = dict((s, t) for s, t in states(text))
+    assert round(sequence[8]) < 26
+
+
+def test_without_plusargs_the_logic_leaves_reset_idle():
+    text = preset_run()
+    assert "at_reset bias_en=0" in text
+    assert [s for s, _ in states(text) if s != 0] == []
+
+
 # ---- script ----
 def main():
     passed = 0
