@@ -112,7 +112,8 @@ def settling(run_dir, fits, clock_edge, error, fast):
     waves = run_dir / f"{name}.txt"
     if waves.stat().st_size > loop.WAVES_KEPT:
         waves.unlink()
-    return dict(name=name, result=result, close=close, length=length, cpu=cpu, fast=fast)
+    return dict(name=name, result=result, close=close, length=length, cpu=cpu, fast=fast,
+                vdd=fits["vdd"])
 
 
 def row(run, model):
@@ -121,7 +122,7 @@ def row(run, model):
         agreement = "no model, its fits failed"
     else:
         try:
-            agree, _, _ = lock_tt.model_beside(r, model, run["fast"], run["close"], 1.2)
+            agree, _, _ = lock_tt.model_beside(r, model, run["fast"], run["close"], run["vdd"])
             agreement = f"model within {agree:.1f}% of the first error"
         except measure.MeasureError as error:
             agreement = f"model not compared ({error})"
