@@ -24,20 +24,23 @@ CTRL_START, CTRL_MANUAL, CTRL_FALLBACK = 1 << 0, 1 << 1, 1 << 2
 FREF = 1.0e9
 EDGE = 30e-12                    # reference source edges, s
 REF_SWING = 0.8                  # V peak to peak
-T_RESET = 4e-9                   # rst_n released
-SLOT = 8e-9                      # one register write, one clk_l period
-FIRST_WRITE = 30e-9              # earliest clk_l edge for a write: the reset synchroniser
-                                 # lets go on the second clk_l edge after RST_N, and at
-                                 # ss_hot a write 16 ns after it was lost, s
+T_RESET = 9e-9                   # rst_n released: the reference divider leaves its
+                                 # operating point on an edge off its 8 ns grid within the
+                                 # first 8 ns, so the synchroniser only counts grid edges, s
+T_RESET_TRANSISTOR = 17e-9       # the tank runs 30 ns from its kick before the alignment, s
+RESET_MARGIN = 1e-9              # least time from RST_N to the first synchroniser edge, s
+SLOT = 8e-9                      # one clk_l period at FREF, s
+PRESET_PULSE = 2e-9              # holds the preset outputs past d_cosim's 1 ns first output, s
 REF_DELAY = 0.5e-9               # first reference edge at the source
 CLOCK_RUN = 24e-9                # short run that finds clk_l's phase
-TANK_KICK = 88e-9                # after bias_en: the oscillator's tail filter takes 90 ns
-IDLE_SLOTS = 10                  # between the last code write and start: the tank runs
-                                 # about 30 ns before the reference is aligned
+TANK_KICK = 2e-9                 # the bias is on at the operating point
 DIVIDER_KICK = 3e-9              # after the tank's kick, once the dividers have a clock
-ALIGN_LEAD = 19e-9               # alignment starts this long before the muxes open, so it
-                                 # ends before the divide-by-4 copies are released
-RELEASE_LEAD = 16e-9             # div4_rstb rises two clk_l cycles before the muxes open
+ALIGN_MARGIN = 3e-9              # the alignment's two halves end this long before the
+                                 # divide-by-4 copies can be released
+SETTLE_BAND = 10e-12             # phase error that counts as settled, s
+SETTLE_HOLD = 100e-9             # a settling run ends once the error has held this long, s
+SETTLE_CHUNK = 25e-9             # simulated between checks of the error, s
+DETECTOR_PERIOD = RATIO / FREF   # s
 PRESET_TOLERANCE = 5e-3          # VCTRL and VC1 against the preset at loop close, V
 TANK_PERIOD = 125e-12            # s
 STEP = 5e-12                     # largest time step with the 8 GHz oscillator, s
@@ -311,19 +314,19 @@ def behavioural_fit(vlock, kvco, f0, voltages, step=STEP_BEHAVIOURAL, name="beh_
 
 # ---- Whole loop -------------------------------------------------------------------
 
-def reference_source():
-    """1 GHz square wave with 30 ps edges; its delay is moved during the run."""
-    width = 0.5 / FREF - EDGE
+def reference_source(fref=FREF):
+    """Square wave with 30 ps edges; its delay is moved during the run."""
+    width = 0.5 / fref - EDGE
     return (f"vref refsrc 0 PULSE(0 {REF_SWING} {REF_DELAY:.4e} {EDGE:.1e} {EDGE:.1e} "
-            f"{width:.4e} {1 / FREF:.4e})\n")
+            f"{width:.4e} {1 / fref:.4e})\n")
 
 
-def _pulse(delay):
-    width = 0.5 / FREF - EDGE
-    return f"[ 0 {REF_SWING} {delay} {EDGE:.1e} {EDGE:.1e} {width:.4e} {1 / FREF:.4e} ]"
+def _pulse(delay, fref):
+    width = 0.5 / fref - EDGE
+    return f"[ 0 {REF_SWING} {delay} {EDGE:.1e} {EDGE:.1e} {width:.4e} {1 / fref:.4e} ]"
 
 
-def alignment(error, t_align):
+def alignment(error, t_align, fref=FREF):
     """Control lines that set the reference phase before the loop closes.
 
     The run stops just before a reference edge, measures the feedback edge against the
@@ -337,15 +340,15 @@ def alignment(error, t_align):
         "meas tran t_ref when v(x1.ref1)={0.5 * vdd} rise=last",
         "meas tran t_fb when v(x1.fb1)={0.5 * vdd} rise=last",
         f"let shift = t_fb - t_ref - {error:.4e}",
-        f"let shift = shift - floor(shift / {1 / FREF:.4e}) * {1 / FREF:.4e}",
+        f"let shift = shift - floor(shift / {1 / fref:.4e}) * {1 / fref:.4e}",
         "echo reference_shift_s = $&shift",
         f"let half_delay = {REF_DELAY:.4e} + shift / 2",
-        "alter @vref[pulse] = " + _pulse("$&half_delay"),
-        f"let next_stop = {t_align + 1 / FREF:.5e} + shift / 2",
+        "alter @vref[pulse] = " + _pulse("$&half_delay", fref),
+        f"let next_stop = {t_align + 1 / fref:.5e} + shift / 2",
         "stop when time = $&next_stop",
         "resume",
         f"let full_delay = {REF_DELAY:.4e} + shift",
-        "alter @vref[pulse] = " + _pulse("$&full_delay"),
+        "alter @vref[pulse] = " + _pulse("$&full_delay", fref),
         "resume",
     ]
 
@@ -353,28 +356,26 @@ def alignment(error, t_align):
 class Timeline:
     """Times of one run, set by a clk_l rising edge that a short run found.
 
-    The register port is synchronous to clk_l, so each write is held for one clk_l
-    period centred on a rising edge. Manual mode is written first, because the bias cell
-    and the oscillator's tail filter take about 90 ns to come up from the off state, and
-    the tank is kicked only then. The logic takes a write on the edge that captures it,
-    and the muxes open three cycles after start."""
+    The logic leaves reset in manual mode with start set and its codes loaded. The
+    synchroniser lets go on the second clk_l edge after RST_N, the sequencer enters CLOSE
+    on the next one, the divide-by-4 copies are released one cycle later, and the muxes
+    open two cycles after that."""
 
-    def __init__(self, clock_edge, idle_slots=IDLE_SLOTS):
-        cycles = max(0, -(-(FIRST_WRITE - clock_edge) // SLOT))
-        self.idle_slots = idle_slots
-        self.first_edge = clock_edge + cycles * SLOT
-        self.bias_en = self.first_edge
-        self.kick = self.bias_en + TANK_KICK
-        self.close = self.first_edge + (7 + idle_slots) * SLOT
-        edge = (self.close - ALIGN_LEAD - REF_DELAY) // (1 / FREF)
-        self.align = REF_DELAY + edge / FREF - 10e-12
-        self.release = self.close - RELEASE_LEAD
+    def __init__(self, clock_edge, reset=T_RESET, fref=FREF):
+        slot = SLOT * FREF / fref
+        cycles = -(-(reset + RESET_MARGIN - clock_edge) // slot)
+        self.first_edge = clock_edge + cycles * slot
+        self.kick = TANK_KICK
+        self.release = self.first_edge + 3 * slot
+        self.close = self.first_edge + 5 * slot
+        edge = (self.release - ALIGN_MARGIN - REF_DELAY) // (1 / fref)
+        self.align = REF_DELAY + edge / fref - 10e-12
 
-    def writes(self, band, cp_code, fast, fallback):
-        control = CTRL_MANUAL | (CTRL_FALLBACK if fallback else 0)
-        return [(REG_CTRL, control), (REG_BAND, band), (REG_CPCODE, cp_code),
-                (REG_FAST_TIME, fast), *[None] * self.idle_slots,
-                (REG_CTRL, control | CTRL_START)]
+    @staticmethod
+    def preset(band, cp_code, fast, fallback):
+        """Register values that the logic holds as it leaves reset."""
+        control = CTRL_START | CTRL_MANUAL | (CTRL_FALLBACK if fallback else 0)
+        return dict(ctrl=control, band=band, cp_code=cp_code, fast_time=fast)
 
 
 def register_pwl(writes, vdd, first_edge):
@@ -434,46 +435,93 @@ OSCILLATOR_CHAIN = ("xcoil", "xvco", "xdiviq", "xobi", "xobq", "xdiv1", "xdivd",
                     "xw14", "xw15")
 
 
-def behavioural_top(vlock, kvco, f0=N_LOW_NOISE * FREF, curve=0.0):
-    """The top level with the oscillator and its divider chain replaced by the
-    behavioural model fitted at the corner, as subcircuit oroquad. f0 is the model's
-    frequency parameter at vlock, which may differ from 8 GHz by the model's own
-    numerical error at the run's step."""
-    lines = []
-    for line in (_context["root"] / "cells" / "oroquad.spice").read_text().splitlines():
+def _preset_logic(lines, preset, vdd):
+    """The top level's logic with its reset state preset.
+
+    The codes go to the Icarus wrapper as plusargs, with the clocks held through X so
+    that each edge clocks the logic once. d_cosim drives every output low at
+    the operating point and sends Icarus's first values only on the first time step,
+    after its 1 ns output delay, so bias_en and the preset's set code bits are ORed with
+    a pulse that outlasts that delay. The operating point is then that of the preset
+    reset state, with the bias cell and the tank's tail at their DC state."""
+    high = ["d_bias_en"]
+    high += [f"d_band{b}" for b in range(4) if (preset["band"] >> b) & 1]
+    high += [f"d_cp{b}" for b in range(5) if (preset["cp_code"] >> b) & 1]
+    pattern = re.compile(r"\b(" + "|".join(high) + r")\b")
+    args = " ".join(f'"+preset_{key}={value}"' for key, value in preset.items())
+    args += ' "+clean_clocks"'
+
+    result, in_logic = [], False
+    for line in lines:
+        if line.lower().startswith("actrl"):
+            in_logic = True
+        elif not line.startswith("+"):
+            in_logic = False
+        if in_logic:
+            line = pattern.sub(r"\1_logic", line)
+        if line.startswith(".model logic d_cosim"):
+            line = line.replace('sim_args=["oroquad_cosim.vvp"]',
+                                f'sim_args=["oroquad_cosim.vvp" {args}]')
+            if args not in line:
+                raise ValueError("the top level's d_cosim model has changed")
+            result += [line,
+                       f"vpreset preset GND PWL(0 {vdd} {PRESET_PULSE:.4e} {vdd} "
+                       f"{PRESET_PULSE + 50e-12:.4e} 0)",
+                       "apreset [preset] [d_preset] logic_in",
+                       *(f"apreset_{name} [{name}_logic d_preset] {name} preset_or"
+                         for name in high),
+                       ".model preset_or d_or rise_delay=1e-12 fall_delay=1e-12"]
+            continue
+        result.append(line)
+    return result
+
+
+def loop_top(preset, vdd, vlock=None, kvco=None, f0=N_LOW_NOISE * FREF, curve=0.0):
+    """The top level with its logic preset, as subcircuit oroquad. With kvco given, the
+    oscillator and its divider chain are replaced by the behavioural model fitted at the
+    corner. f0 is the model's frequency parameter at vlock, which may differ from 8 GHz
+    by the model's own numerical error at the run's step."""
+    lines = (_context["root"] / "cells" / "oroquad.spice").read_text().splitlines()
+    lines = _preset_logic(lines, preset, vdd)
+    if kvco is None:
+        return "\n".join(lines) + "\n"
+    behavioural = []
+    for line in lines:
         if line.lower().startswith(OSCILLATOR_CHAIN):
             continue
-        lines.append(line)
+        behavioural.append(line)
         if line.startswith("* ---- Oscillator and quadrature outputs"):
-            lines.append(f"xosc VCTRL fb1 VDD GND osc_fb f0={f0:.8e} "
-                         f"v0={vlock:.5f} kvco={kvco:.5e} curve={curve:.5e}")
-    behavioural = (_context["root"] / "benches" / "behavioural" / "osc_fb.spice").read_text()
-    return behavioural + "\n" + "\n".join(lines) + "\n"
+            behavioural.append(f"xosc VCTRL fb1 VDD GND osc_fb f0={f0:.8e} "
+                               f"v0={vlock:.5f} kvco={kvco:.5e} curve={curve:.5e}")
+    model = (_context["root"] / "benches" / "behavioural" / "osc_fb.spice").read_text()
+    return model + "\n" + "\n".join(behavioural) + "\n"
 
 
 def lock_run(name, vlock, fast, stop, clock_edge, error=None, vdd=None,
              power_window=None, cp_code=None, band=None, behavioural_kvco=None, step=None,
-             behavioural_f0=N_LOW_NOISE * FREF, behavioural_curve=0.0,
-             idle_slots=IDLE_SLOTS):
+             behavioural_f0=None, behavioural_curve=0.0, until_settled=False, fref=FREF):
+    """One whole-loop run. With until_settled, stop is the bound on the run's length,
+    and the run ends earlier once its phase error has held within SETTLE_BAND for
+    SETTLE_HOLD."""
     vdd = vdd if vdd is not None else float(os.environ.get("SIGNOFF_VDD", "1.2"))
-    timeline = Timeline(clock_edge, idle_slots)
-    writes = timeline.writes(BAND if band is None else band,
+    transistor = behavioural_kvco is None
+    reset = T_RESET_TRANSISTOR if transistor else T_RESET
+    timeline = Timeline(clock_edge, reset, fref)
+    if behavioural_f0 is None:
+        behavioural_f0 = N_LOW_NOISE * fref
+    preset = timeline.preset(BAND if band is None else band,
                              CP_CODE if cp_code is None else cp_code,
                              FAST_TIME_CYCLES, fallback=not fast)
     saved = " ".join(f"v(x1.{node})" for node in SAVED) + " v(VCTRL)"
-    transistor = behavioural_kvco is None
-    if transistor:
-        top = f".include {_context['root'] / 'cells' / 'oroquad.spice'}"
-    else:
-        top = behavioural_top(vlock, behavioural_kvco, behavioural_f0, behavioural_curve)
+    top = loop_top(preset, vdd, vlock, behavioural_kvco, behavioural_f0, behavioural_curve)
     lines = [_preamble(f"whole loop, {name}", "gear maxord=2" if transistor else "trap"),
              top, _supplies()]
     lines += [
         ".options klu rshunt=1e10 noopiter",
-        reference_source(),
+        reference_source(fref),
         "rref refsrc REFIN 50",
-        f"vrst RST_N 0 PWL(0 0 {T_RESET:.4e} 0 {T_RESET + 50e-12:.4e} {vdd})",
-        register_pwl(writes, vdd, timeline.first_edge),
+        f"vrst RST_N 0 PWL(0 0 {reset:.4e} 0 {reset + 50e-12:.4e} {vdd})",
+        register_pwl([], vdd, timeline.first_edge),
         "x1 REFIN IP IN QP QN RST_N WE A3 A2 A1 A0 D15 D14 D13 D12 D11 D10 D9 D8 D7 D6 D5 D4"
         " D3 D2 D1 D0 LOCK LOL CALFAIL VCTRL VDD VDDHV 0 oroquad",
         "xli1 IP 0 cparasitic c=50f", "xli2 IN 0 cparasitic c=50f",
@@ -484,7 +532,8 @@ def lock_run(name, vlock, fast, stop, clock_edge, error=None, vdd=None,
         "set num_threads=1",
         f"save {saved} v(x1.vc1)" + (" i(vdd) i(vddhv)" if power_window else ""),
         *(_control_run(stop, error, vdd,
-                       step or (STEP if transistor else STEP_BEHAVIOURAL), timeline.align)),
+                       step or (STEP if transistor else STEP_BEHAVIOURAL), timeline.align,
+                       timeline.close if until_settled else None, fref)),
         *(_close_lines(vdd) if stop > timeline.close else []),
         f"wrdata {name}.txt {saved}",
         *(_power_lines(power_window) if power_window else []),
@@ -493,11 +542,11 @@ def lock_run(name, vlock, fast, stop, clock_edge, error=None, vdd=None,
     return "\n".join(lines)
 
 
-def clock_run(vlock, behavioural_kvco=None, step=None, name="clock"):
+def clock_run(vlock, behavioural_kvco=None, step=None, name="clock", fref=FREF):
     """The run's first nanoseconds, for clk_l's phase, which the divide-by-8's state at
     the operating point sets."""
     return lock_run(name, vlock, fast=True, stop=CLOCK_RUN, clock_edge=0.0,
-                    behavioural_kvco=behavioural_kvco, step=step)
+                    behavioural_kvco=behavioural_kvco, step=step, fref=fref)
 
 
 def clock_edge(waves_path, vdd):
@@ -561,10 +610,10 @@ def thermal_nodeset(*texts):
 
 
 def _kicks(at):
-    """Start-up kicks. The run starts from the operating point of the reset state, with
-    the bias off and every CML stage balanced. In silicon noise starts the tank and the
-    latches once bias_en rises; in ngspice these short current pulses stand in for it.
-    The dividers are kicked once the tank clocks them."""
+    """Start-up kicks. The run starts from the operating point of the preset reset
+    state, with the bias on and every CML stage balanced. In silicon noise starts the tank
+    and the latches; in ngspice these short current pulses stand in for it. The dividers
+    are kicked once the tank clocks them."""
     tank = f"{at:.4e} 10p 10p 40p 1"
     divider = f"{at + DIVIDER_KICK:.4e} 10p 10p 40p 1"
     return [
@@ -598,13 +647,76 @@ def _close_lines(vdd):
     ]
 
 
-def _control_run(stop, error, vdd, step, t_align):
+def _control_run(stop, error, vdd, step, t_align, close=None, fref=FREF):
     run = f"tran {step:.1e} {stop:.4e} 0 {step:.1e}"
     if error is None:
         return [run]
-    lines = alignment(error, t_align)
+    lines = alignment(error, t_align, fref)
     lines[lines.index("tran_placeholder")] = run
+    if close is not None:
+        lines = lines[:-1] + _settle_lines(close, stop, RATIO / fref)
     return [line.replace("{0.5 * vdd}", f"{0.5 * vdd:.4f}") for line in lines]
+
+
+def _settle_lines(close, stop, detector_period=DETECTOR_PERIOD):
+    """Runs on in chunks until the error has held within SETTLE_BAND for SETTLE_HOLD, or
+    to stop. Each detector comparison pairs the k-th reference edge with the k-th
+    feedback edge, as the detector does. Only edges one detector period and a margin
+    before the chunk's end are taken, so every measure finds its edge."""
+    level = "{0.5 * vdd}"
+    margin = detector_period + 0.5e-9
+    return [
+        "let settle_k = 1",
+        "let settle_done = 0",
+        f"let settle_next = {close + SETTLE_CHUNK:.5e}",
+        "stop when time = $&settle_next",
+        "resume",
+        f"meas tran settle_first when v(x1.pfd_ref)={level} rise=1",
+        "let settle_bad = settle_first",
+        "let settle_last = settle_first",
+        "while settle_done = 0",
+        f"  let settle_limit = settle_next - {margin:.4e}",
+        f"  meas tran settle_ref when v(x1.pfd_ref)={level} rise=$&settle_k",
+        "  while settle_ref < settle_limit",
+        f"    meas tran settle_fb when v(x1.pfd_fb)={level} rise=$&settle_k",
+        f"    if abs(settle_fb - settle_ref) >= {SETTLE_BAND:.4e}",
+        "      let settle_bad = settle_ref",
+        "    end",
+        "    let settle_last = settle_ref",
+        "    let settle_k = settle_k + 1",
+        f"    meas tran settle_ref when v(x1.pfd_ref)={level} rise=$&settle_k",
+        "  end",
+        f"  if settle_last - settle_bad >= {SETTLE_HOLD:.4e}",
+        "    let settle_done = 1",
+        f"  else",
+        f"    if settle_next >= {stop - 1e-12:.5e}",
+        "      let settle_done = 2",
+        "    else",
+        f"      let settle_next = settle_next + {SETTLE_CHUNK:.4e}",
+        f"      if settle_next > {stop:.5e}",
+        f"        let settle_next = {stop:.5e}",
+        "      end",
+        "      stop when time = $&settle_next",
+        "      resume",
+        "    end",
+        "  end",
+        "end",
+        "let run_after_close_ns = (settle_next - settle_first) * 1e9",
+        "let settled_in_run = 2 - settle_done",
+        "let settle_comparisons = settle_k - 1",
+        "echo run_after_close_ns = $&run_after_close_ns",
+        "echo settled_in_run = $&settled_in_run",
+        "echo settle_comparisons = $&settle_comparisons",
+    ]
+
+
+def settle_figures(text):
+    """Length after close, whether the run settled inside its bound, and the count of
+    comparisons the control language took, from a run's log."""
+    values = echoed(text, ["run_after_close_ns", "settled_in_run", "settle_comparisons"])
+    if values is None:
+        raise ValueError("the run printed no settling figures")
+    return values
 
 
 def preset_check(text, vlock):
@@ -637,14 +749,14 @@ def _power_lines(window):
 # ---- Model --------------------------------------------------------------------------
 
 def model_loop(vlock, kvco, held, pulsed=None, corner_filter=None, curve=0.0,
-               held_sweep=None):
+               held_sweep=None, fref=FREF):
     """The edge model with the held pump currents at the code. With the detector and
     pump fits it takes their charge a comparison, four pumps alike in fast mode, and with
     the filter fit the corner's R, C1 and C2 (the pumps' own load in C2). curve is the
     tuning curve's second-order term, and held_sweep the held currents against OUT
     (voltages and one array a name of PUMP_FIT_NAMES), which set the pumps' compliance."""
     values = corner_filter or dict(r=R_FILTER, c1=C1_FILTER, c2=C2_FILTER)
-    loop = edges.Loop(fref=FREF, n=N_LOW_NOISE, ratio=RATIO, f0=N_LOW_NOISE * FREF,
+    loop = edges.Loop(fref=fref, n=N_LOW_NOISE, ratio=RATIO, f0=N_LOW_NOISE * fref,
                       v0=vlock, kvco=kvco, curve=curve, icp_up=held["up_main"],
                       icp_dn=held["dn_main"], fast_up=3 * held["up_fast"],
                       fast_dn=3 * held["dn_fast"], r=values["r"], c1=values["c1"],
