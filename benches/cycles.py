@@ -19,8 +19,9 @@ from model import measure                              # noqa: E402
 CYCLES = 10
 PRESET_ERROR = 0.2e-9            # feedback late at the detector, s
 KICK = decks.OSC_KICK            # tank kick; the halvers follow 3 ns later, s
-ALIGN_EDGE = 6                   # reference edge before which the phase is set; fb1 runs
-                                 # from about 1 ns at ff_cold and 5 ns at ss_hot
+ALIGN_EDGE = 8                   # reference edge before which the phase is set; clk_l must
+                                 # have risen and fallen by then, and at ss_hot it had not
+                                 # fallen by the sixth edge
 OPEN_SPAN = (decks.OSC_FIT_SETTLE, decks.OSC_FIT_STOP)
                                  # the core's own frequency, loop open, as in the fit, s
 CORE_FIT_BOUND = 500             # core against the fit at the lock voltage, ppm

@@ -110,7 +110,7 @@ that judges every figure against the locked limits. Only a run whose last line r
 pending list.
 
 Two commands do all the set-up on a fresh machine. The first runs the main job, the whole
-transistor loop locking at tt both ways (benches/lock_tt.py, over 4 h of one core a
+transistor loop locking at tt both ways (benches/lock_tt.py, planned at about 3 h of one core a
 way, so it runs outside the CI configuration and logs under runs/). The second runs the
 tests (the measurement and model tests, then `signoff run` on each configuration, then the
 pending list).
@@ -121,7 +121,9 @@ make test
 ```
 
 `make settle` runs the loop bench at tt (block fits, both settling runs on the behavioural
-oscillator and dividers, and the ten transistor cycles), `make lock-full` runs the long
+oscillator and dividers, and the ten transistor cycles), `make settle-sweep` runs the
+settling deck at tt from preset errors of -0.2 to +0.2 ns with the reference at 975, 1000
+and 1025 MHz, both ways, with the model beside each run, `make lock-full` runs the long
 transistor lock from a band-search residual, `make plots` redraws
 the figures in `doc/img/`, and every long run leaves its log under `runs/`.
 
