@@ -10,8 +10,8 @@ Whole loop: design notes
 
 The closed loop is simulated in decks that benches/oroquad_decks.py and benches/core.py
 build from cells/oroquad.spice at run time. A logic deck holds the top level with the
-logic in d_cosim and drives it through the register port in manual mode, as production
-test would. A core deck holds the same blocks, wire loads and kit buffers without the
+logic in d_cosim, which leaves reset in manual mode with the run's codes loaded
+(section 3), as production test would set it through the register port. A core deck holds the same blocks, wire loads and kit buffers without the
 logic. Its subcircuit oroquad_core turns the nets that the logic drives (l_*) and reads
 (clk_l, fb8) into ports, and the deck holds each l_* net at the level that the logic gives
 it in the state being run. A behavioural deck is a logic deck in which the oscillator and
@@ -21,11 +21,11 @@ the corner. The decks in use are listed in the following table.
 =====================  =====================  ===============  ==========================
 deck                   oscillator, dividers   logic            run by
 =====================  =====================  ===============  ==========================
-settling run           behavioural            d_cosim          loop bench, both ways
-core lock voltage      transistors            held (ALIGN)     loop bench
+settling run           behavioural            d_cosim, preset  loop bench, both ways
+oscillator fit         transistors            held (ALIGN)     loop bench
 ten cycles             transistors            held             loop bench, benches/cycles.py
 power                  transistors            held (ALIGN)     power bench
-whole transistor lock  transistors            d_cosim          make lock, make lock-full
+whole transistor lock  transistors            d_cosim, preset  make lock, make lock-full
 =====================  =====================  ===============  ==========================
 
 Every deck starts from the operating point of the reset state, with no switch on any node
@@ -61,7 +61,7 @@ the run's band and pump code.
 run                            bias_en  div_rstb  div4_rstb     fast  pfd_clr, enables
 =============================  =======  ========  ============  ====  ===================
 power (ALIGN, fallback)        1        1         1 from 1 ns   0     1, 0 and 0
-core lock voltage (ALIGN)      1        1         1 from 1 ns   0     1, 0 and 0
+oscillator fit (ALIGN)         1        1         1 from 1 ns   0     1, 0 and 0
 ten cycles, chain starting     1        1         0             0     1, 0 and 0
 ten cycles, from the release   1        1         1             0     1, 0 and 0
 ten cycles, from loop close    1        1         1             0     0, 1 and 1
@@ -118,48 +118,77 @@ folder build/cycles). ``make settle`` runs the whole bench at tt and logs under 
 3 Start of the loop decks
 -------------------------
 
-This section describes the start as the decks now build it. The runs of section 5 were
-made before the first write was moved to 30 ns.
+A logic deck starts with the bias on and the codes loaded. The Icarus wrapper
+(rtl/oroquad_cosim.sv) takes the control word, band, pump code and fast_time as plusargs
+and forces the register and sequencer flops from time 0, so the logic leaves reset in
+manual mode with start set. The flops are released on the first falling clk_l edge after
+the synchronised reset lets go, where neither a reset branch nor a clock edge can overwrite
+them. The product's RTL and its reset values are unchanged, and without the plusargs the
+wrapper forces nothing. d_cosim drives every output low at the operating point and sends
+Icarus's first values only after its 1 ns output delay, so the deck also ORs bias_en and
+the set band and code bits with a 2 ns pulse on the digital side of the bridges. The
+operating point is then that of the preset reset state, with the bias cell and the tank's
+tail at their DC values (runs/settle-dev-20261221-2007.log). The decks also pass
++clean_clocks, which holds each clock through X: a time point inside the input bridge's
+threshold band otherwise turns one clk_l edge into two rising edges in Icarus.
 
-A settling run is written through the register port, which is synchronous to clk_l. A
-short run first finds clk_l's phase, which the reference divider's operating point sets.
-Each write is held for one clk_l period centred on a rising edge. The first write sets
-manual mode, which raises bias_en, and comes on the first clk_l edge after 30 ns, at least
-the third edge after RST_N for any clk_l phase, so that the reset synchroniser has let go.
-Band, pump code and fast_time follow, ten idle slots let the bias and the tank come up,
-and the start write follows, so the muxes open 17 slots after the first write. In manual mode the
-logic drives band and pump code from the registers as soon as they are written. The
-reference source is shifted 19 ns before the muxes open, before both divide-by-4 copies
-are released, so that the feedback arrives about 40 ps late at the detector (50 ps at the
-alignment, of which the mux paths take about 10 ps). Each settling run ends 0.2 us after
-loop close, about 370 ns in all.
+RST_N is released at 9 ns (17 ns in the transistor deck, so that the tank runs about
+30 ns before the alignment), and the sequencer goes through CLOSE, RELEASE and ALIGN to FAST
+on the next clk_l edges. The muxes open about 50 ns into a behavioural run, against about
+170 ns when the registers were written through the port. Before the divide-by-4 copies
+are released, the run stops just before a reference edge and delays the reference source
+so that the feedback arrives about 40 ps late at the detector (50 ps at the alignment, of
+which the mux paths take about 10 ps).
+
+A settling run goes on in 25 ns steps (stop and resume). After each step the control
+section pairs the k-th reference and feedback edges at the detector after loop close and
+ends the run once the error has stayed within 10 ps for 100 ns. The loop bench bounds the
+run at 0.7 us after close, the model's 0.55 us to settle from the plan's 0.2 ns plus the
+100 ns hold, and make lock at 0.12 us. A run that reaches its bound unsettled is judged on
+its last 100 ns like any other. Each run prints its length after close.
 
 The ten-cycle deck holds pfd_clr high, both enables low and the divide-by-4 copies in
-reset while the chain starts. It shifts the reference so that the feedback will be 0.2 ns
-late at the detector, releases the copies on the next clk_l edge with both clocks running,
-as in RELEASE, and closes the loop one clk_l cycle later, as on entry to TRACK. It starts
-from the lock voltage that the core itself runs at (section 4).
+reset while the chain starts. The tank is kicked at 0.2 ns, and the core's own frequency is
+measured from the tank's zero crossings over 3.2 to 6.2 ns, the span of the oscillator fit.
+The deck then shifts the reference before the eighth reference edge, so that the feedback
+will be 0.2 ns late at the detector, releases the copies on the next clk_l edge with both
+clocks running, as in RELEASE, and closes the loop one clk_l cycle later, as on entry to
+TRACK. It starts at the fit's lock voltage.
 
 4 Fits
 ------
 
-This section describes the fits as the loop bench now makes them.
+Every deck with the transistor oscillator, fit and core alike, solves to a reltol of 1e-4
+at every corner (decks.tank_options). At the default of 1e-3 the tank read about 0.3% low,
+ran away at ff_cold and, in band 2, at tt. The bench first probes bands 2, 6 and 10 at
+1.25 V in 4 ns runs of the oscillator chain alone, which pick the band nearest 8 GHz. The
+oscillator fit is then the transistor core itself with the loop open, at three voltages
+0.25 V apart centred on the probes' estimate of the lock voltage, so that the lock voltage
+lies inside the fit's span. It has the core's cells, wire loads, filter, pumps, kicks and
+step, and VCTRL is held through a 1 MH inductor, so the filter and pumps keep their AC load.
+The fit on the oscillator chain with ideal band bits ran 0.33% fast of the core at ff_cold,
+because the band drivers (sg13g2_buf_1) let the tank pull the bank switches' gates. With
+the drivers in the fit, the two agreed within 23 ppm (runs/fidelity-20261221-1939.log). A
+probe or fit whose run fails fails the bench.
 
-The oscillator fit probes bands 2, 6 and 10 at 1.25 V and then fits the band nearest 8 GHz
-at 1.0, 1.25 and 1.5 V, on the transistor oscillator and divider chain at a reltol of
-1e-4. A probe whose run fails is left out of the band choice. The behavioural oscillator
-integrates its phase in divided cycles on a capacitor, so its frequency does not depend on
-the time step, and the bench fails a run in which it is more than 10 ppm or 2% of gain
-off the fit. The pump fit takes the held currents (UP held, then DN held) and sets the code
-from the trim target (Icp R Kvco of 121 MHz), and a detector-driven sweep at eleven errors
-from -100 to +100 ps gives the main pump's charge a cycle, which the model interpolates. An
-AC run of the filter with the four pumps idle on VCTRL gives R, C1 and C2 at the corner.
-Finally the core runs open at the fitted lock voltage in ALIGN, and the ten cycles start at
-the voltage at which the core would run at 8 GHz. A shift of more than 0.2 V fails the
-bench. Core decks solve at the default reltol of 1e-3 at tt and ss_hot and at 1e-4 below
-0 C, because 1e-4 doubles their CPU time. The tolerance moves the tank's frequency. The
-fit deck of band 6 at 1.25 V and tt gave 8.0399, 8.0637 and 8.0677 GHz at 1e-3, 1e-4 and
-1e-5 (runs/conv-20261221-0905.log, schematic).
+The ten-cycle deck measures the core's own frequency with the loop open at the fit's lock
+voltage, and the bench prints it against the fit (core_fit_ppm) and fails beyond 500 ppm.
+The behavioural oscillator integrates its phase in divided cycles on a capacitor, so its
+frequency does not depend on the time step, and the bench fails a run in which it is more
+than 10 ppm or 2% of gain off the fit.
+
+The held pump currents are measured at the chosen code at each of twelve OUT voltages from
+0.1 to 2.3 V, and the code is set from the trim target (Icp R Kvco of 121 MHz) with the unit
+current at the lock voltage, printed with its untrimmed value. A detector-driven sweep at
+eleven errors from -100 to +100 ps gives the main and fast pumps' charge a cycle. An AC run
+of the filter with the four pumps idle on VCTRL gives R, C1 and C2 at the corner. The model
+beside the settling runs takes the tuning curve's first and second-order terms, the
+charge curves and the held currents against OUT, which set the pumps' compliance in place
+of a hard clamp at the window. Its phase error, like the bench's, pairs edges in the
+detector's order, and slips are counted from it.
+
+The bench runs at most two simulations at once. The ten cycles start first, then both
+settling runs, then the short fits.
 
 5 Results
 ---------
