@@ -4,6 +4,9 @@
 PYTHON  ?= python3
 CONFIGS := signoff/oroquad.toml signoff/div2_iq.toml
 STAMP   := $(shell date -u +%Y%m%d-%H%M%S)
+# Each loop bench runs two simulations at once but holds one of signoff's cores, so the
+# three loop benches' second simulations are left out of signoff's count.
+JOBS    := $(shell n=$$(nproc); echo $$(( n > 4 ? n - 3 : 1 )))
 
 .PHONY: all setup rtl test unit signoff pending lock lock-full settle settle-sweep plots clean
 
@@ -28,7 +31,7 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 signoff: rtl
-	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@for config in $(CONFIGS); do signoff run $$config -j $(JOBS) || exit 1; done
 
 pending:
 	@echo "---- signoff/pending: figures and parts not met yet ----"

@@ -19,9 +19,9 @@ from model import measure                              # noqa: E402
 CYCLES = 10
 PRESET_ERROR = 0.2e-9            # feedback late at the detector, s
 KICK = decks.OSC_KICK            # tank kick; the halvers follow 3 ns later, s
-ALIGN_EDGE = 8                   # reference edge before which the phase is set; clk_l must
-                                 # have risen and fallen by then, and at ss_hot it had not
-                                 # fallen by the sixth edge
+ALIGN_EDGE = 6                   # reference edge before which the phase is set
+LATE_EDGE = 8                    # used instead where clk_l has not fallen by ALIGN_EDGE
+CLOCK_SETTLED = 2e-9             # clk_l's first rise comes before this, s
 OPEN_SPAN = (decks.OSC_FIT_SETTLE, decks.OSC_FIT_STOP)
                                  # the core's own frequency, loop open, as in the fit, s
 CORE_FIT_BOUND = 500             # core against the fit at the lock voltage, ppm
@@ -83,16 +83,32 @@ def deck(vlock, band, cp_code, error, vdd):
     lines = core.core_deck("cycles: ten reference cycles on transistors, started in lock",
                            vlock, vdd, core.level_sources(levels, vdd, held))
     t_align = decks.REF_DELAY + ALIGN_EDGE / decks.FREF - 10e-12
+    t_late = decks.REF_DELAY + LATE_EDGE / decks.FREF - 10e-12
     level = f"{0.5 * vdd:.4f}"
 
     # reference alignment, with clk_l's grid read at its first stop
     control = [line.replace("{0.5 * vdd}", level) for line in decks.alignment(error, t_align)]
+    fixed_stop = f"let next_stop = {t_align + 1 / decks.FREF:.5e} + shift / 2"
+    if fixed_stop not in control:
+        raise ValueError("the alignment lines no longer set next_stop from t_align")
+    control[control.index(fixed_stop)] = (f"let next_stop = t_align + {1 / decks.FREF:.4e}"
+                                          " + shift / 2")
     # the stops end the run; tstop only bounds it
-    longest = (t_align + 2 / decks.FREF + SWITCH_MARGIN + 2 * CLOCK_PERIOD + OPEN_WAIT +
+    longest = (t_late + 2 / decks.FREF + SWITCH_MARGIN + 2 * CLOCK_PERIOD + OPEN_WAIT +
                (CYCLES + 1) / decks.FREF)
     run = f"tran {decks.STEP:.1e} {longest:.4e} 0 {decks.STEP:.1e}"
     control[control.index("tran_placeholder")] = run
+    # At ss_hot clk_l's first high phase after the operating point lasted 7 ns, so its
+    # grid can't be read at the sixth edge; the alignment then waits for the eighth.
     clock = [
+        f"meas tran clock_low min v(clk_l) from={CLOCK_SETTLED:.1e} to={t_align:.5e}",
+        f"let t_align = {t_align:.5e}",
+        f"if clock_low > {level}",
+        f"  let t_align = {t_late:.5e}",
+        "  stop when time = $&t_align",
+        "  resume",
+        "end",
+        "echo t_align_s = $&t_align",
         f"meas tran t_clock_rise when v(clk_l)={level} rise=last",
         f"meas tran t_clock_fall when v(clk_l)={level} fall=last",
         "let t_clock = t_clock_rise",

@@ -366,59 +366,70 @@ not in the design yet, and the item that will cover it is named.
        passes the 0.2 V bound. A probe band whose run fails is dropped from the choice.
      - settle and agreement describe another operating point than the ten cycles;
        ss_hot fails
-     - Open. Fit the oscillator on the circuit that the core runs, at the core's
-       tolerance, and treat a failed probe as a failed run.
-     - loop bench print of the core's frequency against the fit at the lock voltage,
-       within 0.05% (not built)
+     - Fixed. The oscillator fit is the transistor core itself with the loop open, and
+       every deck with the transistor oscillator solves to 1e-4. The remaining 0.33% at
+       ff_cold came from the band drivers, which the fit now has. The ten cycles start at
+       the fit's lock voltage, inside its span, and a failed probe or fit fails the bench.
+     - the loop bench prints the core against the fit and fails beyond 500 ppm: -170,
+       +168 and -17 ppm at tt, ss_hot and ff_cold (runs/loop-20261221-2129.log)
    * - M-6
      - signoff starts benches in the order of the rows, and the loop bench started 8 to
        17 minutes into CI, holding one core while running up to four ngspice processes.
      - loop bench time-out; CI time
-     - Partly fixed. The locked limits list the lock rows first, and the loop bench is
-       the first bench of the configuration. The bench still runs up to four
-       simulations at once (three in its pool and its clock run).
-     - CI record with each bench's CPU and start time (no CI run since)
+     - Fixed. The locked limits list the lock rows first, the loop bench is the first
+       bench of the configuration and runs at most two simulations at once, and signoff
+       runs with three cores fewer than the machine has, for the loop benches' second
+       simulations.
+     - CI record with each bench's CPU and start time
    * - M-7
      - The pending row on faults blamed the tool, because the fault check had been run
        alone with no baseline. A test stood in for the fault check.
      - a false pending reason; a fault that CI never plants
      - Fixed. The planted pump fault is a [[fault]] entry in the configuration aimed at
-       the main pump's mismatch row, and the stand-in test is gone. No CI run with it is
-       recorded yet.
+       the main pump's mismatch row, and the stand-in test is gone. The pump bench now
+       prints the held mismatch even where the fault leaves the dump off OUT (25.0% at
+       ss_hot, runs/faults-20261221-2105.log).
      - the faults check in CI
    * - M-8
      - A complete CI run needs about 26,000 to 29,000 s of CPU, about 60 minutes on 8
        cores and about 4 hours on 2, past CI's 120-minute limit.
      - CI time
-     - Open. The plan's CPU budget is 20,000 s with each bench's share (case P-1). The
-       clean-clone CI run took 59 minutes and 16,822 s of CPU without the loop bench
-       finishing (runs/ci-20261221-1235.log).
+     - Partly fixed. The plan's CPU budget is 20,000 s with each bench's share (case
+       P-1). The loop decks start preset and end once settled, the fit and the core run
+       share one tolerance, the core run is folded into the ten cycles, and the block
+       benches use KLU with shorter runs (4,622 s to 2,318 s, runs/blocks-20261221-1939.log).
+       The loop bench took 2755, 2153 and 4066 s at tt, ss_hot and ff_cold
+       (runs/loop-20261221-2129.log), over its 2,800 s share at ff_cold.
      - CI record with total and per-bench CPU; ci_time pending
    * - M-9
      - No make lock run has finished. Each way costs 4 h or more of CPU, and about
        100 ns pass before the tank runs, because the bias comes up only after the
        register writes.
      - the lock rows and the lock plot
-     - Open. Preset codes at reset, bias and tank running within about 10 ns, VCTRL and
-       VC1 at the core's own lock voltage (case P-4), on two cores of their own.
+     - Partly fixed. The decks start with the codes and bias preset at reset, and the tank
+       swings fully 6 ns in (runs/lock-preset-20261221-2022.log). VCTRL and VC1 at the
+       core's own lock voltage (case P-4) and a finished run are open, to follow the pump
+       and detector repairs (M-1 to M-4).
      - make lock recorded, finished, both ways
    * - M-10
      - The whole-loop and pump notes read as diaries, the README rows did not each name
        their run, and the power bench holds band 6, 1.0427 V and code 9 from an old fit.
      - records that a maintainer cannot follow; a power row that cannot be reproduced
-     - Partly fixed. The notes describe the present design with a short list of design
-       failures, and every README figure names its run, source and corner. The power
-       bench's operating point is still the old fit's.
+     - Fixed. The notes describe the present design with a short list of design failures,
+       every README figure names its run, source and corner, and the power bench runs at
+       its own stated point (band 6, mid-window, nominal code).
      - review of the notes and README at the next landing
    * - M-11
      - Each settling run ends a fixed 0.2 us after loop close. From a larger preset error
        both ways end inside the overshoot at about 50 ps, and the return-excursion
        measure reads that overshoot as a step at the return.
      - settle rows show less than they claim
-     - Open. End each run 100 ns after the error has stayed within 10 ps, with a stated
-       bound, judge the return against the fallback or the model, and record a sweep
-       outside CI.
-     - make settle-sweep recorded under runs/ and the run length printed (not built)
+     - Fixed. Each run ends 100 ns after its error has held within 10 ps, bounded at
+       0.7 us after close, and prints its length. The return is judged against the
+       fallback run on the same edges. The sweep outside CI covers both signs of 0.2 ns
+       and 40 ps at 1000 MHz and +0.2 ns at 975 MHz so far.
+     - make settle-sweep (runs/settle-sweep-20261221-202824.log); run lengths in
+       runs/loop-20261221-2129.log
    * - M-12
      - At tt the lock point in band 7 sits about 71 MHz of range below the window's top.
        A 1% reference step up took VCTRL to 2.15 V without settling in 0.6 us, and the
@@ -435,11 +446,12 @@ not in the design yet, and the item that will cover it is named.
        the nearest reference edge and wraps at half a period. A noiseless run shows about
        1.3 ps rms of numerical timing noise on the reference edges.
      - agreement on anything but a small phase step; slips misread
-     - Open. The model takes the fitted tuning curve and the pump's charge against VCTRL,
-       with no hard clamp, and phase error and slips are taken edge by edge in the
-       detector's order.
-     - loop bench agreement on a phase and a frequency step; measurement tests past half
-       a period (not built)
+     - Fixed for the model and measures. The model takes the tuning curve's second-order
+       term and the held currents against OUT in place of the clamp, and phase error and
+       slips are taken edge by edge in the detector's order. The agreement on a frequency
+       step is not run in a bench yet.
+     - measurement tests past half a period (tests/test_measure.py); loop bench
+       agreement on the phase step, 4.0 to 14.3% (runs/loop-20261221-2129.log)
 
 5 Review of the changed plan
 ----------------------------
@@ -461,8 +473,8 @@ to a reviewer who had no part in them. The findings and their state are listed b
        at about 20,000 s at least, about 45 minutes on 8 cores and 170 on 2.
      - CI time
      - The plan's budget is 20,000 s with measured shares. The 30 minutes stay the aim,
-       and a 2-core machine cannot run the content in 120 minutes. The shares are not
-       yet measured.
+       and a 2-core machine cannot run the content in 120 minutes. Each bench's measured
+       CPU stands beside its entry in the configuration.
      - CI record with per-bench CPU; ci_time pending
    * - P-2
      - A slope row inside the pump bench's deck adds 440 to 820 s a corner and passes the
@@ -484,8 +496,9 @@ to a reviewer who had no part in them. The findings and their state are listed b
        0.13 to 0.27% slow, stays above 10 ps until about 460 ns after close, and a 240 ns
        way cannot settle.
      - the lock rows
-     - Open. VCTRL and VC1 preset within 2 mV of the core's own lock voltage, the run
-       ending 100 ns after the error has stayed within 10 ps, at most 3 h of CPU a way.
+     - Partly fixed. The run ends 100 ns after the error has stayed within 10 ps,
+       bounded at 0.12 us after close. The preset within 2 mV of the core's own lock
+       voltage is open, to follow the pump and detector repairs.
      - make lock recorded, finished, both ways
    * - P-5
      - A slope row at +-15% leaves the bandwidth rows no room, because the budget already

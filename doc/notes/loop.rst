@@ -193,145 +193,123 @@ settling runs, then the short fits.
 5 Results
 ---------
 
-The loop bench results from its recorded runs are given in the following table. All are
-from the schematic with estimated wire loads, except agree_pct, which sets the edge model
-against the schematic run. The tt run is runs/loop-20261221-0941.log, made with the fits
-at the default tolerance and before the halver and first-write changes. The ss_hot run is
-runs/loop-20261221-1134.log, made before the first-write change, so the manual write was
-lost. No run at ff_cold has finished, and in the clean-clone CI run of
-runs/ci-20261221-1235.log the bench had not finished at any corner after its 50 minutes.
+The loop bench results at each corner are given in the following table, from
+runs/loop-20261221-2129.log (schematic with estimated wire loads; agree_pct sets the edge
+model against the schematic run). The three corners ran at once outside CI on the present
+decks. The ss_hot figures come from its rerun with the ten-cycle alignment before the
+eighth reference edge, because the first run's ten-cycle deck failed to read clk_l's grid
+at the sixth (section 8).
 
-===============================  ==============  ==============  ====================
-figure                           tt              ss_hot          limit
-===============================  ==============  ==============  ====================
-band, lock voltage               6, 1.0427 V     4, 1.4197 V
-oscillator gain at lock          195.9 MHz/V     179.4 MHz/V
-pump code                        9               13
-settle_err_ps (switched)         6.54            22.45           at most 10
-settle_fb_err_ps (fallback)      7.22            29.20           at most 10
-within 10 ps after close         0.032 us        0.106 us
-slips, either way                0               0               0
-agree_pct (model)                9.56            129.34          at most 20
-core at the fitted lock voltage  7.98959 GHz     7.9589 GHz
-ten cycles, start voltage        1.0958 V        not run
-count_err                        0               not run         0
-sign_ok                          1               not run         1
-bench CPU                        5672 s          3852 s
-===============================  ==============  ==============  ====================
+===============================  ===========  ===========  ===========  ==============
+figure                           tt           ss_hot       ff_cold      limit
+===============================  ===========  ===========  ===========  ==============
+band, lock voltage               7, 1.4961 V  4, 1.4510 V  10, 1.5227 V
+oscillator gain at lock (MHz/V)  175.4        192.0        181.8
+pump code                        10           12           7
+settle_err_ps (switched)         9.71         6.94         6.90         at most 10
+settle_fb_err_ps (fallback)      9.96         7.19         7.07         at most 10
+within 10 ps after close (ns)    28, 30       20, 24       40, 39
+run after close (ns)             142, 142     142, 142     142, 167
+slips, either way                0            0            0            0
+agree_pct (model)                9.26         14.27        4.01         at most 20
+core against the fit (ppm)       -170         +168         -17          within 500
+count_err                        0            0            0            0
+sign_ok                          1            1            1            1
+bench CPU (s)                    2755         2153         4066         2800 a corner
+bench wall time (min)            27.1         18.9         44.2         50
+===============================  ===========  ===========  ===========  ==============
 
-At ss_hot the bias cell was off until the loop closed, because the write that sets manual
-mode was lost, and the ten cycles did not run because the core's shift of 0.232 V passed
-the 0.2 V bound. In the ten cycles at tt the error at the detector fell from 203.3 to
-195.2 ps with a net charge of +244 fC into the filter, in 1273 s of CPU.
+Pairs of figures are the switched and fallback runs. Every settling run settled from its
+preset error of 25 to 45 ps at the detector, so each ran 100 ns past the point where its
+error last left 10 ps. The worst error over that window lies close to 10 ps at tt because
+the rule ends the run as soon as it has held within 10 ps for 100 ns. In the ten cycles
+the error at the detector fell from 198.3 to 186.7 ps at tt, 187.9 to 174.5 ps at ss_hot
+and 184.4 to 164.5 ps at ff_cold, with a net charge of 262, 222 and 229 fC into the
+filter. The core's frequency against the fit is read over 3.2 to 6.2 ns after the kick in
+both decks. At tt and ss_hot the remaining 170 ppm is the quadratic fit's own error between
+points 0.25 V apart.
 
-The fits of the clean-clone CI run (runs/ci-20261221-1235.log, schematic) are given in the
-following table. They are taken at a reltol of 1e-4, so they pick other bands than the
-runs above.
+The fits of the same run are given in the following table.
 
 =========================  ============  ============  ============
 fit                        tt            ss_hot        ff_cold
 =========================  ============  ============  ============
-band                       7             4             10
-lock voltage               1.4744 V      1.4197 V      1.3632 V
-oscillator gain            167.7 MHz/V   179.4 MHz/V   181.5 MHz/V
-pump code                  10            13            7
 detector overlap           83.3 ps       118.0 ps      62.4 ps
-charge at zero error       +0.003 fC     -0.621 fC     -0.041 fC
-filter R, C1, C2           7.033 kohm,   7.887 kohm,   6.276 kohm,
-                           33.93 pF,     37.32 pF,     30.53 pF,
-                           2.511 pF      2.746 pF      2.274 pF
-core at the lock voltage   7.97880 GHz   7.95891 GHz   not reached
-oscillator fit CPU         1379 s        845 s         1878 s
+charge at zero error       +0.003 fC     -0.549 fC     -0.041 fC
+held up, down at lock      102.9, 103.0  86.8, 87.7    96.6, 96.7
+current (uA)
+detector-driven slope,     191.9, 185.1  200.5, 179.1  156.9, 155.9
+up, down over 100 ps (uA)
+filter R (kohm)            7.033         7.887         6.276
+filter C1, C2 (pF)         33.93, 2.512  37.32, 2.746  30.53, 2.278
+oscillator fit CPU         652 s         425 s         1038 s
 =========================  ============  ============  ============
 
-The main pump's charge a cycle against phase error at tt in the same run is given below.
-Near lock it is 2.2 to 4.7 times the 102.8 uA held current, because the pump's output in a
-short pulse is mostly its switching transient.
+Near lock the pump's charge a cycle is 2 to 5 times what its held current predicts, and at
+100 ps of error still 1.6 to 1.9 times, because in a short pulse the pump's output is
+mostly its switching transient. The main pump's charge at tt is given below.
 
 ==========  ======  ======  ======  ======  ======  ======
 error, ps   -100    -50     -30     -20     -10     0
-charge, fC  -18.50  -12.62  -9.63   -7.43   -3.66   0.00
+charge, fC  -18.51  -12.62  -9.64   -7.44   -3.67   0.00
 error, ps   10      20      30      50      100
-charge, fC  2.24    7.03    9.54    13.00   19.23
+charge, fC  2.24    7.02    9.53    12.98   19.20
 ==========  ======  ======  ======  ======  ======  ======
 
-The power deck gave the figures in the following table at tt (schematic), from
-runs/power-20261221-0405.log on the pump's second design, from the clean-clone CI run of
-runs/ci-20261221-0626.log on its third design, and from a note in runs/ci-20261221-1235.log.
-In that last CI run the deck stopped at 20 ps with 'timestep too small' at 6.37 ns, and the
-5 ps figures come from a scratch rerun that only the note records.
+The settling deck was also run at tt outside CI from preset errors of +-0.2 ns and +-40 ps
+at 1000 MHz and +0.2 ns at 975 MHz, both ways (runs/settle-sweep-20261221-202824.log, fits
+of the earlier chain-only oscillator fit). Every run settled with no slip, in 142 to 467 ns
+after close, the model within 2.6 to 9.1% of the first error, and the switched run's step
+at the return against the fallback run on the same edges was -1.85 to +1.04 ps.
 
-==================  =================  ===================  =====================
-figure              0405 run, 20 ps    CI 0626 run, 20 ps   CI 1235 note, 5 ps
-==================  =================  ===================  =====================
-from VDD            12.55 mW           12.42 mW             14.78 mW
-from VDDHV          18.88 mW           21.41 mW             21.41 mW
-total               31.43 mW           33.83 mW             36.19 mW
-fb1                 998.4 MHz          998.37 MHz
-==================  =================  ===================  =====================
-
-The VDD share rose after the halver tails were raised (feedback and reference clock path
-notes, section 8). The row's limit is 50 mW.
-
-The whole transistor lock at tt (make lock, runs/lock-20261221-085454.log, schematic) was
-stopped at about 292 of its 334 ns a way after 3 h 43 min of CPU, some 135 ns after loop
-close, and left no figure, because a run writes its waveforms only at its end.
+The power bench gave 36.27 mW at tt (14.78 mW from VDD, 21.49 mW from VDDHV, schematic)
+in band 6 at mid-window with the nominal pump code, in 423 s of CPU at a reltol of 1e-4
+(runs/power-20261221-2121.log; runs/power-20261221-1948.log gave
+36.45 mW at 1e-3).
 
 6 Simulation cost
 -----------------
 
 Every device is evaluated at every time step, idle or not, so the cost of a deck goes with
-its device count and with the 8 GHz chain that sets the step. The costs measured in the
-recorded runs at tt are given in the following table (schematic, one thread, on a shared
-machine).
+its device count and with the 8 GHz chain that sets the step. The costs measured in
+runs/loop-20261221-2129.log (schematic, one thread a run) are given in the following
+table.
 
-====================================  ===============================  =============================
-run                                   CPU                              run
-====================================  ===============================  =============================
-oscillator fit, reltol 1e-3           307 s                            runs/loop-20261221-0941.log
-oscillator fit, reltol 1e-4           1379 s                           runs/ci-20261221-1235.log
-detector and pump sweep               326 to 408 s                     both of the above
-core lock voltage                     406 to 408 s                     both of the above
-settling run, each way                1623 and 1632 s                  runs/loop-20261221-0941.log
-ten cycles                            1273 s                           runs/loop-20261221-0941.log
-whole transistor lock, each way       over 3 h 43 min for 292 ns       runs/lock-20261221-085454.log
-====================================  ===============================  =============================
+==================================  =========  =========  =========
+run                                 tt         ss_hot     ff_cold
+==================================  =========  =========  =========
+band probes and oscillator fit      652 s      425 s      1038 s
+detector and pump sweep             130 s      140 s      129 s
+settling run, switched              341 s      318 s      375 s
+settling run, fallback              407 s      368 s      522 s
+ten cycles with the core's check    1164 s     840 s      1937 s
+==================================  =========  =========  =========
 
-A behavioural settling run of about 370 ns costs about 4.4 s of CPU a simulated ns, and
-the whole transistor loop 30 to 120 s a ns once the tank runs, as the load on the machine
-changed (runs/lock-20261221-085454.log). In the fit deck at tt a reltol of 1e-4 took 153 s
-against 68 s at 1e-3, and the varactors' RF model 153 s against 71 s for the quasi-static
-one at 1e-4 (runs/conv-20261221-0905.log).
+A behavioural settling run costs about 2.4 s of CPU a simulated ns, against 4.4 s when the
+runs simulated about 370 ns each with a 5 ps step cap at the start. The ten-cycle deck and
+the fit run the transistor core at a reltol of 1e-4, at about 35 s of CPU a simulated ns at
+tt and about 60 s at ff_cold. The whole transistor loop with its logic ran at 30 to 120 s a
+ns once the tank ran, on a shared machine (runs/lock-20261221-085454.log).
 
 7 Known limits
 --------------
 
 The following limits of the loop bench and its decks are known and not yet removed.
 
-- The core runs slower than the oscillator fit at the fit's lock voltage, by 0.27% at tt
-  (runs/ci-20261221-1235.log) and 0.51% at ss_hot (runs/loop-20261221-1134.log) with the
-  core at the default reltol and the fit at 1e-4. A core run at tt at 1e-4 came within
-  0.01% of its fit, while at ff_cold, both at 1e-4, the core ran 0.30% slow for a reason
-  not found (runs/conv-20261221-0905.log). The ten cycles therefore start from another
-  lock voltage than the settling runs, and at ss_hot the shift passes the 0.2 V bound.
-- At ff_cold no ten-cycle run has finished. The core lock run alone took 1349 s of CPU at
-  a reltol of 1e-4 (runs/conv-20261221-0905.log), and a ten-cycle run at 1e-4 should take
-  about twice the 1273 s of tt.
-- The settling runs end a fixed 0.2 us after loop close, sized for the 40 ps start, not
-  100 ns after the error has settled.
-- The phase error pairs each feedback edge with the nearest reference edge, so it wraps at
-  half a period, while the detector pairs edges in order.
-- The model has one oscillator gain and clamps VCTRL at the window's ends, where the pump
-  in the circuit weakens gradually.
+- At ff_cold the bench takes 4066 s of CPU and 44 minutes of wall time alone, over its
+  2,800 s share and close to its 50-minute time-out. The ten cycles cost 1937 s there.
+- The tank's frequency still rises by about 80 to 100 ppm a nanosecond over the first
+  10 ns after the kick (runs/fidelity-20261221-1939.log), so the fit describes the core over
+  3.2 to 6.2 ns, the span in which the ten-cycle deck checks it, and the behavioural
+  oscillator may run a few hundred ppm from the core's later frequency.
 - The pump's charge near lock is 2 to 5 times its held current, so the trim on held
   currents does not set the bandwidth that it aims at.
 - The fast-mode timer starts on entry to fast mode, about 43 ns before the first detector
-  edge, so the register's 13 cycles gave 61.4 ns of fast mode after loop close at ss_hot
-  (runs/ci-20261221-0626.log).
-- A probe band whose run fails is left out of the band choice rather than failing the
-  bench.
-- The power deck holds band 6, 1.0427 V and pump code 9 from an earlier fit at tt, while
-  the fit at a reltol of 1e-4 locks in band 7 at 1.474 V.
+  edge, so the register's 13 cycles give about 61 ns of fast mode after loop close.
+- d_cosim drives every logic output low at the operating point, so the logic decks OR
+  bias_en and the preset code bits with a 2 ns pulse (section 3), and the other outputs
+  reach the blocks 1 ns into the run.
+- No make lock way has run on the present decks.
 
 8 Design failures
 -----------------
@@ -390,7 +368,8 @@ table with their cause and fix. The runs named hold the details.
        detector-driven charge.
    * - The tank in a logic deck starts only about 100 ns into the run.
      - bias_en rises with the first write and the bias takes about 90 ns.
-     - Runs where the logic holds still use the core deck.
+     - The logic decks start with the bias on and the codes preset at reset by the
+       simulation wrapper, and runs where the logic holds still use the core deck.
    * - The three fast pumps were on until the first divide-by-4 edge.
      - selr settled high at the core's operating point.
      - div4_rstb is held low at the operating point.
@@ -401,13 +380,15 @@ table with their cause and fix. The runs named hold the details.
    * - The ten cycles counted right and pumped up, but the error grew
        (runs/cycles-20261221-0433.log).
      - The core ran 0.13% slow at the fitted lock voltage.
-     - The ten cycles start at the core's own lock voltage.
+     - The oscillator is fitted on the core itself, and the ten-cycle deck checks the
+       core's frequency against the fit within 500 ppm before it closes the loop.
    * - No band reached 8 GHz at ss_hot near mid window (runs/precheck-20261221-0611.log).
      - Band 6 suits tt only.
      - Bands 2, 6 and 10 are probed and the nearest band is fitted.
    * - At ff_cold every fit stopped within 0.4 ns (runs/conv-20261221-0905.log).
      - The tank ran away through the varactors' RF model at a reltol of 1e-3.
-     - The fit solves to 1e-4, and so do the core decks below 0 C.
+     - Every deck with the transistor oscillator solves to 1e-4 at every corner, since
+       band 2 also ran away at tt under 1e-3 (runs/loop-20261221-2003.log).
    * - 'singular matrix' at the core's operating point at ss_hot
        (runs/conv-20261221-0905.log).
      - The kit npn's thermal node goes to NaN at 125 C during gmin stepping.
@@ -418,5 +399,25 @@ table with their cause and fix. The runs named hold the details.
    * - Both settling runs stalled near 32 ps at ss_hot (runs/loop-20261221-1134.log).
      - The write that sets manual mode came while the reset synchroniser still held the
        register file, so the pump bias came up only at loop close.
-     - Writes start on the first clk_l edge after 30 ns, checked by a unit test over the
-       whole clk_l period.
+     - The registers are loaded at reset by the simulation wrapper, so no write comes
+       before loop close.
+   * - The core ran 0.33% slower than the oscillator fit at ff_cold, both at 1e-4
+       (runs/fidelity-20261221-1939.log).
+     - In the top level the band bits reach the bank switches through kit buffers, which
+       let the tank pull the switches' gates; the fit drove them from ideal sources.
+     - The fit is the transistor core with the loop open, drivers and loads included.
+   * - The settling runs ended inside the loop's overshoot from a larger preset error.
+     - Each run stopped a fixed 0.2 us after close.
+     - Each run ends 100 ns after its error has held within 10 ps, bounded at 0.7 us.
+   * - A run stepped RELEASE and ALIGN on one clk_l edge.
+     - A time point inside the input bridge's threshold band gave 0, X, 1, which Icarus
+       counts as two rising edges.
+     - The decks pass +clean_clocks, and the wrapper holds each clock through X.
+   * - The ten-cycle deck failed at ss_hot on its clk_l grid measure
+       (runs/loop-20261221-2129.log).
+     - clk_l's first high phase after the operating point lasted 7 ns, so it had not
+       fallen by the sixth reference edge.
+     - The alignment waits for the eighth edge where clk_l has not fallen by the sixth.
+   * - At ff_cold the bench refused a pump fit's log (runs/loop-ff_cold-20261221-2055.log).
+     - A gmin-stepping note landed inside an echoed current.
+     - ngspice's output is line-buffered.
