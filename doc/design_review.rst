@@ -380,7 +380,7 @@ not in the design yet, and the item that will cover it is named.
        bench of the configuration and runs at most two simulations at once, and signoff
        runs with three cores fewer than the machine has, for the loop benches' second
        simulations.
-     - CI record with each bench's CPU and start time
+     - CI record with each bench's CPU and start time (runs/ci-20261221-2225.log)
    * - M-7
      - The pending row on faults blamed the tool, because the fault check had been run
        alone with no baseline. A test stood in for the fault check.
@@ -389,7 +389,8 @@ not in the design yet, and the item that will cover it is named.
        the main pump's mismatch row, and the stand-in test is gone. The pump bench now
        prints the held mismatch even where the fault leaves the dump off OUT (25.0% at
        ss_hot, runs/faults-20261221-2105.log).
-     - the faults check in CI
+     - the faults check in CI, which caught it by the mismatch row at every corner
+       (runs/ci-20261221-2225.log)
    * - M-8
      - A complete CI run needs about 26,000 to 29,000 s of CPU, about 60 minutes on 8
        cores and about 4 hours on 2, past CI's 120-minute limit.
@@ -399,7 +400,8 @@ not in the design yet, and the item that will cover it is named.
        share one tolerance, the core run is folded into the ten cycles, and the block
        benches use KLU with shorter runs (4,622 s to 2,318 s, runs/blocks-20261221-1939.log).
        The loop bench took 2755, 2153 and 4066 s at tt, ss_hot and ff_cold
-       (runs/loop-20261221-2129.log), over its 2,800 s share at ff_cold.
+       (runs/loop-20261221-2129.log), over its 2,800 s share at ff_cold. The clean-clone
+       CI run took 50:54 and 12,540 s of CPU (runs/ci-20261221-2225.log).
      - CI record with total and per-bench CPU; ci_time pending
    * - M-9
      - No make lock run has finished. Each way costs 4 h or more of CPU, and about

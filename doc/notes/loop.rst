@@ -194,7 +194,8 @@ settling runs, then the short fits.
 ---------
 
 The loop bench results at each corner are given in the following table, from
-runs/loop-20261221-2129.log (schematic with estimated wire loads; agree_pct sets the edge
+runs/loop-20261221-2129.log, and the clean-clone CI run of runs/ci-20261221-2225.log
+gave the same figures (schematic with estimated wire loads; agree_pct sets the edge
 model against the schematic run). The three corners ran at once outside CI on the present
 decks. The ss_hot figures come from its rerun with the ten-cycle alignment before the
 eighth reference edge, because the first run's ten-cycle deck failed to read clk_l's grid
@@ -296,7 +297,8 @@ ns once the tank ran, on a shared machine (runs/lock-20261221-085454.log).
 
 The following limits of the loop bench and its decks are known and not yet removed.
 
-- At ff_cold the bench takes 4066 s of CPU and 44 minutes of wall time alone, over its
+- At ff_cold the bench takes 4066 s of CPU and 44 minutes of wall time alone, and 4311 s
+  and about 48 minutes in the clean-clone CI run (runs/ci-20261221-2225.log), over its
   2,800 s share and close to its 50-minute time-out. The ten cycles cost 1937 s there.
 - The tank's frequency still rises by about 80 to 100 ppm a nanosecond over the first
   10 ns after the kick (runs/fidelity-20261221-1939.log), so the fit describes the core over
