@@ -44,10 +44,11 @@ settle: setup rtl
 	mkdir -p runs
 	$(PYTHON) benches/run_bench.py loop 2>&1 | tee runs/settle-$(STAMP).log
 
-# Settling runs at tt beyond the loop bench's case, outside signoff.
+# Settling runs at tt beyond the loop bench's case, outside signoff. POINTS picks
+# references and errors, for example POINTS="975:-200,40,-40 1025".
 settle-sweep: setup rtl
 	mkdir -p runs
-	$(PYTHON) benches/run_bench.py settle_sweep 2>&1 | tee runs/settle-sweep-$(STAMP).log
+	$(PYTHON) benches/run_bench.py settle_sweep $(POINTS) 2>&1 | tee runs/settle-sweep-$(STAMP).log
 
 lock-full: setup rtl
 	mkdir -p runs

@@ -3,7 +3,8 @@
 # run_bench.py  a command bench at tt outside signoff
 # ------------------------------------------------------------------------------
 # Sets up what signoff gives a command bench (run folder, corner header, cell netlist,
-# ngspice init) and runs the bench's script in the project root.
+# ngspice init) and runs the bench's script in the project root with the arguments
+# that follow the bench's name.
 import os
 import subprocess
 import sys
@@ -33,8 +34,8 @@ def main():
                        SPICE_USERINIT_DIR=str(run_dir))
     print(f"# {name} at tt in {run_dir.relative_to(ROOT)}", flush=True)
     started = time.time()
-    code = subprocess.run([sys.executable, str(script.relative_to(ROOT))], cwd=ROOT,
-                          env=environment).returncode
+    command = [sys.executable, str(script.relative_to(ROOT)), *sys.argv[2:]]
+    code = subprocess.run(command, cwd=ROOT, env=environment).returncode
     usage = os.times()
     print(f"# {time.time() - started:.0f} s wall, "
           f"{usage.children_user + usage.children_system:.0f} s of CPU in all, exit {code}")

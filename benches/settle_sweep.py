@@ -2,14 +2,12 @@
 # ------------------------------------------------------------------------------
 # settle_sweep.py  settling runs at tt beyond the loop bench's case
 # ------------------------------------------------------------------------------
-# Runs outside signoff, through run_bench.py. The oscillator's band 7 fit and the
-# band probes come from the loop bench's fit at tt in runs/ci-20261221-1235.log; the
-# other references get their own oscillator fit, and every reference its own pump,
-# detector and filter fits for the model.
+# Runs outside signoff, through run_bench.py. Each argument selects a reference in MHz,
+# optionally with its preset errors in ps (975:-200,40,-40); with none, every point runs.
 import os
 import sys
-import threading
 from concurrent.futures import ThreadPoolExecutor, as_completed
+from contextlib import contextmanager
 from pathlib import Path
 
 import numpy as np
@@ -26,103 +24,132 @@ ERRORS = (0.2e-9, -0.2e-9, 40e-12, -40e-12)
 MUX_SKEW = 10e-12                # the mux paths take this much of the aligned error, s
 RUN_BOUND = loop.RUN_BOUND
 CORES = 2
-
-# ---- loop bench fit at tt ----
-PROBE_VOLTS = 1.25
-PROBES = {2: 8.5360e9, 6: 8.0637e9, 10: 7.6689e9}
-FITTED_BAND = 7
-FITTED = [7.9085e9, 7.9597e9, 8.0043e9]
-FITTED_CODE = 10
-
-_cores = threading.Semaphore(CORES)
-_print = threading.Lock()
-
-
-def limited(run):
-    def wrapped(*args, **kwargs):
-        with _cores:
-            return run(*args, **kwargs)
-    return wrapped
+FAULTS = (loop.BenchError, core.SimulationError, measure.MeasureError, ValueError,
+          SystemExit)
 
 
 def say(line):
-    with _print:
-        print(line, flush=True)
+    print(line, flush=True)
+
+
+def points(arguments):
+    """(reference, errors) pairs in the order given."""
+    if not arguments:
+        return [(fref, ERRORS) for fref in REFERENCES]
+    chosen = []
+    for argument in arguments:
+        mhz, _, listed = argument.partition(":")
+        fref = float(mhz) * 1e6
+        if not any(abs(fref - r) < 1 for r in REFERENCES):
+            sys.exit(f"settle_sweep: no reference {mhz} MHz in the sweep")
+        errors = tuple(float(e) * 1e-12 for e in listed.split(",")) if listed else ERRORS
+        if not all(any(abs(e - known) < 1e-15 for known in ERRORS) for e in errors):
+            sys.exit(f"settle_sweep: {listed} ps is not among the sweep's errors")
+        chosen.append((fref, errors))
+    return chosen
+
+
+@contextmanager
+def reference(fref):
+    # The loop bench's oscillator and detector fits aim at decks.FREF, so it is set to
+    # the swept reference while their decks are written. No deck that reads it, such as
+    # any built on decks.Timeline, may be written meanwhile.
+    kept = decks.FREF
+    decks.FREF = fref
+    try:
+        yield
+    finally:
+        decks.FREF = kept
 
 
 # ---- Fits ---------------------------------------------------------------------------
 
-def lock_point(band, frequencies, target):
-    coefficients = np.polyfit(decks.OSC_FIT_VOLTAGES, frequencies, 2)
-    roots = [r.real for r in np.roots(coefficients - np.array([0, 0, target]))
-             if abs(r.imag) < 1e-9 and decks.VCTRL_LOW <= r.real <= decks.VCTRL_HIGH]
-    if not roots:
-        return None
-    vlock = min(roots, key=lambda r: abs(r - decks.VCTRL_MID))
-    kvco = float(np.polyval(np.polyder(coefficients), vlock))
-    return dict(band=band, vlock=float(vlock), kvco=kvco, curve=float(coefficients[0]))
+def fit(run_dir, fref, vdd, pool):
+    """The loop bench's fits at one reference, its clock edge and the model."""
+    label = f"{fref / 1e6:.0f} MHz"
+    clock = run_dir / f"clock_{fref / 1e6:.0f}.sp"
+    clock.write_text(decks.clock_run(decks.VCTRL_MID, behavioural_kvco=loop.NOMINAL_KVCO,
+                                     name=clock.stem, fref=fref))
+    clock_job = pool.submit(loop.run, clock)
+    unit_job = pool.submit(loop.held_currents, run_dir, decks.VCTRL_MID, decks.CP_CODE,
+                           f"pump_unit_{fref / 1e6:.0f}")
 
+    # oscillator: band probes, then the core about the probes' estimate
+    with reference(fref):
+        band, vlock, kvco, curve, osc_cpu = loop.oscillator(run_dir, pool)
+    say(f"# {label}: band {band}, lock at {vlock:.4f} V, {kvco / 1e6:.1f} MHz/V, curve "
+        f"{curve / 1e6:.1f} MHz/V2, core with the loop open ({osc_cpu:.0f} s of CPU)")
 
-def oscillator(run_dir, fref, pool):
-    target = decks.N_LOW_NOISE * fref
-    if fref == decks.FREF:
-        return lock_point(FITTED_BAND, FITTED, target)
-    slope, offset = np.polyfit(list(PROBES), list(PROBES.values()), 1)
-    nearest = int(np.clip(round((target - offset) / slope), 0, 15))
-    for band in (nearest, nearest - 1, nearest + 1):
-        failed, cpu = loop.tank_runs(run_dir, [(band, v) for v in decks.OSC_FIT_VOLTAGES], pool)
-        if failed:
-            say(f"# {fref / 1e6:.0f} MHz: oscillator fit of band {band} failed")
-            continue
-        frequencies = [loop.tank_frequency(run_dir, band, v) for v in decks.OSC_FIT_VOLTAGES]
-        say(f"# {fref / 1e6:.0f} MHz: band {band} runs at "
-            f"{', '.join(f'{f / 1e9:.4f}' for f in frequencies)} GHz at "
-            f"{', '.join(str(v) for v in decks.OSC_FIT_VOLTAGES)} V ({cpu:.0f} s of CPU)")
-        point = lock_point(band, frequencies, target)
-        if point:
-            return point
-    return None
+    # pump code from the unit at the lock voltage
+    _, unit_sweep, unit_cpu = unit_job.result()
+    unit = np.interp(vlock, unit_sweep["voltages"], unit_sweep["up_main"]) / decks.CP_CODE
+    trimmed = lock_tt.TRIM_TARGET / (unit * decks.R_FILTER * kvco)
+    cp_code = int(np.clip(round(trimmed), *loop.CODE_RANGE))
+    say(f"# {label}: pump code {cp_code} from {trimmed:.2f}, unit {unit * 1e6:.2f} uA "
+        f"held at code {decks.CP_CODE} ({unit_cpu:.0f} s of CPU)")
 
-
-def model_fits(run_dir, fits, pool):
-    held = lock_tt.fit_pumps(run_dir, fits["vlock"])
-    pulsed, pump_cpu = loop.pumps(run_dir, fits["vlock"], fits["cp_code"], pool)
-    corner_filter, filter_cpu = loop.filter_fit(run_dir, fits["vlock"], fits["cp_code"])
-    scale = fits["cp_code"] / decks.CP_CODE
-    model = decks.model_loop(fits["vlock"], fits["kvco"], {k: v * scale for k, v in held.items()},
-                             pulsed, corner_filter, fits["fref"])
-    return model, held, pump_cpu + filter_cpu
+    # pumps held and driven, filter, model
+    held_job = pool.submit(loop.held_currents, run_dir, vlock, cp_code,
+                           f"pump_held_{fref / 1e6:.0f}")
+    filter_job = pool.submit(loop.filter_fit, run_dir, vlock, cp_code)
+    with reference(fref):
+        pulse_jobs = loop.pump_jobs(run_dir, vlock, cp_code, pool)
+    clock_job.result()
+    fits = dict(fref=fref, vdd=vdd, band=band, vlock=vlock, kvco=kvco, curve=curve,
+                cp_code=cp_code, model=None,
+                clock_edge=decks.clock_edge(run_dir / f"{clock.stem}.txt", vdd))
+    try:
+        pulsed, pump_cpu = loop.pumps(pulse_jobs)
+        held, held_sweep, held_cpu = held_job.result()
+        corner_filter, filter_cpu = filter_job.result()
+        fits["model"] = decks.model_loop(vlock, kvco, held, pulsed, corner_filter,
+                                         curve=curve, held_sweep=held_sweep, fref=fref)
+        say(f"# {label} model fits at code {cp_code}: held up {held['up_main'] * 1e6:.1f} uA "
+            f"and down {held['dn_main'] * 1e6:.1f} uA, driven up "
+            f"{pulsed['up_main'] * 1e6:.1f} uA over 100 ps, filter R "
+            f"{corner_filter['r'] / 1e3:.3f} kohm, C1 {corner_filter['c1'] * 1e12:.2f} pF, "
+            f"C2 {corner_filter['c2'] * 1e12:.3f} pF "
+            f"({pump_cpu + held_cpu + filter_cpu:.0f} s of CPU)")
+    except FAULTS as fault:
+        say(f"{label}: model fits failed, {fault}")
+    return fits
 
 
 # ---- Runs ---------------------------------------------------------------------------
 
-def settling(run_dir, fits, clock_edge, error, fast):
-    name = f"{fits['fref'] / 1e6:.0f}_{'switched' if fast else 'fallback'}_{error * 1e12:+.0f}"
-    timeline = decks.Timeline(clock_edge, decks.T_RESET, fits["fref"])
+def name_of(fits, error, fast):
+    return f"{fits['fref'] / 1e6:.0f}_{'switched' if fast else 'fallback'}_{error * 1e12:+.0f}"
+
+
+def deck(run_dir, fits, error, fast):
+    name = name_of(fits, error, fast)
+    timeline = decks.Timeline(fits["clock_edge"], decks.T_RESET, fits["fref"])
     path = run_dir / f"{name}.sp"
     path.write_text(decks.lock_run(
         name, fits["vlock"], fast=fast, stop=timeline.close + RUN_BOUND,
-        clock_edge=clock_edge, error=error + MUX_SKEW, vdd=fits["vdd"],
+        clock_edge=fits["clock_edge"], error=error + MUX_SKEW, vdd=fits["vdd"],
         cp_code=fits["cp_code"], band=fits["band"], behavioural_kvco=fits["kvco"],
         behavioural_curve=fits["curve"], until_settled=True, fref=fits["fref"]))
-    text, cpu = core.run_ngspice(path)
+    return path
+
+
+def settled_run(run_dir, fits, path, cpu, fast):
+    name = path.stem
+    text = path.with_suffix(".log").read_text(errors="replace")
     close = decks.preset_check(text, fits["vlock"])
     length = decks.settle_figures(text)
     result = lock_tt.judge(run_dir, name, fits["vdd"], fits["fref"])
-    waves = run_dir / f"{name}.txt"
-    if waves.stat().st_size > loop.WAVES_KEPT:
-        waves.unlink()
-    return dict(name=name, result=result, close=close, length=length, cpu=cpu, fast=fast,
-                vdd=fits["vdd"])
+    loop.drop_waves(run_dir, name)
+    return dict(name=name, result=result, close=close, length=length, cpu=cpu, fast=fast)
 
 
-def row(run, model):
-    r, length = run["result"], run["length"]
+def row(run, fits):
+    r, length, model = run["result"], run["length"], fits["model"]
     if model is None:
         agreement = "no model, its fits failed"
     else:
         try:
-            agree, _, _ = lock_tt.model_beside(r, model, run["fast"], run["close"], run["vdd"])
+            agree, _, _ = lock_tt.model_beside(r, model, run["fast"], run["close"], fits["vdd"])
             agreement = f"model within {agree:.1f}% of the first error"
         except measure.MeasureError as error:
             agreement = f"model not compared ({error})"
@@ -135,68 +162,16 @@ def row(run, model):
             f"{agreement} ({run['cpu']:.0f} s of CPU)")
 
 
-def sweep(run_dir, fref, pool, vdd):
-    say(f"## reference {fref / 1e6:.0f} MHz")
-    fits = oscillator(run_dir, fref, pool)
-    if fits is None:
-        say(f"{fref / 1e6:.0f} MHz: failed, no band reaches {8 * fref / 1e9:.3f} GHz "
-            "inside the control window")
-        return
-    fits.update(fref=fref, vdd=vdd)
-    if fref == decks.FREF:
-        fits["cp_code"] = FITTED_CODE
-    else:
-        held = lock_tt.fit_pumps(run_dir, fits["vlock"])
-        unit = held["up_main"] / decks.CP_CODE
-        fits["cp_code"] = int(np.clip(round(lock_tt.TRIM_TARGET /
-                                            (unit * decks.R_FILTER * fits["kvco"])), 4, 31))
-    say(f"# {fref / 1e6:.0f} MHz: band {fits['band']}, lock at {fits['vlock']:.4f} V, "
-        f"{fits['kvco'] / 1e6:.1f} MHz/V, pump code {fits['cp_code']}")
-
-    clock = run_dir / f"clock_{fref / 1e6:.0f}.sp"
-    clock.write_text(decks.clock_run(decks.VCTRL_MID, behavioural_kvco=loop.NOMINAL_KVCO,
-                                     name=clock.stem, fref=fref))
-    core.run_ngspice(clock)
-    clock_edge = decks.clock_edge(run_dir / f"{clock.stem}.txt", vdd)
-
-    # model fits first, so that each row is printed with its model as its run ends
+def return_row(fref, error, switched, fallback, vdd):
+    label = f"{fref / 1e6:.0f} MHz, {error * 1e12:+.0f} ps"
     try:
-        model, held, cpu = model_fits(run_dir, fits, pool)
-        say(f"# {fref / 1e6:.0f} MHz model fits: held up {held['up_main'] * 1e6:.1f} uA at "
-            f"code {decks.CP_CODE} ({cpu:.0f} s of CPU)")
-    except (core.SimulationError, measure.MeasureError, ValueError, SystemExit,
-            loop.BenchError) as fault:
-        model = None
-        say(f"{fref / 1e6:.0f} MHz: model fits failed, {fault}")
-
-    # runs start in the order of ERRORS, two at a time
-    runs = {}
-    with ThreadPoolExecutor(max_workers=CORES) as ordered:
-        jobs = {ordered.submit(settling, run_dir, fits, clock_edge, error, fast): (error, fast)
-                for error in ERRORS for fast in (True, False)}
-        for job in as_completed(jobs):
-            error, fast = jobs[job]
-            try:
-                runs[(error, fast)] = job.result()
-                say(row(runs[(error, fast)], model))
-            except (core.SimulationError, measure.MeasureError, ValueError, SystemExit) as fault:
-                say(f"{fref / 1e6:.0f} MHz, {'switched' if fast else 'fallback'}, "
-                    f"{error * 1e12:+.0f} ps: failed, {fault}")
-                continue
-            if (error, True) in runs and (error, False) in runs:
-                say(return_row(fref, error, runs, vdd))
-
-
-def return_row(fref, error, runs, vdd):
-    switched, fallback = runs[(error, True)]["result"], runs[(error, False)]["result"]
-    try:
-        step = lock_tt.return_excursion(switched, fallback, vdd)
+        step = lock_tt.return_excursion(switched["result"], fallback["result"], vdd)
     except SystemExit:
-        return (f"{fref / 1e6:.0f} MHz, {error * 1e12:+.0f} ps: return step not taken, the "
-                "fallback run does not span the return")
-    return (f"{fref / 1e6:.0f} MHz, {error * 1e12:+.0f} ps: return step {step * 1e12:+.2f} ps "
-            "against the fallback run")
+        return f"{label}: return step not taken, the fallback run does not span the return"
+    return f"{label}: return step {step * 1e12:+.2f} ps against the fallback run"
 
+
+# ---- Main ---------------------------------------------------------------------------
 
 def main():
     run_dir = Path(os.environ["SIGNOFF_DIR"])
@@ -207,14 +182,45 @@ def main():
     if not vvp.exists():
         sys.exit(f"settle_sweep: {vvp} is missing; build the logic first (make rtl)")
     (run_dir / "oroquad_cosim.vvp").write_bytes(vvp.read_bytes())
-    core.run_ngspice = limited(core.run_ngspice)
-    lock_tt.run_ngspice = limited(lock_tt.run_ngspice)
-    say(f"# settling sweep at tt: errors {', '.join(f'{e * 1e12:+.0f}' for e in ERRORS)} ps "
-        f"at the detector, both ways, each run until settled or {RUN_BOUND * 1e6:.1f} us "
-        f"after close, {CORES} ngspice runs at once")
-    with ThreadPoolExecutor(max_workers=24) as pool:
-        for fref in REFERENCES:
-            sweep(run_dir, fref, pool, vdd)
+    chosen = points(sys.argv[1:])
+    say(f"# settling sweep at tt, each run until settled or {RUN_BOUND * 1e6:.1f} us after "
+        f"close, {CORES} ngspice runs at once: " + "; ".join(
+            f"{fref / 1e6:.0f} MHz at {', '.join(f'{e * 1e12:+.0f}' for e in errors)} ps"
+            for fref, errors in chosen) + " at the detector, both ways")
+
+    with ThreadPoolExecutor(max_workers=CORES) as pool:
+        # every reference's fits first, so no deck is written while decks.FREF is moved
+        fitted = {}
+        for fref, _ in chosen:
+            try:
+                fitted[fref] = fit(run_dir, fref, vdd, pool)
+            except FAULTS as fault:
+                say(f"{fref / 1e6:.0f} MHz: fits failed, no runs at this reference, {fault}")
+
+        # settling runs in the order given, two at a time
+        jobs = {}
+        for fref, errors in chosen:
+            if fref not in fitted:
+                continue
+            for error in errors:
+                for fast in (True, False):
+                    path = deck(run_dir, fitted[fref], error, fast)
+                    jobs[pool.submit(loop.run, path)] = (fref, error, fast, path)
+
+        runs = {}
+        for job in as_completed(jobs):
+            fref, error, fast, path = jobs[job]
+            fits = fitted[fref]
+            try:
+                _, cpu = job.result()
+                runs[(fref, error, fast)] = settled_run(run_dir, fits, path, cpu, fast)
+                say(row(runs[(fref, error, fast)], fits))
+            except FAULTS as fault:
+                say(f"{name_of(fits, error, fast)}: failed, {fault}")
+                continue
+            if (fref, error, True) in runs and (fref, error, False) in runs:
+                say(return_row(fref, error, runs[(fref, error, True)],
+                               runs[(fref, error, False)], vdd))
 
 
 if __name__ == "__main__":
