@@ -52,36 +52,36 @@ def run_ngspice(deck_path):
 
 # ---- Fits at the corner -------------------------------------------------------
 
-def fit_oscillator(run_dir):
-    points = decks.OSC_FIT_VOLTAGES
-    path = run_dir / "osc_fit.sp"
-    path.write_text(decks.oscillator_fit(decks.BAND, points))
-    run_ngspice(path)
-    frequencies = []
-    for index, _ in enumerate(points):
-        waves = measure.read_wrdata(run_dir / f"osc_fit_{index}.txt", ["tank"])
-        rising = measure.edges(*waves["tank"], 0.0)
-        frequencies.append(measure.frequency(rising[rising > decks.OSC_FIT_SETTLE]))
-    coefficients = np.polyfit(points, frequencies, 2)
-    target = decks.N_LOW_NOISE * decks.FREF
-    roots = [r.real for r in np.roots(coefficients - np.array([0, 0, target]))
-             if abs(r.imag) < 1e-9 and decks.VCTRL_LOW <= r.real <= decks.VCTRL_HIGH]
-    if not roots:
-        fail(f"band {decks.BAND} does not reach {target / 1e9:.3f} GHz in the window: "
-             f"{[round(f / 1e9, 4) for f in frequencies]} GHz")
-    vlock = min(roots, key=lambda r: abs(r - np.mean(points)))
-    kvco = float(np.polyval(np.polyder(coefficients), vlock))
-    return float(vlock), kvco
+def fit_oscillator(run_dir, pool):
+    """Band, lock voltage, gain and curve term of the core with the loop open, from the
+    loop bench's probes and fit."""
+    from benches import core, loop
+    try:
+        band, vlock, kvco, curve, cpu = loop.oscillator(run_dir, pool)
+    except (loop.BenchError, core.SimulationError, measure.MeasureError) as error:
+        fail(f"oscillator fit: {error}")
+    return band, vlock, kvco, curve, cpu
 
 
-def fit_pumps(run_dir, vlock):
-    path = run_dir / "pump_fit.sp"
-    path.write_text(decks.pump_fit(vlock))
-    run_ngspice(path)
-    values = decks.echoed(path.with_suffix(".log").read_text(), decks.PUMP_FIT_NAMES)
-    if values is None:
-        fail("the pump fit printed no currents")
-    return values
+def fit_pumps(run_dir, vlock, kvco, pool):
+    """The trimmed pump code, then the held currents and their sweep, the detector-driven
+    charge and the filter at that code, as the loop bench takes them."""
+    from benches import core, loop
+    try:
+        _, unit_sweep, cpu = loop.held_currents(run_dir, decks.VCTRL_MID, decks.CP_CODE,
+                                                "pump_unit")
+        unit = np.interp(vlock, unit_sweep["voltages"], unit_sweep["up_main"]) / decks.CP_CODE
+        cp_code = int(np.clip(round(TRIM_TARGET / (unit * decks.R_FILTER * kvco)),
+                              *loop.CODE_RANGE))
+        held_job = pool.submit(loop.held_currents, run_dir, vlock, cp_code, "pump_held")
+        filter_job = pool.submit(loop.filter_fit, run_dir, vlock, cp_code)
+        pulsed, pump_cpu = loop.pumps(loop.pump_jobs(run_dir, vlock, cp_code, pool))
+        held, held_sweep, held_cpu = held_job.result()
+        corner_filter, filter_cpu = filter_job.result()
+    except (loop.BenchError, core.SimulationError, measure.MeasureError) as error:
+        fail(f"pump fits: {error}")
+    return dict(cp_code=cp_code, held=held, held_sweep=held_sweep, pulsed=pulsed,
+                corner_filter=corner_filter, cpu=cpu + pump_cpu + held_cpu + filter_cpu)
 
 
 # ---- Judging a run ------------------------------------------------------------------
@@ -171,14 +171,30 @@ def main():
         fail(f"{vvp} is missing; build the logic first (make rtl)")
     shutil.copy(vvp, run_dir / "oroquad_cosim.vvp")
 
-    # fits: lock voltage and gain of the band, pump unit, and the trimmed code
-    vlock, kvco = fit_oscillator(run_dir)
-    pumps = fit_pumps(run_dir, vlock)
-    unit = pumps["up_main"] / decks.CP_CODE
-    cp_code = int(np.clip(round(TRIM_TARGET / (unit * decks.R_FILTER * kvco)), 4, 31))
+    # fits: band, lock voltage and gain, trimmed code, pumps and filter at that code
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        band, vlock, kvco, curve, osc_cpu = fit_oscillator(run_dir, pool)
+        pumps = fit_pumps(run_dir, vlock, kvco, pool)
+    cp_code = pumps["cp_code"]
+    loop = decks.model_loop(vlock, kvco, pumps["held"], pumps["pulsed"],
+                            pumps["corner_filter"], curve=curve,
+                            held_sweep=pumps["held_sweep"])
+    print(f"# fits: band {band}, curve {curve / 1e6:.1f} MHz/V2, oscillator "
+          f"{osc_cpu:.0f} s of CPU; main pump held at code {cp_code} up "
+          f"{pumps['held']['up_main'] * 1e6:.1f} uA and down "
+          f"{pumps['held']['dn_main'] * 1e6:.1f} uA, driven up "
+          f"{pumps['pulsed']['up_main'] * 1e6:.1f} uA over 100 ps; filter R "
+          f"{pumps['corner_filter']['r'] / 1e3:.3f} kohm, C1 "
+          f"{pumps['corner_filter']['c1'] * 1e12:.2f} pF, C2 "
+          f"{pumps['corner_filter']['c2'] * 1e12:.3f} pF; pumps and filter "
+          f"{pumps['cpu']:.0f} s of CPU")
     print(f"vlock_v = {vlock:.4f}")
     print(f"kvco_mhz_v = {kvco / 1e6:.2f}")
-    print(f"cp_code = {cp_code}")
+    print(f"cp_code = {cp_code}", flush=True)
+
+    # the argument fits stops here
+    if sys.argv[1:] == ["fits"]:
+        return
 
     # clk_l's phase, then both ways at once, one core each
     path = run_dir / "clock.sp"
@@ -191,7 +207,7 @@ def main():
         path = run_dir / f"{name}.sp"
         path.write_text(decks.lock_run(name, vlock, fast=fast, stop=stop, clock_edge=clock_edge,
                                        error=PRESET_ERROR, vdd=vdd, cp_code=cp_code,
-                                       until_settled=True))
+                                       band=band, until_settled=True))
         decks_by_name[name] = path
     started = time.time()
     with ThreadPoolExecutor(max_workers=2) as pool:
@@ -199,8 +215,6 @@ def main():
     wall = time.time() - started
 
     # judge, with the model beside each run
-    scale = cp_code / decks.CP_CODE
-    loop = decks.model_loop(vlock, kvco, {k: v * scale for k, v in pumps.items()})
     # The preset check is reported after the figures, so a failed run still leaves them.
     results = {}
     preset_faults = []
