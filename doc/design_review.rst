@@ -429,9 +429,10 @@ not in the design yet, and the item that will cover it is named.
      - Fixed. Each run ends 100 ns after its error has held within 10 ps, bounded at
        0.7 us after close, and prints its length. The return is judged against the
        fallback run on the same edges. The sweep outside CI covers both signs of 0.2 ns
-       and 40 ps at 1000 MHz and +0.2 ns at 975 MHz so far.
-     - make settle-sweep (runs/settle-sweep-20261221-202824.log); run lengths in
-       runs/loop-20261221-2129.log
+       and 40 ps at 975, 1000 and 1025 MHz, both ways, and every run settled.
+     - make settle-sweep (runs/settle-sweep-20261221-202824.log,
+       runs/settle-sweep-20261221-221318.log, runs/settle-sweep-20261222-0001.log); run
+       lengths in runs/ci-20261221-2225.log
    * - M-12
      - At tt the lock point in band 7 sits about 71 MHz of range below the window's top.
        A 1% reference step up took VCTRL to 2.15 V without settling in 0.6 us, and the

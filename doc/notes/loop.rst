@@ -257,11 +257,14 @@ error, ps   10      20      30      50      100
 charge, fC  2.24    7.02    9.53    12.98   19.20
 ==========  ======  ======  ======  ======  ======  ======
 
-The settling deck was also run at tt outside CI from preset errors of +-0.2 ns and +-40 ps
-at 1000 MHz and +0.2 ns at 975 MHz, both ways (runs/settle-sweep-20261221-202824.log, fits
-of the earlier chain-only oscillator fit). Every run settled with no slip, in 142 to 467 ns
-after close, the model within 2.6 to 9.1% of the first error, and the switched run's step
-at the return against the fallback run on the same edges was -1.85 to +1.04 ps.
+The settling deck was also run at tt outside CI (make settle-sweep) from preset errors of
++-0.2 ns and +-40 ps with the reference at 975, 1000 and 1025 MHz, both ways, with the model
+beside each run (runs/settle-sweep-20261221-202824.log for 1000 MHz and 975 MHz at
++0.2 ns on the earlier chain-only fit, runs/settle-sweep-20261221-221318.log and
+runs/settle-sweep-20261222-0001.log for the rest on the loop bench's own fits). Every run
+settled inside its bound with no slip, 142 to 491 ns after close, with the model within
+1.0 to 10.0% of the first error, and the switched run's step at the return against the
+fallback run on the same edges was -1.85 to +1.91 ps.
 
 The power bench gave 36.27 mW at tt (14.78 mW from VDD, 21.49 mW from VDDHV, schematic)
 in band 6 at mid-window with the nominal pump code, in 423 s of CPU at a reltol of 1e-4
