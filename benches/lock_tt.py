@@ -3,7 +3,6 @@
 # lock_tt.py  whole transistor loop locking at tt, both ways
 # ------------------------------------------------------------------------------
 import os
-import shutil
 import subprocess
 import sys
 import time
@@ -162,14 +161,10 @@ def return_excursion(switched, fallback, vdd):
 # ---- Main -------------------------------------------------------------------------
 
 def main():
-    run_dir = Path(os.environ["SIGNOFF_DIR"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    decks.configure(Path(os.environ["SIGNOFF_HEADER"]).read_text(),
-                    Path(os.environ["SIGNOFF_NETLIST"]).read_text(), ROOT)
-    vvp = ROOT / "rtl" / "build" / "oroquad_cosim.vvp"
-    if not vvp.exists():
-        fail(f"{vvp} is missing; build the logic first (make rtl)")
-    shutil.copy(vvp, run_dir / "oroquad_cosim.vvp")
+    try:
+        run_dir, vdd = decks.bench_setup(ROOT)
+    except FileNotFoundError as error:
+        fail(str(error))
 
     # fits: band, lock voltage and gain, trimmed code, pumps and filter at that code
     with ThreadPoolExecutor(max_workers=2) as pool:

@@ -84,6 +84,19 @@ def configure(header, netlist, root):
                             "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice")
 
 
+def bench_setup(root):
+    """Reads the corner and netlist that signoff (or run_bench.py) gives a command bench,
+    and puts the compiled logic in its run folder. Returns the run folder and VDD."""
+    run_dir = Path(os.environ["SIGNOFF_DIR"])
+    configure(Path(os.environ["SIGNOFF_HEADER"]).read_text(),
+              Path(os.environ["SIGNOFF_NETLIST"]).read_text(), root)
+    vvp = Path(root) / "rtl" / "build" / "oroquad_cosim.vvp"
+    if not vvp.exists():
+        raise FileNotFoundError(f"{vvp} is missing; build the logic first (make rtl)")
+    (run_dir / "oroquad_cosim.vvp").write_bytes(vvp.read_bytes())
+    return run_dir, float(os.environ["SIGNOFF_VDD"])
+
+
 def _preamble(title, method="gear maxord=2"):
     # Under trap the quadrature divider's HBT latches stop the run with 'timestep too
     # small' within the first nanoseconds; second-order gear integrates them cleanly.

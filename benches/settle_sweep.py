@@ -4,7 +4,6 @@
 # ------------------------------------------------------------------------------
 # Runs outside signoff, through run_bench.py. Each argument selects a reference in MHz,
 # optionally with its preset errors in ps (975:-200,40,-40); with none, every point runs.
-import os
 import sys
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from contextlib import contextmanager
@@ -174,14 +173,10 @@ def return_row(fref, error, switched, fallback, vdd):
 # ---- Main ---------------------------------------------------------------------------
 
 def main():
-    run_dir = Path(os.environ["SIGNOFF_DIR"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    decks.configure(Path(os.environ["SIGNOFF_HEADER"]).read_text(),
-                    Path(os.environ["SIGNOFF_NETLIST"]).read_text(), ROOT)
-    vvp = ROOT / "rtl" / "build" / "oroquad_cosim.vvp"
-    if not vvp.exists():
-        sys.exit(f"settle_sweep: {vvp} is missing; build the logic first (make rtl)")
-    (run_dir / "oroquad_cosim.vvp").write_bytes(vvp.read_bytes())
+    try:
+        run_dir, vdd = decks.bench_setup(ROOT)
+    except FileNotFoundError as error:
+        sys.exit(f"settle_sweep: {error}")
     chosen = points(sys.argv[1:])
     say(f"# settling sweep at tt, each run until settled or {RUN_BOUND * 1e6:.1f} us after "
         f"close, {CORES} ngspice runs at once: " + "; ".join(
