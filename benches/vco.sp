@@ -1,4 +1,4 @@
-vco bench: band edges, overlap and gain over the control window
+vco bench: bands, overlap, gain and range at lock
 * ------------------------------------------------------------------------------
 * vco.sp  oscillator bands, band search and range at lock
 * ------------------------------------------------------------------------------
@@ -56,20 +56,20 @@ compose vfit values 0.9 1.1 1.25 1.4 1.6
 
 * ---- range at lock ----
 compose frefs values 0.975 1.0 1.025
-let recfref = vector(48)
-let recband = vector(48)
-let reclock = vector(48)
-let recf    = vector(48)
-let fend    = vector(96)
-let vlock   = 0
-let flock   = 0
-let fnow    = 0
-let va      = 0
-let fa      = 0
-let vb      = 0
-let fb      = 0
-let side    = 0
-let tries   = 0
+let pickref   = vector(48)
+let pickband  = vector(48)
+let pickvctrl = vector(48)
+let pickfreq  = vector(48)
+let fother    = vector(96)
+let vlock     = 0
+let flock     = 0
+let fnow      = 0
+let va        = 0
+let fa        = 0
+let vb        = 0
+let fb        = 0
+let side      = 0
+let tries     = 0
 
 * ---- job list ----
 * Bands at both window ends, then code 8 at mid, 1.0 and 1.5 V, then the
@@ -236,8 +236,8 @@ while c lt 16
   let c = c + 1
 end
 
-let cand     = 0*vector(48)
-let failcase = 0*vector(3)
+let bandseen = 0*vector(48)
+let calfail  = 0*vector(3)
 let k = 0
 while k lt 3
   let target = 8*frefs[k]
@@ -277,23 +277,23 @@ while k lt 3
       end
     end
     if ((chosen eq 0) & (count lt 2047)) | ((chosen eq 15) & (count gt 2049))
-      let failcase[k] = 1
+      let calfail[k] = 1
     end
-    let cand[16*k + chosen] = 1
+    let bandseen[16*k + chosen] = 1
     let combo = combo + 1
   end
   let k = k + 1
 end
 
-let nrec = 0
+let npick = 0
 let k = 0
 while k lt 3
   let c = 0
   while c lt 16
-    if cand[16*k + c] eq 1
-      let recfref[nrec] = k
-      let recband[nrec] = c
-      let nrec = nrec + 1
+    if bandseen[16*k + c] eq 1
+      let pickref[npick] = k
+      let pickband[npick] = c
+      let npick = npick + 1
     end
     let c = c + 1
   end
@@ -304,9 +304,9 @@ end
 * Regula falsi inside the bracket of the mid tap and a window end, with the
 * Illinois step, to within 0.3 MHz of the target.
 let r = 0
-while r lt nrec
-  let code   = recband[r]
-  let target = 8*frefs[recfref[r]]
+while r lt npick
+  let code   = pickband[r]
+  let target = 8*frefs[pickref[r]]
   let b3v = vsupply*(floor(code/8) - 2*floor(code/16))
   let b2v = vsupply*(floor(code/4) - 2*floor(code/8))
   let b1v = vsupply*(floor(code/2) - 2*floor(code/4))
@@ -382,8 +382,8 @@ while r lt nrec
       echo "error: no lock point found in band $&code"
     end
   end
-  let reclock[r] = vlock
-  let recf[r]    = flock
+  let pickvctrl[r] = vlock
+  let pickfreq[r]  = flock
   let r = r + 1
 end
 
@@ -405,13 +405,13 @@ while p lt nends
   let tend = tends[p]
   option temp = $&tend
   let r = 0
-  while r lt nrec
-    let code = recband[r]
+  while r lt npick
+    let code = pickband[r]
     let b3v = vsupply*(floor(code/8) - 2*floor(code/16))
     let b2v = vsupply*(floor(code/4) - 2*floor(code/8))
     let b1v = vsupply*(floor(code/2) - 2*floor(code/4))
     let b0v = vsupply*(code - 2*floor(code/2))
-    let vlock = reclock[r]
+    let vlock = pickvctrl[r]
     alter vb3 dc = b3v
     alter vb2 dc = b2v
     alter vb1 dc = b1v
@@ -427,7 +427,7 @@ while p lt nends
     if (ta > 0) & (tb > ta)
       let fnow = cycles/(tb - ta)/1e9
     end
-    let fend[48*p + r] = fnow
+    let fother[48*p + r] = fnow
     destroy all
     if fnow lt 0
       let bad = bad + 1
@@ -437,7 +437,6 @@ while p lt nends
   end
   let p = p + 1
 end
-option temp = $&tcorner
 
 * ---- range at lock ----
 * A drift down in frequency is taken from the upper margin, because VCTRL
@@ -445,16 +444,16 @@ option temp = $&tcorner
 let marginup   = 1e6
 let margindown = 1e6
 let r = 0
-while r lt nrec
-  let code   = recband[r]
-  let target = 8*frefs[recfref[r]]
+while r lt npick
+  let code   = pickband[r]
+  let target = 8*frefs[pickref[r]]
   let up     = (fhigh[code] - target)*1e3
   let down   = (target - flow[code])*1e3
   let fall   = 0
   let rise   = 0
   let p = 0
   while p lt nends
-    let drift = (fend[48*p + r] - recf[r])*1e3
+    let drift = (fother[48*p + r] - pickfreq[r])*1e3
     if -drift gt fall
       let fall = -drift
     end
@@ -511,13 +510,13 @@ if bad eq 0
     let c = c + 1
   end
   let r = 0
-  while r lt nrec
-    let code    = recband[r]
-    let frefmhz = frefs[recfref[r]]*1e3
-    let target  = 8*frefs[recfref[r]]
+  while r lt npick
+    let code    = pickband[r]
+    let frefmhz = frefs[pickref[r]]*1e3
+    let target  = 8*frefs[pickref[r]]
     let xnear   = 2048*fsearch[code]/target
-    let vlock   = reclock[r]
-    let ff      = recf[r]
+    let vlock   = pickvctrl[r]
+    let ff      = pickfreq[r]
     let fl      = flow[code]
     let fh      = fhigh[code]
     let up      = (fh - target)*1e3
@@ -528,7 +527,7 @@ if bad eq 0
     let p = 0
     while p lt nends
       let tend  = tends[p]
-      let drift = (fend[48*p + r] - recf[r])*1e3
+      let drift = (fother[48*p + r] - pickfreq[r])*1e3
       echo "# $&frefmhz MHz: band $&code at $&vlock V drifts $&drift MHz at $&tend C"
       let p = p + 1
     end
@@ -536,7 +535,7 @@ if bad eq 0
   end
   let k = 0
   while k lt 3
-    if failcase[k] eq 1
+    if calfail[k] eq 1
       let frefmhz = frefs[k]*1e3
       echo "# $&frefmhz MHz: band search can end with cal_fail"
     end
