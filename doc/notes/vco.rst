@@ -54,7 +54,7 @@ row fails.
 ---------
 
 The oscillator bench gave the figures in the following table (runs/vco-20261222-0118.log,
-schematic, deck of commit 6d9aa1a).
+schematic, deck of commit e84251f).
 
 =========================================  =======  =======  =======  ============
 figure                                     tt       ss_hot   ff_cold  limit
@@ -69,7 +69,7 @@ largest collector-emitter peak (mV)        2153     2094     2241
 oscillator power (mW)                      17.4     15.4     19.4
 range at lock, upper margin (MHz)          60.3     60.2     135.5    at least 0
 range at lock, lower margin (MHz)          64.3     60.8     72.8     at least 0
-bench CPU (s)                              89       85       110
+bench CPU (s)                              89       86       101
 =========================================  =======  =======  =======  ============
 
 The band that band search chooses, its lock point and the margins behind the two range
