@@ -94,7 +94,9 @@ ff_cold  1025      8     1.242     8.087, 8.348     148.1       113.3       -12.
 The upper rows are set at 1025 MHz, where the lock point lies high in its band (1.48 V at
 tt, 1.31 V in the 1.775 V window at ss_hot). The lower rows are set by lock points low in
 their band at 975 and 1000 MHz. The tank itself drifts by at most 16.4 MHz, so both rows
-are met by about 60 MHz and no change to the tank was made.
+are met by about 60 MHz and no change to the tank was made. Taken from both margins
+whatever its sign, the drift would leave 59.9, 57.8 and 64.5 MHz on the lower margin at
+tt, ss_hot and ff_cold, and the upper margin unchanged.
 
 4 Range at lock and what it leaves out
 --------------------------------------
