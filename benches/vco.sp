@@ -220,9 +220,9 @@ while k lt 15
 end
 
 * ---- band search as the logic runs it ----
-* A window of W clk_l cycles counts W fosc/(8 fref) fb8 edges, one more or
-* one less by phase, so every count is taken both ways (64 cases) and every
-* band that can come out is carried on.
+* A window of W clk_l cycles counts W fosc/(8 fref) fb8 edges, rounded up or
+* down by phase, so every count is taken both ways (64 cases) and every band
+* that can come out is carried on.
 let fsearch = vector(16)
 let c = 0
 let j = jsearch

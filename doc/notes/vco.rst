@@ -37,7 +37,7 @@ kick. The frequency is taken over 16 cycles after 1 ns. Every code is run at bot
 ends and at the mid tap, and codes 7 to 9 at five points for the model fit.
 
 Band search is modelled on the mid-tap frequencies as the logic runs it. A window of W
-clk_l cycles counts W fosc/(8 fref) fb8 edges, one more or one less by phase, so every
+clk_l cycles counts W fosc/(8 fref) fb8 edges, rounded up or down by phase, so every
 count is taken both ways (64 cases for the six counts) and every band that can come out is
 carried on. In each such band the lock point is found by regula falsi between the mid tap
 and a window end, to within 0.3 MHz of the target. The margin to each window end is the
