@@ -147,6 +147,8 @@ Vref  RREF 0 1
 set num_threads=1
 set bad = 0
 set winbad = 0
+set tranplots = ( )
+set trancases = ( )
 
 * ---- operating point ----
 * Every bias node must settle and OUT must sit at the source, or nothing below
@@ -290,6 +292,8 @@ foreach pos 0 5 10
       set cd = 3
     end
     tran 2p 19n 0 5p
+    set tranplots = ( $tranplots $curplot )
+    set trancases = ( $trancases pulses_$pos )
     if time[length(time)-1] < 18.9e-9
       set winbad = 1
       echo "pump bench: sequence run stopped early"
@@ -392,6 +396,8 @@ foreach pos 0 10
     alter vgon dc = 0
     alter vsels dc = 1
     tran 2p 10n 0 5p
+    set tranplots = ( $tranplots $curplot )
+    set trancases = ( $trancases lock_$pos )
     if time[length(time)-1] < 9.9e-9
       set winbad = 1
       echo "pump bench: offset run stopped early"
@@ -426,6 +432,8 @@ if $bad = 0
   alter vgon dc = 0
   alter vselo dc = 1
   tran 2p 15n 0 5p
+  set tranplots = ( $tranplots $curplot )
+  set trancases = ( $trancases fast_drop )
   if time[length(time)-1] < 14.9e-9
     set winbad = 1
     echo "pump bench: fast turn-off run stopped early"
@@ -464,6 +472,8 @@ if $bad = 0
   alter vgon dc = 0
   alter vsels dc = 1
   tran 4p 10n 0 5p
+  set tranplots = ( $tranplots $curplot )
+  set trancases = ( $trancases lock_5 )
   if time[length(time)-1] < 9.9e-9
     set winbad = 1
     echo "pump bench: spur run stopped early"
@@ -539,6 +549,44 @@ if $bad = 0
   end
 end
 
+* ---- terminal voltages ----
+* Largest voltage between any two terminals of each device of the main pump and
+* the first fast pump over every transient, 1.2 V and hv devices apart. The
+* include is generated from the cell, and a net that the cell no longer has is
+* an error, which voids the run. A device left at -1 withholds the figures.
+* Runs are named by their window point, 0 at the bottom and 10 at the top.
+set peaklv = -1
+set peakhv = -1
+set measured = 0
+set termbad = 0
+if $bad = 0
+  foreach plotname $tranplots
+    setplot $plotname
+    let run = $measured + 1
+    set measured = "$&run"
+    let zero = time*0
+.include benches/pump_terms.inc
+    if vecmin(lvpeak) < 0
+      set termbad = 1
+    end
+    if vecmin(hvpeak) < 0
+      set termbad = 1
+    end
+    let top = vecmax(lvpeak)
+    if top > $peaklv
+      set peaklv = "$&top"
+      let k = vecmax((lvpeak ge top)*vector($lvcount)) + 1
+      set peaklvdev = "$lvnames[$&k] in run $trancases[$measured]"
+    end
+    let top = vecmax(hvpeak)
+    if top > $peakhv
+      set peakhv = "$&top"
+      let k = vecmax((hvpeak ge top)*vector($hvcount)) + 1
+      set peakhvdev = "$hvnames[$&k] in run $trancases[$measured]"
+    end
+  end
+end
+
 * ---- figures ----
 * A failed operating point or DC row prints no figures, so every row fails. A
 * transient that stops early or lets OUT leave the window prints its rows'
@@ -577,6 +625,17 @@ if $bad = 0
     end
     echo "cin_up_ff = $cin_up"
     echo "cin_dn_ff = $cin_dn"
+    if $termbad = 1
+      echo "pump bench: a device terminal was not found"
+    end
+    if $termbad = 0
+      if $measured = 7
+        echo "peak_lv_v = $peaklv"
+        echo "# peak_lv device: $peaklvdev"
+        echo "peak_hv_v = $peakhv"
+        echo "# peak_hv device: $peakhvdev"
+      end
+    end
   else
     echo "pump bench: a transient failed or OUT left the window"
     echo "offset_ps = 1000"
