@@ -561,10 +561,10 @@ set measured = 0
 set termbad = 0
 if $bad = 0
   foreach plotname $tranplots
-    setplot $plotname
+    setplot new
+    set scratch = $curplot
     let run = $measured + 1
     set measured = "$&run"
-    let zero = time*0
 .include benches/pump_terms.inc
     if vecmin(lvpeak) < 0
       set termbad = 1
@@ -584,6 +584,7 @@ if $bad = 0
       let k = vecmax((hvpeak ge top)*vector($hvcount)) + 1
       set peakhvdev = "$hvnames[$&k] in run $trancases[$measured]"
     end
+    destroy $scratch
   end
 end
 
