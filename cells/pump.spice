@@ -110,14 +110,23 @@ XCDU  DUMP  GND   cap_cmim w=14u l=14u                         ; 0.3 pF for the 
 * legs stay biased. Cutting the legs or lifting VBP instead moved IB, and the
 * dump followers fed from it settled into OUT for several ns. ENL must fall
 * before SP is tied, or the up switch opens as SP rises past UPL.
+* The up buffers' footer opens 0.5 ns (tt) to 0.7 ns (ss_hot) after EN falls,
+* as the up gates near VDDHV, because a floating buffer was lifted to 1.49 V by
+* its coupling capacitor. XCEN cancels the charge that ENB's rise puts onto ENL
+* through MEL, which lifted ENL to 2.79 V at tt.
 XIE1  ENB   EN    VDD   VDD   sg13_lv_pmos w=4u   l=0.13u ng=2 ; local inverse of EN
 XIE2  ENB   EN    GND   GND   sg13_lv_nmos w=2u   l=0.13u      ; half the pMOS
 XMEL  ENL   ENB   GND   GND   sg13_hv_nmos w=32u  l=0.45u ng=8 ; ENL low before SP is tied
 XMEP  ENL   ENB   VDDHV VDDHV sg13_hv_pmos w=0.5u l=4u         ; weak, about 10 uA while EN is low
+XCEN  EN    ENL   cap_cmim w=3u l=3u                           ; about MEL's gate-drain charge
 XMON  X     ENB   GND   GND   sg13_hv_nmos w=20u  l=0.45u ng=4 ; empties the 2 pF of X within 1 ns
 XMOU1 UPL   ENL   VDDHV VDDHV sg13_hv_pmos w=4u   l=0.45u      ; up gates to the rail
 XMOU2 UPLB  ENL   VDDHV VDDHV sg13_hv_pmos w=4u   l=0.45u      ; as MOU1
-XMFU  NFU   EN    GND   GND   sg13_lv_nmos w=12u  l=0.13u ng=4 ; footer of the up buffers, 2x their pull-down
+XIF1  ENF   ENB   VDD   VDD   sg13_lv_pmos w=1u   l=0.13u      ; footer gate, on with EN
+XIF2  ENF   ENB   GND   GND   sg13_lv_nmos w=0.3u l=0.5u       ; weak, so the footer opens late
+XMFU  NFU   ENF   GND   GND   sg13_lv_nmos w=12u  l=0.13u ng=4 ; footer of the up buffers, 2x their pull-down
+XMOU5 upi   EN    VDD   VDD   sg13_lv_pmos w=3u   l=0.13u      ; with MOU3, holds upi near VDD under the gate's pull-up
+XMOU6 upbi  EN    VDD   VDD   sg13_lv_pmos w=3u   l=0.13u      ; as MOU5
 XMOU3 upi   EN    VDD   VDD   sg13_lv_pmos w=1u   l=0.13u      ; holds the up buffers high
 XMOU4 upbi  EN    VDD   VDD   sg13_lv_pmos w=1u   l=0.13u      ; as MOU3
 XMHD  VDG   ENB   VDD   VDD   sg13_lv_pmos w=16u  l=0.13u ng=4 ; header of the down buffers, 2x their pull-up
