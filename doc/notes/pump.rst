@@ -8,7 +8,7 @@ Pump and bias: design notes
 1 Design
 --------
 
-The pump (cells/pump.spice, 88 devices) is a cascoded current-steering pump on VDDHV with
+The pump (cells/pump.spice, 93 devices) is a cascoded current-steering pump on VDDHV with
 a 5-bit code. The main pump is one instance, and the fast pump is three more instances of
 the same cell enabled by selr, each fed from its own output of the bias cell. Every
 steering switch is an hv device, and every current path to OUT has a matching path to a
@@ -35,7 +35,10 @@ The dump is held at OUT by two five-transistor followers, one with nMOS inputs a
 dump, and one with pMOS inputs for the bottom. Two clamps and a 0.3 pF MIM hold the dump
 through the pulses. EN low turns the four switches off, pulls X to ground, ties SP to
 VDDHV and SN to ground, and leaves VBP and the code legs biased. ENL is pulled down by a
-32 um device, because the up switch opens if SP is tied before ENL has fallen.
+32 um device, because the up switch opens if SP is tied before ENL has fallen. A 3 um MIM
+from EN to ENL cancels the charge that the rising gate of that device puts onto ENL. The
+up buffers' footer is switched by a slow inverter, so it opens 0.5 to 0.7 ns after EN
+falls, when the up gates are near VDDHV, and 4 um of pMOS then hold each up buffer at VDD.
 
 The bias cell is a beta multiplier whose source resistor is mostly rsil (+3100 ppm/K)
 with some rppd. The rising resistance cancels the falling mobility, so the product of the
@@ -87,6 +90,52 @@ At ss_hot 90 ps pulses deliver no charge, so only the 300 ps figure means anythi
 and 30 ps pulses deliver none at any corner. The detector-driven charge of the main pump
 is given in the whole-loop design notes, section 5.
 
+3.1 Terminal voltages
+~~~~~~~~~~~~~~~~~~~~~
+
+The 1.2 V devices are rated 1.32 V and the hv devices 2.75 V between any two terminals.
+The pump bench takes the largest voltage between any two terminals (drain, gate, source
+and bulk) of every MOS device of the main pump and of the first fast pump, over all seven
+transients. These are the three pulsed runs, the steady runs at both window ends and
+mid-window, and the run in which FAST falls with pulses running. The device list is
+generated from the cell by benches/pump_terms.py into benches/pump_terms.inc, and a net
+that the cell no longer has voids the run. Resistors and MIM capacitors are not included.
+
+The following table gives the figures of the present cell (runs/pump-peak-20261222-0232.log,
+schematic, cell of commit 382362f) and of the earlier cell (commit 383ac32, the circuit of
+the table above).
+
+=========================================  =======  =======  =======  ============
+figure                                     tt       ss_hot   ff_cold  limit
+=========================================  =======  =======  =======  ============
+1.2 V devices, largest (V)                 1.278    1.225    1.331    at most 1.32
+hv devices, largest (V)                    2.551    2.432    2.669    at most 2.75
+1.2 V devices, earlier cell (V)            1.486    1.403    1.528
+hv devices, earlier cell (V)               2.795    2.651    2.916
+=========================================  =======  =======  =======  ============
+
+In the earlier cell both figures came from the run in which FAST falls. The up buffer held
+low by the footer floated as the footer opened and was lifted to 1.49 V (tt) by its
+coupling capacitor as its up gate rose to VDDHV, and ENL rose to 2.79 V (tt) while ENB
+turned on the 32 um pull-down. In the present cell the hv figure is VDDHV less ENL's short
+dip below ground when EN falls (MEP). At tt and ss_hot the 1.2 V figure comes from the
+middle stage of the up buffers (XBV4) in normal switching, 78 mV (tt) and 85 mV (ss_hot)
+beyond VDD. At ff_cold it comes from the fast pump's upbi after FAST falls (MOU4, EN low).
+In a scratch run of that case alone with an 8 um hold, the main pump's down buffer then
+set the figure at 1.329 V, so the 1.2 V row stays open at ff_cold.
+
+The enable change moved the other figures of the pump bench as the following table shows
+(same runs). Every other row kept its verdict.
+
+=========================================  =======  =======  =======  ============
+figure                                     tt       ss_hot   ff_cold  limit
+=========================================  =======  =======  =======  ============
+fast pumps after FAST, cycles 3 to 7 (fC)    0.112    0.326    0.020    at most 0.1
+the same, earlier cell (fC)                  0.235    0.229    0.017
+static offset, worst (ps)                  -9.93    +14.61   -17.53   within +-3
+reference spur (dBc)                       -100.4   -119.0   -98.3    at most -45
+=========================================  =======  =======  =======  ============
+
 4 Known limits
 --------------
 
@@ -99,17 +148,21 @@ The following limits are known and not yet removed.
 - The coupled step and the DC level of the up gates match only as well as the MIM
   against the switch's gate capacitance, which differ by about 6% between ss_hot and
   ff_cold.
-- The fast pumps pass 0.235 fC (tt) and 0.229 fC (ss_hot) a cycle after FAST falls. With
-  OUT on an ideal source one pump leaves about 0.01 fC in the third cycle, so most of it
-  comes with the filter and the main pump running. VBP and VBC recover over more than
-  10 ns after the source and cascode enter triode, and the path into OUT was not found.
+- The fast pumps pass 0.112 fC (tt) and 0.326 fC (ss_hot) a cycle after FAST falls
+  (section 3.1). The late footer halved the tt figure and raised the ss_hot figure from
+  0.229 fC. A sharper late edge gave 0.093 and 0.378 fC in scratch runs. With OUT on an
+  ideal source one pump leaves about 0.01 fC in the third cycle, so most of it comes with
+  the filter and the main pump running. VBP and VBC recover over more than 10 ns after the
+  source and cascode enter triode, and the path into OUT was not found.
 - The input buffers round off a 90 ps pulse before the switches, so the charge of a
   short pulse is mostly the switching transient. Near lock the detector-driven charge is
   2 to 5 times the held current, so the trim on held currents does not set the
   bandwidth that it aims at (design review, M-1).
-- When EN falls, the up buffers' footer opens while the up gates are pulled to VDDHV,
-  which drives upbi and ENL above their ratings for a few hundred ps (design review,
-  M-3).
+- At ff_cold the buffers' nodes swing about 70 mV beyond the rails, which leaves a 1.2 V
+  device at 1.331 V against its 1.32 V rating (section 3.1).
+- The footer's delay is fixed, so an UP pulse that comes before the up gates reach
+  VDDHV kicks them above it. In the bench the first pulse after FAST falls comes 0.7 ns
+  later, and a footer that opened 1.1 ns after EN put 2.81 V on MOU2 in a scratch run.
 - At code 31 the nMOS follower's 200 uA tail is below the pump current, so DN held still
   lifts the dump.
 
@@ -181,3 +234,8 @@ with their cause and fix.
      - Cutting the code legs and lifting VBP moved IB, which the dump followers felt.
      - EN only turns the switches off and ties SP and SN, with a faster ENL fall
        (runs/pump-20261221-0542.log).
+   * - ENL reached 2.92 V and an up buffer 1.53 V at ff_cold when EN fell
+       (runs/pump-peak-20261222-0232.log).
+     - MEL's gate charge lifted ENL before MEL turned on, and the footer left the low up
+       buffer floating while its up gate rose.
+     - A MIM from EN to ENL, a late footer and a wider hold of the up buffers.
