@@ -111,8 +111,8 @@ XCDU  DUMP  GND   cap_cmim w=14u l=14u                         ; 0.3 pF for the 
 * dump followers fed from it settled into OUT for several ns. ENL must fall
 * before SP is tied, or the up switch opens as SP rises past UPL.
 * The up buffers' footer opens 0.5 ns (tt) to 0.7 ns (ss_hot) after EN falls,
-* as the up gates near VDDHV, because a floating buffer was lifted to 1.49 V by
-* its coupling capacitor. XCEN cancels the charge that ENB's rise puts onto ENL
+* while the up gates rise to VDDHV, because a floating buffer was lifted to
+* 1.49 V by its coupling capacitor. XCEN cancels the charge that ENB's rise puts onto ENL
 * through MEL, which lifted ENL to 2.79 V at tt.
 XIE1  ENB   EN    VDD   VDD   sg13_lv_pmos w=4u   l=0.13u ng=2 ; local inverse of EN
 XIE2  ENB   EN    GND   GND   sg13_lv_nmos w=2u   l=0.13u      ; half the pMOS

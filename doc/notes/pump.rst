@@ -38,7 +38,7 @@ VDDHV and SN to ground, and leaves VBP and the code legs biased. ENL is pulled d
 32 um device, because the up switch opens if SP is tied before ENL has fallen. A 3 um MIM
 from EN to ENL cancels the charge that the rising gate of that device puts onto ENL. The
 up buffers' footer is switched by a slow inverter, so it opens 0.5 to 0.7 ns after EN
-falls, when the up gates are near VDDHV, and 4 um of pMOS then hold each up buffer at VDD.
+falls, while the up gates rise to VDDHV, and 4 um of pMOS then hold each up buffer at VDD.
 
 The bias cell is a beta multiplier whose source resistor is mostly rsil (+3100 ppm/K)
 with some rppd. The rising resistance cancels the falling mobility, so the product of the
