@@ -4,12 +4,8 @@
 # ------------------------------------------------------------------------------
 """Write benches/pump_terms.inc from cells/pump.spice and the pump bench.
 
-Every MOS device of the main pump and of the first fast pump gets one line
-that takes the largest voltage between any two of its terminals, as bench nets,
-into the 1.2 V vector or the hv vector. The pump bench includes the result in
-its loop over the transients, with the transient's plot in $plotname and an
-empty plot current. With --check nothing is written, and the exit
-status is 1 when the include differs from what the cell gives.
+The include is a fragment of the bench's loop over the transients, which holds
+the transient's plot in $plotname and makes an empty plot current first.
 """
 
 import argparse
@@ -137,7 +133,8 @@ def render():
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--check", action="store_true")
+    parser.add_argument("--check", action="store_true",
+                        help="write nothing, exit 1 if the include differs from the cell")
     args = parser.parse_args()
 
     text = render()
