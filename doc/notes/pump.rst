@@ -35,7 +35,7 @@ The dump is held at OUT by two five-transistor followers, one with nMOS inputs a
 dump, and one with pMOS inputs for the bottom. Two clamps and a 0.3 pF MIM hold the dump
 through the pulses. EN low turns the four switches off, pulls X to ground, ties SP to
 VDDHV and SN to ground, and leaves VBP and the code legs biased. ENL is pulled down by a
-32 um device, because the up switch opens if SP is tied before ENL has fallen. A 3 um MIM
+32 um device, because the up switch opens if SP is tied before ENL has fallen. A 3x3 um MIM
 from EN to ENL cancels the charge that the rising gate of that device puts onto ENL. The
 up buffers' footer is switched by a slow inverter, so it opens 0.5 to 0.7 ns after EN
 falls, while the up gates rise to VDDHV, and 4 um of pMOS then hold each up buffer at VDD.
