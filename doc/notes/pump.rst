@@ -30,8 +30,8 @@ no threshold in them. The down switches (8 um nMOS) are driven at VDD levels. Ea
 four inputs passes three inverters, the first of which loads the detector with about
 2.5 fF, and the others step up about 2.4 times a stage.
 
-The dump is held at OUT by two five-transistor followers, one with nMOS inputs and a 200
-uA tail for the top of the window, where DN held sends the whole up current into the dump,
+The dump is held at OUT by two five-transistor followers, one with nMOS inputs and a
+200 uA tail for the top of the window, where DN held sends the whole up current into the dump,
 and one with pMOS inputs for the bottom. Two clamps and a 0.3 pF MIM hold the dump through
 the pulses. EN low turns the four switches off, pulls X to ground, ties SP to VDDHV and SN
 to ground, and leaves VBP and the code legs biased. ENL is pulled down by a 32 um device,
