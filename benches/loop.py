@@ -29,8 +29,10 @@ WAVES_KEPT = 1 << 20             # larger waveform files are deleted once read, 
 PUMP_STEP = 100e-12              # phase error of the pump fit either side of zero, s
 PUMP_ERRORS = (-100e-12, -50e-12, -30e-12, -20e-12, -10e-12, 0.0, 10e-12, 20e-12, 30e-12,
                50e-12, 100e-12)  # the charge rises steeply within 20 ps of zero
-PUMP_VOLTAGES = (0.1, 0.3, 0.5, 0.7, 0.9, 1.1, 1.3, 1.5, 1.7, 1.9, 2.1, 2.3)
+PUMP_VOLTAGES = (0.1, 0.3, 0.5, 0.6, 0.7, 0.9, 1.1, 1.3, 1.5, 1.7, 1.9, 2.1, 2.3)
                                  # held currents across the window and into compliance, V
+WINDOW_ENDS = (decks.VCTRL_LOW, decks.VCTRL_HIGH)
+                                 # the slope and zero-error rows are also judged here, V
 CODE_RANGE = (4, 31)             # pump codes that the trim may pick
 FILTER_FREQUENCIES = (1e5, 1e8)  # span of the filter fit, Hz
 PROBE_BANDS = (2, 6, 10)         # probed at mid window to pick the band
@@ -180,13 +182,40 @@ def held_from_log(text, name):
     return at_lock, sweep
 
 
-def pump_jobs(run_dir, vlock, code, pool):
+def pump_jobs(run_dir, vlock, code, pool, tag=""):
     jobs = []
     for index, error in enumerate(PUMP_ERRORS):
-        path = run_dir / f"pumps_{index}.sp"
+        path = run_dir / f"pumps{tag}_{index}.sp"
         path.write_text(decks.detector_pumps(vlock, code, error))
         jobs.append(pool.submit(run, path))
     return jobs
+
+
+def slope_rows(curves, currents):
+    """Charge a cycle less the charge at zero error, over the held current times the
+    error, at each error of PUMP_ERRORS but zero and at each voltage of `curves`. The
+    held up current divides errors with the feedback late, the down current the others.
+    Returns the worst departure from one in percent, the zero-error charge over the
+    held current in ps (worst by magnitude), and the lines that print them."""
+    zero_index = PUMP_ERRORS.index(0.0)
+    worst_slope, worst_offset, lines = 0.0, 0.0, []
+    for volts, curve in curves.items():
+        up, down = currents[volts]
+        ratios = []
+        for error, charge in zip(PUMP_ERRORS, curve):
+            if error == 0.0:
+                continue
+            held = up if error > 0 else down
+            ratios.append((error, (charge - curve[zero_index]) / (held * error)))
+        offset = curve[zero_index] / (0.5 * (up + down))
+        worst_slope = max([worst_slope] + [abs(r - 1) * 100 for _, r in ratios])
+        if abs(offset) > abs(worst_offset):
+            worst_offset = offset * 1e12
+        lines.append(f"# slope at {volts:.4f} V: " + ", ".join(
+            f"{r:.3f}" for _, r in ratios) + " at " + ", ".join(
+            f"{e * 1e12:.0f}" for e, _ in ratios) + f" ps; zero error {offset * 1e12:+.2f} ps"
+            f" of the held {up * 1e6:.1f} uA up and {down * 1e6:.1f} uA down")
+    return worst_slope, worst_offset, lines
 
 
 def pumps(jobs):
@@ -353,11 +382,15 @@ def main():
         cycles_job = pool.submit(ten_cycles, run_dir, vlock, band, cp_code, vdd)
         settle_jobs = settling(run_dir, fits, clock_job.result(), pool)
         pulse_jobs = pump_jobs(run_dir, vlock, cp_code, pool)
+        end_jobs = {volts: pump_jobs(run_dir, volts, cp_code, pool, tag=f"_{name}")
+                    for volts, name in zip(WINDOW_ENDS, ("low", "high"))}
         held_job = pool.submit(held_currents, run_dir, vlock, cp_code, "pump_held")
         filter_job = pool.submit(filter_fit, run_dir, vlock, cp_code)
         beh_job = pool.submit(behavioural, run_dir, vlock, kvco)
 
         pulsed, pump_cpu = pumps(pulse_jobs)
+        ends = {volts: pumps(jobs) for volts, jobs in end_jobs.items()}
+        pump_cpu += sum(cpu for _, cpu in ends.values())
         beh_freqs, beh_cpu = beh_job.result()
         held, held_sweep, held_cpu = held_job.result()
         corner_filter, filter_cpu = filter_job.result()
@@ -381,6 +414,20 @@ def main():
         print(f"# filter with the pumps on VCTRL: R {corner_filter['r'] / 1e3:.3f} kohm, C1 "
               f"{corner_filter['c1'] * 1e12:.2f} pF, C2 {corner_filter['c2'] * 1e12:.3f} pF "
               f"({filter_cpu:.0f} s of CPU)")
+        curves = {vlock: pulsed["charge_main"],
+                  **{volts: fit["charge_main"] for volts, (fit, _) in ends.items()}}
+        currents = {vlock: (held["up_main"], held["dn_main"]),
+                    **{volts: tuple(float(np.interp(volts, held_sweep["voltages"],
+                                                    held_sweep[key]))
+                                    for key in ("up_main", "dn_main"))
+                       for volts in WINDOW_ENDS}}
+        slope_err, offset_loop, slope_lines = slope_rows(curves, currents)
+        for line in slope_lines:
+            print(line)
+        print(f"# the window ends' held currents are the sweep's own points at "
+              f"{', '.join(f'{v}' for v in WINDOW_ENDS)} V")
+        print(f"slope_err_pct = {slope_err:.2f}")
+        print(f"offset_loop_ps = {offset_loop:.3f}")
         print(f"vlock_v = {vlock:.4f}")
         print(f"kvco_mhz_v = {kvco / 1e6:.2f}")
         print(f"cp_code = {cp_code}", flush=True)

@@ -46,3 +46,22 @@ def test_core_against_the_fit_in_ppm():
 def test_a_garbled_core_frequency_fails():
     with pytest.raises(loop.BenchError):
         loop.core_against_fit(math.nan)
+
+
+def test_slope_rows_of_a_linear_pump():
+    held = 100e-6
+    curve = [held * error + 1e-16 for error in loop.PUMP_ERRORS]
+    slope, offset, lines = loop.slope_rows({1.5: curve}, {1.5: (held, held)})
+    assert slope == pytest.approx(0, abs=1e-9)
+    assert offset == pytest.approx(1.0)
+    assert len(lines) == 1
+
+
+def test_slope_rows_take_the_worst_voltage_and_sign():
+    held = 100e-6
+    linear = [held * error for error in loop.PUMP_ERRORS]
+    steep = [held * error * (1.5 if error < 0 else 1.0) - 3e-16 for error in loop.PUMP_ERRORS]
+    slope, offset, _ = loop.slope_rows({1.5: linear, 0.6: steep},
+                                       {1.5: (held, held), 0.6: (held, held)})
+    assert slope == pytest.approx(50)
+    assert offset == pytest.approx(-3.0)
