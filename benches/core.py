@@ -39,7 +39,7 @@ def _nets(statement):
     return set(statement.replace("[", " ").replace("]", " ").split()[1:])
 
 
-def core_top():
+def core_top(dropped=()):
     """The top level as subcircuit oroquad_core, without the logic.
 
     Where the logic holds still (the loop in lock, or open for a power run), its outputs
@@ -48,7 +48,10 @@ def core_top():
     lines and models are dropped. The nets that it drives (l_*, which feed the kit
     buffers) and the nets that it reads (clk_l, fb8) become ports, and every other node
     keeps its name, so a deck reaches it as x1.NAME. The port nets are reached by the
-    names that the deck gives them."""
+    names that the deck gives them.
+
+    The instances named in `dropped` are left out after the checks, and each must be
+    found, so a renamed block in the top level fails the deck instead of staying in."""
     source = decks._context["root"] / "cells" / "oroquad.spice"
     body, logic, header = [], [], None
     inside = False
@@ -76,6 +79,12 @@ def core_top():
     kept = [port for port in header[2:] if port in used]
     if kept != list(CORE_PORTS[:9]):
         raise SimulationError(f"{source}: the analog ports are now {kept}")
+
+    names = [s.split()[0].lower() if s.split() else "" for s in body]
+    missing = sorted(set(dropped) - set(names))
+    if missing:
+        raise SimulationError(f"{source}: no instance {', '.join(missing)} to drop")
+    body = [s for s, name in zip(body, names) if name not in dropped]
 
     lines = [".subckt oroquad_core " + " ".join(CORE_PORTS), *body, ".ends oroquad_core"]
     return "\n".join(lines) + "\n"
@@ -115,11 +124,11 @@ def level_sources(levels, vdd, sources=None):
     return "\n".join(lines) + "\n"
 
 
-def core_deck(title, vlock, vdd, sources, preset=True):
+def core_deck(title, vlock, vdd, sources, preset=True, dropped=()):
     """Deck lines up to .control: the core, its supplies, the reference through 50 ohm,
     the output loads and the reset state's initial conditions, with the filter at vlock
-    unless preset is False."""
-    top = core_top()
+    unless preset is False. The instances in `dropped` are left out of the core."""
+    top = core_top(dropped)
     instance = " ".join(["x1 REFIN IP IN QP QN VCTRL VDD VDDHV 0", *CORE_PORTS[9:], "oroquad_core"])
     return [
         decks._preamble(title),
@@ -133,7 +142,7 @@ def core_deck(title, vlock, vdd, sources, preset=True):
         instance,
         "xli1 IP 0 cparasitic c=50f", "xli2 IN 0 cparasitic c=50f",
         "xlq1 QP 0 cparasitic c=50f", "xlq2 QN 0 cparasitic c=50f",
-        decks._initial(vlock, vdd, preset),
+        decks._initial(vlock, vdd, preset, detector="xpfd" not in dropped),
         decks.thermal_nodeset(decks._context["netlist"], top, instance),
     ]
 

@@ -88,7 +88,11 @@ def tank_runs(run_dir, points, pool, probe=False):
 def oscillator(run_dir, pool):
     """Frequency against VCTRL in the band nearest 8 GHz at the middle of the window.
     Three bands are probed at mid window in short runs, and the band is picked from
-    them."""
+    them.
+
+    The fit runs decks.oscillator_fit, the core without the blocks that neither load nor
+    steer the tank. The ten-cycle deck keeps the whole core and checks it against the
+    fit (core_fit_ppm)."""
     target = decks.N_LOW_NOISE * decks.FREF
     probes, cpu = tank_runs(run_dir, [(band, decks.VCTRL_MID) for band in PROBE_BANDS],
                             pool, probe=True)
@@ -337,7 +341,8 @@ def main():
         unit_job = pool.submit(held_currents, run_dir, decks.VCTRL_MID, decks.CP_CODE,
                                "pump_unit")
         band, vlock, kvco, curve, osc_cpu = oscillator(run_dir, pool)
-        print(f"# oscillator fits, core with the loop open: {osc_cpu:.0f} s of CPU")
+        print(f"# oscillator fits, core's oscillator chain with the loop open: "
+              f"{osc_cpu:.0f} s of CPU")
         _, unit_sweep, unit_cpu = unit_job.result()
         unit = np.interp(vlock, unit_sweep["voltages"], unit_sweep["up_main"]) / decks.CP_CODE
         trimmed = lock_tt.TRIM_TARGET / (unit * decks.R_FILTER * kvco)

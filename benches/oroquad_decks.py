@@ -123,17 +123,35 @@ def tank_options():
     return f".options reltol={TANK_RELTOL:g}"
 
 
-def oscillator_fit(band, voltages, name="osc_fit", stop=OSC_FIT_STOP, code=CP_CODE):
-    """The transistor core with the loop open, as the ten-cycle deck runs it before the
-    loop closes: the same top level, loads, filter, pumps, reference, kicks, step and
-    tolerance. VCTRL is held at each voltage in turn through a large inductor, so the
-    filter and the pumps keep their AC load on it."""
+# blocks of the top level that neither load nor steer the oscillator, with their wire loads
+FIT_DROPPED = ("xrefrx", "xdiv4r", "xdiv8r", "xnextn", "xselr", "xenr", "xenf", "xselb",
+               "xmuxr", "xmuxf", "xpfd", "xtie", "xcpm", "xcpf1", "xcpf2", "xcpf3", "xw8",
+               "xw9", "xw10")
+
+
+def oscillator_fit(band, voltages, name="osc_fit", stop=OSC_FIT_STOP, code=CP_CODE,
+                   dropped=FIT_DROPPED):
+    """The core's oscillator with the loop open, as the ten-cycle deck runs it before the
+    loop closes, built from the same top level with the instances in `dropped` left out.
+
+    By default it holds the bias cell, coil, vco, quadrature divider, output buffers and
+    their loads, both halvers with the dummy, the CML-to-CMOS converter with the feedback
+    TSPC dividers on fb1, the filter, every kit buffer, the wire loads of the nets it
+    keeps, the kicks, step and tolerance. The reference receiver and dividers, retiming,
+    mode muxes, detector and pumps neither load nor steer the tank, but at the tank's
+    time step they cost about four fifths of the run. The bias cell's pump outputs are
+    then left open. The feedback dividers stay because without them the operating point
+    at ss_hot printed 'singular matrix' at the quadrature divider's clock gate, which
+    voids the run (runs/fitdeck-20261222-0116.log).
+
+    VCTRL is held at each voltage in turn through a large inductor, so the filter keeps
+    its AC load on it."""
     from benches import core
 
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
     levels = core.logic_levels("align", band, code)
     lines = core.core_deck(f"oscillator fit, band {band}", voltages[0], vdd,
-                           core.level_sources(levels, vdd), preset=False)
+                           core.level_sources(levels, vdd), preset=False, dropped=dropped)
     lines += [
         f"vhold hold 0 {voltages[0]:.5f}",
         f"lhold hold VCTRL {VCTRL_HOLD:.0e}",
@@ -572,13 +590,14 @@ def clock_edge(waves_path, vdd):
     return float(rising[-1])
 
 
-def _initial(vlock, vdd, preset=True):
+def _initial(vlock, vdd, preset=True, detector=True):
     """The operating point is that of the reset state: the filter at its preset, and the
     detector cleared, which its dynamic flip-flops do not settle to by themselves."""
     filter_nodes = f"v(VCTRL)={vlock:.5f} v(x1.vc1)={vlock:.5f} " if preset else ""
-    detector = (f"v(x1.xpfd.qr)=0 v(x1.xpfd.qf)=0 v(x1.xpfd.yr)={vdd} v(x1.xpfd.yf)={vdd} "
-                f"v(x1.up)=0 v(x1.dn)=0 v(x1.upb)={vdd} v(x1.dnb)={vdd}")
-    return f".ic {filter_nodes}{detector}"
+    cleared = (f"v(x1.xpfd.qr)=0 v(x1.xpfd.qf)=0 v(x1.xpfd.yr)={vdd} v(x1.xpfd.yf)={vdd} "
+               f"v(x1.up)=0 v(x1.dn)=0 v(x1.upb)={vdd} v(x1.dnb)={vdd}") if detector else ""
+    nodes = f"{filter_nodes}{cleared}".strip()
+    return f".ic {nodes}" if nodes else ""
 
 
 def thermal_nodeset(*texts):
