@@ -164,8 +164,33 @@ ran away at ff_cold and, in band 2, at tt. The bench first probes bands 2, 6 and
 1.25 V in 4 ns runs of the oscillator chain alone, which pick the band nearest 8 GHz. The
 oscillator fit is then the transistor core itself with the loop open, at three voltages
 0.25 V apart centred on the probes' estimate of the lock voltage, so that the lock voltage
-lies inside the fit's span. It has the core's cells, wire loads, filter, pumps, kicks and
-step, and VCTRL is held through a 1 MH inductor, so the filter and pumps keep their AC load.
+lies inside the fit's span. The fit deck is the core deck built from the same top level
+with the blocks that neither load nor steer the tank left out (decks.FIT_DROPPED): the
+reference receiver and its TSPC dividers, the retiming flip-flops, the mode muxes, the
+detector and the pumps, with the wire loads of their nets. It keeps the bias cell, the
+oscillator, the quadrature divider, the output buffers and their loads, both halvers and
+the dummy, the CML-to-CMOS converter with the feedback TSPC dividers on fb1, the filter,
+the kit buffers, the other wire loads, the kicks, the step and the tolerance. VCTRL is held
+through a 1 MH inductor, so the filter keeps its AC load. Without the feedback dividers
+the operating point at ss_hot printed 'singular matrix' at the quadrature divider's clock
+gate, which voids a run, and with them it printed none.
+
+The oscillator sets the time step in either deck, and every device is evaluated at each
+step, so the left-out blocks cost about 70% of a fit run. The fit deck against the whole
+core at the fit voltages of the bench's chosen band is given in the following table
+(runs/fitdeck-20261222-0116.log, schematic, 6.2 ns runs).
+
+=======  ====  ===================  ===================  ======================
+corner   band  VCTRL (V)            reduced - whole      CPU of three runs,
+                                    (ppm)                whole and reduced
+=======  ====  ===================  ===================  ======================
+tt       7     1.097, 1.347, 1.597  -5.7, +16.7, +15.0   692 s, 193 s
+ss_hot   4     1.064, 1.314, 1.564  -4.9, +5.7, +5.5     not recorded, 118 s
+ff_cold  10    1.169, 1.419, 1.669  -1.8, +3.1, +14.6    1108 s, 311 s
+=======  ====  ===================  ===================  ======================
+
+A block that moved the frequency by more than about 20 ppm would be kept in the fit deck.
+
 The fit on the oscillator chain with ideal band bits ran 0.33% fast of the core at ff_cold,
 because the band drivers (sg13g2_buf_1) let the tank pull the bank switches' gates. With
 the drivers in the fit, the two agreed within 23 ppm (runs/fidelity-20261221-1939.log). A
