@@ -192,7 +192,7 @@ ff_cold  10    1.169, 1.419, 1.669  -1.8, +3.1, +14.6    1108 s, 311 s
 A block that moved the frequency by more than about 20 ppm would be kept in the fit deck.
 The pumps give the moves above mid window, because with them put back the fit deck read
 within 1 ppm of the whole core at tt and 1.347 V and at ff_cold and 1.669 V, at about
-twice the CPU.
+two and a half times the CPU.
 
 The fit on the oscillator chain with ideal band bits ran 0.33% fast of the core at ff_cold,
 because the band drivers (sg13g2_buf_1) let the tank pull the bank switches' gates. With
