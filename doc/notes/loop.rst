@@ -162,7 +162,7 @@ Every deck with the transistor oscillator, fit and core alike, solves to a relto
 at every corner (decks.tank_options). At the default of 1e-3 the tank read about 0.3% low,
 ran away at ff_cold and, in band 2, at tt. The bench first probes bands 2, 6 and 10 at
 1.25 V in 4 ns runs of the oscillator chain alone, which pick the band nearest 8 GHz. The
-oscillator fit is then the transistor core itself with the loop open, at three voltages
+oscillator fit then runs the transistor core with the loop open, at three voltages
 0.25 V apart centred on the probes' estimate of the lock voltage, so that the lock voltage
 lies inside the fit's span. The fit deck is the core deck built from the same top level
 with the blocks that neither load nor steer the tank left out (decks.FIT_DROPPED): the
@@ -192,7 +192,10 @@ ff_cold  10    1.169, 1.419, 1.669  -1.8, +3.1, +14.6    1108 s, 311 s
 A block that moved the frequency by more than about 20 ppm would be kept in the fit deck.
 The pumps give the moves above mid window, because with them put back the fit deck read
 within 1 ppm of the whole core at tt and 1.347 V and at ff_cold and 1.669 V, at about
-two and a half times the CPU.
+two and a half times the CPU. In the loop bench at ff_cold the band probes and fits then
+took 376 s of CPU and 4.5 minutes before the ten-cycle run could start, against 1138 s and
+about 12.7 minutes with the whole core, and the core ran 24 ppm below the fit at the lock
+voltage (runs/loop-ff_cold-20261222-0153.log and runs/ci-20261221-2225.log, schematic).
 
 The fit on the oscillator chain with ideal band bits ran 0.33% fast of the core at ff_cold,
 because the band drivers (sg13g2_buf_1) let the tank pull the bank switches' gates. With
