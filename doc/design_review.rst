@@ -334,31 +334,45 @@ not in the design yet, and the item that will cover it is named.
        The trim works on held currents.
      - bandwidth 2 to 4 times the target; bw and pm rows
      - Open. Switches fully on within the overlap at every corner, so that the driven
-       charge equals the held current times the width difference.
-     - pump slope row driven by the detector, within +-8% from 10 to 100 ps, both signs
-       (not built)
+       charge equals the held current times the width difference. A first redesign
+       (nMOS pairs behind hv cascodes, the up current mirrored) was within 10% on ideal
+       pulses but 1.1 to 2.6 times under the detector, whose later pulse does not reach
+       the rail within the overlap (runs/pump-redesign-20261222-0220.log). Not merged.
+     - loop bench rows pump_slope (+-8% from 10 to 100 ps, both signs, at the lock
+       voltage and both window ends) and pump_offset_loop, pending
    * - M-2
      - The detector's NAND reset stack has floating middle nodes that the falling q edges
        pull to -0.30 V, so off devices see up to 1.56 V, above the 1.2 V devices' rating.
      - device ratings, every cycle
-     - Open. Discharge the middle nodes and check every node.
-     - pfd row on the peak terminal voltage of every device (not built)
+     - Open. Holding the middle nodes at ground, with a faster output chain, gave 1.389,
+       1.314 and 1.466 V (runs/pfd-20261222-0118.log), but that cell left the present
+       pump a dead zone of about 20 ps (runs/loop-int-20261222-0216.log) and waits for
+       the pump. The present cell reads 1.487, 1.394 and 1.555 V.
+     - pfd row pfd_peak_lv on every device's terminals, pending
+       (runs/pfd-20261222-0250.log)
    * - M-3
      - When EN falls, the up buffers' footer opens while the up gates are pulled to
        VDDHV, so upbi rises to 1.49 to 1.56 V and ENL to 2.91 V at ff_cold on an hv
        device.
      - device ratings at each return
-     - Open. Keep the footer on until the gates settle, and clamp ENL.
-     - pump FAST-drop case with peak terminal voltages as a row (not built)
+     - Partly fixed. A slower inverter opens the footer 0.5 to 0.7 ns after EN falls,
+       two more devices hold the up buffers, and a capacitor from EN cancels MEL's
+       charge on ENL. The hv peak is 2.551, 2.432 and 2.669 V, and the 1.2 V peak
+       1.278, 1.225 and 1.331 V at ff_cold, where buffer nodes go about 70 mV past the
+       rails in normal switching (runs/pump-peak-20261222-0232.log).
+     - pump rows pump_peak_hv (met) and pump_peak_lv (pending at ff_cold), FAST drop
+       included
    * - M-4
      - The pfd bench counts an edge as lost when the lagging output rises more than
        126 ps after its input. At ss_hot every edge gives one pulse of the right sign,
        and the real effect is gain compression (net width 519 and 562 ps at 0.5 and
        0.8 ns).
      - a row that counts the wrong thing; a detector gain the model does not see
-     - Open. Count only missing or wrong-sign pulses, and measure the gain curve with a
-       row on its compression.
-     - pfd rows lost_edges and gain compression (not built)
+     - Fixed in the bench. An edge is lost only when its pulse is missing or its
+       cycle's net has the wrong sign, and no edge is lost at any corner. The gain
+       curve to +-0.8 ns is printed for the model: 552 ps at 800 ps at ss_hot, and 1.9
+       times the error at 10 ps near lock (runs/pfd-20261222-0250.log).
+     - pfd rows pfd_lost_edges (met), pfd_gain (met) and pfd_gain_max (pending)
    * - M-5
      - The oscillator fit solves at a reltol of 1e-4 with VCTRL from a source, while the
        core solves at 1e-3 at tt and ss_hot and runs 0.27% and 0.52% slow there. The ten
@@ -410,8 +424,9 @@ not in the design yet, and the item that will cover it is named.
      - the lock rows and the lock plot
      - Partly fixed. The decks start with the codes and bias preset at reset, and the tank
        swings fully 6 ns in (runs/lock-preset-20261221-2022.log). VCTRL and VC1 at the
-       core's own lock voltage (case P-4) and a finished run are open, to follow the pump
-       and detector repairs (M-1 to M-4).
+       core's own lock voltage (case P-4) and a finished run are open. No make lock run
+       was started on the present pump and detector, because both still wait for the
+       repairs of M-1 and M-2.
      - make lock recorded, finished, both ways
    * - M-10
      - The whole-loop and pump notes read as diaries, the README rows did not each name
@@ -439,10 +454,12 @@ not in the design yet, and the item that will cover it is named.
        up charge fell to 0.54 of its fit there. No row checks the margin against the
        tank's drift over temperature.
      - loss of lock after a temperature change
-     - Open. Measure the margin both ways at the chosen band against the drift, and
-       widen the reach or re-run band search near a window end.
-     - vco rows on margin against drift, or a logic case for the re-calibration (not
-       built)
+     - Fixed as measured. The vco bench follows the logic's band search at 975, 1000
+       and 1025 MHz, and the margin less the drift is at least 60.2 MHz up and 60.8 MHz
+       down at every corner, with no tank change (runs/vco-20261222-0118.log). The coil
+       model has no temperature coefficient, and with an assumed one the upper margin
+       falls to about 6 MHz; the band search re-run is described, not built.
+     - vco rows vco_margin_up and vco_margin_down, met; pending vco_drift_coil
    * - M-13
      - The model has one oscillator gain and a hard clamp at 1.9 V, so it misses a 1%
        step by 21% (down) and 143% (up). The phase error pairs each feedback edge with
@@ -484,9 +501,10 @@ to a reviewer who had no part in them. The findings and their state are listed b
        deck's 20-minute time-out under load, and the pump fault reruns it at three
        corners.
      - pump rows and the fault fail by time-out
-     - The slope is to be measured where the detector-driven sweep already runs, and
-       faults are aimed at the shortest bench that catches them. Open for the slope row.
-     - loop bench's detector-driven sweep (printed, no row yet)
+     - The slope is measured where the detector-driven sweep already runs, at the lock
+       voltage and both window ends, beside the ten-cycle run, and faults are aimed at
+       the shortest bench that catches them.
+     - loop bench rows pump_slope and pump_offset_loop
    * - P-3
      - The model bench cannot make its own fits in 800 s a corner, and benches share no
        results.
@@ -509,5 +527,5 @@ to a reviewer who had no part in them. The findings and their state are listed b
      - bw rows
      - The slope row holds +-8% from 10 to 100 ps, both signs, which leaves trim targets
        of 3.45 to 3.92 MHz, and the static offset is judged from the detector-driven
-       sweep at zero error. Open, neither row is built.
-     - pump slope row and static offset from the driven sweep (not built)
+       sweep at zero error. Both rows are built and pending (case M-1).
+     - loop bench rows pump_slope and pump_offset_loop
