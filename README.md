@@ -44,26 +44,33 @@ figure, stands in `signoff/pending`. The figures are given in the following tabl
 | oscillator, lowest band at top of window (GHz) | 7.317 | 6.982 | 7.706 | at most 7.8 | schematic | runs/blocks-20261220-1753.log | yes |
 | oscillator, highest band at bottom of window (GHz) | 8.632 | 8.315 | 8.982 | at least 8.2 | schematic | runs/blocks-20261220-1753.log | yes |
 | oscillator, band overlap (% of a step) | 104.8 | 70.5 | 145.0 | at least 20 | schematic | runs/blocks-20261220-1753.log | yes |
+| oscillator range at lock up, margin less drift to the other temperature end (MHz) | 60.3 | 60.2 | 135.5 | at least 0 | schematic | runs/vco-20261222-0118.log | yes |
+| oscillator range at lock down, margin less drift (MHz) | 64.3 | 60.8 | 72.8 | at least 0 | schematic | runs/vco-20261222-0118.log | yes |
 | oscillator gain, code 8 (MHz/V) | 186.3 | 159.3 | 216.5 | no row | schematic | runs/blocks-20261220-1753.log | |
 | oscillator npn peak VCE (mV) | 2153 | 2094 | 2241 | no row (model's vce_max 1600) | schematic | runs/blocks-20261220-1753.log | over rating |
 | I/Q error, mean +- 3 sigma of 30 samples (deg) | - | +2.28 | - | within +-3 | schematic | runs/blocks-20261220-1753.log | yes |
 | output swing, each of I and Q into 50 fF (mVpp) | 850 | 843 | 824 | at least 600 | schematic | runs/blocks-20261220-1753.log | yes |
 | quadrature divider top input frequency (GHz) | 16 | 14 | 16 | at least 10 | schematic | runs/blocks-20261220-1753.log | yes |
 | total power, low-noise mode, loop open (mW) | 36.27 | - | - | at most 50 | schematic | runs/power-20261221-2121.log | yes |
-| pump UP and DN mismatch, main (%) | 0.68 | 0.88 | 0.71 | at most 1 | schematic | runs/pump-20261221-0542.log | yes |
-| pump UP and DN mismatch, fast (%) | 0.68 | 0.88 | 0.71 | at most 1 | schematic | runs/pump-20261221-0542.log | yes |
-| difference of the two pumps' mismatch (%) | <0.001 | <0.001 | <0.001 | at most 0.3 | schematic | runs/pump-20261221-0542.log | yes |
-| pump current times filter R, -40 to 125 C (%) | 4.13 | 1.75 | 5.24 | at most 15 | schematic | runs/pump-20261221-0542.log | yes |
-| reference spur, stretch (dBc) | -102.5 | -118.4 | -99.0 | at most -45 | schematic | runs/pump-20261221-0542.log | yes |
-| pump static offset (ps) | -9.75 | +14.99 | -17.42 | within +-3 | schematic | runs/pump-20261221-0542.log | no |
-| fast pumps' charge after FAST falls (fC) | 0.235 | 0.229 | 0.017 | at most 0.1 | schematic | runs/pump-20261221-0542.log | no |
+| pump UP and DN mismatch, main (%) | 0.68 | 0.88 | 0.71 | at most 1 | schematic | runs/pump-peak-20261222-0232.log | yes |
+| pump UP and DN mismatch, fast (%) | 0.68 | 0.88 | 0.71 | at most 1 | schematic | runs/pump-peak-20261222-0232.log | yes |
+| difference of the two pumps' mismatch (%) | <0.001 | <0.001 | <0.001 | at most 0.3 | schematic | runs/pump-peak-20261222-0232.log | yes |
+| pump current times filter R, -40 to 125 C (%) | 4.13 | 1.75 | 5.24 | at most 15 | schematic | runs/pump-peak-20261222-0232.log | yes |
+| reference spur, stretch (dBc) | -100.4 | -119.0 | -98.3 | at most -45 | schematic | runs/pump-peak-20261222-0232.log | yes |
+| pump static offset (ps) | -9.93 | +14.61 | -17.53 | within +-3 | schematic | runs/pump-peak-20261222-0232.log | no |
+| fast pumps' charge after FAST falls (fC) | 0.112 | 0.326 | 0.020 | at most 0.1 | schematic | runs/pump-peak-20261222-0232.log | no |
+| pump peak terminal voltage, 1.2 V devices (V) | 1.278 | 1.225 | 1.331 | at most 1.32 | schematic | runs/pump-peak-20261222-0232.log | no |
+| pump peak terminal voltage, hv devices (V) | 2.551 | 2.432 | 2.669 | at most 2.75 | schematic | runs/pump-peak-20261222-0232.log | yes |
 | filter preset tap error (mV) | 0.94 | 1.84 | 1.09 | at most 5 | schematic | runs/blocks-20261220-1753.log | yes |
 | filter preset hold resistance (ohm) | 4.8 | 7.1 | 3.7 | at most 100 | schematic | runs/blocks-20261220-1753.log | yes |
 | filter leakage at the window ends (nA) | 0.0003 | 0.47 | 0.0013 | at most 10 | schematic | runs/blocks-20261220-1753.log | yes |
-| detector lost edges, +-0.8 ns at 1025 MHz | 16 | 32 | 0 | 0 | schematic | runs/pfd-20261221-0435.log, run 3 | no |
-| detector reset loop (ps) | 240.7 | 338.5 | 177.7 | at most 350 | schematic | runs/pfd-20261221-0435.log, run 3 | yes |
-| detector UP and DN overlap (ps) | 80.6 | 114.5 | 60.3 | 40 to 120 | schematic | runs/pfd-20261221-0435.log, run 3 | yes |
-| detector pulse height into four pumps (% of VDD) | 95.1 | 95.0 | 96.3 | at least 90 | schematic | runs/pfd-20261221-0435.log, run 3 | yes |
+| detector lost edges (missing or wrong-sign pulses), +-0.8 ns at 1025 MHz | 0 | 0 | 0 | 0 | schematic | runs/pfd-20261222-0250.log | yes |
+| detector reset loop (ps) | 241.4 | 338.8 | 179.2 | at most 350 | schematic | runs/pfd-20261222-0250.log | yes |
+| detector UP and DN overlap (ps) | 80.8 | 114.5 | 61.2 | 40 to 120 | schematic | runs/pfd-20261222-0250.log | yes |
+| detector pulse height into four pumps (% of VDD) | 88.9 | 89.2 | 91.7 | at least 90 | schematic | runs/pfd-20261222-0250.log | no |
+| detector peak terminal voltage, 1.2 V devices (V) | 1.487 | 1.394 | 1.555 | at most 1.32 | schematic | runs/pfd-20261222-0250.log | no |
+| detector gain, smallest net width over error, 50 to 500 ps (%) | 102.9 | 103.8 | 101.9 | 90 to 110 | schematic | runs/pfd-20261222-0250.log | yes |
+| detector gain, largest net width over error, 50 to 500 ps (%) | 145.1 | 159.3 | 128.9 | 90 to 110 | schematic | runs/pfd-20261222-0250.log | no |
 | mode mux runts and wrong edges | 0 | 0 | 0 | 0 | schematic | runs/modemux-20261221-0007.log | yes |
 | mode mux changes on different edges | 0 | 0 | 0 | 0 | schematic | runs/modemux-20261221-0007.log | yes |
 | mode mux skew change, 3 sigma of 30 samples (ps) | 0.28 | - | - | within +-2 | schematic | runs/ci-20261221-0626.log | yes |
@@ -94,9 +101,14 @@ The whole transistor loop at tt (`make lock`) has not run on the present decks. 
 run, on the earlier decks, was stopped at about 292 of its 334 ns a way after 3 h 43 min of
 CPU, some 135 ns after loop close, and left no figure.
 
-The detector figures come from the block run on the present cell. The clean-clone CI run
-of runs/ci-20261221-0626.log gave the same worst corner for lost edges (32), reset loop
-(337.9 ps) and overlap (114.0 ps), and a lowest pulse height of 93.8%.
+The detector figures come from the detector bench on the present cell
+(runs/pfd-20261222-0250.log). The bench counts an edge as lost only when its pulse is
+missing or its cycle's net width has the wrong sign, and its gain run adds errors of +-10
+to +-650 ps. The pulse height row, met on the earlier sweep at 95.1, 95.0 and 96.3%, is
+missed at tt and ss_hot at those errors. The pump figures come from the pump bench on the
+cell with the slower footer (runs/pump-peak-20261222-0232.log). A redesign of the pump and
+a faster detector cell were tried and are not in the design (runs/pump-redesign-20261222-0220.log,
+runs/pfd-20261222-0118.log, runs/loop-int-20261222-0216.log).
 
 The bandwidth, phase margin, lock time, return excursion and jitter rows are the model
 bench's, and the logic bench, the reset test in signoff and the logic's flow are not built
