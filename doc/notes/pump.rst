@@ -239,3 +239,10 @@ with their cause and fix.
      - MEL's gate charge lifted ENL before MEL turned on, and the footer left the low up
        buffer floating while its up gate rose.
      - A MIM from EN to ENL, a late footer and a wider hold of the up buffers.
+   * - An nMOS-steered pump with a mirrored up current was within 10% of the held current
+       from 10 to 100 ps on ideal pulses, but 1.1 to 2.6 times under the detector, and
+       +5.8 to +16.7 ps of static offset on 300 ps pulses
+       (runs/pump-redesign-20261222-0220.log).
+     - The detector's later pulse does not reach the rail inside the overlap, and the up
+       mirror still passes about 15% of a pulse's charge in the next nanosecond.
+     - Not kept. The slope needs the detector's zero-error pulses at the rail first.
