@@ -103,6 +103,14 @@ count_err         feedback edges less reference edges at the detector     0
 sign_ok           1 when the first error has the sign of the preset and   1
                   both the change of error over the ten cycles and the
                   net charge into the filter oppose it
+slope_err_pct     largest departure from one of the main pump's charge    at most 8
+                  a cycle under the detector, less its charge at zero
+                  error, over the held current times the error, errors
+                  of 10 to 100 ps of either sign, at the lock voltage
+                  and at both window ends
+offset_loop_ps    the main pump's charge a cycle at zero error under the  within +-3
+                  detector over the held current, worst of the same
+                  three voltages
 ================  ======================================================  ===========
 
 The bench also prints the fits (vlock_v, kvco_mhz_v, cp_code) and, as comments, each run's
@@ -208,10 +216,12 @@ The behavioural oscillator integrates its phase in divided cycles on a capacitor
 frequency does not depend on the time step, and the bench fails a run in which it is more
 than 10 ppm or 2% of gain off the fit.
 
-The held pump currents are measured at the chosen code at each of twelve OUT voltages from
-0.1 to 2.3 V, and the code is set from the trim target (Icp R Kvco of 121 MHz) with the unit
+The held pump currents are measured at the chosen code at each of thirteen OUT voltages from
+0.1 to 2.3 V, the window ends among them, and the code is set from the trim target (Icp R Kvco of 121 MHz) with the unit
 current at the lock voltage, printed with its untrimmed value. A detector-driven sweep at
-eleven errors from -100 to +100 ps gives the main and fast pumps' charge a cycle. An AC run
+eleven errors from -100 to +100 ps gives the main and fast pumps' charge a cycle, at the
+lock voltage for the model and again at both window ends for the slope rows. It runs
+beside the ten cycles, so it adds CPU but no wall time. An AC run
 of the filter with the four pumps idle on VCTRL gives R, C1 and C2 at the corner. The model
 beside the settling runs takes the tuning curve's first and second-order terms, the
 charge curves and the held currents against OUT, which set the pumps' compliance in place
