@@ -567,6 +567,9 @@ def lock_run(name, vlock, fast, stop, clock_edge, error=None, vdd=None,
                        step or (STEP if transistor else STEP_BEHAVIOURAL), timeline.align,
                        timeline.close if until_settled else None, fref)),
         *(_close_lines(vdd) if stop > timeline.close else []),
+        # The settling check ran on ngspice's own edges; at wrdata's default eight digits
+        # the written times lose about 0.01 ps, enough to move an edge at the band's edge.
+        "set numdgt=12",
         f"wrdata {name}.txt {saved}",
         *(_power_lines(power_window) if power_window else []),
         ".endc", ".end", "",
