@@ -196,6 +196,10 @@ two and a half times the CPU. In the loop bench at ff_cold the band probes and f
 took 376 s of CPU and 4.5 minutes before the ten-cycle run could start, against 1138 s and
 about 12.7 minutes with the whole core, and the core ran 24 ppm below the fit at the lock
 voltage (runs/loop-ff_cold-20261222-0153.log and runs/ci-20261221-2225.log, schematic).
+At tt the fit put the lock 0.84 mV below the whole core's fit, and the fallback settling
+run then ended at 10.01 ps over its last 100 ns, over the 10 ps limit, where the CI run
+had 9.96 ps (runs/loop-tt-20261222-0235.log). The tt row fails until that margin is
+restored.
 
 The fit on the oscillator chain with ideal band bits ran 0.33% fast of the core at ff_cold,
 because the band drivers (sg13g2_buf_1) let the tank pull the bank switches' gates. With
