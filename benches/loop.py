@@ -211,13 +211,13 @@ def slope_rows(curves, currents):
                 continue
             held = up if error > 0 else down
             ratios.append((error, (charge - curve[zero_index]) / (held * error)))
-        offset = curve[zero_index] / (0.5 * (up + down))
+        offset = curve[zero_index] / (0.5 * (up + down)) * 1e12
         worst_slope = max([worst_slope] + [abs(r - 1) * 100 for _, r in ratios])
         if abs(offset) > abs(worst_offset):
-            worst_offset = offset * 1e12
+            worst_offset = offset
         lines.append(f"# slope at {volts:.4f} V: " + ", ".join(
             f"{r:.3f}" for _, r in ratios) + " at " + ", ".join(
-            f"{e * 1e12:.0f}" for e, _ in ratios) + f" ps; zero error {offset * 1e12:+.2f} ps"
+            f"{e * 1e12:.0f}" for e, _ in ratios) + f" ps; zero error {offset:+.2f} ps"
             f" of the held {up * 1e6:.1f} uA up and {down * 1e6:.1f} uA down")
     return worst_slope, worst_offset, lines
 

@@ -65,3 +65,12 @@ def test_slope_rows_take_the_worst_voltage_and_sign():
                                        {1.5: (held, held), 0.6: (held, held)})
     assert slope == pytest.approx(50)
     assert offset == pytest.approx(-3.0)
+
+
+def test_slope_rows_keep_the_largest_offset_whatever_the_order():
+    held = 100e-6
+    small = [held * error + 2e-16 for error in loop.PUMP_ERRORS]
+    large = [held * error - 9e-16 for error in loop.PUMP_ERRORS]
+    for curves in ({1.5: small, 1.9: large}, {1.9: large, 1.5: small}):
+        _, offset, _ = loop.slope_rows(curves, {1.5: (held, held), 1.9: (held, held)})
+        assert offset == pytest.approx(-9.0)
