@@ -79,23 +79,25 @@ figure, stands in `signoff/pending`. The figures are given in the following tabl
 | halver top input frequency (GHz) | 8 | 7 | 9 | at least 5 | schematic | runs/fbpath-20261221-1120.log | yes |
 | reference receiver duty (%) | 50.09 to 50.25 | 50.05 to 50.20 | 49.91 to 50.11 | 45 to 55 | schematic | runs/blocks-20261220-1753.log | yes |
 | TSPC divider count errors | 0 | 0 | 0 | 0 | schematic | runs/blocks-20261220-1753.log | yes |
-| settling run, switched, last 100 ns (ps) | 9.71 | 6.94 | 6.90 | at most 10 | schematic, behavioural oscillator and dividers | runs/loop-20261221-2129.log | yes |
-| settling run, fallback, last 100 ns (ps) | 9.96 | 7.19 | 7.07 | at most 10 | schematic, behavioural oscillator and dividers | runs/loop-20261221-2129.log | yes |
-| ten cycles on transistors, count error | 0 | 0 | 0 | 0 | schematic | runs/loop-20261221-2129.log | yes |
-| ten cycles on transistors, sign of correction | right | right | right | right | schematic | runs/loop-20261221-2129.log | yes |
-| model against the settling runs (% of the step) | 9.26 | 14.27 | 4.01 | at most 20 | model against schematic | runs/loop-20261221-2129.log | yes |
-| core against the oscillator fit at the lock voltage (ppm) | -170 | +168 | -17 | within 500 (bench's own bound) | schematic | runs/loop-20261221-2129.log | yes |
+| settling run, switched, last 100 ns (ps) | 9.79 | 6.15 | 6.78 | at most 10 | schematic, behavioural oscillator and dividers | runs/loop-ver-20261222-0307.log | yes |
+| settling run, fallback, last 100 ns (ps) | 9.89 | 6.64 | 6.95 | at most 10 | schematic, behavioural oscillator and dividers | runs/loop-ver-20261222-0307.log | yes |
+| ten cycles on transistors, count error | 0 | 0 | 0 | 0 | schematic | runs/loop-ver-20261222-0307.log | yes |
+| ten cycles on transistors, sign of correction | right | right | right | right | schematic | runs/loop-ver-20261222-0307.log | yes |
+| model against the settling runs (% of the step) | 11.42 | 10.76 | 3.85 | at most 20 | model against schematic | runs/loop-ver-20261222-0307.log | yes |
+| core against the oscillator fit at the lock voltage (ppm) | -185 | +161 | -22 | within 500 (bench's own bound) | schematic | runs/loop-ver-20261222-0307.log | yes |
+| pump slope under the detector, worst departure, 10 to 100 ps (%) | 267 | 415 | 303 | at most 8 | schematic | runs/loop-ver-20261222-0307.log | no |
+| pump charge at zero error under the detector, worst (ps) | +1.02 | +10.77 | -0.57 | within +-3 | schematic | runs/loop-ver-20261222-0307.log | no |
 | whole transistor lock at tt, last 100 ns (ps) | none | - | - | at most 10 | schematic | runs/lock-20261221-085454.log | no figure |
 
-The loop figures come from the loop bench run at each corner outside CI on the present
-decks, with the ss_hot figures from its rerun (whole-loop design notes, section 5). The
-clean-clone CI run of runs/ci-20261221-2225.log gave the same loop figures at every corner,
-met every loop row, and caught the planted pump fault (25.0% mismatch at ss_hot). It took
-50:54 on 8 cores and 12,540 s of CPU. Each
+The loop figures come from the loop bench run at every corner at once outside CI on the
+merged tree (runs/loop-ver-20261222-0307.log). Its oscillator fits now run the core without
+the blocks that neither load nor steer the tank, within 19 ppm of the whole core
+(runs/fitdeck-20261222-0116.log), which cut the fits from 1,138 to 394 s of CPU at ff_cold.
+The zero-error row counts the worst of the lock voltage and both window ends. Each
 settling run ends 100 ns after its phase error has held within 10 ps, so its worst error
-over the last 100 ns is under 10 ps whenever it settles inside its 0.7 us bound. The power
-figure comes from the power bench alone at tt, in band 6 at mid-window with the nominal
-pump code.
+over the last 100 ns is under 10 ps whenever it settles inside its 0.7 us bound. At tt the
+error approaches the band slowly, so the figure lies close to 10 ps. The power figure
+comes from the power bench alone at tt, in band 6 at mid-window with the nominal pump code.
 
 The whole transistor loop at tt (`make lock`) has not run on the present decks. The latest
 run, on the earlier decks, was stopped at about 292 of its 334 ns a way after 3 h 43 min of
