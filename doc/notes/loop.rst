@@ -239,41 +239,43 @@ settling runs, then the short fits.
 ---------
 
 The loop bench results at each corner are given in the following table, from
-runs/loop-20261221-2129.log, and the clean-clone CI run of runs/ci-20261221-2225.log
-gave the same figures (schematic with estimated wire loads; agree_pct sets the edge
-model against the schematic run). The three corners ran at once outside CI on the present
-decks. The ss_hot figures come from its rerun with the ten-cycle alignment before the
-eighth reference edge, because the first run's ten-cycle deck failed to read clk_l's grid
-at the sixth (section 8).
+runs/loop-ver-20261222-0307.log (schematic with estimated wire loads; agree_pct sets the
+edge model against the schematic run). The three corners ran at once outside CI on the
+merged tree, with the reduced oscillator fit deck of section 4.
 
 ===============================  ===========  ===========  ===========  ==============
 figure                           tt           ss_hot       ff_cold      limit
 ===============================  ===========  ===========  ===========  ==============
-band, lock voltage               7, 1.4961 V  4, 1.4510 V  10, 1.5227 V
-oscillator gain at lock (MHz/V)  175.4        192.0        181.8
+band, lock voltage               7, 1.4952 V  4, 1.4507 V  10, 1.5224 V
+oscillator gain at lock (MHz/V)  175.4        192.0        182.1
 pump code                        10           12           7
-settle_err_ps (switched)         9.71         6.94         6.90         at most 10
-settle_fb_err_ps (fallback)      9.96         7.19         7.07         at most 10
-within 10 ps after close (ns)    28, 30       20, 24       40, 39
+settle_err_ps (switched)         9.79         6.15         6.78         at most 10
+settle_fb_err_ps (fallback)      9.89         6.64         6.95         at most 10
+within 10 ps after close (ns)    28, 30       24, 26       36, 40
 run after close (ns)             142, 142     142, 142     142, 167
 slips, either way                0            0            0            0
-agree_pct (model)                9.26         14.27        4.01         at most 20
-core against the fit (ppm)       -170         +168         -17          within 500
+agree_pct (model)                11.42        10.76        3.85         at most 20
+core against the fit (ppm)       -185         +161         -22          within 500
 count_err                        0            0            0            0
 sign_ok                          1            1            1            1
-bench CPU (s)                    2755         2153         4066         2800 a corner
-bench wall time (min)            27.1         18.9         44.2         50
+slope_err_pct                    267          415          303          at most 8
+offset_loop_ps                   +1.02        +10.77       -0.57        within +-3
+bench CPU (s)                    3026         2315         4125         2800 a corner
+bench wall time (min)            26.2         19.6         41.4         50
 ===============================  ===========  ===========  ===========  ==============
 
 Pairs of figures are the switched and fallback runs. Every settling run settled from its
 preset error of 25 to 45 ps at the detector, so each ran 100 ns past the point where its
-error last left 10 ps. The worst error over that window lies close to 10 ps at tt because
-the rule ends the run as soon as it has held within 10 ps for 100 ns. In the ten cycles
-the error at the detector fell from 198.3 to 186.7 ps at tt, 187.9 to 174.5 ps at ss_hot
-and 184.4 to 164.5 ps at ff_cold, with a net charge of 262, 222 and 229 fC into the
-filter. The core's frequency against the fit is read over 3.2 to 6.2 ns after the kick in
-both decks. At tt and ss_hot the remaining 170 ppm is the quadratic fit's own error between
-points 0.25 V apart.
+error last left 10 ps. At tt the error approaches the band slowly and stays near it, so the
+worst error over that window lies close to 10 ps. The settling waves are written at twelve
+digits, because at the default eight the written edge times lost about 0.01 ps, and an
+earlier run judged an edge that the settling check had taken as inside the band at
+10.012 ps (runs/loop-tt-20261222-0235.log). In the ten cycles the error at the detector fell
+from 198.7 to 187.2 ps at tt, 188.0 to 174.6 ps at ss_hot and 184.5 to 164.7 ps at ff_cold,
+with a net charge of 262, 222 and 229 fC into the filter. The core's frequency against the
+fit is read over 3.2 to 6.2 ns after the kick in both decks. The offset_loop figures are
+the worst of the lock voltage and both window ends, and the ones printed by this run took
+the first voltage only, a slip fixed after it. The slope rows are pending.
 
 The fits of the same run are given in the following table.
 
@@ -281,14 +283,14 @@ The fits of the same run are given in the following table.
 fit                        tt            ss_hot        ff_cold
 =========================  ============  ============  ============
 detector overlap           83.3 ps       118.0 ps      62.4 ps
-charge at zero error       +0.003 fC     -0.549 fC     -0.041 fC
+charge at zero error       +0.001 fC     -0.569 fC     -0.044 fC
 held up, down at lock      102.9, 103.0  86.8, 87.7    96.6, 96.7
 current (uA)
-detector-driven slope,     191.9, 185.1  200.5, 179.1  156.9, 155.9
+detector-driven slope,     191.6, 185.1  200.4, 179.0  156.9, 155.9
 up, down over 100 ps (uA)
 filter R (kohm)            7.033         7.887         6.276
 filter C1, C2 (pF)         33.93, 2.512  37.32, 2.746  30.53, 2.278
-oscillator fit CPU         652 s         425 s         1038 s
+oscillator fit CPU         247 s         145 s         394 s
 =========================  ============  ============  ============
 
 Near lock the pump's charge a cycle is 2 to 5 times what its held current predicts, and at
@@ -320,18 +322,21 @@ in band 6 at mid-window with the nominal pump code, in 423 s of CPU at a reltol 
 -----------------
 
 Every device is evaluated at every time step, idle or not, so the cost of a deck goes with
-its device count and with the 8 GHz chain that sets the step. The costs measured in
-runs/loop-20261221-2129.log (schematic, one thread a run) are given in the following
-table.
+its device count and with the 8 GHz chain that sets the step. On the ff_cold fit deck cut
+to 3 ns, the oscillator, the quadrature divider and the output buffers alone took 27 s of
+CPU, the halvers and the converter added 14 s, and the whole core took 161 s at the same
+6,700 to 7,400 time points, of which the four pump cells took 50 s (scratch runs). The
+costs measured in runs/loop-ver-20261222-0307.log (schematic, one thread a run) are given
+in the following table.
 
 ==================================  =========  =========  =========
 run                                 tt         ss_hot     ff_cold
 ==================================  =========  =========  =========
-band probes and oscillator fit      652 s      425 s      1038 s
-detector and pump sweep             130 s      140 s      129 s
-settling run, switched              341 s      318 s      375 s
-settling run, fallback              407 s      368 s      522 s
-ten cycles with the core's check    1164 s     840 s      1937 s
+band probes and oscillator fit      247 s      145 s      394 s
+detector and pump sweeps, 3 OUT     454 s      407 s      427 s
+settling run, switched              424 s      378 s      463 s
+settling run, fallback              454 s      385 s      564 s
+ten cycles with the core's check    1376 s     933 s      2200 s
 ==================================  =========  =========  =========
 
 A behavioural settling run costs about 2.4 s of CPU a simulated ns, against 4.4 s when the
