@@ -294,14 +294,15 @@ oscillator fit CPU         247 s         145 s         394 s
 =========================  ============  ============  ============
 
 Near lock the pump's charge a cycle is 2 to 5 times what its held current predicts, and at
-100 ps of error still 1.6 to 1.9 times, because in a short pulse the pump's output is
-mostly its switching transient. The main pump's charge at tt is given below.
+100 ps of error still 1.6 to 2.3 times, because the detector's later pulse has not reached
+the rail when the reset ends it and the pump's output is then mostly its switching
+transient. The main pump's charge at tt is given below.
 
 ==========  ======  ======  ======  ======  ======  ======
 error, ps   -100    -50     -30     -20     -10     0
 charge, fC  -18.51  -12.62  -9.64   -7.44   -3.67   0.00
 error, ps   10      20      30      50      100
-charge, fC  2.24    7.02    9.53    12.98   19.20
+charge, fC  2.03    6.90    9.45    12.93   19.16
 ==========  ======  ======  ======  ======  ======  ======
 
 The settling deck was also run at tt outside CI (make settle-sweep) from preset errors of
