@@ -34,12 +34,12 @@ def logical_lines(path):
     return [line.split() for line in lines]
 
 
-def read_cell(path):
+def read_cell(path, cell="pump"):
     ports = None
     devices = []
     for tokens in logical_lines(path):
         head = tokens[0].lower()
-        if head == ".subckt" and tokens[1].lower() == "pump":
+        if head == ".subckt" and tokens[1].lower() == cell:
             ports = [token.lower() for token in tokens[2:]]
         elif head == ".ends":
             break
@@ -54,7 +54,7 @@ def read_cell(path):
             nodes = [node.lower() for node in positional[:4]]
             devices.append((head, match.group(1), nodes))
     if ports is None or not devices:
-        sys.exit(f"pump_terms: no pump subcircuit with MOS devices in {path}")
+        sys.exit(f"pump_terms: no {cell} subcircuit with MOS devices in {path}")
     return ports, devices
 
 
