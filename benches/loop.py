@@ -421,11 +421,10 @@ def main():
               f"({filter_cpu:.0f} s of CPU)")
         curves = {vlock: pulsed["charge_main"],
                   **{volts: fit["charge_main"] for volts, (fit, _) in ends.items()}}
-        currents = {vlock: (held["up_main"], held["dn_main"]),
-                    **{volts: tuple(float(np.interp(volts, held_sweep["voltages"],
-                                                    held_sweep[key]))
-                                    for key in ("up_main", "dn_main"))
-                       for volts in WINDOW_ENDS}}
+        currents = {vlock: (held["up_main"], held["dn_main"])}
+        for volts in WINDOW_ENDS:
+            index = PUMP_VOLTAGES.index(volts)
+            currents[volts] = (held_sweep["up_main"][index], held_sweep["dn_main"][index])
         slope_err, offset_loop, slope_lines = slope_rows(curves, currents)
         for line in slope_lines:
             print(line)
