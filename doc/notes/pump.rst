@@ -246,3 +246,12 @@ with their cause and fix.
      - The detector's later pulse does not reach the rail inside the overlap, and the up
        mirror still passes about 15% of a pulse's charge in the next nanosecond.
      - Not kept. The slope needs the detector's zero-error pulses at the rail first.
+   * - A second nMOS-steered pump (47 devices) switched both branches alike at the
+       detector's levels and followed the width difference within 11% on ideal 80 ps
+       pulses, but missed the mismatch, offset and fast turn-off rows
+       (runs/pump-redesign2-20261222-0630.log).
+     - The up current is mirrored into VDDHV through hv cascodes. Long cascodes make the
+       mirror two poles of 0.2 to 0.3 ns, so a 300 ps pulse's charge lands in the next
+       cycle. Short ones put the mirror's drains 12 mV apart, 5 to 6% of mismatch.
+     - Not kept. Holding the output drain at the input drain's voltage with an amplifier,
+       so that short cascodes can be matched, was not tried.
