@@ -243,6 +243,48 @@ about 20 ps at ss_hot, and the loop bench at tt held a static error of 17 to
 its gate from DNB, which that chain drives from a lighter first stage. It
 waits for the pump's redesign.
 
+6.6 Outputs one stage from Y (not kept)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A 48-device cell took UP and DN one stage from Y, put a foot gated by RSTB in
+the set stack and in the disarm stack, so that both Y nodes rise together
+whatever the arrival skew and an edge that arrives during the reset stays
+armed, and held the reset stack's middle nodes at ground. Driving the first
+cut of the second nMOS-steered pump (pump notes, section 5), the charge a
+cycle less its zero-error charge followed the held current times the error
+within 4.7, 4.1 and 4.5% at tt, ss_hot and ff_cold, from 10 to 100 ps of either
+sign at 0.6, 1.3 and 1.9 V, against 1.4 to 3.1 times for the present cell
+under the same pump (runs/pfd-20261222-0540.log, runs/pfd-20261222-0621.log).
+On its own bench it missed the overlap (178, 247 and 132 ps), the peak terminal
+voltage (1.630, 1.501 and 1.707 V), and at ss_hot the reset loop (381 ps), the
+lowest gain (88.9%) and the lost edges (16 at +-0.8 ns, where it drops one edge
+and then pairs the edges the other way round). Pulse heights were 102% and the
+largest gain 101.7 to 103.0%.
+
+With an output stage on Y the reset loop (Y, q, RSTB) takes 45 to 50 ps a
+stage at tt, about the kit's fan-out-of-four delay, and no structure or sizing
+tried brought the overlap under 123 ps at tt, against about 85 ps that would
+meet 120 ps at ss_hot. The structures tried are listed in the table below, at
+tt and zero error (runs/pfd-20261222-0540.log).
+
+============================================= ============ ===================================================
+structure                                     overlap (ps) result
+============================================= ============ ===================================================
+reset from UP and DN, no foot                 123 to 154   charge slope within 21% at tt
+copy of Y driving UP, no foot                 155          charge slope within 12% at tt
+foot on RSTB, 24 random sizings               159 to 284   net within 5% at 10 ps only from 168 ps
+local reset node from a NOR of the Y nodes    152 to 173   no faster, NOR pull-up in series
+outputs cut by a delayed RSTB (NAND of q, R)  115 to 144   UP starts 200 ps after REF, q fell before the cut
+============================================= ============ ===================================================
+
+UPB follows UP by one stage in that cell, so the pump's steering pair is
+briefly off at the end of every pulse (76, 107 and 55 ps of skew). Taking UPB
+from a NAND of q and RSTB held it high through most of the later side's pulse.
+The peak terminal voltage there comes from X rising above VDD when the clock
+edge turns the arm pMOS off, and from the disarm stack's middle node falling
+below ground. The bench's REF and FB reach 1.285 V at tt and 1.346 V at ff_cold
+from the kit buffer's own output stage, not from the detector.
+
 7. Earlier cuts
 ---------------
 
