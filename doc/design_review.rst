@@ -333,21 +333,26 @@ not in the design yet, and the item that will cover it is named.
        current's within 30 ps of zero at tt, and at ss_hot a 113 ps pulse passes nothing.
        The trim works on held currents.
      - bandwidth 2 to 4 times the target; bw and pm rows
-     - Open. Switches fully on within the overlap at every corner, so that the driven
-       charge equals the held current times the width difference. A first redesign
-       (nMOS pairs behind hv cascodes, the up current mirrored) was within 10% on ideal
-       pulses but 1.1 to 2.6 times under the detector, whose later pulse does not reach
-       the rail within the overlap (runs/pump-redesign-20261222-0220.log). Not merged.
+     - Open after three attempts. The landed pump is 1.6 to 3.2 times on ideal 80 ps
+       pulses as well. A second nMOS-steered pump, with both branches switched by 1.2 V
+       devices straight from the detector and the up current mirrored, was within 11% on
+       ideal pulses (runs/pump-redesign2-20261222-0630.log), and driven by a detector with
+       outputs one stage from Y within 4.7% at every corner (runs/pfd-20261222-0621.log).
+       That detector needs an overlap of 132 to 247 ps, above its 120 ps row, and that
+       pump's mirror either lands a 300 ps pulse's charge in the next cycle or, with short
+       cascodes, has 5 to 6% of mismatch. Neither cell is in the design.
      - loop bench rows pump_slope (+-8% from 10 to 100 ps, both signs, at the lock
-       voltage and both window ends) and pump_offset_loop, pending
+       voltage and both window ends) and pump_offset_loop, pending with three attempts
    * - M-2
      - The detector's NAND reset stack has floating middle nodes that the falling q edges
        pull to -0.30 V, so off devices see up to 1.56 V, above the 1.2 V devices' rating.
      - device ratings, every cycle
-     - Open. Holding the middle nodes at ground, with a faster output chain, gave 1.389,
-       1.314 and 1.466 V (runs/pfd-20261222-0118.log), but that cell left the present
-       pump a dead zone of about 20 ps (runs/loop-int-20261222-0216.log) and waits for
-       the pump. The present cell reads 1.487, 1.394 and 1.555 V.
+     - Open after three attempts. Holding the middle nodes at ground moves the peak to the
+       X nodes, which rise above VDD when the clock edge turns the arm pMOS off, and to
+       the disarm stack's middle node. The cells tried gave 1.389, 1.314 and 1.466 V
+       (runs/pfd-20261222-0118.log) and 1.630, 1.501 and 1.707 V with one-stage outputs
+       (runs/pfd-20261222-0621.log). The present cell reads 1.487, 1.394 and 1.555 V.
+       The bench's own input buffer lifts REF to 1.346 V at ff_cold.
      - pfd row pfd_peak_lv on every device's terminals, pending
        (runs/pfd-20261222-0250.log)
    * - M-3
@@ -359,9 +364,11 @@ not in the design yet, and the item that will cover it is named.
        two more devices hold the up buffers, and a capacitor from EN cancels MEL's
        charge on ENL. The hv peak is 2.551, 2.432 and 2.669 V, and the 1.2 V peak
        1.278, 1.225 and 1.331 V at ff_cold, where buffer nodes go about 70 mV past the
-       rails in normal switching (runs/pump-peak-20261222-0232.log).
-     - pump rows pump_peak_hv (met) and pump_peak_lv (pending at ff_cold), FAST drop
-       included
+       rails in normal switching (runs/pump-peak-20261222-0232.log). There the down
+       switch's gate is lifted 70 mV above VDD as SN rises while both steering switches
+       conduct, and stiffer buffers gave 1.332 to 1.338 V (runs/pump-peak-20261222-0650.log).
+     - pump rows pump_peak_hv (met) and pump_peak_lv (pending at ff_cold, three
+       attempts), FAST drop included
    * - M-4
      - The pfd bench counts an edge as lost when the lagging output rises more than
        126 ps after its input. At ss_hot every edge gives one pulse of the right sign,
