@@ -111,9 +111,14 @@ The detector figures come from the detector bench on the present cell
 missing or its cycle's net width has the wrong sign, and its gain run adds errors of +-10
 to +-650 ps. The pulse height row, met on the earlier sweep at 95.1, 95.0 and 96.3%, is
 missed at tt and ss_hot at those errors. The pump figures come from the pump bench on the
-cell with the slower footer (runs/pump-peak-20261222-0232.log). A redesign of the pump and
-a faster detector cell were tried and are not in the design (runs/pump-redesign-20261222-0220.log,
-runs/pfd-20261222-0118.log, runs/loop-int-20261222-0216.log).
+cell with the slower footer (runs/pump-peak-20261222-0232.log). Two redesigns of the pump
+and two detector cells were tried and are not in the design (runs/pump-redesign-20261222-0220.log,
+runs/pump-redesign2-20261222-0630.log, runs/pfd-20261222-0118.log, runs/pfd-20261222-0621.log).
+On ideal 80 ps pulses the landed pump's charge slope is 1.6 to 3.2 times its held current at
+tt, and the second nMOS-steered pump's within 11%. Driven by a detector with outputs one stage
+from Y, that pump followed the error within 4.7% at every corner, but the detector then needs
+an overlap of 132 to 247 ps against its 120 ps row, and the pump misses its mismatch, offset
+and turn-off rows (pump and detector design notes).
 
 The bandwidth, phase margin, lock time, return excursion and jitter rows are the model
 bench's, and the logic bench, the reset test in signoff and the logic's flow are not built
