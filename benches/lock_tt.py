@@ -20,9 +20,9 @@ from benches import oroquad_decks as decks             # noqa: E402
 PRESET_ERROR = 40e-12            # feedback late at loop close, s
 HOLD = 100e-9                    # judged window at the end of the run, s
 SETTLE_BOUND = 10e-12
-RUN_BOUND = 0.12e-6              # longest run after close, s: about 3 h of CPU a way at
-                                 # the transistor loop's 60 s a ns, from a preset at the
-                                 # core's own lock voltage
+RUN_BOUND = 0.15e-6              # longest run after close, s: both ways held 10 ps from
+                                 # 32 to 38 ns after close in runs/lock-20261222-052317.log,
+                                 # at about 55 s of CPU a ns, so 100 ns of hold fits in 3 h
 WAVES_KEPT = 1 << 20             # larger waveform files are deleted once read, bytes
 TRIM_TARGET = 121e6              # Icp R Kvco that the trim aims at, Hz
 
@@ -142,19 +142,19 @@ def return_excursion(switched, fallback, vdd):
     step at the return."""
     falls = measure.edges(*switched["waves"]["selr"], vdd / 2, rising=False)
     if len(falls) == 0:
-        fail("the switched run never returned to low-noise mode")
+        raise measure.MeasureError("the switched run never returned to low-noise mode")
     period = decks.DETECTOR_PERIOD
     span = (switched["times"] > falls[0] - 2 * period) & \
         (switched["times"] < falls[0] + 20 / decks.FREF)
     times = switched["times"][span]
     if not (fallback["times"][0] <= times[0] and times[-1] <= fallback["times"][-1]):
-        fail("the fallback run does not span the switched run's return")
+        raise measure.MeasureError("the fallback run does not span the switched run's return")
     difference = switched["errors"][span] - np.interp(times, fallback["times"],
                                                       fallback["errors"])
     before = difference[times < falls[0]]
     after = difference[times > falls[0]]
     if len(before) == 0 or len(after) == 0:
-        fail("the switched run has no comparisons on both sides of its return")
+        raise measure.MeasureError("the switched run has no comparisons on both sides of its return")
     return measure.worst(after - before[-1])
 
 
@@ -236,7 +236,13 @@ def main():
         waves = run_dir / f"{name}.txt"
         if waves.stat().st_size > WAVES_KEPT:
             waves.unlink()
-    excursion = return_excursion(results["switched"], results["fallback"], vdd)
+    # The figures and waves are kept before the return is judged, which can fail on a run
+    # that ends close to the return.
+    try:
+        excursion, excursion_fault = return_excursion(results["switched"], results["fallback"],
+                                                      vdd), None
+    except measure.MeasureError as error:
+        excursion, excursion_fault = None, str(error)
 
     np.savez(run_dir / "lock_tt.npz", **{
         f"{name}_{key}": value for name, r in results.items() for key, value in (
@@ -258,8 +264,13 @@ def main():
               f"{r['length']['run_after_close_ns']:.0f} ns after close")
         print(f"run_after_close_ns = {r['length']['run_after_close_ns']:.0f}")
         print(f"cpu_s = {cpu[name]:.0f}")
-    print(f"return_ps = {abs(excursion) * 1e12:.3f}")
+    if excursion_fault is None:
+        print(f"return_ps = {abs(excursion) * 1e12:.3f}")
+    else:
+        print(f"# return_ps not measured: {excursion_fault}")
     print(f"# wall time of the two runs {wall:.0f} s")
+    if excursion_fault is not None:
+        preset_faults.append(excursion_fault)
     if preset_faults:
         fail("; ".join(preset_faults))
 

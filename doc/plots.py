@@ -90,7 +90,12 @@ def lock():
     if not found:
         sys.exit("plots: no lock_tt.npz under build/; run make lock first")
     data = np.load(found[-1])
-    figure, (top, bottom) = plt.subplots(2, 1, figsize=(5.5, 4.6), dpi=110, sharex=True)
+    # a run rebuilt from its logs (benches/lock_from_logs.py) has no VCTRL
+    with_vctrl = "switched_vctrl_t" in data
+    if with_vctrl:
+        figure, (top, bottom) = plt.subplots(2, 1, figsize=(5.5, 4.6), dpi=110, sharex=True)
+    else:
+        figure, top = plt.subplots(1, 1, figsize=(5.5, 2.8), dpi=110)
     for name, colour in (("switched", "tab:blue"), ("fallback", "tab:orange")):
         times = data[f"{name}_times"]
         start = times[0]
@@ -99,14 +104,19 @@ def lock():
         model_times = data[f"{name}_model_times"]
         top.plot((model_times - model_times[0]) * 1e6, data[f"{name}_model_errors"] * 1e12,
                  color=colour, linewidth=0.8, linestyle="--", label=f"{name}, model")
-        t = data[f"{name}_vctrl_t"]
-        bottom.plot((t - start) * 1e6, data[f"{name}_vctrl_v"], color=colour, linewidth=0.8)
+        if with_vctrl:
+            t = data[f"{name}_vctrl_t"]
+            bottom.plot((t - start) * 1e6, data[f"{name}_vctrl_v"], color=colour,
+                        linewidth=0.8)
     top.axhspan(-10, 10, color="0.9")
     top.set_ylabel("phase error (ps)")
     top.legend(fontsize=6)
     top.set_title(f"lock_tt at tt ({found[-1].parent.name} run)", fontsize=9)
-    bottom.set_ylabel("VCTRL (V)")
-    bottom.set_xlabel("time after loop close (us)")
+    if with_vctrl:
+        bottom.set_ylabel("VCTRL (V)")
+        bottom.set_xlabel("time after loop close (us)")
+    else:
+        top.set_xlabel("time after loop close (us)")
     figure.tight_layout()
     figure.savefig(IMAGES / "lock_tt.png")
 
