@@ -7,6 +7,7 @@ import numpy as np
 import pytest
 
 from benches import oroquad_decks as decks
+from model import measure
 
 
 # ---- timeline ----
@@ -174,5 +175,5 @@ def test_return_step_fails_when_the_fallback_ends_early():
     switched = dict(times=times, errors=np.zeros(len(times)),
                     waves=dict(selr=(t, np.where(t < 154e-9, 1.2, 0.0))))
     fallback = dict(times=times[times < 120e-9], errors=np.zeros(np.sum(times < 120e-9)))
-    with pytest.raises(SystemExit):
+    with pytest.raises(measure.MeasureError, match="does not span"):
         lock_tt.return_excursion(switched, fallback, 1.2)
