@@ -73,8 +73,7 @@ def main():
             lock_tt.fail(f"{name}: the detector edges are off the 1 GHz grid")
         end = reference[-1]
         hold = measure.worst(errors[reference >= end - lock_tt.HOLD])
-        outside = np.where(np.abs(errors) > lock_tt.SETTLE_BOUND)[0]
-        settled = reference[outside[-1] + 1] if len(outside) else reference[0]
+        settled = measure.settle_time(reference, errors, lock_tt.SETTLE_BOUND)
 
         # the return shows as the first 1 ns step between detector edges
         back = np.inf

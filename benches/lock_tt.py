@@ -212,7 +212,7 @@ def main():
     # judge, with the model beside each run
     # The preset check is reported after the figures, so a failed run still leaves them.
     results = {}
-    preset_faults = []
+    faults = []
     for name, fast in (("switched", True), ("fallback", False)):
         text = (run_dir / f"{name}.log").read_text()
         close = decks.echoed(text, ["t_close_s", "vctrl_close_v", "vc1_close_v"])
@@ -224,7 +224,7 @@ def main():
         try:
             decks.preset_check(text, vlock)
         except ValueError as error:
-            preset_faults.append(f"{name}: {error}")
+            faults.append(f"{name}: {error}")
         try:
             result = judge(run_dir, name, vdd)
             result["length"] = decks.settle_figures(text)
@@ -270,9 +270,9 @@ def main():
         print(f"# return_ps not measured: {excursion_fault}")
     print(f"# wall time of the two runs {wall:.0f} s")
     if excursion_fault is not None:
-        preset_faults.append(excursion_fault)
-    if preset_faults:
-        fail("; ".join(preset_faults))
+        faults.append(excursion_fault)
+    if faults:
+        fail("; ".join(faults))
 
 
 if __name__ == "__main__":
