@@ -210,7 +210,8 @@ def main():
     wall = time.time() - started
 
     # judge, with the model beside each run
-    # The preset check and the return are reported after the figures, so a failed run still leaves them.
+    # The preset check and the return are reported after the figures, so a failed run
+    # still leaves them.
     results = {}
     faults = []
     for name, fast in (("switched", True), ("fallback", False)):
