@@ -431,12 +431,11 @@ not in the design yet, and the item that will cover it is named.
        100 ns pass before the tank runs, because the bias comes up only after the
        register writes.
      - the lock rows and the lock plot
-     - Partly fixed. The decks start with the codes and bias preset at reset, the tank
+     - Fixed. The decks start with the codes and bias preset at reset, the tank
        swings fully 6 ns in, and VCTRL and VC1 are preset at the core's own lock voltage
-       (case P-4). make lock finished both ways on the present design, about 8,700 s of
-       CPU each, locked with no slip and held 10 ps from 32 and 38 ns after close, but its
-       0.12 us bound left 75 and 69 ns of hold, so the last 100 ns give 36.58 and 40.13 ps
-       (runs/lock-20261222-052317.log). The bound is now 0.15 us.
+       (case P-4). make lock finished both ways on the present design in about 7,120 s of
+       CPU each, locked with no slip, held 10 ps from 32 and 38 ns after close, and gave
+       6.745 and 7.116 ps over its last 100 ns (runs/lock-20261222-155601.log).
      - make lock recorded, finished, both ways
    * - M-10
      - The whole-loop and pump notes read as diaries, the README rows did not each name
@@ -527,11 +526,11 @@ to a reviewer who had no part in them. The findings and their state are listed b
        0.13 to 0.27% slow, stays above 10 ps until about 460 ns after close, and a 240 ns
        way cannot settle.
      - the lock rows
-     - Fixed, with the bound open. The preset is the core's own lock voltage from the
-       reduced fit deck at the core's tolerance, within 19 ppm of the whole core
-       (runs/fitdeck-20261222-0116.log), and make lock closed at 1.49496 and 1.49571 V
-       against 1.49524 V. The run ends 100 ns after the error has stayed within 10 ps,
-       bounded at 0.15 us after close, because 0.12 us left 69 ns of hold.
+     - Fixed. The preset is the core's own lock voltage from the reduced fit deck at the
+       core's tolerance, within 19 ppm of the whole core (runs/fitdeck-20261222-0116.log),
+       and make lock closed at 1.49496 and 1.49571 V against 1.49524 V. The run ends 100 ns
+       after the error has stayed within 10 ps, bounded at 0.15 us after close, and both
+       ways ended 142 ns after close, settled (runs/lock-20261222-155601.log).
      - make lock recorded, finished, both ways
    * - P-5
      - A slope row at +-15% leaves the bandwidth rows no room, because the budget already

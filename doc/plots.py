@@ -24,6 +24,8 @@ from model import measure                              # noqa: E402
 
 IMAGES = ROOT / "doc" / "img"
 VOLTAGES = [0.6, 0.95, 1.25, 1.55, 1.9]
+VCTRL_GRID = 5e-12                # VCTRL resampled on this grid for its mean, s
+VCTRL_MEAN = 1e-9                # one reference period, s
 
 
 # ---- Tuning curves ----------------------------------------------------------------
@@ -105,15 +107,20 @@ def lock():
         top.plot((model_times - model_times[0]) * 1e6, data[f"{name}_model_errors"] * 1e12,
                  color=colour, linewidth=0.8, linestyle="--", label=f"{name}, model")
         if with_vctrl:
-            t = data[f"{name}_vctrl_t"]
-            bottom.plot((t - start) * 1e6, data[f"{name}_vctrl_v"], color=colour,
-                        linewidth=0.8)
+            # VCTRL carries about 20 mV of tank ripple through the varactors, so it is
+            # shown as its mean over one reference period
+            t, v = data[f"{name}_vctrl_t"], data[f"{name}_vctrl_v"]
+            grid = np.arange(t[0], t[-1], VCTRL_GRID)
+            width = int(round(VCTRL_MEAN / VCTRL_GRID))
+            mean = np.convolve(np.interp(grid, t, v), np.ones(width) / width, mode="valid")
+            bottom.plot((grid[width // 2:width // 2 + len(mean)] - start) * 1e6, mean,
+                        color=colour, linewidth=0.8)
     top.axhspan(-10, 10, color="0.9")
     top.set_ylabel("phase error (ps)")
     top.legend(fontsize=6)
     top.set_title(f"lock_tt at tt ({found[-1].parent.name} run)", fontsize=9)
     if with_vctrl:
-        bottom.set_ylabel("VCTRL (V)")
+        bottom.set_ylabel("VCTRL, 1 ns mean (V)")
         bottom.set_xlabel("time after loop close (us)")
     else:
         top.set_xlabel("time after loop close (us)")

@@ -152,7 +152,7 @@ A settling run goes on in 25 ns steps (stop and resume). After each step the con
 section pairs the k-th reference and feedback edges at the detector after loop close and
 ends the run once the error has stayed within 10 ps for 100 ns. The loop bench bounds the
 run at 0.7 us after close, the model's 0.55 us to settle from the plan's 0.2 ns plus the
-100 ns hold, and make lock at 0.12 us. A run that reaches its bound unsettled is judged on
+100 ns hold, and make lock at 0.15 us. A run that reaches its bound unsettled is judged on
 its last 100 ns like any other. Each run prints its length after close.
 
 The ten-cycle deck holds pfd_clr high, both enables low and the divide-by-4 copies in
@@ -351,9 +351,12 @@ ns once the tank ran, on a shared machine (runs/lock-20261221-085454.log).
 
 The following limits of the loop bench and its decks are known and not yet removed.
 
-- At ff_cold the bench takes 4066 s of CPU and 44 minutes of wall time alone, and 4311 s
-  and about 48 minutes in the clean-clone CI run (runs/ci-20261221-2225.log), over its
-  2,800 s share and close to its 50-minute time-out. The ten cycles cost 1937 s there.
+- At ff_cold the bench took 3,826 s of CPU and 38.3 minutes in the clean-clone CI run of
+  runs/ci-20261222-0351.log, over its 2,800 s share, and the ten cycles took 1,989 s of it.
+  Closing their loop on the release edge, rather than one clk_l cycle later, brings the
+  first detector edge 8 ns earlier but cuts their CPU by only 9 to 16%, and it leaves VCTRL
+  4.17 mV above its preset at ff_cold against the 5 mV tolerance
+  (runs/cycles-same-edge-20261222-1656.log), so the deck keeps the logic's order.
 - The tank's frequency still rises by about 80 to 100 ppm a nanosecond over the first
   10 ns after the kick (runs/fidelity-20261221-1939.log), so the fit describes the core over
   3.2 to 6.2 ns, the span in which the ten-cycle deck checks it, and the behavioural
@@ -365,7 +368,6 @@ The following limits of the loop bench and its decks are known and not yet remov
 - d_cosim drives every logic output low at the operating point, so the logic decks OR
   bias_en and the preset code bits with a 2 ns pulse (section 3), and the other outputs
   reach the blocks 1 ns into the run.
-- No make lock way has run on the present decks.
 
 8 Design failures
 -----------------

@@ -87,10 +87,10 @@ figure, stands in `signoff/pending`. The figures are given in the following tabl
 | core against the oscillator fit at the lock voltage (ppm) | -185 | +161 | -22 | within 500 (bench's own bound) | schematic | runs/loop-ver-20261222-0307.log | yes |
 | pump slope under the detector, worst departure, 10 to 100 ps (%) | 267 | 415 | 303 | at most 8 | schematic | runs/loop-ver-20261222-0307.log | no |
 | pump charge at zero error under the detector, worst (ps) | +1.02 | +10.77 | -0.57 | within +-3 | schematic | runs/loop-ver-20261222-0307.log | no |
-| whole transistor lock at tt, switched, last 100 ns (ps) | 36.58 | - | - | at most 10 | schematic | runs/lock-20261222-052317.log | no |
-| whole transistor lock at tt, fallback, last 100 ns (ps) | 40.13 | - | - | at most 10 | schematic | runs/lock-20261222-052317.log | no |
-| whole transistor lock at tt, slips, both ways (cycles) | 0 | - | - | 0 | schematic | runs/lock-20261222-052317.log | yes |
-| model against the whole transistor lock, switched and fallback (% of the step) | 6.91 and 17.29 | - | - | at most 20 | model against schematic | runs/lock-20261222-052317.log | yes |
+| whole transistor lock at tt, switched, last 100 ns (ps) | 6.745 | - | - | at most 10 | schematic | runs/lock-20261222-155601.log | yes |
+| whole transistor lock at tt, fallback, last 100 ns (ps) | 7.116 | - | - | at most 10 | schematic | runs/lock-20261222-155601.log | yes |
+| whole transistor lock at tt, slips, both ways (cycles) | 0 | - | - | 0 | schematic | runs/lock-20261222-155601.log | yes |
+| model against the whole transistor lock, switched and fallback (% of the step) | 7.26 and 17.28 | - | - | at most 20 | model against schematic | runs/lock-20261222-155601.log | yes |
 
 The loop figures come from the loop bench run at every corner at once outside CI on the
 merged tree (runs/loop-ver-20261222-0307.log). Its oscillator fits now run the core without
@@ -105,16 +105,16 @@ over the last 100 ns is under 10 ps whenever it settles inside its 0.7 us bound.
 error approaches the band slowly, so the figure lies close to 10 ps. The power figure
 comes from the power bench alone at tt, in band 6 at mid-window with the nominal pump code.
 
-The whole transistor loop at tt (`make lock`, runs/lock-20261222-052317.log, schematic) locked
+The whole transistor loop at tt (`make lock`, runs/lock-20261222-155601.log, schematic) locked
 both ways from a 40.5 ps preset error at the core's own lock voltage, with no slip. The error
-held within 10 ps from 32 ns (switched) and 38 ns (fallback) after loop close to the end of the
-run, at worst 8.63 and 9.80 ps, and the model stayed within 6.91 and 17.29% of the step. The
-run's bound of 0.12 us after close ended both ways 75 and 69 ns after they settled, so their
-last 100 ns still hold the approach (36.58 and 40.13 ps) and the lock row is missed. The script
-stopped at the return excursion after deleting the waveforms, so the figures were rebuilt from
-the detector edges in each way's ngspice log with the model refitted on the same commit
-(benches/lock_from_logs.py). Each way took about 8,700 s of CPU. The bound is now 0.15 us. The
-figure below shows the phase error of both ways beside the model, and VCTRL was not kept.
+stayed within 10 ps from 32 ns (switched) and 38 ns (fallback) after loop close, and each way
+ended 142 ns after close, 100 ns of hold and the rest of its 25 ns check later. Over the last
+100 ns the worst error was 6.745 ps (switched) and 7.116 ps (fallback). The model stayed within
+7.26 and 17.28% of the step, and the switched way's return to low-noise mode, 105 ns after
+close, moved the error by 0.804 ps. Each way took about 7,120 s of CPU. signoff does not judge
+these rows, because lock_tt runs outside the CI configuration, so they stay in the pending list
+as met by this run. The figure below shows the phase error of both ways beside the model, and
+VCTRL as its mean over one reference period, since the tank puts about 20 mV of ripple on it.
 
 ![lock transient](doc/img/lock_tt.png)
 
