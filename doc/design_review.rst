@@ -401,7 +401,7 @@ not in the design yet, and the item that will cover it is named.
        bench of the configuration and runs at most two simulations at once, and signoff
        runs with three cores fewer than the machine has, for the loop benches' second
        simulations.
-     - CI record with each bench's CPU and start time (runs/ci-20261222-0351.log)
+     - CI record with each bench's CPU and start time (runs/ci-20261222-1840.log)
    * - M-7
      - The pending row on faults blamed the tool, because the fault check had been run
        alone with no baseline. A test stood in for the fault check.
@@ -422,9 +422,9 @@ not in the design yet, and the item that will cover it is named.
        benches use KLU with shorter runs (4,622 s to 2,318 s, runs/blocks-20261221-1939.log).
        The oscillator fits now leave out the blocks that neither load nor steer the
        tank, within 19 ppm of the whole core (runs/fitdeck-20261222-0116.log). The loop
-       bench took 2921, 2288 and 3826 s at tt, ss_hot and ff_cold, over its 2,800 s share
-       at tt and ff_cold, and the clean-clone CI run took 40:53 and 12,579 s of CPU
-       (runs/ci-20261222-0351.log).
+       bench took 2496, 1936 and 3445 s at tt, ss_hot and ff_cold, over its 2,800 s share
+       at ff_cold, and the clean-clone CI run took 37:10 and 10,989 s of CPU
+       (runs/ci-20261222-1840.log).
      - CI record with total and per-bench CPU; ci_time pending
    * - M-9
      - No make lock run has finished. Each way costs 4 h or more of CPU, and about

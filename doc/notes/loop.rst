@@ -351,10 +351,12 @@ ns once the tank ran, on a shared machine (runs/lock-20261221-085454.log).
 
 The following limits of the loop bench and its decks are known and not yet removed.
 
-- At ff_cold the bench took 3,826 s of CPU and 38.3 minutes in the clean-clone CI run of
-  runs/ci-20261222-0351.log, over its 2,800 s share, and the ten cycles took 1,989 s of it.
-  Closing their loop on the release edge, rather than one clk_l cycle later, brings the
-  first detector edge 8 ns earlier but cuts their CPU by only 9 to 16%, and it leaves VCTRL
+- At ff_cold the bench took 3,445 s of CPU and about 35 minutes in the clean-clone CI run of
+  runs/ci-20261222-1840.log, over its 2,800 s share, and the ten cycles took 1,842 s of it
+  (3,826 and 1,989 s in runs/ci-20261222-0351.log, so the CPU moves by about 10% with the
+  machine's load). Closing their loop on the release edge, rather than one clk_l cycle
+  later, brings the first detector edge 8 ns earlier but saves no more than that spread,
+  and it leaves VCTRL
   4.17 mV above its preset at ff_cold against the 5 mV tolerance
   (runs/cycles-same-edge-20261222-1656.log), so the deck keeps the logic's order.
 - The tank's frequency still rises by about 80 to 100 ppm a nanosecond over the first
