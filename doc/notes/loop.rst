@@ -356,8 +356,7 @@ The following limits of the loop bench and its decks are known and not yet remov
   (3,826 and 1,989 s in runs/ci-20261222-0351.log, so the CPU moves by about 10% with the
   machine's load). Closing their loop on the release edge, rather than one clk_l cycle
   later, brings the first detector edge 8 ns earlier but saves no more than that spread,
-  and it leaves VCTRL
-  4.17 mV above its preset at ff_cold against the 5 mV tolerance
+  and it leaves VCTRL 4.17 mV above its preset at ff_cold against the 5 mV tolerance
   (runs/cycles-same-edge-20261222-1656.log), so the deck keeps the logic's order.
 - The tank's frequency still rises by about 80 to 100 ppm a nanosecond over the first
   10 ns after the kick (runs/fidelity-20261221-1939.log), so the fit describes the core over
