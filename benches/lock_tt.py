@@ -22,7 +22,9 @@ HOLD = 100e-9                    # judged window at the end of the run, s
 SETTLE_BOUND = 10e-12
 RUN_BOUND = 0.15e-6              # longest run after close, s: both ways held 10 ps from
                                  # 32 to 38 ns after close in runs/lock-20261222-052317.log,
-                                 # at about 55 s of CPU a ns, so 100 ns of hold fits in 3 h
+                                 # at about 55 s of CPU a ns, so 100 ns of hold fits in 3 h;
+                                 # both ended settled 142 ns after close in
+                                 # runs/lock-20261222-155601.log
 WAVES_KEPT = 1 << 20             # larger waveform files are deleted once read, bytes
 TRIM_TARGET = 121e6              # Icp R Kvco that the trim aims at, Hz
 
