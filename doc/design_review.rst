@@ -424,7 +424,13 @@ not in the design yet, and the item that will cover it is named.
        tank, within 19 ppm of the whole core (runs/fitdeck-20261222-0116.log). The loop
        bench took 2496, 1936 and 3445 s at tt, ss_hot and ff_cold, over its 2,800 s share
        at ff_cold, and the clean-clone CI run took 37:10 and 10,989 s of CPU
-       (runs/ci-20261222-1840.log).
+       (runs/ci-20261222-1840.log). On a machine that ran every deck about 2.2 times
+       slower, the loop bench's 50-minute time-out ended it at ff_cold
+       (runs/ci-20261222-2027.log), so the time-out is now 100 minutes, which only a
+       hung run reaches. The last clean-clone run took 41:06 and 12,340 s of CPU, with
+       the loop bench at 2,816, 2,191 and 3,839 s (runs/ci-20261222-2229.log): the
+       budget is met, the 30-minute aim and the loop bench's share at tt and ff_cold
+       are not.
      - CI record with total and per-bench CPU; ci_time pending
    * - M-9
      - No make lock run has finished. Each way costs 4 h or more of CPU, and about

@@ -97,9 +97,11 @@ merged tree (runs/loop-ver-20261222-0307.log). Its oscillator fits now run the c
 the blocks that neither load nor steer the tank, within 19 ppm of the whole core
 (runs/fitdeck-20261222-0116.log), which cut the fits from 1,138 to 394 s of CPU at ff_cold.
 The zero-error row counts the worst of the lock voltage and both window ends. The
-clean-clone CI run of runs/ci-20261222-1840.log gave the same loop figures at every corner,
-met every loop row, and caught the planted pump fault. It took 37:10 on 8 cores and
-10,989 s of CPU. Each
+clean-clone CI run of runs/ci-20261222-2229.log gave the same loop figures at every corner,
+met every loop row, and caught the planted pump fault. It took 41:06 on 8 cores and
+12,340 s of CPU, inside the 20,000 s budget but over the 30 minutes that CI aims at; the
+loop bench took 2,816, 2,191 and 3,839 s at tt, ss_hot and ff_cold, over its 2,800 s share
+at tt and ff_cold, and both stand in the pending list. Each
 settling run ends 100 ns after its phase error has held within 10 ps, so its worst error
 over the last 100 ns is under 10 ps whenever it settles inside its 0.7 us bound. At tt the
 error approaches the band slowly, so the figure lies close to 10 ps. The power figure
