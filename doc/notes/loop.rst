@@ -354,11 +354,12 @@ The following limits of the loop bench and its decks are known and not yet remov
 - At ff_cold the bench took 3,839 s of CPU and about 39 minutes in the clean-clone CI run of
   runs/ci-20261222-2229.log, over its 2,800 s share and its 30 minutes, and the ten cycles
   took 2,045 s of it (3,445 and 1,842 s in runs/ci-20261222-1840.log; the CPU moves with the
-  machine). At tt it took 2,816 s, just over its share. On a machine that ran every deck about
-  2.2 times slower, the ten cycles at ff_cold passed the bench's former 50-minute time-out
-  (runs/ci-20261222-2027.log); the time-out is now 100 minutes. Closing their loop on the release edge, rather than one clk_l cycle
-  later, brings the first detector edge 8 ns earlier but saves no more than that spread,
-  and it leaves VCTRL 4.17 mV above its preset at ff_cold against the 5 mV tolerance
+  machine). At tt it took 2,816 s, just over its share. On a machine that ran every deck
+  about 2.2 times slower, the ten cycles at ff_cold passed the bench's former 50-minute
+  time-out (runs/ci-20261222-2027.log); the time-out is now 100 minutes. Closing their loop
+  on the release edge, rather than one clk_l cycle later, brings the first detector edge
+  8 ns earlier but cuts their CPU by only 9 to 16%, and it leaves VCTRL 4.17 mV above its
+  preset at ff_cold against the 5 mV tolerance
   (runs/cycles-same-edge-20261222-1656.log), so the deck keeps the logic's order.
 - The tank's frequency still rises by about 80 to 100 ppm a nanosecond over the first
   10 ns after the kick (runs/fidelity-20261221-1939.log), so the fit describes the core over
