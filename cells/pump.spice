@@ -125,10 +125,8 @@ XMOU2 UPLB  ENL   VDDHV VDDHV sg13_hv_pmos w=4u   l=0.45u      ; as MOU1
 XIF1  ENF   ENB   VDD   VDD   sg13_lv_pmos w=1u   l=0.13u      ; footer gate, on with EN
 XIF2  ENF   ENB   GND   GND   sg13_lv_nmos w=0.3u l=0.5u       ; weak, so the footer opens late
 XMFU  NFU   ENF   GND   GND   sg13_lv_nmos w=12u  l=0.13u ng=4 ; footer of the up buffers, 2x their pull-down
-XMOU5 upi   EN    VDD   VDD   sg13_lv_pmos w=3u   l=0.13u      ; with MOU3, holds upi near VDD under the gate's pull-up
-XMOU6 upbi  EN    VDD   VDD   sg13_lv_pmos w=3u   l=0.13u      ; as MOU5
-XMOU3 upi   EN    VDD   VDD   sg13_lv_pmos w=1u   l=0.13u      ; holds the up buffers high
-XMOU4 upbi  EN    VDD   VDD   sg13_lv_pmos w=1u   l=0.13u      ; as MOU3
+XMOU3 upi   EN    VDD   VDD   sg13_lv_pmos w=4u   l=0.13u      ; holds upi near VDD while UPLB rises to VDDHV
+XMOU4 upbi  EN    VDD   VDD   sg13_lv_pmos w=4u   l=0.13u      ; as MOU3
 XMHD  VDG   ENB   VDD   VDD   sg13_lv_pmos w=16u  l=0.13u ng=4 ; header of the down buffers, 2x their pull-up
 XMOD1 dni   ENB   GND   GND   sg13_lv_nmos w=1u   l=0.13u      ; holds the down gates low
 XMOD2 dnbi  ENB   GND   GND   sg13_lv_nmos w=1u   l=0.13u      ; as MOD1

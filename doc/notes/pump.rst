@@ -8,7 +8,7 @@ Pump and bias: design notes
 1 Design
 --------
 
-The pump (cells/pump.spice, 93 devices) is a cascoded current-steering pump on VDDHV with
+The pump (cells/pump.spice, 91 devices) is a cascoded current-steering pump on VDDHV with
 a 5-bit code. The main pump is one instance, and the fast pump is three more instances of
 the same cell enabled by selr, each fed from its own output of the bias cell. Every
 steering switch is an hv device, and every current path to OUT has a matching path to a
