@@ -147,6 +147,57 @@ def core_deck(title, vlock, vdd, sources, preset=True, dropped=()):
     ]
 
 
+# ---- Oscillator fit ----------------------------------------------------------------
+
+# blocks of the top level that neither load nor steer the oscillator, with their wire loads
+FIT_DROPPED = ("xrefrx", "xdiv4r", "xdiv8r", "xnextn", "xselr", "xenr", "xenf", "xselb",
+               "xmuxr", "xmuxf", "xpfd", "xtie", "xcpm", "xcpf1", "xcpf2", "xcpf3", "xw8",
+               "xw9", "xw10")
+
+
+def oscillator_fit(band, voltages, name="osc_fit", stop=None, code=None,
+                   dropped=FIT_DROPPED):
+    """The core's oscillator with the loop open, as the ten-cycle deck runs it before the
+    loop closes, built from the same top level with the instances in `dropped` left out.
+
+    By default it holds the bias cell, coil, vco, quadrature divider, output buffers and
+    their loads, both halvers with the dummy, the CML-to-CMOS converter with the feedback
+    TSPC dividers on fb1, the filter, every kit buffer, the wire loads of the nets it
+    keeps, the kicks, step and tolerance. The reference receiver and dividers, retiming,
+    mode muxes, detector and pumps neither load nor steer the tank, but at the tank's
+    time step they cost about 70% of the run, and leaving them out moved the frequency by
+    at most 17 ppm at any corner. The bias cell's pump outputs are then left open. The
+    feedback dividers stay because without them the operating point at ss_hot printed
+    'singular matrix' at the quadrature divider's clock gate, which voids the run
+    (runs/fitdeck-20261222-0116.log).
+
+    VCTRL is held at each voltage in turn through a large inductor, so the filter keeps
+    its AC load on it."""
+    stop = decks.OSC_FIT_STOP if stop is None else stop
+    code = decks.CP_CODE if code is None else code
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+    levels = logic_levels("align", band, code)
+    lines = core_deck(f"oscillator fit, band {band}", voltages[0], vdd,
+                      level_sources(levels, vdd), preset=False, dropped=dropped)
+    lines += [
+        f"vhold hold 0 {voltages[0]:.5f}",
+        f"lhold hold VCTRL {decks.VCTRL_HOLD:.0e}",
+        *decks._kicks(decks.OSC_KICK),
+        ".control",
+        "set num_threads=1",
+        "save v(x1.tank_p) v(x1.tank_n)",
+    ]
+    for index, volts in enumerate(voltages):
+        lines += [
+            f"alter vhold dc={volts:.5f}",
+            f"tran {decks.STEP:.1e} {stop:.4e} 0 {decks.STEP:.1e}",
+            "let tank = v(x1.tank_p) - v(x1.tank_n)",
+            f"wrdata {name}_{index}.txt tank",
+        ]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
 # ---- Running ngspice ------------------------------------------------------------------
 
 def run_ngspice(deck_path):

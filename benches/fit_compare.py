@@ -2,7 +2,7 @@
 # ------------------------------------------------------------------------------
 # fit_compare.py  reduced oscillator fit deck against the whole core
 # ------------------------------------------------------------------------------
-# python3 runs/fit_compare.py CORNER BAND VOLTS... [--keep NAME,NAME]  from the project
+# python3 benches/fit_compare.py CORNER BAND VOLTS... [--keep NAME,NAME]  from the project
 # root, after a short signoff sim of any deck bench at the corner with --out
 # build/hdr_CORNER, whose deck gives the corner's header and whose folder gives the
 # .spiceinit. With --keep, only the reduced deck with those instances put back is run.
@@ -37,9 +37,9 @@ def corner_setup(corner):
 def one(run_dir, band, volts, kind, kept=()):
     name = f"{kind}_b{band}_{volts:.3f}"
     path = run_dir / f"{name}.sp"
-    dropped = tuple(n for n in decks.FIT_DROPPED if n not in kept) if kind != "whole" else ()
+    dropped = tuple(n for n in core.FIT_DROPPED if n not in kept) if kind != "whole" else ()
     waves = run_dir / f"{name}_0.txt"
-    deck = decks.oscillator_fit(band, [volts], name=name, dropped=dropped)
+    deck = core.oscillator_fit(band, [volts], name=name, dropped=dropped)
     if kind == "whole" and waves.exists() and path.exists() and path.read_text() == deck:
         cpu = float("nan")     # the same deck's earlier run, read again
     else:

@@ -8,7 +8,6 @@
 # lock_tt.npz beside the logs, without VCTRL, which the logs do not hold.
 import re
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -16,7 +15,7 @@ import numpy as np
 ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT))
 
-from benches import lock_tt                            # noqa: E402
+from benches import fits, lock_tt                      # noqa: E402
 from benches import oroquad_decks as decks             # noqa: E402
 from model import edges, measure                       # noqa: E402
 
@@ -47,14 +46,11 @@ def main():
     run_dir, _ = decks.bench_setup(ROOT)
 
     # fits, as the run made them
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        band, vlock, kvco, curve, osc_cpu = lock_tt.fit_oscillator(run_dir, pool)
-        pumps = lock_tt.fit_pumps(run_dir, vlock, kvco, pool)
-    loop = decks.model_loop(vlock, kvco, pumps["held"], pumps["pulsed"],
-                            pumps["corner_filter"], curve=curve,
-                            held_sweep=pumps["held_sweep"])
-    print(f"# refit: band {band}, lock at {vlock:.4f} V, {kvco / 1e6:.2f} MHz/V, pump code "
-          f"{pumps['cp_code']}, {osc_cpu + pumps['cpu']:.0f} s of CPU")
+    fit = lock_tt.corner_fits(run_dir)
+    loop = fits.model_loop(fit["vlock"], fit["kvco"], fit["held"], fit["tables"],
+                           fit["filter"], curve=fit["curve"], held_sweep=fit["held_sweep"])
+    print(f"# refit: band {fit['band']}, lock at {fit['vlock']:.4f} V, "
+          f"{fit['kvco'] / 1e6:.2f} MHz/V, pump code {fit['code']}, {fit['cpu']:.0f} s of CPU")
 
     # each way from its edges
     period = 1 / decks.FREF
@@ -72,8 +68,8 @@ def main():
         if not np.all(np.isclose(spacing, np.round(spacing), atol=0.1)):
             lock_tt.fail(f"{name}: the detector edges are off the 1 GHz grid")
         end = reference[-1]
-        hold = measure.worst(errors[reference >= end - lock_tt.HOLD])
-        settled = measure.settle_time(reference, errors, lock_tt.SETTLE_BOUND)
+        hold = measure.worst(errors[reference >= end - fits.HOLD])
+        settled = measure.settle_time(reference, errors, fits.SETTLE_BOUND)
 
         # the return shows as the first 1 ns step between detector edges
         back = np.inf

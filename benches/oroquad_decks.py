@@ -40,6 +40,7 @@ ALIGN_MARGIN = 3e-9              # the alignment's two halves end this long befo
 SETTLE_BAND = 10e-12             # phase error that counts as settled, s
 SETTLE_HOLD = 100e-9             # a settling run ends once the error has held this long, s
 SETTLE_CHUNK = 25e-9             # simulated between checks of the error, s
+STEP_RUN = 120e-9                # run on after a phase step that follows the hold, s
 DETECTOR_PERIOD = RATIO / FREF   # s
 PRESET_TOLERANCE = 5e-3          # VCTRL and VC1 against the preset at loop close, V
 TANK_PERIOD = 125e-12            # s
@@ -55,8 +56,6 @@ OSC_FIT_VOLTAGES = [1.0, 1.25, 1.5]
 OSC_KICK = 0.2e-9                # tank kick in the fit and the ten-cycle deck, s
 OSC_FIT_SETTLE = OSC_KICK + 3e-9  # tank edges counted from here, s
 OSC_FIT_STOP = OSC_KICK + 6e-9
-OSC_PROBE_SETTLE = 2e-9          # a band probe needs 0.5%, s
-OSC_PROBE_STOP = 4e-9
 VCTRL_HOLD = 1e6                 # H; holds VCTRL's DC and leaves the filter's AC alone
 BEHAVIOURAL_FIT_STOP = 60e-9
 PUMP_FIT_NAMES = ["up_main", "dn_main", "up_fast", "dn_fast"]
@@ -121,90 +120,6 @@ def tank_options():
     """Tolerance of every deck that runs the transistor oscillator, fits and core runs
     alike."""
     return f".options reltol={TANK_RELTOL:g}"
-
-
-# blocks of the top level that neither load nor steer the oscillator, with their wire loads
-FIT_DROPPED = ("xrefrx", "xdiv4r", "xdiv8r", "xnextn", "xselr", "xenr", "xenf", "xselb",
-               "xmuxr", "xmuxf", "xpfd", "xtie", "xcpm", "xcpf1", "xcpf2", "xcpf3", "xw8",
-               "xw9", "xw10")
-
-
-def oscillator_fit(band, voltages, name="osc_fit", stop=OSC_FIT_STOP, code=CP_CODE,
-                   dropped=FIT_DROPPED):
-    """The core's oscillator with the loop open, as the ten-cycle deck runs it before the
-    loop closes, built from the same top level with the instances in `dropped` left out.
-
-    By default it holds the bias cell, coil, vco, quadrature divider, output buffers and
-    their loads, both halvers with the dummy, the CML-to-CMOS converter with the feedback
-    TSPC dividers on fb1, the filter, every kit buffer, the wire loads of the nets it
-    keeps, the kicks, step and tolerance. The reference receiver and dividers, retiming,
-    mode muxes, detector and pumps neither load nor steer the tank, but at the tank's
-    time step they cost about 70% of the run, and leaving them out moved the frequency by
-    at most 17 ppm at any corner. The bias cell's pump outputs are then left open. The
-    feedback dividers stay because without them the operating point at ss_hot printed
-    'singular matrix' at the quadrature divider's clock gate, which voids the run
-    (runs/fitdeck-20261222-0116.log).
-
-    VCTRL is held at each voltage in turn through a large inductor, so the filter keeps
-    its AC load on it."""
-    from benches import core
-
-    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
-    levels = core.logic_levels("align", band, code)
-    lines = core.core_deck(f"oscillator fit, band {band}", voltages[0], vdd,
-                           core.level_sources(levels, vdd), preset=False, dropped=dropped)
-    lines += [
-        f"vhold hold 0 {voltages[0]:.5f}",
-        f"lhold hold VCTRL {VCTRL_HOLD:.0e}",
-        *_kicks(OSC_KICK),
-        ".control",
-        "set num_threads=1",
-        "save v(x1.tank_p) v(x1.tank_n)",
-    ]
-    for index, volts in enumerate(voltages):
-        lines += [
-            f"alter vhold dc={volts:.5f}",
-            f"tran {STEP:.1e} {stop:.4e} 0 {STEP:.1e}",
-            "let tank = v(x1.tank_p) - v(x1.tank_n)",
-            f"wrdata {name}_{index}.txt tank",
-        ]
-    lines += [".endc", ".end", ""]
-    return "\n".join(lines)
-
-
-def band_probe(band, volts, name="probe"):
-    """The oscillator and its divider chain alone, VCTRL from a source, for the band
-    choice only: it runs about 0.3% fast of the core, whose band code drivers let the
-    tank pull the bank switches' gates."""
-    lines = [_preamble("band probe"), tank_options(), _supplies()]
-    lines += [
-        "ven en 0 {vdd}",
-        f"vctl vctrl 0 {volts}",
-        *(f"vb{b} b{b} 0 {'{vdd}' if (band >> b) & 1 else '0'}" for b in (3, 2, 1, 0)),
-        "xbias en ib_vco ib_diviq ib_div1 ib_div2 ib_divd ib_c2c ib_obi ib_obq"
-        " ib_cp0 ib_cp1 ib_cp2 ib_cp3 VDD VDDHV 0 bias",
-        *(f"xcp{k} ib_cp{k} ib_cp{k} 0 0 sg13_hv_nmos w=4u l=1u" for k in range(4)),
-        "xcoil tp tn VDDHV coil",
-        "xvco tp tn vctrl b3 b2 b1 b0 ib_vco VDDHV 0 vco",
-        "xdiviq tp tn i_p i_n q_p q_n ib_diviq VDD 0 div2_iq",
-        "xobi i_p i_n op_i on_i ib_obi VDD 0 outbuf",
-        "xobq q_p q_n op_q on_q ib_obq VDD 0 outbuf",
-        "xli1 op_i 0 cparasitic c=50f", "xli2 on_i 0 cparasitic c=50f",
-        "xlq1 op_q 0 cparasitic c=50f", "xlq2 on_q 0 cparasitic c=50f",
-        "xdiv1 i_p i_n half_p half_n ib_div1 VDD 0 div2_cml",
-        "xdivd q_p q_n dummy_p dummy_n ib_divd VDD 0 div2_cml",
-        "xdiv2 half_p half_n quarter_p quarter_n ib_div2 VDD 0 div2_cml",
-        "xc2c quarter_p quarter_n fb1 ib_c2c VDD 0 cml2cmos",
-        "xw1 tp 0 cparasitic c=10f", "xw2 tn 0 cparasitic c=10f",
-        ".ic v(tp)={vddhv+0.05} v(tn)={vddhv-0.05}",
-        ".control",
-        "set num_threads=1",
-        f"tran {STEP:.1e} {OSC_PROBE_STOP:.4e} 0 {STEP:.1e}",
-        "let tank = v(tp) - v(tn)",
-        f"wrdata {name}_0.txt tank",
-        ".endc", ".end", "",
-    ]
-    return "\n".join(lines)
 
 
 def tank_frequency(wave, start, stop):
@@ -531,10 +446,12 @@ def loop_top(preset, vdd, vlock=None, kvco=None, f0=N_LOW_NOISE * FREF, curve=0.
 
 def lock_run(name, vlock, fast, stop, clock_edge, error=None, vdd=None,
              power_window=None, cp_code=None, band=None, behavioural_kvco=None, step=None,
-             behavioural_f0=None, behavioural_curve=0.0, until_settled=False, fref=FREF):
+             behavioural_f0=None, behavioural_curve=0.0, until_settled=False, fref=FREF,
+             phase_step=None):
     """One whole-loop run. With until_settled, stop is the bound on the run's length,
     and the run ends earlier once its phase error has held within SETTLE_BAND for
-    SETTLE_HOLD."""
+    SETTLE_HOLD. With phase_step (s) as well, a settled run then delays the reference by
+    that much and runs on for STEP_RUN."""
     vdd = vdd if vdd is not None else float(os.environ.get("SIGNOFF_VDD", "1.2"))
     transistor = behavioural_kvco is None
     reset = T_RESET_TRANSISTOR if transistor else T_RESET
@@ -565,7 +482,7 @@ def lock_run(name, vlock, fast, stop, clock_edge, error=None, vdd=None,
         f"save {saved} v(x1.vc1)" + (" i(vdd) i(vddhv)" if power_window else ""),
         *(_control_run(stop, error, vdd,
                        step or (STEP if transistor else STEP_BEHAVIOURAL), timeline.align,
-                       timeline.close if until_settled else None, fref)),
+                       timeline.close if until_settled else None, fref, phase_step)),
         *(_close_lines(vdd) if stop > timeline.close else []),
         # The settling check ran on ngspice's own edges; at wrdata's default eight digits
         # the written times lose about 0.01 ps, enough to move an edge at the band's edge.
@@ -683,15 +600,43 @@ def _close_lines(vdd):
     ]
 
 
-def _control_run(stop, error, vdd, step, t_align, close=None, fref=FREF):
-    run = f"tran {step:.1e} {stop:.4e} 0 {step:.1e}"
+def _control_run(stop, error, vdd, step, t_align, close=None, fref=FREF, phase_step=None):
+    end = stop + (STEP_RUN if phase_step is not None and close is not None else 0.0)
+    run = f"tran {step:.1e} {end:.4e} 0 {step:.1e}"
     if error is None:
         return [run]
     lines = alignment(error, t_align, fref)
     lines[lines.index("tran_placeholder")] = run
     if close is not None:
         lines = lines[:-1] + _settle_lines(close, stop, RATIO / fref)
+        if phase_step is not None:
+            lines += _step_lines(phase_step, fref)
     return [line.replace("{0.5 * vdd}", f"{0.5 * vdd:.4f}") for line in lines]
+
+
+def _step_lines(phase_step, fref=FREF):
+    """After a settled run's hold, the reference is delayed by phase_step a quarter
+    period after one of its rising edges, where the source is steady high, and the run
+    goes on for STEP_RUN."""
+    period = 1 / fref
+    return [
+        "let step_done = 0",
+        "let step_at = 0",
+        "if settle_done = 1",
+        f"  let step_k = floor((settle_next - full_delay) / {period:.4e}) + 1",
+        f"  let step_at = full_delay + step_k * {period:.4e} + {0.25 * period:.4e}",
+        "  stop when time = $&step_at",
+        "  resume",
+        f"  let step_delay = full_delay + {phase_step:.4e}",
+        "  alter @vref[pulse] = " + _pulse("$&step_delay", fref),
+        f"  let step_end = step_at + {STEP_RUN:.4e}",
+        "  stop when time = $&step_end",
+        "  resume",
+        "  let step_done = 1",
+        "end",
+        "echo step_at_s = $&step_at",
+        "echo step_done = $&step_done",
+    ]
 
 
 def _settle_lines(close, stop, detector_period=DETECTOR_PERIOD):

@@ -16,15 +16,14 @@ sys.path.insert(0, str(ROOT))
 
 from model import measure                             # noqa: E402
 from benches import oroquad_decks as decks             # noqa: E402
-from benches import core, lock_tt, loop                # noqa: E402
+from benches import fits, loop                         # noqa: E402
 
 REFERENCES = (1.0e9, 975e6, 1025e6)
 ERRORS = (0.2e-9, -0.2e-9, 40e-12, -40e-12)
 MUX_SKEW = 10e-12                # the mux paths take this much of the aligned error, s
 RUN_BOUND = loop.RUN_BOUND
 CORES = 2
-FAULTS = (loop.BenchError, core.SimulationError, measure.MeasureError, ValueError,
-          SystemExit)
+FAULTS = (*fits.FAULTS, SystemExit)
 
 
 def say(line):
@@ -50,8 +49,8 @@ def points(arguments):
 
 @contextmanager
 def reference(fref):
-    # The loop bench's oscillator and detector fits aim at decks.FREF, so it is set to
-    # the swept reference while their decks are written. No deck that reads it, such as
+    # The charge tables' decks run at decks.FREF, so it is set to the swept reference
+    # while they are written. No deck that reads it, such as
     # any built on decks.Timeline, may be written meanwhile.
     kept = decks.FREF
     decks.FREF = fref
@@ -63,92 +62,81 @@ def reference(fref):
 
 # ---- Fits ---------------------------------------------------------------------------
 
-def fit(run_dir, fref, vdd, pool):
-    """The loop bench's fits at one reference, its clock edge and the model."""
+def fit(run_dir, fref, vdd, pool, setup):
+    """The logic's pick on the oscillator map at one reference, the core's fit in its
+    band, the pumps and charge tables at its code, its clock edge and the model."""
     label = f"{fref / 1e6:.0f} MHz"
     clock = run_dir / f"clock_{fref / 1e6:.0f}.sp"
     clock.write_text(decks.clock_run(decks.VCTRL_MID, behavioural_kvco=loop.NOMINAL_KVCO,
                                      name=clock.stem, fref=fref))
-    clock_job = pool.submit(loop.run, clock)
-    unit_job = pool.submit(loop.held_currents, run_dir, decks.VCTRL_MID, decks.CP_CODE,
-                           f"pump_unit_{fref / 1e6:.0f}")
+    clock_job = pool.submit(fits.run, clock)
 
-    # oscillator: band probes, then the core about the probes' estimate
-    with reference(fref):
-        band, vlock, kvco, curve, osc_cpu = loop.oscillator(run_dir, pool)
-    say(f"# {label}: band {band}, lock at {vlock:.4f} V, {kvco / 1e6:.1f} MHz/V, curve "
-        f"{curve / 1e6:.1f} MHz/V2, core with the loop open ({osc_cpu:.0f} s of CPU)")
+    # band and code from the logic, then the core about the map's estimate
+    picked = fits.logic_calibration(run_dir, fref, setup["table"])
+    band, cp_code = picked["band"], picked["cp_code"]
+    target = decks.N_LOW_NOISE * fref
+    estimate = setup["tuning"].lock_voltage(band, target)
+    vlock, kvco, curve, osc_cpu, line = fits.band_fit(run_dir, pool, band, estimate, target)
+    say(line)
+    say(f"# {label}: the logic picks band {band} and code {cp_code}; lock at {vlock:.4f} V, "
+        f"{kvco / 1e6:.1f} MHz/V, curve {curve / 1e6:.1f} MHz/V2 ({osc_cpu:.0f} s of CPU)")
 
-    # pump code from the unit at the lock voltage
-    _, unit_sweep, unit_cpu = unit_job.result()
-    unit = np.interp(vlock, unit_sweep["voltages"], unit_sweep["up_main"]) / decks.CP_CODE
-    trimmed = lock_tt.TRIM_TARGET / (unit * decks.R_FILTER * kvco)
-    cp_code = int(np.clip(round(trimmed), *loop.CODE_RANGE))
-    say(f"# {label}: pump code {cp_code} from {trimmed:.2f}, unit {unit * 1e6:.2f} uA "
-        f"held at code {decks.CP_CODE} ({unit_cpu:.0f} s of CPU)")
-
-    # pumps held and driven, filter, model
-    held_job = pool.submit(loop.held_currents, run_dir, vlock, cp_code,
+    # pumps held and driven, model
+    held_job = pool.submit(fits.held_currents, run_dir, vlock, cp_code,
                            f"pump_held_{fref / 1e6:.0f}")
-    filter_job = pool.submit(loop.filter_fit, run_dir, vlock, cp_code)
     with reference(fref):
-        pulse_jobs = loop.pump_jobs(run_dir, vlock, cp_code, pool)
+        table_jobs = fits.submit_tables(run_dir, vlock, cp_code, pool)
     clock_job.result()
-    fits = dict(fref=fref, vdd=vdd, band=band, vlock=vlock, kvco=kvco, curve=curve,
-                cp_code=cp_code, model=None,
-                clock_edge=decks.clock_edge(run_dir / f"{clock.stem}.txt", vdd))
+    fitted = dict(fref=fref, vdd=vdd, band=band, vlock=vlock, kvco=kvco, curve=curve,
+                  cp_code=cp_code, model=None,
+                  clock_edge=decks.clock_edge(run_dir / f"{clock.stem}.txt", vdd))
     try:
-        pulsed, pump_cpu = loop.pumps(pulse_jobs)
+        tables, table_cpu = fits.collect_tables(table_jobs, vlock)
         held, held_sweep, held_cpu = held_job.result()
-        corner_filter, filter_cpu = filter_job.result()
-        fits["model"] = decks.model_loop(vlock, kvco, held, pulsed, corner_filter,
-                                         curve=curve, held_sweep=held_sweep, fref=fref)
+        fitted["model"] = fits.model_loop(vlock, kvco, held, tables, setup["filter"],
+                                          curve=curve, held_sweep=held_sweep, fref=fref)
         say(f"# {label} model fits at code {cp_code}: held up {held['up_main'] * 1e6:.1f} uA "
-            f"and down {held['dn_main'] * 1e6:.1f} uA, driven up "
-            f"{pulsed['up_main'] * 1e6:.1f} uA over 100 ps, filter R "
-            f"{corner_filter['r'] / 1e3:.3f} kohm, C1 {corner_filter['c1'] * 1e12:.2f} pF, "
-            f"C2 {corner_filter['c2'] * 1e12:.3f} pF "
-            f"({pump_cpu + held_cpu + filter_cpu:.0f} s of CPU)")
+            f"and down {held['dn_main'] * 1e6:.1f} uA ({table_cpu + held_cpu:.0f} s of CPU)")
     except FAULTS as fault:
         say(f"{label}: model fits failed, {fault}")
-    return fits
+    return fitted
 
 
 # ---- Runs ---------------------------------------------------------------------------
 
-def name_of(fits, error, fast):
-    return f"{fits['fref'] / 1e6:.0f}_{'switched' if fast else 'fallback'}_{error * 1e12:+.0f}"
+def name_of(fitted, error, fast):
+    return f"{fitted['fref'] / 1e6:.0f}_{'switched' if fast else 'fallback'}_{error * 1e12:+.0f}"
 
 
-def deck(run_dir, fits, error, fast):
-    name = name_of(fits, error, fast)
-    timeline = decks.Timeline(fits["clock_edge"], decks.T_RESET, fits["fref"])
+def deck(run_dir, fitted, error, fast):
+    name = name_of(fitted, error, fast)
+    timeline = decks.Timeline(fitted["clock_edge"], decks.T_RESET, fitted["fref"])
     path = run_dir / f"{name}.sp"
     path.write_text(decks.lock_run(
-        name, fits["vlock"], fast=fast, stop=timeline.close + RUN_BOUND,
-        clock_edge=fits["clock_edge"], error=error + MUX_SKEW, vdd=fits["vdd"],
-        cp_code=fits["cp_code"], band=fits["band"], behavioural_kvco=fits["kvco"],
-        behavioural_curve=fits["curve"], until_settled=True, fref=fits["fref"]))
+        name, fitted["vlock"], fast=fast, stop=timeline.close + RUN_BOUND,
+        clock_edge=fitted["clock_edge"], error=error + MUX_SKEW, vdd=fitted["vdd"],
+        cp_code=fitted["cp_code"], band=fitted["band"], behavioural_kvco=fitted["kvco"],
+        behavioural_curve=fitted["curve"], until_settled=True, fref=fitted["fref"]))
     return path
 
 
-def settled_run(run_dir, fits, path, cpu, fast):
+def settled_run(run_dir, fitted, path, cpu, fast):
     name = path.stem
     text = path.with_suffix(".log").read_text(errors="replace")
-    close = decks.preset_check(text, fits["vlock"])
+    close = decks.preset_check(text, fitted["vlock"])
     length = decks.settle_figures(text)
-    result = lock_tt.judge(run_dir, name, fits["vdd"], fits["fref"])
+    result = fits.judge(run_dir, name, fitted["vdd"], fitted["fref"])
     loop.drop_waves(run_dir, name)
     return dict(name=name, result=result, close=close, length=length, cpu=cpu, fast=fast)
 
 
-def row(run, fits):
-    r, length, model = run["result"], run["length"], fits["model"]
+def row(run, fitted):
+    r, length, model = run["result"], run["length"], fitted["model"]
     if model is None:
         agreement = "no model, its fits failed"
     else:
         try:
-            agree, _, _ = lock_tt.model_beside(r, model, run["fast"], run["close"], fits["vdd"])
+            agree, _, _ = fits.model_beside(r, model, run["fast"], run["close"], fitted["vdd"])
             agreement = f"model within {agree:.1f}% of the first error"
         except measure.MeasureError as error:
             agreement = f"model not compared ({error})"
@@ -164,7 +152,7 @@ def row(run, fits):
 def return_row(fref, error, switched, fallback, vdd):
     label = f"{fref / 1e6:.0f} MHz, {error * 1e12:+.0f} ps"
     try:
-        step = lock_tt.return_excursion(switched["result"], fallback["result"], vdd)
+        step = fits.return_excursion(switched["result"], fallback["result"], vdd)
     except SystemExit:
         return f"{label}: return step not taken, the fallback run does not span the return"
     return f"{label}: return step {step * 1e12:+.2f} ps against the fallback run"
@@ -186,9 +174,12 @@ def main():
     with ThreadPoolExecutor(max_workers=CORES) as pool:
         # every reference's fits first, so no deck is written while decks.FREF is moved
         fitted = {}
+        setup, lines = fits.calibration_setup(run_dir, pool)
+        for line in lines:
+            say(line)
         for fref, _ in chosen:
             try:
-                fitted[fref] = fit(run_dir, fref, vdd, pool)
+                fitted[fref] = fit(run_dir, fref, vdd, pool, setup)
             except FAULTS as fault:
                 say(f"{fref / 1e6:.0f} MHz: fits failed, no runs at this reference, {fault}")
 
@@ -200,18 +191,18 @@ def main():
             for error in errors:
                 for fast in (True, False):
                     path = deck(run_dir, fitted[fref], error, fast)
-                    jobs[pool.submit(loop.run, path)] = (fref, error, fast, path)
+                    jobs[pool.submit(fits.run, path)] = (fref, error, fast, path)
 
         runs = {}
         for job in as_completed(jobs):
             fref, error, fast, path = jobs[job]
-            fits = fitted[fref]
+            picked = fitted[fref]
             try:
                 _, cpu = job.result()
-                runs[(fref, error, fast)] = settled_run(run_dir, fits, path, cpu, fast)
-                say(row(runs[(fref, error, fast)], fits))
+                runs[(fref, error, fast)] = settled_run(run_dir, picked, path, cpu, fast)
+                say(row(runs[(fref, error, fast)], picked))
             except FAULTS as fault:
-                say(f"{name_of(fits, error, fast)}: failed, {fault}")
+                say(f"{name_of(picked, error, fast)}: failed, {fault}")
                 continue
             if (fref, error, True) in runs and (fref, error, False) in runs:
                 say(return_row(fref, error, runs[(fref, error, True)],

@@ -136,6 +136,19 @@ def worst(values):
     return float(values[np.argmax(np.abs(values))])
 
 
+def least_margin(values, low, high):
+    """The value nearest to, or furthest past, either bound of a row, for the row's
+    worst case over several runs. A bound may be infinite."""
+    values = series(values, "values")
+    low, high = float(low), float(high)
+    if len(values) == 0:
+        raise MeasureError("nothing to pick a worst from")
+    if np.isnan(low) or np.isnan(high) or not low < high:
+        raise MeasureError(f"bounds {low} and {high}")
+    margins = np.minimum(values - low, high - values)
+    return float(values[np.argmin(margins)])
+
+
 # ---- Frequency and slips ------------------------------------------------------------
 
 def frequency(times):
@@ -168,3 +181,26 @@ def settle_time(times, errors, bound):
     if outside[-1] == len(times) - 1:
         return float("inf")
     return float(times[outside[-1] + 1])
+
+
+# ---- Step response ------------------------------------------------------------------
+
+def step_figures(times, deviations):
+    """Return time and overshoot of a step response given as deviations from the final
+    value: the interpolated time at which the deviation first passes through zero, and
+    the largest deviation past zero after it, as a share of the first deviation."""
+    times = series(times, "times", order="strict")
+    deviations = series(deviations, "deviations")
+    if len(times) != len(deviations):
+        raise MeasureError("times and deviations differ in length")
+    if len(times) < 2 or deviations[0] == 0:
+        raise MeasureError("a step response needs a first deviation and a second point")
+    sign = np.sign(deviations[0])
+    beyond = np.nonzero(sign * deviations <= 0)[0]
+    if len(beyond) == 0:
+        raise MeasureError("the response never returns through its final value")
+    k = beyond[0]
+    t0, t1, d0, d1 = times[k - 1], times[k], deviations[k - 1], deviations[k]
+    crossing = t0 + d0 * (t1 - t0) / (d0 - d1)
+    overshoot = float(np.max(-sign * deviations[k:]) / abs(deviations[0]))
+    return float(crossing), overshoot

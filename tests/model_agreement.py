@@ -4,8 +4,8 @@
 # ------------------------------------------------------------------------------
 # Usage: python3 tests/model_agreement.py RUN_DIR WORK_DIR
 # RUN_DIR holds a loop bench run (header.spice, cells.spice, pump_fit.log, the settling
-# decks, their logs and waveforms) and is only read. The pump sweep and the filter fit
-# are run again in WORK_DIR with that run's header and netlist, one deck at a time.
+# decks, their logs and waveforms) and is only read. The charge tables and the filter
+# fit are run again in WORK_DIR with that run's header and netlist.
 import os
 import re
 import sys
@@ -17,7 +17,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches import lock_full, lock_tt, loop                 # noqa: E402
+from benches import fits, lock_full                          # noqa: E402
 from benches import oroquad_decks as decks                    # noqa: E402
 
 
@@ -30,8 +30,8 @@ def recorded(run_dir):
                            r"curve=([0-9.e+-]+)", deck)
     code = re.search(r"^cp_code = (\d+)$", (run_dir / "command.log").read_text(), re.M)
     if not (vdd and oscillator and code):
-        raise loop.BenchError(f"{run_dir}: the run's supply, oscillator or code is missing")
-    held, sweep = loop.held_from_log((run_dir / "pump_held.log").read_text(), "pump_held")
+        raise fits.BenchError(f"{run_dir}: the run's supply, oscillator or code is missing")
+    held, sweep = fits.held_from_log((run_dir / "pump_held.log").read_text(), "pump_held")
     return dict(vdd=float(vdd.group(1)), vlock=float(oscillator.group(1)),
                 kvco=float(oscillator.group(2)), curve=float(oscillator.group(3)),
                 code=int(code.group(1)), held=held, sweep=sweep)
@@ -43,31 +43,32 @@ def main():
     run_dir, work = Path(sys.argv[1]), Path(sys.argv[2])
     work.mkdir(parents=True, exist_ok=True)
     lock_full.spiceinit(work)
-    fits = recorded(run_dir)
-    os.environ["SIGNOFF_VDD"] = str(fits["vdd"])
+    fits_run = recorded(run_dir)
+    os.environ["SIGNOFF_VDD"] = str(fits_run["vdd"])
     decks.configure((run_dir / "header.spice").read_text(),
                     (run_dir / "cells.spice").read_text(), ROOT)
 
     # fits at the run's corner
-    with ThreadPoolExecutor(max_workers=loop.SIMULATIONS) as pool:
-        pulsed, pump_cpu = loop.pumps(loop.pump_jobs(work, fits["vlock"], fits["code"], pool))
-    corner_filter, filter_cpu = loop.filter_fit(work, fits["vlock"], fits["code"])
-    print("# charge a cycle of the main pump: " + ", ".join(
-        f"{q * 1e15:.2f}" for q in pulsed["charge_main"]) + " fC at " + ", ".join(
-        f"{e * 1e12:.0f}" for e in pulsed["errors"]) + f" ps ({pump_cpu:.0f} s of CPU)")
-    print(f"# overlap {pulsed['reset'] * 1e12:.1f} ps; filter R {corner_filter['r'] / 1e3:.3f} "
-          f"kohm, C1 {corner_filter['c1'] * 1e12:.2f} pF, C2 {corner_filter['c2'] * 1e12:.3f} pF "
-          f"({filter_cpu:.0f} s of CPU)")
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        tables, table_cpu = fits.charge_tables(work, fits_run["vlock"], fits_run["code"], pool)
+    corner_filter, filter_cpu = fits.filter_fit(work, fits_run["vlock"], fits_run["code"])
+    for mode, table in tables.items():
+        print(f"# {mode} charge table: " + ", ".join(
+            f"{q * 1e15:.2f}" for q in table["charges"]) + " fC at " + ", ".join(
+            f"{e * 1e12:.1f}" for e in table["errors"]) + " ps")
+    print(f"# filter R {corner_filter['r'] / 1e3:.3f} kohm, C1 {corner_filter['c1'] * 1e12:.2f} "
+          f"pF, C2 {corner_filter['c2'] * 1e12:.3f} pF ({table_cpu + filter_cpu:.0f} s of CPU)")
 
     # model beside each way
-    model = decks.model_loop(fits["vlock"], fits["kvco"], fits["held"], pulsed,
-                             corner_filter, curve=fits["curve"], held_sweep=fits["sweep"])
+    model = fits.model_loop(fits_run["vlock"], fits_run["kvco"], fits_run["held"], tables,
+                            corner_filter, curve=fits_run["curve"],
+                            held_sweep=fits_run["sweep"])
     worst = 0.0
     for name, fast in (("switched", True), ("fallback", False)):
         close = decks.preset_check((run_dir / f"{name}.log").read_text(errors="replace"),
-                                   fits["vlock"])
-        result = lock_tt.judge(run_dir, name, fits["vdd"])
-        agree, times, errors = lock_tt.model_beside(result, model, fast, close, fits["vdd"])
+                                   fits_run["vlock"])
+        result = fits.judge(run_dir, name, fits_run["vdd"])
+        agree, times, errors = fits.model_beside(result, model, fast, close, fits_run["vdd"])
         index = int(np.argmax(np.abs(errors - result["errors"])))
         print(f"# {name}: first error {result['errors'][0] * 1e12:.2f} ps, largest "
               f"difference {(errors[index] - result['errors'][index]) * 1e12:+.2f} ps at "

@@ -157,7 +157,7 @@ def test_settle_figures_known_and_missing():
 
 # ---- return excursion ----
 def test_return_step_is_taken_against_the_fallback_run():
-    from benches import lock_tt
+    from benches import fits
     times = np.arange(50e-9, 300e-9, 4e-9)
     overshoot = 40e-12 * np.exp(-(times - 50e-9) / 60e-9) * np.cos((times - 50e-9) / 40e-9)
     t = np.linspace(0, 300e-9, 30001)
@@ -165,15 +165,15 @@ def test_return_step_is_taken_against_the_fallback_run():
     switched = dict(times=times, errors=overshoot + np.where(times > 154e-9, 3e-12, 0.0),
                     waves=dict(selr=selr))
     fallback = dict(times=times, errors=overshoot)
-    assert lock_tt.return_excursion(switched, fallback, 1.2) == pytest.approx(3e-12)
+    assert fits.return_excursion(switched, fallback, 1.2) == pytest.approx(3e-12)
 
 
 def test_return_step_fails_when_the_fallback_ends_early():
-    from benches import lock_tt
+    from benches import fits
     times = np.arange(50e-9, 300e-9, 4e-9)
     t = np.linspace(0, 300e-9, 30001)
     switched = dict(times=times, errors=np.zeros(len(times)),
                     waves=dict(selr=(t, np.where(t < 154e-9, 1.2, 0.0))))
     fallback = dict(times=times[times < 120e-9], errors=np.zeros(np.sum(times < 120e-9)))
     with pytest.raises(measure.MeasureError, match="does not span"):
-        lock_tt.return_excursion(switched, fallback, 1.2)
+        fits.return_excursion(switched, fallback, 1.2)

@@ -51,7 +51,8 @@ def test_a_garbled_core_frequency_fails():
 def test_slope_rows_of_a_linear_pump():
     held = 100e-6
     curve = [held * error + 1e-16 for error in loop.PUMP_ERRORS]
-    slope, offset, lines = loop.slope_rows({1.5: curve}, {1.5: (held, held)})
+    slope, offset, lines = loop.slope_rows({1.5: (loop.PUMP_ERRORS, curve)},
+                                          {1.5: (held, held)})
     assert slope == pytest.approx(0, abs=1e-9)
     assert offset == pytest.approx(1.0)
     assert len(lines) == 1
@@ -61,7 +62,8 @@ def test_slope_rows_take_the_worst_voltage_and_sign():
     held = 100e-6
     linear = [held * error for error in loop.PUMP_ERRORS]
     steep = [held * error * (1.5 if error < 0 else 1.0) - 3e-16 for error in loop.PUMP_ERRORS]
-    slope, offset, _ = loop.slope_rows({1.5: linear, 0.6: steep},
+    slope, offset, _ = loop.slope_rows({1.5: (loop.PUMP_ERRORS, linear),
+                                        0.6: (loop.PUMP_ERRORS, steep)},
                                        {1.5: (held, held), 0.6: (held, held)})
     assert slope == pytest.approx(50)
     assert offset == pytest.approx(-3.0)
@@ -71,6 +73,14 @@ def test_slope_rows_keep_the_largest_offset_whatever_the_order():
     held = 100e-6
     small = [held * error + 2e-16 for error in loop.PUMP_ERRORS]
     large = [held * error - 9e-16 for error in loop.PUMP_ERRORS]
+    small, large = (loop.PUMP_ERRORS, small), (loop.PUMP_ERRORS, large)
     for curves in ({1.5: small, 1.9: large}, {1.9: large, 1.5: small}):
         _, offset, _ = loop.slope_rows(curves, {1.5: (held, held), 1.9: (held, held)})
         assert offset == pytest.approx(-9.0)
+
+
+def test_slope_rows_need_errors_inside_their_span():
+    held = 100e-6
+    errors = (-5e-12, 0.0, 5e-12)
+    with pytest.raises(loop.BenchError):
+        loop.slope_rows({1.5: (errors, [held * e for e in errors])}, {1.5: (held, held)})

@@ -308,3 +308,72 @@ def test_a_sample_exactly_at_the_level_is_the_edge():
 
 def test_frequency_of_exactly_spaced_edges():
     assert measure.frequency([0.0, 0.25, 0.5, 0.75, 1.0]) == 4.0
+
+
+# ---- Step response ------------------------------------------------------------------
+
+def _damped(sign=1.0, scale=1.0):
+    times = np.arange(0, 400e-9, 1e-9)
+    deviations = -sign * 5e-12 * np.exp(-times / 50e-9) * np.cos(2 * np.pi * times / 200e-9)
+    return times, scale * deviations
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_step_figures_known_answer(sign):
+    crossing, overshoot = measure.step_figures(*_damped(sign))
+    assert crossing == pytest.approx(50e-9, abs=0.05e-9)
+    # the first peak past zero, where tan(wt) = -1/(w tau)
+    omega, tau = 2 * np.pi / 200e-9, 50e-9
+    peak = (np.pi - np.arctan(1 / (omega * tau))) / omega
+    assert overshoot == pytest.approx(np.exp(-peak / tau) * -np.cos(omega * peak), rel=0.01)
+
+
+def test_step_figures_scale_free():
+    times, deviations = _damped()
+    assert measure.step_figures(times, 2 * deviations)[1] == pytest.approx(
+        measure.step_figures(times, deviations)[1])
+
+
+def test_step_figures_no_crossing_fails():
+    times = np.arange(0, 100e-9, 1e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.step_figures(times, -5e-12 * np.exp(-times / 20e-9))
+
+
+@pytest.mark.parametrize("times, deviations", [
+    ([0, 1e-9, 2e-9], [-5e-12, 1e-12]),
+    ([0, 1e-9, 1e-9], [-5e-12, 1e-12, 2e-12]),
+    ([0, 1e-9, 2e-9], [-5e-12, np.nan, 2e-12]),
+    ([0, 1e-9, 2e-9], [0.0, 1e-12, 2e-12]),
+])
+def test_step_figures_garbled_input_fails(times, deviations):
+    with pytest.raises(measure.MeasureError):
+        measure.step_figures(times, deviations)
+
+
+# ---- Least margin ---------------------------------------------------------------------
+
+@pytest.mark.parametrize("values, expected", [
+    ([3.0, 4.6, 3.8], 4.6),          # nearest the top
+    ([4.6, 3.0, 3.8], 4.6),
+    ([2.7, 4.6, 3.8], 2.7),          # nearest the bottom
+    ([4.6, 2.7], 2.7),
+    ([5.6, 2.3], 5.6),               # both outside, the top one further
+    ([2.3, 5.6], 5.6),
+    ([1.0, 4.9], 1.0),
+])
+def test_least_margin_of_a_band(values, expected):
+    assert measure.least_margin(values, 2.5, 5.0) == expected
+
+
+@pytest.mark.parametrize("values, expected", [([61.0, 48.0, 55.0], 48.0),
+                                              ([48.0, 61.0], 48.0)])
+def test_least_margin_with_one_bound(values, expected):
+    assert measure.least_margin(values, 50, np.inf) == expected
+
+
+@pytest.mark.parametrize("values, low, high", [([], 2.5, 5), ([np.nan, 3.0], 2.5, 5),
+                                               ([3.0], 5, 2.5), ([3.0], np.nan, 5)])
+def test_least_margin_refuses_garbled_input(values, low, high):
+    with pytest.raises(measure.MeasureError):
+        measure.least_margin(values, low, high)

@@ -174,3 +174,48 @@ def test_compliance_stops_the_control_node_without_a_clamp():
 def test_a_garbled_compliance_table_fails(voltages, ratio):
     with pytest.raises(ValueError):
         edges.Compliance(voltages, ratio, ratio, ratio, ratio)
+
+
+# ---- Sampling delay and sampled step response ----------------------------------------
+
+def test_sampling_delay_takes_phase_at_crossover():
+    fc = loop.crossover(**PLAN)
+    delayed = loop.phase_margin(**PLAN, delay=0.5e-9)
+    assert loop.phase_margin(**PLAN) - delayed == pytest.approx(360 * fc * 0.5e-9, rel=0.05)
+
+
+def test_sampling_delay_at_250_mhz_takes_four_times_as_much():
+    plain = loop.phase_margin(**PLAN)
+    slow = plain - loop.phase_margin(**dict(PLAN, icp=4 * PLAN["icp"], n=32), delay=2e-9)
+    fast = plain - loop.phase_margin(**PLAN, delay=0.5e-9)
+    assert slow == pytest.approx(4 * fast, rel=0.05)
+
+
+def test_sampled_step_matches_the_continuous_loop():
+    # crossover 2.4 MHz and 62 deg: the error returns through zero near a third of a
+    # crossover period and overshoots by some ten percent
+    values = dict(icp=PLAN["icp"], kvco=PLAN["kvco"], f0=8e9, r=PLAN["r"], c1=PLAN["c1"],
+                  c2=PLAN["c2"], period=1e-9, step=5e-12, comparisons=2000)
+    times, errors = loop.step_response(**values)
+    assert errors[0] == pytest.approx(-5e-12)
+    crossing, overshoot = measure.step_figures(times, errors)
+    fc = loop.crossover(**PLAN)
+    assert 0.15 / fc < crossing < 0.5 / fc
+    assert 0.05 < overshoot < 0.35
+    assert abs(errors[-1]) < 0.05e-12
+
+
+def test_sampled_step_doubles_its_speed_with_the_gain_roughly():
+    values = dict(icp=PLAN["icp"], kvco=PLAN["kvco"], f0=8e9, r=PLAN["r"], c1=PLAN["c1"],
+                  c2=PLAN["c2"], period=1e-9, step=5e-12, comparisons=2000)
+    slow = measure.step_figures(*loop.step_response(**values))[0]
+    fast = measure.step_figures(*loop.step_response(**dict(values, icp=4 * PLAN["icp"])))[0]
+    assert 2.0 < slow / fast < 5.0
+
+
+@pytest.mark.parametrize("change", [dict(icp=-1e-6), dict(r=np.nan), dict(comparisons=1)])
+def test_sampled_step_refuses_bad_values(change):
+    values = dict(icp=PLAN["icp"], kvco=PLAN["kvco"], f0=8e9, r=PLAN["r"], c1=PLAN["c1"],
+                  c2=PLAN["c2"], period=1e-9, step=5e-12, comparisons=200)
+    with pytest.raises(ValueError):
+        loop.step_response(**dict(values, **change))

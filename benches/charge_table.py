@@ -1,0 +1,297 @@
+# ------------------------------------------------------------------------------
+# charge_table.py  pump charge against detector error, one transient a mode
+# ------------------------------------------------------------------------------
+import os
+from pathlib import Path
+
+import numpy as np
+
+from benches import core
+from benches import oroquad_decks as decks
+from model import measure
+
+# ---- Table ----------------------------------------------------------------------
+# One sweep from early to late, so every step goes to the next error of the table.
+ERRORS = tuple(e * 1e-12 for e in (-100, -50, -20, -10, -5, -2, 0, 2, 5, 10, 20, 50, 100))
+HOLD = 3                         # comparisons an error; the first after a step is dropped
+PERIOD = 1 / decks.FREF          # ref1 and fb1, s
+FIRST_EDGE = 0.5e-9              # ramp start of ref1's first rising edge, s
+RELEASE = 3.0e-9                 # div4_rstb rises once both clocks run, half a period
+                                 # before their next rising edge, s
+LEAD = 0.25e-9                   # a charge window opens this long before its reference
+                                 # edge, ahead of a 100 ps early feedback edge, s
+MUX_DELAY = (0.0, 0.5e-9)        # ref1 ramp start to pfd_ref, bounds of the check, s
+PATH_SKEW = 10e-12               # error at the detector against the programmed one,
+                                 # bound of the check, s
+STEP, STEP_MAX = 2e-12, 5e-12    # s
+# The old pump decks' step is kept for CPU time, though it is not converged near zero.
+# At tt a 2.5 ps largest step moved the entries within 5 ps of zero by up to 0.13 fC in
+# low-noise mode and 0.43 fC in fast mode, and doubled the CPU time. With a 2 ps
+# largest step the run stopped on 'Timestep too small' at 25.5 ns.
+
+# The fast pumps are enabled only once the retiming flip-flops take fast, after the
+# divide-by-4 release, and their replica sinks then take about 50 ns to settle. The
+# fast table therefore starts 60 ns into the run.
+TABLE_EDGE = {False: 12, True: 60}     # ref1 edge that starts the table, by fast
+
+# ---- Deck -----------------------------------------------------------------------
+# blocks that neither drive nor load the detector path, with the level buffers that
+# feed only them
+DROPPED = ("xcoil", "xvco", "xdiviq", "xobi", "xobq", "xdiv1", "xdivd", "xdiv2", "xc2c",
+           "xrefrx", "xdiv8r", "xdiv8f", "xlpf", "xw1", "xw2", "xw3", "xw4", "xw5", "xw6",
+           "xw12", "xw13", "xw14", "xw15", "xb1", "xb2", "xb3", "xb4", "xb15", "xb16",
+           "xb17", "xb18", "xb19", "xb21")
+SAVED = ["pfd_ref", "pfd_fb", "charge_current", "up", "dn"]
+VECTORS = "v(x1.pfd_ref) v(x1.pfd_fb) i(vhold) v(x1.up) v(x1.dn)"
+
+
+def ratio(fast):
+    """1 GHz cycles a comparison: the muxes pass every fourth D1 edge in fast mode."""
+    return decks.RATIO if fast else 1
+
+
+def table_end(fast):
+    """First ref1 edge after the table."""
+    return TABLE_EDGE[fast] + len(ERRORS) * HOLD * ratio(fast)
+
+
+def stop_time(fast):
+    """End of the last table comparison's charge window."""
+    last = FIRST_EDGE + (table_end(fast) - 1) * PERIOD + MUX_DELAY[1]
+    return last - LEAD + ratio(fast) * PERIOD
+
+
+def edge_delays(fast):
+    """Delay of every fb1 edge behind its ref1 edge, the first error held until the
+    table starts."""
+    delays = [ERRORS[0]] * TABLE_EDGE[fast]
+    for error in ERRORS:
+        delays += [error] * (HOLD * ratio(fast))
+    cycles = int(np.ceil((stop_time(fast) - FIRST_EDGE) / PERIOD)) + 1
+    return delays + [ERRORS[-1]] * (cycles - len(delays))
+
+
+def clock_pwl(delays, vdd):
+    """A 1 GHz clock with 30 ps edges, each cycle shifted by its own delay."""
+    points = ["0 0"]
+    for cycle, delay in enumerate(delays):
+        rise = FIRST_EDGE + cycle * PERIOD + delay
+        fall = rise + PERIOD / 2
+        points += [f"{rise:.9e} 0", f"{rise + decks.EDGE:.9e} {vdd}",
+                   f"{fall:.9e} {vdd}", f"{fall + decks.EDGE:.9e} 0"]
+    rows = [" ".join(points[i:i + 8]) for i in range(0, len(points), 8)]
+    return "PWL(" + "\n+ ".join(rows) + ")"
+
+
+def mode_name(fast):
+    return "fast" if fast else "low-noise"
+
+
+def stem(fast):
+    return "charge_fast" if fast else "charge_low_noise"
+
+
+def deck(vlock, code, fast, vdd):
+    """The core's detector path held in TRACK with the pump code, VCTRL held at vlock
+    by vhold. ref1 and fb1 are driven from the top level through two kit buffers, in
+    place of the reference receiver and the feedback chain."""
+    levels = core.logic_levels("track", decks.BAND, code)
+    levels["l_fast"] = int(fast)
+    release = f"PWL(0 0 {RELEASE:.4e} 0 {RELEASE + core.LOGIC_EDGE:.4e} {vdd})"
+    top = core.core_top(DROPPED)
+    instance = " ".join(["x1 REFIN IP IN QP QN VCTRL VDD VDDHV 0", *core.CORE_PORTS[9:],
+                         "oroquad_core"])
+    lines = [
+        decks._preamble(f"charge table, {mode_name(fast)} mode, code {code} at "
+                        f"{vlock:.4f} V"),
+        top,
+        decks._supplies(),
+        ".options klu rshunt=1e10 noopiter",
+        core.level_sources(levels, vdd, {"l_div4_rstb": release}),
+        instance,
+        # i(vhold) is positive while the pumps push charge into VCTRL
+        f"vhold VCTRL 0 {vlock:.5f}",
+        "",
+        f"vref_in ref_in 0 {clock_pwl([0.0] * len(edge_delays(fast)), vdd)}",
+        f"vfb_in fb_in 0 {clock_pwl(edge_delays(fast), vdd)}",
+        "xdrive_ref x1.ref1 ref_in VDD 0 sg13g2_buf_4",
+        "xdrive_fb x1.fb1 fb_in VDD 0 sg13g2_buf_4",
+        "",
+        decks._initial(vlock, vdd, preset=False),
+        decks.thermal_nodeset(decks._context["netlist"], top, instance),
+        ".control",
+        "set num_threads=1",
+        f"save {VECTORS}",
+        f"tran {STEP:g} {stop_time(fast):.4e} 0 {STEP_MAX:g}",
+        "set numdgt=12",
+        f"wrdata {stem(fast)}.txt {VECTORS}",
+        ".endc", ".end", "",
+    ]
+    return "\n".join(lines)
+
+
+# ---- Measuring ----------------------------------------------------------------------
+
+def comparisons(waves, vdd, fast):
+    """ref1 edge, error at the detector inputs and charge into VCTRL of every table
+    comparison. The k-th pfd_ref edge is paired with the k-th pfd_fb edge, as the
+    detector pairs them. The charge is taken over one comparison period from LEAD
+    before the reference edge, so the windows tile the run."""
+    period = ratio(fast) * PERIOD
+    reference = measure.edges(*waves["pfd_ref"], vdd / 2)
+    feedback = measure.edges(*waves["pfd_fb"], vdd / 2)
+    if len(reference) == 0 or len(feedback) == 0:
+        raise measure.MeasureError("the muxes passed no edge to the detector")
+    reference, errors = measure.phase_error(reference, feedback, period)
+
+    # every comparison from the muxes' first edge, each on its own ref1 edge
+    edge = np.floor((reference - FIRST_EDGE) / PERIOD).astype(int)
+    delay = reference - FIRST_EDGE - edge * PERIOD
+    if not np.all((delay > MUX_DELAY[0]) & (delay < MUX_DELAY[1])):
+        raise measure.MeasureError(f"pfd_ref follows ref1 by {delay.min() * 1e12:.0f} to "
+                                   f"{delay.max() * 1e12:.0f} ps")
+    if not edge[0] < TABLE_EDGE[fast]:
+        raise measure.MeasureError(f"the muxes opened at ref1 edge {edge[0]}, after the "
+                                   f"table's start at edge {TABLE_EDGE[fast]}")
+    if not np.all(np.diff(edge) == ratio(fast)):
+        raise measure.MeasureError("the detector missed or gained an edge: comparisons at "
+                                   f"ref1 edges {edge.tolist()}")
+    if not np.all(np.abs(errors) < period / 2):
+        raise measure.MeasureError(f"an error of {np.abs(errors).max() * 1e12:.0f} ps at the "
+                                   "detector: the muxes passed edges of different cycles")
+
+    # table comparisons, each with its whole window inside the run
+    kept = (edge >= TABLE_EDGE[fast]) & (edge < table_end(fast))
+    edge, reference, errors = edge[kept], reference[kept], errors[kept]
+    time, current = waves["charge_current"]
+    if len(edge) == 0 or reference[-1] - LEAD + period > time[-1]:
+        raise measure.MeasureError("the run ends before the table's last comparison")
+    total = np.concatenate([[0.0], np.cumsum(np.diff(time) * (current[1:] + current[:-1]) / 2)])
+    charge = (np.interp(reference - LEAD + period, time, total) -
+              np.interp(reference - LEAD, time, total))
+    return edge, errors, charge, reference
+
+
+def tabulate(edge, errors, charge, fast):
+    """Means over every comparison of an error but the first after its step, with the
+    spread (largest less smallest) of the charges and errors that were averaged."""
+    group = (np.asarray(edge) - TABLE_EDGE[fast]) // (HOLD * ratio(fast))
+    rows = dict(programmed=[], errors=[], charges=[], spread=[], error_spread=[])
+    for index, programmed in enumerate(ERRORS):
+        taken = np.flatnonzero(group == index)
+        if len(taken) != HOLD:
+            raise measure.MeasureError(f"{len(taken)} comparisons at {programmed * 1e12:.0f} "
+                                       f"ps, {HOLD} expected")
+        taken = taken[1:]
+        if np.any(np.abs(errors[taken] - programmed) > PATH_SKEW):
+            off = np.abs(errors[taken] - programmed).max()
+            raise measure.MeasureError(f"an error at the detector {off * 1e12:.1f} ps off the "
+                                       f"programmed {programmed * 1e12:.0f} ps")
+        rows["programmed"].append(programmed)
+        rows["errors"].append(np.mean(errors[taken]))
+        rows["charges"].append(np.mean(charge[taken]))
+        rows["spread"].append(np.ptp(charge[taken]))
+        rows["error_spread"].append(np.ptp(errors[taken]))
+    return {key: np.array(values, dtype=float) for key, values in rows.items()}
+
+
+def overlap(waves, vdd, references):
+    """Mean width of the UP and DN pulses at VDD/2 that follow the given reference edges,
+    the detector's overlap where the error is zero."""
+    widths = []
+    for name in ("up", "dn"):
+        rises = measure.edges(*waves[name], vdd / 2)
+        falls = measure.edges(*waves[name], vdd / 2, rising=False)
+        for reference in references:
+            rise = rises[(rises > reference - 50e-12) & (rises < reference + 0.5e-9)]
+            if len(rise) != 1:
+                raise measure.MeasureError(f"{len(rise)} {name.upper()} pulses after the "
+                                           f"reference edge at {reference * 1e9:.3f} ns")
+            fall = falls[falls > rise[0]]
+            if len(fall) == 0:
+                raise measure.MeasureError(f"the {name.upper()} pulse at "
+                                           f"{rise[0] * 1e9:.3f} ns never ends")
+            widths.append(fall[0] - rise[0])
+    return float(np.mean(widths))
+
+
+# ---- Gain at lock -------------------------------------------------------------------
+
+def gain_at_lock(errors, charges):
+    """The error where the charge a comparison crosses zero, which the loop holds, and
+    the slope of charge against error there, in C/s."""
+    try:
+        errors = np.asarray(errors, dtype=float)
+        charges = np.asarray(charges, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise ValueError(f"charge table: {error}") from error
+    if errors.ndim != 1 or errors.shape != charges.shape or len(errors) < 2:
+        raise ValueError(f"charge table: {errors.shape} errors against {charges.shape} "
+                         "charges")
+    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(charges))):
+        raise ValueError("charge table: a value is not a number")
+    if np.any(np.diff(errors) <= 0):
+        raise ValueError("charge table: the errors are not in strictly rising order")
+
+    signs = np.sign(charges)
+    signed = np.flatnonzero(signs)
+    crossings = [(a, b) for a, b in zip(signed[:-1], signed[1:]) if signs[a] != signs[b]]
+    if len(crossings) != 1:
+        raise ValueError(f"charge table: the charge crosses zero {len(crossings)} times")
+    below, above = crossings[0]
+    if above - below > 2:
+        raise ValueError("charge table: the charge is zero at more than one error")
+
+    # secant through the nearest point on each side of the crossing (local linear fit)
+    slope = (charges[above] - charges[below]) / (errors[above] - errors[below])
+    if above - below == 2:
+        static = errors[below + 1]
+    else:
+        static = errors[below] - charges[below] / slope
+    return dict(static_error=float(static), slope=float(slope))
+
+
+# ---- Run ------------------------------------------------------------------------------
+
+def run(run_dir, vlock, code, fast, vdd=None):
+    """Writes and runs one mode's deck in run_dir, after decks.configure(), and returns
+    its table with the run's CPU seconds. Any failure of the run or of its output
+    raises."""
+    vdd = vdd if vdd is not None else float(os.environ.get("SIGNOFF_VDD", "1.2"))
+    run_dir = Path(run_dir)
+    path = run_dir / f"{stem(fast)}.sp"
+    path.write_text(deck(vlock, code, fast, vdd))
+    _, cpu = core.run_ngspice(path)
+
+    # the waves run to several MB, so they go once read
+    waves_path = run_dir / f"{stem(fast)}.txt"
+    try:
+        waves = measure.read_wrdata(waves_path, SAVED)
+    finally:
+        waves_path.unlink(missing_ok=True)
+    edge, errors, charge, reference = comparisons(waves, vdd, fast)
+    table = tabulate(edge, errors, charge, fast)
+    group = (edge - TABLE_EDGE[fast]) // (HOLD * ratio(fast))
+    table["overlap"] = overlap(waves, vdd, reference[group == ERRORS.index(0.0)][1:])
+
+    if np.any(np.diff(table["errors"]) <= 0):
+        raise measure.MeasureError("the errors measured at the detector do not rise with "
+                                   "the programmed ones")
+    if not (table["charges"][0] < 0 < table["charges"][-1]):
+        raise measure.MeasureError(f"{table['charges'][0] * 1e15:.2f} fC at "
+                                   f"{ERRORS[0] * 1e12:.0f} ps and "
+                                   f"{table['charges'][-1] * 1e15:.2f} fC at "
+                                   f"{ERRORS[-1] * 1e12:.0f} ps: the charge has the wrong "
+                                   "sign")
+
+    print(f"# charge table, {mode_name(fast)} mode, code {code} at {vlock:.4f} V: "
+          f"{HOLD - 1} of {HOLD} comparisons an error averaged, {cpu:.0f} s of CPU")
+    print("# programmed ps  measured ps  charge fC  spread fC")
+    for row in zip(table["programmed"], table["errors"], table["charges"], table["spread"]):
+        print(f"# {row[0] * 1e12:13.0f}  {row[1] * 1e12:11.2f}  {row[2] * 1e15:9.3f}  "
+              f"{row[3] * 1e15:9.3f}")
+    print(f"# overlap {table['overlap'] * 1e12:.1f} ps at zero error")
+    print(f"# largest spread {table['spread'].max() * 1e15:.3f} fC in charge and "
+          f"{table['error_spread'].max() * 1e12:.2f} ps in error", flush=True)
+    table["cpu_s"] = cpu
+    return table
