@@ -14,6 +14,8 @@ from model import measure
 # One sweep from early to late, so every step goes to the next error of the table.
 ERRORS = tuple(e * 1e-12 for e in (-100, -50, -20, -10, -5, -2, 0, 2, 5, 10, 20, 50, 100))
 HOLD = 3                         # comparisons an error; the first after a step is dropped
+GAIN_SPAN = 5.5e-12              # points about the zero crossing in the gain at lock: the
+                                 # 2 and 5 ps points, with the mux paths' skew, s
 PERIOD = 1 / decks.FREF          # ref1 and fb1, s
 FIRST_EDGE = 0.5e-9              # ramp start of ref1's first rising edge, s
 RELEASE = 3.0e-9                 # div4_rstb rises once both clocks run, half a period
@@ -219,7 +221,7 @@ def overlap(waves, vdd, references):
 
 def gain_at_lock(errors, charges):
     """The error where the charge a comparison crosses zero, which the loop holds, and
-    the slope of charge against error there, in C/s."""
+    the slope of charge against error about it, in C/s."""
     try:
         errors = np.asarray(errors, dtype=float)
         charges = np.asarray(charges, dtype=float)
@@ -242,12 +244,22 @@ def gain_at_lock(errors, charges):
     if above - below > 2:
         raise ValueError("charge table: the charge is zero at more than one error")
 
-    # secant through the nearest point on each side of the crossing (local linear fit)
-    slope = (charges[above] - charges[below]) / (errors[above] - errors[below])
     if above - below == 2:
         static = errors[below + 1]
     else:
-        static = errors[below] - charges[below] / slope
+        secant = (charges[above] - charges[below]) / (errors[above] - errors[below])
+        static = errors[below] - charges[below] / secant
+
+    # Least-squares line through every point within GAIN_SPAN of the crossing. The
+    # secant through the two nearest points alone swung from 0.24 to 0.8 of the held
+    # current between runs, because the charge stays within 0.1 fC from -2 to +2 ps.
+    near = np.abs(errors - static) <= GAIN_SPAN
+    if np.count_nonzero(near) < 3 or not (np.any(errors[near] < static)
+                                          and np.any(errors[near] > static)):
+        raise ValueError(f"charge table: fewer than three points within "
+                         f"{GAIN_SPAN * 1e12:.1f} ps of the zero crossing, or not on both "
+                         "sides")
+    slope = np.polyfit(errors[near], charges[near], 1)[0]
     return dict(static_error=float(static), slope=float(slope))
 
 

@@ -23,6 +23,9 @@ FIT_OFFSETS = (-0.25, 0.0, 0.25)  # the chosen band about the map's lock estimat
 PUMP_VOLTAGES = (0.1, 0.3, 0.5, 0.6, 0.7, 0.9, 1.1, 1.3, 1.5, 1.7, 1.9, 2.1, 2.3)
                                  # held currents across the window and into compliance, V
 SCALE = 8e9                      # frequency scale of the map, Hz
+MAP_STOP = decks.OSC_FIT_SETTLE + 1.5e-9
+                                 # the map's runs count 12 tank cycles, against 24 in the
+                                 # band fit: the map's own form is good to a few 100 ppm
 
 
 class BenchError(RuntimeError):
@@ -66,15 +69,15 @@ def rtl_constant(name):
 
 # ---- Oscillator map ----------------------------------------------------------------
 
-def tank_runs(run_dir, points, pool):
+def tank_runs(run_dir, points, pool, stop=decks.OSC_FIT_STOP):
     """One core oscillator run a (band, voltage) point, all submitted at once, each
-    counted from OSC_FIT_SETTLE to OSC_FIT_STOP. Returns the frequencies and the CPU
-    seconds. A failed run fails the bench."""
+    counted from OSC_FIT_SETTLE to stop. Returns the frequencies and the CPU seconds. A
+    failed run fails the bench."""
     jobs = []
     for band, volts in points:
         name = f"osc_b{band}_{volts:.3f}"
         path = run_dir / f"{name}.sp"
-        path.write_text(core.oscillator_fit(band, [volts], name=name))
+        path.write_text(core.oscillator_fit(band, [volts], name=name, stop=stop))
         jobs.append((name, pool.submit(run, path)))
     frequencies, cpu = [], 0.0
     for (band, volts), (name, job) in zip(points, jobs):
@@ -85,8 +88,7 @@ def tank_runs(run_dir, points, pool):
         path = run_dir / f"{name}_0.txt"
         waves = measure.read_wrdata(path, ["tank"])
         decks.compress(path)
-        frequencies.append(decks.tank_frequency(waves["tank"], decks.OSC_FIT_SETTLE,
-                                                decks.OSC_FIT_STOP))
+        frequencies.append(decks.tank_frequency(waves["tank"], decks.OSC_FIT_SETTLE, stop))
     return frequencies, cpu
 
 
@@ -161,7 +163,7 @@ def tank_map(run_dir, pool):
     tap = preset_tap()
     points = [(band, tap) for band in PROBE_BANDS]
     points += [(SWEEP_BAND, round(tap + o, 4)) for o in SWEEP_OFFSETS]
-    frequencies, cpu = tank_runs(run_dir, points, pool)
+    frequencies, cpu = tank_runs(run_dir, points, pool, stop=MAP_STOP)
     probes = {band: f for (band, _), f in zip(points[:3], frequencies[:3])}
     sweep = {volts: f for (_, volts), f in zip(points[3:], frequencies[3:])}
     sweep[tap] = probes[SWEEP_BAND]

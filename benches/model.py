@@ -100,8 +100,8 @@ def main():
                                       corner_filter, fast=False)
         bw_fast, pm_fast = linear_figures(ratios["fast"] * held_fast[fref], pick["kvco"],
                                           fref, corner_filter, fast=True)
-        for key, value in (("bw_ln", bw_ln), ("bw_fast", bw_fast), ("pm_ln", pm_ln),
-                           ("pm_fast", pm_fast)):
+        for key, value in (("bw_ln", bw_ln / 1e6), ("bw_fast", bw_fast / 1e6),
+                           ("pm_ln", pm_ln), ("pm_fast", pm_fast)):
             figures[key].append(value)
         print(f"# {fref / 1e6:.0f} MHz at {corner}: low-noise {bw_ln / 1e6:.2f} MHz and "
               f"{pm_ln:.1f} deg, fast {bw_fast / 1e6:.2f} MHz and {pm_fast:.1f} deg, on "
@@ -115,8 +115,9 @@ def main():
           f"low-noise {wide[0][0] / 1e6:.2f} MHz and {wide[0][1]:.1f} deg, fast "
           f"{wide[1][0] / 1e6:.2f} MHz and {wide[1][1]:.1f} deg (not a row)")
     print(f"# oscillator runs {setup['cpu']:.0f} s and charge tables {table_cpu:.0f} s of CPU")
-    print(f"bw_ln_mhz = {measure.least_margin(figures['bw_ln'], *limits('bw_lownoise')) / 1e6:.3f}")
-    print(f"bw_fast_mhz = {measure.least_margin(figures['bw_fast'], *limits('bw_fast')) / 1e6:.3f}")
+    # the bands of the rows are in MHz, as the figures
+    print(f"bw_ln_mhz = {measure.least_margin(figures['bw_ln'], *limits('bw_lownoise')):.3f}")
+    print(f"bw_fast_mhz = {measure.least_margin(figures['bw_fast'], *limits('bw_fast')):.3f}")
     print(f"pm_ln_deg = {measure.least_margin(figures['pm_ln'], *limits('pm_lownoise')):.2f}")
     print(f"pm_fast_deg = {measure.least_margin(figures['pm_fast'], *limits('pm_fast')):.2f}")
 

@@ -32,35 +32,48 @@ def kinked(offset, early, late):
 
 
 @pytest.mark.parametrize("offset, slope", [(0.0, 103e-6), (-0.7e-12, 40e-6),
-                                           (3.3e-12, 412e-6), (-60e-12, 103e-6)])
+                                           (3.3e-12, 412e-6), (-4e-12, 103e-6)])
 def test_straight_line(offset, slope):
     gain = table.gain_at_lock(*line(offset, slope))
     assert gain["static_error"] == pytest.approx(offset, abs=1e-18)
     assert gain["slope"] == pytest.approx(slope, rel=1e-9)
 
 
+def fitted(errors, charges, static):
+    near = np.abs(errors - static) <= table.GAIN_SPAN
+    return np.polyfit(errors[near], charges[near], 1)[0]
+
+
 def test_kink_between_points():
-    # zero at -1 ps between the points at -2 and 0 ps: -20 uA * 1 ps below, +2 fC/ps above
+    # zero at -1 ps between the points at -2 and 0 ps: 20 uA below it, 100 uA above
     errors, charges = kinked(-1e-12, 20e-6, 100e-6)
     gain = table.gain_at_lock(errors, charges)
-    assert gain["slope"] == pytest.approx((100e-6 * 1e-12 + 20e-6 * 1e-12) / 2e-12, rel=1e-9)
     assert gain["static_error"] == pytest.approx(-2e-12 + 20e-6 * 1e-12 / 60e-6, abs=1e-18)
+    # points at -5, -2, 0, 2 ps: a line through them lies between the two slopes
+    assert gain["slope"] == pytest.approx(fitted(errors, charges, gain["static_error"]),
+                                          rel=1e-9)
+    assert 20e-6 < gain["slope"] < 100e-6
 
 
 def test_kink_on_a_point():
-    # charge exactly zero at 0 ps: the static error is that point and the slope the
-    # secant through -2 and 2 ps, the mean of both sides' slopes
+    # charge exactly zero at 0 ps: the static error is that point, and the points at
+    # -5, -2, 0, 2 and 5 ps set the slope, between both sides' slopes
     errors, charges = kinked(0.0, 30e-6, 90e-6)
     gain = table.gain_at_lock(errors, charges)
     assert gain["static_error"] == 0.0
-    assert gain["slope"] == pytest.approx(60e-6, rel=1e-9)
+    assert gain["slope"] == pytest.approx(fitted(errors, charges, 0.0), rel=1e-9)
+    assert 30e-6 < gain["slope"] < 90e-6
 
 
-def test_kink_on_a_point_between_unequal_steps():
-    errors, charges = kinked(5e-12, 30e-6, 90e-6)
-    gain = table.gain_at_lock(errors, charges)
-    assert gain["static_error"] == pytest.approx(5e-12, abs=1e-18)
-    assert gain["slope"] == pytest.approx((90e-6 * 5 + 30e-6 * 3) / 8, rel=1e-9)
+def test_a_flat_stretch_about_zero_lowers_the_slope_without_swinging_it():
+    # within +-2 ps the charge moves by 0.01 fC only, then rises at 300 uA: the nearest
+    # points alone would give 2.5 uA
+    errors = ERRORS_PS * 1e-12
+    charges = np.where(np.abs(errors) <= 2e-12, 2.5e-6 * errors,
+                       np.sign(errors) * (5e-18 + 300e-6 * (np.abs(errors) - 2e-12)))
+    slope = table.gain_at_lock(errors, charges)["slope"]
+    assert slope == pytest.approx(fitted(errors, charges, 0.0), rel=1e-9)
+    assert 50e-6 < slope < 300e-6
 
 
 def test_only_the_nearest_points_count():
@@ -70,6 +83,18 @@ def test_only_the_nearest_points_count():
     gain = table.gain_at_lock(errors, charges)
     assert gain["static_error"] == pytest.approx(0.5e-12, abs=1e-18)
     assert gain["slope"] == pytest.approx(50e-6, rel=1e-9)
+
+
+def test_a_crossing_far_from_the_fine_points_fails():
+    errors, charges = line(-60e-12, 103e-6)
+    with pytest.raises(ValueError):
+        table.gain_at_lock(errors, charges)
+
+
+def test_a_table_without_fine_points_fails():
+    errors = np.array([-100, -50, -20, -10, 10, 20, 50, 100], dtype=float) * 1e-12
+    with pytest.raises(ValueError):
+        table.gain_at_lock(errors, 100e-6 * errors)
 
 
 # ---- slips that a table must show ----
