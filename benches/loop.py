@@ -27,7 +27,10 @@ RUN_BOUND = 0.7e-6               # longest settling run after close, s: from the
                                  # 0.2 ns preset error the model holds 10 ps about 0.55 us
                                  # after close, and the run then needs its 100 ns hold
 PHASE_STEP = 5e-12               # reference step after the fallback run's hold, s
-STEP_SMOOTHING = 4               # comparisons averaged in the step's figures
+STEP_BEFORE = 16                 # comparisons before the step that set its reference
+STEP_AVERAGE = 8                 # comparisons averaged about each sample after it
+STEP_SAMPLES = (5e-9, 10e-9, 20e-9, 40e-9, 80e-9)
+                                 # samples of the response after the step, s
 WAVES_KEPT = 1 << 20             # larger waveform files are deleted once read, bytes
 PUMP_ERRORS = (-100e-12, -50e-12, -30e-12, -20e-12, -10e-12, 0.0, 10e-12, 20e-12, 30e-12,
                50e-12, 100e-12)  # programmed errors of the slope tests, s
@@ -166,37 +169,36 @@ def judge(run_dir, name, vdd, vlock):
     return fits.judge(run_dir, name, vdd, until=until), close, length, step
 
 
-def smoothed(values):
-    kernel = np.ones(STEP_SMOOTHING) / STEP_SMOOTHING
-    return np.convolve(values, kernel, mode="valid")
-
-
-def step_check(result, step_at, gain, fit, corner_filter):
-    """Return time and overshoot of the run's error after the reference step, against
-    the linear loop at the gain at lock. Both are taken about the error held before the
-    step and averaged over STEP_SMOOTHING comparisons."""
-    after = result["all_times"] > step_at
+def step_check(result, step_at, gains, fit, corner_filter):
+    """The run's error after the reference step against the linear loop, each as its
+    departure from the mean of the last STEP_BEFORE comparisons before the step, averaged
+    over STEP_AVERAGE comparisons about each of STEP_SAMPLES. Returns that mean and the
+    lines that print the departures, with the linear loop at each gain of `gains`
+    ({name: A})."""
+    before = result["all_times"] < step_at
+    if np.count_nonzero(before) < STEP_BEFORE:
+        raise BenchError("the fallback run has too few comparisons before its step")
+    held = np.mean(result["all_errors"][before][-STEP_BEFORE:])
+    after = ~before
     times = result["all_times"][after] - step_at
-    deviations = result["all_errors"][after] - result["hold_mean"]
-    if len(times) < 40:
-        raise BenchError(f"the fallback run has {len(times)} comparisons after its step")
-    model_times, model_errors = linear.step_response(
-        gain, fit["kvco"], decks.N_LOW_NOISE * decks.FREF, corner_filter["r"],
-        corner_filter["c1"], corner_filter["c2"], 1 / decks.FREF, PHASE_STEP, len(times))
-    return (step_text(smoothed(times), smoothed(deviations)),
-            step_text(smoothed(model_times + times[0]), smoothed(model_errors)))
-
-
-def step_text(times, deviations):
-    """Return time and overshoot in words, or that the error did not come back through
-    its held value within the run."""
-    try:
-        crossing, overshoot = measure.step_figures(times, deviations)
-    except measure.MeasureError:
-        return (f"does not return through its held value within {times[-1] * 1e9:.0f} ns, "
-                f"ending {deviations[-1] * 1e12:+.2f} ps from it")
-    return (f"returns through its held value {crossing * 1e9:.1f} ns after the step and "
-            f"overshoots by {overshoot * 100:.0f}% of the step")
+    deviations = result["all_errors"][after] - held
+    if not times[-1] >= STEP_SAMPLES[-1] + STEP_AVERAGE / decks.FREF:
+        raise BenchError(f"the fallback run ends {times[-1] * 1e9:.0f} ns after its step")
+    curves = {"run": (times, deviations)}
+    for name, gain in gains.items():
+        model_times, model_errors = linear.step_response(
+            gain, fit["kvco"], decks.N_LOW_NOISE * decks.FREF, corner_filter["r"],
+            corner_filter["c1"], corner_filter["c2"], 1 / decks.FREF, PHASE_STEP,
+            len(times))
+        curves[name] = (model_times + times[0], model_errors)
+    lines = []
+    for name, (t, d) in curves.items():
+        samples = [np.mean(d[np.abs(t - at) <= 0.5 * STEP_AVERAGE / decks.FREF])
+                   for at in STEP_SAMPLES]
+        lines.append(f"# step, {name}: " + ", ".join(f"{v * 1e12:+.2f}" for v in samples)
+                     + " ps at " + ", ".join(f"{at * 1e9:.0f}" for at in STEP_SAMPLES)
+                     + " ns after the step")
+    return held, lines
 
 
 def drop_waves(run_dir, name):
@@ -322,11 +324,17 @@ def main():
     result, step = results["fallback"]
     if not (step and step["step_done"] == 1):
         raise BenchError("the fallback run did not settle, so it took no phase step")
-    run_text, linear_text = step_check(result, step["step_at_s"], gains["lownoise"]["gain"],
-                                       fit, corner_filter)
+    held_before, step_lines = step_check(
+        result, step["step_at_s"],
+        {"linear loop at the gain at lock": gains["lownoise"]["gain"],
+         "linear loop at the +-10 ps secant": gains["lownoise"]["secants"][10e-12]},
+        fit, corner_filter)
     print(f"# {PHASE_STEP * 1e12:.0f} ps reference step after the fallback run's hold, "
-          f"errors averaged over {STEP_SMOOTHING} comparisons: the run {run_text}; the "
-          f"linear loop at the gain at lock {linear_text}")
+          f"departures from the {held_before * 1e12:+.2f} ps held over the "
+          f"{STEP_BEFORE} comparisons before it, means of {STEP_AVERAGE} comparisons; "
+          f"the step alone would give {-PHASE_STEP * 1e12:+.1f} ps")
+    for line in step_lines:
+        print(line)
 
     if cycles_fault is not None:
         raise BenchError(f"ten-cycle run: {cycles_fault}")

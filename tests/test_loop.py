@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 import math
 
+import numpy as np
 import pytest
 
 from benches import loop
@@ -84,3 +85,31 @@ def test_slope_rows_need_errors_inside_their_span():
     errors = (-5e-12, 0.0, 5e-12)
     with pytest.raises(loop.BenchError):
         loop.slope_rows({1.5: (errors, [held * e for e in errors])}, {1.5: (held, held)})
+
+
+# ---- phase step after the hold ----
+def _stepped(held, step_at, response):
+    times = np.arange(0, step_at + 120e-9, 1e-9) + 0.3e-9
+    errors = np.where(times < step_at, held, held + response(times - step_at))
+    return dict(all_times=times, all_errors=errors)
+
+
+FIT = dict(kvco=180e6)
+FILTER = dict(r=7e3, c1=34e-12, c2=2.5e-12)
+
+
+def test_step_check_reads_departures_from_the_held_error():
+    result = _stepped(-3e-12, 200e-9, lambda t: -5e-12 * np.exp(-t / 20e-9))
+    held, lines = loop.step_check(result, 200e-9, {"linear": 100e-6}, FIT, FILTER)
+    assert held == pytest.approx(-3e-12)
+    run = [float(v) for v in lines[0].split(": ")[1].split(" ps")[0].split(", ")]
+    expected = [-5 * np.exp(-at / 20e-9) for at in loop.STEP_SAMPLES]
+    assert run == pytest.approx(expected, abs=0.1)
+    assert len(lines) == 2 and lines[1].startswith("# step, linear")
+
+
+def test_step_check_needs_the_run_to_go_on_after_the_step():
+    result = _stepped(0.0, 200e-9, lambda t: 0 * t)
+    result = {k: v[result["all_times"] < 250e-9] for k, v in result.items()}
+    with pytest.raises(loop.BenchError):
+        loop.step_check(result, 200e-9, {"linear": 100e-6}, FIT, FILTER)

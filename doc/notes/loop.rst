@@ -104,18 +104,22 @@ sign_ok           1 when the first error has the sign of the preset and   1
                   both the change of error over the ten cycles and the
                   net charge into the filter oppose it
 slope_err_pct     largest departure from one of the main pump's charge    at most 8
-                  a cycle under the detector, less its charge at zero
-                  error, over the held current times the error, errors
-                  of 10 to 100 ps of either sign, at the lock voltage
-                  and at both window ends
-offset_loop_ps    the main pump's charge a cycle at zero error under the  within +-3
-                  detector over the held current, worst of the same
-                  three voltages
+                  a cycle under the detector and the mode muxes, less its
+                  charge at zero error, over the held current times the
+                  error, errors of 10 to 100 ps of either sign, at the
+                  lock voltage and at both window ends
+offset_loop_ps    mean phase error at the detector over the last 100 ns   within +-3
+                  of each settling run, the worse of the two ways
 ================  ======================================================  ===========
 
-The bench also prints the fits (vlock_v, kvco_mhz_v, cp_code) and, as comments, each run's
-VCTRL and VC1 at loop close, its first error, the time to settle within 10 ps, its slips
-and its CPU time. The net charge of the ten cycles is C1 times the change of VC1 plus C2
+The bench also prints the logic's pick and the fits (band, vlock_v, kvco_mhz_v, cp_code),
+the charge tables with the gain at lock, and, as comments, each run's VCTRL and VC1 at loop
+close, its first error, the time to settle within 10 ps, its slips and its CPU time. Once
+the fallback run has settled, it goes on with the reference delayed by 5 ps a quarter
+period after one of its edges, for 100 ns, and the bench prints when the error comes back
+through the value that it held over the last 100 ns and by how much it overshoots, beside
+the linear loop at the gain at lock (section 5). The hold figures are taken before the
+step. The net charge of the ten cycles is C1 times the change of VC1 plus C2
 times the change of VCTRL, each a mean over one tank cycle at the same phase before the
 first and the eleventh reference edge. A failed run or a figure that cannot be measured
 makes the bench exit non-zero, so signoff takes none of its figures.
@@ -166,53 +170,38 @@ TRACK. It starts at the fit's lock voltage.
 4 Fits
 ------
 
-Every deck with the transistor oscillator, fit and core alike, solves to a reltol of 1e-4
-at every corner (decks.tank_options). At the default of 1e-3 the tank read about 0.3% low,
-ran away at ff_cold and, in band 2, at tt. The bench first probes bands 2, 6 and 10 at
-1.25 V in 4 ns runs of the oscillator chain alone, which pick the band nearest 8 GHz. The
-oscillator fit then runs the transistor core with the loop open, at three voltages
-0.25 V apart centred on the probes' estimate of the lock voltage, so that the lock voltage
-lies inside the fit's span. The fit deck is the core deck built from the same top level
-with the blocks that neither load nor steer the tank left out (decks.FIT_DROPPED): the
-reference receiver and its TSPC dividers, the retiming flip-flops, the mode muxes, the
-detector and the pumps, with the wire loads of their nets. It keeps the bias cell, the
-oscillator, the quadrature divider, the output buffers and their loads, both halvers and
-the dummy, the CML-to-CMOS converter with the feedback TSPC dividers on fb1, the filter,
-the kit buffers, the other wire loads, the kicks, the step and the tolerance. VCTRL is held
-through a 1 MH inductor, so the filter keeps its AC load. Without the feedback dividers
-the operating point at ss_hot printed 'singular matrix' at the quadrature divider's clock
-gate, which voids a run, and with them it printed none.
+The loop, model and lock benches take their fits from benches/fits.py. Every deck with the
+transistor oscillator, fit and core alike, solves to a reltol of 1e-4 at every corner
+(decks.tank_options). At the default of 1e-3 the tank read about 0.3% low, ran away at
+ff_cold and, in band 2, at tt.
 
-The oscillator sets the time step in either deck, and every device is evaluated at each
-step, so the left-out blocks cost about 70% of a fit run. The fit deck against the whole
-core at the fit voltages of the bench's chosen band is given in the following table
-(runs/fitdeck-20261222-0116.log, schematic, 6.2 ns runs).
+The band and pump code are those that the logic's own calibration picks. The oscillator
+map is built from seven core runs with the loop open: bands 2, 6 and 10 at the preset tap
+(VDDHV/2) and band 6 at 0.5 and 0.2 V either side of it. The bank adds capacitance in
+proportion to its code and the varactors add the same capacitance in every band, so
+(8 GHz/f)^2 is taken as a line in the band code plus a cubic in VCTRL. The middle probe lies
+260 to 790 ppm off the bands' line and the sweep within 23 to 280 ppm of its cubic
+(runs/model-20261223-0400.log, runs/model-20261223-0250.log). The held current of the main
+pump at the gain code (read from rtl/oroquad_cal.sv) and the filter's R at the corner give
+VCTRL in the two gain counts, with VC1 at the tap. The RTL then runs its band search,
+neighbour pick, gain counts and trim in Icarus under cocotb (benches/calibration.py) on
+the fb8 frequencies that the map gives for each band and state, and its band and code at
+CLOSE are taken. The trim target is the trim_target register's reset value. The core is
+then fitted in that band at three voltages 0.25 V apart about the map's lock voltage, and
+the behavioural oscillator is fitted to that.
 
-=======  ====  ===================  ===================  ======================
-corner   band  VCTRL (V)            reduced - whole      CPU of three runs,
-                                    (ppm)                whole and reduced
-=======  ====  ===================  ===================  ======================
-tt       7     1.097, 1.347, 1.597  -5.7, +16.7, +15.0   692 s, 193 s
-ss_hot   4     1.064, 1.314, 1.564  -4.9, +5.7, +5.5     not recorded, 118 s
-ff_cold  10    1.169, 1.419, 1.669  -1.8, +3.1, +14.6    1108 s, 311 s
-=======  ====  ===================  ===================  ======================
-
-A block that moved the frequency by more than about 20 ppm would be kept in the fit deck.
-The pumps give the moves above mid window, because with them put back the fit deck read
-within 1 ppm of the whole core at tt and 1.347 V and at ff_cold and 1.669 V, at about
-two and a half times the CPU. In the loop bench at ff_cold the band probes and fits then
-took 376 s of CPU and 4.5 minutes before the ten-cycle run could start, against 1138 s and
-about 12.7 minutes with the whole core, and the core ran 24 ppm below the fit at the lock
-voltage (runs/loop-ff_cold-20261222-0153.log and runs/ci-20261221-2225.log, schematic).
-At tt the fit put the lock 0.84 mV below the whole core's fit, and the fallback settling
-run then ended at 10.01 ps over its last 100 ns, over the 10 ps limit, where the CI run
-had 9.96 ps (runs/loop-tt-20261222-0235.log). The tt row fails until that margin is
-restored.
-
-The fit on the oscillator chain with ideal band bits ran 0.33% fast of the core at ff_cold,
-because the band drivers (sg13g2_buf_1) let the tank pull the bank switches' gates. With
-the drivers in the fit, the two agreed within 23 ppm (runs/fidelity-20261221-1939.log). A
-probe or fit whose run fails fails the bench.
+The fit deck is the core deck built from the same top level with the blocks that neither
+load nor steer the tank left out (core.FIT_DROPPED): the reference receiver and its TSPC
+dividers, the retiming flip-flops, the mode muxes, the detector and the pumps, with the
+wire loads of their nets. It keeps the bias cell, the oscillator, the quadrature divider,
+the output buffers and their loads, both halvers and the dummy, the CML-to-CMOS converter
+with the feedback TSPC dividers on fb1, the filter, the kit buffers, the other wire loads,
+the kicks, the step and the tolerance. VCTRL is held through a 1 MH inductor, so the filter
+keeps its AC load. Without the feedback dividers the operating point at ss_hot printed
+'singular matrix' at the quadrature divider's clock gate, which voids a run. Leaving the
+other blocks out moved the frequency by at most 17 ppm and cut a fit run's CPU by about
+70% (runs/fitdeck-20261222-0116.log). The map's runs count 12 tank cycles and the band
+fit's 24.
 
 The ten-cycle deck measures the core's own frequency with the loop open at the fit's lock
 voltage, and the bench prints it against the fit (core_fit_ppm) and fails beyond 500 ppm.
@@ -221,19 +210,30 @@ frequency does not depend on the time step, and the bench fails a run in which i
 than 10 ppm or 2% of gain off the fit.
 
 The held pump currents are measured at the chosen code at each of thirteen OUT voltages from
-0.1 to 2.3 V, the window ends among them, and the code is set from the trim target (Icp R Kvco of 121 MHz) with the unit
-current at the lock voltage, printed with its untrimmed value. A detector-driven sweep at
-eleven errors from -100 to +100 ps gives the main and fast pumps' charge a cycle, at the
-lock voltage for the model and again at both window ends for the slope rows. It runs
-beside the ten cycles, so it adds CPU but no wall time. An AC run
-of the filter with the four pumps idle on VCTRL gives R, C1 and C2 at the corner. The model
-beside the settling runs takes the tuning curve's first and second-order terms, the
-charge curves and the held currents against OUT, which set the pumps' compliance in place
-of a hard clamp at the window. Its phase error, like the bench's, pairs edges in the
-detector's order, and slips are counted from it.
+0.1 to 2.3 V, the window ends among them. The charge tables (benches/charge_table.py) drive
+the detector from the product's mode muxes, with the divide-by-4 copies, the retiming
+flip-flops, the four pumps and the wire loads of the top level, and ref1 and fb1 driven
+through kit buffers (sg13g2_buf_4) from 30 ps edges. VCTRL is held at the lock voltage by a
+source whose current is the pumps' charge. One transient a mode steps the feedback's delay
+through 0, +-2, +-5, +-10, +-20, +-50 and +-100 ps, three comparisons an error with the
+first after a step dropped, and the error is taken at the detector's inputs. In low-noise
+mode the main pump alone delivers charge and the fast pumps load the detector. In fast mode
+all four pumps deliver it and the muxes pass every fourth edge. The fast table starts 60 ns
+into its run, because the fast pumps' replica sinks take 50 to 60 ns to settle once the
+retiming flip-flops enable them. The low-noise table is also run at both window ends for the
+slope row. The largest time step is 5 ps. Halving it moved the entries within 5 ps of zero
+by up to 0.13 fC in low-noise mode and 0.43 fC in fast mode at tt
+(runs/charge-table-20261223-0320.log).
+
+An AC run of the filter with the four pumps idle on VCTRL gives R, C1 and C2 at the corner.
+The model beside the settling runs takes the tuning curve's first and second-order terms,
+both charge tables, the detector's overlap at zero error and the held currents against
+OUT, which set the pumps' compliance in place of a hard clamp at the window. Its phase
+error, like the bench's, pairs edges in the detector's order, and slips are counted from
+it.
 
 The bench runs at most two simulations at once. The ten cycles start first, then both
-settling runs, then the short fits.
+settling runs, then the charge tables and the short fits.
 
 5 Results
 ---------

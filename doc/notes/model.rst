@@ -151,8 +151,9 @@ tests pass, with the bench callers unchanged.
 7 Agreement at ss_hot
 ---------------------
 
-tests/model_agreement.py reruns the pump sweep and the filter fit on a recorded loop
-bench run and sets the model beside both settling runs. The recorded ss_hot run gave the
+tests/model_agreement.py reruns the charge tables and the filter fit on a recorded loop
+bench run and sets the model beside both settling runs. The figures below were taken with
+the earlier pump sweep, which drove the detector from ideal sources. The recorded ss_hot run gave the
 figures below, as largest difference in percent of the first error (31.82 ps switched,
 31.39 ps fallback). The last four rows each leave out one repair, with the same fits.
 
@@ -171,3 +172,35 @@ Both ways are inside the limit of the model_agreement row. The fallback's larges
 difference, -1.67 ps, falls 99 ns after close.
 It is a pattern of about 1 ps every fourth cycle from the feedback path, which the model
 does not carry, on an offset of about 0.5 ps.
+
+8 Model bench
+-------------
+
+The model bench (benches/model.py, a command bench with every block in cell) judges the
+bandwidth and phase margin of both modes at every corner. It shares its fits with the
+loop bench (whole-loop notes, section 4). The oscillator map and the filter at the corner
+give the fb8 frequency of every band at the preset tap and in the two gain counts, and the
+RTL's calibration runs on them in Icarus at 975, 1000 and 1025 MHz. The band and code that
+it leaves at CLOSE set each reference's lock voltage and oscillator gain on the map and its
+held pump currents, measured at that code and voltage.
+
+The charge tables of both modes run once, at the 1000 MHz pick. The gain at lock is the
+slope of a least-squares line through the table's points within 5.5 ps of the error where
+the charge crosses zero, which is the error that the loop holds. Its ratio to the held
+current (the main pump's in low-noise mode, all four pumps' in fast mode) is carried to
+the other two references, each on its own held current. The secant through the two nearest
+points alone swung from 0.24 to 0.80 of the held current between runs, because within
++-2 ps of zero the charge moves by under 0.1 fC.
+
+The loop is the linear third-order loop of model/loop.py at the gain at lock, with the
+oscillator gain from the map, the filter's R, C1 and C2 at the corner and the detector's
+sampling delay, half a comparison period (0.5 ns in low-noise mode, 2 ns in fast mode with
+N = 32). Each figure printed is the reference with the least margin to its row, or the
+furthest past it (measure.least_margin). The bench also prints, as a comment, the loop at
+the secant over +-10 ps, for comparison with the large-signal slope.
+
+At tt the map puts band 7 at 8.0019 GHz at 1.5025 V, where the loop bench's three-point
+fit in that band puts 8 GHz, 233 ppm apart, and its gain there is 179.9 MHz/V against the
+fit's 182.3 MHz/V, 1.3% lower (runs/loop-tt-20261223-0400.log and the map's runs of the
+model bench at tt). The charge
+tables at 5 ps steps carry the numerical error given in the whole-loop notes, section 4.
