@@ -546,3 +546,130 @@ to a reviewer who had no part in them. The findings and their state are listed b
        of 3.45 to 3.92 MHz, and the static offset is judged from the detector-driven
        sweep at zero error. Both rows are built and pending (case M-1).
      - loop bench rows pump_slope and pump_offset_loop
+
+6 Review after the seventh landing
+----------------------------------
+
+The design after its seventh landing (the pump with the slower footer, the detector with
+pulse-set latches, the loop bench at every corner in CI, make lock recorded) was read as
+netlists, code and logs, with a clean-clone CI run, the loop bench's pump decks at tt rerun
+with the detector's widths measured, and a settling run at tt run on past its settling. The
+findings and their state are listed below. A fix marked *open* is not in the design yet,
+and its rows stand in the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S-1
+     - The detector-driven charge near lock rose 2.8 to 3.7 times faster than the held
+       current that the trim measures, which put the trimmed loop near 10 MHz with 40 to
+       54 deg of phase margin.
+     - bw and pm rows
+     - The model bench measures the gain at lock from charge tables with points at 0,
+       +-2 and +-5 ps, driven through the mode muxes, and judges the four rows at every
+       corner on the logic's own trim. The tables show the slope within +-2 ps of zero far
+       below the held current and three to five times it from 5 to 20 ps, so the gain at lock
+       lies well under the held current and the bandwidth rows are missed low. Open: a
+       detector and pump linear near lock.
+     - model bench rows bw_lownoise, bw_fast, pm_lownoise and pm_fast (pending)
+   * - S-2
+     - The loop bench picked its band from its own probes, not the logic's search.
+     - loop rows describe another operating point
+     - Fixed. The settling runs and the ten cycles run in the band and at the code that
+       the RTL's calibration picks on the oscillator map: band 7 and code 8 at tt, band 4
+       and code 10 at ss_hot, band 10 and code 8 at ff_cold.
+     - loop bench prints band and cp_code (runs/loop-tt-20261223-0400.log,
+       runs/loop-ss_hot-20261223-0445.log)
+   * - S-3
+     - The fallback run held -3.2 ps on average where the pump fit gave zero charge.
+     - zero-error row
+     - Fixed in the bench. offset_loop_ps is the mean error over each settling run's last
+       100 ns, the worse of the two ways: -5.29 ps at tt and -1.35 ps at ss_hot, the run
+       still relaxing inside the flat stretch of the charge table.
+     - loop bench row pump_offset_loop (pending)
+   * - S-4
+     - XMOU5 and XMOU6 sat in the pump only to keep a test patch's context.
+     - maintenance
+     - Fixed. They are merged into XMOU3 and XMOU4 (4 um), and the fault patch is remade
+       on the merged cell. The pump bench at tt moved by under 0.001 fC and 0.02 ps.
+     - faults check in CI
+   * - S-5
+     - The loop and lock scripts, and core.py and the deck builder, imported each other,
+       and the loop bench carried a second copy of the trim.
+     - maintenance
+     - Fixed. benches/fits.py holds what the loop, model, lock and sweep scripts share,
+       none of them imports another, the oscillator fit deck moved into core.py, the
+       scripts under runs/ moved into benches/, and the trim is the RTL's, run in Icarus.
+     - the unit tests
+   * - S-6
+     - The charge fits drove the detector from ideal sources, not the mode muxes.
+     - model gain and offset
+     - Fixed. The charge tables drive the detector through the product's mode muxes, with
+       the divide-by-4 copies, retiming and the four pumps, and take the error at the
+       detector's inputs.
+     - loop and model bench charge tables
+
+7 Review of the changed plan: gain at lock
+------------------------------------------
+
+The changed trim and bandwidth budget were reviewed against the run records. The findings
+and their state are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Q-1
+     - The ratio of gain at lock to held current moved 2.77 to 3.70 over the corners, and
+       no trim target closes the bandwidth rows.
+     - bw rows
+     - Open. The ratio must move less than 5% over the corners. The model bench prints it
+       at every corner (gain_ratio_lownoise, gain_ratio_fast).
+     - model bench gain ratios
+   * - Q-2
+     - A finer pump step makes the code-4 gain count too small to read to 2%.
+     - bw rows
+     - Open. The gain count runs at code 4 and reads 104 to 127 counts of difference at
+       the three corners and references.
+     - model bench gain counts
+   * - Q-3
+     - The count takes the tuning slope about mid while the loop runs up to 0.35 V away.
+     - bw rows
+     - Open. VC1 is held at the mid tap during the count.
+     - model bench lock voltages against the tap
+   * - Q-4
+     - Thirteen points in two modes as one deck a point would cost 1,100 to 1,400 s a
+       corner.
+     - CI time
+     - Fixed. Each mode's table is one transient that steps the error cycle by cycle.
+     - the CI record's bench CPU
+   * - Q-5
+     - The budget closed only as a root sum of squares.
+     - a requirement eased
+     - Fixed in the bench. Each printed figure is the reference with the least margin to
+       its row at the corner.
+     - tests of measure.least_margin
+   * - Q-6
+     - A settling run from 40 ps cannot show the gain near zero.
+     - transistor check of the model
+     - Fixed. The fallback run takes a 5 ps reference step after its hold, and the bench
+       prints the error's response beside the linear loop at the gain at lock and at the
+       +-10 ps secant.
+     - loop bench step lines
+   * - Q-7
+     - The done-when accepted a missed row after three attempts without the analysis.
+     - a done-when that eases
+     - A missed row stands pending with its figure and cause. The locked loop rows stay
+       met at every corner.
+     - signoff/pending; the CI record
