@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 import os
 import re
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -498,3 +499,24 @@ def return_excursion(switched, fallback, vdd):
     if len(before) == 0 or len(after) == 0:
         raise measure.MeasureError("the switched run has no comparisons on both sides of its return")
     return measure.worst(after - before[-1])
+
+
+# ---- Running a bench ---------------------------------------------------------------------
+
+def tidy(run_dir):
+    """Compresses every waveform file over 1 MB, so the faults check's copies of the
+    tree stay small."""
+    for path in run_dir.rglob("*.txt"):
+        decks.compress(path)
+
+
+def bench_main(main, name):
+    """Runs a command bench's main. A fault ends it non-zero, so signoff takes none of its
+    figures."""
+    try:
+        main()
+    except (*FAULTS, FileNotFoundError) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        sys.exit(1)
+    finally:
+        tidy(Path(os.environ["SIGNOFF_DIR"]))

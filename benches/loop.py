@@ -5,7 +5,6 @@
 # Every figure is printed with a comment that names the run which made it and that
 # run's CPU seconds.
 import os
-import shutil
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -351,18 +350,5 @@ def main():
         raise BenchError(f"the core runs {ppm:+.0f} ppm from the fit at {vlock:.4f} V")
 
 
-def tidy(run_dir):
-    """Compresses every waveform file over 1 MB, so the faults check's copies of the
-    tree stay small."""
-    for path in run_dir.rglob("*.txt"):
-        decks.compress(path)
-
-
 if __name__ == "__main__":
-    try:
-        main()
-    except (*fits.FAULTS, FileNotFoundError) as error:
-        print(f"loop: {error}", file=sys.stderr)
-        sys.exit(1)
-    finally:
-        tidy(Path(os.environ["SIGNOFF_DIR"]))
+    fits.bench_main(main, "loop")

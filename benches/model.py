@@ -122,16 +122,5 @@ def main():
     print(f"pm_fast_deg = {measure.least_margin(figures['pm_fast'], *limits('pm_fast')):.2f}")
 
 
-def tidy(run_dir):
-    for path in run_dir.rglob("*.txt"):
-        decks.compress(path)
-
-
 if __name__ == "__main__":
-    try:
-        main()
-    except (*fits.FAULTS, FileNotFoundError) as error:
-        print(f"model: {error}", file=sys.stderr)
-        sys.exit(1)
-    finally:
-        tidy(Path(os.environ["SIGNOFF_DIR"]))
+    fits.bench_main(main, "model")

@@ -7,9 +7,8 @@ import re
 import shutil
 from pathlib import Path
 
-import numpy as np
 
-from model import edges, measure
+from model import measure
 
 # ---- Loop and logic -------------------------------------------------------------
 N_LOW_NOISE = 8
@@ -193,52 +192,6 @@ def pump_fit(vlock, code=CP_CODE, voltages=()):
             f"echo dn_fast{suffix} = $&dn_fast{suffix}",
         ]
     lines += [".endc", ".end", ""]
-    return "\n".join(lines)
-
-
-def detector_pumps(vlock, code, error, cycles=6):
-    """The detector driven at a fixed phase error, with the feedback late by `error`,
-    loaded by the four pumps of the top level, each with OUT held at vlock. The charge a
-    cycle is what the loop's pumps deliver for the detector's own pulses, and at zero
-    error both outputs pulse for the reset loop's time."""
-    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
-    period = 1 / FREF
-    width = period / 2 - EDGE
-
-    def clock(delay):
-        return f"PULSE(0 {vdd} {delay:.4e} {EDGE:.1e} {EDGE:.1e} {width:.4e} {period:.4e})"
-
-    code_lines = [f"vc{b} c{b} 0 {'{vdd}' if (code >> b) & 1 else '0'}" for b in range(5)]
-    start, stop = 2 * period, (2 + cycles) * period
-    lines = [_preamble(f"detector and pumps at {error * 1e12:.0f} ps"), _supplies()]
-    lines += [
-        "ven en 0 {vdd}",
-        *code_lines,
-        *_bias_with_loads(),
-        f"vref ref 0 {clock(0.5 * period)}", f"vfb fb 0 {clock(0.5 * period + error)}",
-        "vclr clr 0 0",
-        "xpfd ref fb clr up upb dn dnb VDD 0 pfd",
-        *(f"vout{k} out{k} 0 {vlock}" for k in range(4)),
-        "xcpm up upb dn dnb out0 VDD c4 c3 c2 c1 c0 ib_cp0 VDDHV VDD 0 pump",
-        *(f"xcpf{k} up upb dn dnb out{k} VDD c4 c3 c2 c1 c0 ib_cp{k} VDDHV VDD 0 pump"
-          for k in (1, 2, 3)),
-        ".ic v(xpfd.qr)=0 v(xpfd.qf)=0 v(xpfd.yr)={vdd} v(xpfd.yf)={vdd} v(up)=0 v(dn)=0"
-        " v(upb)={vdd} v(dnb)={vdd}",
-        ".control",
-        "set num_threads=1",
-        f"tran 2e-12 {stop:.4e} 0 5e-12",
-        f"meas tran q_main integ i(vout0) from={start:.4e} to={stop:.4e}",
-        f"meas tran q_fast integ i(vout1) from={start:.4e} to={stop:.4e}",
-        f"let charge_main = q_main / {cycles}",
-        f"let charge_fast = q_fast / {cycles}",
-        "echo charge_main = $&charge_main",
-        "echo charge_fast = $&charge_fast",
-        f"meas tran up_width trig v(up) val={vdd / 2:.4f} rise=3 targ v(up) val={vdd / 2:.4f} fall=3",
-        f"meas tran dn_width trig v(dn) val={vdd / 2:.4f} rise=3 targ v(dn) val={vdd / 2:.4f} fall=3",
-        "echo up_width = $&up_width",
-        "echo dn_width = $&dn_width",
-        ".endc", ".end", "",
-    ]
     return "\n".join(lines)
 
 
@@ -725,30 +678,3 @@ def _power_lines(window):
         "echo p_vdd_mw = $&p_vdd_mw",
         "echo p_vddhv_mw = $&p_vddhv_mw",
     ]
-
-
-# ---- Model --------------------------------------------------------------------------
-
-def model_loop(vlock, kvco, held, pulsed=None, corner_filter=None, curve=0.0,
-               held_sweep=None, fref=FREF):
-    """The edge model with the held pump currents at the code. With the detector and
-    pump fits it takes their charge a comparison, four pumps alike in fast mode, and with
-    the filter fit the corner's R, C1 and C2 (the pumps' own load in C2). curve is the
-    tuning curve's second-order term, and held_sweep the held currents against OUT
-    (voltages and one array a name of PUMP_FIT_NAMES), which set the pumps' compliance."""
-    values = corner_filter or dict(r=R_FILTER, c1=C1_FILTER, c2=C2_FILTER)
-    loop = edges.Loop(fref=fref, n=N_LOW_NOISE, ratio=RATIO, f0=N_LOW_NOISE * fref,
-                      v0=vlock, kvco=kvco, curve=curve, icp_up=held["up_main"],
-                      icp_dn=held["dn_main"], fast_up=3 * held["up_fast"],
-                      fast_dn=3 * held["dn_fast"], r=values["r"], c1=values["c1"],
-                      c2=values["c2"])
-    if pulsed is not None:
-        loop.reset = pulsed["reset"]
-        loop.charge = edges.Charge(pulsed["errors"], pulsed["charge_main"])
-        loop.fast_charge = edges.Charge(pulsed["errors"],
-                                        pulsed["charge_main"] + 3 * pulsed["charge_fast"])
-    if held_sweep is not None:
-        loop.compliance = edges.Compliance(
-            held_sweep["voltages"],
-            *(np.clip(held_sweep[name], 0, None) / held[name] for name in PUMP_FIT_NAMES))
-    return loop

@@ -9,7 +9,6 @@ from concurrent.futures import ThreadPoolExecutor, as_completed
 from contextlib import contextmanager
 from pathlib import Path
 
-import numpy as np
 
 ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT))
