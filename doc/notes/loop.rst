@@ -239,71 +239,79 @@ settling runs, then the charge tables and the short fits.
 ---------
 
 The loop bench results at each corner are given in the following table, from
-runs/loop-ver-20261222-0307.log (schematic with estimated wire loads; agree_pct sets the
-edge model against the schematic run). The three corners ran at once outside CI on the
-merged tree, with the reduced oscillator fit deck of section 4.
+runs/loop-tt-20261223-0400.log, runs/loop-ss_hot-20261223-0445.log and
+runs/loop-ff_cold-20261223-0445.log (schematic with estimated wire loads; agree_pct sets the
+edge model against the schematic run). The three corners ran outside CI beside other
+benches.
 
 ===============================  ===========  ===========  ===========  ==============
 figure                           tt           ss_hot       ff_cold      limit
 ===============================  ===========  ===========  ===========  ==============
-band, lock voltage               7, 1.4952 V  4, 1.4507 V  10, 1.5224 V
-oscillator gain at lock (MHz/V)  175.4        192.0        182.1
-pump code                        10           12           7
-settle_err_ps (switched)         9.79         6.15         6.78         at most 10
-settle_fb_err_ps (fallback)      9.89         6.64         6.95         at most 10
-within 10 ps after close (ns)    28, 30       24, 26       36, 40
-run after close (ns)             142, 142     142, 142     142, 167
+the logic's band and code        7, 8         4, 10        10, 8
+lock voltage                     1.5025 V     1.4469 V     1.5229 V
+oscillator gain at lock (MHz/V)  182.3        189.3        177.3
+settle_err_ps (switched)         9.17         4.93         7.13         at most 10
+settle_fb_err_ps (fallback)      9.25         5.79         7.29         at most 10
+within 10 ps after close (ns)    28, 34       28, 26       36, 38
+run after close (ns)             142, 142     142, 142     142, 142
 slips, either way                0            0            0            0
-agree_pct (model)                11.42        10.76        3.85         at most 20
-core against the fit (ppm)       -185         +161         -22          within 500
+agree_pct (model)                15.52        8.90         5.94         at most 20
+core against the fit (ppm)       -34          +73          -11          within 500
 count_err                        0            0            0            0
 sign_ok                          1            1            1            1
-slope_err_pct                    267          415          303          at most 8
-offset_loop_ps                   +1.02        +10.77       -0.57        within +-3
-bench CPU (s)                    3026         2315         4125         2800 a corner
-bench wall time (min)            26.2         19.6         41.4         50
+slope_err_pct                    268          408          304          at most 8
+offset_loop_ps                   -5.29        -1.35        -3.81        within +-3
 ===============================  ===========  ===========  ===========  ==============
 
 Pairs of figures are the switched and fallback runs. Every settling run settled from its
 preset error of 25 to 45 ps at the detector, so each ran 100 ns past the point where its
-error last left 10 ps. At tt the error approaches the band slowly and stays near it, so the
-worst error over that window lies close to 10 ps. The settling waves are written at twelve
-digits, because at the default eight the written edge times lost about 0.01 ps, and an
-earlier run judged an edge that the settling check had taken as inside the band at
-10.012 ps (runs/loop-tt-20261222-0235.log). In the ten cycles the error at the detector fell
-from 198.7 to 187.2 ps at tt, 188.0 to 174.6 ps at ss_hot and 184.5 to 164.7 ps at ff_cold,
-with a net charge of 262, 222 and 229 fC into the filter. The core's frequency against the
-fit is read over 3.2 to 6.2 ns after the kick in both decks. The offset_loop figures are
-the worst of the lock voltage and both window ends, and the ones printed by this run took
-the first voltage only, a slip fixed after it. The slope rows are pending.
+error last left 10 ps. The settling waves are written at twelve digits, because at the
+default eight the written edge times lost about 0.01 ps. The offset_loop figure is the mean
+error over each run's last 100 ns, the worse of the two ways, and the runs are still
+relaxing there (section 5.1). The slope rows are pending.
 
-The fits of the same run are given in the following table.
+5.1 Gain at lock
+~~~~~~~~~~~~~~~~
 
-=========================  ============  ============  ============
-fit                        tt            ss_hot        ff_cold
-=========================  ============  ============  ============
-detector overlap           83.3 ps       118.0 ps      62.4 ps
-charge at zero error       +0.001 fC     -0.569 fC     -0.044 fC
-held up, down at lock      102.9, 103.0  86.8, 87.7    96.6, 96.7
-current (uA)
-detector-driven slope,     191.6, 185.1  200.4, 179.0  156.9, 155.9
-up, down over 100 ps (uA)
-filter R (kohm)            7.033         7.887         6.276
-filter C1, C2 (pF)         33.93, 2.512  37.32, 2.746  30.53, 2.278
-oscillator fit CPU         247 s         145 s         394 s
-=========================  ============  ============  ============
+The low-noise charge tables at the lock voltage and the logic's code are given below
+(the same runs, charge a comparison in fC at the error measured at the detector).
 
-Near lock the pump's charge a cycle is 2 to 5 times what its held current predicts, and at
-100 ps of error still 1.6 to 2.3 times, because the detector's later pulse has not reached
-the rail when the reset ends it and the pump's output is then mostly its switching
-transient. The main pump's charge at tt is given below.
+==========  ======  ======  ======  ======  ======  ======  ======
+error, ps   -10     -5      -2      0       +2      +5      +10
+tt          -3.00   -0.73   -0.07   -0.03   -0.00   +0.20   +1.62
+ss_hot      -3.85   -1.98   -0.93   -0.41   -0.05   +0.36   +1.39
+ff_cold     -4.53   -2.19   -0.62   -0.06   +0.11   +0.78   +3.29
+==========  ======  ======  ======  ======  ======  ======  ======
 
-==========  ======  ======  ======  ======  ======  ======
-error, ps   -100    -50     -30     -20     -10     0
-charge, fC  -18.51  -12.62  -9.64   -7.44   -3.67   0.00
-error, ps   10      20      30      50      100
-charge, fC  2.03    6.90    9.45    12.93   19.16
-==========  ======  ======  ======  ======  ======  ======
+At tt the charge stays within 0.07 fC from -2 to +2 ps, a stretch of almost no gain, and
+rises at three to five times the held current from 5 to 20 ps. The gain at lock, a
+least-squares line through the points within 5.5 ps of the zero crossing, over the held
+current, is given below with the secant over +-10 ps about the crossing (model bench runs
+runs/model-tt-20261223-0446.log, runs/model-ss_hot-20261223-0506.log and
+runs/model-ff_cold-20261223-0519.log, at the 1000 MHz pick).
+
+=====================  ======  ======  =======
+ratio to held current  tt      ss_hot  ff_cold
+=====================  ======  ======  =======
+low-noise, at lock     0.44    2.40    1.68
+low-noise, +-10 ps     2.60    3.48    3.44
+fast, at lock          0.74    3.47    2.08
+fast, +-10 ps          2.86    3.95    3.50
+=====================  ======  ======  =======
+
+The ratio at lock moves by more than a factor of five over the corners, where the plan
+needs it within 5%, because the tt tables carry the flat stretch and the others do not.
+The secant over +-10 ps moves less, 2.60 to 3.48, as the review after the seventh landing
+found with ideal drive.
+
+After its hold the fallback run takes a 5 ps reference step. In the runs above the error
+came back through the value held over the last 100 ns 23.9 ns after the step at ff_cold and
+25.2 ns at tt, with an overshoot near the step's size, where the linear loop at the gain
+at lock takes 65 to over 118 ns. Because the runs still relax at the end of their hold, the
+held mean was not the value that they settle to, and the bench now reads the response
+against the 16 comparisons before the step and prints it at 5 to 80 ns beside the linear
+loop at the gain at lock and at the +-10 ps secant. A 5 ps step lands where the tables are
+steep, so the run follows the large-signal slope, not the flat stretch about zero.
 
 The settling deck was also run at tt outside CI (make settle-sweep) from preset errors of
 +-0.2 ns and +-40 ps with the reference at 975, 1000 and 1025 MHz, both ways, with the model
@@ -365,8 +373,13 @@ The following limits of the loop bench and its decks are known and not yet remov
   10 ns after the kick (runs/fidelity-20261221-1939.log), so the fit describes the core over
   3.2 to 6.2 ns, the span in which the ten-cycle deck checks it, and the behavioural
   oscillator may run a few hundred ppm from the core's later frequency.
-- The pump's charge near lock is 2 to 5 times its held current, so the trim on held
-  currents does not set the bandwidth that it aims at.
+- The detector-driven charge is nearly flat within +-2 ps of zero at tt and rises at three
+  to five times the held current from 5 to 20 ps, so the gain at lock moves from 0.44 to
+  2.40 times the held current over the corners, and the trim on held currents does not
+  set the bandwidth that it aims at (section 5.1).
+- The fast pumps' replica sinks take 50 to 60 ns to settle once enabled, so the first
+  fast-mode comparisons after loop close carry a charge off the fast table, by up to 4 fC
+  in the table deck at tt.
 - The fast-mode timer starts on entry to fast mode, about 43 ns before the first detector
   edge, so the register's 13 cycles give about 61 ns of fast mode after loop close.
 - d_cosim drives every logic output low at the operating point, so the logic decks OR

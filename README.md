@@ -79,33 +79,45 @@ figure, stands in `signoff/pending`. The figures are given in the following tabl
 | halver top input frequency (GHz) | 8 | 7 | 9 | at least 5 | schematic | runs/fbpath-20261221-1120.log | yes |
 | reference receiver duty (%) | 50.09 to 50.25 | 50.05 to 50.20 | 49.91 to 50.11 | 45 to 55 | schematic | runs/blocks-20261220-1753.log | yes |
 | TSPC divider count errors | 0 | 0 | 0 | 0 | schematic | runs/blocks-20261220-1753.log | yes |
-| settling run, switched, last 100 ns (ps) | 9.79 | 6.15 | 6.78 | at most 10 | schematic, behavioural oscillator and dividers | runs/loop-ver-20261222-0307.log | yes |
-| settling run, fallback, last 100 ns (ps) | 9.89 | 6.64 | 6.95 | at most 10 | schematic, behavioural oscillator and dividers | runs/loop-ver-20261222-0307.log | yes |
-| ten cycles on transistors, count error | 0 | 0 | 0 | 0 | schematic | runs/loop-ver-20261222-0307.log | yes |
-| ten cycles on transistors, sign of correction | right | right | right | right | schematic | runs/loop-ver-20261222-0307.log | yes |
-| model against the settling runs (% of the step) | 11.42 | 10.76 | 3.85 | at most 20 | model against schematic | runs/loop-ver-20261222-0307.log | yes |
-| core against the oscillator fit at the lock voltage (ppm) | -185 | +161 | -22 | within 500 (bench's own bound) | schematic | runs/loop-ver-20261222-0307.log | yes |
-| pump slope under the detector, worst departure, 10 to 100 ps (%) | 267 | 415 | 303 | at most 8 | schematic | runs/loop-ver-20261222-0307.log | no |
-| pump charge at zero error under the detector, worst (ps) | +1.02 | +10.77 | -0.57 | within +-3 | schematic | runs/loop-ver-20261222-0307.log | no |
+| the logic's band and pump code at 1000 MHz | 7, 8 | 4, 10 | 10, 8 | no row | RTL on the oscillator map | runs/loop-tt-20261223-0400.log, runs/loop-ss_hot-20261223-0445.log, runs/loop-ff_cold-20261223-0445.log | |
+| settling run, switched, last 100 ns (ps) | 9.17 | 4.93 | 7.13 | at most 10 | schematic, behavioural oscillator and dividers | the same three runs | yes |
+| settling run, fallback, last 100 ns (ps) | 9.25 | 5.79 | 7.29 | at most 10 | schematic, behavioural oscillator and dividers | the same three runs | yes |
+| ten cycles on transistors, count error | 0 | 0 | 0 | 0 | schematic | the same three runs | yes |
+| ten cycles on transistors, sign of correction | right | right | right | right | schematic | the same three runs | yes |
+| model against the settling runs (% of the step) | 15.52 | 8.90 | 5.94 | at most 20 | model against schematic | the same three runs | yes |
+| core against the oscillator fit at the lock voltage (ppm) | -34 | +73 | -11 | within 500 (bench's own bound) | schematic | the same three runs | yes |
+| pump slope under the detector, worst departure, 10 to 100 ps (%) | 268 | 408 | 304 | at most 8 | schematic | the same three runs | no |
+| mean error held over the settling runs' last 100 ns (ps) | -5.29 | -1.35 | -3.81 | within +-3 | schematic, behavioural oscillator and dividers | the same three runs | no |
+| bandwidth, low-noise mode, after trim (MHz) | 1.555 | 8.036 | 6.252 | 2.5 to 5 | model | runs/model-tt-20261223-0446.log, runs/model-ss_hot-20261223-0506.log, runs/model-ff_cold-20261223-0519.log | no |
+| bandwidth, fast mode, after trim (MHz) | 2.380 | 10.798 | 8.014 | 2.5 to 5 | model | the same three runs | no |
+| phase margin, low-noise mode (deg) | 50.73 | 51.36 | 59.27 | at least 50 | model | the same three runs | yes |
+| phase margin, fast mode (deg) | 56.48 | 41.84 | 55.18 | at least 50 | model | the same three runs | no |
+| gain at lock over held current, low-noise and fast | 0.44, 0.74 | 2.40, 3.47 | 1.68, 2.08 | no row | model from schematic charge tables | the same three runs | |
 | whole transistor lock at tt, switched, last 100 ns (ps) | 6.745 | - | - | at most 10 | schematic | runs/lock-20261222-155601.log | yes |
 | whole transistor lock at tt, fallback, last 100 ns (ps) | 7.116 | - | - | at most 10 | schematic | runs/lock-20261222-155601.log | yes |
 | whole transistor lock at tt, slips, both ways (cycles) | 0 | - | - | 0 | schematic | runs/lock-20261222-155601.log | yes |
 | model against the whole transistor lock, switched and fallback (% of the step) | 7.26 and 17.28 | - | - | at most 20 | model against schematic | runs/lock-20261222-155601.log | yes |
 
-The loop figures come from the loop bench run at every corner at once outside CI on the
-merged tree (runs/loop-ver-20261222-0307.log). Its oscillator fits now run the core without
-the blocks that neither load nor steer the tank, within 19 ppm of the whole core
-(runs/fitdeck-20261222-0116.log), which cut the fits from 1,138 to 394 s of CPU at ff_cold.
-The zero-error row counts the worst of the lock voltage and both window ends. The
-clean-clone CI run of runs/ci-20261222-2229.log gave the same loop figures at every corner,
-met every loop row, and caught the planted pump fault. It took 41:06 on 8 cores and
-12,340 s of CPU, inside the 20,000 s budget but over the 30 minutes that CI aims at; the
-loop bench took 2,816, 2,191 and 3,839 s at tt, ss_hot and ff_cold, over its 2,800 s share
-at tt and ff_cold, and both stand in the pending list. Each
-settling run ends 100 ns after its phase error has held within 10 ps, so its worst error
-over the last 100 ns is under 10 ps whenever it settles inside its 0.7 us bound. At tt the
-error approaches the band slowly, so the figure lies close to 10 ps. The power figure
-comes from the power bench alone at tt, in band 6 at mid-window with the nominal pump code.
+The loop figures come from the loop bench run at each corner outside CI, in the band and at
+the pump code that the logic's own calibration picks. The RTL's band search, neighbour pick,
+gain counts and trim run in Icarus under cocotb on the fb8 counts that an oscillator map
+of the core gives, and the trim target is the trim_target register's reset value. The
+charge tables that feed the edge model drive the detector through the product's mode
+muxes. Each settling run ends 100 ns after its phase error has held within 10 ps. The
+fallback run then takes a 5 ps reference step, and the bench prints the response beside the
+linear loop (loop design notes, section 5.1).
+
+The bandwidth and phase-margin figures are the model bench's, worst over 975, 1000 and
+1025 MHz at each corner, from the linear loop at the gain at lock with the detector's
+sampling delay. The gain at lock is the slope of the detector-driven charge about the
+error where it crosses zero, from charge tables with points at 0, +-2, +-5, +-10, +-20,
++-50 and +-100 ps. At tt that charge stays within 0.07 fC from -2 to +2 ps, so the gain at
+lock is 0.44 of the held current there, against 2.40 at ss_hot and 1.68 at ff_cold. The
+trim, which measures the held current, cannot see that ratio, so the loop is too slow at
+tt and too fast at the other corners, and the bandwidth rows and the fast-mode phase margin
+at ss_hot stand in the pending list. Over +-10 ps the charge rises at 2.6 to 3.5 times the
+held current, and a 5 ps reference step comes back as fast as that slope would bring it.
+The lock-time, return and jitter rows of the model bench are not built yet.
 
 The whole transistor loop at tt (`make lock`, runs/lock-20261222-155601.log, schematic) locked
 both ways from a 40.5 ps preset error at the core's own lock voltage, with no slip. The error
@@ -134,16 +146,17 @@ from Y, that pump followed the error within 4.7% at every corner, but the detect
 an overlap of 132 to 247 ps against its 120 ps row, and the pump misses its mismatch, offset
 and turn-off rows (pump and detector design notes).
 
-The bandwidth, phase margin, lock time, return excursion and jitter rows are the model
-bench's, and the logic bench, the reset test in signoff and the logic's flow are not built
-yet, so those rows have no figure. The quadrature divider's drawn row waits for its
+The lock time, return excursion and jitter rows are the model bench's and are not built
+yet, and neither are the logic bench, the reset test in signoff and the logic's flow, so
+those rows have no figure. The quadrature divider's drawn row waits for its
 layout.
 
 ## 3 Getting started
 
 The project needs the tools of this machine kind: ngspice 45 with the OSDI models, Icarus
 Verilog 13, Yosys, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command
-that judges every figure against the locked limits. Only a run whose last line reads
+that judges every figure against the locked limits. `make setup` installs the Python
+packages of requirements.txt, cocotb among them. Only a run whose last line reads
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the
 pending list.
 
@@ -173,7 +186,7 @@ The folders are used as follows.
 |---|---|
 | cells/ | one SPICE subcircuit a block, and the top level `oroquad.spice` |
 | rtl/ | the control logic, its d_cosim wrapper and its Icarus build |
-| benches/ | ngspice testbenches, the whole-loop scripts and the behavioural oscillator |
+| benches/ | ngspice testbenches, the loop, model and lock scripts with their shared fits, the logic's calibration under cocotb, and the behavioural oscillator |
 | model/ | the edge-by-edge loop model and the waveform measurements |
 | tests/ | tests of the measurement code, the model and the logic's reset |
 | signoff/ | the configuration, the locked limits (copied unchanged) and the pending list |
