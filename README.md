@@ -93,10 +93,10 @@ figure, stands in `signoff/pending`. The figures are given in the following tabl
 | phase margin, low-noise mode (deg) | 50.73 | 51.36 | 59.27 | at least 50 | model | the same three runs | yes |
 | phase margin, fast mode (deg) | 56.48 | 41.84 | 55.18 | at least 50 | model | the same three runs | no |
 | gain at lock over held current, low-noise and fast | 0.44, 0.74 | 2.40, 3.47 | 1.68, 2.08 | no row | model from schematic charge tables | the same three runs | |
-| whole transistor lock at tt, switched, last 100 ns (ps) | 6.745 | - | - | at most 10 | schematic | runs/lock-20261222-155601.log | yes |
-| whole transistor lock at tt, fallback, last 100 ns (ps) | 7.116 | - | - | at most 10 | schematic | runs/lock-20261222-155601.log | yes |
-| whole transistor lock at tt, slips, both ways (cycles) | 0 | - | - | 0 | schematic | runs/lock-20261222-155601.log | yes |
-| model against the whole transistor lock, switched and fallback (% of the step) | 7.26 and 17.28 | - | - | at most 20 | model against schematic | runs/lock-20261222-155601.log | yes |
+| whole transistor lock at tt, switched, last 100 ns (ps) | 7.926 | - | - | at most 10 | schematic | runs/lock-20261223-040043.log | yes |
+| whole transistor lock at tt, fallback, last 100 ns (ps) | 8.417 | - | - | at most 10 | schematic | runs/lock-20261223-040043.log | yes |
+| whole transistor lock at tt, slips, both ways (cycles) | 0 | - | - | 0 | schematic | runs/lock-20261223-040043.log | yes |
+| model against the whole transistor lock, switched and fallback (% of the step) | 9.98 and 9.60 | - | - | at most 20 | model against schematic | runs/lock-20261223-040043.log | yes |
 
 The loop figures come from the loop bench run at each corner outside CI, in the band and at
 the pump code that the logic's own calibration picks. The RTL's band search, neighbour pick,
@@ -119,16 +119,19 @@ at ss_hot stand in the pending list. Over +-10 ps the charge rises at 2.6 to 3.5
 held current, and a 5 ps reference step comes back as fast as that slope would bring it.
 The lock-time, return and jitter rows of the model bench are not built yet.
 
-The whole transistor loop at tt (`make lock`, runs/lock-20261222-155601.log, schematic) locked
-both ways from a 40.5 ps preset error at the core's own lock voltage, with no slip. The error
-stayed within 10 ps from 32 ns (switched) and 38 ns (fallback) after loop close, and each way
-ended 142 ns after close, 100 ns of hold and the rest of its 25 ns check later. Over the last
-100 ns the worst error was 6.745 ps (switched) and 7.116 ps (fallback). The model stayed within
-7.26 and 17.28% of the step, and the switched way's return to low-noise mode, 105 ns after
-close, moved the error by 0.804 ps. Each way took about 7,120 s of CPU. signoff does not judge
-these rows, because lock_tt runs outside the CI configuration, so they stay in the pending list
-as met by this run. The figure below shows the phase error of both ways beside the model, and
-VCTRL as its mean over one reference period, since the tank puts about 20 mV of ripple on it.
+The whole transistor loop at tt (`make lock`, runs/lock-20261223-040043.log, schematic) ran
+in the band and at the code that the logic's calibration picks on the oscillator map (band 7,
+code 8) and locked both ways from a 36.2 ps preset error at the core's own lock voltage, with
+no slip. The error stayed within 10 ps from 32 ns (switched) and 38 ns (fallback) after loop
+close, and each way ended 142 ns after close. Over the last 100 ns the worst error was
+7.926 ps (switched) and 8.417 ps (fallback). The model, on the charge tables under the mode
+muxes, stayed within 9.98 and 9.60% of the step, and the switched way's return to low-noise
+mode moved the error by 0.780 ps. Each way took about 6,900 s of CPU. signoff does not judge
+these rows, because lock_tt runs outside the CI configuration, so they stay in the pending
+list as met by this run. The figure below shows the phase error of both ways beside the
+model, and VCTRL as its mean over one reference period, since the tank puts about 20 mV of
+ripple on it. It was drawn from the earlier run of runs/lock-20261222-155601.log, at
+code 10.
 
 ![lock transient](doc/img/lock_tt.png)
 
