@@ -427,10 +427,11 @@ not in the design yet, and the item that will cover it is named.
        (runs/ci-20261222-1840.log). On a machine that ran every deck about 2.2 times
        slower, the loop bench's 50-minute time-out ended it at ff_cold
        (runs/ci-20261222-2027.log), so the time-out is now 100 minutes, which only a
-       hung run reaches. The last clean-clone run took 41:06 and 12,340 s of CPU, with
-       the loop bench at 2,816, 2,191 and 3,839 s (runs/ci-20261222-2229.log): the
-       budget is met, the 30-minute aim and the loop bench's share at tt and ff_cold
-       are not.
+       hung run reaches. With the model bench, the oscillator map and the charge tables
+       under the mode muxes, the last clean-clone run took 1:07:23 and 22,409 s of CPU
+       with make lock beside it, the loop bench 4,658, 3,687 and 6,129 s
+       (runs/ci-20261223-0539.log): the budget, the 30-minute aim and the loop and model
+       benches' shares are not met.
      - CI record with total and per-bench CPU; ci_time pending
    * - M-9
      - No make lock run has finished. Each way costs 4 h or more of CPU, and about

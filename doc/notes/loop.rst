@@ -242,7 +242,7 @@ The loop bench results at each corner are given in the following table, from
 runs/loop-tt-20261223-0400.log, runs/loop-ss_hot-20261223-0445.log and
 runs/loop-ff_cold-20261223-0445.log (schematic with estimated wire loads; agree_pct sets the
 edge model against the schematic run). The three corners ran outside CI beside other
-benches.
+benches, and the clean-clone CI run of runs/ci-20261223-0539.log gave the same figures.
 
 ===============================  ===========  ===========  ===========  ==============
 figure                           tt           ss_hot       ff_cold      limit
@@ -304,28 +304,31 @@ needs it within 5%, because the tt tables carry the flat stretch and the others 
 The secant over +-10 ps moves less, 2.60 to 3.48, as the review after the seventh landing
 found with ideal drive.
 
-After its hold the fallback run takes a 5 ps reference step. In the runs above the error
-came back through the value held over the last 100 ns 23.9 ns after the step at ff_cold and
-25.2 ns at tt, with an overshoot near the step's size, where the linear loop at the gain
-at lock takes 65 to over 118 ns. Because the runs still relax at the end of their hold, the
-held mean was not the value that they settle to, and the bench now reads the response
-against the 16 comparisons before the step and prints it at 5 to 80 ns beside the linear
-loop at the gain at lock and at the +-10 ps secant. A 5 ps step lands where the tables are
-steep, so the run follows the large-signal slope, not the flat stretch about zero.
+After its hold the fallback run takes a 5 ps reference step, and the bench reads the error
+against its mean over the 16 comparisons before the step. The departures in the clean-clone
+CI run of runs/ci-20261223-0539.log (schematic run, and the linear loop from the same run's
+fits) are given in the following table, each a mean of 8 comparisons. The step alone gives
+-5 ps.
 
-The settling deck was also run at tt outside CI (make settle-sweep) from preset errors of
-+-0.2 ns and +-40 ps with the reference at 975, 1000 and 1025 MHz, both ways, with the model
-beside each run (runs/settle-sweep-20261221-202824.log for 1000 MHz and 975 MHz at
-+0.2 ns on the earlier chain-only fit, runs/settle-sweep-20261221-221318.log and
-runs/settle-sweep-20261222-0001.log for the rest on the loop bench's own fits). Every run
-settled inside its bound with no slip, 142 to 491 ns after close, with the model within
-1.0 to 10.0% of the first error, and the switched run's step at the return against the
-fallback run on the same edges was -1.85 to +1.91 ps.
+========================  =====  =====  =====  =====  =====
+ps after the step at ns   5      10     20     40     80
+========================  =====  =====  =====  =====  =====
+tt, run                   -4.78  -4.21  -2.40  +0.52  +1.74
+tt, linear at lock        -4.98  -4.93  -4.76  -4.30  -3.24
+tt, linear at +-10 ps     -4.87  -4.59  -3.68  -1.57  +0.72
+ss_hot, run               -4.41  -4.10  -3.18  -1.00  +1.18
+ss_hot, linear at lock    -4.90  -4.67  -3.91  -1.97  +0.59
+ss_hot, linear at +-10    -4.85  -4.52  -3.46  -0.95  +1.17
+ff_cold, run              -4.79  -4.18  -2.39  +0.67  +1.28
+ff_cold, linear at lock   -4.88  -4.63  -3.86  -2.07  +0.20
+ff_cold, linear at +-10   -4.76  -4.26  -2.79  -0.12  +0.87
+========================  =====  =====  =====  =====  =====
 
-The power bench gave 36.27 mW at tt (14.78 mW from VDD, 21.49 mW from VDDHV, schematic)
-in band 6 at mid-window with the nominal pump code, in 423 s of CPU at a reltol of 1e-4
-(runs/power-20261221-2121.log; runs/power-20261221-1948.log gave
-36.45 mW at 1e-3).
+At tt the run comes back about four times faster than the linear loop at the gain at lock
+and a little faster than the loop at the +-10 ps secant, so a 5 ps step is answered by the
+steep part of the table, not by the flat stretch about zero. At ss_hot, where the table has
+no flat stretch, the run lies between the two linear loops. The runs were still relaxing
+when the step came, so these departures carry a few tenths of a picosecond of that drift.
 
 6 Simulation cost
 -----------------
@@ -335,17 +338,19 @@ its device count and with the 8 GHz chain that sets the step. On the ff_cold fit
 to 3 ns, the oscillator, the quadrature divider and the output buffers alone took 27 s of
 CPU, the halvers and the converter added 14 s, and the whole core took 161 s at the same
 6,700 to 7,400 time points, of which the four pump cells took 50 s (scratch runs). The
-costs measured in runs/loop-ver-20261222-0307.log (schematic, one thread a run) are given
-in the following table.
+costs measured in the CI run of runs/ci-20261223-0539.log (schematic, one thread a run,
+with make lock on two cores beside it) are given in the following table.
 
 ==================================  =========  =========  =========
 run                                 tt         ss_hot     ff_cold
 ==================================  =========  =========  =========
-band probes and oscillator fit      247 s      145 s      394 s
-detector and pump sweeps, 3 OUT     454 s      407 s      427 s
-settling run, switched              424 s      378 s      463 s
-settling run, fallback              454 s      385 s      564 s
-ten cycles with the core's check    1376 s     933 s      2200 s
+oscillator map and band fit         695 s      374 s      1214 s
+charge tables, lock voltage         805 s      756 s      797 s
+charge tables, window ends          320 s      275 s      302 s
+settling run, switched              496 s      488 s      512 s
+settling run, fallback with step    751 s      668 s      833 s
+ten cycles with the core's check    1517 s     1073 s     2404 s
+whole bench                         4658 s     3687 s     6129 s
 ==================================  =========  =========  =========
 
 A behavioural settling run costs about 2.4 s of CPU a simulated ns, against 4.4 s when the
@@ -359,15 +364,13 @@ ns once the tank ran, on a shared machine (runs/lock-20261221-085454.log).
 
 The following limits of the loop bench and its decks are known and not yet removed.
 
-- At ff_cold the bench took 3,839 s of CPU and about 39 minutes in the clean-clone CI run of
-  runs/ci-20261222-2229.log, over its 2,800 s share and its 30 minutes, and the ten cycles
-  took 2,045 s of it (3,445 and 1,842 s in runs/ci-20261222-1840.log; the CPU moves with the
-  machine). At tt it took 2,816 s, just over its share. On a machine that ran every deck
-  about 2.2 times slower, the ten cycles at ff_cold passed the bench's former 50-minute
-  time-out (runs/ci-20261222-2027.log); the time-out is now 100 minutes. Closing their loop
-  on the release edge, rather than one clk_l cycle later, brings the first detector edge
-  8 ns earlier but cuts their CPU by only 9 to 16%, and it leaves VCTRL 4.17 mV above its
-  preset at ff_cold against the 5 mV tolerance
+- The bench took 4,658, 3,687 and 6,129 s of CPU at tt, ss_hot and ff_cold in the
+  clean-clone CI run of runs/ci-20261223-0539.log, over its 2,800 s share, and CI as a
+  whole took 22,409 s, over its 20,000 s budget. The oscillator map, the charge tables
+  under the mode muxes and the phase step added about 1,800 s a corner to the bench of
+  runs/ci-20261222-2229.log. Closing the ten cycles' loop on the release edge, rather
+  than one clk_l cycle later, cuts their CPU by only 9 to 16%, and it leaves VCTRL
+  4.17 mV above its preset at ff_cold against the 5 mV tolerance
   (runs/cycles-same-edge-20261222-1656.log), so the deck keeps the logic's order.
 - The tank's frequency still rises by about 80 to 100 ppm a nanosecond over the first
   10 ns after the kick (runs/fidelity-20261221-1939.log), so the fit describes the core over

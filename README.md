@@ -119,6 +119,13 @@ at ss_hot stand in the pending list. Over +-10 ps the charge rises at 2.6 to 3.5
 held current, and a 5 ps reference step comes back as fast as that slope would bring it.
 The lock-time, return and jitter rows of the model bench are not built yet.
 
+The clean-clone CI run of runs/ci-20261223-0539.log gave the same loop and model figures at
+every corner and caught the planted pump fault. It was green, but it took 1:07:23 and
+22,409 s of CPU on 8 cores, with make lock on two cores beside it, over the 20,000 s budget
+and the 30 minutes that CI aims at. The loop bench took 4,658, 3,687 and 6,129 s at tt,
+ss_hot and ff_cold and the model bench 1,332, 1,135 and 1,464 s, both over their shares,
+and the ci_time row stands in the pending list.
+
 The whole transistor loop at tt (`make lock`, runs/lock-20261223-040043.log, schematic) ran
 in the band and at the code that the logic's calibration picks on the oscillator map (band 7,
 code 8) and locked both ways from a 36.2 ps preset error at the core's own lock voltage, with
