@@ -12,7 +12,8 @@ from cocotb_tools.runner import get_runner
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl"
 WRAPPER = ROOT / "benches" / "calibration_top.sv"
-TOPLEVEL = "calibration_top"
+TOPLEVEL = "oroquad_ctrl"
+PRECISION = "calibration_precision"
 TEST_MODULE = "benches.calibration_cocotb"
 
 BANDS = range(16)
@@ -83,7 +84,8 @@ def build(work_dir):
     image = build_dir / "sim.vvp"
     try:
         get_runner("icarus").build(sources=sources(), hdl_toplevel=TOPLEVEL,
-                                   build_args=["-Wall"], build_dir=build_dir, log_file=log)
+                                   build_args=["-Wall", "-s", PRECISION], build_dir=build_dir,
+                                   log_file=log)
     except (RuntimeError, SystemExit) as error:
         image.unlink(missing_ok=True)
         raise CalibrationError(f"iverilog failed: {error}\n{read(log)}") from None

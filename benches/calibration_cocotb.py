@@ -120,7 +120,7 @@ async def follow(dut, feedback):
 
 # ---- count record ----
 async def record_counts(dut, counts):
-    cal = dut.ctrl.cal
+    cal = dut.cal
     while True:
         await RisingEdge(cal.measured)
         await ReadOnly()
@@ -205,7 +205,7 @@ async def calibration(dut):
         await First(dut.state.value_change, Timer(remaining, "step"))
 
     closed = get_sim_time("step")
-    cal = dut.ctrl.cal
+    cal = dut.cal
     result = {
         "fref": fref,
         "clk_l_period": period * FEMTO,
