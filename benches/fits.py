@@ -372,6 +372,13 @@ def charge_tables(run_dir, vlock, code, pool, modes=("lownoise", "fast")):
     return collect_tables(submit_tables(run_dir, vlock, code, pool, modes), vlock)
 
 
+def mode_currents(held):
+    """Held current of each mode: the main pump's, and in fast mode all four pumps', each
+    the mean of up and down."""
+    low = 0.5 * (held["up_main"] + held["dn_main"])
+    return dict(lownoise=low, fast=low + 1.5 * (held["up_fast"] + held["dn_fast"]))
+
+
 def gain_at_lock(table):
     """Static error that the loop holds and the slope of charge against error there."""
     found = charge_table.gain_at_lock(table["errors"], table["charges"])

@@ -252,10 +252,8 @@ def main():
               f"{corner_filter['c1'] * 1e12:.2f} pF, C2 {corner_filter['c2'] * 1e12:.3f} pF")
 
         # gain at lock, both modes
-        held_low = 0.5 * (held["up_main"] + held["dn_main"])
-        held_fast = held_low + 1.5 * (held["up_fast"] + held["dn_fast"])
         gains = {}
-        for mode, current in (("lownoise", held_low), ("fast", held_fast)):
+        for mode, current in fits.mode_currents(held).items():
             table = tables[mode]
             gains[mode] = fits.gain_at_lock(table)
             print(f"# {mode} charge table under the mode muxes: " + ", ".join(

@@ -76,8 +76,9 @@ def main():
 
     # gain at lock over the held current, each mode
     base = held[TABLE_REFERENCE]
-    held_low = {f: 0.5 * (h["up_main"] + h["dn_main"]) for f, h in held.items()}
-    held_fast = {f: held_low[f] + 1.5 * (h["up_fast"] + h["dn_fast"]) for f, h in held.items()}
+    modes = {f: fits.mode_currents(h) for f, h in held.items()}
+    held_low = {f: m["lownoise"] for f, m in modes.items()}
+    held_fast = {f: m["fast"] for f, m in modes.items()}
     ratios, secant_ratios = {}, {}
     for mode, currents in (("lownoise", held_low), ("fast", held_fast)):
         found = fits.gain_at_lock(tables[mode])

@@ -7,7 +7,6 @@ import re
 import shutil
 from pathlib import Path
 
-
 from model import measure
 
 # ---- Loop and logic -------------------------------------------------------------

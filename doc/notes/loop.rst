@@ -225,7 +225,8 @@ slope row. The largest time step is 5 ps. Halving it moved the entries within 5 
 by up to 0.13 fC in low-noise mode and 0.43 fC in fast mode at tt
 (runs/charge-table-20261223-0320.log).
 
-An AC run of the filter with the four pumps idle on VCTRL gives R, C1 and C2 at the corner.
+An AC run of the filter with the four pumps idle on VCTRL, at the gain code and the preset
+tap, gives R, C1 and C2 at the corner, for the gain counts and the model alike.
 The model beside the settling runs takes the tuning curve's first and second-order terms,
 both charge tables, the detector's overlap at zero error and the held currents against
 OUT, which set the pumps' compliance in place of a hard clamp at the window. Its phase
