@@ -2,6 +2,7 @@
 # charge_table.py  pump charge against detector error, one transient a mode
 # ------------------------------------------------------------------------------
 import os
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -16,6 +17,52 @@ ERRORS = tuple(e * 1e-12 for e in (-100, -50, -20, -10, -5, -2, 0, 2, 5, 10, 20,
 HOLD = 3                         # comparisons an error; the first after a step is dropped
 GAIN_SPAN = 5.5e-12              # points about the zero crossing in the gain at lock: the
                                  # 2 and 5 ps points, with the mux paths' skew, s
+
+
+@dataclass(frozen=True)
+class Sweep:
+    """Programmed errors in rising order and the comparisons held at each."""
+    errors: tuple
+    hold: int
+
+
+# The edge model's table, out to the settling runs' first errors.
+WIDE = Sweep(ERRORS, HOLD)
+
+# The gain at lock: 1 ps apart about the zero crossing, with coarse points that check
+# the sign and give the secants. A step of 1 ps leaves nothing to settle, so every
+# comparison counts. The low-noise table spans the zero crossings seen at every
+# corner; the fast table is centred on its low-noise one.
+NEAR = Sweep(tuple(e * 1e-12 for e in (-20, *range(-10, 11), 20)), 1)
+NEAR_SPAN = 3e-12                # points within this of the zero crossing set the gain, s
+NEAR_SIDE = 2                    # of them at least this many on each side
+NEAR_HALF_WIDTH = 4              # fine points either side of the centre, ps
+NEAR_OUTER = 12                  # coarse points this far either side of the centre, ps
+
+
+# Several lock voltages at one code share a fast run, so the fast pumps settle once.
+# At ss_hot they had not settled 60 ns after enable: a table started there read the
+# gain at lock 40% high against one started at 140 ns.
+NEAR_LEAD = {False: 12, True: 150}     # ref1 edge that starts the first segment, by fast
+GAP_EDGES = 20                   # ref1 edges between segments, for VCTRL's step to settle
+GAP_QUIET = 4                    # ref1 edges into the gap before VCTRL moves, so the last
+                                 # comparison's charge window has closed
+VCTRL_RAMP = 2e-9                # vhold moves to the next segment's lock voltage, s
+
+
+@dataclass(frozen=True)
+class Segment:
+    """One lock voltage of a run and its sweep."""
+    vlock: float
+    sweep: Sweep
+
+
+def near_about(centre):
+    """The fine sweep about a zero crossing, in whole ps."""
+    middle = int(round(centre * 1e12))
+    points = (middle - NEAR_OUTER, *range(middle - NEAR_HALF_WIDTH, middle + NEAR_HALF_WIDTH + 1),
+              middle + NEAR_OUTER)
+    return Sweep(tuple(e * 1e-12 for e in points), NEAR.hold)
 PERIOD = 1 / decks.FREF          # ref1 and fb1, s
 FIRST_EDGE = 0.5e-9              # ramp start of ref1's first rising edge, s
 RELEASE = 3.0e-9                 # div4_rstb rises once both clocks run, half a period
@@ -52,25 +99,68 @@ def ratio(fast):
     return decks.RATIO if fast else 1
 
 
-def table_end(fast):
+def starts(fast, segments, lead=None):
+    """ref1 edge that starts each segment."""
+    edge = TABLE_EDGE[fast] if lead is None else lead
+    result = []
+    for segment in segments:
+        result.append(edge)
+        edge += len(segment.sweep.errors) * segment.sweep.hold * ratio(fast) + GAP_EDGES
+    return result
+
+
+def segment_end(fast, segment, start):
+    """First ref1 edge after a segment."""
+    return start + len(segment.sweep.errors) * segment.sweep.hold * ratio(fast)
+
+
+def table_end(fast, sweep=WIDE):
     """First ref1 edge after the table."""
-    return TABLE_EDGE[fast] + len(ERRORS) * HOLD * ratio(fast)
+    return TABLE_EDGE[fast] + len(sweep.errors) * sweep.hold * ratio(fast)
 
 
-def stop_time(fast):
-    """End of the last table comparison's charge window."""
-    last = FIRST_EDGE + (table_end(fast) - 1) * PERIOD + MUX_DELAY[1]
+def run_stop(fast, end):
+    """End of the charge window of the last comparison before ref1 edge end."""
+    last = FIRST_EDGE + (end - 1) * PERIOD + MUX_DELAY[1]
     return last - LEAD + ratio(fast) * PERIOD
 
 
-def edge_delays(fast):
+def stop_time(fast, sweep=WIDE):
+    """End of the last table comparison's charge window."""
+    return run_stop(fast, table_end(fast, sweep))
+
+
+def segmented_delays(fast, segments, lead=None):
+    """Delay of every fb1 edge behind its ref1 edge: each segment's first error is held
+    from the end of the segment before it."""
+    first = starts(fast, segments, lead)
+    delays = [segments[0].sweep.errors[0]] * first[0]
+    for segment, start in zip(segments, first):
+        delays += [segment.sweep.errors[0]] * (start - len(delays))
+        for error in segment.sweep.errors:
+            delays += [error] * (segment.sweep.hold * ratio(fast))
+    end = segment_end(fast, segments[-1], first[-1])
+    cycles = int(np.ceil((run_stop(fast, end) - FIRST_EDGE) / PERIOD)) + 1
+    return delays + [segments[-1].sweep.errors[-1]] * (cycles - len(delays))
+
+
+def edge_delays(fast, sweep=WIDE):
     """Delay of every fb1 edge behind its ref1 edge, the first error held until the
     table starts."""
-    delays = [ERRORS[0]] * TABLE_EDGE[fast]
-    for error in ERRORS:
-        delays += [error] * (HOLD * ratio(fast))
-    cycles = int(np.ceil((stop_time(fast) - FIRST_EDGE) / PERIOD)) + 1
-    return delays + [ERRORS[-1]] * (cycles - len(delays))
+    return segmented_delays(fast, [Segment(0.0, sweep)])
+
+
+def vhold_source(fast, segments, lead=None):
+    """VCTRL held at each segment's lock voltage, moving at the start of each gap."""
+    if len(segments) == 1:
+        return f"{segments[0].vlock:.5f}"
+    first = starts(fast, segments, lead)
+    points = [f"0 {segments[0].vlock:.5f}"]
+    for before, segment, start in zip(segments, segments[1:], first[1:]):
+        step = FIRST_EDGE + (start - GAP_EDGES + GAP_QUIET) * PERIOD
+        points += [f"{step:.4e} {before.vlock:.5f}",
+                   f"{step + VCTRL_RAMP:.4e} {segment.vlock:.5f}"]
+    return "PWL(" + " ".join(points) + ")"
 
 
 def clock_pwl(delays, vdd):
@@ -93,10 +183,19 @@ def stem(fast):
     return "charge_fast" if fast else "charge_low_noise"
 
 
-def deck(vlock, code, fast, vdd):
+def deck(vlock, code, fast, vdd, sweep=WIDE):
     """The core's detector path held in TRACK with the pump code, VCTRL held at vlock
     by vhold. ref1 and fb1 are driven from the top level through two kit buffers, in
     place of the reference receiver and the feedback chain."""
+    return segmented_deck([Segment(vlock, sweep)], code, fast, vdd)
+
+
+def segmented_deck(segments, code, fast, vdd, lead=None):
+    """deck() with VCTRL moved from segment to segment."""
+    vlock = segments[0].vlock
+    first = starts(fast, segments, lead)
+    stop = run_stop(fast, segment_end(fast, segments[-1], first[-1]))
+    delays = segmented_delays(fast, segments, lead)
     levels = core.logic_levels("track", decks.BAND, code)
     levels["l_fast"] = int(fast)
     release = f"PWL(0 0 {RELEASE:.4e} 0 {RELEASE + core.LOGIC_EDGE:.4e} {vdd})"
@@ -105,17 +204,17 @@ def deck(vlock, code, fast, vdd):
                          "oroquad_core"])
     lines = [
         decks._preamble(f"charge table, {mode_name(fast)} mode, code {code} at "
-                        f"{vlock:.4f} V"),
+                        + ", ".join(f"{segment.vlock:.4f}" for segment in segments) + " V"),
         top,
         decks._supplies(),
         ".options klu rshunt=1e10 noopiter",
         core.level_sources(levels, vdd, {"l_div4_rstb": release}),
         instance,
         # i(vhold) is positive while the pumps push charge into VCTRL
-        f"vhold VCTRL 0 {vlock:.5f}",
+        f"vhold VCTRL 0 {vhold_source(fast, segments, lead)}",
         "",
-        f"vref_in ref_in 0 {clock_pwl([0.0] * len(edge_delays(fast)), vdd)}",
-        f"vfb_in fb_in 0 {clock_pwl(edge_delays(fast), vdd)}",
+        f"vref_in ref_in 0 {clock_pwl([0.0] * len(delays), vdd)}",
+        f"vfb_in fb_in 0 {clock_pwl(delays, vdd)}",
         "xdrive_ref x1.ref1 ref_in VDD 0 sg13g2_buf_4",
         "xdrive_fb x1.fb1 fb_in VDD 0 sg13g2_buf_4",
         "",
@@ -124,7 +223,7 @@ def deck(vlock, code, fast, vdd):
         ".control",
         "set num_threads=1",
         f"save {VECTORS}",
-        f"tran {STEP:g} {stop_time(fast):.4e} 0 {STEP_MAX:g}",
+        f"tran {STEP:g} {stop:.4e} 0 {STEP_MAX:g}",
         "set numdgt=12",
         f"wrdata {stem(fast)}.txt {VECTORS}",
         ".endc", ".end", "",
@@ -134,7 +233,7 @@ def deck(vlock, code, fast, vdd):
 
 # ---- Measuring ----------------------------------------------------------------------
 
-def comparisons(waves, vdd, fast):
+def comparisons(waves, vdd, fast, sweep=WIDE, start=None, end=None):
     """ref1 edge, error at the detector inputs and charge into VCTRL of every table
     comparison. The k-th pfd_ref edge is paired with the k-th pfd_fb edge, as the
     detector pairs them. The charge is taken over one comparison period from LEAD
@@ -152,9 +251,11 @@ def comparisons(waves, vdd, fast):
     if not np.all((delay > MUX_DELAY[0]) & (delay < MUX_DELAY[1])):
         raise measure.MeasureError(f"pfd_ref follows ref1 by {delay.min() * 1e12:.0f} to "
                                    f"{delay.max() * 1e12:.0f} ps")
-    if not edge[0] < TABLE_EDGE[fast]:
+    start = TABLE_EDGE[fast] if start is None else start
+    end = table_end(fast, sweep) if end is None else end
+    if not edge[0] < start:
         raise measure.MeasureError(f"the muxes opened at ref1 edge {edge[0]}, after the "
-                                   f"table's start at edge {TABLE_EDGE[fast]}")
+                                   f"table's start at edge {start}")
     if not np.all(np.diff(edge) == ratio(fast)):
         raise measure.MeasureError("the detector missed or gained an edge: comparisons at "
                                    f"ref1 edges {edge.tolist()}")
@@ -163,7 +264,7 @@ def comparisons(waves, vdd, fast):
                                    "detector: the muxes passed edges of different cycles")
 
     # table comparisons, each with its whole window inside the run
-    kept = (edge >= TABLE_EDGE[fast]) & (edge < table_end(fast))
+    kept = (edge >= start) & (edge < end)
     edge, reference, errors = edge[kept], reference[kept], errors[kept]
     time, current = waves["charge_current"]
     if len(edge) == 0 or reference[-1] - LEAD + period > time[-1]:
@@ -174,17 +275,18 @@ def comparisons(waves, vdd, fast):
     return edge, errors, charge, reference
 
 
-def tabulate(edge, errors, charge, fast):
+def tabulate(edge, errors, charge, fast, sweep=WIDE, start=None):
     """Means over every comparison of an error but the first after its step, with the
     spread (largest less smallest) of the charges and errors that were averaged."""
-    group = (np.asarray(edge) - TABLE_EDGE[fast]) // (HOLD * ratio(fast))
+    start = TABLE_EDGE[fast] if start is None else start
+    group = (np.asarray(edge) - start) // (sweep.hold * ratio(fast))
     rows = dict(programmed=[], errors=[], charges=[], spread=[], error_spread=[])
-    for index, programmed in enumerate(ERRORS):
+    for index, programmed in enumerate(sweep.errors):
         taken = np.flatnonzero(group == index)
-        if len(taken) != HOLD:
+        if len(taken) != sweep.hold:
             raise measure.MeasureError(f"{len(taken)} comparisons at {programmed * 1e12:.0f} "
-                                       f"ps, {HOLD} expected")
-        taken = taken[1:]
+                                       f"ps, {sweep.hold} expected")
+        taken = taken[1:] if sweep.hold > 1 else taken
         if np.any(np.abs(errors[taken] - programmed) > PATH_SKEW):
             off = np.abs(errors[taken] - programmed).max()
             raise measure.MeasureError(f"an error at the detector {off * 1e12:.1f} ps off the "
@@ -219,9 +321,10 @@ def overlap(waves, vdd, references):
 
 # ---- Gain at lock -------------------------------------------------------------------
 
-def gain_at_lock(errors, charges):
+def gain_at_lock(errors, charges, span=GAIN_SPAN, each_side=1):
     """The error where the charge a comparison crosses zero, which the loop holds, and
-    the slope of charge against error about it, in C/s."""
+    the slope of charge against error over the points within span of it, in C/s. At
+    least each_side of those points must lie on either side of the crossing."""
     try:
         errors = np.asarray(errors, dtype=float)
         charges = np.asarray(charges, dtype=float)
@@ -250,29 +353,34 @@ def gain_at_lock(errors, charges):
         secant = (charges[above] - charges[below]) / (errors[above] - errors[below])
         static = errors[below] - charges[below] / secant
 
-    # Least-squares line through every point within GAIN_SPAN of the crossing. The
-    # secant through the two nearest points alone swung from 0.24 to 0.8 of the held
-    # current between runs, because the charge stays within 0.1 fC from -2 to +2 ps.
-    near = np.abs(errors - static) <= GAIN_SPAN
-    if np.count_nonzero(near) < 3 or not (np.any(errors[near] < static)
-                                          and np.any(errors[near] > static)):
+    # least-squares line through every point within span of the crossing
+    near = np.abs(errors - static) <= span
+    if np.count_nonzero(near) < 3 or not (
+            np.count_nonzero(errors[near] < static) >= each_side
+            and np.count_nonzero(errors[near] > static) >= each_side):
         raise ValueError(f"charge table: fewer than three points within "
-                         f"{GAIN_SPAN * 1e12:.1f} ps of the zero crossing, or not on both "
-                         "sides")
+                         f"{span * 1e12:.1f} ps of the zero crossing, or fewer than "
+                         f"{each_side} on either side")
     slope = np.polyfit(errors[near], charges[near], 1)[0]
     return dict(static_error=float(static), slope=float(slope))
 
 
 # ---- Run ------------------------------------------------------------------------------
 
-def run(run_dir, vlock, code, fast, vdd=None):
+def run(run_dir, vlock, code, fast, vdd=None, sweep=WIDE):
     """Writes and runs one mode's deck in run_dir, after decks.configure(), and returns
     its table with the run's CPU seconds. Any failure of the run or of its output
     raises."""
+    return run_segments(run_dir, code, fast, [Segment(vlock, sweep)], vdd)[0]
+
+
+def run_segments(run_dir, code, fast, segments, vdd=None, lead=None):
+    """run() over several lock voltages at one code, a table each. The run's CPU time
+    is shared out over the tables by their comparisons."""
     vdd = vdd if vdd is not None else float(os.environ.get("SIGNOFF_VDD", "1.2"))
     run_dir = Path(run_dir)
     path = run_dir / f"{stem(fast)}.sp"
-    path.write_text(deck(vlock, code, fast, vdd))
+    path.write_text(segmented_deck(segments, code, fast, vdd, lead))
     _, cpu = core.run_ngspice(path)
 
     # the waves run to several MB, so they go once read
@@ -281,29 +389,45 @@ def run(run_dir, vlock, code, fast, vdd=None):
         waves = measure.read_wrdata(waves_path, SAVED)
     finally:
         waves_path.unlink(missing_ok=True)
-    edge, errors, charge, reference = comparisons(waves, vdd, fast)
-    table = tabulate(edge, errors, charge, fast)
-    group = (edge - TABLE_EDGE[fast]) // (HOLD * ratio(fast))
-    table["overlap"] = overlap(waves, vdd, reference[group == ERRORS.index(0.0)][1:])
 
-    if np.any(np.diff(table["errors"]) <= 0):
-        raise measure.MeasureError("the errors measured at the detector do not rise with "
-                                   "the programmed ones")
-    if not (table["charges"][0] < 0 < table["charges"][-1]):
-        raise measure.MeasureError(f"{table['charges'][0] * 1e15:.2f} fC at "
-                                   f"{ERRORS[0] * 1e12:.0f} ps and "
-                                   f"{table['charges'][-1] * 1e15:.2f} fC at "
-                                   f"{ERRORS[-1] * 1e12:.0f} ps: the charge has the wrong "
-                                   "sign")
+    tables, lines = [], []
+    total = sum(len(segment.sweep.errors) for segment in segments)
+    for segment, start in zip(segments, starts(fast, segments, lead)):
+        sweep = segment.sweep
+        end = segment_end(fast, segment, start)
+        edge, errors, charge, reference = comparisons(waves, vdd, fast, sweep, start, end)
+        table = tabulate(edge, errors, charge, fast, sweep, start)
+        group = (edge - start) // (sweep.hold * ratio(fast))
+        nearest = int(np.argmin(np.abs(np.array(sweep.errors))))
+        table["overlap"] = overlap(waves, vdd, reference[group == nearest][sweep.hold > 1:])
 
-    print(f"# charge table, {mode_name(fast)} mode, code {code} at {vlock:.4f} V: "
-          f"{HOLD - 1} of {HOLD} comparisons an error averaged, {cpu:.0f} s of CPU")
-    print("# programmed ps  measured ps  charge fC  spread fC")
-    for row in zip(table["programmed"], table["errors"], table["charges"], table["spread"]):
-        print(f"# {row[0] * 1e12:13.0f}  {row[1] * 1e12:11.2f}  {row[2] * 1e15:9.3f}  "
-              f"{row[3] * 1e15:9.3f}")
-    print(f"# overlap {table['overlap'] * 1e12:.1f} ps at zero error")
-    print(f"# largest spread {table['spread'].max() * 1e15:.3f} fC in charge and "
-          f"{table['error_spread'].max() * 1e12:.2f} ps in error", flush=True)
-    table["cpu_s"] = cpu
-    return table
+        if np.any(np.diff(table["errors"]) <= 0):
+            raise measure.MeasureError("the errors measured at the detector do not rise "
+                                       "with the programmed ones")
+        if not (table["charges"][0] < 0 < table["charges"][-1]):
+            raise measure.MeasureError(f"{table['charges'][0] * 1e15:.2f} fC at "
+                                       f"{sweep.errors[0] * 1e12:.0f} ps and "
+                                       f"{table['charges'][-1] * 1e15:.2f} fC at "
+                                       f"{sweep.errors[-1] * 1e12:.0f} ps at "
+                                       f"{segment.vlock:.4f} V: the charge has the wrong "
+                                       "sign")
+
+        lines += [f"# charge table, {mode_name(fast)} mode, code {code} at "
+                  f"{segment.vlock:.4f} V: {max(sweep.hold - 1, 1)} of {sweep.hold} comparisons "
+                  "an error averaged",
+                  "# programmed ps  measured ps  charge fC  spread fC"]
+        for row in zip(table["programmed"], table["errors"], table["charges"],
+                       table["spread"]):
+            lines.append(f"# {row[0] * 1e12:13.0f}  {row[1] * 1e12:11.2f}  "
+                         f"{row[2] * 1e15:9.3f}  {row[3] * 1e15:9.3f}")
+        lines.append(f"# overlap {table['overlap'] * 1e12:.1f} ps at "
+                     f"{sweep.errors[nearest] * 1e12:.0f} ps")
+        lines.append(f"# largest spread {table['spread'].max() * 1e15:.3f} fC in charge and "
+                     f"{table['error_spread'].max() * 1e12:.2f} ps in error")
+        table["cpu_s"] = cpu * len(sweep.errors) / total
+        tables.append(table)
+
+    # one print, so tables that run side by side do not interleave
+    lines.append(f"# {mode_name(fast)} run at code {code}: {cpu:.0f} s of CPU")
+    print("\n".join(lines), flush=True)
+    return tables

@@ -379,9 +379,10 @@ def mode_currents(held):
     return dict(lownoise=low, fast=low + 1.5 * (held["up_fast"] + held["dn_fast"]))
 
 
-def gain_at_lock(table):
-    """Static error that the loop holds and the slope of charge against error there."""
-    found = charge_table.gain_at_lock(table["errors"], table["charges"])
+def gain_at_lock(table, span=charge_table.GAIN_SPAN, each_side=1):
+    """Static error that the loop holds and the slope of charge against error there,
+    fitted over the points within span of it."""
+    found = charge_table.gain_at_lock(table["errors"], table["charges"], span, each_side)
     static = found["static_error"]
     secants = {}
     for span in (5e-12, 10e-12):
