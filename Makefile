@@ -4,9 +4,11 @@
 PYTHON  ?= python3
 CONFIGS := signoff/oroquad.toml signoff/div2_iq.toml
 STAMP   := $(shell date -u +%Y%m%d-%H%M%S)
-# Each loop bench runs two simulations at once but holds one of signoff's cores, so the
-# three loop benches' second simulations are left out of signoff's count.
-JOBS    := $(shell n=$$(nproc); echo $$(( n > 4 ? n - 3 : 1 )))
+# Each loop and model bench runs two simulations at once but holds one of signoff's
+# cores. The first four benches are the three loop benches and one model bench, so their
+# four second simulations are left out of signoff's count, and the loop benches, the
+# longest, never share a core.
+JOBS    := $(shell n=$$(nproc); echo $$(( n > 5 ? n - 4 : 1 )))
 
 .PHONY: all setup rtl test unit signoff pending lock lock-full settle settle-sweep plots clean
 

@@ -40,10 +40,13 @@ NEAR_HALF_WIDTH = 4              # fine points either side of the centre, ps
 NEAR_OUTER = 12                  # coarse points this far either side of the centre, ps
 
 
-# Several lock voltages at one code share a fast run, so the fast pumps settle once.
-# At ss_hot they had not settled 60 ns after enable: a table started there read the
-# gain at lock 40% high against one started at 140 ns.
-NEAR_LEAD = {False: 12, True: 150}     # ref1 edge that starts the first segment, by fast
+# The near runs hold the fast pumps' enable high from the operating point, in place of
+# the retimed select's buffer, so the replica sinks start settled. Enabled by the
+# select, each fast pump's X node charges from ground on the replica current alone, and
+# at ss_hot a table started 60 ns after enable read the gain at lock 40% high against
+# one started at 140 ns. The muxes still take fast from the select after the release.
+NEAR_LEAD = {False: 12, True: 20}      # ref1 edge that starts the first segment, by fast
+ENABLE_BUFFER = "xselb"          # drives selr_pump, the fast pumps' enable
 GAP_EDGES = 20                   # ref1 edges between segments, for VCTRL's step to settle
 GAP_QUIET = 4                    # ref1 edges into the gap before VCTRL moves, so the last
                                  # comparison's charge window has closed
@@ -190,8 +193,9 @@ def deck(vlock, code, fast, vdd, sweep=WIDE):
     return segmented_deck([Segment(vlock, sweep)], code, fast, vdd)
 
 
-def segmented_deck(segments, code, fast, vdd, lead=None):
-    """deck() with VCTRL moved from segment to segment."""
+def segmented_deck(segments, code, fast, vdd, lead=None, enabled=False):
+    """deck() with VCTRL moved from segment to segment. With enabled, a fast run holds
+    the fast pumps' enable high from the operating point."""
     vlock = segments[0].vlock
     first = starts(fast, segments, lead)
     stop = run_stop(fast, segment_end(fast, segments[-1], first[-1]))
@@ -199,7 +203,8 @@ def segmented_deck(segments, code, fast, vdd, lead=None):
     levels = core.logic_levels("track", decks.BAND, code)
     levels["l_fast"] = int(fast)
     release = f"PWL(0 0 {RELEASE:.4e} 0 {RELEASE + core.LOGIC_EDGE:.4e} {vdd})"
-    top = core.core_top(DROPPED)
+    held = enabled and fast
+    top = core.core_top(DROPPED + (ENABLE_BUFFER,) if held else DROPPED)
     instance = " ".join(["x1 REFIN IP IN QP QN VCTRL VDD VDDHV 0", *core.CORE_PORTS[9:],
                          "oroquad_core"])
     lines = [
@@ -212,6 +217,7 @@ def segmented_deck(segments, code, fast, vdd, lead=None):
         instance,
         # i(vhold) is positive while the pumps push charge into VCTRL
         f"vhold VCTRL 0 {vhold_source(fast, segments, lead)}",
+        *([f"ven x1.selr_pump 0 {vdd}"] if held else []),
         "",
         f"vref_in ref_in 0 {clock_pwl([0.0] * len(delays), vdd)}",
         f"vfb_in fb_in 0 {clock_pwl(delays, vdd)}",
@@ -374,13 +380,14 @@ def run(run_dir, vlock, code, fast, vdd=None, sweep=WIDE):
     return run_segments(run_dir, code, fast, [Segment(vlock, sweep)], vdd)[0]
 
 
-def run_segments(run_dir, code, fast, segments, vdd=None, lead=None):
-    """run() over several lock voltages at one code, a table each. The run's CPU time
-    is shared out over the tables by their comparisons."""
+def run_segments(run_dir, code, fast, segments, vdd=None, lead=None, enabled=False):
+    """run() over several lock voltages at one code, a table each, with the deck's
+    enabled as segmented_deck(). The run's CPU time is shared out over the tables by
+    their comparisons."""
     vdd = vdd if vdd is not None else float(os.environ.get("SIGNOFF_VDD", "1.2"))
     run_dir = Path(run_dir)
     path = run_dir / f"{stem(fast)}.sp"
-    path.write_text(segmented_deck(segments, code, fast, vdd, lead))
+    path.write_text(segmented_deck(segments, code, fast, vdd, lead, enabled))
     _, cpu = core.run_ngspice(path)
 
     # the waves run to several MB, so they go once read

@@ -76,7 +76,7 @@ def near_tables(run_dir, names, points, fast, centres=None):
                                      else charge_table.NEAR)
                 for name in names]
     tables = charge_table.run_segments(folder, points[names[0]]["code"], fast, segments,
-                                       lead=charge_table.NEAR_LEAD[fast])
+                                       lead=charge_table.NEAR_LEAD[fast], enabled=True)
     return dict(zip(names, tables))
 
 

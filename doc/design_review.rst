@@ -572,13 +572,12 @@ and its rows stand in the pending list.
        current that the trim measures, which put the trimmed loop near 10 MHz with 40 to
        54 deg of phase margin.
      - bw and pm rows
-     - The model bench measures the gain at lock from charge tables with points at 0,
-       +-2 and +-5 ps, driven through the mode muxes, and judges the four rows at every
-       corner on the logic's own trim. The tables show the slope within +-2 ps of zero far
-       below the held current and three to five times it from 5 to 20 ps, so the gain at lock
-       lies well under the held current and the bandwidth rows are missed low. Open: a
-       detector and pump linear near lock.
-     - model bench rows bw_lownoise, bw_fast, pm_lownoise and pm_fast (pending)
+     - The model bench measures the gain at lock within 3 ps of the zero crossing from
+       tables 1 ps apart, driven through the mode muxes, at five lock points in both modes,
+       and judges the four rows at every corner on the logic's own trim. With the pulse
+       catchers (G-1) the gain at lock is 1.3 to 2.0 times the held current, so the phase
+       margins are met and the bandwidth rows are missed high. Open: a ratio within 5%.
+     - model bench rows pm_lownoise and pm_fast, and bw_lownoise and bw_fast (pending)
    * - S-2
      - The loop bench picked its band from its own probes, not the logic's search.
      - loop rows describe another operating point
@@ -674,3 +673,25 @@ and their state are listed below.
      - A missed row stands pending with its figure and cause. The locked loop rows stay
        met at every corner.
      - signoff/pending; the CI record
+
+8 Review of the gain near lock
+------------------------------
+
+The finding below was shown on the landed cells and mended in the pump.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G-1
+     - Near lock the pumps gave 0.3 of the held current at tt, and 47.2 deg of
+       low-noise phase margin.
+     - pm_lownoise
+     - Each pump catches its pulse's leading edge and holds it to a common restore.
+     - model bench pm rows
+

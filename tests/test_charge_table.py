@@ -287,6 +287,21 @@ def test_deck_holds_vctrl_and_drives_the_clocks_through_buffers(configured, fast
     assert f"tran 2e-12 {table.stop_time(fast):.4e} 0 5e-12" in text
 
 
+@pytest.mark.parametrize("fast", [False, True])
+def test_an_enabled_fast_run_holds_the_fast_pumps_on(configured, fast):
+    parts = [table.Segment(1.4922, table.near_about(1e-12)),
+             table.Segment(1.4271, table.near_about(1e-12))]
+    text = table.segmented_deck(parts, 8, fast, VDD, lead=table.NEAR_LEAD[fast],
+                                enabled=True)
+    body = text[text.index(".subckt oroquad_core"):text.index(".ends oroquad_core")]
+    names = {line.split()[0] for line in body.splitlines()[1:] if line.strip()}
+    # only a fast run loses the select's buffer, and the muxes keep the select
+    assert (table.ENABLE_BUFFER in names) != fast
+    assert ("ven x1.selr_pump 0 1.2" in text) == fast
+    assert "xselr" in names and "xmuxr" in names and "xmuxf" in names
+    assert f"vl_fast l_fast 0 {VDD if fast else 0}" in text
+
+
 def test_feedback_clock_carries_the_table():
     delays = table.edge_delays(True)
     start = table.TABLE_EDGE[True]

@@ -184,20 +184,35 @@ RTL's calibration runs on them in Icarus at 975, 1000 and 1025 MHz. The band and
 it leaves at CLOSE set each reference's lock voltage and oscillator gain on the map and its
 held pump currents, measured at that code and voltage.
 
-The charge tables of both modes run once, at the 1000 MHz pick. The gain at lock is the
-slope of a least-squares line through the table's points within 5.5 ps of the error where
-the charge crosses zero, which is the error that the loop holds. Its ratio to the held
-current (the main pump's in low-noise mode, all four pumps' in fast mode) is carried to
-the other two references, each on its own held current. The secant through the two nearest
-points alone swung from 0.24 to 0.80 of the held current between runs, because within
-+-2 ps of zero the charge moves by under 0.1 fC.
+The gain at lock is taken at five lock points: the three picks and one lock voltage in
+each half of the control window (0.6 V to VDDHV less 0.6 V). In each half the bench takes
+the band whose lock voltage at 1000 MHz lies nearest the middle of that half, at the
+1000 MHz pick's code, and a pick that is itself that band stands for its half. Each
+point gets its own held currents and its own tables of both modes, with errors 1 ps
+apart. The low-noise table runs from -10 to +10 ps with points at +-20 ps, and the fast
+table runs from 4 ps below to 4 ps above the low-noise zero crossing with points 12 ps
+either side. A step of 1 ps leaves nothing to settle, so every comparison counts. The
+gain at lock is the slope of a least-squares line through the points within 3 ps of the
+zero crossing, with at least two on each side, and the bench fails when the table does
+not reach that far.
+
+Enabled by the retimed select, each fast pump's replica sink charges its X node from
+ground on the replica current alone, and at ss_hot a fast table started 60 ns into the run
+read the gain at lock 40% higher than one started at 140 ns (section 4). The bench's fast
+runs therefore hold the fast pumps' enable high from the operating point, in place of the
+select's buffer, while the muxes still take fast from the select after the release, and
+the fast table starts at the 20th reference edge. At tt, code 8, at 1.4922 and 1.4271 V,
+that run's charges were within 0.03 fC of those of a run enabled by the select and started
+at the 150th edge, and its CPU time fell from 1,356 to 786 s (scratch runs of the
+charge-table deck, recorded in runs/model-fast-enable-20261224-0233.log). Two lock voltages
+at one code share a run, with VCTRL moved 4 ns into a 20 ns gap between them.
 
 The loop is the linear third-order loop of model/loop.py at the gain at lock, with the
 oscillator gain from the map, the filter's R, C1 and C2 at the corner and the detector's
 sampling delay, half a comparison period (0.5 ns in low-noise mode, 2 ns in fast mode with
-N = 32). Each figure printed is the reference with the least margin to its row, or the
-furthest past it (measure.least_margin). The bench also prints, as a comment, the loop at
-the secant over +-10 ps, for comparison with the large-signal slope.
+N = 32). The phase-margin figures are the point with the least margin of all five, and
+the bandwidth figures the least of the three picks, since the bandwidth row holds after
+the trim at each reference (measure.least_margin).
 
 At tt the map puts band 7 at 8.0019 GHz at 1.5025 V, where the loop bench's three-point
 fit in that band puts 8 GHz, 233 ppm apart, and its gain there is 179.9 MHz/V against the
