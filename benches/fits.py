@@ -230,8 +230,6 @@ def filter_fit(run_dir, vlock, code):
     capacitors."""
     frequencies = (1e5, 1e8)
     lines = [decks._preamble("filter at the corner"), decks._supplies(),
-             # the pump's catchers and their keepers need the loop decks' shunt
-             ".options rshunt=1e10",
              "ven en 0 {vdd}",
              *(f"vc{b} c{b} 0 {'{vdd}' if (code >> b) & 1 else '0'}" for b in range(5)),
              *decks._bias_with_loads(),

@@ -162,8 +162,6 @@ def pump_fit(vlock, code=CP_CODE, voltages=()):
     code_lines = [f"vc{b} c{b} 0 {'{vdd}' if (code >> b) & 1 else '0'}" for b in range(5)]
     lines = [_preamble("pump fit"), _supplies()]
     lines += [
-        # the pump's catchers and their keepers need the loop decks' shunt at -40 C
-        ".options rshunt=1e10",
         "ven en 0 {vdd}",
         *code_lines,
         *_bias_with_loads(),

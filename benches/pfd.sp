@@ -4,9 +4,7 @@ pfd bench: lost edges, gain, reset loop, overlap, pulse height and ratings at 10
 * ------------------------------------------------------------------------------
 
 * ---- solver ----
-* The pump's catchers hold their state with weak keepers, so the operating points
-* need the shunt of the loop decks (0.1 nA a volt on every node).
-.options klu rshunt=1e10
+.options klu
 
 * ---- supplies and stimulus ----
 .param period = 975.6p

@@ -4,9 +4,7 @@ pump bench
 * ------------------------------------------------------------------------------
 
 * ---- solver ----
-* The pump's catchers hold their state with weak keepers, so the operating points
-* need the shunt of the loop decks (0.1 nA a volt on every node).
-.options klu rshunt=1e10
+.options klu
 
 * ---- supplies ----
 Vhv  VHV 0 {vddhv}

@@ -3,64 +3,34 @@
 * ------------------------------------------------------------------------------
 .subckt pump UP UPB DN DNB OUT EN C4 C3 C2 C1 C0 IB VDDHV VDD GND
 
-* ---- pulse catchers ----
-* At lock the detector's pulses last about two of its own stage delays, too short to
-* pass three inverters into the switches whole. Each side therefore catches its own
-* leading edge on a node that stays set until a common restore, ACT falling, after
-* both pulses have ended. The switches then see the edges' difference, in pulses
-* long enough to switch fully.
-XR1   act   UPB   VDD  VDD sg13_lv_pmos w=0.6u  l=0.13u     ; either pulse start lifts ACT at once
-XR2   act   DNB   VDD  VDD sg13_lv_pmos w=0.6u  l=0.13u     ; as XR1
-XR3   act   UPB   nr1  GND sg13_lv_nmos w=0.3u  l=0.3u      ; weak, so ACT falls about 50 ps after both end
-XR4   nr1   DNB   GND  GND sg13_lv_nmos w=0.3u  l=0.3u      ; as XR3
-
-* ---- up catcher ----
-XCU1  qbu   UP    GND  GND sg13_lv_nmos w=1.5u  l=0.13u     ; catch, wide so the fall follows UP's edge
-XCU2  nu1   act   VDD  VDD sg13_lv_pmos w=1u    l=0.13u     ; restore once ACT has fallen
-XCU3  qbu   UP    nu1  VDD sg13_lv_pmos w=1u    l=0.13u     ; no restore while UP is high
-XCU17 nu1   DNB   VDD  VDD sg13_lv_pmos w=0.5u  l=0.13u     ; restore while DN alone is high, one DC state
-XCU4  uk    qbu   VDD  VDD sg13_lv_pmos w=0.5u  l=0.13u     ; keeper sense
-XCU5  uk    qbu   GND  GND sg13_lv_nmos w=0.3u  l=0.13u
-XCU6  qbu   uk    VDD  VDD sg13_lv_pmos w=0.15u l=0.3u      ; keeper, weak, the catch and restore override it
-XCU7  qbu   uk    GND  GND sg13_lv_nmos w=0.15u l=0.3u      ; as XCU6
-XCU9  ua    qbu   VDD  VDD sg13_lv_pmos w=1u    l=0.13u     ; light, the catch node's only load
-XCU10 ua    qbu   GND  GND sg13_lv_nmos w=0.5u  l=0.13u
-XCU11 ub    ua    VDD  VDD sg13_lv_pmos w=3u    l=0.13u
-XCU12 ub    ua    GND  GND sg13_lv_nmos w=1.5u  l=0.13u
-XCU13 uc    ub    VDD  VDD sg13_lv_pmos w=3u    l=0.13u
-XCU14 uc    ub    GND  GND sg13_lv_nmos w=1.5u  l=0.13u
-XCU15 ud    uc    VDD  VDD sg13_lv_pmos w=3u    l=0.13u
-XCU16 ud    uc    GND  GND sg13_lv_nmos w=1.5u  l=0.13u
-
-* ---- down catcher ----
-* Mirror of the up catcher on DN, one stage shorter because the down switches
-* take VDD levels.
-XCD1  qbd   DN    GND  GND sg13_lv_nmos w=1.5u  l=0.13u
-XCD2  nd1   act   VDD  VDD sg13_lv_pmos w=1u    l=0.13u
-XCD3  qbd   DN    nd1  VDD sg13_lv_pmos w=1u    l=0.13u
-XCD15 nd1   UPB   VDD  VDD sg13_lv_pmos w=0.5u  l=0.13u
-XCD4  dk    qbd   VDD  VDD sg13_lv_pmos w=0.5u  l=0.13u
-XCD5  dk    qbd   GND  GND sg13_lv_nmos w=0.3u  l=0.13u
-XCD6  qbd   dk    VDD  VDD sg13_lv_pmos w=0.15u l=0.3u
-XCD7  qbd   dk    GND  GND sg13_lv_nmos w=0.15u l=0.3u
-XCD9  da    qbd   VDD  VDD sg13_lv_pmos w=1u    l=0.13u
-XCD10 da    qbd   GND  GND sg13_lv_nmos w=0.5u  l=0.13u
-XCD11 db    da    VDD  VDD sg13_lv_pmos w=3u    l=0.13u
-XCD12 db    da    GND  GND sg13_lv_nmos w=1.5u  l=0.13u
-XCD13 dc    db    VDD  VDD sg13_lv_pmos w=3u    l=0.13u
-XCD14 dc    db    GND  GND sg13_lv_nmos w=1.5u  l=0.13u
-
-* ---- switch drivers ----
-* Each out switch is driven one stage ahead of its dump switch, so the pair makes
-* before it breaks as a pulse starts, and SP or SN never charges into OUT.
-XBV1  upbi  uc    VDD VDD sg13_lv_pmos w=7u   l=0.13u ng=2 ; up out, drives the coupling capacitor
-XBV2  upbi  uc    NFU GND sg13_lv_nmos w=5u   l=0.13u ng=2
-XBU1  upi   ud    VDD VDD sg13_lv_pmos w=7u   l=0.13u ng=2 ; up dump, as XBV1
-XBU2  upi   ud    NFU GND sg13_lv_nmos w=5u   l=0.13u ng=2
-XBD1  dni   db    VDG VDD sg13_lv_pmos w=6u   l=0.13u ng=2 ; down out, drives the 8 um switch
-XBD2  dni   db    GND GND sg13_lv_nmos w=3u   l=0.13u
-XBE1  dnbi  dc    VDG VDD sg13_lv_pmos w=6u   l=0.13u ng=2 ; down dump, as XBD1
-XBE2  dnbi  dc    GND GND sg13_lv_nmos w=3u   l=0.13u
+* ---- input buffers ----
+* Three inverters from the complementary input. The first stage keeps the
+* detector load of one inverter. The others step up about 2.5x a stage, because
+* at a fan-out of four a 90 ps pulse was lost at tt.
+XBU1  upi1  UPB   VDD VDD sg13_lv_pmos w=1u   l=0.13u      ; 2.5 fF on the detector
+XBU2  upi1  UPB   GND GND sg13_lv_nmos w=0.5u l=0.13u      ; half the pMOS width for equal edges
+XBU3  upi2  upi1  VDD VDD sg13_lv_pmos w=2.4u l=0.13u      ; fan-out 2.4
+XBU4  upi2  upi1  GND GND sg13_lv_nmos w=1.2u l=0.13u      ; half the pMOS
+XBU5  upi   upi2  VDD VDD sg13_lv_pmos w=7u   l=0.13u ng=2 ; drives the coupling capacitor
+XBU6  upi   upi2  NFU GND sg13_lv_nmos w=5u   l=0.13u ng=2 ; strong fall, so the up pair makes before it breaks
+XBV1  upbi1 UP    VDD VDD sg13_lv_pmos w=1u   l=0.13u      ; 2.5 fF on the detector
+XBV2  upbi1 UP    GND GND sg13_lv_nmos w=0.5u l=0.13u      ; half the pMOS width for equal edges
+XBV3  upbi2 upbi1 VDD VDD sg13_lv_pmos w=2.4u l=0.13u      ; as XBU3
+XBV4  upbi2 upbi1 GND GND sg13_lv_nmos w=1.2u l=0.13u      ; half the pMOS
+XBV5  upbi  upbi2 VDD VDD sg13_lv_pmos w=7u   l=0.13u ng=2 ; as XBU5
+XBV6  upbi  upbi2 NFU GND sg13_lv_nmos w=5u   l=0.13u ng=2 ; as XBU6
+XBD1  dni1  DNB   VDD VDD sg13_lv_pmos w=1u   l=0.13u      ; 2.5 fF on the detector
+XBD2  dni1  DNB   GND GND sg13_lv_nmos w=0.5u l=0.13u      ; half the pMOS width for equal edges
+XBD3  dni2  dni1  VDD VDD sg13_lv_pmos w=2.4u l=0.13u      ; as XBU3
+XBD4  dni2  dni1  GND GND sg13_lv_nmos w=1.2u l=0.13u      ; half the pMOS
+XBD5  dni   dni2  VDG VDD sg13_lv_pmos w=6u   l=0.13u ng=2 ; drives the 8 um down switch
+XBD6  dni   dni2  GND GND sg13_lv_nmos w=3u   l=0.13u      ; half the pMOS, no skew on the down side
+XBE1  dnbi1 DN    VDD VDD sg13_lv_pmos w=1u   l=0.13u      ; 2.5 fF on the detector
+XBE2  dnbi1 DN    GND GND sg13_lv_nmos w=0.5u l=0.13u      ; half the pMOS width for equal edges
+XBE3  dnbi2 dnbi1 VDD VDD sg13_lv_pmos w=2.4u l=0.13u      ; as XBU3
+XBE4  dnbi2 dnbi1 GND GND sg13_lv_nmos w=1.2u l=0.13u      ; half the pMOS
+XBE5  dnbi  dnbi2 VDG VDD sg13_lv_pmos w=6u   l=0.13u ng=2 ; as XBD5
+XBE6  dnbi  dnbi2 GND GND sg13_lv_nmos w=3u   l=0.13u      ; as XBD6
 
 * ---- bias input and code legs ----
 XMB0  IB  IB  GND GND sg13_hv_nmos w=25u l=2u ng=25    ; 50 uA in, 2 uA a finger

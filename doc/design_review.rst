@@ -574,10 +574,9 @@ and its rows stand in the pending list.
      - bw and pm rows
      - The model bench measures the gain at lock within 3 ps of the zero crossing from
        tables 1 ps apart, driven through the mode muxes, at five lock points in both modes,
-       and judges the four rows at every corner on the logic's own trim. With the pulse
-       catchers (G-1) the gain at lock is 1.3 to 2.0 times the held current, so the phase
-       margins are met and the bandwidth rows are missed high. Open: a ratio within 5%.
-     - model bench rows pm_lownoise and pm_fast, and bw_lownoise and bw_fast (pending)
+       and judges the four rows at every corner on the logic's own trim. Open: a detector
+       and pump linear near lock (G-1).
+     - model bench rows bw_lownoise, bw_fast, pm_lownoise and pm_fast (pending)
    * - S-2
      - The loop bench picked its band from its own probes, not the logic's search.
      - loop rows describe another operating point
@@ -677,7 +676,7 @@ and their state are listed below.
 8 Review of the gain near lock
 ------------------------------
 
-The finding below was shown on the landed cells and mended in the pump.
+The finding below was shown on the landed cells. Its mend is not in the design.
 
 .. list-table::
    :header-rows: 1
@@ -689,9 +688,10 @@ The finding below was shown on the landed cells and mended in the pump.
      - Fix
      - Covered by
    * - G-1
-     - Near lock the pumps gave 0.3 of the held current at tt, and 47.2 deg of
+     - Near lock the pumps gave about 0.3 of the held current at tt, and 47.2 deg of
        low-noise phase margin.
      - pm_lownoise
-     - Each pump catches its pulse's leading edge and holds it to a common restore.
+     - Open. Pulse catchers met both margins but broke model agreement, stress and pulse
+       height (pump notes, section 5).
      - model bench pm rows
 

@@ -377,9 +377,10 @@ The following limits of the loop bench and its decks are known and not yet remov
   10 ns after the kick (runs/fidelity-20261221-1939.log), so the fit describes the core over
   3.2 to 6.2 ns, the span in which the ten-cycle deck checks it, and the behavioural
   oscillator may run a few hundred ppm from the core's later frequency.
-- The detector-driven charge through lock rises at 1.3 to 2.0 times the held current over
-  the corners and modes (loop model notes, section 8), so the trim on held currents does
-  not set the bandwidth that it aims at, and the bandwidth rows are missed high.
+- The detector-driven charge is nearly flat within +-2 ps of zero at tt and rises at three
+  to five times the held current from 5 to 20 ps, so the gain at lock moves from 0.44 to
+  2.40 times the held current over the corners, and the trim on held currents does not
+  set the bandwidth that it aims at (section 5.1).
 - The fast pumps' replica sinks take 50 to 60 ns to settle once enabled, so the first
   fast-mode comparisons after loop close carry a charge off the fast table, by up to 4 fC
   in the table deck at tt.

@@ -197,15 +197,20 @@ zero crossing, with at least two on each side, and the bench fails when the tabl
 not reach that far.
 
 Enabled by the retimed select, each fast pump's replica sink charges its X node from
-ground on the replica current alone, and at ss_hot a fast table started 60 ns into the run
-read the gain at lock 40% higher than one started at 140 ns (section 4). The bench's fast
+ground on the replica current alone (section 4). With a pump cell that was not kept,
+whose replica sinks are those of the present cell, a fast table at ss_hot started 60 ns
+into the run read the gain at lock 40% higher than one started at 140 ns
+(runs/pump-catcher-20261223-2330.log). The bench's fast
 runs therefore hold the fast pumps' enable high from the operating point, in place of the
 select's buffer, while the muxes still take fast from the select after the release, and
-the fast table starts at the 20th reference edge. At tt, code 8, at 1.4922 and 1.4271 V,
-that run's charges were within 0.03 fC of those of a run enabled by the select and started
-at the 150th edge, and its CPU time fell from 1,356 to 786 s (scratch runs of the
-charge-table deck, recorded in runs/model-fast-enable-20261224-0233.log). Two lock voltages
-at one code share a run, with VCTRL moved 4 ns into a 20 ns gap between them.
+the fast table starts at the 20th reference edge. With a pump cell that was not kept,
+at tt, code 8, at 1.4922 and 1.4271 V, that run's charges were within 0.03 fC of those of
+a run enabled by the select and started at the 150th edge, and its CPU time fell from
+1,356 to 786 s (scratch runs of the charge-table deck, recorded in
+runs/model-fast-enable-20261224-0233.log). With the present pump at tt, code 9, at
+1.4761 V, the bench's fast table was within 0.016 fC of the table started at the 150th edge
+(runs/model-tt-20261224-0532.log against runs/model-tt-20261223-2213-landed-pump.log).
+Two lock voltages at one code share a run, with VCTRL moved 4 ns into a 20 ns gap between them.
 
 The loop is the linear third-order loop of model/loop.py at the gain at lock, with the
 oscillator gain from the map, the filter's R, C1 and C2 at the corner and the detector's

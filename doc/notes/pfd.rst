@@ -102,9 +102,7 @@ before each run, so the error can step from one cycle to the next. The
 outputs are loaded by four instances of the pump cell, biased from the bias
 cell at code 11 with OUT held at VDDHV/2 by a supply on the filter node, plus
 5 fF of cparasitic each for the wire. The pumps' own supply is separate, so
-the power figure is the detector's. The pumps' catchers hold their state with
-weak keepers, so the operating points need the 1e10 ohm shunt of the loop
-decks.
+the power figure is the detector's.
 
 Errors of 0, +-0.2 and +-0.8 ns run 8 measured cycles each after 2 skipped
 ones. One further run steps the error through +-10, 20, 50, 100, 500 and
@@ -144,18 +142,18 @@ its terminals. The other holds the gain curve for the model, in the form
 5. Results
 ----------
 
-The table lists the figures of the present cell on this bench, with the four
-pulse-catcher pumps as its load (runs/pfd-20261223-2347.log), on the schematic. The
-limits are a lost edge count of 0, a reset loop of at most 350 ps, an overlap of 40 to
-120 ps, a pulse height of at least 90%, a terminal voltage of at most 1.32 V and a gain
-of 90 to 110% by both gain figures.
+The table lists the figures of the present cell on this bench
+(runs/pfd-20261222-0250.log), on the schematic. The limits are a lost edge
+count of 0, a reset loop of at most 350 ps, an overlap of 40 to 120 ps, a
+pulse height of at least 90%, a terminal voltage of at most 1.32 V and a
+gain of 90 to 110% by both gain figures.
 
 =========== ========== ======== ========== ============= ========= ============ ============
 corner      lost_edges reset_ps overlap_ps pulse_min_pct peak_lv_v gain_min_pct gain_max_pct
 =========== ========== ======== ========== ============= ========= ============ ============
-tt          0          240      76         72.7          1.487     104.5        162.2
-ss_hot      0          337      107        73.1          1.394     106.3        183.4
-ff_cold     0          179      58         74.6          1.555     102.8        140.3
+tt          0          241      81         88.9          1.487     102.9        145.1
+ss_hot      0          339      114        89.2          1.394     103.8        159.3
+ff_cold     0          179      61         91.7          1.555     101.9        128.9
 =========== ========== ======== ========== ============= ========= ============ ============
 
 The net width against error is given in the table below, in ps.
@@ -163,25 +161,23 @@ The net width against error is given in the table below, in ps.
 =========== ====== ====== ====== ====== ====== ====== ====== ====== ====== ======
 corner      -800   -500   -100   -50    -10    +10    +50    +100   +500   +800
 =========== ====== ====== ====== ====== ====== ====== ====== ====== ====== ======
-tt          -815   -522   -130   -80.9  -24.1  24.0   81.1   129.8  522.4  815.1
-ss_hot      -564   -532   -142   -91.5  -24.8  24.7   91.7   142.5  531.6  564.5
-ff_cold     -815   -514   -119   -70.0  -21.7  21.7   70.2   119.4  514.2  815.1
+tt          -806   -515   -122   -72.5  -18.8  18.7   72.4   121.9  514.7  806.0
+ss_hot      -552   -519   -131   -79.6  -19.3  19.1   79.7   130.7  518.9  551.8
+ff_cold     -810   -510   -114   -64.5  -17.3  17.2   64.4   114.4  509.7  809.5
 =========== ====== ====== ====== ====== ====== ====== ====== ====== ====== ======
 
 Every input edge gives one pulse of the right sign at every corner. Near
-lock the net is about 2.4 times the error at 10 ps and 1.2 to 1.4 times at
+lock the net is about 1.9 times the error at 10 ps and 1.2 to 1.3 times at
 100 ps, because the later side's pulse lasts only as long as the overlap and
 its output stages have not reached the rail when the reset ends it, so it
-measures short at VDD/2. The pumps do not see that width: each catches the
-leading edges and releases both sides together (pump and bias design notes,
-section 1). The lowest pulse heights come from the gain run. Each pump puts
-2.5 um of catch gate on UP and on DN, against 1.5 um of inverter gate before
-the catchers, and the shortest pulses reach only 73 to 75% of VDD, where the
-earlier load gave 88.9, 89.2 and 91.7%. Near a whole period the net
-compresses at ss_hot (564 ps at 800 ps), where the next edge's set waits for
-the reset (section 3.2). The worst terminal voltage is across the reset
-stack's series devices, whose middle nodes float below ground after a reset.
-The reset loop, overlap and lost-edge rows are met at every corner.
+measures short at VDD/2. The lowest pulse heights come from the gain run,
+whose errors the earlier sweep did not have (it gave 95.1, 95.0 and 96.3%).
+Near a whole period the net compresses
+at ss_hot (552 ps at 800 ps), where the next edge's set waits for the reset
+(section 3.2). The worst terminal voltage is across the reset stack's series
+devices, whose middle nodes float below ground after a reset. The reset
+loop, overlap and lost-edge rows are met at every corner. The bench took
+166, 152 and 172 s of CPU on a loaded machine.
 
 6. Design failures
 ------------------

@@ -8,7 +8,7 @@ Pump and bias: design notes
 1 Design
 --------
 
-The pump (cells/pump.spice, 109 devices) is a cascoded current-steering pump on VDDHV with
+The pump (cells/pump.spice, 91 devices) is a cascoded current-steering pump on VDDHV with
 a 5-bit code. The main pump is one instance, and the fast pump is three more instances of
 the same cell enabled by selr, each fed from its own output of the bias cell. Every
 steering switch is an hv device, and every current path to OUT has a matching path to a
@@ -26,23 +26,9 @@ The up switches (16 um pMOS) are driven through a level shifter of rhigh divider
 gate sits on a divider from VDDHV, its buffer and ground, with a MIM capacitor from the
 same buffer at the divider's ratio (0.65), so a step lands on the DC level at once. The on
 level is 0.24 VDDHV and the off level 0.65 VDD above it, both fractions of the rails with
-no threshold in them. The down switches (8 um nMOS) are driven at VDD levels.
-
-At lock the detector's UP and DN pulses last about 80 ps at tt, 61 ps at ff_cold and
-114 ps at ss_hot, about two of its own stage delays, so no chain of inverters into the
-switches passes them whole. Each side therefore catches the leading edge of its own pulse
-and holds it, and both sides are released together. UP discharges the up catch node
-(QBU) through a 1.5 um nMOS, and DN the down one. A weak keeper holds the node. ACT, a
-NAND of UPB and DNB, rises as soon as either pulse starts and falls through a weak stack
-about 50 ps after both have ended, and only then does a pMOS pair restore both catch
-nodes. Each switch thus turns on one fixed delay after its own input edge and off one
-fixed delay after the common restore, so the switches' on times differ by the edges'
-difference, whatever the shape of the pulses after their edges, and every pulse is long
-enough (about 270 ps at tt) to switch fully. A catch node is also restored while only the
-other input is high, so that with one input held (the gain counts, the held currents)
-the other side has a single state at DC. Each out switch is driven one stage ahead of its
-dump switch, so the pair makes before it breaks as a pulse starts, and SP or SN never
-empties into OUT. Each of the four detector outputs carries 1.5 to 2.5 um of gate a pump.
+no threshold in them. The down switches (8 um nMOS) are driven at VDD levels. Each of the
+four inputs passes three inverters, the first of which loads the detector with about
+2.5 fF, and the others step up about 2.4 times a stage.
 
 The dump is held at OUT by two five-transistor followers, one with nMOS inputs and a
 200 uA tail for the top of the window, where DN held sends the whole up current into the dump,
@@ -74,40 +60,35 @@ over the pump current, in ps at 1 GHz, positive into the filter.
 3 Results
 ---------
 
-The pump bench gave the figures in the following table (runs/pump-20261223-2315.log,
-schematic, the cell with pulse catchers). The pulse errors are the charge delivered less
-the DC current times the width, worst over the three window positions.
+The pump bench gave the figures in the following table (runs/pump-20261221-0542.log,
+schematic, cell of commit d3207bd). The pulse errors are the charge delivered less the DC
+current times the width, worst over the three window positions.
 
 =========================================  =======  =======  =======  ============
 figure                                     tt       ss_hot   ff_cold  limit
 =========================================  =======  =======  =======  ============
-UP and DN mismatch, main pump (%)          0.69     0.88     0.71     at most 1
-UP and DN mismatch, fast pump (%)          0.69     0.88     0.71     at most 1
+UP and DN mismatch, main pump (%)          0.68     0.88     0.71     at most 1
+UP and DN mismatch, fast pump (%)          0.68     0.88     0.71     at most 1
 difference of the two pumps (%)            <0.001   <0.001   <0.001   at most 0.3
 pump current at code 11 (uA)               113.1    79.6     151.3
 current times R, -40 to 125 C (%)          4.13     1.75     5.24     at most 15
-reference spur (dBc)                       -80.5    -79.9    -81.0    at most -45
-static offset, worst (ps)                  +4.78    +16.83   -5.95    within +-3
-UP alone at 90 ps, error (ps)              +187     +278     +123
-UP alone at 300 ps, error (ps)             +193     +298     +124
-DN alone at 90 ps, error (ps)              +195     +262     +136
-DN alone at 300 ps, error (ps)             +202     +301     +137
-both at 90 ps, net (ps)                    +4.6     +16.6    -6.2
-fast pumps after FAST, cycles 3 to 7 (fC)  0.027    0.049    0.073    at most 0.1
-input charge per pump input (fF)           5.10     4.85     5.40
+reference spur (dBc)                       -102.5   -118.4   -99.0    at most -45
+static offset, worst (ps)                  -9.75    +14.99   -17.42   within +-3
+both at 300 ps, low end (ps)               +2.6     +15.0    -3.5
+both at 300 ps, mid-window (ps)            -0.5     +7.8     -7.2
+both at 300 ps, top end (ps)               -9.7     -2.8     -17.3
+UP alone at 90 ps, error (ps)              -63      -90      -23
+UP alone at 300 ps, error (ps)             -37      -32      -40
+DN alone at 90 ps, error (ps)              -57      -91      -20
+DN alone at 300 ps, error (ps)             -21      -31      -15
+fast pumps after FAST, cycles 3 to 7 (fC)    0.235    0.229    0.017    at most 0.1
+input charge per pump input (fF)           2.71     2.41     2.95
+bench CPU (s)                              400      372      382
 =========================================  =======  =======  =======  ============
 
-A lone pulse is stretched by the catch and the restore (section 1), so it delivers its DC
-current for 120 to 300 ps more than its width. Under the detector both sides are
-stretched to the same release, and the net follows the edges' difference. The 30 ps
-pulses of this bench, with 30 ps edges, are not caught at tt and ss_hot. The reference
-spur is higher than before because both switches now conduct for about 270 ps a cycle,
-and it stays 35 dB inside its row. The detector-driven charge, which sets the gain at
-lock, is given in the loop model notes, section 8.
-
-The bench's operating points need the 1e10 ohm shunt of the loop decks. Without it,
-gmin and source stepping failed at the first operating point and at -40 C with UP held,
-where the keepers' loops are in the matrix.
+At ss_hot 90 ps pulses deliver no charge, so only the 300 ps figure means anything there,
+and 30 ps pulses deliver none at any corner. The detector-driven charge of the main pump
+is given in the whole-loop design notes, section 5.
 
 3.1 Terminal voltages
 ~~~~~~~~~~~~~~~~~~~~~
@@ -119,52 +100,66 @@ transients. These are the three pulsed runs, the steady runs at both window ends
 mid-window, and the run in which FAST falls with pulses running. The device list is
 generated from the cell by benches/pump_terms.py into benches/pump_terms.inc, and a net
 that the cell no longer has voids the run. Resistors and MIM capacitors are not included.
-The following table gives the figures of the present cell (runs/pump-20261223-2315.log).
+
+The following table gives the figures of the present cell (runs/pump-peak-20261222-0232.log,
+schematic, cell of commit 382362f) and of the earlier cell (commit 383ac32, the circuit of
+the table above).
 
 =========================================  =======  =======  =======  ============
 figure                                     tt       ss_hot   ff_cold  limit
 =========================================  =======  =======  =======  ============
-1.2 V devices, largest (V)                 1.497    1.429    1.552    at most 1.32
+1.2 V devices, largest (V)                 1.278    1.225    1.331    at most 1.32
 hv devices, largest (V)                    2.551    2.432    2.669    at most 2.75
+1.2 V devices, earlier cell (V)            1.486    1.403    1.528
+hv devices, earlier cell (V)               2.795    2.651    2.916
 =========================================  =======  =======  =======  ============
 
-The hv figure is VDDHV less ENL's short dip below ground when EN falls (MEP). The 1.2 V
-figure is across XR3, the weak upper device of the ACT stack, whose middle node falls
-about 0.27 V below ground when the second input's edge couples into it while the other
-device is off. The catchers have more such nodes, each between two off devices or behind
-a fast edge: the restore nodes NU1 and ND1, which UP's and DN's edges lift above VDD, the
-catch nodes and the keepers' sense nodes. At tt a 10 fF capacitor on the stack's middle
-node moved the figure to the down keeper (XCD6) at 1.437 V, nMOS dummies on the catch
-nodes to 1.400 to 1.410 V, and capacitors on the restore and sense nodes as well to
-1.350 V, back on XR3 (runs/pump-catcher-attempts-20261224-0250.log). The slower sense
-node of the last let the later pulse's shape into the catch, and the gain at lock rose to
-3.9 times that of the present cell, so none of these is in the design.
+In the earlier cell both figures came from the run in which FAST falls. The up buffer held
+low by the footer floated as the footer opened and was lifted to 1.49 V (tt) by its
+coupling capacitor as its up gate rose to VDDHV, and ENL rose to 2.79 V (tt) while ENB
+turned on the 32 um pull-down. In the present cell the hv figure is VDDHV less ENL's short
+dip below ground when EN falls (MEP). At tt and ss_hot the 1.2 V figure comes from the
+middle stage of the up buffers (XBV4) in normal switching, 78 mV (tt) and 85 mV (ss_hot)
+beyond VDD. At ff_cold it comes from the fast pump's upbi after FAST falls (MOU4, EN low).
+In a scratch run of that case alone with an 8 um hold, the main pump's down buffer then
+set the figure at 1.329 V, so the 1.2 V row stays open at ff_cold.
+
+The enable change moved the other figures of the pump bench as the following table shows
+(same runs). Every other row kept its verdict.
+
+=========================================  =======  =======  =======  ============
+figure                                     tt       ss_hot   ff_cold  limit
+=========================================  =======  =======  =======  ============
+fast pumps after FAST, cycles 3 to 7 (fC)    0.112    0.326    0.020    at most 0.1
+the same, earlier cell (fC)                  0.235    0.229    0.017
+static offset, worst (ps)                  -9.93    +14.61   -17.53   within +-3
+reference spur (dBc)                       -100.4   -119.0   -98.3    at most -45
+=========================================  =======  =======  =======  ============
 
 4 Known limits
 --------------
 
 The following limits are known and not yet removed.
 
-- The static offset misses its row at every corner (section 3). Each switch now conducts
-  for about 270 ps a cycle at tt, so the up and down paths' different delays and the
-  current mismatch act over that time, and at ss_hot the up path's level shifter is the
-  slower one.
-- The detector-driven gain at lock is 1.3 to 2.0 times the held current over the
-  corners and modes (loop model notes, section 8), because the later side's catch still follows its
-  pulse's shape for about 0.4 ps a picosecond of error and the drivers add the rest.
-- The middle node of the ACT stack falls about 0.27 V below ground when the second
-  input's edge couples into it while the other device is off, which leaves XR3 at 1.43
-  to 1.55 V against its 1.32 V rating, and with that node held the next node of the
-  catchers puts 1.437 V on the down keeper at tt (section 3.1).
-- Each pump puts 2.5 um of catch gate on UP and on DN, so the detector's shortest pulses
-  reach only 73 to 75% of VDD under four pumps, against its 90% row (detector design
-  notes, section 5). Catch devices of 1.5 and 1.0 um raised the figure at tt to 83.8 and
-  92.0%, but at 1.0 um the table within 4 ps of lock is no longer monotonic, and a
-  capacitor on the catch node that restored it raised the gain at lock 2.4 to 3.9 times
-  (runs/pump-catcher-attempts-20261224-0250.log).
+- The static offset misses its row at every corner. 300 ps UP pulses lose charge at the
+  top of the window, where the up switch leaves saturation, and moving VBC only trades
+  one window end against the other. In scratch runs of one pump at tt a 300 ps UP pulse
+  gave 31.0 fC at 1.88 V and 32.9 fC at 0.62 V against 33.9 fC from the DC current.
 - The coupled step and the DC level of the up gates match only as well as the MIM
   against the switch's gate capacitance, which differ by about 6% between ss_hot and
   ff_cold.
+- The fast pumps pass 0.112 fC (tt) and 0.326 fC (ss_hot) a cycle after FAST falls
+  (section 3.1). The late footer halved the tt figure and raised the ss_hot figure from
+  0.229 fC. A sharper late edge gave 0.093 and 0.378 fC in scratch runs. With OUT on an
+  ideal source one pump leaves about 0.01 fC in the third cycle, so most of it comes with
+  the filter and the main pump running. VBP and VBC recover over more than 10 ns after the
+  source and cascode enter triode, and the path into OUT was not found.
+- The input buffers round off a 90 ps pulse before the switches, so the charge of a
+  short pulse is mostly the switching transient. Near lock the detector-driven charge is
+  2 to 5 times the held current, so the trim on held currents does not set the
+  bandwidth that it aims at (design review, M-1).
+- At ff_cold the buffers' nodes swing about 70 mV beyond the rails, which leaves a 1.2 V
+  device at 1.331 V against its 1.32 V rating (section 3.1).
 - The footer's delay is fixed, so an UP pulse that comes before the up gates reach
   VDDHV kicks them above it. In the bench the first pulse after FAST falls comes 0.7 ns
   later, and a footer that opened 1.1 ns after EN put 2.81 V on MOU2 in a scratch run.
@@ -260,31 +255,20 @@ with their cause and fix.
        cycle. Short ones put the mirror's drains 12 mV apart, 5 to 6% of mismatch.
      - Not kept. Holding the output drain at the input drain's voltage with an amplifier,
        so that short cascodes can be matched, was not tried.
-   * - Within 2 ps of lock the detector-driven charge rose at 0.2 to 0.3 of the held
-       current at tt (runs/pump-catcher-20261223-2330.log).
-     - The detector's pulses at lock are about two stage delays long, and three
-       inverters into the switches turned them into runts of 0.38 V.
-     - Pulse catchers with a common restore (section 1).
-   * - Input stages stretched by a weak restore gave 15 to 25 times the held current near
-       lock (runs/pump-catcher-20261223-2330.log).
-     - The stretched node did not reach ground, and the weak restore turned the later
-       pulse's height into time.
-     - Catch nodes driven to the rail by a wide device.
-   * - Latches set by the pulses and held by a delayed end of them gave dead zones,
-       steps and a charge of the wrong sign (runs/pump-catcher-20261223-2330.log).
-     - Two stages to lock took as long as the pulse, and 3 to 5 um on UPB left it a 0.4 V
-       runt.
-     - One-device catch on UP and DN, the restore from UPB and DNB.
-   * - The pump bench's operating points failed, and with UP held the idle down catcher
-       came out caught, so no current was held.
-     - The keepers' loops, and a catch node with no driver while only the other input
-       was high.
-     - A restore while the other input alone is high, and the 1e10 ohm shunt in the
-       benches.
-   * - The catchers' internal nodes put 1.43 to 1.55 V on 1.2 V devices, and their catch
-       gate held the detector's shortest pulses at 73 to 75% of VDD
-       (runs/pump-catcher-attempts-20261224-0250.log).
-     - Nodes between two off devices take the edges' charge; a lighter or slower catch
-       follows the later pulse's shape again.
-     - Not mended: capacitors, dummies and lighter catch devices either moved the stress
-       to the next node or raised the gain at lock 2.4 to 3.9 times (section 4).
+   * - Within 2 ps of lock the detector-driven charge rose at 0.3 of the held current at
+       tt, and the low-noise phase margin was 47.2 deg (the model bench's tables 1 ps
+       apart, runs/model-tt-20261223-2213-landed-pump.log).
+     - The detector's pulses at lock last about two of its stage delays, and the three
+       input inverters turn the later one into a runt before the switches.
+     - Not kept. A 109-device cell that caught each pulse's leading edge on a node held by
+       a weak keeper, and released both sides together once both pulses had ended, rose at
+       1.3 to 2.0 times the held current through lock and met both phase margins at every
+       corner (runs/model-tt-20261224-0233.log and the ss_hot and ff_cold runs of that
+       time). It put 1.43 to 1.55 V on 1.2 V devices, held the detector's shortest pulses
+       at 73 to 75% of VDD, raised the bandwidth to 5.3 to 6.6 MHz, cost the ten cycles on
+       transistors 1.8 times the CPU, and its switched settling runs agreed with the model
+       only within 83% (tt) and 128% (ss_hot) of the step (runs/pump-20261223-2315.log,
+       runs/pfd-20261223-2347.log, runs/ci-20261224-0401.log). Attempts at its stress and
+       pulse height are in runs/pump-catcher-attempts-20261224-0250.log, and the other
+       catcher and latch variants in runs/pump-catcher-20261223-2330.log.
+

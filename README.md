@@ -52,25 +52,25 @@ figure, stands in `signoff/pending`. The figures are given in the following tabl
 | output swing, each of I and Q into 50 fF (mVpp) | 850 | 843 | 824 | at least 600 | schematic | runs/blocks-20261220-1753.log | yes |
 | quadrature divider top input frequency (GHz) | 16 | 14 | 16 | at least 10 | schematic | runs/blocks-20261220-1753.log | yes |
 | total power, low-noise mode, loop open (mW) | 36.27 | - | - | at most 50 | schematic | runs/power-20261221-2121.log | yes |
-| pump UP and DN mismatch, main (%) | 0.69 | 0.88 | 0.71 | at most 1 | schematic | runs/pump-20261223-2315.log | yes |
-| pump UP and DN mismatch, fast (%) | 0.69 | 0.88 | 0.71 | at most 1 | schematic | runs/pump-20261223-2315.log | yes |
-| difference of the two pumps' mismatch (%) | <0.001 | <0.001 | <0.001 | at most 0.3 | schematic | runs/pump-20261223-2315.log | yes |
-| pump current times filter R, -40 to 125 C (%) | 4.13 | 1.75 | 5.24 | at most 15 | schematic | runs/pump-20261223-2315.log | yes |
-| reference spur, stretch (dBc) | -80.5 | -79.9 | -81.0 | at most -45 | schematic | runs/pump-20261223-2315.log | yes |
-| pump static offset (ps) | +4.78 | +16.83 | -5.95 | within +-3 | schematic | runs/pump-20261223-2315.log | no |
-| fast pumps' charge after FAST falls (fC) | 0.027 | 0.049 | 0.073 | at most 0.1 | schematic | runs/pump-20261223-2315.log | yes |
-| pump peak terminal voltage, 1.2 V devices (V) | 1.497 | 1.429 | 1.552 | at most 1.32 | schematic | runs/pump-20261223-2315.log | no |
-| pump peak terminal voltage, hv devices (V) | 2.551 | 2.432 | 2.669 | at most 2.75 | schematic | runs/pump-20261223-2315.log | yes |
+| pump UP and DN mismatch, main (%) | 0.68 | 0.88 | 0.71 | at most 1 | schematic | runs/pump-peak-20261222-0232.log | yes |
+| pump UP and DN mismatch, fast (%) | 0.68 | 0.88 | 0.71 | at most 1 | schematic | runs/pump-peak-20261222-0232.log | yes |
+| difference of the two pumps' mismatch (%) | <0.001 | <0.001 | <0.001 | at most 0.3 | schematic | runs/pump-peak-20261222-0232.log | yes |
+| pump current times filter R, -40 to 125 C (%) | 4.13 | 1.75 | 5.24 | at most 15 | schematic | runs/pump-peak-20261222-0232.log | yes |
+| reference spur, stretch (dBc) | -100.4 | -119.0 | -98.3 | at most -45 | schematic | runs/pump-peak-20261222-0232.log | yes |
+| pump static offset (ps) | -9.93 | +14.61 | -17.53 | within +-3 | schematic | runs/pump-peak-20261222-0232.log | no |
+| fast pumps' charge after FAST falls (fC) | 0.112 | 0.326 | 0.020 | at most 0.1 | schematic | runs/pump-peak-20261222-0232.log | no |
+| pump peak terminal voltage, 1.2 V devices (V) | 1.278 | 1.225 | 1.331 | at most 1.32 | schematic | runs/pump-peak-20261222-0232.log | no |
+| pump peak terminal voltage, hv devices (V) | 2.551 | 2.432 | 2.669 | at most 2.75 | schematic | runs/pump-peak-20261222-0232.log | yes |
 | filter preset tap error (mV) | 0.94 | 1.84 | 1.09 | at most 5 | schematic | runs/blocks-20261220-1753.log | yes |
 | filter preset hold resistance (ohm) | 4.8 | 7.1 | 3.7 | at most 100 | schematic | runs/blocks-20261220-1753.log | yes |
 | filter leakage at the window ends (nA) | 0.0003 | 0.47 | 0.0013 | at most 10 | schematic | runs/blocks-20261220-1753.log | yes |
-| detector lost edges (missing or wrong-sign pulses), +-0.8 ns at 1025 MHz | 0 | 0 | 0 | 0 | schematic | runs/pfd-20261223-2347.log | yes |
-| detector reset loop (ps) | 239.8 | 336.9 | 178.8 | at most 350 | schematic | runs/pfd-20261223-2347.log | yes |
-| detector UP and DN overlap (ps) | 75.6 | 107.5 | 57.8 | 40 to 120 | schematic | runs/pfd-20261223-2347.log | yes |
-| detector pulse height into four pumps (% of VDD) | 72.7 | 73.1 | 74.6 | at least 90 | schematic | runs/pfd-20261223-2347.log | no |
-| detector peak terminal voltage, 1.2 V devices (V) | 1.487 | 1.394 | 1.555 | at most 1.32 | schematic | runs/pfd-20261223-2347.log | no |
-| detector gain, smallest net width over error, 50 to 500 ps (%) | 104.5 | 106.3 | 102.8 | 90 to 110 | schematic | runs/pfd-20261223-2347.log | yes |
-| detector gain, largest net width over error, 50 to 500 ps (%) | 162.2 | 183.4 | 140.3 | 90 to 110 | schematic | runs/pfd-20261223-2347.log | no |
+| detector lost edges (missing or wrong-sign pulses), +-0.8 ns at 1025 MHz | 0 | 0 | 0 | 0 | schematic | runs/pfd-20261222-0250.log | yes |
+| detector reset loop (ps) | 241.4 | 338.8 | 179.2 | at most 350 | schematic | runs/pfd-20261222-0250.log | yes |
+| detector UP and DN overlap (ps) | 80.8 | 114.5 | 61.2 | 40 to 120 | schematic | runs/pfd-20261222-0250.log | yes |
+| detector pulse height into four pumps (% of VDD) | 88.9 | 89.2 | 91.7 | at least 90 | schematic | runs/pfd-20261222-0250.log | no |
+| detector peak terminal voltage, 1.2 V devices (V) | 1.487 | 1.394 | 1.555 | at most 1.32 | schematic | runs/pfd-20261222-0250.log | no |
+| detector gain, smallest net width over error, 50 to 500 ps (%) | 102.9 | 103.8 | 101.9 | 90 to 110 | schematic | runs/pfd-20261222-0250.log | yes |
+| detector gain, largest net width over error, 50 to 500 ps (%) | 145.1 | 159.3 | 128.9 | 90 to 110 | schematic | runs/pfd-20261222-0250.log | no |
 | mode mux runts and wrong edges | 0 | 0 | 0 | 0 | schematic | runs/modemux-20261221-0007.log | yes |
 | mode mux changes on different edges | 0 | 0 | 0 | 0 | schematic | runs/modemux-20261221-0007.log | yes |
 | mode mux skew change, 3 sigma of 30 samples (ps) | 0.28 | - | - | within +-2 | schematic | runs/ci-20261221-0626.log | yes |
@@ -88,15 +88,15 @@ figure, stands in `signoff/pending`. The figures are given in the following tabl
 | core against the oscillator fit at the lock voltage (ppm) | -34 | +73 | -11 | within 500 (bench's own bound) | schematic | the same three runs | yes |
 | pump slope under the detector, worst departure, 10 to 100 ps (%) | 268 | 408 | 304 | at most 8 | schematic | the same three runs | no |
 | mean error held over the settling runs' last 100 ns (ps) | -5.29 | -1.35 | -3.81 | within +-3 | schematic, behavioural oscillator and dividers | the same three runs | no |
-| bandwidth, low-noise mode, after trim (MHz) | 6.603 | 5.311 | 5.823 | 2.5 to 5 | model on schematic charge tables | runs/model-tt-20261224-0233.log, runs/model-ss_hot-20261224-0233.log, runs/model-ff_cold-20261224-0233.log | no |
-| bandwidth, fast mode, after trim (MHz) | 6.425 | 6.366 | 5.621 | 2.5 to 5 | model on schematic charge tables | the same three runs | no |
-| phase margin, low-noise mode (deg) | 57.37 | 57.66 | 59.58 | at least 50 | model on schematic charge tables | the same three runs | yes |
-| phase margin, fast mode (deg) | 55.95 | 53.83 | 57.91 | at least 50 | model on schematic charge tables | the same three runs | yes |
-| gain at lock over held current, low-noise and fast, over the five lock points | 1.92 to 1.95, 1.80 to 1.82 | 1.33 to 1.51, 1.59 to 1.75 | 1.56, 1.45 | no row | model from schematic charge tables | the same three runs | |
-| whole transistor lock at tt, switched, last 100 ns (ps) | not run | - | - | at most 10 | schematic | runs/lock-20261224-021603.log | no figure |
-| whole transistor lock at tt, fallback, last 100 ns (ps) | not run | - | - | at most 10 | schematic | runs/lock-20261224-021603.log | no figure |
-| whole transistor lock at tt, slips, both ways (cycles) | not run | - | - | 0 | schematic | runs/lock-20261224-021603.log | no figure |
-| model against the whole transistor lock, switched and fallback (% of the step) | not run | - | - | at most 20 | model against schematic | runs/lock-20261224-021603.log | no figure |
+| bandwidth, low-noise mode, after trim (MHz) | 1.316 | 6.676 | 5.775 | 2.5 to 5 | model on schematic charge tables | runs/model-tt-20261224-0532.log, runs/model-ss_hot-20261224-0532.log, runs/model-ff_cold-20261224-0532.log | no |
+| bandwidth, fast mode, after trim (MHz) | 1.719 | 9.978 | 7.890 | 2.5 to 5 | model on schematic charge tables | the same three runs | no |
+| phase margin, low-noise mode (deg) | 47.09 | 53.80 | 59.50 | at least 50 | model on schematic charge tables | the same three runs | no |
+| phase margin, fast mode (deg) | 51.86 | 43.69 | 55.36 | at least 50 | model on schematic charge tables | the same three runs | no |
+| gain at lock over held current, low-noise and fast, over the five lock points | 0.33 to 0.49, 0.47 to 0.50 | 1.77 to 1.99, 2.83 to 3.23 | 1.37 to 1.55, 1.84 to 2.04 | no row | model from schematic charge tables | the same three runs | |
+| whole transistor lock at tt, switched, last 100 ns (ps) | 7.926 | - | - | at most 10 | schematic | runs/lock-20261223-040043.log | yes |
+| whole transistor lock at tt, fallback, last 100 ns (ps) | 8.417 | - | - | at most 10 | schematic | runs/lock-20261223-040043.log | yes |
+| whole transistor lock at tt, slips, both ways (cycles) | 0 | - | - | 0 | schematic | runs/lock-20261223-040043.log | yes |
+| model against the whole transistor lock, switched and fallback (% of the step) | 9.98 and 9.60 | - | - | at most 20 | model against schematic | runs/lock-20261223-040043.log | yes |
 
 The loop figures come from the loop bench run at each corner outside CI, in the band and at
 the pump code that the logic's own calibration picks. The RTL's band search, neighbour pick,
@@ -115,46 +115,54 @@ since its row holds after trim. At every point the bench runs tables of both mod
 errors 1 ps apart about lock, and the gain at lock is the slope of a line through the
 points within 3 ps of the zero crossing. The fast tables run with the fast pumps' enable
 held high from the operating point, so their replica sinks start settled (loop model
-notes, section 8). Through lock the detector-driven charge rises at 1.3 to 2.0 times the
-held current over the corners and modes. The trim, which measures the held current, aims
-the bandwidth as if that ratio were one, so the bandwidth comes out 5.3 to 6.6 MHz, above
-its 5 MHz limit at every corner, and both bandwidth rows stand in the pending list. The
+notes, section 8). At tt the detector-driven charge rises at only 0.33 to 0.49 of the held
+current through lock, because the detector's pulses there last about two of its stage
+delays and the pump's input inverters turn the later one into a runt, so the low-noise
+phase margin at the 975 MHz pick is 47.09 deg. At ss_hot the fast-mode gain is about three
+times the held current and its phase margin 43.69 deg. The trim, which measures the held
+current, cannot see these ratios, so the bandwidth is too low at tt and too high at the
+other corners. A pump with pulse catchers met both phase margins at every corner but broke
+other rows and is not in the design (pump and bias design notes, section 5). The
 lock-time, return and jitter rows of the model bench are not built yet.
 
-The clean-clone CI run of runs/ci-20261223-0539.log gave the same loop and model figures at
-every corner and caught the planted pump fault. It was green, but it took 1:07:23 and
-22,409 s of CPU on 8 cores, with make lock on two cores beside it, over the 20,000 s budget
-and the 30 minutes that CI aims at. The loop bench took 4,658, 3,687 and 6,129 s at tt,
-ss_hot and ff_cold and the model bench 1,332, 1,135 and 1,464 s, both over their shares,
-and the ci_time row stands in the pending list.
+The clean-clone CI run of runs/ci-20261223-0539.log gave the same loop figures at every
+corner and caught the planted pump fault. It was green, but it took 1:07:23 and 22,409 s of
+CPU on 8 cores, with make lock on two cores beside it, over the 20,000 s budget and the 30
+minutes that CI aims at. The model bench has since taken its tables at five lock points and
+costs 2,832 to 3,522 s a corner, so CI needs about 28,000 s by those figures. The whole of
+CI has not been run on the present state; the last clean-clone run, on the pulse-catcher
+pump that is not kept, failed (runs/ci-20261224-0401.log). The ci_time row stands in the
+pending list.
 
-The whole transistor loop at tt (`make lock`) has not been run to the end on the present
-pump. The run of runs/lock-20261224-021603.log was stopped after its fits, a few minutes
-into both ways, so that the clean-clone CI run had the machine's eight cores. On the cell
-before the pulse catchers (runs/lock-20261223-040043.log, schematic), in the band and at
-the code that the logic picks (band 7, code 8), the loop locked both ways from a 36.2 ps
-preset error with no slip, with a worst error of 7.926 ps (switched) and 8.417 ps
-(fallback) over the last 100 ns, and the model stayed within 9.98 and 9.60% of the step.
-The lock rows stand in the pending list with those figures. The figure below shows the
-phase error of both ways beside the model, and VCTRL as its mean over one reference
-period, since the tank puts about 20 mV of ripple on it. It was drawn from the earlier run
-of runs/lock-20261222-155601.log, at code 10, on an earlier pump.
+The whole transistor loop at tt (`make lock`, runs/lock-20261223-040043.log, schematic) ran
+in the band and at the code that the logic's calibration picks on the oscillator map (band 7,
+code 8) and locked both ways from a 36.2 ps preset error at the core's own lock voltage, with
+no slip. The error stayed within 10 ps from 32 ns (switched) and 38 ns (fallback) after loop
+close, and each way ended 142 ns after close. Over the last 100 ns the worst error was
+7.926 ps (switched) and 8.417 ps (fallback). The model, on the charge tables under the mode
+muxes, stayed within 9.98 and 9.60% of the step, and the switched way's return to low-noise
+mode moved the error by 0.780 ps. Each way took about 6,900 s of CPU. signoff does not judge
+these rows, because lock_tt runs outside the CI configuration, so they stay in the pending
+list as met by this run. The figure below shows the phase error of both ways beside the
+model, and VCTRL as its mean over one reference period, since the tank puts about 20 mV of
+ripple on it. It was drawn from the earlier run of runs/lock-20261222-155601.log, at
+code 10.
 
 ![lock transient](doc/img/lock_tt.png)
 
-The detector figures come from the detector bench with the four pulse-catcher pumps as its
-load (runs/pfd-20261223-2347.log). The bench counts an edge as lost only when its pulse is
+The detector figures come from the detector bench on the present cell
+(runs/pfd-20261222-0250.log). The bench counts an edge as lost only when its pulse is
 missing or its cycle's net width has the wrong sign, and its gain run adds errors of +-10
-to +-650 ps. The pump figures come from the pump bench on the same cell
-(runs/pump-20261223-2315.log). Each pump catches the leading edge of each detector pulse
-and holds it until a common restore after both pulses have ended, so the switches' on
-times differ by the edges' difference and the detector-driven charge rises linearly
-through lock (pump and bias design notes, section 1). The catchers' 2.5 um of gate on each
-of UP and DN a pump hold the detector's shortest pulses below the pulse-height row at
-every corner, and their internal nodes put 1.43 to 1.55 V on a 1.2 V device. Both rows
-were met at some corners by the pump before the catchers, and attempts at both are
-recorded in runs/pump-catcher-attempts-20261224-0250.log: a lighter catch or a slower
-keeper lets the later pulse's shape back into the charge near lock.
+to +-650 ps. The pulse height row, met on the earlier sweep at 95.1, 95.0 and 96.3%, is
+missed at tt and ss_hot at those errors. The pump figures come from the pump bench on the
+cell with the slower footer (runs/pump-peak-20261222-0232.log). Two redesigns of the pump
+and two detector cells were tried and are not in the design (runs/pump-redesign-20261222-0220.log,
+runs/pump-redesign2-20261222-0630.log, runs/pfd-20261222-0118.log, runs/pfd-20261222-0621.log).
+On ideal 80 ps pulses the landed pump's charge slope is 1.6 to 3.2 times its held current at
+tt, and the second nMOS-steered pump's within 11%. Driven by a detector with outputs one stage
+from Y, that pump followed the error within 4.7% at every corner, but the detector then needs
+an overlap of 132 to 247 ps against its 120 ps row, and the pump misses its mismatch, offset
+and turn-off rows (pump and detector design notes).
 
 The lock time, return excursion and jitter rows are the model bench's and are not built
 yet, and neither are the logic bench, the reset test in signoff and the logic's flow, so
