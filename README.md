@@ -37,7 +37,12 @@ runs/ci-20261221-1235.log recorded no block figure. Where a log gives one corner
 the other corners are marked with a dash. The block benches have been shortened since those
 runs, and runs/blocks-20261221-1939.log gives the same verdict on every row on the shortened
 decks, with nearly every figure within 2%. Every row that is not met, or that has no
-figure, stands in `signoff/pending`. The figures are given in the following table.
+figure, stands in `signoff/pending`. The output swing and I/Q error rows come from the
+divider bench, which feeds the divider from an ideal 50 uA reference and an ideal clock
+source, with mismatch in the divider, halvers and output buffers only. With the bias
+cell's current the swing at ss_hot is lower (Design review, section 3, L-8), and with the
+oscillator driving the divider the I/Q error is larger, than these rows show; no bench of
+the project measures either case yet. The figures are given in the following table.
 
 | figure | tt | ss_hot | ff_cold | limit | source | run | met |
 |---|---|---|---|---|---|---|---|
