@@ -130,14 +130,13 @@ other corners. A pump with pulse catchers met both phase margins at every corner
 other rows and is not in the design (pump and bias design notes, section 5). The
 lock-time, return and jitter rows of the model bench are not built yet.
 
-The clean-clone CI run of runs/ci-20261223-0539.log gave the same loop figures at every
-corner and caught the planted pump fault. It was green, but it took 1:07:23 and 22,409 s of
-CPU on 8 cores, with make lock on two cores beside it, over the 20,000 s budget and the 30
-minutes that CI aims at. The model bench has since taken its tables at five lock points and
-costs 2,832 to 3,522 s a corner, so CI needs about 28,000 s by those figures. The whole of
-CI has not been run on the present state; the last clean-clone run, on the pulse-catcher
-pump that is not kept, failed (runs/ci-20261224-0401.log). The ci_time row stands in the
-pending list.
+The clean-clone CI run of the present state (runs/ci-20261224-0849.log) gave the same
+worst figure and range in each loop and model row as the runs above and caught the planted
+pump fault. It was green, but it took 1:45:51 and 40,779 s of CPU on 8 cores, over the
+20,000 s budget and the 30 minutes that CI aims at. The loop bench took 6,317 to 10,500 s a
+corner and the model bench 2,583 to 3,465 s, and the loop bench at ff_cold ran about 92 of
+its 100 minutes. Each simulator run in it cost about twice the CPU of the same deck a day
+earlier. The ci_time row stands in the pending list.
 
 The whole transistor loop at tt (`make lock`, runs/lock-20261223-040043.log, schematic) ran
 in the band and at the code that the logic's calibration picks on the oscillator map (band 7,
