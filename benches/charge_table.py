@@ -41,11 +41,8 @@ NEAR_OUTER = 12                  # coarse points this far either side of the cen
 
 
 # The near runs hold the fast pumps' enable high from the operating point, in place of
-# the retimed select's buffer, so the replica sinks start settled. Enabled by the
-# select, each fast pump's X node charges from ground on the replica current alone; with
-# a pump cell not kept, whose replica sinks are these, a table at ss_hot started 60 ns
-# after enable read the gain at lock 40% high against one started at 140 ns. The muxes
-# still take fast from the select after the release.
+# the retimed select's buffer, so the replica sinks start settled (Loop model: design
+# notes, section 8). The muxes still take fast from the select after the release.
 NEAR_LEAD = {False: 12, True: 20}      # ref1 edge that starts the first segment, by fast
 ENABLE_BUFFER = "xselb"          # drives selr_pump, the fast pumps' enable
 GAP_EDGES = 20                   # ref1 edges between segments, for VCTRL's step to settle

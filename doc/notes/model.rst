@@ -199,7 +199,7 @@ not reach that far.
 Enabled by the retimed select, each fast pump's replica sink charges its X node from
 ground on the replica current alone (section 4). With a pump cell that was not kept,
 whose replica sinks are those of the present cell, a fast table at ss_hot started 60 ns
-into the run read the gain at lock 40% higher than one started at 140 ns
+into the run read the gain at lock 41% higher than one started at 140 ns
 (runs/pump-catcher-20261223-2330.log). The bench's fast
 runs therefore hold the fast pumps' enable high from the operating point, in place of the
 select's buffer, while the muxes still take fast from the select after the release, and

@@ -63,7 +63,7 @@ the project measures either case yet. The figures are given in the following tab
 | pump current times filter R, -40 to 125 C (%) | 4.13 | 1.75 | 5.24 | at most 15 | schematic | runs/pump-peak-20261222-0232.log | yes |
 | reference spur, stretch (dBc) | -100.4 | -119.0 | -98.3 | at most -45 | schematic | runs/pump-peak-20261222-0232.log | yes |
 | pump static offset (ps) | -9.93 | +14.61 | -17.53 | within +-3 | schematic | runs/pump-peak-20261222-0232.log | no |
-| fast pumps' charge after FAST falls (fC) | 0.112 | 0.326 | 0.020 | at most 0.1 | schematic | runs/pump-peak-20261222-0232.log | no |
+| fast pumps' charge after FAST falls (fC) | 0.111 | 0.329 | 0.020 | at most 0.1 | schematic | runs/ci-20261224-0849.log | no |
 | pump peak terminal voltage, 1.2 V devices (V) | 1.278 | 1.225 | 1.331 | at most 1.32 | schematic | runs/pump-peak-20261222-0232.log | no |
 | pump peak terminal voltage, hv devices (V) | 2.551 | 2.432 | 2.669 | at most 2.75 | schematic | runs/pump-peak-20261222-0232.log | yes |
 | filter preset tap error (mV) | 0.94 | 1.84 | 1.09 | at most 5 | schematic | runs/blocks-20261220-1753.log | yes |
@@ -97,7 +97,7 @@ the project measures either case yet. The figures are given in the following tab
 | bandwidth, fast mode, after trim (MHz) | 1.719 | 9.978 | 7.890 | 2.5 to 5 | model on schematic charge tables | the same three runs | no |
 | phase margin, low-noise mode (deg) | 47.09 | 53.80 | 59.50 | at least 50 | model on schematic charge tables | the same three runs | no |
 | phase margin, fast mode (deg) | 51.86 | 43.69 | 55.36 | at least 50 | model on schematic charge tables | the same three runs | no |
-| gain at lock over held current, low-noise and fast, over the five lock points | 0.33 to 0.49, 0.47 to 0.50 | 1.77 to 1.99, 2.83 to 3.23 | 1.37 to 1.55, 1.84 to 2.04 | no row | model from schematic charge tables | the same three runs | |
+| gain at lock over held current, low-noise and fast, over the lock points | 0.33 to 0.49, 0.47 to 0.50 | 1.77 to 1.99, 2.83 to 3.23 | 1.37 to 1.55, 1.84 to 2.04 | no row | model from schematic charge tables | the same three runs | |
 | whole transistor lock at tt, switched, last 100 ns (ps) | 7.926 | - | - | at most 10 | schematic | runs/lock-20261223-040043.log | yes |
 | whole transistor lock at tt, fallback, last 100 ns (ps) | 8.417 | - | - | at most 10 | schematic | runs/lock-20261223-040043.log | yes |
 | whole transistor lock at tt, slips, both ways (cycles) | 0 | - | - | 0 | schematic | runs/lock-20261223-040043.log | yes |
