@@ -74,7 +74,8 @@ MUX_DELAY = (0.0, 0.5e-9)        # ref1 ramp start to pfd_ref, bounds of the che
 PATH_SKEW = 10e-12               # error at the detector against the programmed one,
                                  # bound of the check, s
 STEP, STEP_MAX = 2e-12, 5e-12    # s
-# The old pump decks' step is kept for CPU time, though it is not converged near zero.
+# The old pump decks' step is kept for CPU time, though it is not converged near zero
+# (at tt about lock: Loop model: design notes, section 8).
 # At tt a 2.5 ps largest step moved the entries within 5 ps of zero by up to 0.13 fC in
 # low-noise mode and 0.43 fC in fast mode, and doubled the CPU time. With a 2 ps
 # largest step the run stopped on 'Timestep too small' at 25.5 ns.

@@ -676,7 +676,7 @@ and their state are listed below.
 8 Review of the gain near lock
 ------------------------------
 
-The finding below was shown on the landed cells. Its mend is not in the design.
+The findings below were shown on the landed cells. Their mends are not in the design.
 
 .. list-table::
    :header-rows: 1
@@ -688,10 +688,16 @@ The finding below was shown on the landed cells. Its mend is not in the design.
      - Fix
      - Covered by
    * - G-1
-     - Near lock the pumps gave about 0.3 of the held current at tt, and 47.2 deg of
-       low-noise phase margin.
+     - Near lock the pumps gave well under half the held current at tt, and under 50 deg
+       of low-noise phase margin.
      - pm_lownoise
      - Open. Pulse catchers met both margins but broke model agreement, stress and pulse
        height (pump notes, section 5).
      - model bench pm rows
+   * - G-2
+     - At tt the model bench's 5 ps-step tables read the charge within 2 ps of lock 0.02
+       to 0.04 fC low, giving over 50 deg at three lock points.
+     - pm rows
+     - Open. 1 ps tables give 33 to 39 deg.
+     - pending pm rows
 

@@ -302,6 +302,8 @@ fast, +-10 ps          2.86    3.95    3.50
 
 The ratio at lock moves by more than a factor of five over the corners, where the plan
 needs it within 5%, because the tt tables carry the flat stretch and the others do not.
+At tt the entries within 2 ps of lock are not converged at the 5 ps largest step, so the
+tt ratios at lock are not resolved (loop model design notes, section 8).
 The secant over +-10 ps moves less, 2.60 to 3.48, as the review after the seventh landing
 found with ideal drive.
 

@@ -222,5 +222,47 @@ the trim at each reference (measure.least_margin).
 At tt the map puts band 7 at 8.0019 GHz at 1.5025 V, where the loop bench's three-point
 fit in that band puts 8 GHz, 233 ppm apart, and its gain there is 179.9 MHz/V against the
 fit's 182.3 MHz/V, 1.3% lower (runs/loop-tt-20261223-0400.log and the map's runs of the
-model bench at tt). The charge
-tables at 5 ps steps carry the numerical error given in the whole-loop notes, section 4.
+model bench at tt).
+
+The bench's tables run at a 5 ps largest step under second-order gear. At tt, where the
+charge within a few ps of lock is a few hundredths of a fC, that step is not converged,
+so the bench's tt figures are not resolved. The same low-noise and fast tables were run at
+the four tt lock points at a 1 ps largest step under trap, outside the bench, with the held
+currents, oscillator gains and filter of runs/model-tt-20261224-0532.log
+(runs/charge-table-tt-1ps-20261224-1939.log). At the 1000 MHz pick a 0.5 ps step moved no
+low-noise entry and no fast entry within 4 ps of lock by more than 0.001 fC, and the fast
+table's outer points by 0.004 fC. Second-order gear at 1 ps moved no low-noise entry by
+more than 0.004 fC. The low-noise entries about lock at that pick are given below, in fC
+a comparison.
+
+===========================  ======  ======  ======  ======  ======  ======
+programmed error, ps         -2      -1      0       +1      +2      +3
+5 ps largest step (bench)    -0.079  -0.039  -0.029  -0.025  -0.009  +0.030
+1 ps largest step            -0.036  -0.009  -0.002  +0.002  +0.012  +0.037
+===========================  ======  ======  ======  ======  ======  ======
+
+The bench's offset moves the zero crossing from +0.55 to +2.35 ps, onto the steeper part
+of the table. The figures at the four lock points with the 1 ps tables are given below,
+beside the bench's.
+
+======================================  ==========  ===========  ===========
+tt, 1 ps tables (bench)                 975 pick    1000 pick    1025 pick
+======================================  ==========  ===========  ===========
+low-noise gain at lock / held current   0.20 (0.33) 0.15 (0.49)  0.15 (0.48)
+low-noise phase margin, deg             38.7 (47.1) 33.4 (52.3)  34.9 (53.7)
+low-noise bandwidth, MHz                0.93 (1.32) 0.76 (1.68)  0.80 (1.82)
+fast gain at lock / held current        0.48 (0.47) 0.38 (0.50)  0.38 (0.49)
+fast phase margin, deg                  52.0 (51.9) 47.9 (52.0)  49.5 (53.4)
+fast bandwidth, MHz                     1.73 (1.72) 1.40 (1.73)  1.51 (1.87)
+======================================  ==========  ===========  ===========
+
+The lower half of the window's point gives 0.14 and 34.4 deg in low-noise mode and 0.36
+and 49.2 deg in fast mode. Both phase margins therefore fail at tt at the 1000 MHz pick,
+and the low-noise one at every tt lock point. Each run at a 1 ps step took about four
+times the CPU of the bench's (845 against 214 s for a low-noise table). CI is already
+over its CPU budget, so the bench keeps its step, and its tt figures stand in the pending
+list as not resolved. At ss_hot
+and ff_cold the bench's low-noise tables rise by 0.08 fC a ps or more within 2 ps of lock
+(runs/model-ss_hot-20261224-0532.log, runs/model-ff_cold-20261224-0532.log), against
+under 0.01 fC a ps at tt, so an offset of the size seen at tt would move their zero
+crossings by under half a ps. Those corners were not run at a 1 ps step.

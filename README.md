@@ -93,11 +93,14 @@ the project measures either case yet. The figures are given in the following tab
 | core against the oscillator fit at the lock voltage (ppm) | -34 | +73 | -11 | within 500 (bench's own bound) | schematic | the same three runs | yes |
 | pump slope under the detector, worst departure, 10 to 100 ps (%) | 268 | 408 | 304 | at most 8 | schematic | the same three runs | no |
 | mean error held over the settling runs' last 100 ns (ps) | -5.29 | -1.35 | -3.81 | within +-3 | schematic, behavioural oscillator and dividers | the same three runs | no |
-| bandwidth, low-noise mode, after trim (MHz) | 1.316 | 6.676 | 5.775 | 2.5 to 5 | model on schematic charge tables | runs/model-tt-20261224-0532.log, runs/model-ss_hot-20261224-0532.log, runs/model-ff_cold-20261224-0532.log | no |
-| bandwidth, fast mode, after trim (MHz) | 1.719 | 9.978 | 7.890 | 2.5 to 5 | model on schematic charge tables | the same three runs | no |
-| phase margin, low-noise mode (deg) | 47.09 | 53.80 | 59.50 | at least 50 | model on schematic charge tables | the same three runs | no |
-| phase margin, fast mode (deg) | 51.86 | 43.69 | 55.36 | at least 50 | model on schematic charge tables | the same three runs | no |
-| gain at lock over held current, low-noise and fast, over the lock points | 0.33 to 0.49, 0.47 to 0.50 | 1.77 to 1.99, 2.83 to 3.23 | 1.37 to 1.55, 1.84 to 2.04 | no row | model from schematic charge tables | the same three runs | |
+| bandwidth, low-noise mode, after trim (MHz) | 1.316, not resolved | 6.676 | 5.775 | 2.5 to 5 | model on schematic charge tables | runs/model-tt-20261224-0532.log, runs/model-ss_hot-20261224-0532.log, runs/model-ff_cold-20261224-0532.log | no |
+| bandwidth, fast mode, after trim (MHz) | 1.719, not resolved | 9.978 | 7.890 | 2.5 to 5 | model on schematic charge tables | the same three runs | no |
+| phase margin, low-noise mode (deg) | 47.09, not resolved | 53.80 | 59.50 | at least 50 | model on schematic charge tables | the same three runs | no |
+| phase margin, fast mode (deg) | 51.86, not resolved | 43.69 | 55.36 | at least 50 | model on schematic charge tables | the same three runs | no |
+| gain at lock over held current, low-noise and fast, over the lock points | under 0.5, about 0.5; not resolved | 1.77 to 1.99, 2.83 to 3.23 | 1.37 to 1.55, 1.84 to 2.04 | no row | model from schematic charge tables | the same three runs | |
+| tt, tables at a 1 ps largest step: phase margin, low-noise and fast, over the lock points (deg) | 33.4 to 38.7, 47.9 to 52.0 | - | - | at least 50 | model on schematic charge tables | runs/charge-table-tt-1ps-20261224-1939.log | no |
+| tt, tables at a 1 ps largest step: bandwidth, low-noise and fast, worst pick (MHz) | 0.76, 1.40 | - | - | 2.5 to 5 | model on schematic charge tables | runs/charge-table-tt-1ps-20261224-1939.log | no |
+| tt, tables at a 1 ps largest step: gain at lock over held current, low-noise and fast | 0.14 to 0.20, 0.36 to 0.48 | - | - | no row | model from schematic charge tables | runs/charge-table-tt-1ps-20261224-1939.log | |
 | whole transistor lock at tt, switched, last 100 ns (ps) | 7.926 | - | - | at most 10 | schematic | runs/lock-20261223-040043.log | yes |
 | whole transistor lock at tt, fallback, last 100 ns (ps) | 8.417 | - | - | at most 10 | schematic | runs/lock-20261223-040043.log | yes |
 | whole transistor lock at tt, slips, both ways (cycles) | 0 | - | - | 0 | schematic | runs/lock-20261223-040043.log | yes |
@@ -120,15 +123,20 @@ since its row holds after trim. At every point the bench runs tables of both mod
 errors 1 ps apart about lock, and the gain at lock is the slope of a line through the
 points within 3 ps of the zero crossing. The fast tables run with the fast pumps' enable
 held high from the operating point, so their replica sinks start settled (loop model
-notes, section 8). At tt the detector-driven charge rises at only 0.33 to 0.49 of the held
-current through lock, because the detector's pulses there last about two of its stage
-delays and the pump's input inverters turn the later one into a runt, so the low-noise
-phase margin at the 975 MHz pick is 47.09 deg. At ss_hot the fast-mode gain is about three
-times the held current and its phase margin 43.69 deg. The trim, which measures the held
-current, cannot see these ratios, so the bandwidth is too low at tt and too high at the
-other corners. A pump with pulse catchers met both phase margins at every corner but broke
-other rows and is not in the design (pump and bias design notes, section 5). The
-lock-time, return and jitter rows of the model bench are not built yet.
+notes, section 8). At tt the charge within a few ps of lock is a few hundredths of a fC,
+and the bench's tables, at a 5 ps largest step, are not converged there, so its tt
+figures are not resolved. The same tables at a 1 ps largest step, run outside the bench at
+the four tt lock points (runs/charge-table-tt-1ps-20261224-1939.log), put the
+detector-driven charge through lock at only 0.14 to 0.20 of the held current in low-noise
+mode, because the detector's pulses there last about two of its stage delays and the
+pump's input inverters turn the later one into a runt. The low-noise phase margin then
+fails at every tt lock point, and the fast-mode one at three of the four. At ss_hot the
+fast-mode gain is about three times the held current and its phase margin 43.69 deg. The
+trim, which measures the held current, cannot see these ratios, so the bandwidth is too
+low at tt and too high at the other corners. A pump with pulse catchers met both phase
+margins at every corner on the bench's tables but broke other rows and is not in the
+design (pump and bias design notes, section 5). The lock-time, return and jitter rows of
+the model bench are not built yet.
 
 The clean-clone CI run of the present state (runs/ci-20261224-0849.log) gave the same
 worst figure and range in each loop and model row as the runs above and caught the planted
