@@ -138,13 +138,15 @@ margins at every corner on the bench's tables but broke other rows and is not in
 design (pump and bias design notes, section 5). The lock-time, return and jitter rows of
 the model bench are not built yet.
 
-The clean-clone CI run of the present state (runs/ci-20261224-0849.log) gave the same
-worst figure and range in each loop and model row as the runs above and caught the planted
-pump fault. It was green, but it took 1:45:51 and 40,779 s of CPU on 8 cores, over the
-20,000 s budget and the 30 minutes that CI aims at. The loop bench took 6,317 to 10,500 s a
-corner and the model bench 2,583 to 3,465 s, and the loop bench at ff_cold ran about 92 of
-its 100 minutes. Each simulator run in it cost about twice the CPU of the same deck a day
-earlier. The ci_time row stands in the pending list.
+The last clean-clone CI run (runs/ci-20261224-2108.log) gave the same worst figure and
+range in each loop and model row as the runs above and caught the planted pump fault. It
+was red: the power bench at tt did not finish inside its time-out, then 15 minutes and now
+30, and the present configuration has not been run through the whole of CI. The run took
+1:54:28 and 42,339 s of CPU on 8 cores, over the 20,000 s budget and the 30 minutes that
+CI aims at. The loop bench took 6,459 to 11,269 s a corner and the model bench 2,717 to
+3,611 s, and the loop bench at ff_cold ran about 98.5 of its 100 minutes. The run before
+it (runs/ci-20261224-0849.log) was green in 1:45:51. The ci_time row stands in the pending
+list.
 
 The whole transistor loop at tt (`make lock`, runs/lock-20261223-040043.log, schematic) ran
 in the band and at the code that the logic's calibration picks on the oscillator map (band 7,
