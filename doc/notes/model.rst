@@ -246,7 +246,7 @@ of the table. The figures at the four lock points with the 1 ps tables are given
 beside the bench's.
 
 ======================================  ==========  ===========  ===========
-tt, 1 ps tables (bench)                 975 pick    1000 pick    1025 pick
+1 ps tables (bench's)                   975 pick    1000 pick    1025 pick
 ======================================  ==========  ===========  ===========
 low-noise gain at lock / held current   0.20 (0.33) 0.15 (0.49)  0.15 (0.48)
 low-noise phase margin, deg             38.7 (47.1) 33.4 (52.3)  34.9 (53.7)
@@ -261,8 +261,8 @@ and 49.2 deg in fast mode. Both phase margins therefore fail at tt at the 1000 M
 and the low-noise one at every tt lock point. Each run at a 1 ps step took about four
 times the CPU of the bench's (845 against 214 s for a low-noise table). CI is already
 over its CPU budget, so the bench keeps its step, and its tt figures stand in the pending
-list as not resolved. At ss_hot
-and ff_cold the bench's low-noise tables rise by 0.08 fC a ps or more within 2 ps of lock
-(runs/model-ss_hot-20261224-0532.log, runs/model-ff_cold-20261224-0532.log), against
-under 0.01 fC a ps at tt, so an offset of the size seen at tt would move their zero
-crossings by under half a ps. Those corners were not run at a 1 ps step.
+list as not resolved. At ss_hot and ff_cold the bench's low-noise tables rise by 0.08 fC
+a ps or more within 2 ps of lock (runs/model-ss_hot-20261224-0532.log,
+runs/model-ff_cold-20261224-0532.log), against under 0.01 fC a ps at tt, so an offset of
+the size seen at tt would move their zero crossings by under half a ps. Those corners were
+not run at a 1 ps step.

@@ -258,8 +258,8 @@ with their cause and fix.
    * - Within 2 ps of lock the detector-driven charge rose at 0.3 of the held current at
        tt, and the low-noise phase margin was 47.2 deg (the model bench's tables 1 ps
        apart, runs/model-tt-20261223-2213-landed-pump.log). Those tables are not
-       converged near lock at tt; at a 1 ps largest step the present cell gives 0.14 to
-       0.20 and 33.4 to 38.7 deg (loop model design notes, section 8).
+       converged near lock at tt, and at a 1 ps largest step the present cell does worse
+       (loop model design notes, section 8).
      - The detector's pulses at lock last about two of its stage delays, and the three
        input inverters turn the later one into a runt before the switches.
      - Not kept. A 109-device cell that caught each pulse's leading edge on a node held by

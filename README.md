@@ -124,19 +124,18 @@ errors 1 ps apart about lock, and the gain at lock is the slope of a line throug
 points within 3 ps of the zero crossing. The fast tables run with the fast pumps' enable
 held high from the operating point, so their replica sinks start settled (loop model
 notes, section 8). At tt the charge within a few ps of lock is a few hundredths of a fC,
-and the bench's tables, at a 5 ps largest step, are not converged there, so its tt
-figures are not resolved. The same tables at a 1 ps largest step, run outside the bench at
-the four tt lock points (runs/charge-table-tt-1ps-20261224-1939.log), put the
-detector-driven charge through lock at only 0.14 to 0.20 of the held current in low-noise
-mode, because the detector's pulses there last about two of its stage delays and the
-pump's input inverters turn the later one into a runt. The low-noise phase margin then
-fails at every tt lock point, and the fast-mode one at three of the four. At ss_hot the
-fast-mode gain is about three times the held current and its phase margin 43.69 deg. The
-trim, which measures the held current, cannot see these ratios, so the bandwidth is too
-low at tt and too high at the other corners. A pump with pulse catchers met both phase
-margins at every corner on the bench's tables but broke other rows and is not in the
-design (pump and bias design notes, section 5). The lock-time, return and jitter rows of
-the model bench are not built yet.
+and the bench's tables, at a 5 ps largest step, are not converged there, so its tt figures
+are not resolved. The same tables at a 1 ps largest step, run outside the bench at the
+four tt lock points (rows above), put the detector-driven charge through lock at well
+under half the held current in low-noise mode, because the detector's pulses there last
+about two of its stage delays and the pump's input inverters turn the later one into a
+runt. The low-noise phase margin then fails at every tt lock point, and the fast-mode one
+at three of the four. At ss_hot the fast-mode gain is about three times the held current
+and its phase margin 43.69 deg. The trim, which measures the held current, cannot see
+these ratios, so the bandwidth is too low at tt and too high at the other corners. A pump
+with pulse catchers met both phase margins at every corner on the bench's tables but broke
+other rows and is not in the design (pump and bias design notes, section 5). The
+lock-time, return and jitter rows of the model bench are not built yet.
 
 The last clean-clone CI run (runs/ci-20261224-2108.log) gave the same worst figure and
 range in each loop and model row as the runs above and caught the planted pump fault. It
